@@ -108,11 +108,15 @@ proc study::read_reference {path} {
     return $table
 }
 
-proc study::field {table name} {
-    if {![dict exists $table $name]} {
-        error "study: reference table has no field $name"
+proc study::entry {values key missing} {
+    if {![dict exists $values $key]} {
+        error "study: $missing $key"
     }
-    return [dict get $table $name]
+    return [dict get $values $key]
+}
+
+proc study::field {table name} {
+    return [entry $table $name "reference table has no field"]
 }
 
 proc study::read_layout_rules {pdf directory} {
@@ -259,10 +263,7 @@ proc study::read_magic {path} {
 }
 
 proc study::magic {values key} {
-    if {![dict exists $values $key]} {
-        error "study: Magic tech file gives no $key"
-    }
-    return [dict get $values $key]
+    return [entry $values $key "Magic tech file gives no"]
 }
 
 # rule names a deck writes out, with each rule's message
@@ -296,12 +297,8 @@ proc study::read_model_sheets {path} {
     return $found
 }
 
-# rules::kit converts to um, so counts and sheet resistances are read as the table states them
 proc study::kit_number {name} {
-    if {![dict exists $::rules::kit $name]} {
-        error "study: kit parameter $name is not in the PCell parameter table"
-    }
-    return [number [dict get $::rules::kit $name] "kit parameter $name"]
+    return [number [rules::kit_stated $name] "kit parameter $name"]
 }
 
 proc study::agree {first second} {

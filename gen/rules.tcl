@@ -116,6 +116,15 @@ proc rules::kit {name} {
     return [to_um [dict get $kit $name] $name]
 }
 
+# counts and sheet resistances, as the table states them and not converted to um
+proc rules::kit_stated {name} {
+    variable kit
+    if {![dict exists $kit $name]} {
+        error "rules: kit parameter $name is not in the PCell parameter table"
+    }
+    return [dict get $kit $name]
+}
+
 # "0.50u" and "1m" are metres with an SI suffix, returned in um
 proc rules::to_um {text name} {
     set scale {f 1e-9 p 1e-6 n 1e-3 u 1 m 1e3}
