@@ -1,0 +1,31 @@
+# kit devices that a cell uses, named once for each distinct parameter set
+
+namespace eval devices {}
+
+proc devices::tag {value} {
+    return [string map {. p} [format %.3f $value]]
+}
+
+# {instance kind values} to the name of its cell in build/devices/devices.gds
+proc devices::name {device} {
+    lassign $device instance kind values
+    switch -- $kind {
+        npn13G2 {
+            return "npn13G2_nx[dict get $values Nx]"
+        }
+        rppd - rhigh - rsil {
+            return "${kind}_w[tag [dict get $values w]]_l[tag [dict get $values l]]"
+        }
+    }
+    error "devices: unknown kit device '$kind'"
+}
+
+# one line a device for devices/draw_devices.py
+proc devices::line {device} {
+    lassign $device instance kind values
+    set name [name $device]
+    if {$kind eq "npn13G2"} {
+        return "$name $kind Nx=[dict get $values Nx]"
+    }
+    return "$name $kind w=[format %.3f [dict get $values w]]u l=[format %.3f [dict get $values l]]u"
+}

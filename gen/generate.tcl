@@ -1,0 +1,52 @@
+# run by gen/build.tcl in Magic batch mode, with the cell, its parameter set and the
+# build folder in GSK_CELL, GSK_SET and GSK_OUT
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach file {rules params template devices draw stack lef schematic} {
+    source [file join $root gen $file.tcl]
+}
+
+proc generate {cell path out} {
+    global root
+    rules::load
+    rules::load_kit
+    set set [params::read $path]
+    set topology [dict get $set topology]
+    source [file join $root cells $topology.tcl]
+    params::check $cell $set [set topology::${topology}::spec]
+    topology::${topology}::check $cell $set
+
+    draw::read_table [file join $out devices table.tsv]
+    set npn_height 0
+    dict for {device entry} $draw::table {
+        if {[dict get $entry kind] eq "npn13G2"} {
+            lassign [draw::device_size $device] - npn_height
+        }
+    }
+    set rows [template::rows $npn_height]
+
+    magic::gds readonly true
+    magic::gds rescale false
+    magic::gds read [file join $out devices devices.gds]
+    draw::reset
+    set width [topology::${topology}::draw $set $rows]
+    draw::commit $cell
+    magic::select top cell
+    magic::gds write [file join $out gds $cell.gds]
+    lef::write [file join $out lef $cell.lef] $cell $width [set topology::${topology}::ports]
+    puts "generate: $cell [format %.2f $width] x [format %.2f $template::height] um"
+}
+
+# Magic's exit status says nothing of the script, so the outcome goes to a file
+set cell $env(GSK_CELL)
+set status [file join $env(GSK_OUT) gds $cell.status]
+set code [catch {generate $cell $env(GSK_SET) $env(GSK_OUT)} message]
+set handle [open $status w]
+if {$code} {
+    puts $handle "failed: $message"
+    puts stderr "generate: $cell: $message\n$::errorInfo"
+} else {
+    puts $handle "done"
+}
+close $handle
+quit -noprompt

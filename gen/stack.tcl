@@ -1,0 +1,110 @@
+# rails and the via stacks that join each Metal1 rail to its TopMetal1 rail
+
+namespace eval stack {}
+
+proc stack::rails {width} {
+    set height $template::height
+    set m1 [expr {$template::rail_metal1 / 2.0}]
+    set tm1 [expr {$template::rail_topmetal1 / 2.0}]
+    draw::pin_rect metal1 0 [expr {-$m1}] $width $m1 VEE
+    draw::pin_rect metal6 0 [expr {-$tm1}] $width $tm1 VEE
+    draw::pin_rect metal1 0 [expr {$height - $m1}] $width [expr {$height + $m1}] VCC
+    draw::pin_rect metal6 0 [expr {$height - $tm1}] $width [expr {$height + $tm1}] VCC
+}
+
+# y of a band measured from the rail's own edge, for the bottom or the top rail
+proc stack::flip {edge y0 y1} {
+    if {$edge eq "bottom"} {
+        return [list $y0 $y1]
+    }
+    set height $template::height
+    return [list [expr {$height - $y1}] [expr {$height - $y0}]]
+}
+
+# a stack centred on x for current mA; returns {via_cuts topvia_cuts x0 x1}
+proc stack::place {edge net x current width} {
+    set via_size [rules::get V1_a]
+    set via_space [rules::get V1_b1]
+    set via_end [rules::get V1_c1]
+    set via_side [rules::get V1_c]
+    set top_size [rules::get TV1_a]
+    set top_space [rules::get TV1_b]
+    set top_metal5 [rules::get TV1_c]
+    set top_metal6 [rules::get TV1_d]
+    set rail [expr {$template::rail_metal1 / 2.0}]
+    set reach $template::stack_reach
+
+    # via rows, each cut half its spacing from the shared edge
+    set first [template::up [expr {$via_space / 2.0}]]
+    set rows [expr {int(floor(($rail - $via_side - $first + $via_space) / ($via_size + $via_space) + 1e-6))}]
+    if {$rows < 1} {
+        error "stack: no via row fits in the $edge rail"
+    }
+    set needed [template::cuts_for $current via]
+    set columns [expr {int(ceil(double($needed) / $rows))}]
+    set pitch [expr {$via_size + $via_space}]
+    set span [expr {$columns * $pitch - $via_space}]
+
+    # TopVia1 cuts, one row, inside the TopMetal1 rail by TV1.d
+    set top_first [template::up [expr {max($top_space / 2.0, $first)}]]
+    if {$top_first + $top_size > $reach - $top_metal6 + 1e-9} {
+        error "stack: TopVia1 does not fit in the $edge rail"
+    }
+    set top_needed [template::cuts_for $current topvia1]
+    set top_pitch [expr {$top_size + $top_space}]
+    set top_span [expr {$top_needed * $top_pitch - $top_space}]
+
+    set half [expr {max($span / 2.0 + $via_end, $top_span / 2.0 + $top_metal5)}]
+    set x0 [template::grid [expr {$x - $half}]]
+    set x1 [template::grid [expr {$x + $half}]]
+    set side [expr {max($top_metal6, $top_space / 2.0) - $top_metal5}]
+    if {$x0 < $side - 1e-9 || $x1 > $width - $side + 1e-9} {
+        error "stack: $net stack at x $x needs $x0 to $x1, closer than $side um to a side edge"
+    }
+
+    # pads of Metal2 to Metal5, narrow enclosure towards the edge
+    set last [expr {$first + ($rows - 1) * $pitch + $via_size}]
+    lassign [flip $edge [expr {$first - $via_side}] [expr {$last + $via_side}]] pad0 pad1
+    foreach layer {metal2 metal3 metal4} {
+        draw::pin_rect $layer $x0 $pad0 $x1 $pad1 $net
+    }
+    lassign [flip $edge [expr {min($first - $via_side, $top_first - $top_metal5)}] \
+        [expr {max($last + $via_side, $top_first + $top_size + $top_metal5)}]] pad0 pad1
+    draw::pin_rect metal5 $x0 $pad0 $x1 $pad1 $net
+
+    # cuts
+    set left [template::grid [expr {$x - $span / 2.0}]]
+    for {set row 0} {$row < $rows} {incr row} {
+        set y [expr {$first + $row * $pitch}]
+        lassign [flip $edge $y [expr {$y + $via_size}]] cut0
+        for {set column 0} {$column < $columns} {incr column} {
+            set cx [expr {$left + $column * $pitch}]
+            foreach kind {via1 via2 via3 via4} {
+                draw::cut $kind $cx $cut0 $net
+            }
+        }
+    }
+    set top_left [template::grid [expr {$x - $top_span / 2.0}]]
+    lassign [flip $edge $top_first [expr {$top_first + $top_size}]] cut0
+    for {set column 0} {$column < $top_needed} {incr column} {
+        draw::cut topvia1 [expr {$top_left + $column * $top_pitch}] $cut0 $net
+    }
+    return [list [expr {$rows * $columns}] $top_needed $x0 $x1]
+}
+
+# ptap strips: one centred on the VEE edge, one between the device rows
+proc stack::strip {width y0 y1} {
+    set size [rules::get Cnt_a]
+    set space [rules::get Cnt_b]
+    set inset [template::up [expr {$space / 2.0}]]
+    set pitch [expr {$size + $space}]
+    draw::rect ptap 0 $y0 $width $y1 VEE
+    draw::pin_rect metal1 0 $y0 $width $y1 VEE
+    set count [expr {int(floor(($width - 2 * $inset + $space) / $pitch + 1e-6))}]
+    set left [template::grid [expr {($width - $count * $pitch + $space) / 2.0}]]
+    set y [template::grid [expr {($y0 + $y1 - $size) / 2.0}]]
+    for {set column 0} {$column < $count} {incr column} {
+        draw::cut cont [expr {$left + $column * $pitch}] $y VEE
+    }
+    return $count
+}

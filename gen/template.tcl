@@ -1,0 +1,84 @@
+# the gsk_cml template: site, rails, strips and rows, derived from rule values
+
+namespace eval template {
+    variable site 0.48
+    variable height 25.20
+    variable least_sites 4
+    variable rail_metal1 1.68
+    variable rail_topmetal1 2.52
+    variable stack_reach 1.26
+    variable vbias_centre 2.94
+    variable vbias_width 0.42
+    variable pin_pitch 0.96
+    variable strip_activ 0.60
+    variable hot_vcc 3.15
+}
+
+# snap to the 5 nm grid that Magic and the kit share
+proc template::grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc template::up {value} {
+    return [format %.3f [expr {ceil($value / 0.005 - 1e-6) * 0.005}]]
+}
+
+# gap between the outlines of two devices, and from an outline to a cell edge
+proc template::device_gap {} {
+    set gap 0
+    foreach rule {Sal_b pSD_b EXTB_b Act_b Gat_b} {
+        set gap [expr {max($gap, [rules::get $rule])}]
+    }
+    return [up $gap]
+}
+
+proc template::edge_margin {} {
+    return [up [expr {[device_gap] / 2.0}]]
+}
+
+proc template::width_of {extent} {
+    variable site
+    variable least_sites
+    set sites [expr {max($least_sites, int(ceil($extent / $site - 1e-6)))}]
+    return [format %.3f [expr {$sites * $site}]]
+}
+
+# rows: the lower row holds one npn13G2 above the bottom strip, the upper row fills the rest
+proc template::rows {npn_height} {
+    variable strip_activ
+    variable height
+    set gap [device_gap]
+    set strip_psd [expr {$strip_activ / 2.0 + [psd_over_activ]}]
+    set lower_bottom [up [expr {$strip_psd + $gap}]]
+    set lower_top [up [expr {$lower_bottom + $npn_height}]]
+    set middle_bottom [up [expr {$lower_top + $gap + [psd_over_activ]}]]
+    set middle_top [grid [expr {$middle_bottom + $strip_activ}]]
+    set upper_bottom [up [expr {$middle_top + [psd_over_activ] + $gap}]]
+    set upper_top [grid [expr {$height - [edge_margin]}]]
+    return [dict create lower_bottom $lower_bottom lower_top $lower_top \
+        middle_bottom $middle_bottom middle_top $middle_top \
+        upper_bottom $upper_bottom upper_top $upper_top]
+}
+
+# Magic grows pSD this far past a tap's Activ
+proc template::psd_over_activ {} {
+    return 0.03
+}
+
+# electromigration budget at 125 C, half the process specification's 105 C figures, in mA
+namespace eval template {
+    variable budget {
+        cont 0.15 via 0.2 topvia1 0.7
+        metal1 0.5 metal2 1.0 metal3 1.0 metal4 1.0 metal5 1.0 topmetal1 7.5
+        rppd 0.6 rhigh 0.3
+    }
+}
+
+proc template::budget {item} {
+    variable budget
+    return [dict get $budget $item]
+}
+
+proc template::cuts_for {current item} {
+    return [expr {max(1, int(ceil($current / [budget $item] - 1e-9)))}]
+}
