@@ -1,11 +1,22 @@
 TCLSH ?= tclsh
 
-.PHONY: all test rule-study
+.PHONY: all cells views rule-study test signoff
 
-all: rule-study
+all: cells
+
+cells:
+	$(TCLSH) gen/build.tcl
+
+# copy the views just built over the committed ones, after a change to a generator or a parameter set
+views: cells
+	cp build/lef/*.lef lef/
+	cp build/xschem/*.sch build/xschem/*.sym xschem/
 
 rule-study:
 	$(TCLSH) gen/rule_study.tcl
 
 test:
 	$(TCLSH) tests/run.tcl
+
+signoff:
+	signoff run signoff/goskein.toml

@@ -31,7 +31,7 @@ proc outputs {out cell} {
 
 proc checked_set {cell path} {
     global root
-    set set [params::read $path]
+    set set [params::read $path $cell]
     if {![dict exists $set topology]} {
         params::fail $cell "key topology is missing"
     }
@@ -121,7 +121,9 @@ proc build {out cells override} {
             lappend failed $cell
         }
     }
-    lef::write_site [file join $out lef gsk_cml.lef]
+    if {[dict size $sets]} {
+        lef::write_site [file join $out lef gsk_cml.lef]
+    }
     return $failed
 }
 

@@ -10,7 +10,7 @@ proc generate {cell path out} {
     global root
     rules::load
     rules::load_kit
-    set set [params::read $path]
+    set set [params::read $path $cell]
     set topology [dict get $set topology]
     source [file join $root cells $topology.tcl]
     params::check $cell $set [set topology::${topology}::spec]

@@ -9,8 +9,10 @@ proc params::fail {cell message} {
 }
 
 # a parameter set is a Tcl dict written as key value lines, comments allowed
-proc params::read {path} {
-    set cell [file rootname [file tail $path]]
+proc params::read {path {cell ""}} {
+    if {$cell eq ""} {
+        set cell [file rootname [file tail $path]]
+    }
     if {![file readable $path]} {
         fail $cell "parameter set $path is missing or unreadable"
     }

@@ -1,0 +1,206 @@
+Design review
+=============
+
+The first plan of the library was reviewed by three reviewers who had only the
+requirements and the plan. Each looked for one kind of failure, in ordinary
+operation, at limits and mode changes, or in the budgets, and worked cases with
+short ngspice 45 runs on the kit's models and with the kit's KLayout decks. The
+power distribution was then read a second time by one reviewer with the same
+two documents. A further case came from the second review of the plan. The
+findings are DR-1 to DR-21 of the Design review of the architecture, and every
+fix named here is part of the architecture.
+
+Each row gives a finding's id and severity, the failing case and its fix in
+brief, and where the project covers it now. The generator draws gsk_bias_1
+only. A sign-off check is one of those that ``signoff run signoff/goskein.toml``
+runs on gsk_bias_1, namely drc, abutment, lvs, pex, lef, original and lock.
+These are the sign-off's own checks, not the project's. A cover marked not
+built yet names the bench, study or check that will cover the finding, in the
+words of the design review, and stands in the sign-off's pending list until it
+is built. The table says what covers a finding, not whether it passes.
+
+First review
+------------
+
+These findings are those of the first table of the Design review of the
+architecture.
+
+===== ======== ============================================= ======================================
+Id    Severity Finding and fix                               Covered now
+===== ======== ============================================= ======================================
+DR-1  serious  With its one pair driven at level 2 and its   Not built yet. The largest-VCE row of
+               collectors at level 1, the buffer's off       gsk_buf_1 at -40 C, 3.15 V and the
+               device sees two VBE, up to 1.85 V at -40 C,   best-case HBT corner, and the
+               above the 1.6 V limit. The buffer now drives  largest-VCE bench over every npn13G2
+               its pair at level 1, and a diode-connected    of every cell.
+               npn13G2 between the pair and the tail takes
+               the second VBE.
+
+DR-2  serious  The base current of many tails on one bias    Not built yet. The swing rows run with
+               cell lowers the swing, to 195 mV with 120     the bias cell at full fan-out, and the
+               tails at ss, 2.85 V and 125 C, while a        bias bench's fan-out row.
+               one-tail fixture passes. One gsk_bias_1 now
+               serves at most 16 mA of tail current, and
+               every fixture loads it with that maximum.
+
+DR-3  serious  gsk_ef_1 cannot drive the 50 ohm termination, Not built yet. The swing row of
+               and its level-2 output saturates a library    gsk_drv_1 into gsk_term_1, and a bench
+               input. The line driver gsk_drv_1,             of gsk_ef_1 into its stated load.
+               back-terminated with a 12 mA tail, now drives
+               gsk_term_1, and gsk_ef_1 drives only level-2
+               inputs or a block port.
+
+DR-4  serious  Without a reset gsk_prbs7 can power up in the Not built yet. The PRBS7 bench asserts
+               all-zero state, which maps to itself, and the SEED for 8 cycles and compares 127
+               bit comparison has no defined start. A SEED   bits, and tests start the macro in
+               input now fills the register with ones, in    0000000 and in the XNOR lock-up state.
+               the macro and in its Verilog model alike.
+
+DR-5  moderate Magic's extents of the kit's PCells miss pSD, The device script writes each device's
+               EXTBlock and SalBlock by up to 0.2 um, so     true bounding box and per-layer
+               placing by them breaks spacing inside the     outline to build/devices/table.tsv,
+               cell and to its neighbours. The device script and the generator places the devices
+               now writes each device's true extent to a     of gsk_bias_1 by it. Sign-off drc and
+               table, and the generator places devices by    abutment run on gsk_bias_1. The design
+               it.                                           review also asks for a generator test
+                                                             that a placed device's box equals its
+                                                             GDS box.
+
+DR-6  moderate A 4 x 4 Via2 or Via3 array at the narrow      Via1 to Via4 arrays take the wide
+               spacing breaks Vn.b1, which the maximal deck  spacing where an array has more than 3
+               checks at every via level. The generator      rows and 3 columns or its metal is at
+               takes the wide spacing at every via level,    least 1.52 um wide. The rule study
+               and the rule study states which deck checks   covers the deck question (Rule check,
+               each rule.                                    section Decks). The design review also
+                                                             asks for a generator test with a 4 x 4
+                                                             Via2 array.
+
+DR-7  moderate The kit's KLayout LVS extracts a ptap1 device The schematic writer places the kit's
+               at the VEE tie, so a schematic of HBTs and    ptap1 symbol for each strip of
+               resistors alone fails it on every cell. The   gsk_bias_1. Sign-off lvs runs on
+               schematic writer now places the kit's ptap1   gsk_bias_1. The design review also
+               symbol for each strip and ties the substrate  asks for the kit's KLayout LVS of
+               pins as that LVS expects.                     every cell.
+
+DR-8  moderate Full-width PCell ptap1 strips put the         The generator draws the ptap1 strips
+               contacts of two abutted cells 0.14 um apart   of gsk_bias_1 this way, and sign-off
+               across the joint, below Cnt.b. The generator  abutment runs on it. Abutment with
+               now draws the strips itself, with every       cells of several widths waits for
+               contact at least 0.09 um from each cell edge. cells that are not built yet.
+
+DR-9  moderate Current density was sized to the 105 C limits Not built yet. The current-density
+               at nominal current, PCell contact bars were   study over every cell.
+               overcounted, and the current of gsk_rmux2_1
+               was stated a third of its value.
+               Electromigration is now sized to half the 105
+               C limits at the hot 3.15 V current, with each
+               bar counted as the contacts that fit along
+               it.
+
+DR-10 minor    At 3.15 V and 150 C the tail's VCE reaches    Not built yet. The largest-VCE rows
+               1.46 V at hbt_bcs, so the 1.4 V stretch row   and ``make corners-ext``.
+               fails from 125 C. VRE is raised to 0.27 V,
+               and the headroom table includes hbt_bcs.
+
+DR-11 minor    The swing formula subtracted VRE twice, which Not built yet. The swing rows, and the
+               sized the reference about 10 % high. The      bias bench compared with the hand
+               reference current is now IREF = (VCC - VBE) / calculation.
+               (RREF + REREF).
+
+DR-12 minor    A toggle bench passes a cell with no DC swing Not built yet. Toggle bench tests in
+               at every frequency, and a bisection that      which the zero-swing and out-of-range
+               never brackets returns its upper bound. The   cases fail.
+               toggle test now also asks for 240 mV, and a
+               search that does not bracket its result
+               fails.
+
+DR-13 minor    Runs at 150 C and an upper pair near 0.36 V   Not built yet. The ``make
+               lie outside the HBT model's stated range. The corners-ext`` report.
+               extended report names those runs, and the
+               swing limit keeps the upper pair at 0.4 V or
+               more up to 125 C.
+
+DR-14 minor    The stock tracks of ORFS do not match the     Not built yet. Sign-off routed.
+               template's 0.48 um Metal2 pins and 0.42 um
+               rows. The block's platform copy sets the
+               tracks to the template's grid.
+===== ======== ============================================= ======================================
+
+Power distribution
+------------------
+
+These findings are those of the Design review of the architecture, section
+Power distribution. They concern the TopMetal1 rails that the architecture,
+section Template, puts over the Metal1 rails.
+
+===== ======== ============================================= ======================================
+Id    Severity Finding and fix                               Covered now
+===== ======== ============================================= ======================================
+DR-15 serious  A 1.68 um Metal1 rail carries only 0.84 mA,   The template draws TopMetal1 rails
+               far less than a shared rail must bring to two over the Metal1 rails of gsk_bias_1,
+               rows, and a density check per cell misses the joined by via stacks sized for the
+               second row. Each cell now joins its Metal1    cell's hot current. The
+               rails to 2.52 um TopMetal1 rails through      current-density study and the block's
+               stacks sized for its hot current, and the     rail and TopVia2 calculation are not
+               current-density study loads each shared rail  built yet.
+               with both rows.
+
+DR-16 serious  The kit's technology LEF makes TopMetal1      Not built yet. Sign-off routed.
+               vertical and TopMetal2 horizontal, so
+               OpenROAD's PDN cannot lay TopMetal2 straps
+               across the rails. The block's platform copy
+               swaps the two directions and their tracks.
+
+DR-17 serious  VBIAS as a PDN net finds no shapes to join,   Not built yet. Sign-off routed, and
+               the router skips it, and the rows stay open.  the block's VBIAS drop calculation.
+               VBIAS is now an ordinary signal net with a
+               wide routing rule, and its 3 mV budget runs
+               from the nearest bias cell to the farthest
+               tail.
+
+DR-18 serious  A one-site gsk_fill_1 carries a TopMetal1     The template makes no cell narrower
+               piece narrower than TM1.a, which fails when   than four sites. Sign-off drc of
+               the cell is checked alone. No cell is         gsk_fill_1 and sign-off routed are not
+               narrower than four sites, and the block's PDN built yet.
+               draws followpins that close placement gaps.
+
+DR-19 moderate A TopVia1 cut 0.21 um from a side edge lacks  The template keeps TopVia1 cuts 0.42
+               the 0.42 um enclosure of TV1.d when the cell  um from side edges and half their
+               is checked alone. A cut now keeps from a side spacing from top and bottom edges.
+               edge the larger of half its spacing and the   Sign-off drc and abutment run on
+               enclosure of the metal that ends there.       gsk_bias_1.
+
+DR-20 moderate Two bias groups as two nets short wherever    Not built yet. Sign-off routed.
+               the placer mixes them in one row, because the
+               Metal3 rail joins by abutment. A block now
+               has one VBIAS net, driven by all its bias
+               cells in parallel.
+
+DR-21 moderate A single 22 um emitter resistor in gsk_drv_1  Not built yet. The current-density
+               puts 0.2 mA through each end-bar contact at   study of gsk_drv_1.
+               the hot point, above the 0.15 mA budget. The
+               driver's tail is split into parallel devices,
+               each with its own emitter resistor.
+===== ======== ============================================= ======================================
+
+Second review of the plan
+-------------------------
+
+The second review of the plan, case 1, found that the template's Metal1 rails
+cannot carry the 12 mA that gsk_drv_1 sends into VEE, 13.2 mA at the hot point
+and twice that where two drivers share a rail. It also found that a density
+check per cell misses the second row's current on a shared rail. It suggested
+wide upper-metal VCC and VEE pins on gsk_drv_1 and gsk_term_1 that join the PDN
+directly. The case held for the plan, and the architecture answers it with the
+TopMetal1 rails and in-cell via stacks of DR-15, the split tail of DR-21, and a
+current-density study that loads each shared rail with both rows. gsk_drv_1,
+gsk_term_1 and the current-density study are not built yet.
+
+Watched
+-------
+
+Two matters were watched but not shown to fail. CI time could grow if setup and
+hold were found by bisection over large tables, so the architecture, section
+Budgets, keeps constraint tables small. The first review did not examine how
+the block's PDN joins the Metal3 VBIAS rails, and the architecture now routes
+VBIAS as an ordinary signal net (DR-17).

@@ -1,16 +1,33 @@
 # goskein
 
-goskein is a library of SiGe current-mode logic cells for IHP SG13G2, with the Tcl generator that draws them in Magic 8.3 batch mode from one parameter set per cell. The generator writes an xschem 3.4 schematic, which is the source of truth, and the layout.
+goskein is a library of SiGe current-mode logic cells for IHP SG13G2, with the Tcl generator that draws them in Magic 8.3 batch mode from one parameter set per cell. The generator writes an xschem 3.4 schematic, which is the source of truth, the layout and the LEF abstract.
 
-The library is at its start. What exists now is the rule reader (`gen/rules.tcl`), the rule study (`gen/rule_study.tcl`, documented in `doc/rule_check.rst`) and their tests. No cell is drawn yet.
+The library now holds one cell, the bias cell gsk_bias_1. The rule reader and the rule study come with it. Every cell, specification row and fault that is not built yet stands in `signoff/pending`.
 
 ## Tools
 
-The project needs the kit ihp-sg13g2 under `PDK_ROOT`, Magic 8.3, xschem 3.4, KLayout, ngspice 45, tclsh with tcllib, pdftotext (Debian package poppler-utils) and the sign-off command `signoff`. Only a `signoff` run whose last line is SIGNOFF PASS is signed off.
+The project needs the kit ihp-sg13g2 under `PDK_ROOT`, Magic 8.3, xschem 3.4, KLayout with its Python module (`PYTHON_EXE` names that Python), ngspice 45, netgen, tclsh with tcllib, pdftotext (Debian package poppler-utils) and the sign-off command `signoff`. Only a `signoff` run whose last line is SIGNOFF PASS is signed off.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | runs the rule study into `build/rule_study/` |
+| `make` | builds every drawn cell into `build/`: kit devices, layout, LEF, schematic, symbol and netlist |
 | `make test` | runs the project's tests and ends with a line 'N passed, N failed' |
+| `make views` | builds, then copies the LEF and xschem views over the committed ones in `lef/` and `xschem/` |
+| `make rule-study` | runs the rule study into `build/rule_study/` |
+| `make signoff` | runs `signoff run signoff/goskein.toml` on what `make` built |
+
+`.ci/run` installs the Debian packages it uses, runs `make test`, `make` and the whole sign-off, and prints the pending list.
+
+## Layout of the tree
+
+| path | contents |
+|---|---|
+| `params/` | one parameter set for each cell |
+| `cells/` | each topology's devices, schematic wiring and layout plan |
+| `gen/` | the generator: template, rules, drawing, via stacks, schematic and LEF writers, and the build driver |
+| `devices/` | the KLayout script that draws the kit's PCells and tables their outlines |
+| `lef/`, `xschem/` | committed views, compared with the built ones by the sign-off |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the template, the rule check and the design review |
