@@ -5,19 +5,21 @@ The first plan of the library was reviewed by three reviewers who had only the
 requirements and the plan. Each looked for one kind of failure, in ordinary
 operation, at limits and mode changes, or in the budgets, and worked cases with
 short ngspice 45 runs on the kit's models and with the kit's KLayout decks. The
-power distribution was then read a second time by one reviewer with the same
-two documents. A further case came from the second review of the plan. The
-findings are DR-1 to DR-21 of the Design review of the architecture, and every
-fix named here is part of the architecture.
+power distribution was then read a second time by one reviewer with the same two
+documents, with short OpenROAD runs and the kit's KLayout deck on small test
+layouts. A further case came from the second review of the plan. The findings
+are DR-1 to DR-21 of the Design review of the architecture, and the fixes in the
+tables are those now in the architecture.
 
 Each row gives a finding's id and severity, the failing case and its fix in
-brief, and where the project covers it now. The generator draws gsk_bias_1
-only. A sign-off check is one of those that ``signoff run signoff/goskein.toml``
-runs on gsk_bias_1, namely drc, abutment, lvs, pex, lef, original and lock.
-These are the sign-off's own checks, not the project's. A cover marked not
-built yet names the bench, study or check that will cover the finding, in the
-words of the design review, and stands in the sign-off's pending list until it
-is built. The table says what covers a finding, not whether it passes.
+brief, and where the project covers it now. The generator draws gsk_bias_1 only.
+The sign-off checks named in the tables belong to ``signoff run
+signoff/goskein.toml``, which runs drc, abutment, lvs, pex, lef, original and
+lock on gsk_bias_1. They are the sign-off's own checks, not the project's. A
+cover marked not built yet names the bench, study or check that will cover the
+finding, in the words of the design review, and stands in the sign-off's pending
+list until it is built. The table says what covers a finding, not whether it
+passes.
 
 First review
 ------------
@@ -92,10 +94,10 @@ DR-9  moderate Current density was sized to the 105 C limits Not built yet. The 
                at nominal current, PCell contact bars were   study over every cell.
                overcounted, and the current of gsk_rmux2_1
                was stated a third of its value.
-               Electromigration is now sized to half the 105
-               C limits at the hot 3.15 V current, with each
-               bar counted as the contacts that fit along
-               it.
+               Electromigration is now sized to half the
+               105 C limits at the hot 3.15 V current, with
+               each bar counted as the contacts that fit
+               along it.
 
 DR-10 minor    At 3.15 V and 150 C the tail's VCE reaches    Not built yet. The largest-VCE rows
                1.46 V at hbt_bcs, so the 1.4 V stretch row   and ``make corners-ext``.
@@ -110,12 +112,12 @@ DR-11 minor    The swing formula subtracted VRE twice, which Not built yet. The 
 DR-12 minor    A toggle bench passes a cell with no DC swing Not built yet. Toggle bench tests in
                at every frequency, and a bisection that      which the zero-swing and out-of-range
                never brackets returns its upper bound. The   cases fail.
-               toggle test now also asks for 240 mV, and a
-               search that does not bracket its result
-               fails.
+               toggle test now also needs at least 240 mV of
+               swing, and a search that does not bracket its
+               result fails.
 
-DR-13 minor    Runs at 150 C and an upper pair near 0.36 V   Not built yet. The ``make
-               lie outside the HBT model's stated range. The corners-ext`` report.
+DR-13 minor    Runs at 150 C and an upper pair near 0.36 V   Not built yet. The
+               lie outside the HBT model's stated range. The ``make corners-ext`` report.
                extended report names those runs, and the
                swing limit keeps the upper pair at 0.4 V or
                more up to 125 C.
@@ -129,9 +131,9 @@ DR-14 minor    The stock tracks of ORFS do not match the     Not built yet. Sign
 Power distribution
 ------------------
 
-These findings are those of the Design review of the architecture, section
-Power distribution. They concern the TopMetal1 rails that the architecture,
-section Template, puts over the Metal1 rails.
+These findings are those of the Design review of the architecture, section Power
+distribution. They concern the TopMetal1 rails that the architecture, section
+Template, puts over the Metal1 rails.
 
 ===== ======== ============================================= ======================================
 Id    Severity Finding and fix                               Covered now
@@ -164,8 +166,8 @@ DR-18 serious  A one-site gsk_fill_1 carries a TopMetal1     The template makes 
                narrower than four sites, and the block's PDN built yet.
                draws followpins that close placement gaps.
 
-DR-19 moderate A TopVia1 cut 0.21 um from a side edge lacks  The template keeps TopVia1 cuts 0.42
-               the 0.42 um enclosure of TV1.d when the cell  um from side edges and half their
+DR-19 moderate A TopVia1 cut 0.21 um from a side edge lacks  The template keeps TopVia1 cuts
+               the 0.42 um enclosure of TV1.d when the cell  0.42 um from side edges and half their
                is checked alone. A cut now keeps from a side spacing from top and bottom edges.
                edge the larger of half its spacing and the   Sign-off drc and abutment run on
                enclosure of the metal that ends there.       gsk_bias_1.
@@ -201,6 +203,6 @@ Watched
 
 Two matters were watched but not shown to fail. CI time could grow if setup and
 hold were found by bisection over large tables, so the architecture, section
-Budgets, keeps constraint tables small. The first review did not examine how
-the block's PDN joins the Metal3 VBIAS rails, and the architecture now routes
-VBIAS as an ordinary signal net (DR-17).
+Budgets, keeps constraint tables small. The first review did not examine how the
+block's PDN joins the Metal3 VBIAS rails, and the architecture now routes VBIAS
+as an ordinary signal net (DR-17).

@@ -1,0 +1,129 @@
+Template
+========
+
+Every row cell of the library sits on the site gsk_cml, 0.48 um wide and
+25.20 um high. A cell is a whole number of sites wide and at least four sites,
+because a TopMetal1 rail piece narrower than 1.64 um breaks TM1.a when the cell
+is checked alone. Rows flip as in the kit's standard-cell rows, so that two rows
+share each VCC and VEE rail. The generator in ``gen/template.tcl`` and
+``gen/stack.tcl`` draws the template, and every position below follows from the
+kit's rule table and the devices' true outlines, so a change of rule or device
+size moves it.
+
+Rails and pins
+--------------
+
+============================ =========== ===================================================
+Item                         Layer       Position
+============================ =========== ===================================================
+VCC rail                     Metal1      1.68 um wide, centred on the top edge
+VEE rail                     Metal1      1.68 um wide, centred on the bottom edge
+VCC and VEE upper rails      TopMetal1   2.52 um wide, centred on the same edges
+VBIAS rail                   Metal3      0.42 um wide, centred 2.94 um above the bottom edge
+signal pins                  Metal2      vertical, on the 0.48 um grid, true pin on the left
+true and complement pins     Metal2      0.96 um between centres
+============================ =========== ===================================================
+
+The LEF gives each rail's Metal1 and TopMetal1 and the Metal2 to Metal5 pads of
+its stacks to the rail's pin, with SHAPE ABUTMENT. VBIAS is an ordinary signal
+pin on its Metal3 rail, which joins by abutment along a row. All other metal of
+a cell, the devices' own included, is an obstruction.
+
+Via stacks
+----------
+
+A row's current runs in the TopMetal1 rails. Each cell joins its Metal1 rails to
+them through stacks of Via1 to Via4 and TopVia1 that lie within 1.26 um of the
+top and bottom edges and stand next to the devices that draw the current. The
+generator sizes each stack for the cell's supply current at the hot point,
+3.15 V with VBE taken at 125 C and the resistors at their low corner. Each cut
+carries at most its budget at 125 C, which is half of the process
+specification's figure for 105 C.
+
+============ ============================
+Cut          Budget at 125 C
+============ ============================
+Cont         0.15 mA
+Via1 to Via4 0.2 mA
+TopVia1      0.7 mA
+============ ============================
+
+Every cut lies at least half its spacing rule from the top and bottom edges, so
+that the stacks of flipped rows keep their spacing. A TopVia1 cut also keeps
+0.42 um from each side edge (TV1.d), because the sign-off checks each cell
+alone, where its rails end at its sides. The Metal2 to Metal5 pads face the
+edges with their 0.01 um enclosure side, and the Metal5 pad keeps TV1.c's
+0.1 um around each TopVia1 cut.
+
+Via1 to Via4 arrays take the wide spacing of V1.b1 and Vn.b1 (0.29 um) where an
+array has more than three rows and more than three columns, and also where the
+metal around it is at least 1.52 um wide, the width that holds four cuts at
+0.22 um with 0.05 um end caps. The Metal1 rails are 1.68 um wide, so every rail
+stack uses the wide spacing.
+
+Device rows and substrate ties
+------------------------------
+
+A ptap1 strip tied to VEE runs under the VEE rail along the full width of the
+cell, centred on the edge so that flipped rows share it. A second strip runs
+between the two device rows and joins VEE through Metal1 inside the cell. Both
+strips reach the side edges, and gsk_fill_1 will close them at the ends of a
+row. Their contacts keep at least 0.09 um from each side edge, so that contacts
+across a joint are at least 0.18 um apart (Cnt.b). The schematic writer places
+the kit's ptap1 symbol for each strip.
+
+The lower row holds one npn13G2 above the bottom strip, and the upper row takes
+the rest of the height. Two devices keep 0.42 um between their outlines, the
+largest of the SalBlock, pSD, EXTBlock, Activ and GatPoly spacings, and a device
+keeps half that from each cell edge. The outlines come from the KLayout device
+script, because Magic's extents of a read-only PCell miss pSD, EXTBlock and
+SalBlock.
+
+============================ ==================
+Band                         Height above the
+                             bottom edge (um)
+============================ ==================
+bottom strip, Activ          -0.30 to 0.30
+lower device row             0.75 to 7.86
+middle strip, Activ          8.31 to 8.91
+upper device row             9.36 to 24.99
+============================ ==================
+
+The bands were printed by ``template::rows`` for the npn13G2 outline of 7.11 um
+that the device script measured on the kit under ``PDK_ROOT``.
+
+gsk_bias_1
+----------
+
+The bias cell sets the tail current of every cell that shares its VBIAS net. A
+reference current flows from VCC through RREF into the diode-connected npn13G2
+Qref, whose emitter returns to VEE through REREF. Qref's base and collector are
+the VBIAS output. Every tail is an npn13G2 with its base on VBIAS and an emitter
+resistor to VEE, so it mirrors the reference in the ratio of REREF to its own
+emitter resistor.
+
+============ ============================================ =====================
+Device       Kit device and size                          Nets
+============ ============================================ =====================
+Qref         npn13G2, Nx = 2                              VBIAS, VBIAS, emitter
+RREF         two rppd in series, each 6.0 um by 10.44 um  VCC to VBIAS
+REREF        rppd, 6.0 um by 2.85 um                      emitter to VEE
+============ ============================================ =====================
+
+The resistors are 6 um wide so that the contact bars of their heads carry the
+hot reference current within the contact budget. RREF is folded into two
+segments because it does not fit the upper row in one piece. The segments join
+at their lower heads through Metal1 and Metal2 side by side, and a Metal2 band
+carries the reference node from the upper head of the second segment down to
+Qref and to the VBIAS rail.
+
+============ ================
+Port         Direction
+============ ================
+VCC          supply
+VEE          ground
+VBIAS        output, Metal3
+============ ================
+
+The cell is 35 sites wide, 16.80 um by 25.20 um, with an area of 423.36 um2 as
+the sign-off's lvs check reports it in ``signoff run signoff/goskein.toml``.
