@@ -45,22 +45,8 @@ proc topology::bias::netlist {set} {
     return $nets
 }
 
-# supply current at the hot 3.15 V point: VBE taken at 125 C, resistors at their low corner
 proc topology::bias::hot_current {set} {
-    set total [resistance [dict get $set reref]]
-    set rref [dict get $set rref]
-    set total [expr {$total + [segments $set] * [resistance $rref]}]
-    return [expr {($template::hot_vcc - 0.795) / (0.9 * $total) * 1000.0}]
-}
-
-# model value: sheet resistance times squares plus the end resistance of both heads
-proc topology::bias::resistance {resistor} {
-    set type [dict get $resistor type]
-    set w [dict get $resistor w]
-    set l [dict get $resistor l]
-    set sheet [rules::kit_stated ${type}G2_rspec]
-    set ends [rules::kit_stated ${type}_rzspec]
-    return [expr {$sheet * $l / $w + 2.0 * $ends / ($w * 1e-6) / 2.0}]
+    return [template::reference_current $set]
 }
 
 proc topology::bias::check {cell set} {
@@ -133,75 +119,33 @@ proc topology::bias::draw {set rows} {
     incr bridge_cuts [draw::cut_array via1 [expr {$a1x0 + $inset}] [expr {$bridge_bottom + $inset}] \
         [expr {$a1x1 - $inset}] [expr {$a2y1 - $inset}] rref_1]
     set carried [expr {$bridge_height * ([template::budget metal1] + [template::budget metal2])}]
-    require "RREF bridge" $carried $current
-    require "RREF bridge Via1" [expr {$bridge_cuts * [template::budget via]}] $current
+    route::require bias "RREF bridge" $carried $current
+    route::require bias "RREF bridge Via1" [expr {$bridge_cuts * [template::budget via]}] $current
 
     # reference node: Metal2 over the upper head of the second segment, then a band down to Qref
     draw::rect metal2 $b2x0 $b2y0 $b2x1 $b2y1 VBIAS
     set head_cuts [draw::cut_array via1 [expr {$b2x0 + $inset}] $b2y0 [expr {$b2x1 - $inset}] $b2y1 \
         VBIAS]
-    require "RREF head Via1" [expr {$head_cuts * [template::budget via]}] $current
+    route::require bias "RREF head Via1" [expr {$head_cuts * [template::budget via]}] $current
 
-    lassign [draw::terminal qref C] - cx0 cy0 cx1 cy1
-    lassign [draw::terminal qref B] - qbx0 qby0 qbx1 qby1
-    set pad_top [template::up [expr {$cy0 + 2 * [rules::get V1_a] + [rules::get V1_b1] + 2 * $inset + 0.1}]]
-    draw::rect metal1 $cx0 $cy0 $cx1 $pad_top VBIAS
+    set pad [route::collector_pad qref VBIAS]
+    lassign $pad - cy0 cx1 pad_top
     draw::rect metal2 $band_x0 $cy0 $cx1 $pad_top VBIAS
-    set pad_cuts [draw::cut_array via1 [expr {$cx0 + $inset}] [expr {$cy0 + $inset}] \
-        [expr {$cx1 - $inset}] [expr {$pad_top - $inset}] VBIAS]
-    require "Qref collector Via1" [expr {$pad_cuts * [template::budget via]}] $current
-    set vbias0 [expr {$template::vbias_centre - $template::vbias_width / 2.0}]
-    set vbias1 [expr {$template::vbias_centre + $template::vbias_width / 2.0}]
+    set pad_cuts [route::via1_on $pad VBIAS]
+    route::require bias "Qref collector Via1" [expr {$pad_cuts * [template::budget via]}] $current
+    lassign [route::vbias_band] vbias0
     draw::rect metal2 $band_x0 $vbias0 $band_x1 $b2y1 VBIAS
 
     # diode: the base bar reaches left under the band, Via1 and Via2 up to the VBIAS rail
-    draw::rect metal1 $band_x0 $qby0 $qbx1 $qby1 VBIAS
-    draw::cut_array via1 [expr {$band_x0 + $inset}] $qby0 [expr {$band_x1 - $inset}] $qby1 VBIAS
-    draw::cut_array via2 [expr {$band_x0 + $inset}] $vbias0 [expr {$band_x1 - $inset}] $vbias1 VBIAS
-    draw::pin_rect metal3 0 $vbias0 $width $vbias1 VBIAS
-    draw::label VBIAS metal3 0 $vbias0 $width $vbias1
+    route::base_to_vbias qref $band_x0 $band_x1
 
-    # emitter to REREF: a Metal2 strap tall enough for the current
-    lassign [draw::terminal qref E] - ex0 ey0 ex1 ey1
-    lassign [draw::terminal reref B] - rbx0 rby0 rbx1 rby1
+    # emitter to REREF, REREF into the VEE rail
     set strap_x [template::up [expr {$band_x1 + 2 * $metal2_space}]]
-    set strap_bottom [template::grid [expr {$ey1 - $band}]]
-    draw::rect metal2 $strap_x $strap_bottom $rbx1 $ey1 emitter
-    set emitter_cuts [draw::cut_array via1 [expr {$rbx0 + $inset}] $rby0 [expr {$rbx1 - $inset}] $rby1 emitter]
-    require "REREF head Via1" [expr {$emitter_cuts * [template::budget via]}] $current
+    route::emitter_to_head bias qref reref B $strap_x emitter $current
+    route::head_to_rail reref A VEE
 
-    # REREF into the VEE rail
-    lassign [draw::terminal reref A] - rax0 ray0 rax1 ray1
-    draw::rect metal1 $rax0 0 $rax1 $ray1 VEE
-
-    # rails, stacks and strips
-    stack::rails $width
-    set bottom_strip [expr {$template::strip_activ / 2.0}]
-    stack::strip $width [expr {-$bottom_strip}] $bottom_strip
-    stack::strip $width [dict get $rows middle_bottom] [dict get $rows middle_top]
-    lassign [draw::outline qref] - - qx1
-    set tie_x0 [template::up [expr {$qx1 + ($gap - 0.3) / 2.0}]]
-    draw::rect metal1 $tie_x0 0 [expr {$tie_x0 + 0.3}] [dict get $rows middle_top] VEE
-    stack::place top VCC [expr {($a1x0 + $a1x1) / 2.0}] $current $width
-    stack::place bottom VEE [expr {($rax0 + $rax1) / 2.0}] $current $width
-    set rail [expr {$template::rail_metal1 / 2.0}]
-    draw::label VCC metal1 0 [expr {$template::height - $rail}] $width $template::height
-    draw::label VEE metal1 0 0 $width $rail
+    lassign [draw::terminal reref A] - rax0 - rax1
+    route::frame $width $rows [route::tie_after qref] [expr {($a1x0 + $a1x1) / 2.0}] \
+        [expr {($rax0 + $rax1) / 2.0}] $current
     return $width
-}
-
-proc topology::bias::require {what capacity current} {
-    if {$capacity < $current - 1e-9} {
-        error "bias: $what carries [format %.2f $capacity] mA at its budget, below the hot [format %.2f $current] mA"
-    }
-}
-
-# the two ptap1 strips, each a device in the schematic as the kit's LVS extracts them
-proc topology::bias::strips {set} {
-    return [list [list strip_bottom ptap1 [dict create w 1.0 l $template::strip_activ]] \
-        [list strip_middle ptap1 [dict create w 1.0 l $template::strip_activ]]]
-}
-
-proc topology::bias::strip_wiring {set} {
-    return [list [list strip_bottom {P VEE M sub}] [list strip_middle {P VEE M sub}]]
 }

@@ -133,8 +133,8 @@ proc cell_views {out cell path set} {
     set devices [topology::${topology}::devices $set]
     set wiring [topology::${topology}::netlist $set]
     set ports [set topology::${topology}::ports]
-    lappend devices {*}[topology::${topology}::strips $set]
-    lappend wiring {*}[topology::${topology}::strip_wiring $set]
+    lappend devices {*}[devices::strips]
+    lappend wiring {*}[devices::strip_wiring]
     schematic::write [file join $out xschem $cell.sch] $cell $devices [dict create {*}[join $wiring]] $ports
     schematic::write_symbol [file join $out xschem $cell.sym] $cell $ports
     say $cell "schematic written"

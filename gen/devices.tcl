@@ -29,3 +29,13 @@ proc devices::line {device} {
     }
     return "$name $kind w=[format %.3f [dict get $values w]]u l=[format %.3f [dict get $values l]]u"
 }
+
+# the two ptap1 strips of every row cell, devices of the schematic as the kit's LVS extracts them
+proc devices::strips {} {
+    set size [dict create w 1.0 l $template::strip_activ]
+    return [list [list strip_bottom ptap1 $size] [list strip_middle ptap1 $size]]
+}
+
+proc devices::strip_wiring {} {
+    return [list [list strip_bottom {P VEE M sub}] [list strip_middle {P VEE M sub}]]
+}

@@ -2,7 +2,7 @@
 # build folder in GSK_CELL, GSK_SET and GSK_OUT
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {rules params template devices draw stack lef schematic} {
+foreach file {rules params template devices draw stack route lef schematic} {
     source [file join $root gen $file.tcl]
 }
 

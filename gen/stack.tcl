@@ -92,19 +92,23 @@ proc stack::place {edge net x current width} {
     return [list [expr {$rows * $columns}] $top_needed $x0 $x1]
 }
 
-# ptap strips: one centred on the VEE edge, one between the device rows
+# ptap strips: one centred on the VEE edge, one between the device rows. One contact
+# sits in the middle of every site, so that strips of any two cells coincide where
+# flipped rows share them.
 proc stack::strip {width y0 y1} {
     set size [rules::get Cnt_a]
     set space [rules::get Cnt_b]
-    set inset [template::up [expr {$space / 2.0}]]
-    set pitch [expr {$size + $space}]
+    set site $template::site
+    set inset [expr {($site - $size) / 2.0}]
+    if {$site - $size < $space - 1e-9 || $inset < $space / 2.0 - 1e-9} {
+        error "stack: a contact in every [format %.2f $site] um site breaks Cnt.b"
+    }
     draw::rect ptap 0 $y0 $width $y1 VEE
     draw::pin_rect metal1 0 $y0 $width $y1 VEE
-    set count [expr {int(floor(($width - 2 * $inset + $space) / $pitch + 1e-6))}]
-    set left [template::grid [expr {($width - $count * $pitch + $space) / 2.0}]]
+    set count [expr {int(round($width / $site))}]
     set y [template::grid [expr {($y0 + $y1 - $size) / 2.0}]]
     for {set column 0} {$column < $count} {incr column} {
-        draw::cut cont [expr {$left + $column * $pitch}] $y VEE
+        draw::cut cont [template::grid [expr {$column * $site + $inset}]] $y VEE
     }
     return $count
 }

@@ -12,6 +12,7 @@ namespace eval template {
     variable pin_pitch 0.96
     variable strip_activ 0.60
     variable hot_vcc 3.15
+    variable hot_vbe 0.795
 }
 
 # snap to the 5 nm grid that Magic and the kit share
@@ -81,4 +82,27 @@ proc template::budget {item} {
 
 proc template::cuts_for {current item} {
     return [expr {max(1, int(ceil($current / [budget $item] - 1e-9)))}]
+}
+
+# model value: sheet resistance times squares plus the end resistance of both heads, in ohm
+proc template::resistance {resistor} {
+    set type [dict get $resistor type]
+    set w [dict get $resistor w]
+    set l [dict get $resistor l]
+    set sheet [rules::kit_stated ${type}G2_rspec]
+    set ends [rules::kit_stated ${type}_rzspec]
+    return [expr {$sheet * $l / $w + $ends / ($w * 1e-6)}]
+}
+
+# the bias cell's reference current at the hot point, 3.15 V with VBE taken at 125 C, in mA
+proc template::reference_current {bias} {
+    set rref [dict get $bias rref]
+    set segments [expr {[dict exists $rref segments] ? [dict get $rref segments] : 1}]
+    set total [expr {[resistance [dict get $bias reref]] + $segments * [resistance $rref]}]
+    return [expr {($template::hot_vcc - $template::hot_vbe) / $total * 1000.0}]
+}
+
+# a tail's current at the hot point, mirrored from the bias cell in the ratio REREF to RE
+proc template::tail_current {bias re} {
+    return [expr {[reference_current $bias] * [resistance [dict get $bias reref]] / [resistance $re]}]
 }
