@@ -1,6 +1,6 @@
 TCLSH ?= tclsh
 
-.PHONY: all cells views rule-study test signoff
+.PHONY: all cells views lvs-klayout rule-study test signoff
 
 all: cells
 
@@ -11,6 +11,9 @@ cells:
 views: cells
 	cp build/lef/*.lef lef/
 	cp build/xschem/*.sch build/xschem/*.sym xschem/
+
+lvs-klayout:
+	$(TCLSH) gen/lvs_klayout.tcl
 
 rule-study:
 	$(TCLSH) gen/rule_study.tcl

@@ -12,6 +12,7 @@ import pya  # noqa: E402
 
 KINDS = {"npn13G2", "rppd", "rhigh", "rsil"}
 TERMINAL_TEXTS = {"C", "B", "E"}
+LABEL_CELL = "ptap1_label"
 
 
 def fail(message):
@@ -118,6 +119,11 @@ def main():
     for cell in list(layout.each_cell()):
         if cell.name not in {name for name, _, _ in devices}:
             layout.delete_cell(cell.cell_index())
+
+    # The kit's KLayout LVS reads a ptap1 only where a text "sub!" on TEXT lies on the
+    # strip. Magic writes no text on that layer, so the label comes in as a cell of its own.
+    label = layout.create_cell(LABEL_CELL)
+    label.shapes(layout.layer(63, 0)).insert(pya.Text("sub!", pya.Trans()))
     layout.write(os.path.join(folder, "devices.gds"))
     with open(os.path.join(folder, "table.tsv"), "w") as handle:
         handle.write("# written by devices/draw_devices.py from list.tsv\n")

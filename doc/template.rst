@@ -20,8 +20,8 @@ VCC rail                     Metal1      1.68 um wide, centred on the top edge
 VEE rail                     Metal1      1.68 um wide, centred on the bottom edge
 VCC and VEE upper rails      TopMetal1   2.52 um wide, centred on the same edges
 VBIAS rail                   Metal3      0.42 um wide, centred 2.94 um above the bottom edge
-signal pins                  Metal2      vertical, on the 0.48 um grid, true pin on the left
-true and complement pins     Metal2      0.96 um between centres
+signal pins                  Metal2      vertical, centred half a site from a site edge
+true and complement pins     Metal2      0.96 um between centres, true pin left
 ============================ =========== ===================================================
 
 The LEF gives each rail's Metal1 and TopMetal1 and the Metal2 to Metal5 pads of
@@ -68,9 +68,18 @@ A ptap1 strip tied to VEE runs under the VEE rail along the full width of the
 cell, centred on the edge so that flipped rows share it. A second strip runs
 between the two device rows and joins VEE through Metal1 inside the cell. Both
 strips reach the side edges, and gsk_fill_1 will close them at the ends of a
-row. Their contacts keep at least 0.09 um from each side edge, so that contacts
-across a joint are at least 0.18 um apart (Cnt.b). The schematic writer places
-the kit's ptap1 symbol for each strip.
+row. One contact stands in the middle of every site, 0.16 um from the site's
+edges, so that the strips of any two cells coincide where flipped rows share
+them and contacts across a joint are 0.32 um apart (Cnt.b asks for 0.18 um).
+
+The schematic writer places the kit's ptap1 symbol for each strip, as long as
+the cell is wide and 0.50 um high. The kit's KLayout LVS reads a ptap1 only
+where a text "sub!" lies on the strip's Substrate marker, and Magic writes no
+text on that layer, so the device script draws the text into a cell of its own,
+ptap1_label, which the generator places on each strip. The strips are 0.50 um
+high because the kit's ptap1 symbol prints its area to four significant digits
+and the deck compares it exactly. The area of a strip 0.48 um times n wide then
+prints without rounding.
 
 The lower row holds one npn13G2 above the bottom strip, and the upper row takes
 the rest of the height. Two devices keep 0.42 um between their outlines, the
@@ -83,10 +92,10 @@ SalBlock.
 Band                         Height above the
                              bottom edge (um)
 ============================ ==================
-bottom strip, Activ          -0.30 to 0.30
-lower device row             0.75 to 7.86
-middle strip, Activ          8.31 to 8.91
-upper device row             9.36 to 24.99
+bottom strip, Activ          -0.25 to 0.25
+lower device row             0.70 to 7.81
+middle strip, Activ          8.26 to 8.76
+upper device row             9.21 to 24.99
 ============================ ==================
 
 The bands were printed by ``template::rows`` for the npn13G2 outline of 7.11 um
@@ -125,5 +134,55 @@ VEE          ground
 VBIAS        output, Metal3
 ============ ================
 
-The cell is 35 sites wide, 16.80 um by 25.20 um, with an area of 423.36 um2 as
-the sign-off's lvs check reports it in ``signoff run signoff/goskein.toml``.
+gsk_buf_1 and gsk_buf_2
+-----------------------
+
+The buffer has one pair, Q1 on A and Q2 on A_N, driven at level 1 with its
+collectors on the loads RL. A diode-connected npn13G2, QD, between the pair's
+emitters and the tail takes up the second VBE, so that the pair's off device
+sees one VBE. The tail QT has its base on VBIAS and its emitter resistor RE to
+VEE. Y is Q2's collector and Y_N is Q1's.
+
+========== ====================== ====================== =================
+Device     gsk_buf_1              gsk_buf_2              Nets
+========== ====================== ====================== =================
+Q1, Q2     npn13G2, Nx = 1        npn13G2, Nx = 2        Y_N, A / Y, A_N
+QD         npn13G2, Nx = 1        npn13G2, Nx = 2        pair to tail
+QT         npn13G2, Nx = 1        npn13G2, Nx = 2        tail, VBIAS
+RL         rppd, 3.0 by 3.20 um   rppd, 6.0 by 3.20 um   VCC to Y, Y_N
+RE         rppd, 3.0 by 2.85 um   rppd, 6.0 by 2.85 um   emitter to VEE
+========== ====================== ====================== =================
+
+RL is 300 ohm and RE 270 ohm in gsk_buf_1, so that the tail mirrors half of
+the bias cell's reference current, 1.0 mA, and the swing is 300 mV. gsk_buf_2
+halves both resistors by doubling their width and doubles every emitter count,
+for a 2.0 mA tail at the same current density.
+
+The lower row holds QD, QT and RE, and the upper row the pair with each load
+above its own device. The pair's emitters join on Metal2 and drop straight onto
+QD's collector. QD's emitter reaches QT's collector over Metal3, above the VBIAS
+rail, and QT's base reaches the VBIAS rail through a Via1 and Via2 stack left of
+its emitter. The signal pins sit on Metal2 tracks in the middle of the cell,
+the true pin left of its complement. Y and Y_N cross over on Metal1 between the
+pair and the loads.
+
+======= ========= ===================
+Port    Direction Level
+======= ========= ===================
+A, A_N  input     level 1
+Y, Y_N  output    level 1
+VBIAS   input     from gsk_bias_1
+VCC     supply
+VEE     ground
+======= ========= ===================
+
+================ ========== ============
+Cell             Sites      Area (um2)
+================ ========== ============
+gsk_bias_1       34         411.26
+gsk_buf_1        38         459.65
+gsk_buf_2        52         628.99
+================ ========== ============
+
+The areas are those that the sign-off's lvs check reports in
+``signoff run signoff/goskein.toml``.

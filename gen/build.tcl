@@ -129,17 +129,6 @@ proc build {out cells override} {
 
 proc cell_views {out cell path set} {
     global root
-    set topology [dict get $set topology]
-    set devices [topology::${topology}::devices $set]
-    set wiring [topology::${topology}::netlist $set]
-    set ports [set topology::${topology}::ports]
-    lappend devices {*}[devices::strips]
-    lappend wiring {*}[devices::strip_wiring]
-    schematic::write [file join $out xschem $cell.sch] $cell $devices [dict create {*}[join $wiring]] $ports
-    schematic::write_symbol [file join $out xschem $cell.sym] $cell $ports
-    say $cell "schematic written"
-
-    set env(GSK_CELL) $cell
     set ::env(GSK_CELL) $cell
     set ::env(GSK_SET) [file normalize $path]
     set ::env(GSK_OUT) [file normalize $out]
@@ -157,7 +146,7 @@ proc cell_views {out cell path set} {
     if {$outcome ne "done"} {
         error "layout $outcome"
     }
-    say $cell "layout and LEF written"
+    say $cell "layout, LEF and schematic written"
     netlist $out $cell
     say $cell "netlist written"
 }

@@ -31,8 +31,8 @@ proc devices::line {device} {
 }
 
 # the two ptap1 strips of every row cell, devices of the schematic as the kit's LVS extracts them
-proc devices::strips {} {
-    set size [dict create w 1.0 l $template::strip_activ]
+proc devices::strips {width} {
+    set size [dict create w $width l $template::strip_activ]
     return [list [list strip_bottom ptap1 $size] [list strip_middle ptap1 $size]]
 }
 

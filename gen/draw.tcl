@@ -192,6 +192,12 @@ proc draw::place {instance device x y} {
     return [list $ox $oy]
 }
 
+# place a cell by its origin, for cells that the device table does not hold
+proc draw::place_at {instance cell x y} {
+    variable placed
+    lappend placed [list $instance $cell $x $y]
+}
+
 # a placed device's terminal in cell coordinates, as {layer x0 y0 x1 y1}
 proc draw::terminal {instance name} {
     variable placed

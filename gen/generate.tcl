@@ -33,7 +33,16 @@ proc generate {cell path out} {
     draw::commit $cell
     magic::select top cell
     magic::gds write [file join $out gds $cell.gds]
-    lef::write [file join $out lef $cell.lef] $cell $width [set topology::${topology}::ports]
+    set ports [set topology::${topology}::ports]
+    lef::write [file join $out lef $cell.lef] $cell $width $ports
+
+    # schematic from the parameter set; only the strips' length follows the cell's width
+    set devices [topology::${topology}::devices $set]
+    set wiring [topology::${topology}::netlist $set]
+    lappend devices {*}[devices::strips $width]
+    lappend wiring {*}[devices::strip_wiring]
+    schematic::write [file join $out xschem $cell.sch] $cell $devices [dict create {*}[join $wiring]] $ports
+    schematic::write_symbol [file join $out xschem $cell.sym] $cell $ports
     puts "generate: $cell [format %.2f $width] x [format %.2f $template::height] um"
 }
 

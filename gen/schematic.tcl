@@ -24,7 +24,8 @@ proc schematic::properties {kind instance values} {
             return "name=R$instance model=ptap1 spiceprefix=X w=[um [dict get $values w]] l=[um [dict get $values l]]"
         }
         default {
-            return "name=R$instance w=[um [dict get $values w]] l=[um [dict get $values l]] model=$kind body=sub! spiceprefix=X b=0 m=1"
+            set value [format %.4g [template::resistance [dict merge $values [list type $kind]]]]
+            return "name=R$instance w=[um [dict get $values w]] l=[um [dict get $values l]] model=$kind body=sub spiceprefix=X b=0 m=1 value=$value"
         }
     }
 }

@@ -110,5 +110,7 @@ proc stack::strip {width y0 y1} {
     for {set column 0} {$column < $count} {incr column} {
         draw::cut cont [template::grid [expr {$column * $site + $inset}]] $y VEE
     }
+    draw::place_at strip_label_[llength $draw::placed] ptap1_label \
+        [template::grid [expr {$width / 2.0}]] [template::grid [expr {($y0 + $y1) / 2.0}]]
     return $count
 }

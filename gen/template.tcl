@@ -10,7 +10,7 @@ namespace eval template {
     variable vbias_centre 2.94
     variable vbias_width 0.42
     variable pin_pitch 0.96
-    variable strip_activ 0.60
+    variable strip_activ 0.50
     variable hot_vcc 3.15
     variable hot_vbe 0.795
 }
@@ -84,14 +84,16 @@ proc template::cuts_for {current item} {
     return [expr {max(1, int(ceil($current / [budget $item] - 1e-9)))}]
 }
 
-# model value: sheet resistance times squares plus the end resistance of both heads, in ohm
+# model value in ohm: sheet resistance times squares of the effective width, plus the
+# end resistance of both heads, as the kit's schematic symbols compute it
 proc template::resistance {resistor} {
     set type [dict get $resistor type]
     set w [dict get $resistor w]
     set l [dict get $resistor l]
     set sheet [rules::kit_stated ${type}G2_rspec]
     set ends [rules::kit_stated ${type}_rzspec]
-    return [expr {$sheet * $l / $w + $ends / ($w * 1e-6)}]
+    set effective [expr {$w + [rules::kit ${type}G2_lwd]}]
+    return [expr {$sheet * $l / $effective + 2.0 * $ends / ($w * 1e-6)}]
 }
 
 # the bias cell's reference current at the hot point, 3.15 V with VBE taken at 125 C, in mA

@@ -1,0 +1,166 @@
+#!/usr/bin/env tclsh
+# tclsh gen/lvs_klayout.tcl ?--out DIR? ?CELL ...?
+
+namespace eval lvs {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+proc lvs::deck {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "lvs: PDK_ROOT is not set"
+    }
+    set path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech lvs run_lvs.py]
+    if {![file exists $path]} {
+        error "lvs: the kit's run_lvs.py is not at $path"
+    }
+    return $path
+}
+
+proc lvs::python {} {
+    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
+        return $::env(PYTHON_EXE)
+    }
+    return python3
+}
+
+# the outcome line of run_lvs.py: match, mismatch, or an error for anything else
+proc lvs::outcome {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {Outcome\s*\|\s*Comparison mode:\s*(\S+)\s*\(([^)]*)\)} $line -> word reason]} {
+            lappend found [list $word $reason]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "lvs: found [llength $found] outcome lines in the report, expected one"
+    }
+    lassign [lindex $found 0] word reason
+    if {$word eq "PASS" && $reason eq "netlists match"} {
+        return match
+    }
+    if {$word eq "FAIL" && $reason eq "netlists do not match"} {
+        return mismatch
+    }
+    error "lvs: cannot read the outcome '$word ($reason)'"
+}
+
+# run the kit's deck on one cell; returns match or mismatch
+proc lvs::compare {cell gds netlist folder} {
+    foreach {what path} [list layout $gds netlist $netlist] {
+        if {![file exists $path]} {
+            error "lvs: $cell: the $what $path is missing"
+        }
+    }
+    file delete -force $folder
+    file mkdir $folder
+    set deck [deck]
+    set code [catch {exec [python] $deck --layout=[file normalize $gds] --netlist=[file normalize $netlist] \
+        --run_dir=[file normalize $folder] --topcell=$cell 2>@1} output]
+    set handle [open [file join $folder run.txt] w]
+    puts $handle $output
+    close $handle
+    if {![file exists [file join $folder $cell.lvsdb]]} {
+        error "lvs: $cell: the deck wrote no $cell.lvsdb (exit [expr {$code ? "non-zero" : 0}])"
+    }
+    return [outcome $output]
+}
+
+# The kit's npn13G2 symbol writes its emitter count as m= in the LVS netlist, while the
+# kit's deck extracts Nx and m apart. The stand-in writes the count as the deck reads it.
+proc lvs::emitter_count_as_nx {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^(Q\S*\s.*\snpn13G2\s.*)\sm=(\d+)\s*$} $line -> head count]} {
+            set line "$head Nx=$count m=1"
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+# rows library:lvs_klayout:CELL of signoff/pending, which must give a 'tool:' reason
+proc lvs::listed {path} {
+    set rows [dict create]
+    if {![file exists $path]} {
+        return $rows
+    }
+    set handle [open $path r]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^library:lvs_klayout:(\S+)\s+(.*)$} $line -> cell reason]} {
+            if {![string match "tool:*" $reason]} {
+                error "lvs: the pending row of $cell does not start its reason with 'tool:'"
+            }
+            dict set rows $cell $reason
+        }
+    }
+    close $handle
+    return $rows
+}
+
+proc lvs::run {out cells} {
+    variable root
+    set listed [listed [file join $root signoff pending]]
+    set matched 0
+    set failed 0
+    set misses 0
+    foreach cell $cells {
+        set gds [file join $out gds $cell.gds]
+        set netlist [file join $out netlist $cell.spice]
+        set folder [file join $out lvs_klayout $cell]
+        if {[catch {compare $cell $gds $netlist $folder} result]} {
+            puts "FAIL  $cell: $result"
+            incr failed
+            continue
+        }
+        if {$result eq "match" && [dict exists $listed $cell]} {
+            puts "FAIL  $cell: matches, so its pending row must go"
+            incr failed
+        } elseif {$result eq "match"} {
+            puts "PASS  $cell: netlists match"
+            incr matched
+        } elseif {![dict exists $listed $cell]} {
+            puts "FAIL  $cell: netlists do not match; see $folder"
+            incr failed
+        } else {
+            set handle [open $netlist r]
+            set text [emitter_count_as_nx [read $handle]]
+            close $handle
+            set stand_in [file join $out lvs_klayout $cell.nx.spice]
+            set handle [open $stand_in w]
+            puts $handle $text
+            close $handle
+            if {[catch {compare $cell $gds $stand_in ${folder}_nx} second] || $second ne "match"} {
+                puts "FAIL  $cell: listed, and the stand-in with Nx written out does not match either"
+                incr failed
+            } else {
+                puts "MISS  $cell: [dict get $listed $cell]; the stand-in with Nx written out matches"
+                incr misses
+            }
+        }
+    }
+    puts "lvs-klayout: $matched matched, $failed failed, $misses listed"
+    return $failed
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set out [file join $lvs::root build]
+    set cells {}
+    for {set index 0} {$index < [llength $argv]} {incr index} {
+        set word [lindex $argv $index]
+        if {$word eq "--out"} {
+            set out [file normalize [lindex $argv [incr index]]]
+        } else {
+            lappend cells $word
+        }
+    }
+    if {![llength $cells]} {
+        foreach path [lsort [glob -nocomplain [file join $lvs::root params *.tcl]]] {
+            lappend cells [file rootname [file tail $path]]
+        }
+    }
+    if {[catch {lvs::run $out $cells} failed]} {
+        puts stderr $failed
+        exit 1
+    }
+    exit [expr {$failed > 0}]
+}

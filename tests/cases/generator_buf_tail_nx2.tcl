@@ -1,0 +1,9 @@
+topology buf
+drive 1
+
+# gsk_buf_1 with a tail of two emitters
+pair {nx 1}
+diode {nx 1}
+tail {nx 2}
+rl {type rppd w 3.0 l 3.20}
+re {type rppd w 3.0 l 2.85}

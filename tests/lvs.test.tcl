@@ -1,0 +1,69 @@
+source gen/lvs_klayout.tcl
+
+proc read_case {name} {
+    set handle [open [case_path $name] r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+test lvs_outcome_match {
+    expect_equal match [lvs::outcome [read_case lvs_report_match.txt]] outcome
+}
+
+test lvs_outcome_mismatch {
+    expect_equal mismatch [lvs::outcome [read_case lvs_report_mismatch.txt]] outcome
+}
+
+test lvs_report_without_outcome_fails {
+    expect_error "*found 0 outcome lines*" {lvs::outcome [read_case lvs_report_no_outcome.txt]}
+}
+
+test lvs_report_with_two_outcomes_fails {
+    expect_error "*found 2 outcome lines*" {lvs::outcome [read_case lvs_report_two_outcomes.txt]}
+}
+
+test lvs_unknown_outcome_fails {
+    expect_error "*cannot read the outcome 'SKIPPED*" {lvs::outcome [read_case lvs_report_unknown.txt]}
+}
+
+test lvs_pending_row_needs_tool_reason {
+    expect_error "*does not start its reason with 'tool:'*" {lvs::listed [case_path lvs_pending_without_tool.txt]}
+}
+
+test lvs_stand_in_writes_nx {
+    set text "QQ1 c b e sub npn13G2 le=900e-9 we=70.0n m=2\nRR1 a b 300 \$SUB=sub \$\[rppd\] w=3e-6 l=3e-6 b=0 m=1"
+    set lines [split [lvs::emitter_count_as_nx $text] \n]
+    expect_equal "QQ1 c b e sub npn13G2 le=900e-9 we=70.0n Nx=2 m=1" [lindex $lines 0] "npn line"
+    expect_equal "RR1 a b 300 \$SUB=sub \$\[rppd\] w=3e-6 l=3e-6 b=0 m=1" [lindex $lines 1] "rppd line"
+}
+
+# the built buffer matches, and the same netlist with two nets exchanged does not
+test lvs_exchanged_nets_fail {
+    set out [file join $root build tests lvs]
+    file delete -force $out
+    exec tclsh [file join $root gen build.tcl] --out $out gsk_buf_1
+    set netlist [file join $out netlist gsk_buf_1.spice]
+    expect_equal match [lvs::compare gsk_buf_1 [file join $out gds gsk_buf_1.gds] $netlist \
+        [file join $out lvs_klayout plain]] "built netlist"
+    set handle [open $netlist r]
+    set text [read $handle]
+    close $handle
+    set swapped [regsub {(QQqt) tail VBIAS emitter } $text {\1 emitter VBIAS tail }]
+    if {$swapped eq $text} {
+        error "the tail's line was not found in the netlist"
+    }
+    set path [file join $out netlist swapped.spice]
+    set handle [open $path w]
+    puts $handle $swapped
+    close $handle
+    expect_equal mismatch [lvs::compare gsk_buf_1 [file join $out gds gsk_buf_1.gds] $path \
+        [file join $out lvs_klayout swapped]] "exchanged netlist"
+}
+
+test lvs_missing_gds_fails {
+    expect_error "*the layout * is missing*" {
+        lvs::compare gsk_buf_1 [file join $root build tests no_such.gds] [case_path lvs_report_match.txt] \
+            [file join $root build tests lvs_missing]
+    }
+}
