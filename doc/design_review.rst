@@ -12,10 +12,10 @@ are DR-1 to DR-21 of the Design review of the architecture, and the fixes in the
 tables are those now in the architecture.
 
 Each row gives a finding's id and severity, the failing case and its fix in
-brief, and where the project covers it now. The generator draws gsk_bias_1 only.
-The sign-off checks named in the tables belong to ``signoff run
-signoff/goskein.toml``, which runs drc, abutment, lvs, pex, lef, original and
-lock on gsk_bias_1. They are the sign-off's own checks, not the project's. A
+brief, and where the project covers it now. The generator draws gsk_bias_1,
+gsk_buf_1 and gsk_buf_2. The sign-off checks named in the tables belong to
+``signoff run signoff/goskein.toml``, which runs drc, abutment, lvs, pex, lef,
+original and lock on those three cells. They are the sign-off's own checks, not the project's. A
 cover marked not built yet names the bench, study or check that will cover the
 finding, in the words of the design review, and stands in the sign-off's pending
 list until it is built. The table says what covers a finding, not whether it
@@ -30,20 +30,22 @@ architecture.
 ===== ======== ============================================= ======================================
 Id    Severity Finding and fix                               Covered now
 ===== ======== ============================================= ======================================
-DR-1  serious  With its one pair driven at level 2 and its   Not built yet. The largest-VCE row of
-               collectors at level 1, the buffer's off       gsk_buf_1 at -40 C, 3.15 V and the
-               device sees two VBE, up to 1.85 V at -40 C,   best-case HBT corner, and the
-               above the 1.6 V limit. The buffer now drives  largest-VCE bench over every npn13G2
-               its pair at level 1, and a diode-connected    of every cell.
-               npn13G2 between the pair and the tail takes
-               the second VBE.
+DR-1  serious  With its one pair driven at level 2 and its   The buffer topology drives its pair at
+               collectors at level 1, the buffer's off       level 1 with the diode QD below it,
+               device sees two VBE, up to 1.85 V at -40 C,   and sign-off lvs matches gsk_buf_1 and
+               above the 1.6 V limit. The buffer now drives  gsk_buf_2 to that schematic. The
+               its pair at level 1, and a diode-connected    largest-VCE row of gsk_buf_1 at -40 C,
+               npn13G2 between the pair and the tail takes   3.15 V and the best-case HBT corner,
+               the second VBE.                               and the largest-VCE bench over every
+                                                             npn13G2 of every cell, are not built
+                                                             yet.
 
-DR-2  serious  The base current of many tails on one bias    Not built yet. The swing rows run with
-               cell lowers the swing, to 195 mV with 120     the bias cell at full fan-out, and the
-               tails at ss, 2.85 V and 125 C, while a        bias bench's fan-out row.
-               one-tail fixture passes. One gsk_bias_1 now
-               serves at most 16 mA of tail current, and
-               every fixture loads it with that maximum.
+DR-2  serious  The base current of many tails on one bias    The sign-off configuration gives both
+               cell lowers the swing, to 195 mV with 120     buffers a fixture of gsk_bias_1 with
+               tails at ss, 2.85 V and 125 C, while a        dummy tails up to 16 mA, which the
+               one-tail fixture passes. One gsk_bias_1 now   sign-off's logic check runs. The swing
+               serves at most 16 mA of tail current, and     rows and the bias bench's fan-out row
+               every fixture loads it with that maximum.     are not built yet.
 
 DR-3  serious  gsk_ef_1 cannot drive the 50 ohm termination, Not built yet. The swing row of
                and its level-2 output saturates a library    gsk_drv_1 into gsk_term_1, and a bench
@@ -58,37 +60,37 @@ DR-4  serious  Without a reset gsk_prbs7 can power up in the Not built yet. The 
                input now fills the register with ones, in    0000000 and in the XNOR lock-up state.
                the macro and in its Verilog model alike.
 
-DR-5  moderate Magic's extents of the kit's PCells miss pSD, The device script writes each device's
-               EXTBlock and SalBlock by up to 0.2 um, so     true bounding box and per-layer
-               placing by them breaks spacing inside the     outline to build/devices/table.tsv,
-               cell and to its neighbours. The device script and the generator places the devices
-               now writes each device's true extent to a     of gsk_bias_1 by it. Sign-off drc and
-               table, and the generator places devices by    abutment run on gsk_bias_1. The design
-               it.                                           review also asks for a generator test
-                                                             that a placed device's box equals its
-                                                             GDS box.
+DR-5  moderate Magic's extents of the kit's PCells miss pSD, The generator places devices by the
+               EXTBlock and SalBlock by up to 0.2 um, so     outlines that the device script writes
+               placing by them breaks spacing inside the     to build/devices/table.tsv. The test
+               cell and to its neighbours. The device script generator_buf_instances_match_table
+               now writes each device's true extent to a     checks that each placed device's box
+               table, and the generator places devices by    in the cell GDS equals its outline.
+               it.
 
 DR-6  moderate A 4 x 4 Via2 or Via3 array at the narrow      Via1 to Via4 arrays take the wide
                spacing breaks Vn.b1, which the maximal deck  spacing where an array has more than 3
                checks at every via level. The generator      rows and 3 columns or its metal is at
-               takes the wide spacing at every via level,    least 1.52 um wide. The rule study
-               and the rule study states which deck checks   covers the deck question (Rule check,
-               each rule.                                    section Decks). The design review also
-                                                             asks for a generator test with a 4 x 4
-                                                             Via2 array.
+               takes the wide spacing at every via level,    least 1.52 um wide. The test draw_four
+               and the rule study states which deck checks   _by_four_via2_array_takes_wide_space
+               each rule.                                    covers a 4 x 4 Via2 array, and the
+                                                             rule study covers the deck question
+                                                             (Rule check, section Decks).
 
 DR-7  moderate The kit's KLayout LVS extracts a ptap1 device The schematic writer places the kit's
-               at the VEE tie, so a schematic of HBTs and    ptap1 symbol for each strip of
-               resistors alone fails it on every cell. The   gsk_bias_1. Sign-off lvs runs on
-               schematic writer now places the kit's ptap1   gsk_bias_1. The design review also
-               symbol for each strip and ties the substrate  asks for the kit's KLayout LVS of
-               pins as that LVS expects.                     every cell.
+               at the VEE tie, so a schematic of HBTs and    ptap1 symbol for each strip, and each
+               resistors alone fails it on every cell. The   strip carries a sub! text. make
+               schematic writer now places the kit's ptap1   lvs-klayout runs the kit's KLayout LVS
+               symbol for each strip and ties the substrate  on every cell. gsk_buf_1 matches, and
+               pins as that LVS expects.                     gsk_bias_1 and gsk_buf_2 stand in the
+                                                             pending list with a 'tool:' row for
+                                                             the kit's Nx convention.
 
-DR-8  moderate Full-width PCell ptap1 strips put the         The generator draws the ptap1 strips
-               contacts of two abutted cells 0.14 um apart   of gsk_bias_1 this way, and sign-off
-               across the joint, below Cnt.b. The generator  abutment runs on it. Abutment with
-               now draws the strips itself, with every       cells of several widths waits for
-               contact at least 0.09 um from each cell edge. cells that are not built yet.
+DR-8  moderate Full-width PCell ptap1 strips put the         The generator draws the strips with
+               contacts of two abutted cells 0.14 um apart   one contact in the middle of every
+               across the joint, below Cnt.b. The generator  site, and sign-off abutment passes for
+               now draws the strips itself, with every       gsk_bias_1, gsk_buf_1 and gsk_buf_2 in
+               contact at least 0.09 um from each cell edge. every pair and flip.
 
 DR-9  moderate Current density was sized to the 105 C limits Not built yet. The current-density
                at nominal current, PCell contact bars were   study over every cell.
@@ -139,7 +141,7 @@ Template, puts over the Metal1 rails.
 Id    Severity Finding and fix                               Covered now
 ===== ======== ============================================= ======================================
 DR-15 serious  A 1.68 um Metal1 rail carries only 0.84 mA,   The template draws TopMetal1 rails
-               far less than a shared rail must bring to two over the Metal1 rails of gsk_bias_1,
+               far less than a shared rail must bring to two over the Metal1 rails of every cell,
                rows, and a density check per cell misses the joined by via stacks sized for the
                second row. Each cell now joins its Metal1    cell's hot current. The
                rails to 2.52 um TopMetal1 rails through      current-density study and the block's
@@ -170,7 +172,7 @@ DR-19 moderate A TopVia1 cut 0.21 um from a side edge lacks  The template keeps 
                the 0.42 um enclosure of TV1.d when the cell  0.42 um from side edges and half their
                is checked alone. A cut now keeps from a side spacing from top and bottom edges.
                edge the larger of half its spacing and the   Sign-off drc and abutment run on
-               enclosure of the metal that ends there.       gsk_bias_1.
+               enclosure of the metal that ends there.       every drawn cell.
 
 DR-20 moderate Two bias groups as two nets short wherever    Not built yet. Sign-off routed.
                the placer mixes them in one row, because the

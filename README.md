@@ -2,7 +2,7 @@
 
 goskein is a library of SiGe current-mode logic cells for IHP SG13G2, with the Tcl generator that draws them in Magic 8.3 batch mode from one parameter set per cell. The generator writes an xschem 3.4 schematic, which is the source of truth, the layout and the LEF abstract.
 
-The library now holds one cell, the bias cell gsk_bias_1. The rule reader and the rule study come with it. Every cell, specification row and fault that is not built yet stands in `signoff/pending`.
+The library now holds the bias cell gsk_bias_1 and the buffer in two drives, gsk_buf_1 and gsk_buf_2. The rule reader and the rule study come with them. Every cell, specification row and fault that is not built yet stands in `signoff/pending`.
 
 ## Tools
 
@@ -14,11 +14,12 @@ The project needs the kit ihp-sg13g2 under `PDK_ROOT`, Magic 8.3, xschem 3.4, KL
 |---|---|
 | `make` | builds every drawn cell into `build/`: kit devices, layout, LEF, schematic, symbol and netlist |
 | `make test` | runs the project's tests and ends with a line 'N passed, N failed' |
+| `make lvs-klayout` | runs the kit's KLayout LVS on each built cell against its xschem netlist |
 | `make views` | builds, then copies the LEF and xschem views over the committed ones in `lef/` and `xschem/` |
 | `make rule-study` | runs the rule study into `build/rule_study/` |
 | `make signoff` | runs `signoff run signoff/goskein.toml` on what `make` built |
 
-`.ci/run` installs the Debian packages it uses, runs `make test`, `make` and the whole sign-off, and prints the pending list.
+`.ci/run` installs the Debian packages it uses, runs `make test`, `make`, `make lvs-klayout` and the whole sign-off, and prints the pending list.
 
 ## Layout of the tree
 
@@ -29,5 +30,6 @@ The project needs the kit ihp-sg13g2 under `PDK_ROOT`, Magic 8.3, xschem 3.4, KL
 | `gen/` | the generator: template, rules, drawing, via stacks, schematic and LEF writers, and the build driver |
 | `devices/` | the KLayout script that draws the kit's PCells and tables their outlines |
 | `lef/`, `xschem/` | committed views, compared with the built ones by the sign-off |
+| `verilog/` | behavioural models |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the template, the rule check and the design review |
