@@ -4,8 +4,10 @@ TCLSH ?= tclsh
 
 all: cells
 
+# the benches read the bias cell's netlist from signoff extract
 cells:
 	$(TCLSH) gen/build.tcl
+	signoff extract signoff/goskein.toml
 
 # copy the views just built over the committed ones, after a change to a generator or a parameter set
 views: cells

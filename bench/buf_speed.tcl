@@ -1,0 +1,137 @@
+# buf_speed bench: delay and highest toggle frequency of a buffer, driven by ideal level-1 ramps
+
+source [file join [file dirname [info script]] lib.tcl]
+
+namespace eval speed {
+    variable low_ghz 5.0
+    variable high_ghz 200.0
+    variable steps 8
+    variable cycles 8
+}
+
+# a buffer with its load, the bias cell and dummy tails; input waveform given as source lines
+proc speed::deck {cell tail_ma sources} {
+    return [list "$cell driven by ideal level-1 ramps, bias cell at full fan-out" {*}[bench::includes] \
+        "VCC vcc 0 {vdd}" "VEE vee 0 0" {*}[bench::fixture [expr {2 * $tail_ma}]] \
+        {*}$sources \
+        "XDUT a an y yn vbias vcc vee $cell" \
+        "XLOAD y yn ly lyn vbias vcc vee $cell"]
+}
+
+proc speed::pulse {name node first second period edge} {
+    set width [expr {$period / 2.0 - $edge}]
+    return "$name $node 0 PULSE($first $second 0 ${edge}p ${edge}p ${width}p ${period}p)"
+}
+
+# swing of Y with the input held in each state
+proc speed::dc_swing {cell tail_ma folder} {
+    set levels {}
+    set vdd [bench::env VDD]
+    set low [expr {$vdd - 0.3}]
+    foreach {state a an} [list high $vdd $low low $low $vdd] {
+        set lines [deck $cell $tail_ma [list "VA a 0 $a" "VAN an 0 $an"]]
+        lappend lines ".control" "op" "print v(y)" ".endc"
+        set values [bench::values [bench::ngspice $folder dc_$state $lines]]
+        if {![dict exists $values v(y)]} {
+            error "bench: ngspice gave no v(y) with the input $state"
+        }
+        lappend levels [dict get $values v(y)]
+    }
+    return [expr {[lindex $levels 0] - [lindex $levels 1]}]
+}
+
+# the output's peak-to-peak swing over the last two of the cycles at f GHz
+proc speed::swing_at {cell tail_ma folder ghz} {
+    variable cycles
+    set period [expr {1000.0 / $ghz}]
+    set edge [expr {0.2 * $period}]
+    set vdd [bench::env VDD]
+    set sources [list [pulse VA a [expr {$vdd - 0.3}] $vdd $period $edge] \
+        [pulse VAN an $vdd [expr {$vdd - 0.3}] $period $edge]]
+    set stop [expr {$cycles * $period}]
+    set from [expr {($cycles - 2) * $period}]
+    set lines [deck $cell $tail_ma $sources]
+    lappend lines ".control" "tran [expr {$period / 200.0}]p ${stop}p" \
+        "meas tran top max v(y) from=${from}p to=${stop}p" \
+        "meas tran bottom min v(y) from=${from}p to=${stop}p" \
+        "print top bottom" ".endc"
+    set name [format "toggle_%.3f" $ghz]
+    set values [bench::values [bench::ngspice $folder $name $lines]]
+    foreach key {top bottom} {
+        if {![dict exists $values $key]} {
+            error "bench: ngspice gave no $key at $ghz GHz"
+        }
+    }
+    return [expr {[dict get $values top] - [dict get $values bottom]}]
+}
+
+# bisect between two frequencies in a fixed count of steps, geometric; the range must bracket
+proc speed::bisect {passes low high steps} {
+    if {![{*}$passes $low]} {
+        error "bench: the toggle search fails already at its low end, $low GHz"
+    }
+    if {[{*}$passes $high]} {
+        error "bench: the toggle search passes at its high end, $high GHz, so the range does not bracket it"
+    }
+    for {set step 0} {$step < $steps} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[{*}$passes $middle]} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $low
+}
+
+# 80 % of the DC swing and at least 240 mV
+proc speed::passes {cell tail_ma folder dc ghz} {
+    set floor [expr {max(0.8 * $dc, 0.240)}]
+    return [expr {[swing_at $cell $tail_ma $folder $ghz] >= $floor}]
+}
+
+# input crossing to output crossing, both edges, at 5 GHz with 10 ps ramps
+proc speed::delays {cell tail_ma folder} {
+    set period 200.0
+    set edge 10.0
+    set vdd [bench::env VDD]
+    set sources [list [pulse VA a [expr {$vdd - 0.3}] $vdd $period $edge] \
+        [pulse VAN an $vdd [expr {$vdd - 0.3}] $period $edge]]
+    set lines [deck $cell $tail_ma $sources]
+    lappend lines ".control" "tran 0.1p [expr {3 * $period}]p" \
+        "meas tran in_rise when v(a)=v(an) rise=2" \
+        "meas tran out_rise when v(y)=v(yn) rise=2" \
+        "meas tran in_fall when v(a)=v(an) fall=2" \
+        "meas tran out_fall when v(y)=v(yn) fall=2" \
+        "print in_rise out_rise in_fall out_fall" ".endc"
+    set values [bench::values [bench::ngspice $folder delay $lines]]
+    foreach key {in_rise out_rise in_fall out_fall} {
+        if {![dict exists $values $key]} {
+            error "bench: ngspice gave no $key"
+        }
+    }
+    return [list [expr {([dict get $values out_rise] - [dict get $values in_rise]) * 1e12}] \
+        [expr {([dict get $values out_fall] - [dict get $values in_fall]) * 1e12}]]
+}
+
+proc speed::run {cell tail_ma} {
+    variable low_ghz
+    variable high_ghz
+    variable steps
+    set folder [bench::env DIR]
+    foreach delay [delays $cell $tail_ma $folder] {
+        bench::figure delay_ps $delay
+    }
+    set dc [dc_swing $cell $tail_ma $folder]
+    puts [format "* DC swing %.1f mV" [expr {$dc * 1000.0}]]
+    bench::figure toggle_ghz [bisect [list passes $cell $tail_ma $folder $dc] $low_ghz $high_ghz $steps]
+}
+
+# tclsh bench/buf_speed.tcl CELL TAIL_MA
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    lassign $argv cell tail_ma
+    if {[catch {speed::run $cell $tail_ma} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

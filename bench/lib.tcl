@@ -1,0 +1,182 @@
+# shared by the benches: the sign-off's run environment, decks, ngspice and the netlist scan
+
+namespace eval bench {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable fanout_ma 16
+}
+
+proc bench::env {name} {
+    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
+        error "bench: SIGNOFF_$name is not set; run the bench through signoff"
+    }
+    return $::env(SIGNOFF_$name)
+}
+
+proc bench::read_file {path what} {
+    if {![file readable $path]} {
+        error "bench: the $what $path is missing"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# subcircuits of a netlist: name -> {ports {...} lines {...}}, continuation lines joined
+proc bench::subcircuits {text} {
+    set cells [dict create]
+    set current ""
+    set joined {}
+    foreach line [split $text \n] {
+        if {[string index $line 0] eq "+" && [llength $joined]} {
+            lset joined end "[lindex $joined end] [string range $line 1 end]"
+        } else {
+            lappend joined $line
+        }
+    }
+    foreach line $joined {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words] || [string index [lindex $words 0] 0] eq "*"} continue
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set current [lindex $words 1]
+            dict set cells $current ports [lrange $words 2 end]
+            dict set cells $current lines {}
+        } elseif {$first eq ".ends"} {
+            set current ""
+        } elseif {$current ne ""} {
+            dict with cells $current {
+                lappend lines $words
+            }
+        }
+    }
+    return $cells
+}
+
+# every npn13G2 of a cell as {name collector base emitter}, found by its model name
+proc bench::npns {cells cell} {
+    if {![dict exists $cells $cell]} {
+        error "bench: the netlist holds no subcircuit $cell"
+    }
+    set found {}
+    foreach words [dict get $cells $cell lines] {
+        set index [lsearch -exact -nocase $words npn13g2]
+        if {$index < 0} continue
+        if {$index < 5} {
+            error "bench: $cell: npn13G2 line '[join $words]' has fewer than four nodes"
+        }
+        lappend found [list [lindex $words 0] {*}[lrange $words 1 3]]
+    }
+    if {![llength $found]} {
+        error "bench: $cell holds no npn13G2"
+    }
+    return $found
+}
+
+# the ngspice name of a cell's node, seen from an instance with the given pins
+proc bench::node {cells cell instance pins node} {
+    set ports [dict get $cells $cell ports]
+    set index [lsearch -exact -nocase $ports $node]
+    if {$index >= 0} {
+        return [string tolower [lindex $pins $index]]
+    }
+    return [string tolower "$instance.$node"]
+}
+
+# largest VCE of a cell's npn13G2 over its instances; voltages is node -> volts
+proc bench::vce_max {cells cell instances voltages} {
+    set worst ""
+    foreach {instance pins} $instances {
+        foreach device [npns $cells $cell] {
+            lassign $device name collector base emitter
+            set c [node $cells $cell $instance $pins $collector]
+            set e [node $cells $cell $instance $pins $emitter]
+            foreach probe [list $c $e] {
+                if {![dict exists $voltages $probe]} {
+                    error "bench: ngspice gave no voltage for $probe"
+                }
+            }
+            set vce [expr {[dict get $voltages $c] - [dict get $voltages $e]}]
+            if {$worst eq "" || $vce > [lindex $worst 0]} {
+                set worst [list $vce "$instance.$name"]
+            }
+        }
+    }
+    return $worst
+}
+
+# the bias cell and dummy tails up to the full fan-out, less the tails the bench brings
+proc bench::fixture {own_ma} {
+    variable fanout_ma
+    set count [expr {int(round($fanout_ma - $own_ma))}]
+    set lines [list "XBIAS vcc vee vbias gsk_bias_1" \
+        "* dummy tails with their collectors near VCC - 1.75 V, as the cells' tails sit;" \
+        "* the collector never goes below VEE, which would heat the tails at power-up" \
+        "BDUMMY dummy_c 0 V=max(V(vcc)-1.75,0)"]
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend lines "XQDUMMY$index dummy_c vbias dummy_e$index vee npn13G2 Nx=1"
+        lappend lines "XRDUMMY$index dummy_e$index vee vee rppd w=3e-6 l=2.85e-6"
+    }
+    return $lines
+}
+
+# netlists: the sign-off's netlist of the cell under test, and the bias cell's from signoff extract
+proc bench::includes {} {
+    variable root
+    set lines [list ".include [env HEADER]" ".include [env NETLIST]"]
+    set bias [file join $root build extracted gsk_bias_1.spice]
+    set text [read_file [env NETLIST] "netlist"]
+    if {![string match -nocase "*.subckt gsk_bias_1 *" $text]} {
+        read_file $bias "bias cell netlist from signoff extract"
+        lappend lines ".include $bias"
+    }
+    return $lines
+}
+
+# run one deck in its own folder with one thread; returns the ngspice output
+proc bench::ngspice {folder name lines} {
+    file mkdir $folder
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle "osdi '[file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi r3_cmc.osdi]'"
+    puts $handle "set num_threads=1"
+    close $handle
+    set deck [file join $folder $name.sp]
+    set handle [open $deck w]
+    puts $handle [join $lines \n]
+    puts $handle ".end"
+    close $handle
+    set here [pwd]
+    cd $folder
+    set ::env(OMP_NUM_THREADS) 1
+    set code [catch {exec ngspice -b $name.sp 2>@1} output]
+    cd $here
+    set handle [open [file join $folder $name.log] w]
+    puts $handle $output
+    close $handle
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*error|simulation interrupted|no simulations run|doAnalyses: } $line]} {
+            error "bench: ngspice failed on $name: $line"
+        }
+    }
+    if {$code} {
+        error "bench: ngspice exited with an error on $name"
+    }
+    return $output
+}
+
+# lines 'name = value' of ngspice's print, as a dict; a line that looks like one but is not fails
+proc bench::values {output} {
+    set values [dict create]
+    foreach line [split $output \n] {
+        if {![regexp {^\s*([^\s=]+)\s*=\s*(\S+)\s*$} $line -> name value]} continue
+        if {![string is double -strict $value]} {
+            error "bench: ngspice printed '$line', which is no number"
+        }
+        dict set values [string tolower $name] $value
+    }
+    return $values
+}
+
+proc bench::figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}

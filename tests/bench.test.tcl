@@ -1,0 +1,115 @@
+source bench/lib.tcl
+source bench/buf_speed.tcl
+source bench/bias.tcl
+
+proc two_cells {} {
+    return [bench::subcircuits [bench::read_file [case_path bench_two_npn.spice] netlist]]
+}
+
+test bench_finds_every_npn {
+    set found [bench::npns [two_cells] two]
+    expect_equal 2 [llength $found] "npn13G2 count"
+    expect_equal {XQQb inner A VEE} [lindex $found 1] "continued line"
+}
+
+test bench_netlist_without_npn_fails {
+    expect_error "*none holds no npn13G2*" {bench::npns [two_cells] none}
+}
+
+test bench_missing_netlist_fails {
+    expect_error "*netlist * is missing*" {bench::read_file [case_path no_such.spice] netlist}
+}
+
+test bench_vce_picks_the_worse_device_either_order {
+    set pins {a y vcc vee}
+    # XQQa sees y - inner, XQQb sees inner - vee
+    set first [dict create y 2.0 x1.inner 0.9 vee 0.0]
+    lassign [bench::vce_max [two_cells] two [list x1 $pins] $first] vce device
+    expect_near 1.1 $vce 1e-9 "VCE, first device worse"
+    expect_equal x1.XQQa $device device
+    set second [dict create y 2.0 x1.inner 1.3 vee 0.0]
+    lassign [bench::vce_max [two_cells] two [list x1 $pins] $second] vce device
+    expect_near 1.3 $vce 1e-9 "VCE, second device worse"
+    expect_equal x1.XQQb $device device
+}
+
+test bench_vce_missing_voltage_fails {
+    expect_error "*no voltage for x1.inner*" {
+        bench::vce_max [two_cells] two {x1 {a y vcc vee}} [dict create y 2.0 vee 0.0]
+    }
+}
+
+test bench_garbled_value_fails {
+    expect_error "*no number*" {bench::values "v(y) = 2.9e+00\nv(yn) = nan(ind)x"}
+}
+
+test bench_ngspice_error_fails {
+    set folder [file join $root build tests bench_bad_model]
+    set lines [split [string trimright [bench::read_file [case_path bench_bad_model.sp] deck] \n] \n]
+    expect_error "*ngspice failed*" {bench::ngspice $folder bad $lines}
+}
+
+# a cell whose swing falls from 300 mV at 5 GHz to nothing at 200 GHz, past 40 GHz
+proc fake_swing {ghz} {
+    return [expr {$ghz < 40.0 ? 0.300 : 0.0}]
+}
+
+proc fake_passes {dc ghz} {
+    return [expr {[fake_swing $ghz] >= max(0.8 * $dc, 0.240)}]
+}
+
+test bench_toggle_search_converges_below_the_edge {
+    set found [speed::bisect {fake_passes 0.300} 5.0 200.0 8]
+    if {$found >= 40.0 || $found < 40.0 * (200.0 / 5.0) ** (-1.0 / 256) * 0.99} {
+        error "search gave $found GHz for an edge at 40 GHz"
+    }
+}
+
+# speed::passes with the simulation replaced by a fixed swing
+proc with_swing {volts body} {
+    rename speed::swing_at speed::simulated_swing_at
+    proc speed::swing_at {cell tail_ma folder ghz} [list return $volts]
+    set code [catch {uplevel 1 $body} result]
+    rename speed::swing_at {}
+    rename speed::simulated_swing_at speed::swing_at
+    return -code $code $result
+}
+
+test bench_toggle_zero_swing_fails {
+    # a cell with no swing passes 0 >= 0.8 x 0, but not the 240 mV floor
+    with_swing 0.0 {
+        expect_error "*fails already at its low end*" {speed::bisect {speed::passes cell 1.0 folder 0.0} 5.0 200.0 8}
+    }
+}
+
+test bench_toggle_floor_is_240_mv {
+    with_swing 0.235 {
+        expect_equal 0 [speed::passes cell 1.0 folder 0.250 10.0] "235 mV against a 250 mV DC swing"
+    }
+    with_swing 0.245 {
+        expect_equal 1 [speed::passes cell 1.0 folder 0.250 10.0] "245 mV against a 250 mV DC swing"
+    }
+    with_swing 0.239 {
+        expect_equal 0 [speed::passes cell 1.0 folder 0.290 10.0] "239 mV against 80 % of 290 mV"
+    }
+}
+
+test bench_settle_takes_the_slowest_tail_either_order {
+    set rows {{0 0.0 0.0} {1e-9 0.5 0.99} {2e-9 0.97 1.0} {3e-9 1.0 1.0} {4e-9 1.0 1.0} {5e-9 1.0 1.0}
+        {6e-9 1.0 1.0} {7e-9 1.0 1.0} {8e-9 1.0 1.0} {9e-9 1.0 1.0} {10e-9 1.0 1.0}}
+    expect_near 2e-9 [bias::settle $rows {1.0 1.0} 0.02] 1e-15 "slow tail first"
+    set swapped [lmap row $rows {list [lindex $row 0] [lindex $row 2] [lindex $row 1]}]
+    expect_near 2e-9 [bias::settle $swapped {1.0 1.0} 0.02] 1e-15 "slow tail last"
+}
+
+test bench_settle_fails_when_a_tail_never_settles {
+    set rows {}
+    for {set step 0} {$step <= 10} {incr step} {
+        lappend rows [list [expr {$step * 1e-9}] 1.0 [expr {$step == 10 ? 0.9 : 1.0}]]
+    }
+    expect_error "*tail 2 is still outside the band*" {bias::settle $rows {1.0 1.0} 0.02}
+}
+
+test bench_settle_fails_on_a_count_mismatch {
+    expect_error "*1 DC currents for 2 tails*" {bias::settle {{0 1.0 1.0} {1 1.0 1.0}} {1.0} 0.02}
+}
