@@ -7,7 +7,7 @@ all: cells
 # the benches read the bias cell's netlist from signoff extract
 cells:
 	$(TCLSH) gen/build.tcl
-	signoff extract signoff/goskein.toml
+	signoff extract signoff/goskein.toml gsk_bias_1
 
 # copy the views just built over the committed ones, after a change to a generator or a parameter set
 views: cells

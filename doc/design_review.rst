@@ -30,22 +30,22 @@ architecture.
 ===== ======== ============================================= ======================================
 Id    Severity Finding and fix                               Covered now
 ===== ======== ============================================= ======================================
-DR-1  serious  With its one pair driven at level 2 and its   The buffer topology drives its pair at
-               collectors at level 1, the buffer's off       level 1 with the diode QD below it,
-               device sees two VBE, up to 1.85 V at -40 C,   and sign-off lvs matches gsk_buf_1 and
-               above the 1.6 V limit. The buffer now drives  gsk_buf_2 to that schematic. The
-               its pair at level 1, and a diode-connected    largest-VCE row of gsk_buf_1 at -40 C,
-               npn13G2 between the pair and the tail takes   3.15 V and the best-case HBT corner,
-               the second VBE.                               and the largest-VCE bench over every
-                                                             npn13G2 of every cell, are not built
-                                                             yet.
+DR-1  serious  With its one pair driven at level 2 and its   The buffer drives its pair at level 1
+               collectors at level 1, the buffer's off       with the diode QD below it. The buf
+               device sees two VBE, up to 1.85 V at -40 C,   bench scans every npn13G2 of the
+               above the 1.6 V limit. The buffer now drives  extracted cell, the pair's off device
+               its pair at level 1, and a diode-connected    and the diode among them, and the row
+               npn13G2 between the pair and the tail takes   buf_vce holds at tt and ss over
+               the second VBE.                               temperature and supply. The best-case
+                                                             HBT corner waits for make corners-ext,
+                                                             which is not built yet.
 
-DR-2  serious  The base current of many tails on one bias    The sign-off configuration gives both
-               cell lowers the swing, to 195 mV with 120     buffers a fixture of gsk_bias_1 with
-               tails at ss, 2.85 V and 125 C, while a        dummy tails up to 16 mA, which the
-               one-tail fixture passes. One gsk_bias_1 now   sign-off's logic check runs. The swing
-               serves at most 16 mA of tail current, and     rows and the bias bench's fan-out row
-               every fixture loads it with that maximum.     are not built yet.
+DR-2  serious  The base current of many tails on one bias    Every bench hangs 16 mA of tails on
+               cell lowers the swing, to 195 mV with 120     one gsk_bias_1, and the buf_swing row
+               tails at ss, 2.85 V and 125 C, while a        is measured so (Benches). The
+               one-tail fixture passes. One gsk_bias_1 now   sign-off's logic check uses the same
+               serves at most 16 mA of tail current, and     fixture.
+               every fixture loads it with that maximum.
 
 DR-3  serious  gsk_ef_1 cannot drive the 50 ohm termination, Not built yet. The swing row of
                and its level-2 output saturates a library    gsk_drv_1 into gsk_term_1, and a bench
@@ -101,22 +101,23 @@ DR-9  moderate Current density was sized to the 105 C limits Not built yet. The 
                each bar counted as the contacts that fit
                along it.
 
-DR-10 minor    At 3.15 V and 150 C the tail's VCE reaches    Not built yet. The largest-VCE rows
-               1.46 V at hbt_bcs, so the 1.4 V stretch row   and ``make corners-ext``.
-               fails from 125 C. VRE is raised to 0.27 V,
-               and the headroom table includes hbt_bcs.
+DR-10 minor    At 3.15 V and 150 C the tail's VCE reaches    The largest-VCE rows of the buffer and
+               1.46 V at hbt_bcs, so the 1.4 V stretch row   the bias cell run at tt and ss. The
+               fails from 125 C. VRE is raised to 0.27 V,    report of make corners-ext at 150 C
+               and the headroom table includes hbt_bcs.      and hbt_bcs is not built yet.
 
-DR-11 minor    The swing formula subtracted VRE twice, which Not built yet. The swing rows, and the
-               sized the reference about 10 % high. The      bias bench compared with the hand
-               reference current is now IREF = (VCC - VBE) / calculation.
+DR-11 minor    The swing formula subtracted VRE twice, which The Hand checks compare IREF, VBIAS,
+               sized the reference about 10 % high. The      the tail current and the swing of the
+               reference current is now IREF = (VCC - VBE) / benches with the corrected formula.
                (RREF + REREF).
 
-DR-12 minor    A toggle bench passes a cell with no DC swing Not built yet. Toggle bench tests in
-               at every frequency, and a bisection that      which the zero-swing and out-of-range
-               never brackets returns its upper bound. The   cases fail.
-               toggle test now also needs at least 240 mV of
-               swing, and a search that does not bracket its
-               result fails.
+DR-12 minor    A toggle bench passes a cell with no DC swing The toggle search needs 240 mV as well
+               at every frequency, and a bisection that      as 80 % of the DC swing and fails a
+               never brackets returns its upper bound. The   range that does not bracket its
+               toggle test now also needs at least 240 mV of result. The tests
+               swing, and a search that does not bracket its bench_toggle_zero_swing_fails and
+               result fails.                                 bench_toggle_unbracketed_range_fails
+                                                             cover both.
 
 DR-13 minor    Runs at 150 C and an upper pair near 0.36 V   Not built yet. The
                lie outside the HBT model's stated range. The ``make corners-ext`` report.

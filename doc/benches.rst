@@ -1,0 +1,74 @@
+Benches
+=======
+
+The benches prove the electrical rows of the specification on the netlists that
+the sign-off extracts. The sign-off's spec group runs each bench at the tt and
+ss corners, at -40 C, 27 C and 125 C, and at 2.85 V and 3.15 V where a row asks
+for both supplies. Each bench is a Tcl script that writes ngspice decks into the
+run folder that the sign-off gives it, runs ngspice 45 with one thread, and
+prints its figures as ``name = value``.
+
+Every bench hangs 16 mA of tails on one gsk_bias_1, the most that a bias cell
+serves, because the base current of many tails lowers the swing. The tails that
+the bench itself needs count towards the 16 mA, and dummy tails make up the
+rest. A dummy tail is an npn13G2 with a 270 ohm rppd emitter resistor and its
+collector held 1.75 V below VCC, where the cells' own tails sit. The collector
+is held no lower than VEE, so that the dummy tails do not heat up while VCC
+ramps.
+
+========= ============================ =====================================================
+Bench     Script                       Figures
+========= ============================ =====================================================
+buf       ``bench/buf.tcl``            swing_mv, vce_max_v, tail_ma, power_mw
+buf_speed ``bench/buf_speed.tcl``      delay_ps, toggle_ghz
+bias      ``bench/bias.tcl``           vce_max_v, iref_ma, vbias_v, settle_ns
+========= ============================ =====================================================
+
+DC figures
+----------
+
+The buf bench simulates two copies of the cell at their operating point, one
+with A high and one with A low, each loaded by the input of a third buffer. The
+inputs sit at the level-1 limits, VCC and VCC - 0.3 V. The single-ended swing of
+Y and of Y_N is each output's high level less its low level, and both are
+printed. The tail current and the power are those of one copy, taken from
+0 V sources in its VCC and VEE leads.
+
+The largest VCE comes from a scan of the extracted netlist. The scan finds
+every line whose model is npn13G2 in the cell's subcircuit, so that no device
+list is written by hand, and takes each device's VCE in both copies. It
+therefore covers the pair's off device and the diode of the buffer. The bias
+bench scans the bias cell the same way at full fan-out.
+
+Speed figures
+-------------
+
+The buf_speed bench drives the cell from ideal level-1 ramps and loads it with
+one buffer input. The delay runs from the crossing of A and A_N to the crossing
+of Y and Y_N, with 10 ps ramps at 5 GHz, and both edges are printed.
+
+The toggle rate is the highest input frequency at which the peak-to-peak swing
+of Y over the last two of eight cycles stays at least 80 % of the DC swing and
+at least 240 mV. The DC swing comes from two operating points of the same deck.
+The search bisects geometrically between 5 GHz and 200 GHz in eight steps and
+returns the highest frequency that passed. A search fails when the cell already
+fails at 5 GHz, which a cell with no swing does, or when it still passes at
+200 GHz, so that no result is an end of the range.
+
+Settling
+--------
+
+The bias bench ramps VCC from 0 V in 1 ns and records the current of each of its
+16 dummy tails for 40 ns. The settling time is the last moment at which any
+tail lies more than 2 % from its current at the operating point. A tail still
+outside that band in the last tenth of the run fails the bench.
+
+Faults
+------
+
+Two [[fault]] entries plant the cut tail that the specification names, each a
+patch under ``tests/faults/``. tail_cut_layout stops the Metal3 strap between
+the diode's emitter and the tail's collector short in the layout only, and the
+sign-off's lvs of gsk_buf_1 catches it. tail_cut_both also names the tail's
+collector apart in the schematic, so that lvs matches, and the row buf_swing
+catches it with no swing at all.

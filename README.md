@@ -31,5 +31,7 @@ The project needs the kit ihp-sg13g2 under `PDK_ROOT`, Magic 8.3, xschem 3.4, KL
 | `devices/` | the KLayout script that draws the kit's PCells and tables their outlines |
 | `lef/`, `xschem/` | committed views, compared with the built ones by the sign-off |
 | `verilog/` | behavioural models |
+| `bench/` | the benches that the sign-off's spec group runs, and a second delay deck |
+| `tests/faults/` | the planted faults of the specification |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the template, the rule check and the design review |
+| `doc/` | the template, the benches, the hand checks, the rule check and the design review |
