@@ -7,6 +7,8 @@ namespace eval topology::bias {
         VEE  {direction inout use ground}
         VBIAS {direction output use signal}
     }
+    variable pairs {}
+    variable functions {}
 }
 
 proc topology::bias::segments {set} {

@@ -12,6 +12,13 @@ namespace eval topology::buf {
         VCC   {direction inout use power}
         VEE   {direction inout use ground}
     }
+    variable pairs {{A A_N}}
+    variable functions {Y A Y_N !A}
+}
+
+# tail current of the cell for the fixture's count of dummy tails, mA
+proc topology::buf::tail_ma {set} {
+    return [expr {1.0 * [dict get $set drive]}]
 }
 
 proc topology::buf::check {cell set} {

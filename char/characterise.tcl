@@ -1,0 +1,437 @@
+#!/usr/bin/env tclsh
+# tclsh char/characterise.tcl ?--out DIR? ?CELL ...?
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach file {gen/rules.tcl gen/params.tcl char/measure.tcl char/pool.tcl char/liberty.tcl} {
+    source [file join $root $file]
+}
+
+namespace eval char {
+    variable slews {5e-12 15e-12 40e-12}
+    variable loads {2e-15 10e-15 40e-15}
+    variable first 100e-12
+    variable second 400e-12
+    variable stop 700e-12
+    variable cap_ramp 500e-12
+}
+
+# corners of the locked limits: name, process, hbt, res, cap, vdd, temp
+proc char::corners {path} {
+    if {![file readable $path]} {
+        error "char: the limits file $path is missing"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set corners {}
+    foreach block [lrange [split [string map {"\[\[corner\]\]" \x01} $text] \x01] 1 end] {
+        set block [lindex [split [string map {"\[\[" \x02} $block] \x02] 0]
+        set corner [dict create process tt hbt typ res typ cap typ]
+        foreach line [split $block \n] {
+            if {[regexp {^\s*(\w+)\s*=\s*"?([^"\s]+)"?\s*$} $line -> key value]} {
+                dict set corner $key $value
+            }
+        }
+        foreach key {name vdd temp} {
+            if {![dict exists $corner $key]} {
+                error "char: a corner of $path has no $key"
+            }
+        }
+        lappend corners $corner
+    }
+    if {![llength $corners]} {
+        error "char: $path names no corner"
+    }
+    return $corners
+}
+
+# what the characteriser needs of a cell: its topology's ports, pairs and functions
+proc char::cell {name} {
+    global root
+    set set [params::read [file join $root params $name.tcl] $name]
+    set topology [dict get $set topology]
+    uplevel #0 [list source [file join $root cells $topology.tcl]]
+    set info [dict create name $name set $set \
+        ports [set ::topology::${topology}::ports] \
+        pairs [set ::topology::${topology}::pairs] \
+        functions [set ::topology::${topology}::functions] \
+        area [area $name]]
+    if {[llength [dict get $info pairs]]} {
+        dict set info tail_ma [::topology::${topology}::tail_ma $set]
+    }
+    return $info
+}
+
+# the cell's area from its committed LEF
+proc char::area {name} {
+    global root
+    set path [file join $root lef $name.lef]
+    if {![file readable $path]} {
+        error "char: the LEF $path is missing"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $text -> width height]} {
+        error "char: $path has no SIZE"
+    }
+    return [format %.4f [expr {$width * $height}]]
+}
+
+# instance line of the cell, its pins named as the ports with a suffix
+proc char::instance {cell prefix suffix {map {}}} {
+    set pins {}
+    foreach {port info} [dict get $cell ports] {
+        if {[dict exists $map $port]} {
+            lappend pins [dict get $map $port]
+        } else {
+            lappend pins [string tolower $port]$suffix
+        }
+    }
+    return "$prefix [join $pins] [dict get $cell name]"
+}
+
+proc char::common {cell corner own_ma} {
+    return [list "[dict get $cell name] characterisation at [dict get $corner name]" \
+        {*}[measure::header $corner] \
+        ".include [measure::netlist [dict get $cell name]]" \
+        ".include [measure::netlist gsk_bias_1]" \
+        "VVCC vcc 0 {vdd}" "VVEE vee 0 0" {*}[measure::fixture $own_ma]]
+}
+
+# every state of the pairs that do not switch, as lists of 0 and 1
+proc char::side_states {count} {
+    set states {{}}
+    for {set index 0} {$index < $count} {incr index} {
+        set next {}
+        foreach state $states {
+            lappend next [concat $state 0] [concat $state 1]
+        }
+        set states $next
+    }
+    return $states
+}
+
+# the true input of one pair rises at first and falls at second, the other pairs hold a
+# side state, and every output carries the load
+proc char::arc_deck {cell corner slew load switching side} {
+    variable first
+    variable second
+    variable stop
+    set vdd [dict get $corner vdd]
+    set low [expr {$vdd - $measure::swing}]
+    set ramp [measure::ramp_time $slew]
+    set lines [common $cell $corner [dict get $cell tail_ma]]
+    set map {VCC vdut VEE vee VBIAS vbias}
+    set others 0
+    set index 0
+    foreach pair [dict get $cell pairs] {
+        lassign $pair true complement
+        if {$index == $switching} {
+            lappend lines "V$true [string tolower $true] 0 [measure::pwl $low $vdd $first $second $ramp 0]" \
+                "V$complement [string tolower $complement] 0 [measure::pwl $low $vdd $first $second $ramp 1]"
+        } else {
+            set state [lindex $side $others]
+            incr others
+            lappend lines "V$true [string tolower $true] 0 [expr {$state ? $vdd : $low}]" \
+                "V$complement [string tolower $complement] 0 [expr {$state ? $low : $vdd}]"
+        }
+        lappend map $true [string tolower $true] $complement [string tolower $complement]
+        incr index
+    }
+    set probes {}
+    foreach {pin function} [dict get $cell functions] {
+        lappend map $pin [string tolower $pin]
+        lappend lines "C$pin [string tolower $pin] 0 $load"
+        lappend probes "v([string tolower $pin])"
+    }
+    lappend lines "VDUT vdut vcc 0" [instance $cell XDUT "" $map]
+    set input "v([string tolower [lindex [dict get $cell pairs] $switching 0]])"
+    set step [expr {min($slew / 20.0, 0.2e-12)}]
+    lappend lines ".control" "set wr_singlescale" "tran $step $stop 0 $step" \
+        "wrdata wave.txt $input [join $probes] i(vdut)" ".endc"
+    return $lines
+}
+
+proc char::arc_job {switching side slew load} {
+    return [format "arc_%d_%s_%.0f_%.0f" $switching [expr {[llength $side] ? [join $side ""] : "x"}] \
+        [expr {$slew * 1e12}] [expr {$load * 1e15}]]
+}
+
+# both input states at once for the static power, and VBIAS's capacitance by AC
+proc char::static_deck {cell corner} {
+    set vdd [dict get $corner vdd]
+    set low [expr {$vdd - $measure::swing}]
+    set lines [common $cell $corner [expr {2 * [dict get $cell tail_ma]}]]
+    foreach state {1 0} {
+        set map [list VCC vcc$state VEE vee VBIAS vbias$state]
+        foreach pair [dict get $cell pairs] {
+            lassign $pair true complement
+            set high [expr {$state ? $vdd : $low}]
+            set other [expr {$state ? $low : $vdd}]
+            lappend lines "V$true$state [string tolower $true]$state 0 $high" \
+                "V$complement$state [string tolower $complement]$state 0 $other"
+        }
+        lappend lines "VDUT$state vcc$state vcc 0" "VBIAS$state vbias$state vbias 0 AC 1" \
+            [instance $cell XDUT$state $state $map]
+    }
+    lappend lines ".control" "op" "print i(vdut1) i(vdut0)" "ac lin 1 1e9 1e9" \
+        "print imag(i(vbias1)) imag(i(vbias0))" ".endc"
+    return $lines
+}
+
+# slow ramps of the first pair, for charge over swing at its inputs; a DC sweep of the same
+# pair gives the base current at each input level, which is no charge on a capacitance
+proc char::cap_deck {cell corner} {
+    variable cap_ramp
+    set vdd [dict get $corner vdd]
+    set low [expr {$vdd - $measure::swing}]
+    set lines [common $cell $corner [dict get $cell tail_ma]]
+    set map {VCC vcc VEE vee VBIAS vbias}
+    set pairs [dict get $cell pairs]
+    lassign [lindex $pairs 0] true complement
+    lappend lines "V$true [string tolower $true] 0 [measure::pwl $low $vdd 100e-12 1100e-12 $cap_ramp 0]" \
+        "E$complement [string tolower $complement] 0 VOL='[expr {$vdd + $low}]-V([string tolower $true])'"
+    foreach pair [lrange $pairs 1 end] {
+        lassign $pair other other_complement
+        lappend lines "V$other [string tolower $other] 0 $vdd" "V$other_complement [string tolower $other_complement] 0 $low"
+    }
+    foreach pin [join $pairs] {
+        lappend map $pin [string tolower $pin]
+    }
+    set probes "i(v[string tolower $true]) i(e[string tolower $complement])"
+    # the sweep runs first, because after a transient ngspice sweeps from its last state
+    lappend lines [instance $cell XDUT "" $map] ".control" "set wr_singlescale" \
+        "dc v[string tolower $true] $low $vdd [expr {$measure::swing / 300.0}]" \
+        "wrdata sweep.txt $probes" "destroy all" "tran 1p 1900p" \
+        "wrdata wave.txt v([string tolower $true]) $probes" ".endc"
+    return $lines
+}
+
+proc char::folder {out corner cell job} {
+    return [file join $out char [dict get $corner name] [dict get $cell name] $job]
+}
+
+proc char::run {out cells} {
+    global root
+    variable slews
+    variable loads
+    rules::load
+    rules::load_kit
+    set corners [corners [file join $root signoff goskein.limits.toml]]
+    set infos [lmap name $cells {cell $name}]
+
+    # every deck of every corner and cell, then one pool over the cores
+    set jobs [dict create]
+    foreach corner $corners {
+        foreach cell $infos {
+            if {![llength [dict get $cell pairs]]} continue
+            set count [llength [dict get $cell pairs]]
+            for {set switching 0} {$switching < $count} {incr switching} {
+                foreach side [side_states [expr {$count - 1}]] {
+                    foreach slew $slews {
+                        foreach load $loads {
+                            set job [arc_job $switching $side $slew $load]
+                            set folder [folder $out $corner $cell $job]
+                            pool::prepare $folder arc [arc_deck $cell $corner $slew $load $switching $side]
+                            dict set jobs [list $corner $cell $job] [list $folder arc]
+                        }
+                    }
+                }
+            }
+            pool::prepare [folder $out $corner $cell static] static [static_deck $cell $corner]
+            dict set jobs [list $corner $cell static] [list [folder $out $corner $cell static] static]
+            pool::prepare [folder $out $corner $cell capacitance] capacitance [cap_deck $cell $corner]
+            dict set jobs [list $corner $cell capacitance] [list [folder $out $corner $cell capacitance] capacitance]
+        }
+    }
+    set started [clock milliseconds]
+    pool::run $jobs
+    puts "char: [dict size $jobs] ngspice runs on [pool::workers] cores in [expr {([clock milliseconds] - $started) / 1000.0}] s"
+
+    file mkdir [file join $out lib]
+    foreach corner $corners {
+        set entries {}
+        foreach cell $infos {
+            if {[llength [dict get $cell pairs]]} {
+                dict set cell timing [timing $out $corner $cell]
+                dict set cell static [static $out $corner $cell]
+                dict set cell capacitance [capacitance $out $corner $cell]
+            }
+            lappend entries $cell
+        }
+        set path [file join $out lib goskein_[dict get $corner name].lib]
+        liberty::write $path $corner $entries $slews $loads
+        puts "char: wrote $path"
+    }
+}
+
+# an output's function as {related pin, positive}; only buffers and inverters so far
+proc char::sense {cell pin function} {
+    if {![regexp {^(!?)(\w+)$} $function -> inverted related]} {
+        error "char: [dict get $cell name]: the function '$function' of $pin is not a buffer or an inverter"
+    }
+    return [list $related [expr {$inverted eq ""}]]
+}
+
+# delay, slew and energy of every output at one grid point, for one switching pair and side state
+proc char::measure_job {out corner cell job} {
+    variable first
+    variable second
+    variable stop
+    set vdd [dict get $corner vdd]
+    set middle [expr {$vdd - $measure::swing / 2.0}]
+    set functions [dict get $cell functions]
+    set columns [measure::read_columns [file join [folder $out $corner $cell $job] wave.txt] \
+        [expr {[llength $functions] / 2 + 2}]]
+    set times [lindex $columns 0]
+    set input [lindex $columns 1]
+    set current [lindex $columns end]
+    set in_rise [measure::crossing $times $input $middle 1]
+    set in_fall [measure::crossing $times $input $middle -1 [expr {($first + $second) / 2.0}]]
+    set static [expr {-$vdd * [lindex $current [lsearch -real -bisect $times [expr {$first - 5e-12}]]]}]
+    set power [lmap i $current {expr {-$vdd * $i - $static}}]
+    set energy_rise [measure::integral $times $power [expr {$first - 5e-12}] [expr {$second - 5e-12}]]
+    set energy_fall [measure::integral $times $power [expr {$second - 5e-12}] $stop]
+    set result [dict create]
+    set column 2
+    foreach {pin function} $functions {
+        set wave [lindex $columns $column]
+        incr column
+        lassign [sense $cell $pin $function] related positive
+        set rise_edge [expr {$positive ? $first : $second}]
+        set fall_edge [expr {$positive ? $second : $first}]
+        set rise_after [expr {$positive ? $in_rise : $in_fall}]
+        set fall_after [expr {$positive ? $in_fall : $in_rise}]
+
+        # output thresholds are shares of the output's own settled swing
+        set before_first [lindex $wave [lsearch -real -bisect $times [expr {$first - 5e-12}]]]
+        set before_second [lindex $wave [lsearch -real -bisect $times [expr {$second - 5e-12}]]]
+        set out_low [expr {min($before_first, $before_second)}]
+        set out_swing [expr {max($before_first, $before_second) - $out_low}]
+        if {$out_swing < 0.5 * $measure::swing} {
+            error "char: [dict get $cell name] $pin swings [format %.0f [expr {$out_swing * 1000}]] mV in $job"
+        }
+        set out_middle [expr {$out_low + 0.5 * $out_swing}]
+        set out_20 [expr {$out_low + 0.2 * $out_swing}]
+        set out_80 [expr {$out_low + 0.8 * $out_swing}]
+        set rise [measure::crossing $times $wave $out_middle 1 $rise_edge]
+        set fall [measure::crossing $times $wave $out_middle -1 $fall_edge]
+        dict set result "$pin cell_rise" [expr {$rise - $rise_after}]
+        dict set result "$pin cell_fall" [expr {$fall - $fall_after}]
+        dict set result "$pin rise_transition" [expr {[measure::crossing $times $wave $out_80 1 $rise_edge] - [measure::crossing $times $wave $out_20 1 $rise_edge]}]
+        dict set result "$pin fall_transition" [expr {[measure::crossing $times $wave $out_20 -1 $fall_edge] - [measure::crossing $times $wave $out_80 -1 $fall_edge]}]
+
+        # the cell's switching energy goes to its true output, none to the complement
+        set share [expr {$positive ? 1.0 : 0.0}]
+        dict set result "$pin rise_power" [expr {$share * ($positive ? $energy_rise : $energy_fall)}]
+        dict set result "$pin fall_power" [expr {$share * ($positive ? $energy_fall : $energy_rise)}]
+    }
+    return $result
+}
+
+# tables of every output, each entry the slowest side state of the pair that drives it
+proc char::timing {out corner cell} {
+    variable slews
+    variable loads
+    set pairs [dict get $cell pairs]
+    set count [llength $pairs]
+    set tables [dict create]
+    for {set switching 0} {$switching < $count} {incr switching} {
+        set related [lindex $pairs $switching 0]
+        set kinds {}
+        foreach {pin function} [dict get $cell functions] {
+            if {[lindex [sense $cell $pin $function] 0] eq $related} {
+                foreach kind {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+                    lappend kinds "$pin $kind"
+                }
+            }
+        }
+        foreach slew $slews {
+            foreach load $loads {
+                set states {}
+                foreach side [side_states [expr {$count - 1}]] {
+                    lappend states [measure_job $out $corner $cell [arc_job $switching $side $slew $load]]
+                }
+                foreach kind $kinds {
+                    dict lappend tables $kind [measure::slowest [lmap state $states {dict get $state $kind}]]
+                }
+            }
+        }
+    }
+    return $tables
+}
+
+proc char::static {out corner cell} {
+    set folder [folder $out $corner $cell static]
+    set text [pool::check_log [file join $folder static.log]]
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "char: [dict get $cell name]: ngspice printed '$line'"
+            }
+            dict set values [string tolower $name] $value
+        }
+    }
+    foreach name {i(vdut1) i(vdut0) imag(i(vbias1)) imag(i(vbias0))} {
+        if {![dict exists $values $name]} {
+            error "char: [dict get $cell name] at [dict get $corner name]: ngspice gave no $name"
+        }
+    }
+    set vdd [dict get $corner vdd]
+    return [dict create high [expr {-$vdd * [dict get $values i(vdut1)]}] \
+        low [expr {-$vdd * [dict get $values i(vdut0)]}] \
+        vbias_capacitance [expr {max(abs([dict get $values imag(i(vbias1))]), abs([dict get $values imag(i(vbias0))])) / (2 * 3.14159265358979 * 1e9)}]]
+}
+
+# charge over swing at each input of the first pair: the current less its DC value at the
+# same input level, over each ramp
+proc char::capacitance {out corner cell} {
+    variable cap_ramp
+    set folder [folder $out $corner $cell capacitance]
+    lassign [measure::read_columns [file join $folder wave.txt] 3] times level true complement
+    lassign [measure::read_columns [file join $folder sweep.txt] 2] sweep true_dc complement_dc
+    set result [dict create]
+    foreach pin [lindex [dict get $cell pairs] 0] current [list $true $complement] dc [list $true_dc $complement_dc] {
+        set displacement {}
+        foreach i $current v $level {
+            set index [lsearch -real -bisect $sweep $v]
+            set index [expr {max(0, min($index, [llength $sweep] - 2))}]
+            set v0 [lindex $sweep $index]
+            set v1 [lindex $sweep $index+1]
+            set fraction [expr {($v - $v0) / ($v1 - $v0)}]
+            set static [expr {[lindex $dc $index] + $fraction * ([lindex $dc $index+1] - [lindex $dc $index])}]
+            lappend displacement [expr {$i - $static}]
+        }
+        set charges {}
+        foreach start {100e-12 1100e-12} {
+            set charge [measure::integral $times $displacement [expr {$start - 50e-12}] [expr {$start + $cap_ramp + 50e-12}]]
+            lappend charges [expr {abs($charge) / $measure::swing}]
+        }
+        dict set result $pin $charges
+    }
+    return $result
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set out [file join $root build]
+    set cells {}
+    for {set index 0} {$index < [llength $argv]} {incr index} {
+        set word [lindex $argv $index]
+        if {$word eq "--out"} {
+            set out [file normalize [lindex $argv [incr index]]]
+        } else {
+            lappend cells $word
+        }
+    }
+    if {![llength $cells]} {
+        foreach path [lsort [glob -nocomplain [file join $root params *.tcl]]] {
+            lappend cells [file rootname [file tail $path]]
+        }
+    }
+    if {[catch {char::run $out $cells} message]} {
+        puts stderr "char: $message"
+        exit 1
+    }
+}
