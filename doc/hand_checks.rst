@@ -30,6 +30,20 @@ buf_speed.toggle_ghz        one pole of tau = mean delay / ln 2, where a        
 bias.settle_ns              the 1 ns ramp plus ln 50 x RC of the VBIAS node     1.03      0.97      0.94
 =========================== =================================================== ========= ========= =====
 
+The Liberty figures are compared at the tt corner, 3.0 V and 27 C, with the
+committed ``lib/goskein_tt.lib``.
+
+=========================== =================================================== ========= ========= =====
+Figure                      Hand calculation or second simulation               Expected  Liberty   Ratio
+=========================== =================================================== ========= ========= =====
+leakage of gsk_buf_1, mW    VCC x IREF x REREF / RE, IREF at 3.0 V              3.003     2.966     0.988
+cell_rise A to Y, ps,       second deck ``tests/cases/char_second_delay.sp``    3.792     3.789     0.999
+5 ps slew and 10 fF
+=========================== =================================================== ========= ========= =====
+
+The test char_delay_matches_second_deck runs the second deck and fails when the
+two delays differ by more than 10 %.
+
 The tail current falls short of the mirror's ratio by 0.8 %, because the 16 mA
 of tails on the bias cell draw their base current from the reference. The swing
 and the power follow the tail current.

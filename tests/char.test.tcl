@@ -1,0 +1,95 @@
+source char/measure.tcl
+source char/pool.tcl
+source char/verilog.tcl
+
+test char_slowest_either_order {
+    expect_equal 4.2 [measure::slowest {3.1 4.2}] "slowest, worse last"
+    expect_equal 4.2 [measure::slowest {4.2 3.1}] "slowest, worse first"
+}
+
+test char_slowest_of_nothing_fails {
+    expect_error "*no value*" {measure::slowest {}}
+}
+
+test char_missing_netlist_fails {
+    expect_error "*netlist * is missing*" {measure::netlist no_such_cell}
+}
+
+test char_crossing_interpolates {
+    expect_near 1.5 [measure::crossing {0 1 2 3} {0 0 1 1} 0.5 1] 1e-12 "rising crossing"
+    expect_error "*never crosses*" {measure::crossing {0 1 2 3} {0 0 1 1} 0.5 -1}
+}
+
+test char_garbled_wave_fails {
+    set path [file join $root build tests char_garbled.txt]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    for {set row 0} {$row < 20} {incr row} {
+        puts $handle [expr {$row == 7 ? "$row 1.0" : "$row 1.0 2.0"}]
+    }
+    close $handle
+    expect_error "*a row of 2 columns, expected 3*" {measure::read_columns $path 2}
+}
+
+test char_failed_ngspice_run_fails {
+    set folder [file join $root build tests char_failed_run]
+    pool::prepare $folder bad [list "broken deck" "XQ1 c b e 0 no_such_model" "V1 c 0 1" ".op"]
+    expect_error "*ngspice failed*" {pool::run [dict create bad [list $folder bad]]}
+}
+
+test char_unparsed_liberty_delay_fails {
+    set path [file join $root build tests char_garbled.lib]
+    set handle [open $path w]
+    puts $handle "library (x) \{\n cell (c) \{\n pin (Y) \{\n direction : output;\n function : \"A\";\n timing () \{\n related_pin : \"A\";\n cell_rise (t) \{\n values ( \\\n \"abc, 1\" \\\n );\n \}\n \}\n \}\n \}\n\}"
+    close $handle
+    expect_error "*starts with 'abc'*" {verilog::read_lib $path}
+}
+
+proc bench_case {name} {
+    set handle [open [case_path $name] r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# one entry of a table of the Liberty, row by slew and column by load
+proc liberty_entry {path cell pin kind row column} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set start [string first "cell ($cell)" $text]
+    set start [string first "pin ($pin)" $text $start]
+    set start [string first "$kind (" $text $start]
+    if {$start < 0} {
+        error "$path has no $kind of $cell $pin"
+    }
+    set rows [regexp -all -inline {"[^"]+"} [string range $text $start [string first ");" $text $start]]]
+    set values [split [string trim [lindex $rows $row] \"] ,]
+    return [string trim [lindex $values $column]]
+}
+
+# one delay of the committed Liberty against a deck written apart from the characteriser
+test char_delay_matches_second_deck {
+    set netlists [list [file join $root build extracted gsk_buf_1.spice] [file join $root build extracted gsk_bias_1.spice]]
+    set lines [split [string trimright [bench_case char_second_delay.sp] \n] \n]
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set header [list ".lib $models/cornerRES.lib res_typ" ".lib $models/cornerCAP.lib cap_typ" \
+        ".lib $models/cornerHBT.lib hbt_typ"]
+    foreach path $netlists {
+        lappend header ".include $path"
+    }
+    set deck [concat [lrange $lines 0 0] $header [lrange $lines 1 end-1]]
+    set folder [file join $root build tests char_second]
+    pool::prepare $folder second $deck
+    pool::run [dict create second [list $folder second]]
+    set text [pool::check_log [file join $folder second.log]]
+    if {![regexp {second_rise_delay\s*=\s*(\S+)} $text -> second]} {
+        error "the second deck printed no delay"
+    }
+    set lib [liberty_entry [file join $root lib goskein_tt.lib] gsk_buf_1 Y cell_rise 0 1]
+    set ratio [expr {$lib / ($second * 1e9)}]
+    if {$ratio < 0.9 || $ratio > 1.1} {
+        error "Liberty gives [format %.3f [expr {$lib * 1000}]] ps, the second deck [format %.3f [expr {$second * 1e12}]] ps"
+    }
+}
+

@@ -12,14 +12,14 @@ The project needs the kit ihp-sg13g2 under `PDK_ROOT`, Magic 8.3, xschem 3.4, KL
 
 | command | what it does |
 |---|---|
-| `make` | builds every drawn cell into `build/`: kit devices, layout, LEF, schematic, symbol and netlist |
-| `make test` | runs the project's tests and ends with a line 'N passed, N failed' |
+| `make` | builds every drawn cell into `build/` (kit devices, layout, LEF, schematic, symbol and netlist), then characterises it into Liberty at each corner and writes its Verilog |
+| `make test` | runs the project's tests, some of them on what `make` built, and ends with a line 'N passed, N failed' |
 | `make lvs-klayout` | runs the kit's KLayout LVS on each built cell against its xschem netlist |
-| `make views` | builds, then copies the LEF and xschem views over the committed ones in `lef/` and `xschem/` |
+| `make views` | builds, then copies the LEF, xschem, Liberty and Verilog views over the committed ones |
 | `make rule-study` | runs the rule study into `build/rule_study/` |
 | `make signoff` | runs `signoff run signoff/goskein.toml` on what `make` built |
 
-`.ci/run` installs the Debian packages it uses, runs `make test`, `make`, `make lvs-klayout` and the whole sign-off, and prints the pending list.
+`.ci/run` installs the Debian packages it uses, runs `make`, `make test`, `make lvs-klayout` and the whole sign-off, and prints the pending list.
 
 ## Layout of the tree
 
@@ -29,8 +29,9 @@ The project needs the kit ihp-sg13g2 under `PDK_ROOT`, Magic 8.3, xschem 3.4, KL
 | `cells/` | each topology's devices, schematic wiring and layout plan |
 | `gen/` | the generator: template, rules, drawing, via stacks, schematic and LEF writers, and the build driver |
 | `devices/` | the KLayout script that draws the kit's PCells and tables their outlines |
-| `lef/`, `xschem/` | committed views, compared with the built ones by the sign-off |
-| `verilog/` | behavioural models |
+| `lef/`, `xschem/`, `lib/` | committed views, compared with the built ones by the sign-off |
+| `char/` | the characteriser and the Verilog writer |
+| `verilog/` | behavioural models with delays from the typical Liberty |
 | `bench/` | the benches that the sign-off's spec group runs, and a second delay deck |
 | `tests/faults/` | the planted faults of the specification |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
