@@ -2,9 +2,9 @@ TCLSH ?= tclsh
 CELLS := $(basename $(notdir $(wildcard params/*.tcl)))
 TIMED := $(filter-out gsk_bias_1,$(CELLS))
 
-.PHONY: all cells lib views lvs-klayout rule-study test signoff
+.PHONY: all cells lib block views lvs-klayout rule-study test signoff
 
-all: cells lib
+all: cells lib block
 
 # the benches read the bias cell's netlist from signoff extract
 cells:
@@ -17,6 +17,12 @@ lib: cells
 	$(TCLSH) char/characterise.tcl
 	mkdir -p build/verilog
 	$(TCLSH) char/verilog.tcl build/lib/goskein_tt.lib build/verilog $(TIMED)
+
+# OpenROAD-flow-scripts on block/ with the platform copy in block/platform, one run folder
+block: lib
+	mkdir -p build/block
+	$(TCLSH) block/platform/tech_lef.tcl $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef build/block/sg13g2_tech.lef
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block GOSKEIN=$(CURDIR)
 
 # copy the views just built over the committed ones, after a change to a generator or a parameter set
 views: all

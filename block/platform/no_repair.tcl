@@ -1,0 +1,10 @@
+# The library has no buffer that the resizer may insert, so its repair stands down here;
+# every net is a point-to-point CML connection sized by the cells themselves.
+proc repair_design_helper {} {
+    puts "goskein: no repair_design, the library has no buffer to insert"
+}
+
+# The block has no clock, and CTS would look for clock buffers that the library lacks.
+proc clock_tree_synthesis {args} {
+    puts "goskein: no clock tree, the block has no clock"
+}

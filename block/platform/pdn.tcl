@@ -1,0 +1,15 @@
+add_global_connection -net {VCC} -pin_pattern {^VCC$} -power
+add_global_connection -net {VEE} -pin_pattern {^VEE$} -ground
+global_connect
+
+set_voltage_domain -name {CORE} -power {VCC} -ground {VEE}
+
+# Followpins on both rail layers close placement gaps. Each cell joins its own Metal1 and
+# TopMetal1 rails through its stacks, so the Metal1 followpins stand in a grid of their own
+# with no vias, and the main grid joins only TopMetal1 to the TopMetal2 straps.
+define_pdn_grid -name {metal1} -voltage_domains {CORE}
+add_pdn_stripe -grid {metal1} -layer {Metal1} -width {1.68} -followpins
+define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal2}
+add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.52} -followpins
+add_pdn_stripe -grid {grid} -layer {TopMetal2} -width {4.0} -spacing {4.0} -pitch {28.8} -offset {4.8}
+add_pdn_connect -grid {grid} -layers {TopMetal1 TopMetal2}
