@@ -125,10 +125,11 @@ DR-13 minor    Runs at 150 C and an upper pair near 0.36 V   Not built yet. The
                swing limit keeps the upper pair at 0.4 V or
                more up to 125 C.
 
-DR-14 minor    The stock tracks of ORFS do not match the     Not built yet. Sign-off routed.
-               template's 0.48 um Metal2 pins and 0.42 um
-               rows. The block's platform copy sets the
-               tracks to the template's grid.
+DR-14 minor    The stock tracks of ORFS do not match the     The block's platform copy puts Metal2
+               template's 0.48 um Metal2 pins and 0.42 um    and Metal4 tracks on the 0.48 um sites
+               rows. The block's platform copy sets the      and Metal3 and Metal5 on 0.42 um
+               tracks to the template's grid.                (Routed block). Sign-off routed
+                                                             passes.
 ===== ======== ============================================= ======================================
 
 Power distribution
@@ -143,30 +144,31 @@ Id    Severity Finding and fix                               Covered now
 ===== ======== ============================================= ======================================
 DR-15 serious  A 1.68 um Metal1 rail carries only 0.84 mA,   The template draws TopMetal1 rails
                far less than a shared rail must bring to two over the Metal1 rails of every cell,
-               rows, and a density check per cell misses the joined by via stacks sized for the
-               second row. Each cell now joins its Metal1    cell's hot current. The
-               rails to 2.52 um TopMetal1 rails through      current-density study and the block's
-               stacks sized for its hot current, and the     rail and TopVia2 calculation are not
-               current-density study loads each shared rail  built yet.
-               with both rows.
+               rows, and a density check per cell misses the joined by stacks sized for the cell's
+               second row. Each cell now joins its Metal1    hot current. The Routed block page
+               rails to 2.52 um TopMetal1 rails through      gives the block's worst rail segment
+               stacks sized for its hot current, and the     and TopVia2 crossing with both rows of
+               current-density study loads each shared rail  a shared rail counted. The
+               with both rows.                               current-density study of every cell is
+                                                             not built yet.
 
-DR-16 serious  The kit's technology LEF makes TopMetal1      Not built yet. Sign-off routed.
-               vertical and TopMetal2 horizontal, so
-               OpenROAD's PDN cannot lay TopMetal2 straps
-               across the rails. The block's platform copy
-               swaps the two directions and their tracks.
+DR-16 serious  The kit's technology LEF makes TopMetal1      The block's technology LEF is the
+               vertical and TopMetal2 horizontal, so         kit's with TopMetal1 horizontal and
+               OpenROAD's PDN cannot lay TopMetal2 straps    TopMetal2 vertical, and the PDN lays 4
+               across the rails. The block's platform copy   um TopMetal2 straps across the rails.
+               swaps the two directions and their tracks.    Sign-off routed passes.
 
-DR-17 serious  VBIAS as a PDN net finds no shapes to join,   Not built yet. Sign-off routed, and
-               the router skips it, and the rows stay open.  the block's VBIAS drop calculation.
-               VBIAS is now an ordinary signal net with a
-               wide routing rule, and its 3 mV budget runs
+DR-17 serious  VBIAS as a PDN net finds no shapes to join,   VBIAS is a signal net with a 1.0 um
+               the router skips it, and the rows stay open.  non-default rule, and the Routed block
+               VBIAS is now an ordinary signal net with a    page gives its worst drop, 1.16 mV.
+               wide routing rule, and its 3 mV budget runs   Sign-off routed passes.
                from the nearest bias cell to the farthest
                tail.
 
 DR-18 serious  A one-site gsk_fill_1 carries a TopMetal1     The template makes no cell narrower
-               piece narrower than TM1.a, which fails when   than four sites. Sign-off drc of
-               the cell is checked alone. No cell is         gsk_fill_1 and sign-off routed are not
-               narrower than four sites, and the block's PDN built yet.
+               piece narrower than TM1.a, which fails when   than four sites, and the block's PDN
+               the cell is checked alone. No cell is         draws Metal1 and TopMetal1 followpins.
+               narrower than four sites, and the block's PDN gsk_fill_1 is not built yet.
                draws followpins that close placement gaps.
 
 DR-19 moderate A TopVia1 cut 0.21 um from a side edge lacks  The template keeps TopVia1 cuts
@@ -175,9 +177,9 @@ DR-19 moderate A TopVia1 cut 0.21 um from a side edge lacks  The template keeps 
                edge the larger of half its spacing and the   Sign-off drc and abutment run on
                enclosure of the metal that ends there.       every drawn cell.
 
-DR-20 moderate Two bias groups as two nets short wherever    Not built yet. Sign-off routed.
-               the placer mixes them in one row, because the
-               Metal3 rail joins by abutment. A block now
+DR-20 moderate Two bias groups as two nets short wherever    The block has one VBIAS net, driven by
+               the placer mixes them in one row, because the its one bias cell. Sign-off routed
+               Metal3 rail joins by abutment. A block now    passes.
                has one VBIAS net, driven by all its bias
                cells in parallel.
 

@@ -12,7 +12,8 @@ The project needs the kit ihp-sg13g2 under `PDK_ROOT`, Magic 8.3, xschem 3.4, KL
 
 | command | what it does |
 |---|---|
-| `make` | builds every drawn cell into `build/` (kit devices, layout, LEF, schematic, symbol and netlist), then characterises it into Liberty at each corner and writes its Verilog |
+| `make` | builds every drawn cell into `build/` (kit devices, layout, LEF, schematic, symbol and netlist), characterises it into Liberty at each corner, writes its Verilog and routes the block |
+| `make block` | places and routes the block of `block/` with OpenROAD-flow-scripts |
 | `make test` | runs the project's tests, some of them on what `make` built, and ends with a line 'N passed, N failed' |
 | `make lvs-klayout` | runs the kit's KLayout LVS on each built cell against its xschem netlist |
 | `make views` | builds, then copies the LEF, xschem, Liberty and Verilog views over the committed ones |
@@ -31,8 +32,9 @@ The project needs the kit ihp-sg13g2 under `PDK_ROOT`, Magic 8.3, xschem 3.4, KL
 | `devices/` | the KLayout script that draws the kit's PCells and tables their outlines |
 | `lef/`, `xschem/`, `lib/` | committed views, compared with the built ones by the sign-off |
 | `char/` | the characteriser and the Verilog writer |
+| `block/` | the routed block's netlist, flow configuration and platform copy |
 | `verilog/` | behavioural models with delays from the typical Liberty |
 | `bench/` | the benches that the sign-off's spec group runs, and a second delay deck |
 | `tests/faults/` | the planted faults of the specification |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the template, the benches, the hand checks, the rule check and the design review |
+| `doc/` | the template, the benches, the characterisation, the routed block, the hand checks, the rule check and the design review |
