@@ -1,6 +1,4 @@
 TCLSH ?= tclsh
-CELLS := $(basename $(notdir $(wildcard params/*.tcl)))
-TIMED := $(filter-out gsk_bias_1,$(CELLS))
 
 .PHONY: all cells lib block views lvs-klayout rule-study test signoff
 
@@ -16,7 +14,7 @@ lib: cells
 	signoff extract signoff/goskein.toml
 	$(TCLSH) char/characterise.tcl
 	mkdir -p build/verilog
-	$(TCLSH) char/verilog.tcl build/lib/goskein_tt.lib build/verilog $(TIMED)
+	$(TCLSH) char/verilog.tcl build/lib/goskein_tt.lib build/verilog
 
 # OpenROAD-flow-scripts on block/ with the platform copy in block/platform, one run folder
 block: lib

@@ -1,13 +1,16 @@
-// a chain of buffers in both drives over several rows, with one bias cell for its 9 mA of tails
-module gsk_block (IN, IN_N, OUT, OUT_N);
+// a chain of buffers in both drives and a latch over several rows, with one bias cell for
+// their 10 mA of tails
+module gsk_block (IN, IN_N, CK, CK_N, OUT, OUT_N);
     input IN;
     input IN_N;
+    input CK;
+    input CK_N;
     output OUT;
     output OUT_N;
 
     wire vbias;
-    wire [4:0] p;
-    wire [4:0] n;
+    wire [5:0] p;
+    wire [5:0] n;
 
     gsk_bias_1 bias0 (.VBIAS(vbias));
 
@@ -16,5 +19,6 @@ module gsk_block (IN, IN_N, OUT, OUT_N);
     gsk_buf_1 stage2 (.A(p[1]), .A_N(n[1]), .Y(p[2]),  .Y_N(n[2]),  .VBIAS(vbias));
     gsk_buf_2 stage3 (.A(p[2]), .A_N(n[2]), .Y(p[3]),  .Y_N(n[3]),  .VBIAS(vbias));
     gsk_buf_1 stage4 (.A(p[3]), .A_N(n[3]), .Y(p[4]),  .Y_N(n[4]),  .VBIAS(vbias));
-    gsk_buf_2 stage5 (.A(p[4]), .A_N(n[4]), .Y(OUT),   .Y_N(OUT_N), .VBIAS(vbias));
+    gsk_buf_2 stage5 (.A(p[4]), .A_N(n[4]), .Y(p[5]),  .Y_N(n[5]),  .VBIAS(vbias));
+    gsk_dlat_1 latch0 (.D(p[5]), .D_N(n[5]), .CK(CK), .CK_N(CK_N), .Q(OUT), .Q_N(OUT_N), .VBIAS(vbias));
 endmodule

@@ -219,7 +219,15 @@ proc char::run {out cells} {
     rules::load
     rules::load_kit
     set corners [corners [file join $root signoff goskein.limits.toml]]
-    set infos [lmap name $cells {cell $name}]
+    set infos {}
+    foreach name $cells {
+        set info [cell $name]
+        if {[llength [dict get $info pairs]] && ![llength [dict get $info functions]]} {
+            puts "char: $name has no combinational function, and its sequential arcs are not characterised yet"
+            continue
+        }
+        lappend infos $info
+    }
 
     # every deck of every corner and cell, then one pool over the cores
     set jobs [dict create]

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# tclsh char/verilog.tcl LIB OUT CELL ...
+# tclsh char/verilog.tcl LIB OUT ?CELL ...?, by default every cell of LIB with a function
 
 namespace eval verilog {}
 
@@ -89,6 +89,13 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set cells [lrange $argv 2 end]
     if {[catch {
         set infos [verilog::read_lib $lib]
+        if {![llength $cells]} {
+            dict for {cell info} $infos {
+                if {[llength [dict get $info arcs]]} {
+                    lappend cells $cell
+                }
+            }
+        }
         foreach cell $cells {
             if {![dict exists $infos $cell]} {
                 error "verilog: $lib has no cell $cell"

@@ -67,18 +67,25 @@ proc route::base_to_vbias {npn x0 x1} {
     draw::cut_array via2 [expr {$x0 + $inset}] $v0 [expr {$x1 - $inset}] $v1 VBIAS
 }
 
-# rails, stacks, strips, the middle strip's tie to VEE, the VBIAS rail and the supply labels
+# rails, stacks, strips, the middle strip's tie to VEE, the VBIAS rail and the supply labels;
+# a stack is {x current}, or a bare x that shares the current with the other bare ones
 proc route::frame {width rows tie_x vcc_x vee_x current} {
     stack::rails $width
     set bottom_strip [expr {$template::strip_activ / 2.0}]
     stack::strip $width [expr {-$bottom_strip}] $bottom_strip
     stack::strip $width [dict get $rows middle_bottom] [dict get $rows middle_top]
     draw::rect metal1 $tie_x 0 [expr {$tie_x + 0.3}] [dict get $rows middle_top] VEE
-    foreach x $vcc_x {
-        stack::place top VCC $x [expr {$current / [llength $vcc_x]}] $width
-    }
-    foreach x $vee_x {
-        stack::place bottom VEE $x [expr {$current / [llength $vee_x]}] $width
+    foreach {edge net stacks} [list top VCC $vcc_x bottom VEE $vee_x] {
+        set bare [llength [lsearch -all -inline -not -regexp $stacks { }]]
+        foreach entry $stacks {
+            if {[llength $entry] == 2} {
+                lassign $entry x share
+            } else {
+                set x $entry
+                set share [expr {$current / $bare}]
+            }
+            stack::place $edge $net $x $share $width
+        }
     }
     lassign [vbias_band] v0 v1
     draw::pin_rect metal3 0 $v0 $width $v1 VBIAS
@@ -92,4 +99,22 @@ proc route::frame {width rows tie_x vcc_x vee_x current} {
 proc route::tie_after {instance} {
     lassign [draw::outline $instance] - - x1
     return [template::up [expr {$x1 + ([template::device_gap] - 0.3) / 2.0}]]
+}
+
+# pads on every metal from one level to another over a box, with a cut array between each
+proc route::via_stack {x0 y0 x1 y1 from to net} {
+    set inset [inset]
+    set count 0
+    for {set level $from} {$level <= $to} {incr level} {
+        draw::rect metal$level $x0 $y0 $x1 $y1 $net
+    }
+    set fewest ""
+    for {set level $from} {$level < $to} {incr level} {
+        set cuts [draw::cut_array via$level [expr {$x0 + $inset}] [expr {$y0 + $inset}] \
+            [expr {$x1 - $inset}] [expr {$y1 - $inset}] $net]
+        if {$fewest eq "" || $cuts < $fewest} {
+            set fewest $cuts
+        }
+    }
+    return $fewest
 }
