@@ -3,19 +3,26 @@
 source [file join [file dirname [info script]] lib.tcl]
 
 namespace eval speed {
+    variable pins {a an y yn vbias vcc vee}
+    variable held {}
+    variable loads {gsk_bias_1}
     variable low_ghz 5.0
     variable high_ghz 200.0
     variable steps 8
     variable cycles 8
 }
 
-# a buffer with its load, the bias cell and dummy tails; input waveform given as source lines
+# the cell with a buffer input as its load, the bias cell and dummy tails; the input waveform
+# comes as source lines, and pins and held names the other inputs of a cell that is no buffer
 proc speed::deck {cell tail_ma sources} {
-    return [list "$cell driven by ideal level-1 ramps, bias cell at full fan-out" {*}[bench::includes] \
+    variable pins
+    variable held
+    variable loads
+    return [list "$cell driven by ideal level-1 ramps, bias cell at full fan-out" {*}[bench::includes $loads] \
         "VCC vcc 0 {vdd}" "VEE vee 0 0" {*}[bench::fixture [expr {2 * $tail_ma}]] \
-        {*}$sources \
-        "XDUT a an y yn vbias vcc vee $cell" \
-        "XLOAD y yn ly lyn vbias vcc vee $cell"]
+        {*}$sources {*}$held \
+        "XDUT [join $pins] $cell" \
+        "XLOAD y yn ly lyn vbias vcc vee gsk_buf_1"]
 }
 
 proc speed::pulse {name node first second period edge} {

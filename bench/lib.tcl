@@ -108,7 +108,7 @@ proc bench::vce_max {cells cell instances voltages} {
 # the bias cell and dummy tails up to the full fan-out, less the tails the bench brings
 proc bench::fixture {own_ma} {
     variable fanout_ma
-    set count [expr {int(round($fanout_ma - $own_ma))}]
+    set count [expr {int(floor($fanout_ma - $own_ma + 1e-9))}]
     set lines [list "XBIAS vcc vee vbias gsk_bias_1" \
         "* dummy tails with their collectors near VCC - 1.75 V, as the cells' tails sit;" \
         "* the collector never goes below VEE, which would heat the tails at power-up" \
@@ -120,17 +120,53 @@ proc bench::fixture {own_ma} {
     return $lines
 }
 
-# netlists: the sign-off's netlist of the cell under test, and the bias cell's from signoff extract
-proc bench::includes {} {
+# netlists: the sign-off's netlist of the cell under test, and the others from signoff extract
+proc bench::includes {{others gsk_bias_1}} {
     variable root
     set lines [list ".include [env HEADER]" ".include [env NETLIST]"]
-    set bias [file join $root build extracted gsk_bias_1.spice]
     set text [read_file [env NETLIST] "netlist"]
-    if {![string match -nocase "*.subckt gsk_bias_1 *" $text]} {
-        read_file $bias "bias cell netlist from signoff extract"
-        lappend lines ".include $bias"
+    foreach cell $others {
+        if {[string match -nocase "*.subckt $cell *" $text]} continue
+        set path [file join $root build extracted $cell.spice]
+        read_file $path "netlist of $cell from signoff extract"
+        lappend lines ".include $path"
     }
     return $lines
+}
+
+# current of every tail of a cell: the flow through the resistor from the emitter of each
+# npn13G2 whose base is VBIAS to VEE, as ngspice names it for the instance
+proc bench::tail_current {cells cell instance values} {
+    set emitters {}
+    foreach device [npns $cells $cell] {
+        lassign $device name collector base emitter
+        if {[string equal -nocase $base VBIAS]} {
+            lappend emitters [string tolower $emitter]
+        }
+    }
+    if {![llength $emitters]} {
+        error "bench: $cell has no npn13G2 with its base on VBIAS"
+    }
+    set total 0.0
+    set found 0
+    foreach words [dict get $cells $cell lines] {
+        if {[lsearch -regexp -nocase $words {^(rppd|rhigh|rsil)$}] < 0} continue
+        set ends [string tolower [lrange $words 1 2]]
+        foreach emitter $emitters {
+            if {$emitter in $ends && "vee" in $ends} {
+                set key [string tolower "n.$instance.[lindex $words 0].nr1#flow(b_re1)"]
+                if {![dict exists $values $key]} {
+                    error "bench: ngspice gave no current $key"
+                }
+                set total [expr {$total + abs([dict get $values $key])}]
+                incr found
+            }
+        }
+    }
+    if {$found != [llength $emitters]} {
+        error "bench: $cell has $found emitter resistors for [llength $emitters] tails"
+    }
+    return $total
 }
 
 # run one deck in its own folder with one thread; returns the ngspice output
@@ -179,4 +215,31 @@ proc bench::values {output} {
 
 proc bench::figure {name value} {
     puts [format "%s = %.6g" $name $value]
+}
+
+# every node that the VCE scan reads, for the given instances of a cell
+proc bench::vce_nodes {cells cell instances} {
+    set nodes {}
+    foreach {instance pins} $instances {
+        foreach device [npns $cells $cell] {
+            lassign $device name collector base emitter
+            lappend nodes [node $cells $cell $instance $pins $collector] [node $cells $cell $instance $pins $emitter]
+        }
+    }
+    return [lsort -unique $nodes]
+}
+
+# print lines for the last point of a transient, and their values keyed by node name
+proc bench::last_prints {nodes} {
+    return [lmap node $nodes {format "print v(%s)\[last\]" $node}]
+}
+
+proc bench::last_values {output} {
+    set values [dict create]
+    dict for {name value} [values $output] {
+        if {[regexp {^v\((.+)\)\[last\]$} $name -> node]} {
+            dict set values $node $value
+        }
+    }
+    return $values
 }

@@ -20,10 +20,13 @@ namespace eval topology::dlat {
 }
 
 proc topology::dlat::check {cell set} {
+    if {![dict exists $set tail_ma] || ![string is double -strict [dict get $set tail_ma]]} {
+        error "params: $cell: key tail_ma is missing or not a number"
+    }
 }
 
 proc topology::dlat::tail_ma {set} {
-    return [expr {1.0 * [dict get $set drive]}]
+    return [dict get $set tail_ma]
 }
 
 proc topology::dlat::devices {set} {
@@ -88,12 +91,21 @@ proc topology::dlat::centre {instance terminal} {
     return [expr {($x0 + $x1) / 2.0}]
 }
 
-# a riser on Metal4 from a Metal1 pad in the lower row to a Metal5 bus in the upper row
-proc topology::dlat::riser {x0 x1 pad_y0 pad_y1 bus_y0 bus_y1 net current} {
+# a riser on Metal4 from a Metal1 pad in the lower row to a Metal5 bus in the upper row; where
+# it meets the Metal4 of an emitter stack of its own net, that stack's Via4 serves it, because
+# two arrays on different grids would break V4.b
+proc topology::dlat::riser {x0 x1 pad_y0 pad_y1 bus_y0 bus_y1 net current stacks} {
     set cuts [route::via_stack $x0 $pad_y0 $x1 $pad_y1 1 4 $net]
     route::require dlat "$net riser" [expr {$cuts * [template::budget via]}] $current
     draw::rect metal4 $x0 $pad_y0 $x1 $bus_y1 $net
     draw::rect metal5 $x0 $bus_y0 $x1 $bus_y1 $net
+    foreach box $stacks {
+        lassign $box sx0 - sx1
+        if {$x1 > $sx0 - [rules::get Mn_e] && $x0 < $sx1 + [rules::get Mn_e]} {
+            draw::rect metal4 [expr {min($x0, $sx0)}] $bus_y0 [expr {max($x1, $sx1)}] $bus_y1 $net
+            return
+        }
+    }
     set inset [route::inset]
     set cuts [draw::cut_array via4 [expr {$x0 + $inset}] [expr {$bus_y0 + $inset}] \
         [expr {$x1 - $inset}] [expr {$bus_y1 - $inset}] $net]
@@ -268,7 +280,7 @@ proc topology::dlat::draw {set rows} {
             [expr {$ex1 - $inset}] [expr {$l2ey1 - $inset}] tail]
         route::require dlat "$instance emitter Via2" [expr {$cuts * [template::budget via]}] $current
     }
-    set tail_pad [route::collector_pad qt tail]
+    set tail_pad [route::collector_pad qt tail $current]
     lassign $tail_pad tx0 ty0 tx1 ty1
     draw::rect metal2 $tx0 $ty0 $tx1 $ty1 tail
     draw::rect metal3 $tx0 $bus_y0 $tx1 $ty1 tail
@@ -284,6 +296,7 @@ proc topology::dlat::draw {set rows} {
     route::head_to_rail re A VEE
 
     # tracking and holding nodes: Metal5 buses over the upper row, risers from the clock pair
+    set stacks [dict create]
     set riser [template::up [expr {max($current / [template::budget metal2], 0.5)}]]
     lassign [draw::terminal u1 E] - - uey0 - uey1
     set track_y0 [template::grid [expr {$uey1 - $riser}]]
@@ -295,16 +308,17 @@ proc topology::dlat::draw {set rows} {
         lassign [draw::terminal $instance E] - ex0 ey0 ex1 ey1
         set cuts [route::via_stack $ex0 $ey0 $ex1 $ey1 2 4 $net]
         route::require dlat "$instance emitter stack" [expr {$cuts * [template::budget via]}] [expr {$current / 2.0}]
+        dict lappend stacks $net [list $ex0 $ey0 $ex1 $ey1]
         draw::rect metal4 $ex0 [expr {min($ey0, $y0)}] $ex1 [expr {max($ey1, $y1)}] $net
         draw::rect metal5 $ex0 $y0 $ex1 $y1 $net
         draw::cut_array via4 [expr {$ex0 + $inset}] [expr {$y0 + $inset}] [expr {$ex1 - $inset}] [expr {$y1 - $inset}] $net
     }
     foreach {instance net y0 y1} [list l1 track $track_y0 $track_y1 l2 hold $hold_y0 $hold_y1] {
-        set pad [route::collector_pad $instance $net]
+        set pad [route::collector_pad $instance $net $current]
         lassign $pad px0 py0 px1 py1
         set middle [expr {($px0 + $px1) / 2.0}]
         riser [template::grid [expr {$middle - $riser / 2.0}]] [template::grid [expr {$middle + $riser / 2.0}]] \
-            $py0 $py1 $y0 $y1 $net $current
+            $py0 $py1 $y0 $y1 $net $current [dict get $stacks $net]
         dict set risers $net $middle
     }
     lassign [draw::terminal u1 E] - u1x0

@@ -32,7 +32,7 @@ proc measure::netlist {cell} {
 # the bias cell with dummy tails up to the full fan-out, less the cell's own tails
 proc measure::fixture {own_ma} {
     variable fanout_ma
-    set count [expr {int(round($fanout_ma - $own_ma))}]
+    set count [expr {int(floor($fanout_ma - $own_ma + 1e-9))}]
     set lines [list "XBIAS vcc vee vbias gsk_bias_1" "BDUMMY dummy_c 0 V=max(V(vcc)-1.75,0)"]
     for {set index 1} {$index <= $count} {incr index} {
         lappend lines "XQDUMMY$index dummy_c vbias dummy_e$index vee npn13G2 Nx=1" \

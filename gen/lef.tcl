@@ -48,13 +48,15 @@ proc lef::write {path cell width ports} {
         lappend lines "        END" "    END $name"
     }
 
-    # every other metal, the devices' own included
+    # every other metal, the devices' own included; the supply stacks' pads stand here too,
+    # because the router does not keep other nets off a supply pin
     lappend lines "    OBS"
     foreach {layer name_in_lef} $layers {
         set rects {}
         foreach shape $draw::shapes {
-            if {$shape in $draw::pins} continue
-            lassign $shape shape_layer x0 y0 x1 y1
+            lassign $shape shape_layer x0 y0 x1 y1 net
+            set stack_pad [expr {$net in {VCC VEE} && $shape_layer in {metal2 metal3 metal4 metal5}}]
+            if {$shape in $draw::pins && !$stack_pad} continue
             if {$shape_layer eq $layer} {
                 lappend rects [rect $x0 $y0 $x1 $y1]
             }

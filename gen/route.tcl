@@ -40,11 +40,20 @@ proc route::emitter_to_head {cell npn resistor head x0 net current} {
     require $cell "$resistor head Via1" [expr {$cuts * [template::budget via]}] $current
 }
 
-# a Metal1 pad over an npn13G2's collector bar, tall enough for two rows of Via1
-proc route::collector_pad {npn net} {
+# a Metal1 pad over an npn13G2's collector bar, tall enough for the Via1 cuts of the current
+proc route::collector_pad {npn net {current 0.0}} {
     set inset [inset]
+    set size [rules::get V1_a]
     lassign [draw::terminal $npn C] - x0 y0 x1 y1
-    set top [template::up [expr {$y0 + 2 * [rules::get V1_a] + [rules::get V1_b1] + 2 * $inset + 0.1}]]
+    set needed [template::cuts_for $current via]
+    for {set rows 2} {$rows <= 8} {incr rows} {
+        set space [draw::via_space via1 $rows 4 [expr {$rows * ($size + 0.22)}]]
+        set columns [draw::fit [expr {$x1 - $x0 - 2 * $inset}] $size $space]
+        set space [draw::via_space via1 $rows $columns [expr {$rows * ($size + $space)}]]
+        set columns [draw::fit [expr {$x1 - $x0 - 2 * $inset}] $size $space]
+        if {$rows * $columns >= $needed} break
+    }
+    set top [template::up [expr {$y0 + $rows * $size + ($rows - 1) * $space + 2 * $inset + 0.1}]]
     draw::rect metal1 $x0 $y0 $x1 $top $net
     return [list $x0 $y0 $x1 $top]
 }

@@ -49,13 +49,13 @@ C {lab_pin.sym} 1300 -30 0 0 {name=l_f2_C sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1260 0 0 0 {name=l_f2_B sig_type=std_logic lab=CK}
 C {lab_pin.sym} 1300 30 0 0 {name=l_f2_E sig_type=std_logic lab=clock}
 C {lab_pin.sym} 1300 0 0 0 {name=l_f2_S sig_type=std_logic lab=sub}
-C {sg13g2_pr/rppd.sym} 1440 0 0 0 {name=Rrl1 w=3.000e-6 l=3.200e-6 model=rppd body=sub spiceprefix=X b=0 m=1 value=300.1}
+C {sg13g2_pr/rppd.sym} 1440 0 0 0 {name=Rrl1 w=4.500e-6 l=3.540e-6 model=rppd body=sub spiceprefix=X b=0 m=1 value=219.8}
 C {lab_pin.sym} 1440 -30 0 0 {name=l_rl1_P sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1440 30 0 0 {name=l_rl1_M sig_type=std_logic lab=Q_N}
-C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=Rrl2 w=3.000e-6 l=3.200e-6 model=rppd body=sub spiceprefix=X b=0 m=1 value=300.1}
+C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=Rrl2 w=4.500e-6 l=3.540e-6 model=rppd body=sub spiceprefix=X b=0 m=1 value=219.8}
 C {lab_pin.sym} 1600 -30 0 0 {name=l_rl2_P sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1600 30 0 0 {name=l_rl2_M sig_type=std_logic lab=Q}
-C {sg13g2_pr/rppd.sym} 1760 0 0 0 {name=Rre w=3.000e-6 l=2.850e-6 model=rppd body=sub spiceprefix=X b=0 m=1 value=269.8}
+C {sg13g2_pr/rppd.sym} 1760 0 0 0 {name=Rre w=4.500e-6 l=2.850e-6 model=rppd body=sub spiceprefix=X b=0 m=1 value=180}
 C {lab_pin.sym} 1760 -30 0 0 {name=l_re_P sig_type=std_logic lab=emitter}
 C {lab_pin.sym} 1760 30 0 0 {name=l_re_M sig_type=std_logic lab=VEE}
 C {sg13g2_pr/rhigh.sym} 1920 0 0 0 {name=Rrf1 w=1.500e-6 l=5.500e-6 model=rhigh body=sub spiceprefix=X b=0 m=1 value=5230}
@@ -64,10 +64,10 @@ C {lab_pin.sym} 1920 30 0 0 {name=l_rf1_M sig_type=std_logic lab=VEE}
 C {sg13g2_pr/rhigh.sym} 2080 0 0 0 {name=Rrf2 w=1.500e-6 l=5.500e-6 model=rhigh body=sub spiceprefix=X b=0 m=1 value=5230}
 C {lab_pin.sym} 2080 -30 0 0 {name=l_rf2_P sig_type=std_logic lab=clock}
 C {lab_pin.sym} 2080 30 0 0 {name=l_rf2_M sig_type=std_logic lab=VEE}
-C {sg13g2_pr/ptap1.sym} 2240 0 0 0 {name=Rstrip_bottom model=ptap1 spiceprefix=X w=45.120e-6 l=0.500e-6}
+C {sg13g2_pr/ptap1.sym} 2240 0 0 0 {name=Rstrip_bottom model=ptap1 spiceprefix=X w=46.560e-6 l=0.500e-6}
 C {lab_pin.sym} 2240 -30 0 0 {name=l_strip_bottom_P sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 2240 30 0 0 {name=l_strip_bottom_M sig_type=std_logic lab=sub}
-C {sg13g2_pr/ptap1.sym} 2400 0 0 0 {name=Rstrip_middle model=ptap1 spiceprefix=X w=45.120e-6 l=0.500e-6}
+C {sg13g2_pr/ptap1.sym} 2400 0 0 0 {name=Rstrip_middle model=ptap1 spiceprefix=X w=46.560e-6 l=0.500e-6}
 C {lab_pin.sym} 2400 -30 0 0 {name=l_strip_middle_P sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 2400 30 0 0 {name=l_strip_middle_M sig_type=std_logic lab=sub}
 C {ipin.sym} 0 200 0 0 {name=p_D lab=D}
