@@ -16,13 +16,15 @@ collector held 1.75 V below VCC, where the cells' own tails sit. The collector
 is held no lower than VEE, so that the dummy tails do not heat up while VCC
 ramps.
 
-========= ============================ =====================================================
-Bench     Script                       Figures
-========= ============================ =====================================================
-buf       ``bench/buf.tcl``            swing_mv, vce_max_v, tail_ma, power_mw
-buf_speed ``bench/buf_speed.tcl``      delay_ps, toggle_ghz
-bias      ``bench/bias.tcl``           vce_max_v, iref_ma, vbias_v, settle_ns
-========= ============================ =====================================================
+========== ============================ =====================================================
+Bench      Script                       Figures
+========== ============================ =====================================================
+buf        ``bench/buf.tcl``            swing_mv, vce_max_v, tail_ma, power_mw
+buf_speed  ``bench/buf_speed.tcl``      delay_ps, toggle_ghz
+dlat       ``bench/dlat.tcl``           swing_mv, vce_max_v, tail_ma, power_mw
+dlat_speed ``bench/dlat_speed.tcl``     delay_ps, toggle_ghz
+bias       ``bench/bias.tcl``           vce_max_v, iref_ma, vbias_v, settle_ns
+========== ============================ =====================================================
 
 DC figures
 ----------
@@ -40,6 +42,17 @@ list is written by hand, and takes each device's VCE in both copies. It
 therefore covers the pair's off device and the diode of the buffer. The bias
 bench scans the bias cell the same way at full fan-out.
 
+The dlat bench runs the latch in four states, tracking a 1, tracking a 0, holding
+a 1 with D low and holding a 0 with D high. The tracking copies come from an
+operating point. A holding latch is bistable and its operating point can settle
+between the states, so the holding copies start from their states through .ic
+and settle in a 3 ns transient, whose last point the bench reads. The bench
+fails when the holding copies do not stay at least 100 mV apart. Its swings are
+those of Q and Q_N in both pairs of states. Its tail current is the current of
+the resistor from the tail's emitter to VEE, which the bench finds in the
+netlist from the npn13G2 whose base is VBIAS, because the cell's supply current
+also feeds its followers.
+
 Speed figures
 -------------
 
@@ -54,6 +67,14 @@ The search bisects geometrically between 5 GHz and 200 GHz in eight steps and
 returns the highest frequency that passed. A search fails when the cell already
 fails at 5 GHz, which a cell with no swing does, or when it still passes at
 200 GHz, so that no result is an end of the range.
+
+The dlat_speed bench measures four delays of the latch in one transient, CK to Q
+rising and falling, with D set to the other level while CK was low, and D to Q
+rising and falling while CK stays high. Each delay runs between the differential
+crossings of its input and of Q and Q_N. A delay that comes out negative or over
+100 ps means that the latch missed an edge, and the bench fails. Its toggle rate
+is that of data through the latch while CK stays high, by the same search as the
+buffer's.
 
 Settling
 --------

@@ -101,88 +101,4 @@ upper device row             9.21 to 24.99
 The bands were printed by ``template::rows`` for the npn13G2 outline of 7.11 um
 that the device script measured on the kit under ``PDK_ROOT``.
 
-gsk_bias_1
-----------
-
-The bias cell sets the tail current of every cell that shares its VBIAS net. A
-reference current flows from VCC through RREF into the diode-connected npn13G2
-Qref, whose emitter returns to VEE through REREF. Qref's base and collector are
-the VBIAS output. Every tail is an npn13G2 with its base on VBIAS and an emitter
-resistor to VEE, so it mirrors the reference in the ratio of REREF to its own
-emitter resistor.
-
-============ ============================================ =====================
-Device       Kit device and size                          Nets
-============ ============================================ =====================
-Qref         npn13G2, Nx = 2                              VBIAS, VBIAS, emitter
-RREF         two rppd in series, each 6.0 um by 10.44 um  VCC to VBIAS
-REREF        rppd, 6.0 um by 2.85 um                      emitter to VEE
-============ ============================================ =====================
-
-The resistors are 6 um wide so that the contact bars of their heads carry the
-hot reference current within the contact budget. RREF is folded into two
-segments because it does not fit the upper row in one piece. The segments join
-at their lower heads through Metal1 and Metal2 side by side, and a Metal2 band
-carries the reference node from the upper head of the second segment down to
-Qref and to the VBIAS rail.
-
-============ ================
-Port         Direction
-============ ================
-VCC          supply
-VEE          ground
-VBIAS        output, Metal3
-============ ================
-
-gsk_buf_1 and gsk_buf_2
------------------------
-
-The buffer has one pair, Q1 on A and Q2 on A_N, driven at level 1 with its
-collectors on the loads RL. A diode-connected npn13G2, QD, between the pair's
-emitters and the tail takes up the second VBE, so that the pair's off device
-sees one VBE. The tail QT has its base on VBIAS and its emitter resistor RE to
-VEE. Y is Q2's collector and Y_N is Q1's.
-
-========== ====================== ====================== =================
-Device     gsk_buf_1              gsk_buf_2              Nets
-========== ====================== ====================== =================
-Q1, Q2     npn13G2, Nx = 1        npn13G2, Nx = 2        Y_N, A / Y, A_N
-QD         npn13G2, Nx = 1        npn13G2, Nx = 2        pair to tail
-QT         npn13G2, Nx = 1        npn13G2, Nx = 2        tail, VBIAS
-RL         rppd, 3.0 by 3.20 um   rppd, 6.0 by 3.20 um   VCC to Y, Y_N
-RE         rppd, 3.0 by 2.85 um   rppd, 6.0 by 2.85 um   emitter to VEE
-========== ====================== ====================== =================
-
-RL is 300 ohm and RE 270 ohm in gsk_buf_1, so that the tail mirrors half of
-the bias cell's reference current, 1.0 mA, and the swing is 300 mV. gsk_buf_2
-halves both resistors by doubling their width and doubles every emitter count,
-for a 2.0 mA tail at the same current density.
-
-The lower row holds QD, QT and RE, and the upper row the pair with each load
-above its own device. The pair's emitters join on Metal2 and drop straight onto
-QD's collector. QD's emitter reaches QT's collector over Metal3, above the VBIAS
-rail, and QT's base reaches the VBIAS rail through a Via1 and Via2 stack left of
-its emitter. The signal pins sit on Metal2 tracks in the middle of the cell,
-the true pin left of its complement. Y and Y_N cross over on Metal1 between the
-pair and the loads.
-
-======= ========= ===================
-Port    Direction Level
-======= ========= ===================
-A, A_N  input     level 1
-Y, Y_N  output    level 1
-VBIAS   input     from gsk_bias_1
-VCC     supply
-VEE     ground
-======= ========= ===================
-
-================ ========== ============
-Cell             Sites      Area (um2)
-================ ========== ============
-gsk_bias_1       34         411.26
-gsk_buf_1        38         459.65
-gsk_buf_2        52         628.99
-================ ========== ============
-
-The areas are those that the sign-off's lvs check reports in
-``signoff run signoff/goskein.toml``.
+The cells that use the template are described in Cells.

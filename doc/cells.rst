@@ -1,0 +1,146 @@
+Cells
+=====
+
+Every cell is generated from its parameter set in ``params/`` by the topology of
+the same name in ``cells/``. Its inputs and outputs sit at level 1, with the high
+level at VCC and the low level one swing below, and VBIAS comes from gsk_bias_1.
+
+================ ========== ============ ================================
+Cell             Sites      Area (um2)   Supply current at 3.0 V, typical
+================ ========== ============ ================================
+gsk_bias_1       34         411.26       2.0 mA
+gsk_buf_1        38         459.65       1.0 mA
+gsk_buf_2        52         628.99       2.0 mA
+gsk_dlat_1       97         1173.3       2.3 mA
+================ ========== ============ ================================
+
+The areas are those that the sign-off's lvs check reports in ``signoff run
+signoff/goskein.toml``. The currents are the design values of the parameter
+sets, the reference current of the bias cell and the tail and follower currents
+of the others.
+
+gsk_bias_1
+----------
+
+The bias cell sets the tail current of every cell that shares its VBIAS net. A
+reference current flows from VCC through RREF into the diode-connected npn13G2
+Qref, whose emitter returns to VEE through REREF. Qref's base and collector are
+the VBIAS output. Every tail is an npn13G2 with its base on VBIAS and an emitter
+resistor to VEE, so it mirrors the reference in the ratio of REREF to its own
+emitter resistor.
+
+============ ============================================ =====================
+Device       Kit device and size                          Nets
+============ ============================================ =====================
+Qref         npn13G2, Nx = 2                              VBIAS, VBIAS, emitter
+RREF         two rppd in series, each 6.0 um by 10.44 um  VCC to VBIAS
+REREF        rppd, 6.0 um by 2.85 um                      emitter to VEE
+============ ============================================ =====================
+
+The resistors are 6 um wide so that the contact bars of their heads carry the
+hot reference current within the contact budget. RREF is folded into two
+segments because it does not fit the upper row in one piece. The segments join
+at their lower heads through Metal1 and Metal2 side by side, and a Metal2 band
+carries the reference node from the upper head of the second segment down to
+Qref and to the VBIAS rail.
+
+============ ================
+Port         Direction
+============ ================
+VCC          supply
+VEE          ground
+VBIAS        output, Metal3
+============ ================
+
+gsk_buf_1 and gsk_buf_2
+-----------------------
+
+The buffer has one pair, Q1 on A and Q2 on A_N, driven at level 1 with its
+collectors on the loads RL. A diode-connected npn13G2, QD, between the pair's
+emitters and the tail takes up the second VBE, so that the pair's off device
+sees one VBE. The tail QT has its base on VBIAS and its emitter resistor RE to
+VEE. Y is Q2's collector and Y_N is Q1's.
+
+========== ====================== ====================== =================
+Device     gsk_buf_1              gsk_buf_2              Nets
+========== ====================== ====================== =================
+Q1, Q2     npn13G2, Nx = 1        npn13G2, Nx = 2        Y_N, A / Y, A_N
+QD         npn13G2, Nx = 1        npn13G2, Nx = 2        pair to tail
+QT         npn13G2, Nx = 1        npn13G2, Nx = 2        tail, VBIAS
+RL         rppd, 3.0 by 3.20 um   rppd, 6.0 by 3.20 um   VCC to Y, Y_N
+RE         rppd, 3.0 by 2.85 um   rppd, 6.0 by 2.85 um   emitter to VEE
+========== ====================== ====================== =================
+
+RL is 300 ohm and RE 270 ohm in gsk_buf_1, so that the tail mirrors half of
+the bias cell's reference current, 1.0 mA, and the swing is 300 mV. gsk_buf_2
+halves both resistors by doubling their width and doubles every emitter count,
+for a 2.0 mA tail at the same current density.
+
+The lower row holds QD, QT and RE, and the upper row the pair with each load
+above its own device. The pair's emitters join on Metal2 and drop straight onto
+QD's collector. QD's emitter reaches QT's collector over Metal3, above the VBIAS
+rail, and QT's base reaches the VBIAS rail through a Via1 and Via2 stack left of
+its emitter. The signal pins sit on Metal2 tracks in the middle of the cell,
+the true pin left of its complement. Y and Y_N cross over on Metal1 between the
+pair and the loads.
+
+======= ========= ===================
+Port    Direction Level
+======= ========= ===================
+A, A_N  input     level 1
+Y, Y_N  output    level 1
+VBIAS   input     from gsk_bias_1
+VCC     supply
+VEE     ground
+======= ========= ===================
+
+gsk_dlat_1
+----------
+
+The latch passes D to Q while CK is high and holds Q while CK is low. Its upper
+level holds a tracking pair on D and a holding pair whose bases are the outputs,
+both with their collectors on the loads. Below them a clock pair steers the tail
+current to one or the other. The clock pair is driven at level 2 by the cell's
+own emitter followers, each pulled down to VEE by an rhigh resistor, so that no
+device of the upper level sees more than one VBE.
+
+========== ============================ =================================
+Device     Kit device and size          Nets
+========== ============================ =================================
+U1, U4     npn13G2, Nx = 1              Q_N, D / Q, D_N, tracking node
+U2, U3     npn13G2, Nx = 1              Q_N, Q / Q, Q_N, holding node
+L1, L2     npn13G2, Nx = 1              tracking / holding, clock levels
+QT         npn13G2, Nx = 1              tail, VBIAS
+F1, F2     npn13G2, Nx = 1              VCC, CK_N / CK, clock levels
+RL         rppd, 4.5 by 3.54 um         VCC to Q, Q_N
+RE         rppd, 4.5 by 2.85 um         emitter to VEE
+RF         rhigh, 1.5 by 5.5 um         clock levels to VEE
+========== ============================ =================================
+
+RE is 180 ohm, so that the tail mirrors three quarters of the bias cell's
+reference current, 1.5 mA, and RL is 220 ohm for a 330 mV swing. The latch runs
+at one and a half times the buffer's tail current because its outputs carry the
+collectors of both upper pairs. At ss, 2.85 V and 125 C its swing falls to about
+270 mV, close to the 240 mV floor of the toggle test, and a 300 mV latch reached
+that floor below 20 GHz. Each follower runs at about 0.45 mA through its 5.2 kohm
+pull-down.
+
+The lower row holds the followers at both ends, their pull-downs, the clock pair,
+the tail and RE. The upper row holds the four upper devices, with each load above
+the two that share its output. The tracking and holding nodes run on Metal5
+buses over the upper row and reach the clock pair through Metal4 risers. The
+followers' collectors rise on Metal4 to a VCC stack above each. Q and Q_N cross
+over on Metal1 to the holding pair's bases, and the four signal pins of D and Q
+stand between the second and third upper devices, the clock pins under the
+tail.
+
+========= ========= =====================
+Port      Direction Level
+========= ========= =====================
+D, D_N    input     level 1
+CK, CK_N  input     level 1
+Q, Q_N    output    level 1
+VBIAS     input     from gsk_bias_1
+VCC       supply
+VEE       ground
+========= ========= =====================
