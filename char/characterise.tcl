@@ -51,11 +51,7 @@ proc char::cell {name} {
     set set [params::read [file join $root params $name.tcl] $name]
     set topology [dict get $set topology]
     uplevel #0 [list source [file join $root cells $topology.tcl]]
-    set info [dict create name $name set $set \
-        ports [set ::topology::${topology}::ports] \
-        pairs [set ::topology::${topology}::pairs] \
-        functions [set ::topology::${topology}::functions] \
-        area [area $name]]
+    set info [dict merge [params::topology_info $topology $set] [dict create name $name set $set area [area $name]]]
     if {[llength [dict get $info pairs]]} {
         dict set info tail_ma [::topology::${topology}::tail_ma $set]
     }

@@ -33,7 +33,7 @@ proc generate {cell path out} {
     draw::commit $cell
     magic::select top cell
     magic::gds write [file join $out gds $cell.gds]
-    set ports [set topology::${topology}::ports]
+    set ports [dict get [params::topology_info $topology $set] ports]
     lef::write [file join $out lef $cell.lef] $cell $width $ports
 
     # schematic from the parameter set; only the strips' length follows the cell's width

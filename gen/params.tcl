@@ -107,3 +107,12 @@ proc params::check_keys {cell device values keys} {
         }
     }
 }
+
+# ports, input pairs and functions of a topology, fixed or chosen by the parameter set
+proc params::topology_info {topology set} {
+    if {[llength [info procs ::topology::${topology}::info]]} {
+        return [::topology::${topology}::info $set]
+    }
+    return [dict create ports [set ::topology::${topology}::ports] \
+        pairs [set ::topology::${topology}::pairs] functions [set ::topology::${topology}::functions]]
+}

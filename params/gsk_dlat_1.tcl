@@ -1,4 +1,5 @@
-topology dlat
+topology cml2
+function latch
 drive 1
 
 # A 1.5 mA tail on RL of 220 ohm gives a 330 mV swing. The toggle rate at ss and 125 C is

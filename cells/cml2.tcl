@@ -1,35 +1,66 @@
-# latch: a tracking pair and a cross-coupled holding pair on the loads, a clock pair below
-# them driven at level 2 by the cell's own emitter followers, and the tail on VBIAS.
-# Q follows D while CK is high and holds while CK is low.
+# two-level cells: two pairs on the loads, a pair below them driven at level 2 by the cell's
+# own emitter followers, and the tail on VBIAS. The function chooses which inputs drive
+# the upper pairs and which pair the lower one steers the tail to.
 
-namespace eval topology::dlat {
+namespace eval topology::cml2 {
     variable spec {upper npn lower npn tail npn follower npn rl resistor re resistor rf resistor}
-    variable ports {
-        D     {direction input use signal}
-        D_N   {direction input use signal}
-        CK    {direction input use signal}
-        CK_N  {direction input use signal}
-        Q     {direction output use signal}
-        Q_N   {direction output use signal}
-        VBIAS {direction input use signal}
-        VCC   {direction inout use power}
-        VEE   {direction inout use ground}
+
+    # per function: the data inputs, the select pair of the lower level, the outputs, and
+    # each upper device's base, collector and the lower device that feeds its emitter
+    variable kinds {
+        latch {
+            inputs {D D_N} select {CK CK_N} outputs {Q Q_N}
+            upper {u1 {D Q_N one} u2 {Q Q_N zero} u3 {Q_N Q zero} u4 {D_N Q one}}
+        }
+        mux {
+            inputs {A0 A0_N A1 A1_N} select {S S_N} outputs {Y Y_N}
+            upper {u1 {A1 Y_N one} u2 {A0 Y_N zero} u3 {A0_N Y zero} u4 {A1_N Y one}}
+        }
+        xor {
+            inputs {A A_N} select {B B_N} outputs {Y Y_N}
+            upper {u1 {A_N Y_N one} u2 {A Y_N zero} u3 {A_N Y zero} u4 {A Y one}}
+        }
     }
-    variable pairs {{D D_N} {CK CK_N}}
-    variable functions {}
 }
 
-proc topology::dlat::check {cell set} {
+proc topology::cml2::kind {set} {
+    variable kinds
+    return [dict get $kinds [dict get $set function]]
+}
+
+# ports, input pairs and combinational functions of the cell that a parameter set draws
+proc topology::cml2::info {set} {
+    set kind [kind $set]
+    set ports {}
+    foreach {true complement} [concat [dict get $kind inputs] [dict get $kind select]] {
+        lappend ports $true {direction input use signal} $complement {direction input use signal}
+    }
+    foreach pin [dict get $kind outputs] {
+        lappend ports $pin {direction output use signal}
+    }
+    lappend ports VBIAS {direction input use signal} VCC {direction inout use power} VEE {direction inout use ground}
+    set pairs {}
+    foreach {true complement} [concat [dict get $kind inputs] [dict get $kind select]] {
+        lappend pairs [list $true $complement]
+    }
+    return [dict create ports $ports pairs $pairs functions {}]
+}
+
+proc topology::cml2::check {cell set} {
+    variable kinds
     if {![dict exists $set tail_ma] || ![string is double -strict [dict get $set tail_ma]]} {
         error "params: $cell: key tail_ma is missing or not a number"
     }
+    if {![dict exists $set function] || ![dict exists $kinds [dict get $set function]]} {
+        error "params: $cell: key function is missing or not one of [join [dict keys $kinds] {, }]"
+    }
 }
 
-proc topology::dlat::tail_ma {set} {
+proc topology::cml2::tail_ma {set} {
     return [dict get $set tail_ma]
 }
 
-proc topology::dlat::devices {set} {
+proc topology::cml2::devices {set} {
     set devices {}
     foreach {instance role} {u1 upper u2 upper u3 upper u4 upper l1 lower l2 lower qt tail f1 follower f2 follower} {
         lappend devices [list $instance npn13G2 [dict create Nx [dict get $set $role nx]]]
@@ -42,51 +73,49 @@ proc topology::dlat::devices {set} {
     return $devices
 }
 
-# u1 and u4 track D, u2 and u3 hold the outputs; l1 steers the tail to the tracking pair
-proc topology::dlat::netlist {set} {
-    return {
-        {u1 {C Q_N B D E track S sub}}
-        {u2 {C Q_N B Q E hold S sub}}
-        {u3 {C Q B Q_N E hold S sub}}
-        {u4 {C Q B D_N E track S sub}}
-        {l1 {C track B clock E tail S sub}}
-        {l2 {C hold B clock_n E tail S sub}}
-        {qt {C tail B VBIAS E emitter S sub}}
-        {f1 {C VCC B CK_N E clock_n S sub}}
-        {f2 {C VCC B CK E clock S sub}}
-        {rl1 {P VCC M Q_N}}
-        {rl2 {P VCC M Q}}
-        {re {P emitter M VEE}}
-        {rf1 {P clock_n M VEE}}
-        {rf2 {P clock M VEE}}
+# u1 and u4 hang on the lower device l1, which the true select input turns on
+proc topology::cml2::netlist {set} {
+    set kind [kind $set]
+    set nets {}
+    dict for {instance wiring} [dict get $kind upper] {
+        lassign $wiring base collector node
+        lappend nets [list $instance [list C $collector B $base E $node S sub]]
     }
+    lassign [dict get $kind select] select select_n
+    lassign [dict get $kind outputs] out out_n
+    lappend nets {l1 {C one B level E tail S sub}} {l2 {C zero B level_n E tail S sub}} \
+        {qt {C tail B VBIAS E emitter S sub}} \
+        [list f1 [list C VCC B $select_n E level_n S sub]] [list f2 [list C VCC B $select E level S sub]] \
+        [list rl1 [list P VCC M $out_n]] [list rl2 [list P VCC M $out]] \
+        {re {P emitter M VEE}} {rf1 {P level_n M VEE}} {rf2 {P level M VEE}}
+    return $nets
 }
 
 # the tail as the bias cell sets it, and each follower through its pull-down from VCC - VBE
-proc topology::dlat::hot_currents {set} {
+proc topology::cml2::hot_currents {set} {
     set bias [params::read [file join $::root params gsk_bias_1.tcl] gsk_bias_1]
     set tail [template::tail_current $bias [dict get $set re]]
     set follower [expr {($template::hot_vcc - $template::hot_vbe) / [template::resistance [dict get $set rf]] * 1000.0}]
     return [list $tail $follower]
 }
 
-proc topology::dlat::track {x} {
+proc topology::cml2::track {x} {
     set site $template::site
     return [format %.3f [expr {(floor($x / $site) + 0.5) * $site}]]
 }
 
-proc topology::dlat::pin {name x y0 y1} {
+proc topology::cml2::pin {name x y0 y1} {
     set half [expr {[rules::get V1_a] / 2.0 + [rules::get V1_c1]}]
     draw::pin_rect metal2 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1 $name
     draw::label $name metal2 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
 }
 
-proc topology::dlat::via_at {x y0 y1 net} {
+proc topology::cml2::via_at {x y0 y1 net} {
     set size [rules::get V1_a]
     draw::cut via1 [template::grid [expr {$x - $size / 2.0}]] [template::grid [expr {($y0 + $y1 - $size) / 2.0}]] $net
 }
 
-proc topology::dlat::centre {instance terminal} {
+proc topology::cml2::centre {instance terminal} {
     lassign [draw::terminal $instance $terminal] - x0 - x1
     return [expr {($x0 + $x1) / 2.0}]
 }
@@ -94,9 +123,9 @@ proc topology::dlat::centre {instance terminal} {
 # a riser on Metal4 from a Metal1 pad in the lower row to a Metal5 bus in the upper row; where
 # it meets the Metal4 of an emitter stack of its own net, that stack's Via4 serves it, because
 # two arrays on different grids would break V4.b
-proc topology::dlat::riser {x0 x1 pad_y0 pad_y1 bus_y0 bus_y1 net current stacks} {
+proc topology::cml2::riser {x0 x1 pad_y0 pad_y1 bus_y0 bus_y1 net current stacks} {
     set cuts [route::via_stack $x0 $pad_y0 $x1 $pad_y1 1 4 $net]
-    route::require dlat "$net riser" [expr {$cuts * [template::budget via]}] $current
+    route::require cml2 "$net riser" [expr {$cuts * [template::budget via]}] $current
     draw::rect metal4 $x0 $pad_y0 $x1 $bus_y1 $net
     draw::rect metal5 $x0 $bus_y0 $x1 $bus_y1 $net
     foreach box $stacks {
@@ -109,10 +138,14 @@ proc topology::dlat::riser {x0 x1 pad_y0 pad_y1 bus_y0 bus_y1 net current stacks
     set inset [route::inset]
     set cuts [draw::cut_array via4 [expr {$x0 + $inset}] [expr {$bus_y0 + $inset}] \
         [expr {$x1 - $inset}] [expr {$bus_y1 - $inset}] $net]
-    route::require dlat "$net riser Via4" [expr {$cuts * [template::budget via]}] $current
+    route::require cml2 "$net riser Via4" [expr {$cuts * [template::budget via]}] $current
 }
 
-proc topology::dlat::draw {set rows} {
+proc topology::cml2::draw {set rows} {
+    set kind [kind $set]
+    set function [dict get $set function]
+    lassign [dict get $kind outputs] out out_n
+    lassign [dict get $kind select] select select_n
     set gap [template::device_gap]
     set margin [template::edge_margin]
     lassign [hot_currents $set] current follower
@@ -127,8 +160,8 @@ proc topology::dlat::draw {set rows} {
     set lower [dict get $rows lower_bottom]
     set upper [dict get $rows upper_bottom]
 
-    # lower row: follower, pull-down, holding clock device, tail, RE, tracking clock device,
-    # pull-down, follower
+    # lower row: follower, pull-down, the lower device of u2 and u3, tail, RE, the lower
+    # device of u1 and u4, pull-down, follower
     set x $margin
     foreach instance {f1 rf1 l2 qt re l1 rf2 f2} {
         draw::place $instance [dict get $names $instance] $x $lower
@@ -148,26 +181,27 @@ proc topology::dlat::draw {set rows} {
     set upper_extent [expr {$x - $gap}]
     lassign [draw::outline f2] f2_x0
     if {$upper_extent > $f2_x0 - $gap} {
-        error "dlat: the upper row reaches over the second follower"
+        error "cml2: the upper row reaches over the second follower"
     }
 
-    # collector straps: Q_N over u1 and u2, Q over u3 and u4, each with its load above
+    # collector straps: the complement output over u1 and u2, the true one over u3 and u4,
+    # each with its load above
     set strap [template::up [expr {$current / [template::budget metal1]}]]
     lassign [draw::terminal u1 C] - c1x0 cy0
     lassign [draw::terminal u2 C] - - - c2x1
     lassign [draw::terminal u3 C] - c3x0
     lassign [draw::terminal u4 C] - - - c4x1
     set strap_top [template::up [expr {$cy0 + $strap}]]
-    draw::rect metal1 $c1x0 $cy0 $c2x1 $strap_top Q_N
-    draw::rect metal1 $c3x0 $cy0 $c4x1 $strap_top Q
-    foreach {load x0 x1 net} [list rl1 $c1x0 $c2x1 Q_N rl2 $c3x0 $c4x1 Q] {
+    draw::rect metal1 $c1x0 $cy0 $c2x1 $strap_top $out_n
+    draw::rect metal1 $c3x0 $cy0 $c4x1 $strap_top $out
+    foreach {load x0 x1 net} [list rl1 $c1x0 $c2x1 $out_n rl2 $c3x0 $c4x1 $out] {
         lassign [draw::device_size [dict get $names $load]] w h
         draw::place $load [dict get $names $load] [template::grid [expr {($x0 + $x1 - $w) / 2.0}]] \
             [template::grid [expr {[dict get $rows upper_top] - $h}]]
         lassign [draw::outline u1] - - - pair_top
         lassign [draw::outline $load] - load_bottom
         if {$load_bottom < $pair_top + $gap - 1e-9} {
-            error "dlat: load $load overlaps the upper pairs"
+            error "cml2: load $load overlaps the upper pairs"
         }
         lassign [draw::terminal $load A] - - - - ay1
         set middle [expr {($x0 + $x1) / 2.0}]
@@ -175,53 +209,99 @@ proc topology::dlat::draw {set rows} {
         route::head_to_rail $load B VCC
     }
 
-    # outputs and the cross-coupling in the gap between u2 and u3: Q on the left, Q_N one pitch right
+    # four pin tracks in the gap between u2 and u3, the first two reaching u2's and u3's bases
     lassign [draw::terminal u2 E] - - ey0 e2x1 ey1
     lassign [draw::terminal u3 E] - e3x0
     set pin_half [expr {[rules::get V1_a] / 2.0 + [rules::get V1_c1]}]
     set wide_space [rules::get Mn_e]
-    set q_x [track [expr {max($e2x1 + $wide_space + $pin_half, $c2x1 + $metal1_space + $pin_half)}]]
-    if {$q_x - $pin_half < $c2x1 + $metal1_space - 1e-9} {
-        set q_x [expr {$q_x + $template::site}]
+    set x1 [track [expr {max($e2x1 + $wide_space + $pin_half, $c2x1 + $metal1_space + $pin_half)}]]
+    if {$x1 - $pin_half < $c2x1 + $metal1_space - 1e-9} {
+        set x1 [expr {$x1 + $template::site}]
     }
-    set qn_x [expr {$q_x + $template::pin_pitch}]
-    set d_x [expr {$qn_x + $template::pin_pitch}]
-    set dn_x [expr {$d_x + $template::pin_pitch}]
-    if {$dn_x + $pin_half + $wide_space > $e3x0 + 1e-9} {
-        error "dlat: the four pins do not fit between u2 and u3"
+    set x2 [expr {$x1 + $template::pin_pitch}]
+    set x3 [expr {$x2 + $template::pin_pitch}]
+    set x4 [expr {$x3 + $template::pin_pitch}]
+    if {$x4 + $pin_half + $wide_space > $e3x0 + 1e-9} {
+        error "cml2: the four pins do not fit between u2 and u3"
     }
     lassign [draw::terminal u2 B] - b2x0 by0 b2x1 by1
     lassign [draw::terminal u3 B] - b3x0 - b3x1
-    set q_y0 [template::grid [expr {$strap_top - $bar}]]
-    draw::rect metal1 [expr {$q_x - $pin_half}] $q_y0 $c3x0 $strap_top Q
-    draw::rect metal1 $c2x1 $cy0 [expr {$qn_x + $pin_half}] [expr {$cy0 + $bar}] Q_N
-    draw::rect metal1 $b2x1 $by0 [expr {$q_x + $pin_half}] $by1 Q
-    draw::rect metal1 [expr {$qn_x - $pin_half}] $by0 $b3x0 $by1 Q_N
-    via_at $q_x $q_y0 $strap_top Q
-    via_at $q_x $by0 $by1 Q
-    via_at $qn_x $cy0 [expr {$cy0 + $bar}] Q_N
-    via_at $qn_x $by0 $by1 Q_N
-    pin Q $q_x $by0 $strap_top
-    pin Q_N $qn_x $by0 [expr {$cy0 + $bar}]
+    set u2_base [lindex [dict get $kind upper u2] 0]
+    set u3_base [lindex [dict get $kind upper u3] 0]
+    draw::rect metal1 $b2x1 $by0 [expr {$x1 + $pin_half}] $by1 $u2_base
+    draw::rect metal1 [expr {$x2 - $pin_half}] $by0 $b3x0 $by1 $u3_base
+    via_at $x1 $by0 $by1 $u2_base
+    via_at $x2 $by0 $by1 $u3_base
 
-    # D and D_N reach u1 and u4 along a channel below the base bars
+    # channels below the base bars carry the inputs of u1 and u4
     set channel_y1 [template::grid [expr {$by0 - $metal1_space - $bar}]]
     set channel_y0 [template::grid [expr {$channel_y1 - $bar}]]
-    foreach {instance x net side} [list u1 $d_x D left u4 $dn_x D_N right] {
+    set second_y1 [template::grid [expr {$channel_y0 - $metal1_space}]]
+    set second_y0 [template::grid [expr {$second_y1 - $bar}]]
+    set u1_base [lindex [dict get $kind upper u1] 0]
+    set u4_base [lindex [dict get $kind upper u4] 0]
+    if {$function eq "xor"} {
+        # u1 takes the complement input on the second track and u4 the true one on the first,
+        # so their channels cross and run at two heights
+        set channels [list u1 $x2 $u1_base left $second_y0 $second_y1 u4 $x1 $u4_base right $channel_y0 $channel_y1]
+        set pin_bottom $second_y0
+    } else {
+        set channels [list u1 $x3 $u1_base left $channel_y0 $channel_y1 u4 $x4 $u4_base right $channel_y0 $channel_y1]
+        set pin_bottom $channel_y0
+    }
+    foreach {instance x net side y0 y1} $channels {
         lassign [draw::terminal $instance B] - bx0 - bx1
         set stub [expr {$side eq "left" ? $bx0 : $bx1 - $bar}]
-        draw::rect metal1 $stub $channel_y0 [expr {$stub + $bar}] $by1 $net
+        draw::rect metal1 $stub $y0 [expr {$stub + $bar}] $by1 $net
         if {$side eq "left"} {
-            draw::rect metal1 $stub $channel_y0 [expr {$x + $pin_half}] $channel_y1 $net
+            draw::rect metal1 $stub $y0 [expr {$x + $pin_half}] $y1 $net
         } else {
-            draw::rect metal1 [expr {$x - $pin_half}] $channel_y0 [expr {$stub + $bar}] $channel_y1 $net
+            draw::rect metal1 [expr {$x - $pin_half}] $y0 [expr {$stub + $bar}] $y1 $net
         }
-        via_at $x $channel_y0 $channel_y1 $net
-        pin $net $x $channel_y0 [template::grid [expr {$by0 - $metal2_space}]]
+        via_at $x $y0 $y1 $net
+    }
+
+    if {$function eq "latch"} {
+        # the latch's outputs cross over to the holding pair's bases on the first two tracks
+        set q_y0 [template::grid [expr {$strap_top - $bar}]]
+        draw::rect metal1 [expr {$x1 - $pin_half}] $q_y0 $c3x0 $strap_top $out
+        draw::rect metal1 $c2x1 $cy0 [expr {$x2 + $pin_half}] [expr {$cy0 + $bar}] $out_n
+        via_at $x1 $q_y0 $strap_top $out
+        via_at $x2 $cy0 [expr {$cy0 + $bar}] $out_n
+        pin $out $x1 $by0 $strap_top
+        pin $out_n $x2 $by0 [expr {$cy0 + $bar}]
+        foreach {x net} [list $x3 $u1_base $x4 $u4_base] {
+            pin $net $x $channel_y0 [template::grid [expr {$by0 - $metal2_space}]]
+        }
+    } else {
+        # inputs on the tracks, outputs crossing over between the pairs and the loads
+        foreach {x net} [list $x1 $u2_base $x2 $u3_base] {
+            pin $net $x $pin_bottom $by1
+        }
+        if {$function eq "mux"} {
+            foreach {x net} [list $x3 $u1_base $x4 $u4_base] {
+                pin $net $x $channel_y0 [template::grid [expr {$by0 - $metal2_space}]]
+            }
+        }
+        lassign [draw::outline u1] - - - pair_top
+        lassign [draw::outline rl1] - load_bottom
+        set middle [expr {($pair_top + $load_bottom) / 2.0}]
+        set y1 [template::grid [expr {$middle - $metal1_space / 2.0 - $bar}]]
+        set y2 [template::grid [expr {$middle + $metal1_space / 2.0}]]
+        set left_strap [expr {[centre rl1 A] + $strap / 2.0}]
+        set right_strap [expr {[centre rl2 A] - $strap / 2.0}]
+        set left [track [expr {($left_strap + $right_strap) / 2.0 - $template::pin_pitch / 2.0}]]
+        set right [expr {$left + $template::pin_pitch}]
+        draw::rect metal1 $left_strap $y1 [expr {$right + $pin_half}] [expr {$y1 + $bar}] $out_n
+        draw::rect metal1 [expr {$left - $pin_half}] $y2 $right_strap [expr {$y2 + $bar}] $out
+        via_at $right $y1 [expr {$y1 + $bar}] $out_n
+        via_at $left $y2 [expr {$y2 + $bar}] $out
+        pin $out $left [template::grid [expr {$y1 - 0.5}]] [template::grid [expr {$y2 + $bar + 0.5}]]
+        pin $out_n $right [template::grid [expr {$y1 - 0.5}]] [template::grid [expr {$y2 + $bar + 0.5}]]
     }
 
     # followers: emitter to the top of the pull-down and to the base of the clock device
-    foreach {f r l net} {f1 rf1 l2 clock_n f2 rf2 l1 clock} {
+    foreach {f r l net} {f1 rf1 l2 level_n f2 rf2 l1 level} {
         lassign [draw::terminal $f E] - fex0 fey0 fex1 fey1
         lassign [draw::terminal $r B] - rbx0 rby0 rbx1 rby1
         lassign [draw::terminal $l B] - lbx0 lby0 lbx1 lby1
@@ -236,12 +316,13 @@ proc topology::dlat::draw {set rows} {
         }
         draw::rect metal2 $column0 $lby0 $column1 $rby1 $net
         set cuts [draw::cut_array via1 [expr {$rbx0 + $inset}] $rby0 [expr {$rbx1 - $inset}] $rby1 $net]
-        route::require dlat "$r head Via1" [expr {$cuts * [template::budget via]}] $follower
+        route::require cml2 "$r head Via1" [expr {$cuts * [template::budget via]}] $follower
         draw::cut_array via1 [expr {$column0 + $inset}] $lby0 [expr {$column1 - $inset}] $lby1 $net
         route::head_to_rail $r A VEE
     }
 
-    # clock pins: CK reaches f2 and CK_N reaches f1 along two channels under the lower row
+    # select pins: the true one reaches f2 and the complement f1 along two channels under
+    # the lower row
     lassign [draw::terminal qt B] - tbx0 tby0
     set clock_y1 [template::grid [expr {$tby0 - $metal1_space}]]
     set clock_y0 [template::grid [expr {$clock_y1 - $bar}]]
@@ -249,12 +330,12 @@ proc topology::dlat::draw {set rows} {
     set clock_n_y0 [template::grid [expr {$clock_n_y1 - $bar}]]
     lassign [draw::terminal rf1 A] - - - - rf_head_top
     if {$clock_n_y0 < $rf_head_top + $metal1_space - 1e-9} {
-        error "dlat: the clock channels do not fit above the pull-downs' heads"
+        error "cml2: the clock channels do not fit above the pull-downs' heads"
     }
     lassign [draw::outline re] re_x0
     set ck_x [track [expr {$re_x0 - $template::pin_pitch}]]
     set ckn_x [expr {$ck_x + $template::pin_pitch}]
-    foreach {instance x net y0 y1 side} [list f2 $ck_x CK $clock_y0 $clock_y1 right f1 $ckn_x CK_N $clock_n_y0 $clock_n_y1 left] {
+    foreach {instance x net y0 y1 side} [list f2 $ck_x $select $clock_y0 $clock_y1 right f1 $ckn_x $select_n $clock_n_y0 $clock_n_y1 left] {
         lassign [draw::terminal $instance B] - bx0 bby0 bx1 bby1
         set stub [expr {$side eq "left" ? $bx0 : $bx1 - $bar}]
         draw::rect metal1 $stub $y0 [expr {$stub + $bar}] $bby1 $net
@@ -265,8 +346,8 @@ proc topology::dlat::draw {set rows} {
         }
         via_at $x $y0 $y1 $net
     }
-    pin CK $ck_x $clock_n_y0 $clock_y1
-    pin CK_N $ckn_x $clock_n_y0 $clock_y1
+    pin $select $ck_x $clock_n_y0 $clock_y1
+    pin $select_n $ckn_x $clock_n_y0 $clock_y1
 
     # tail: both clock emitters on Metal3 above the VBIAS rail, with a tab onto the tail's collector
     lassign [route::vbias_band] - vbias1
@@ -278,15 +359,15 @@ proc topology::dlat::draw {set rows} {
         lassign [draw::terminal $instance E] - ex0 - ex1
         set cuts [draw::cut_array via2 [expr {$ex0 + $inset}] [expr {$bus_y0 + $inset}] \
             [expr {$ex1 - $inset}] [expr {$l2ey1 - $inset}] tail]
-        route::require dlat "$instance emitter Via2" [expr {$cuts * [template::budget via]}] $current
+        route::require cml2 "$instance emitter Via2" [expr {$cuts * [template::budget via]}] $current
     }
     set tail_pad [route::collector_pad qt tail $current]
     lassign $tail_pad tx0 ty0 tx1 ty1
     draw::rect metal2 $tx0 $ty0 $tx1 $ty1 tail
     draw::rect metal3 $tx0 $bus_y0 $tx1 $ty1 tail
-    route::require dlat "tail collector Via1" [expr {[route::via1_on $tail_pad tail] * [template::budget via]}] $current
+    route::require cml2 "tail collector Via1" [expr {[route::via1_on $tail_pad tail] * [template::budget via]}] $current
     set cuts [draw::cut_array via2 [expr {$tx0 + $inset}] [expr {$ty0 + $inset}] [expr {$tx1 - $inset}] [expr {$ty1 - $inset}] tail]
-    route::require dlat "tail collector Via2" [expr {$cuts * [template::budget via]}] $current
+    route::require cml2 "tail collector Via2" [expr {$cuts * [template::budget via]}] $current
 
     # tail base to VBIAS, tail emitter to RE, RE to VEE
     lassign [draw::terminal qt E] - tex0
@@ -295,7 +376,7 @@ proc topology::dlat::draw {set rows} {
     route::emitter_to_head dlat qt re B $tex0 emitter $current
     route::head_to_rail re A VEE
 
-    # tracking and holding nodes: Metal5 buses over the upper row, risers from the clock pair
+    # the lower pair's collector nodes: Metal5 buses over the upper row, risers from below
     set stacks [dict create]
     set riser [template::up [expr {max($current / [template::budget metal2], 0.5)}]]
     lassign [draw::terminal u1 E] - - uey0 - uey1
@@ -303,17 +384,17 @@ proc topology::dlat::draw {set rows} {
     set track_y1 $uey1
     set hold_y0 [template::grid [expr {$track_y1 + $metal2_space + 0.1}]]
     set hold_y1 [template::grid [expr {$hold_y0 + $riser}]]
-    foreach {instance net y0 y1} [list u1 track $track_y0 $track_y1 u4 track $track_y0 $track_y1 \
-        u2 hold $hold_y0 $hold_y1 u3 hold $hold_y0 $hold_y1] {
+    foreach {instance net y0 y1} [list u1 one $track_y0 $track_y1 u4 one $track_y0 $track_y1 \
+        u2 zero $hold_y0 $hold_y1 u3 zero $hold_y0 $hold_y1] {
         lassign [draw::terminal $instance E] - ex0 ey0 ex1 ey1
         set cuts [route::via_stack $ex0 $ey0 $ex1 $ey1 2 4 $net]
-        route::require dlat "$instance emitter stack" [expr {$cuts * [template::budget via]}] [expr {$current / 2.0}]
+        route::require cml2 "$instance emitter stack" [expr {$cuts * [template::budget via]}] [expr {$current / 2.0}]
         dict lappend stacks $net [list $ex0 $ey0 $ex1 $ey1]
         draw::rect metal4 $ex0 [expr {min($ey0, $y0)}] $ex1 [expr {max($ey1, $y1)}] $net
         draw::rect metal5 $ex0 $y0 $ex1 $y1 $net
         draw::cut_array via4 [expr {$ex0 + $inset}] [expr {$y0 + $inset}] [expr {$ex1 - $inset}] [expr {$y1 - $inset}] $net
     }
-    foreach {instance net y0 y1} [list l1 track $track_y0 $track_y1 l2 hold $hold_y0 $hold_y1] {
+    foreach {instance net y0 y1} [list l1 one $track_y0 $track_y1 l2 zero $hold_y0 $hold_y1] {
         set pad [route::collector_pad $instance $net $current]
         lassign $pad px0 py0 px1 py1
         set middle [expr {($px0 + $px1) / 2.0}]
@@ -325,12 +406,12 @@ proc topology::dlat::draw {set rows} {
     lassign [draw::terminal u4 E] - - - u4x1
     lassign [draw::terminal u2 E] - u2x0
     lassign [draw::terminal u3 E] - - - u3x1
-    set track_middle [dict get $risers track]
-    set hold_middle [dict get $risers hold]
+    set track_middle [dict get $risers one]
+    set hold_middle [dict get $risers zero]
     draw::rect metal5 [expr {min($u1x0, $track_middle - $riser / 2.0)}] $track_y0 \
-        [expr {max($u4x1, $track_middle + $riser / 2.0)}] $track_y1 track
+        [expr {max($u4x1, $track_middle + $riser / 2.0)}] $track_y1 one
     draw::rect metal5 [expr {min($u2x0, $hold_middle - $riser / 2.0)}] $hold_y0 \
-        [expr {max($u3x1, $hold_middle + $riser / 2.0)}] $hold_y1 hold
+        [expr {max($u3x1, $hold_middle + $riser / 2.0)}] $hold_y1 zero
 
     # followers' collectors rise on Metal4 to a VCC stack above each
     set width [template::width_of [expr {max($lower_extent, $upper_extent) + $gap + 0.3 + $margin}]]
@@ -342,7 +423,7 @@ proc topology::dlat::draw {set rows} {
         set x0 [template::grid [expr {$middle - 0.5}]]
         set x1 [template::grid [expr {$middle + 0.5}]]
         set cuts [route::via_stack $x0 $py0 $x1 $py1 1 4 VCC]
-        route::require dlat "$instance collector stack" [expr {$cuts * [template::budget via]}] $follower
+        route::require cml2 "$instance collector stack" [expr {$cuts * [template::budget via]}] $follower
         # the riser ends inside the Metal4 pad of the stack above it
         draw::rect metal4 $x0 $py0 $x1 [expr {$template::height - 0.48}] VCC
         lappend vcc [list $middle $follower]

@@ -1,0 +1,14 @@
+topology cml2
+function mux
+drive 1
+
+# Y is A1 while S is high and A0 while S is low. The sizes are the latch's, whose outputs
+# carry the collectors of two pairs as these do.
+tail_ma 1.5
+upper {nx 1}
+lower {nx 1}
+tail {nx 1}
+follower {nx 1}
+rl {type rppd w 4.5 l 3.54}
+re {type rppd w 4.5 l 2.85}
+rf {type rhigh w 1.5 l 5.5}
