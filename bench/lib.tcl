@@ -178,7 +178,11 @@ proc bench::ngspice {folder name lines} {
     close $handle
     set deck [file join $folder $name.sp]
     set handle [open $deck w]
-    puts $handle [join $lines \n]
+    puts $handle [lindex $lines 0]
+    # Some operating points of the XOR fail at the default reltol on the bias cell's
+    # self-heating node and converge at 1e-4.
+    puts $handle ".options reltol=1e-4"
+    puts $handle [join [lrange $lines 1 end] \n]
     puts $handle ".end"
     close $handle
     set here [pwd]

@@ -1,0 +1,81 @@
+# DC bench of a two-level gate: swing, largest VCE, tail current and power over every input state
+
+source [file join [file dirname [info script]] lib.tcl]
+
+# input pairs and the output's value for each state, by function
+proc gate_function {kind} {
+    switch -- $kind {
+        mux {return {pairs {A0 A1 S} pins {A0 A0_N A1 A1_N S S_N Y Y_N VBIAS VCC VEE} value {expr {$S ? $A1 : $A0}}}}
+        xor {return {pairs {A B} pins {A A_N B B_N Y Y_N VBIAS VCC VEE} value {expr {$A ^ $B}}}}
+    }
+    error "bench: no gate function '$kind'"
+}
+
+# every input state in its own deck, so that one cell and its load sit on the bias cell
+proc gate_dc {cell tail_ma kind} {
+    set folder [bench::env DIR]
+    set vdd [bench::env VDD]
+    set low [expr {$vdd - 0.3}]
+    set cells [bench::subcircuits [bench::read_file [bench::env NETLIST] netlist]]
+    set gate [gate_function $kind]
+    set pairs [dict get $gate pairs]
+    set levels {1 {} 0 {}}
+    set worst {}
+    set tails {}
+    set powers {}
+    for {set state 0} {$state < (1 << [llength $pairs])} {incr state} {
+        set lines [list "$cell in state $state, bias cell at full fan-out" {*}[bench::includes {gsk_bias_1 gsk_buf_1}] \
+            "VCC vcc 0 {vdd}" "VEE vee 0 0" {*}[bench::fixture [expr {$tail_ma + 1.0}]]]
+        set index 0
+        foreach pair $pairs {
+            set bit [expr {($state >> $index) & 1}]
+            set $pair $bit
+            set node [string tolower $pair]
+            lappend lines "V$pair $node 0 [expr {$bit ? $vdd : $low}]" "V${pair}_N ${node}_n 0 [expr {$bit ? $low : $vdd}]"
+            incr index
+        }
+        set expected [eval [dict get $gate value]]
+        set map [dict create VBIAS vbias VCC vccdut VEE veedut Y y Y_N yn]
+        set pins [lmap pin [dict get $gate pins] {expr {[dict exists $map $pin] ? [dict get $map $pin] : [string tolower $pin]}}]
+        lappend lines "VCCDUT vccdut vcc 0" "VEEDUT veedut vee 0" "XDUT [join $pins] $cell" \
+            "XLOAD y yn ly lyn vbias vcc vee gsk_buf_1" ".control" "op" "print all" ".endc"
+        set values [bench::values [bench::ngspice $folder state$state $lines]]
+        foreach name {y yn vccdut#branch} {
+            if {![dict exists $values $name]} {
+                error "bench: ngspice gave no $name in state $state"
+            }
+        }
+        dict lappend levels $expected [list [dict get $values y] [dict get $values yn]]
+        lassign [bench::vce_max $cells $cell [list xdut $pins] $values] vce device
+        if {![llength $worst] || $vce > [lindex $worst 0]} {
+            set worst [list $vce $device $state]
+        }
+        lappend tails [expr {[bench::tail_current $cells $cell xdut $values] * 1000.0}]
+        lappend powers [expr {-[dict get $values vccdut#branch] * $vdd * 1000.0}]
+    }
+
+    # the narrowest and the widest swing between any state of Y high and any of Y low
+    foreach column {0 1} sense {1 -1} {
+        set highs [lmap entry [dict get $levels 1] {lindex $entry $column}]
+        set lows [lmap entry [dict get $levels 0] {lindex $entry $column}]
+        if {$sense < 0} {
+            lassign [list $lows $highs] highs lows
+        }
+        bench::figure swing_mv [expr {([tcl::mathfunc::min {*}$highs] - [tcl::mathfunc::max {*}$lows]) * 1000.0}]
+        bench::figure swing_mv [expr {([tcl::mathfunc::max {*}$highs] - [tcl::mathfunc::min {*}$lows]) * 1000.0}]
+    }
+    lassign $worst vce device state
+    puts "* largest VCE on $device in state $state"
+    bench::figure vce_max_v $vce
+    bench::figure tail_ma [tcl::mathfunc::max {*}$tails]
+    bench::figure power_mw [tcl::mathfunc::max {*}$powers]
+}
+
+# tclsh bench/cml2.tcl CELL TAIL_MA mux|xor
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    lassign $argv cell tail_ma kind
+    if {[catch {gate_dc $cell $tail_ma $kind} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
