@@ -3,6 +3,7 @@
 # writes devices.gds and table.tsv beside the list.
 import os
 import sys
+import tempfile
 
 kit = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path.insert(0, kit)
@@ -87,6 +88,12 @@ def main():
     listing = sys.argv[1]
     folder = os.path.dirname(os.path.abspath(listing))
     devices = read_list(listing)
+
+    # The kit's PCell library writes preprocessed modules into the temporary folder under
+    # fixed names, so that parallel builds would delete each other's; each list gets its own.
+    private = os.path.join(folder, "tmp")
+    os.makedirs(private, exist_ok=True)
+    tempfile.tempdir = private
 
     import sg13g2_pycell_lib  # noqa: F401  registers library SG13_dev
     if pya.Library.library_by_name("SG13_dev") is None:
