@@ -18,6 +18,7 @@ lib: cells
 
 # OpenROAD-flow-scripts on block/ with the platform copy in block/platform, one run folder
 block: lib
+	rm -rf build/block/objects build/block/results build/block/logs build/block/reports
 	mkdir -p build/block
 	$(TCLSH) block/platform/tech_lef.tcl $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef build/block/sg13g2_tech.lef
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block GOSKEIN=$(CURDIR)

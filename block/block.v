@@ -20,5 +20,13 @@ module gsk_block (IN, IN_N, CK, CK_N, OUT, OUT_N);
     gsk_buf_2 stage3 (.A(p[2]), .A_N(n[2]), .Y(p[3]),  .Y_N(n[3]),  .VBIAS(vbias));
     gsk_buf_1 stage4 (.A(p[3]), .A_N(n[3]), .Y(p[4]),  .Y_N(n[4]),  .VBIAS(vbias));
     gsk_buf_2 stage5 (.A(p[4]), .A_N(n[4]), .Y(p[5]),  .Y_N(n[5]),  .VBIAS(vbias));
-    gsk_dlat_1 latch0 (.D(p[5]), .D_N(n[5]), .CK(CK), .CK_N(CK_N), .Q(OUT), .Q_N(OUT_N), .VBIAS(vbias));
+    wire held;
+    wire held_n;
+    wire chosen;
+    wire chosen_n;
+
+    gsk_dlat_1 latch0 (.D(p[5]), .D_N(n[5]), .CK(CK), .CK_N(CK_N), .Q(held), .Q_N(held_n), .VBIAS(vbias));
+    gsk_mux2_1 mux0 (.A0(held), .A0_N(held_n), .A1(p[2]), .A1_N(n[2]), .S(SEL), .S_N(SEL_N),
+        .Y(chosen), .Y_N(chosen_n), .VBIAS(vbias));
+    gsk_xor2_1 xor0 (.A(chosen), .A_N(chosen_n), .B(IN), .B_N(IN_N), .Y(OUT), .Y_N(OUT_N), .VBIAS(vbias));
 endmodule

@@ -7,6 +7,6 @@ export SYNTH_NETLIST_FILES = $(GOSKEIN)/block/block.v
 export VERILOG_FILES = $(GOSKEIN)/block/block.v
 export SDC_FILE = $(GOSKEIN)/block/constraint.sdc
 
-# three rows of 25.2 um; the core's corner sits on a site and a row boundary
-export DIE_AREA = 0 0 96.0 126.0
-export CORE_AREA = 9.6 25.2 86.4 100.8
+# four rows of 25.2 um; the core's corner sits on a site and a row boundary
+export DIE_AREA = 0 0 115.2 151.2
+export CORE_AREA = 9.6 25.2 105.6 126.0

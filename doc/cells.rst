@@ -12,6 +12,8 @@ gsk_bias_1       34         411.26       2.0 mA
 gsk_buf_1        38         459.65       1.0 mA
 gsk_buf_2        52         628.99       2.0 mA
 gsk_dlat_1       97         1173.3       2.3 mA
+gsk_mux2_1       97         1173.3       2.3 mA
+gsk_xor2_1       97         1173.3       2.3 mA
 ================ ========== ============ ================================
 
 The areas are those that the sign-off's lvs check reports in ``signoff run
@@ -94,15 +96,34 @@ VCC     supply
 VEE     ground
 ======= ========= ===================
 
+Two-level cells
+---------------
+
+The latch, the mux and the XOR share one topology, ``cells/cml2.tcl``, and one
+set of sizes. Its upper level holds two pairs, u1 with u4 and u2 with u3, whose
+collectors share the loads. Below them a pair steers the tail current to one
+upper pair or the other. The lower pair is driven at level 2 by the cell's own
+emitter followers, each pulled down to VEE by an rhigh resistor, so that no
+device of the upper level sees more than one VBE. The parameter set's function
+decides which inputs drive the upper pairs.
+
+======== ========================== ========================== ==============
+Function u1 and u4 (lower true)     u2 and u3 (lower false)    Lower pair
+======== ========================== ========================== ==============
+latch    D and D_N                  Q and Q_N, cross-coupled   CK, CK_N
+mux      A1 and A1_N                A0 and A0_N                S, S_N
+xor      A_N and A                  A and A_N                  B, B_N
+======== ========================== ========================== ==============
+
+The mux selects A1 while S is high. The XOR gives Y = A ^ B, with B on the lower
+pair as the architecture puts it.
+
 gsk_dlat_1
 ----------
 
-The latch passes D to Q while CK is high and holds Q while CK is low. Its upper
-level holds a tracking pair on D and a holding pair whose bases are the outputs,
-both with their collectors on the loads. Below them a clock pair steers the tail
-current to one or the other. The clock pair is driven at level 2 by the cell's
-own emitter followers, each pulled down to VEE by an rhigh resistor, so that no
-device of the upper level sees more than one VBE.
+The latch passes D to Q while CK is high and holds Q while CK is low. Its
+tracking pair, u1 and u4, takes D, and its holding pair, u2 and u3, takes the
+outputs.
 
 ========== ============================ =================================
 Device     Kit device and size          Nets
@@ -144,3 +165,24 @@ VBIAS     input     from gsk_bias_1
 VCC       supply
 VEE       ground
 ========= ========= =====================
+
+gsk_mux2_1 and gsk_xor2_1
+-------------------------
+
+The mux and the XOR are drawn as the latch is, with the same devices and sizes.
+Their inputs of u2 and u3 take the first two pin tracks between those devices,
+and the inputs of u1 and u4 reach their bases along channels below the base
+bars. The XOR's u1 and u4 take the complement and the true input, so their two
+channels cross at two heights. The outputs cross over on Metal1 between the
+pairs and the loads, with their pins on Metal2 tracks in the middle of the cell.
+
+============================== ========= =====================
+Port                           Direction Level
+============================== ========= =====================
+A0, A0_N, A1, A1_N, S, S_N     input     level 1
+A, A_N, B, B_N                 input     level 1
+Y, Y_N                         output    level 1
+VBIAS                          input     from gsk_bias_1
+VCC                            supply
+VEE                            ground
+============================== ========= =====================

@@ -49,16 +49,19 @@ proc lef::write {path cell width ports} {
     }
 
     # every other metal, the devices' own included; the supply stacks' pads stand here too,
-    # because the router does not keep other nets off a supply pin
+    # because the router does not keep other nets off a supply pin. The router keeps only the
+    # narrow spacing from an obstruction, so each grows by the difference to the wide one.
     lappend lines "    OBS"
     foreach {layer name_in_lef} $layers {
         set rects {}
+        set grow [expr {$layer eq "metal1" ? [rules::get M1_e] - [rules::get M1_b] : [rules::get Mn_e] - [rules::get Mn_b]}]
         foreach shape $draw::shapes {
             lassign $shape shape_layer x0 y0 x1 y1 net
             set stack_pad [expr {$net in {VCC VEE} && $shape_layer in {metal2 metal3 metal4 metal5}}]
             if {$shape in $draw::pins && !$stack_pad} continue
             if {$shape_layer eq $layer} {
-                lappend rects [rect $x0 $y0 $x1 $y1]
+                lappend rects [rect [expr {max(0.0, $x0 - $grow)}] [expr {$y0 - $grow}] \
+                    [expr {min($width, $x1 + $grow)}] [expr {$y1 + $grow}]]
             }
         }
         foreach {gds device_layer} $device_layers {
@@ -66,7 +69,9 @@ proc lef::write {path cell width ports} {
             foreach entry $draw::placed {
                 set box [draw::device_metal [lindex $entry 0] $gds]
                 if {[llength $box]} {
-                    lappend rects [rect {*}$box]
+                    lassign $box x0 y0 x1 y1
+                    lappend rects [rect [expr {max(0.0, $x0 - $grow)}] [expr {$y0 - $grow}] \
+                        [expr {min($width, $x1 + $grow)}] [expr {$y1 + $grow}]]
                 }
             }
         }

@@ -3,9 +3,9 @@ export PROCESS = ihp-sg13g2
 KIT_PLATFORM = $(FLOW_HOME)/platforms/ihp-sg13g2
 
 export TECH_LEF = $(GOSKEIN)/build/block/sg13g2_tech.lef
-export SC_LEF = $(GOSKEIN)/lef/gsk_cml.lef
-export ADDITIONAL_LEFS = $(filter-out $(GOSKEIN)/lef/gsk_cml.lef,$(wildcard $(GOSKEIN)/lef/*.lef))
-export LIB_FILES = $(GOSKEIN)/lib/goskein_tt.lib
+export SC_LEF = $(GOSKEIN)/build/lef/gsk_cml.lef
+export ADDITIONAL_LEFS = $(filter-out $(GOSKEIN)/build/lef/gsk_cml.lef,$(wildcard $(GOSKEIN)/build/lef/*.lef))
+export LIB_FILES = $(GOSKEIN)/build/lib/goskein_tt.lib
 export GDS_FILES = $(wildcard $(GOSKEIN)/build/gds/*.gds)
 
 export PLACE_SITE = gsk_cml
