@@ -6,7 +6,9 @@ kit's checks together. ``make block`` runs OpenROAD-flow-scripts on the
 structural netlist ``block/block.v`` with a copy of the ihp-sg13g2 platform in
 ``block/platform``, and leaves ``6_final.odb`` and ``6_final.gds`` under
 ``build/block/results/ihp-sg13g2/gsk_block/base``, where the sign-off's routed
-check reads them. The GDS merges the cells' own layouts from ``build/gds``.
+check reads them. The flow reads the cells' LEF and Liberty from ``build/lef``
+and ``build/lib`` and merges their layouts from ``build/gds``, so the block
+always stands on the cells of the same build.
 
 Design
 ------

@@ -27,7 +27,12 @@ true and complement pins     Metal2      0.96 um between centres, true pin left
 The LEF gives each rail's Metal1 and TopMetal1 and the Metal2 to Metal5 pads of
 its stacks to the rail's pin, with SHAPE ABUTMENT. VBIAS is an ordinary signal
 pin on its Metal3 rail, which joins by abutment along a row. All other metal of
-a cell, the devices' own included, is an obstruction.
+a cell, the devices' own included, is an obstruction. The stacks' pads also
+stand as obstructions, because the router keeps no other net off a supply pin.
+Each obstruction is grown by the difference between the wide-metal and the
+plain spacing of its layer, 0.04 um on Metal1 and 0.03 um above it, because the
+router keeps only the plain spacing from an obstruction while the kit's DRC
+asks the wide one of the large pads.
 
 Via stacks
 ----------
