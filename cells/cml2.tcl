@@ -5,20 +5,24 @@
 namespace eval topology::cml2 {
     variable spec {upper npn lower npn tail npn follower npn rl resistor re resistor rf resistor}
 
-    # per function: the data inputs, the select pair of the lower level, the outputs, and
-    # each upper device's base, collector and the lower device that feeds its emitter
+    # per function: the data inputs, the select pair of the lower level, the outputs, each
+    # upper device's base, collector and the lower device that feeds its emitter, and the
+    # outputs' Liberty functions; the latch's outputs follow its state while CK is high
     variable kinds {
         latch {
             inputs {D D_N} select {CK CK_N} outputs {Q Q_N}
             upper {u1 {D Q_N one} u2 {Q Q_N zero} u3 {Q_N Q zero} u4 {D_N Q one}}
+            functions {} latch {data D enable CK}
         }
         mux {
             inputs {A0 A0_N A1 A1_N} select {S S_N} outputs {Y Y_N}
             upper {u1 {A1 Y_N one} u2 {A0 Y_N zero} u3 {A0_N Y zero} u4 {A1_N Y one}}
+            functions {Y "(A1&S)|(A0&!S)" Y_N "!((A1&S)|(A0&!S))"}
         }
         xor {
             inputs {A A_N} select {B B_N} outputs {Y Y_N}
             upper {u1 {A_N Y_N one} u2 {A Y_N zero} u3 {A_N Y zero} u4 {A Y one}}
+            functions {Y "A^B" Y_N "!(A^B)"}
         }
     }
 }
@@ -43,7 +47,11 @@ proc topology::cml2::info {set} {
     foreach {true complement} [concat [dict get $kind inputs] [dict get $kind select]] {
         lappend pairs [list $true $complement]
     }
-    return [dict create ports $ports pairs $pairs functions {}]
+    set info [dict create ports $ports pairs $pairs functions [dict get $kind functions]]
+    if {[dict exists $kind latch]} {
+        dict set info latch [dict get $kind latch]
+    }
+    return $info
 }
 
 proc topology::cml2::check {cell set} {

@@ -2,7 +2,7 @@
 # tclsh char/characterise.tcl ?--out DIR? ?CELL ...?
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {gen/rules.tcl gen/params.tcl char/measure.tcl char/pool.tcl char/liberty.tcl} {
+foreach file {gen/rules.tcl gen/params.tcl char/measure.tcl char/pool.tcl char/latch.tcl char/liberty.tcl} {
     source [file join $root $file]
 }
 
@@ -55,7 +55,33 @@ proc char::cell {name} {
     if {[llength [dict get $info pairs]]} {
         dict set info tail_ma [::topology::${topology}::tail_ma $set]
     }
+
+    # a latch's outputs are measured as the data's buffer while the enable is high
+    if {[dict exists $info latch]} {
+        set data [dict get $info latch data]
+        set outputs [lmap {port port_info} [dict get $info ports] {
+            if {[dict get $port_info direction] ne "output"} continue
+            set port
+        }]
+        lassign $outputs true complement
+        dict set info functions [list $true $data $complement !$data]
+        dict set info liberty_functions [list $true IQ $complement IQN]
+    }
     return $info
+}
+
+# the switching pairs and their side states whose arcs are combinational: every pair in
+# every state, or a latch's data while it is transparent
+proc char::arc_plan {cell} {
+    set count [llength [dict get $cell pairs]]
+    if {[dict exists $cell latch]} {
+        return [list 0 [list [lrepeat [expr {$count - 1}] 1]]]
+    }
+    set plan {}
+    for {set switching 0} {$switching < $count} {incr switching} {
+        lappend plan $switching [side_states [expr {$count - 1}]]
+    }
+    return $plan
 }
 
 # the cell's area from its committed LEF
@@ -176,19 +202,20 @@ proc char::static_deck {cell corner} {
     return $lines
 }
 
-# slow ramps of the first pair, for charge over swing at its inputs; a DC sweep of the same
-# pair gives the base current at each input level, which is no charge on a capacitance
-proc char::cap_deck {cell corner} {
+# slow ramps of one pair, for charge over swing at its inputs, while the other pairs hold
+# their true input high; a DC sweep of the same pair gives the base current at each input
+# level, which is no charge on a capacitance
+proc char::cap_deck {cell corner index} {
     variable cap_ramp
     set vdd [dict get $corner vdd]
     set low [expr {$vdd - $measure::swing}]
     set lines [common $cell $corner [dict get $cell tail_ma]]
     set map {VCC vcc VEE vee VBIAS vbias}
     set pairs [dict get $cell pairs]
-    lassign [lindex $pairs 0] true complement
+    lassign [lindex $pairs $index] true complement
     lappend lines "V$true [string tolower $true] 0 [measure::pwl $low $vdd 100e-12 1100e-12 $cap_ramp 0]" \
         "E$complement [string tolower $complement] 0 VOL='[expr {$vdd + $low}]-V([string tolower $true])'"
-    foreach pair [lrange $pairs 1 end] {
+    foreach pair [lreplace $pairs $index $index] {
         lassign $pair other other_complement
         lappend lines "V$other [string tolower $other] 0 $vdd" "V$other_complement [string tolower $other_complement] 0 $low"
     }
@@ -218,10 +245,6 @@ proc char::run {out cells} {
     set infos {}
     foreach name $cells {
         set info [cell $name]
-        if {[llength [dict get $info pairs]] && ![llength [dict get $info functions]]} {
-            puts "char: $name has no combinational function, and its sequential arcs are not characterised yet"
-            continue
-        }
         lappend infos $info
     }
 
@@ -231,8 +254,8 @@ proc char::run {out cells} {
         foreach cell $infos {
             if {![llength [dict get $cell pairs]]} continue
             set count [llength [dict get $cell pairs]]
-            for {set switching 0} {$switching < $count} {incr switching} {
-                foreach side [side_states [expr {$count - 1}]] {
+            foreach {switching sides} [arc_plan $cell] {
+                foreach side $sides {
                     foreach slew $slews {
                         foreach load $loads {
                             set job [arc_job $switching $side $slew $load]
@@ -243,15 +266,37 @@ proc char::run {out cells} {
                     }
                 }
             }
+            if {[dict exists $cell latch]} {
+                foreach slew $slews {
+                    foreach load $loads {
+                        set job [latch::clock_job $slew $load]
+                        set folder [folder $out $corner $cell $job]
+                        pool::prepare $folder clock [latch::clock_deck $cell $corner $slew $load]
+                        dict set jobs [list $corner $cell $job] [list $folder clock]
+                    }
+                }
+            }
             pool::prepare [folder $out $corner $cell static] static [static_deck $cell $corner]
             dict set jobs [list $corner $cell static] [list [folder $out $corner $cell static] static]
-            pool::prepare [folder $out $corner $cell capacitance] capacitance [cap_deck $cell $corner]
-            dict set jobs [list $corner $cell capacitance] [list [folder $out $corner $cell capacitance] capacitance]
+            for {set index 0} {$index < $count} {incr index} {
+                set folder [folder $out $corner $cell capacitance_$index]
+                pool::prepare $folder capacitance [cap_deck $cell $corner $index]
+                dict set jobs [list $corner $cell capacitance_$index] [list $folder capacitance]
+            }
         }
     }
     set started [clock milliseconds]
     pool::run $jobs
     puts "char: [dict size $jobs] ngspice runs on [pool::workers] cores in [expr {([clock milliseconds] - $started) / 1000.0}] s"
+
+    # setup and hold searches run in rounds of their own
+    set constraints [dict create]
+    foreach cell $infos {
+        if {![dict exists $cell latch]} continue
+        set started [clock milliseconds]
+        dict set constraints [dict get $cell name] [latch::constraints $out $cell $corners]
+        puts "char: setup and hold of [dict get $cell name] in [expr {([clock milliseconds] - $started) / 1000.0}] s"
+    }
 
     file mkdir [file join $out lib]
     foreach corner $corners {
@@ -259,6 +304,10 @@ proc char::run {out cells} {
         foreach cell $infos {
             if {[llength [dict get $cell pairs]]} {
                 dict set cell timing [timing $out $corner $cell]
+                if {[dict exists $cell latch]} {
+                    dict set cell timing [dict merge [dict get $cell timing] [clock_tables $out $corner $cell]]
+                    dict set cell constraints [dict get $constraints [dict get $cell name] [dict get $corner name]]
+                }
                 dict set cell static [static $out $corner $cell]
                 dict set cell capacitance [capacitance $out $corner $cell]
             }
@@ -270,16 +319,55 @@ proc char::run {out cells} {
     }
 }
 
-# an output's function as {related pin, positive}; only buffers and inverters so far
-proc char::sense {cell pin function} {
-    if {![regexp {^(!?)(\w+)$} $function -> inverted related]} {
-        error "char: [dict get $cell name]: the function '$function' of $pin is not a buffer or an inverter"
+# an output's function at one input vector, values a dict of pin to 0 or 1; the
+# operators keep Liberty's order, ! before ^ before & before |
+proc char::evaluate {function values} {
+    set text [string map {& " && " | " || "} $function]
+    set pins [regexp -all -inline {[A-Za-z_]\w*} $text]
+    foreach pin $pins {
+        if {![dict exists $values $pin]} {
+            error "char: the function '$function' names $pin, which is no input"
+        }
     }
-    return [list $related [expr {$inverted eq ""}]]
+    set text [regsub -all {[A-Za-z_]\w*} $text {[dict get $values &]}]
+    if {[catch {expr [subst -nobackslashes -novariables $text]} value] || ![string is boolean -strict $value]} {
+        error "char: the function '$function' can't be read"
+    }
+    return [expr {$value ? 1 : 0}]
 }
 
-# delay, slew and energy of every output at one grid point, for one switching pair and side state
-proc char::measure_job {out corner cell job} {
+# the side state's values of every true input, with the switching one at level
+proc char::vector {cell switching side level} {
+    set values [dict create]
+    set others 0
+    set index 0
+    foreach pair [dict get $cell pairs] {
+        if {$index == $switching} {
+            dict set values [lindex $pair 0] $level
+        } else {
+            dict set values [lindex $pair 0] [lindex $side $others]
+            incr others
+        }
+        incr index
+    }
+    return $values
+}
+
+# how an output follows the switching input in one side state: 1 in phase, 0 inverted,
+# or an empty string where it stays
+proc char::sense {cell pin switching side} {
+    set function [dict get $cell functions $pin]
+    set high [evaluate $function [vector $cell $switching $side 1]]
+    set low [evaluate $function [vector $cell $switching $side 0]]
+    if {$high == $low} {
+        return ""
+    }
+    return $high
+}
+
+# delay, slew and energy of every output that the switching pair moves in this side
+# state, at one grid point
+proc char::measure_job {out corner cell job switching side} {
     variable first
     variable second
     variable stop
@@ -302,7 +390,9 @@ proc char::measure_job {out corner cell job} {
     foreach {pin function} $functions {
         set wave [lindex $columns $column]
         incr column
-        lassign [sense $cell $pin $function] related positive
+        set positive [sense $cell $pin $switching $side]
+        if {$positive eq ""} continue
+        dict set result "$pin sense" $positive
         set rise_edge [expr {$positive ? $first : $second}]
         set fall_edge [expr {$positive ? $second : $first}]
         set rise_after [expr {$positive ? $in_rise : $in_fall}]
@@ -326,39 +416,69 @@ proc char::measure_job {out corner cell job} {
         dict set result "$pin rise_transition" [expr {[measure::crossing $times $wave $out_80 1 $rise_edge] - [measure::crossing $times $wave $out_20 1 $rise_edge]}]
         dict set result "$pin fall_transition" [expr {[measure::crossing $times $wave $out_20 -1 $fall_edge] - [measure::crossing $times $wave $out_80 -1 $fall_edge]}]
 
-        # the cell's switching energy goes to its true output, none to the complement
-        set share [expr {$positive ? 1.0 : 0.0}]
+        # the cell's switching energy goes to its first output, none to the complement
+        set share [expr {$pin eq [lindex $functions 0] ? 1.0 : 0.0}]
         dict set result "$pin rise_power" [expr {$share * ($positive ? $energy_rise : $energy_fall)}]
         dict set result "$pin fall_power" [expr {$share * ($positive ? $energy_fall : $energy_rise)}]
     }
     return $result
 }
 
-# tables of every output, each entry the slowest side state of the pair that drives it
+# the timing sense of one arc from the senses of its side states
+proc char::timing_sense {senses} {
+    set senses [lsort -unique $senses]
+    if {![llength $senses]} {
+        error "char: no side state moves the output"
+    }
+    if {[llength $senses] > 1} {
+        return non_unate
+    }
+    return [expr {$senses ? "positive_unate" : "negative_unate"}]
+}
+
+# tables of every arc, keyed by related pin, output and kind; each entry is the slowest of
+# the side states in which the related pin moves the output
 proc char::timing {out corner cell} {
     variable slews
     variable loads
     set pairs [dict get $cell pairs]
-    set count [llength $pairs]
     set tables [dict create]
-    for {set switching 0} {$switching < $count} {incr switching} {
+    foreach {switching sides} [arc_plan $cell] {
         set related [lindex $pairs $switching 0]
-        set kinds {}
-        foreach {pin function} [dict get $cell functions] {
-            if {[lindex [sense $cell $pin $function] 0] eq $related} {
-                foreach kind {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
-                    lappend kinds "$pin $kind"
+        foreach slew $slews {
+            foreach load $loads {
+                set states [lmap side $sides {measure_job $out $corner $cell \
+                    [arc_job $switching $side $slew $load] $switching $side}]
+                foreach {pin function} [dict get $cell functions] {
+                    set moving [lmap state $states {
+                        if {![dict exists $state "$pin sense"]} continue
+                        set state
+                    }]
+                    if {![llength $moving]} continue
+                    dict set tables "$related $pin sense" [timing_sense [lmap state $moving {dict get $state "$pin sense"}]]
+                    foreach kind {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
+                        dict lappend tables "$related $pin $kind" [measure::slowest [lmap state $moving {dict get $state "$pin $kind"}]]
+                    }
                 }
             }
         }
-        foreach slew $slews {
-            foreach load $loads {
-                set states {}
-                foreach side [side_states [expr {$count - 1}]] {
-                    lappend states [measure_job $out $corner $cell [arc_job $switching $side $slew $load]]
-                }
-                foreach kind $kinds {
-                    dict lappend tables $kind [measure::slowest [lmap state $states {dict get $state $kind}]]
+    }
+    return $tables
+}
+
+# a latch's tables from its enable's rising edge to each output
+proc char::clock_tables {out corner cell} {
+    variable slews
+    variable loads
+    set enable [dict get $cell latch enable]
+    set tables [dict create]
+    foreach slew $slews {
+        foreach load $loads {
+            set result [latch::clock_measure $out $corner $cell [latch::clock_job $slew $load]]
+            foreach pin [dict keys [dict get $cell functions]] {
+                dict set tables "$enable $pin sense" rising_edge
+                foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+                    dict lappend tables "$enable $pin $kind" [dict get $result "$pin $kind"]
                 }
             }
         }
@@ -389,31 +509,35 @@ proc char::static {out corner cell} {
         vbias_capacitance [expr {max(abs([dict get $values imag(i(vbias1))]), abs([dict get $values imag(i(vbias0))])) / (2 * 3.14159265358979 * 1e9)}]]
 }
 
-# charge over swing at each input of the first pair: the current less its DC value at the
-# same input level, over each ramp
+# charge over swing at each input: the current less its DC value at the same input
+# level, over each ramp
 proc char::capacitance {out corner cell} {
     variable cap_ramp
-    set folder [folder $out $corner $cell capacitance]
-    lassign [measure::read_columns [file join $folder wave.txt] 3] times level true complement
-    lassign [measure::read_columns [file join $folder sweep.txt] 2] sweep true_dc complement_dc
     set result [dict create]
-    foreach pin [lindex [dict get $cell pairs] 0] current [list $true $complement] dc [list $true_dc $complement_dc] {
-        set displacement {}
-        foreach i $current v $level {
-            set index [lsearch -real -bisect $sweep $v]
-            set index [expr {max(0, min($index, [llength $sweep] - 2))}]
-            set v0 [lindex $sweep $index]
-            set v1 [lindex $sweep $index+1]
-            set fraction [expr {($v - $v0) / ($v1 - $v0)}]
-            set static [expr {[lindex $dc $index] + $fraction * ([lindex $dc $index+1] - [lindex $dc $index])}]
-            lappend displacement [expr {$i - $static}]
+    set index 0
+    foreach pair [dict get $cell pairs] {
+        set folder [folder $out $corner $cell capacitance_$index]
+        incr index
+        lassign [measure::read_columns [file join $folder wave.txt] 3] times level true complement
+        lassign [measure::read_columns [file join $folder sweep.txt] 2] sweep true_dc complement_dc
+        foreach pin $pair current [list $true $complement] dc [list $true_dc $complement_dc] {
+            set displacement {}
+            foreach i $current v $level {
+                set at [lsearch -real -bisect $sweep $v]
+                set at [expr {max(0, min($at, [llength $sweep] - 2))}]
+                set v0 [lindex $sweep $at]
+                set v1 [lindex $sweep $at+1]
+                set fraction [expr {($v - $v0) / ($v1 - $v0)}]
+                set static [expr {[lindex $dc $at] + $fraction * ([lindex $dc $at+1] - [lindex $dc $at])}]
+                lappend displacement [expr {$i - $static}]
+            }
+            set charges {}
+            foreach start {100e-12 1100e-12} {
+                set charge [measure::integral $times $displacement [expr {$start - 50e-12}] [expr {$start + $cap_ramp + 50e-12}]]
+                lappend charges [expr {abs($charge) / $measure::swing}]
+            }
+            dict set result $pin $charges
         }
-        set charges {}
-        foreach start {100e-12 1100e-12} {
-            set charge [measure::integral $times $displacement [expr {$start - 50e-12}] [expr {$start + $cap_ramp + 50e-12}]]
-            lappend charges [expr {abs($charge) / $measure::swing}]
-        }
-        dict set result $pin $charges
     }
     return $result
 }

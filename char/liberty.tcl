@@ -60,6 +60,12 @@ proc liberty::write {path corner cells slews loads} {
         "        index_1 ([list_of $slews 1e9]);" \
         "        index_2 ([list_of $loads 1e12]);" \
         "    \}" \
+        "    lu_table_template (constraint_template) \{" \
+        "        variable_1 : related_pin_transition;" \
+        "        variable_2 : constrained_pin_transition;" \
+        "        index_1 ([list_of $latch::slews 1e9]);" \
+        "        index_2 ([list_of $latch::slews 1e9]);" \
+        "    \}" \
         "    power_lut_template (energy_template) \{" \
         "        variable_1 : input_transition_time;" \
         "        variable_2 : total_output_net_capacitance;" \
@@ -82,20 +88,33 @@ proc liberty::cell {lines_name cell slews loads} {
     set timed [llength [dict get $cell pairs]]
     if {$timed} {
         set static [dict get $cell static]
-        set conditions {}
+        set all_high {}
+        set all_low {}
         foreach pair [dict get $cell pairs] {
             lassign $pair true complement
-            lappend conditions "$true&!$complement" "!$true&$complement"
+            lappend all_high "$true&!$complement"
+            lappend all_low "!$true&$complement"
         }
         set high [expr {[dict get $static high] * 1e9}]
         set low [expr {[dict get $static low] * 1e9}]
         lappend lines "        cell_leakage_power : [format %.6g [expr {($high + $low) / 2.0}]];" \
-            "        leakage_power () \{ value : [format %.6g $high]; when : \"[lindex $conditions 0]\"; \}" \
-            "        leakage_power () \{ value : [format %.6g $low]; when : \"[lindex $conditions 1]\"; \}"
+            "        leakage_power () \{ value : [format %.6g $high]; when : \"[join $all_high &]\"; \}" \
+            "        leakage_power () \{ value : [format %.6g $low]; when : \"[join $all_low &]\"; \}"
     }
     lappend lines "        pg_pin (VCC) \{ pg_type : primary_power; voltage_name : VCC; \}" \
         "        pg_pin (VEE) \{ pg_type : primary_ground; voltage_name : VEE; \}"
     set functions [dict get $cell functions]
+    if {[dict exists $cell liberty_functions]} {
+        set functions [dict get $cell liberty_functions]
+    }
+    if {[dict exists $cell latch]} {
+        set enable [dict get $cell latch enable]
+        set data [dict get $cell latch data]
+        lappend lines "        latch (IQ, IQN) \{ enable : \"$enable\"; data_in : \"$data\"; \}"
+    } else {
+        set enable ""
+        set data ""
+    }
     foreach {port info} [dict get $cell ports] {
         if {$port in {VCC VEE}} continue
         set direction [dict get $info direction]
@@ -112,25 +131,46 @@ proc liberty::cell {lines_name cell slews loads} {
                 "            rise_capacitance : [format %.6g [expr {$rising * 1e12}]];" \
                 "            fall_capacitance : [format %.6g [expr {$falling * 1e12}]];"
         }
+        if {$port eq $enable} {
+            lappend lines "            clock : true;"
+        }
+        if {$port eq $data} {
+            foreach kind {setup hold} {
+                lappend lines "            timing () \{" \
+                    "                related_pin : \"$enable\";" \
+                    "                timing_type : ${kind}_falling;"
+                foreach edge {rise fall} {
+                    table lines 16 ${edge}_constraint constraint_template [dict get $cell constraints "$kind $edge"] \
+                        $latch::slews $latch::slews 1e9
+                }
+                lappend lines "            \}"
+            }
+        }
         if {[dict exists $functions $port]} {
-            set function [dict get $functions $port]
-            set related [string trimleft $function !]
-            set sense [expr {[string index $function 0] eq "!" ? "negative_unate" : "positive_unate"}]
             set tables [dict get $cell timing]
             lappend lines "            related_power_pin : VCC;" "            related_ground_pin : VEE;" \
-                "            function : \"$function\";" \
-                "            timing () \{" \
-                "                related_pin : \"$related\";" \
-                "                timing_sense : $sense;" \
-                "                timing_type : combinational;"
-            foreach kind {cell_rise rise_transition cell_fall fall_transition} {
-                table lines 16 $kind delay_template [dict get $tables "$port $kind"] $slews $loads 1e9
+                "            function : \"[dict get $functions $port]\";"
+            foreach pair [dict get $cell pairs] {
+                set related [lindex $pair 0]
+                if {![dict exists $tables "$related $port sense"]} continue
+                set sense [dict get $tables "$related $port sense"]
+                lappend lines "            timing () \{" "                related_pin : \"$related\";"
+                if {$sense eq "rising_edge"} {
+                    lappend lines "                timing_type : rising_edge;"
+                } else {
+                    lappend lines "                timing_sense : $sense;" "                timing_type : combinational;"
+                }
+                foreach kind {cell_rise rise_transition cell_fall fall_transition} {
+                    table lines 16 $kind delay_template [dict get $tables "$related $port $kind"] $slews $loads 1e9
+                }
+                lappend lines "            \}"
+                if {![dict exists $tables "$related $port rise_power"]} continue
+                lappend lines "            internal_power () \{" "                related_pin : \"$related\";"
+                foreach kind {rise_power fall_power} {
+                    table lines 16 $kind energy_template [dict get $tables "$related $port $kind"] $slews $loads 1e12
+                }
+                lappend lines "            \}"
             }
-            lappend lines "            \}" "            internal_power () \{" "                related_pin : \"$related\";"
-            foreach kind {rise_power fall_power} {
-                table lines 16 $kind energy_template [dict get $tables "$port $kind"] $slews $loads 1e12
-            }
-            lappend lines "            \}"
         }
         lappend lines "        \}"
     }

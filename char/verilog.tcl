@@ -16,23 +16,35 @@ proc verilog::read_lib {path} {
     set pin ""
     set table ""
     set related ""
+    set type combinational
     foreach line [split $text \n] {
         if {[regexp {^\s*cell \((\S+)\)} $line -> cell]} {
             dict set cells $cell pins {}
             dict set cells $cell arcs {}
+            dict set cells $cell constraints {}
         } elseif {$cell ne "" && [regexp {^\s*pin \((\S+)\)} $line -> pin]} {
             dict set cells $cell pins $pin direction ""
         } elseif {$pin ne "" && [regexp {^\s*direction : (\w+);} $line -> direction]} {
             dict set cells $cell pins $pin direction $direction
         } elseif {$pin ne "" && [regexp {^\s*function : "([^"]+)";} $line -> function]} {
             dict set cells $cell pins $pin function $function
+        } elseif {$cell ne "" && [regexp {^\s*latch \((\w+), (\w+)\) \{ enable : "(\w+)"; data_in : "(\w+)"; \}} $line -> true complement enable data]} {
+            dict set cells $cell latch [dict create $true state $complement ~state enable $enable data $data]
+        } elseif {$pin ne "" && [regexp {^\s*timing \(\) \{} $line]} {
+            set type combinational
+        } elseif {$pin ne "" && [regexp {^\s*timing_type : (\w+);} $line -> type]} {
         } elseif {$pin ne "" && [regexp {^\s*related_pin : "([^"]+)";} $line -> related]} {
-        } elseif {$pin ne "" && [regexp {^\s*(cell_rise|cell_fall) \(} $line -> table]} {
+        } elseif {$pin ne "" && [regexp {^\s*(cell_rise|cell_fall|rise_constraint|fall_constraint) \(} $line -> table]} {
         } elseif {$table ne "" && [regexp {^\s*"([^,"]+)[,"]} $line -> first]} {
             if {![string is double -strict $first]} {
                 error "verilog: $path: $cell $pin $table starts with '$first'"
             }
-            dict set cells $cell arcs "$related $pin" $table $first
+            if {$type in {combinational rising_edge}} {
+                dict set cells $cell arcs "$related $pin" $table $first
+                dict set cells $cell arcs "$related $pin" type $type
+            } else {
+                dict set cells $cell constraints "$related $pin" $type $table $first
+            }
             set table ""
         }
     }
@@ -42,7 +54,13 @@ proc verilog::read_lib {path} {
     return $cells
 }
 
-# one module with buf and not primitives and the delays of the smallest slew and load
+# the stricter of two constraints, the larger, which holds for both of the data's edges
+proc verilog::stricter {first second} {
+    return [expr {max($first, $second)}]
+}
+
+# one module, with buf and not for a buffer's outputs and an assignment for any other
+# function, and the delays of the smallest slew and load
 proc verilog::module {cell info lib} {
     set signals {}
     set lines {}
@@ -54,22 +72,68 @@ proc verilog::module {cell info lib} {
     }
     set body {}
     set paths {}
+    set states {}
+    if {[dict exists $info latch]} {
+        set latch [dict get $info latch]
+        lappend body "    reg state;" "" "    always @(*)" "        if ([dict get $latch enable])" \
+            "            state = [dict get $latch data];" ""
+        lappend states {*}[dict filter $latch key IQ*]
+    }
     foreach {pin pininfo} [dict get $info pins] {
         if {![dict exists $pininfo function]} continue
         set function [dict get $pininfo function]
-        set input [string trimleft $function !]
-        if {![regexp {^!?\w+$} $function]} {
-            error "verilog: $cell: function '$function' of $pin is not a buffer or an inverter"
+        if {[dict exists $states $function]} {
+            lappend body "    assign $pin = [dict get $states $function];"
+        } elseif {[regexp {^(!?)(\w+)$} $function -> inverted input]} {
+            lappend body "    [expr {$inverted eq "!" ? "not" : "buf"}] ($pin, $input);"
+        } elseif {[regexp {^[\w\s()!&|^]+$} $function]} {
+            lappend body "    assign $pin = [string map {! ~} $function];"
+        } else {
+            error "verilog: $cell: the function '$function' of $pin can't be written in Verilog"
         }
-        set gate [expr {[string index $function 0] eq "!" ? "not" : "buf"}]
-        lappend body "    $gate ($pin, $input);"
-        set key "$input $pin"
-        if {![dict exists $info arcs $key cell_rise] || ![dict exists $info arcs $key cell_fall]} {
-            error "verilog: $cell: $lib has no delay of $input to $pin"
+        set related {}
+        foreach key [dict keys [dict get $info arcs]] {
+            lassign $key input output
+            if {$output eq $pin} {
+                lappend related $input
+            }
         }
-        set rise [format %.3f [expr {[dict get $info arcs $key cell_rise] * 1000.0}]]
-        set fall [format %.3f [expr {[dict get $info arcs $key cell_fall] * 1000.0}]]
-        lappend paths "        ($input => $pin) = ($rise, $fall);"
+        if {![llength $related]} {
+            error "verilog: $cell: $lib has no delay to $pin"
+        }
+        foreach input $related {
+            set key "$input $pin"
+            if {![dict exists $info arcs $key cell_rise] || ![dict exists $info arcs $key cell_fall]} {
+                error "verilog: $cell: $lib has no delay of $input to $pin"
+            }
+            set rise [format %.3f [expr {[dict get $info arcs $key cell_rise] * 1000.0}]]
+            set fall [format %.3f [expr {[dict get $info arcs $key cell_fall] * 1000.0}]]
+            if {[dict get $info arcs $key type] eq "rising_edge"} {
+                set data [dict get $info latch data]
+                set polarity [expr {[dict get $states [dict get $pininfo function]] eq "state" ? "+" : "-"}]
+                lappend paths "        (posedge $input => ($pin $polarity: $data)) = ($rise, $fall);"
+            } else {
+                lappend paths "        ($input => $pin) = ($rise, $fall);"
+            }
+        }
+    }
+
+    # one setup and one hold for each data pin, the stricter of its two edges
+    dict for {key types} [dict get $info constraints] {
+        lassign $key clock data
+        foreach kind {setup hold} {
+            if {![dict exists $types ${kind}_falling]} {
+                error "verilog: $cell: $lib has no $kind of $data"
+            }
+            set values [dict get $types ${kind}_falling]
+            foreach table {rise_constraint fall_constraint} {
+                if {![dict exists $values $table]} {
+                    error "verilog: $cell: $lib has no $table in the $kind of $data"
+                }
+            }
+            set $kind [format %.3f [expr {[stricter [dict get $values rise_constraint] [dict get $values fall_constraint]] * 1000.0}]]
+        }
+        lappend paths "        \$setuphold(negedge $clock, $data, $setup, $hold);"
     }
     return [join [list "// generated by char/verilog.tcl from $lib" \
         "`timescale 1ps/1fs" \

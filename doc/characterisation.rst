@@ -35,10 +35,50 @@ Arcs and side states
 --------------------
 
 For each differential input pair, the true input rises and then falls while the
-complement does the opposite, and every other pair holds one of its states. Each
-table entry is the slowest of those side states. An output's function names its
-related pin, and only buffers and inverters of one pair are read so far. A cell
-whose function is anything else stops the characteriser with a message.
+complement does the opposite, and every other pair holds one of its states. The
+characteriser evaluates each output's Liberty function at both levels of the
+switching input in each side state. Where the output follows, the side state
+gives a positive sense, where it inverts a negative one, and where it stays the
+state gives no arc. Each table entry is the slowest of the side states that move
+the output, and an arc whose states differ in sense is non-unate. The XOR's arcs
+from A and B and the mux's arcs from S are non-unate for that reason.
+
+=========== ================================= =================================
+Cell        Function of Y                     Arcs to Y and Y_N
+=========== ================================= =================================
+gsk_mux2_1  ``(A1&S)|(A0&!S)``                A0 and A1 unate, S non-unate
+gsk_xor2_1  ``A^B``                           A and B non-unate
+gsk_dlat_1  ``IQ`` of a latch enabled by CK   D unate, CK on its rising edge
+=========== ================================= =================================
+
+The Verilog models take the same functions, with ``buf`` and ``not`` for a
+buffer and an assignment for any other function. Each path delay is the table
+entry at the smallest slew and load.
+
+The latch
+---------
+
+gsk_dlat_1 is transparent while CK is high and stores at the falling edge of CK.
+Its arc from D is measured with CK held high. The arc from CK runs from the
+rising edge of CK to the output, with D changed while CK was low so that the
+output starts at the other level, once for each direction of the output.
+
+Setup and hold are found against the falling edge of CK by bisection. A setup
+trial holds D at the old level, turns it to the new level a gap before the
+middle of the CK edge, and passes when Q - Q_N holds the new level 150 ps after
+the edge. A hold trial turns D back a gap after the edge and passes when the
+latch keeps the level it held. Each search starts from -30 ps to 60 ps, where
+the trial must fail at the lower end and pass at the upper one, and halves the
+range ten times. It ends on the passing side within 0.09 ps. The tables hold
+rise and fall constraints for each direction of D, indexed by the CK slew and
+the D slew at 5 and 40 ps.
+
+The Verilog model gives one ``$setuphold`` for D, with the larger of the rising
+and falling values of each constraint at the smallest slews. The test
+``char_setup_matches_second_deck`` scans the setup of a rising D at the typical
+corner in steps of 0.5 ps with a deck written apart from the characteriser, and
+requires the Liberty value to lie between its last failing and first passing
+trial.
 
 Power and capacitance
 ---------------------
@@ -46,13 +86,14 @@ Power and capacitance
 The leakage of a state is the cell's own static supply power, taken from a
 0 V source in its VCC lead, with the inputs at the state's levels. The switching
 energy is the cell's supply energy beyond that static power over each edge. It
-is given to the true output, and the complement carries none, so that a power
+is given to the first output, and the complement carries none, so that a power
 tool counts it once. A CML cell draws a nearly constant current, so the energy
 is a fraction of a femtojoule.
 
 An input's capacitance is the charge that its source delivers over a 500 ps
 ramp, less the base current that a DC sweep of the same input gives at each
-level, divided by the swing.
+level, divided by the swing. Each pair is ramped in a deck of its own while the
+other pairs hold their true input high.
 
 VBIAS is an input of every cell with a tail. Its capacitance comes from a 1 GHz
 AC analysis at each input state, and the larger value is given.
@@ -62,6 +103,7 @@ What the sign-off does not accept
 
 The sign-off's leakage check adds every source of its deck, so the fixture's
 bias cell counts as part of the cell. Its energy check takes leakage the same
-way. Both items stand in the pending list with a reason that starts with
-'tool:', and the characteriser's figures of the cell alone stand. The hand
-checks compare the leakage with the supply power of the buf bench.
+way. Both items stand in the pending list for every logic cell, with a reason
+that starts with 'tool:', and the characteriser's figures of the cell alone
+stand. The hand checks compare the leakage with the supply power of the buf
+bench.

@@ -13,9 +13,11 @@ tables are those now in the architecture.
 
 Each row gives a finding's id and severity, the failing case and its fix in
 brief, and where the project covers it now. The generator draws gsk_bias_1,
-gsk_buf_1 and gsk_buf_2. The sign-off checks named in the tables belong to
-``signoff run signoff/goskein.toml``, which runs drc, abutment, lvs, pex, lef,
-original and lock on those three cells. They are the sign-off's own checks, not the project's. A
+gsk_buf_1, gsk_buf_2, gsk_dlat_1, gsk_mux2_1 and gsk_xor2_1, and the
+characteriser writes Liberty for all six. The sign-off checks named in the
+tables belong to ``signoff run signoff/goskein.toml``, which runs drc, abutment,
+lvs, pex, lef, original, logic, liberty, arcs and lock on those cells. They are
+the sign-off's own checks, not the project's. A
 cover marked not built yet names the bench, study or check that will cover the
 finding, in the words of the design review, and stands in the sign-off's pending
 list until it is built. The table says what covers a finding, not whether it
@@ -208,6 +210,8 @@ Watched
 
 Two matters were watched but not shown to fail. CI time could grow if setup and
 hold were found by bisection over large tables, so the architecture, section
-Budgets, keeps constraint tables small. The first review did not examine how the
+Budgets, keeps constraint tables small. The latch's tables are 2 x 2, and its
+searches took 68 s of the 3 min 54 s that ``tclsh char/characterise.tcl`` ran
+on 8 cores for all six cells. The first review did not examine how the
 block's PDN joins the Metal3 VBIAS rails, and the architecture now routes VBIAS
 as an ordinary signal net (DR-17).
