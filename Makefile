@@ -1,6 +1,6 @@
 TCLSH ?= tclsh
 
-.PHONY: all cells lib block views lvs-klayout rule-study test signoff
+.PHONY: all cells lib block views lvs-klayout rule-study test signoff datasheet
 
 all: cells lib block
 
@@ -29,6 +29,11 @@ views: all
 	cp build/xschem/*.sch build/xschem/*.sym xschem/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+
+# the datasheet from the spec values of the last sign-off run; RUN names that run
+RUN ?= signoff run signoff/goskein.toml on the tree of commit $(shell git rev-parse --short HEAD)
+datasheet:
+	$(TCLSH) gen/datasheet.tcl build/signoff/goskein/spec/values.csv doc "$(RUN)"
 
 lvs-klayout:
 	$(TCLSH) gen/lvs_klayout.tcl

@@ -5,21 +5,24 @@ source [file join [file dirname [info script]] lib.tcl]
 namespace eval speed {
     variable pins {a an y yn vbias vcc vee}
     variable held {}
-    variable loads {gsk_bias_1}
+    variable loads {gsk_bias_1 gsk_buf_1}
+    variable load_ma 1.0
     variable low_ghz 5.0
     variable high_ghz 200.0
     variable steps 8
     variable cycles 8
 }
 
-# the cell with a buffer input as its load, the bias cell and dummy tails; the input waveform
-# comes as source lines, and pins and held names the other inputs of a cell that is no buffer
+# the cell with a gsk_buf_1 input as its load, and the bias cell with dummy tails for the
+# rest of 16 mA; the input waveform comes as source lines, and pins and held name the other
+# inputs of a cell that is no buffer
 proc speed::deck {cell tail_ma sources} {
     variable pins
     variable held
     variable loads
+    variable load_ma
     return [list "$cell driven by ideal level-1 ramps, bias cell at full fan-out" {*}[bench::includes $loads] \
-        "VCC vcc 0 {vdd}" "VEE vee 0 0" {*}[bench::fixture [expr {2 * $tail_ma}]] \
+        "VCC vcc 0 {vdd}" "VEE vee 0 0" {*}[bench::fixture [expr {$tail_ma + $load_ma}]] \
         {*}$sources {*}$held \
         "XDUT [join $pins] $cell" \
         "XLOAD y yn ly lyn vbias vcc vee gsk_buf_1"]

@@ -1,0 +1,297 @@
+#!/usr/bin/env tclsh
+# tclsh gen/datasheet.tcl VALUES_CSV OUT_FOLDER RUN
+
+namespace eval datasheet {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable corners {tt ss}
+    variable temperatures {-40 27 125}
+
+    # figure kind, section title, unit, and which value of several stands for the point
+    variable kinds {
+        swing_mv    {Swing mV least}
+        tail_ma     {Tail mA greatest}
+        delay_ps    {Delay ps greatest}
+        toggle_ghz  {Toggle GHz least}
+        vbias_v     {VBIAS V greatest}
+        iref_ma     {IREF mA greatest}
+        settle_ns   {Settling ns greatest}
+    }
+}
+
+# [[spec]] blocks of a TOML file as dicts of their plain keys
+proc datasheet::spec_rows {path} {
+    if {![file readable $path]} {
+        error "datasheet: $path is missing"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set rows {}
+    foreach block [lrange [split [string map {"\[\[spec\]\]" \x01} $text] \x01] 1 end] {
+        set block [lindex [split [string map {"\n\[" \x02} $block] \x02] 0]
+        set row [dict create]
+        foreach line [split $block \n] {
+            if {[regexp {^\s*(\w+)\s*=\s*"([^"]*)"\s*$} $line -> key value]} {
+                dict set row $key $value
+            }
+        }
+        if {[dict exists $row name] && [dict exists $row figure] && [dict exists $row cell]} {
+            lappend rows $row
+        }
+    }
+    return $rows
+}
+
+# row name -> {cell kind} for every row whose figure the datasheet shows
+proc datasheet::row_map {paths} {
+    variable kinds
+    set map [dict create]
+    foreach path $paths {
+        foreach row [spec_rows $path] {
+            set kind [lindex [split [dict get $row figure] .] end]
+            if {[dict exists $kinds $kind]} {
+                dict set map [dict get $row name] [list [dict get $row cell] $kind]
+            }
+        }
+    }
+    return $map
+}
+
+# values of the sign-off's spec/values.csv: {cell kind corner temp vdd} -> values
+proc datasheet::read_values {path map} {
+    if {![file readable $path]} {
+        error "datasheet: $path is missing; run signoff run signoff/goskein.toml first"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "datasheet: $path does not start with the header of the sign-off's values"
+    }
+    set values [dict create]
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "datasheet: $path has the line '$line', which is not five fields"
+        }
+        lassign $fields row where value unit netlist
+        if {![dict exists $map $row]} continue
+        if {![regexp {^(\w+) temp=(-?[0-9.]+)(?: vdd=([0-9.]+))?$} $where -> corner temperature vdd]} {
+            error "datasheet: $path has the place '$where' for $row, which can't be read"
+        }
+        if {![string is double -strict $value]} {
+            error "datasheet: $path gives '$value' for $row at $where"
+        }
+        lassign [dict get $map $row] cell kind
+        dict lappend values [list $cell $kind $corner [format %g $temperature] $vdd] $value
+    }
+    return $values
+}
+
+# the one value that stands for a point: the least swing or toggle rate, the greatest of the rest
+proc datasheet::pick {kind values} {
+    variable kinds
+    if {![llength $values]} {
+        error "datasheet: no value to pick"
+    }
+    set rule [lindex [dict get $kinds $kind] 2]
+    return [expr {$rule eq "least" ? [tcl::mathfunc::min {*}$values] : [tcl::mathfunc::max {*}$values]}]
+}
+
+# per cell: its kinds, and per kind the supplies its rows name; every corner and temperature
+# must be present for each
+proc datasheet::layout {values} {
+    variable corners
+    variable temperatures
+    set cells [dict create]
+    foreach key [dict keys $values] {
+        lassign $key cell kind corner temperature vdd
+        dict set cells $cell $kind $vdd 1
+    }
+    dict for {cell kinds} $cells {
+        dict for {kind supplies} $kinds {
+            foreach vdd [dict keys $supplies] {
+                foreach corner $corners {
+                    foreach temperature $temperatures {
+                        if {![dict exists $values [list $cell $kind $corner $temperature $vdd]]} {
+                            set at [expr {$vdd eq "" ? "" : " and $vdd V"}]
+                            error "datasheet: $cell has no [section_title $kind] at $corner, $temperature C$at; the section of $corner at $temperature C is missing"
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return $cells
+}
+
+proc datasheet::section_title {kind} {
+    variable kinds
+    return [string tolower [lindex [dict get $kinds $kind] 0]]
+}
+
+# an RST simple table from a header of column lists and rows
+proc datasheet::table {header rows} {
+    set widths {}
+    foreach column [lindex $header 0] {
+        lappend widths 0
+    }
+    foreach row [concat $header $rows] {
+        set index 0
+        foreach cell $row {
+            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
+            incr index
+        }
+    }
+    set rule [join [lmap width $widths {string repeat = $width}] " "]
+    set lines [list $rule]
+    foreach row $header {
+        lappend lines [string trimright [join [lmap cell $row width $widths {format "%-*s" $width $cell}] " "]]
+    }
+    lappend lines $rule
+    foreach row $rows {
+        lappend lines [string trimright [join [lmap cell $row width $widths {format "%-*s" $width $cell}] " "]]
+    }
+    lappend lines $rule
+    return $lines
+}
+
+# swing against temperature, one line for each corner and supply
+proc datasheet::plot {path cell values supplies} {
+    variable corners
+    variable temperatures
+    set lines {}
+    set all {}
+    foreach corner $corners {
+        foreach vdd $supplies {
+            set points {}
+            foreach temperature $temperatures {
+                set value [pick swing_mv [dict get $values [list $cell swing_mv $corner $temperature $vdd]]]
+                lappend points $temperature $value
+                lappend all $value
+            }
+            lappend lines [list "$corner, $vdd V" $points]
+        }
+    }
+    set low [expr {floor([tcl::mathfunc::min {*}$all] / 10.0) * 10 - 10}]
+    set high [expr {ceil([tcl::mathfunc::max {*}$all] / 10.0) * 10 + 10}]
+    set width 480
+    set height 300
+    set left 60
+    set right 150
+    set top 20
+    set bottom 40
+    set x [list apply {{t left width right} {expr {$left + ($t + 40.0) / 165.0 * ($width - $left - $right)}}}]
+    set svg [list "<!-- generated by gen/datasheet.tcl -->" \
+        "<svg xmlns=\"http://www.w3.org/2000/svg\" width=\"$width\" height=\"$height\" font-family=\"sans-serif\" font-size=\"11\">" \
+        "<rect width=\"$width\" height=\"$height\" fill=\"white\"/>"]
+    set plot_height [expr {$height - $top - $bottom}]
+    set y0 [expr {$top + $plot_height}]
+    set x1 [expr {$width - $right}]
+    lappend svg "<path d=\"M$left $top V$y0 H$x1\" stroke=\"black\" fill=\"none\"/>"
+    foreach temperature $temperatures {
+        set px [format %.1f [{*}$x $temperature $left $width $right]]
+        lappend svg "<text x=\"$px\" y=\"[expr {$y0 + 16}]\" text-anchor=\"middle\">$temperature</text>"
+    }
+    lappend svg "<text x=\"[expr {($left + $x1) / 2}]\" y=\"[expr {$height - 6}]\" text-anchor=\"middle\">temperature, C</text>"
+    for {set value $low} {$value <= $high} {set value [expr {$value + 20}]} {
+        set py [format %.1f [expr {$y0 - ($value - $low) / ($high - $low) * $plot_height}]]
+        lappend svg "<text x=\"[expr {$left - 6}]\" y=\"$py\" text-anchor=\"end\">[format %.0f $value]</text>" \
+            "<path d=\"M$left $py h-3\" stroke=\"black\"/>"
+    }
+    lappend svg "<text x=\"14\" y=\"[expr {$top + $plot_height / 2}]\" transform=\"rotate(-90 14 [expr {$top + $plot_height / 2}])\" text-anchor=\"middle\">swing, mV</text>"
+    set colours {#1f77b4 #2ca02c #d62728 #ff7f0e}
+    set index 0
+    foreach line $lines {
+        lassign $line name points
+        set colour [lindex $colours [expr {$index % 4}]]
+        set dash [expr {[string match tt* $name] ? "" : " stroke-dasharray=\"5 3\""}]
+        set strokes {}
+        foreach {temperature value} $points {
+            set px [format %.1f [{*}$x $temperature $left $width $right]]
+            set py [format %.1f [expr {$y0 - ($value - $low) / ($high - $low) * $plot_height}]]
+            lappend strokes [expr {[llength $strokes] ? "L" : "M"}]$px $py
+        }
+        lappend svg "<path d=\"[join $strokes]\" stroke=\"$colour\" fill=\"none\" stroke-width=\"1.5\"$dash/>"
+        set ly [expr {$top + 10 + 16 * $index}]
+        lappend svg "<path d=\"M[expr {$x1 + 10}] $ly h20\" stroke=\"$colour\" stroke-width=\"1.5\"$dash/>" \
+            "<text x=\"[expr {$x1 + 36}]\" y=\"[expr {$ly + 4}]\">$name</text>"
+        incr index
+    }
+    lappend svg "</svg>"
+    set handle [open $path w]
+    puts $handle [join $svg \n]
+    close $handle
+}
+
+proc datasheet::write {values_path out run} {
+    variable corners
+    variable temperatures
+    variable kinds
+    variable root
+    set map [row_map [list [file join $root signoff goskein.limits.toml] [file join $root signoff goskein.toml]]]
+    set values [read_values $values_path $map]
+    set cells [layout $values]
+    if {![dict size $cells]} {
+        error "datasheet: $values_path holds no figure of the datasheet"
+    }
+    file mkdir [file join $out datasheet]
+
+    set text [list ".. generated by gen/datasheet.tcl from the sign-off's spec values" "" \
+        "Datasheet" "=========" "" \
+        "The figures below come from $run. They are the sign-off's spec benches on the netlists that" \
+        "``signoff extract`` writes, simulated in ngspice 45 at the typical corner and at the slow" \
+        "corner, cornerHBT and cornerRES wcs, at -40 C, 27 C and 125 C. Where a bench reports several" \
+        "values for one point, the table gives the least swing and toggle rate and the greatest" \
+        "tail current, delay, VBIAS, IREF and settling time. Swing and tail current are given at both" \
+        "supplies, and delay and toggle rate at the corner's own supply. ``make datasheet`` writes" \
+        "this page again from the values of the last sign-off run." ""]
+    foreach cell [lsort [dict keys $cells]] {
+        set columns {}
+        set header_top {Corner Temp}
+        set header_bottom {{} C}
+        foreach kind [dict keys $kinds] {
+            if {![dict exists $cells $cell $kind]} continue
+            foreach vdd [lsort [dict keys [dict get $cells $cell $kind]]] {
+                lappend columns [list $kind $vdd]
+                lassign [dict get $kinds $kind] title unit
+                lappend header_top [expr {$vdd eq "" ? $title : "$title $vdd V"}]
+                lappend header_bottom $unit
+            }
+        }
+        set rows {}
+        foreach corner $corners {
+            foreach temperature $temperatures {
+                set row [list $corner $temperature]
+                foreach column $columns {
+                    lassign $column kind vdd
+                    lappend row [format %.4g [pick $kind [dict get $values [list $cell $kind $corner $temperature $vdd]]]]
+                }
+                lappend rows $row
+            }
+        }
+        lappend text $cell [string repeat - [string length $cell]] "" \
+            {*}[table [list $header_top $header_bottom] $rows] ""
+        if {[dict exists $cells $cell swing_mv]} {
+            set supplies [lsort [dict keys [dict get $cells $cell swing_mv]]]
+            plot [file join $out datasheet ${cell}_swing.svg] $cell $values $supplies
+            lappend text ".. image:: datasheet/${cell}_swing.svg" \
+                "   :alt: swing of $cell against temperature at both corners and supplies" ""
+        }
+    }
+    set handle [open [file join $out datasheet.rst] w]
+    puts $handle [join $text \n]
+    close $handle
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 3} {
+        puts stderr "usage: tclsh gen/datasheet.tcl VALUES_CSV OUT_FOLDER RUN"
+        exit 2
+    }
+    lassign $argv values_path out run
+    if {[catch {datasheet::write $values_path $out $run} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -16,6 +16,7 @@ The project needs the kit ihp-sg13g2 under `PDK_ROOT`, Magic 8.3, xschem 3.4, KL
 | `make block` | places and routes the block of `block/` with OpenROAD-flow-scripts |
 | `make test` | runs the project's tests, some of them on what `make` built, and ends with a line 'N passed, N failed' |
 | `make lvs-klayout` | runs the kit's KLayout LVS on each built cell against its xschem netlist |
+| `make datasheet` | writes `doc/datasheet.rst` and its swing plots from the spec values of the last sign-off run |
 | `make views` | builds, then copies the LEF, xschem, Liberty and Verilog views over the committed ones |
 | `make rule-study` | runs the rule study into `build/rule_study/` |
 | `make signoff` | runs `signoff run signoff/goskein.toml` on what `make` built |
@@ -37,4 +38,4 @@ The project needs the kit ihp-sg13g2 under `PDK_ROOT`, Magic 8.3, xschem 3.4, KL
 | `bench/` | the benches that the sign-off's spec group runs, and a second delay deck |
 | `tests/faults/` | the planted faults of the specification |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the template, the cells, the benches, the characterisation, the routed block, the hand checks, the rule check and the design review |
+| `doc/` | the template, the cells, the benches, the characterisation, the routed block, the datasheet, the hand checks, the rule check and the design review |
