@@ -26,6 +26,11 @@ dlat_speed ``bench/dlat_speed.tcl``     delay_ps, toggle_ghz
 bias       ``bench/bias.tcl``           vce_max_v, iref_ma, vbias_v, settle_ns
 ========== ============================ =====================================================
 
+The specification has no rows for gsk_buf_2. The project's configuration runs the
+buf and buf_speed scripts on it as the benches buf2 and buf2_speed, with rows
+that repeat the limits of gsk_buf_1's swing, largest VCE, delay and toggle rate,
+so that the drive of 2 mA is proven and enters the datasheet.
+
 DC figures
 ----------
 
@@ -57,7 +62,7 @@ Speed figures
 -------------
 
 The buf_speed bench drives the cell from ideal level-1 ramps and loads it with
-one buffer input. The delay runs from the crossing of A and A_N to the crossing
+the input of one gsk_buf_1, whose tail counts towards the 16 mA. The delay runs from the crossing of A and A_N to the crossing
 of Y and Y_N, with 10 ps ramps at 5 GHz, and both edges are printed.
 
 The toggle rate is the highest input frequency at which the peak-to-peak swing
