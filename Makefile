@@ -1,6 +1,6 @@
 TCLSH ?= tclsh
 
-.PHONY: all cells lib block views lvs-klayout rule-study test signoff datasheet
+.PHONY: all cells lib block views lvs-klayout rule-study test signoff datasheet corners-ext
 
 all: cells lib block
 
@@ -34,6 +34,10 @@ views: all
 RUN ?= signoff run signoff/goskein.toml on the tree of commit $(shell git rev-parse --short HEAD)
 datasheet:
 	$(TCLSH) gen/datasheet.tcl build/signoff/goskein/spec/values.csv doc "$(RUN)"
+
+# the benches beyond the specification's corners, with a report; not part of CI's gate
+corners-ext:
+	$(TCLSH) gen/corners_ext.tcl doc/corners_ext.rst "make corners-ext on the tree of commit $(shell git rev-parse --short HEAD)"
 
 lvs-klayout:
 	$(TCLSH) gen/lvs_klayout.tcl

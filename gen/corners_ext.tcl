@@ -1,0 +1,163 @@
+#!/usr/bin/env tclsh
+# tclsh gen/corners_ext.tcl OUT_RST RUN
+
+source [file join [file dirname [file normalize [info script]]] datasheet.tcl]
+
+namespace eval corners_ext {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable benches {bias buf buf_speed buf2 buf2_speed dlat dlat_speed mux2 mux2_speed xor2 xor2_speed}
+
+    # corner, temperature and supply of each run beyond the specification's
+    variable points {
+        tt 150 3.15
+        ss 150 2.85
+        ss 150 3.15
+        ff -40 3.15
+        ff 27 3.15
+        ff 125 3.15
+        ff 150 3.15
+    }
+
+    # the range that the kit states for its HBT model
+    variable model_temperature {-40 125}
+    variable model_vce {0.4 2.0}
+}
+
+# lines 'BENCH CORNER temp=T vdd=V: name=value, ...' of signoff sim
+proc corners_ext::parse {text} {
+    set runs {}
+    foreach line [split $text \n] {
+        if {![regexp {^(\w+) (\w+) temp=(-?[0-9.]+) vdd=([0-9.]+): (.*)$} $line -> bench corner temperature vdd figures]} continue
+        set values [dict create]
+        foreach pair [split $figures ,] {
+            # several values of one point come as least..greatest
+            if {![regexp {^\s*(\w+)=([^.\s]+(?:\.[^.\s]+)?)(?:\.\.(\S+))?\s*$} $pair -> name least greatest]
+                || ![string is double -strict $least] || ($greatest ne "" && ![string is double -strict $greatest])} {
+                error "corners_ext: signoff sim printed '$line', which can't be read"
+            }
+            if {$greatest eq ""} {
+                set greatest $least
+            }
+            dict set values $name [expr {$name in {swing_mv toggle_ghz} ? $least : $greatest}]
+        }
+        lappend runs [dict create bench $bench corner $corner temp [format %g $temperature] \
+            vdd [format %g $vdd] values $values]
+    }
+    return $runs
+}
+
+# why a run lies outside the HBT model's stated range, or an empty string
+proc corners_ext::outside {run} {
+    variable model_temperature
+    variable model_vce
+    lassign $model_temperature cold hot
+    set reasons {}
+    set temperature [dict get $run temp]
+    if {$temperature < $cold || $temperature > $hot} {
+        lappend reasons "$temperature C"
+    }
+    if {[dict exists $run values vce_max_v]} {
+        set vce [dict get $run values vce_max_v]
+        if {$vce > [lindex $model_vce 1]} {
+            lappend reasons "VCE [format %.3f $vce] V"
+        }
+    }
+    return [join $reasons ", "]
+}
+
+proc corners_ext::run_all {} {
+    variable benches
+    variable points
+    variable root
+    set runs {}
+    foreach {corner temperature vdd} $points {
+        set out [file join $root build corners_ext $corner\_$temperature\_$vdd]
+        file delete -force $out
+        # signoff sim exits with 1 where a row of the specification is missed, which is expected
+        # beyond its corners; any other end of the run fails
+        if {[catch {exec signoff sim [file join $root signoff goskein_ext.toml] {*}$benches \
+                --corner $corner --at temp=$temperature --at vdd=$vdd --out $out 2>@1} text options]} {
+            set code [dict get $options -errorcode]
+            if {[lindex $code 0] ne "CHILDSTATUS" || [lindex $code 2] != 1
+                    || ![regexp -line {^Not a sign-off\.} $text]} {
+                error "corners_ext: signoff sim failed at $corner, $temperature C, $vdd V: [lindex [split $text \n] end]"
+            }
+            set text [string map {"child process exited abnormally" ""} $text]
+        }
+        set found [parse $text]
+        set names [lsort -unique [lmap run $found {dict get $run bench}]]
+        foreach bench $benches {
+            if {$bench ni $names} {
+                error "corners_ext: bench $bench printed no figure at $corner, $temperature C, $vdd V"
+            }
+        }
+        lappend runs {*}$found
+    }
+    return $runs
+}
+
+proc corners_ext::cell_of {bench} {
+    return [dict get {bias gsk_bias_1 buf gsk_buf_1 buf2 gsk_buf_2 dlat gsk_dlat_1 mux2 gsk_mux2_1 xor2 gsk_xor2_1} \
+        [lindex [split $bench _] 0]]
+}
+
+proc corners_ext::write {path run runs} {
+    set rows {}
+    set swing {}
+    set vce {}
+    foreach entry $runs {
+        set key [list [cell_of [dict get $entry bench]] [dict get $entry corner] [dict get $entry temp] [dict get $entry vdd]]
+        dict for {name value} [dict get $entry values] {
+            dict set rows $key $name $value
+        }
+        if {[dict exists $entry values swing_mv]} {
+            lappend swing [list [dict get $entry values swing_mv] $key]
+        }
+        if {[dict exists $entry values vce_max_v]} {
+            lappend vce [list [dict get $entry values vce_max_v] $key]
+        }
+        set reason [outside $entry]
+        if {$reason ne ""} {
+            dict set rows $key outside [concat [expr {[dict exists $rows $key outside] ? [dict get $rows $key outside] : ""}] $reason]
+        }
+    }
+    set lines [list ".. generated by gen/corners_ext.tcl" "" "Extended corners" "================" "" \
+        "These figures come from $run. ``make corners-ext`` runs the sign-off's benches through" \
+        "``signoff sim`` on the extracted netlists at 150 C, at the best-case corner ff with" \
+        "cornerHBT, cornerRES and cornerCAP bcs, and at 3.15 V. They are no sign-off, and no" \
+        "limit is judged here. The HBT model's stated range is -40 C to 125 C and VCE 0.4 V to" \
+        "2.0 V. The last column names what lies outside it. The benches report the largest VCE" \
+        "only, so a VCE below 0.4 V is not looked for." ""]
+    set header {Cell Corner Temp Vdd Swing VCE Delay Toggle Outside}
+    set units {{} {} C V mV V ps GHz {}}
+    set table {}
+    foreach key [lsort -index 0 [dict keys $rows]] {
+        set values [dict get $rows $key]
+        set row $key
+        foreach name {swing_mv vce_max_v delay_ps toggle_ghz} {
+            lappend row [expr {[dict exists $values $name] ? [format %.4g [dict get $values $name]] : "-"}]
+        }
+        lappend row [expr {[dict exists $values outside] ? [join [lsort -unique [split [dict get $values outside] ,]] ", "] : "-"}]
+        lappend table $row
+    }
+    lappend lines {*}[datasheet::table [list $header $units] $table] ""
+    set least [lindex [lsort -real -index 0 $swing] 0]
+    set most [lindex [lsort -real -index 0 $vce] end]
+    lappend lines "The smallest swing is [format %.1f [lindex $least 0]] mV, of [lindex $least 1 0] at [lindex $least 1 1], [lindex $least 1 2] C and [lindex $least 1 3] V." \
+        "The largest VCE is [format %.3f [lindex $most 0]] V, of [lindex $most 1 0] at [lindex $most 1 1], [lindex $most 1 2] C and [lindex $most 1 3] V."
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 2} {
+        puts stderr "usage: tclsh gen/corners_ext.tcl OUT_RST RUN"
+        exit 2
+    }
+    lassign $argv path run
+    if {[catch {corners_ext::write $path $run [corners_ext::run_all]} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

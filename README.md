@@ -16,6 +16,7 @@ The project needs the kit ihp-sg13g2 under `PDK_ROOT`, Magic 8.3, xschem 3.4, KL
 | `make block` | places and routes the block of `block/` with OpenROAD-flow-scripts |
 | `make test` | runs the project's tests, some of them on what `make` built, and ends with a line 'N passed, N failed' |
 | `make lvs-klayout` | runs the kit's KLayout LVS on each built cell against its xschem netlist |
+| `make corners-ext` | runs the benches at 150 C, at the best-case corner and at 3.15 V, and writes `doc/corners_ext.rst`; not part of CI |
 | `make datasheet` | writes `doc/datasheet.rst` and its swing plots from the spec values of the last sign-off run |
 | `make views` | builds, then copies the LEF, xschem, Liberty and Verilog views over the committed ones |
 | `make rule-study` | runs the rule study into `build/rule_study/` |
