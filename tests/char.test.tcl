@@ -69,21 +69,27 @@ proc liberty_entry {path cell pin kind row column} {
     return [string trim [lindex $values $column]]
 }
 
-# one delay of the committed Liberty against a deck written apart from the characteriser
-test char_delay_matches_second_deck {
-    set netlists [list [file join $root build extracted gsk_buf_1.spice] [file join $root build extracted gsk_bias_1.spice]]
-    set lines [split [string trimright [bench_case char_second_delay.sp] \n] \n]
+# a deck of tests/cases at the typical corner with the cell's and the bias cell's extracted
+# netlists, run in its own folder; returns its log
+proc second_deck {cell case name} {
+    global root
+    set lines [split [string trimright [bench_case $case] \n] \n]
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     set header [list ".lib $models/cornerRES.lib res_typ" ".lib $models/cornerCAP.lib cap_typ" \
         ".lib $models/cornerHBT.lib hbt_typ"]
-    foreach path $netlists {
-        lappend header ".include $path"
+    foreach netlist [list $cell gsk_bias_1] {
+        lappend header ".include [file join $root build extracted $netlist.spice]"
     }
     set deck [concat [lrange $lines 0 0] $header [lrange $lines 1 end-1]]
-    set folder [file join $root build tests char_second]
+    set folder [file join $root build tests $name]
     pool::prepare $folder second $deck
     pool::run [dict create second [list $folder second]]
-    set text [pool::check_log [file join $folder second.log]]
+    return [pool::check_log [file join $folder second.log]]
+}
+
+# one delay of the committed Liberty against a deck written apart from the characteriser
+test char_delay_matches_second_deck {
+    set text [second_deck gsk_buf_1 char_second_delay.sp char_second]
     if {![regexp {second_rise_delay\s*=\s*(\S+)} $text -> second]} {
         error "the second deck printed no delay"
     }
@@ -158,19 +164,7 @@ test char_latch_trial_without_value_fails {
 
 # one setup time of the committed Liberty against a scan written apart from the characteriser
 test char_setup_matches_second_deck {
-    set netlists [list [file join $root build extracted gsk_dlat_1.spice] [file join $root build extracted gsk_bias_1.spice]]
-    set lines [split [string trimright [bench_case char_second_setup.sp] \n] \n]
-    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    set header [list ".lib $models/cornerRES.lib res_typ" ".lib $models/cornerCAP.lib cap_typ" \
-        ".lib $models/cornerHBT.lib hbt_typ"]
-    foreach path $netlists {
-        lappend header ".include $path"
-    }
-    set deck [concat [lrange $lines 0 0] $header [lrange $lines 1 end-1]]
-    set folder [file join $root build tests char_second_setup]
-    pool::prepare $folder second $deck
-    pool::run [dict create second [list $folder second]]
-    set text [pool::check_log [file join $folder second.log]]
+    set text [second_deck gsk_dlat_1 char_second_setup.sp char_second_setup]
     set trials [regexp -all -inline -line {^second_trial (\S+) (\S+)$} $text]
     if {[llength $trials] != 39} {
         error "the second deck printed [expr {[llength $trials] / 3}] trials, expected 13"
