@@ -141,9 +141,10 @@ RF         rhigh, 1.5 by 5.5 um         clock levels to VEE
 RE is 180 ohm, so that the tail mirrors three quarters of the bias cell's
 reference current, 1.5 mA, and RL is 220 ohm for a 330 mV swing. The latch runs
 at one and a half times the buffer's tail current because its outputs carry the
-collectors of both upper pairs. At ss, 2.85 V and 125 C its swing falls to about
-270 mV, close to the 240 mV floor of the toggle test, and a 300 mV latch reached
-that floor below 20 GHz. Each follower runs at about 0.45 mA through its 5.2 kohm
+collectors of both upper pairs. At ss, 2.85 V and 125 C its swing falls to
+272.5 mV and its toggle rate to 21.12 GHz, as the datasheet gives them from the
+CI run of commit 8dfaa91. The toggle test asks for 240 mV of swing, so the larger
+DC swing is what keeps the toggle rate above 20 GHz there. Each follower runs at about 0.45 mA through its 5.2 kohm
 pull-down.
 
 The lower row holds the followers at both ends, their pull-downs, the clock pair,
