@@ -31,3 +31,35 @@ test corners_ext_garbled_figure_fails {
     expect_error "*can't be read*" {corners_ext::parse "buf tt temp=150.0 vdd=3.15: swing_mv=abc"}
     expect_error "*can't be read*" {corners_ext::parse "buf tt temp=150.0 vdd=3.15: swing_mv"}
 }
+
+# two benches of one cell at one point, the second also past the model's largest VCE
+test corners_ext_names_each_reason_once {
+    set first [ext_run 150 1.3]
+    set second [dict replace [ext_run 150 2.1] bench buf_speed]
+    set path [file join $::root build tests corners_ext_once.rst]
+    file mkdir [file dirname $path]
+    corners_ext::write $path "a test" [list $first $second]
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {![regexp {gsk_buf_1 +ff +150 +3\.15 .* 150 C, VCE 2\.100 V\n} $text]} {
+        error "the row of gsk_buf_1 does not name 150 C and the VCE once each:\n$text"
+    }
+}
+
+test corners_ext_picks_least_swing_and_largest_vce_in_either_order {
+    set low [dict create bench buf corner ss temp 150 vdd 2.85 values {swing_mv 270 vce_max_v 1.0}]
+    set high [dict create bench dlat corner ff temp 150 vdd 3.15 values {swing_mv 340 vce_max_v 1.3}]
+    set path [file join $::root build tests corners_ext_order.rst]
+    file mkdir [file dirname $path]
+    foreach runs [list [list $low $high] [list $high $low]] {
+        corners_ext::write $path "a test" $runs
+        set handle [open $path r]
+        set text [read $handle]
+        close $handle
+        if {![string match "*smallest swing is 270.0 mV, of gsk_buf_1 at ss*" $text]
+                || ![string match "*largest VCE is 1.300 V, of gsk_dlat_1 at ff*" $text]} {
+            error "wrong least swing or largest VCE:\n$text"
+        }
+    }
+}
