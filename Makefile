@@ -1,6 +1,6 @@
 TCLSH ?= tclsh
 
-.PHONY: all cells lib block views lvs-klayout rule-study test signoff datasheet corners-ext
+.PHONY: all cells lib block views lvs-klayout rule-study resistor-study test signoff datasheet corners-ext
 
 all: cells lib block
 
@@ -38,6 +38,10 @@ datasheet:
 # the benches beyond the specification's corners, with a report; not part of CI's gate
 corners-ext:
 	$(TCLSH) gen/corners_ext.tcl doc/corners_ext.rst "make corners-ext on the tree of commit $(shell git rev-parse --short HEAD)"
+
+# every resistor of every cell three ways, on the netlists of make lib
+resistor-study:
+	$(TCLSH) gen/resistor_study.tcl doc/resistors.rst "make resistor-study on the tree of commit $(shell git rev-parse --short HEAD)"
 
 lvs-klayout:
 	$(TCLSH) gen/lvs_klayout.tcl

@@ -135,7 +135,7 @@ QT         npn13G2, Nx = 1              tail, VBIAS
 F1, F2     npn13G2, Nx = 1              VCC, CK_N / CK, clock levels
 RL         rppd, 4.5 by 3.54 um         VCC to Q, Q_N
 RE         rppd, 4.5 by 2.85 um         emitter to VEE
-RF         rhigh, 1.5 by 5.5 um         clock levels to VEE
+RF         rhigh, 1.5 by 5.32 um        clock levels to VEE
 ========== ============================ =================================
 
 RE is 180 ohm, so that the tail mirrors three quarters of the bias cell's
@@ -144,8 +144,10 @@ at one and a half times the buffer's tail current because its outputs carry the
 collectors of both upper pairs. At ss, 2.85 V and 125 C its swing falls to
 272.5 mV and its toggle rate to 21.12 GHz, as the datasheet gives them from the
 CI run of commit 8dfaa91. The toggle test asks for 240 mV of swing, so the larger
-DC swing is what keeps the toggle rate above 20 GHz there. Each follower runs at about 0.45 mA through its 5.2 kohm
-pull-down.
+DC swing is what keeps the toggle rate above 20 GHz there. Each follower runs at
+about 0.45 mA through its 5.2 kohm pull-down. RF is 5.32 um long because the
+kit's model widens an rhigh resistor twice over, so that the PCell's own figure
+of 5.06 kohm lies 2.7 % below what the model simulates (Resistor study).
 
 The lower row holds the followers at both ends, their pull-downs, the clock pair,
 the tail and RE. The upper row holds the four upper devices, with each load above

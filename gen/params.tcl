@@ -73,7 +73,7 @@ proc params::check {cell set spec} {
                 }
             }
             resistor {
-                check_keys $cell $device $values {type w l}
+                check_keys $cell $device $values {type w l ohm}
                 set type [dict get $values type]
                 if {$type ni $resistor_types} {
                     fail $cell "$device type is '$type', not one of [join $resistor_types {, }]"
@@ -84,6 +84,10 @@ proc params::check {cell set spec} {
                     if {$value < $least - 1e-9} {
                         fail $cell "$device $key is $value um, below the kit's $type minimum of $least um"
                     }
+                }
+                set target [number $cell "$device ohm" [dict get $values ohm]]
+                if {$target <= 0} {
+                    fail $cell "$device ohm is $target, not above zero"
                 }
                 if {[dict exists $values segments]} {
                     set segments [dict get $values segments]

@@ -9,6 +9,6 @@ upper {nx 1}
 lower {nx 1}
 tail {nx 1}
 follower {nx 1}
-rl {type rppd w 4.5 l 3.54}
-re {type rppd w 4.5 l 2.85}
-rf {type rhigh w 1.5 l 5.5}
+rl {type rppd w 4.5 l 3.54 ohm 220}
+re {type rppd w 4.5 l 2.85 ohm 180}
+rf {type rhigh w 1.5 l 5.32 ohm 5200}

@@ -66,3 +66,15 @@ test params_missing_file_fails {
 test params_bias_refuses_three_segments {
     expect_error "*rref segments is 3*" {check_case params_three_segments.tcl}
 }
+
+test params_missing_target_fails {
+    expect_error "params: gsk_bias_1: key reref ohm is missing" {check_case params_missing_target.tcl}
+}
+
+test params_zero_target_fails {
+    expect_error "params: gsk_bias_1: reref ohm is 0, not above zero" {check_case params_zero_target.tcl}
+}
+
+test params_text_target_fails {
+    expect_error "params: gsk_bias_1: reref ohm is '135R', not a number" {check_case params_text_target.tcl}
+}

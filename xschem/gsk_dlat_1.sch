@@ -58,10 +58,10 @@ C {lab_pin.sym} 1600 30 0 0 {name=l_rl2_M sig_type=std_logic lab=Q}
 C {sg13g2_pr/rppd.sym} 1760 0 0 0 {name=Rre w=4.500e-6 l=2.850e-6 model=rppd body=sub spiceprefix=X b=0 m=1 value=180}
 C {lab_pin.sym} 1760 -30 0 0 {name=l_re_P sig_type=std_logic lab=emitter}
 C {lab_pin.sym} 1760 30 0 0 {name=l_re_M sig_type=std_logic lab=VEE}
-C {sg13g2_pr/rhigh.sym} 1920 0 0 0 {name=Rrf1 w=1.500e-6 l=5.500e-6 model=rhigh body=sub spiceprefix=X b=0 m=1 value=5230}
+C {sg13g2_pr/rhigh.sym} 1920 0 0 0 {name=Rrf1 w=1.500e-6 l=5.320e-6 model=rhigh body=sub spiceprefix=X b=0 m=1 value=5062}
 C {lab_pin.sym} 1920 -30 0 0 {name=l_rf1_P sig_type=std_logic lab=level_n}
 C {lab_pin.sym} 1920 30 0 0 {name=l_rf1_M sig_type=std_logic lab=VEE}
-C {sg13g2_pr/rhigh.sym} 2080 0 0 0 {name=Rrf2 w=1.500e-6 l=5.500e-6 model=rhigh body=sub spiceprefix=X b=0 m=1 value=5230}
+C {sg13g2_pr/rhigh.sym} 2080 0 0 0 {name=Rrf2 w=1.500e-6 l=5.320e-6 model=rhigh body=sub spiceprefix=X b=0 m=1 value=5062}
 C {lab_pin.sym} 2080 -30 0 0 {name=l_rf2_P sig_type=std_logic lab=level}
 C {lab_pin.sym} 2080 30 0 0 {name=l_rf2_M sig_type=std_logic lab=VEE}
 C {sg13g2_pr/ptap1.sym} 2240 0 0 0 {name=Rstrip_bottom model=ptap1 spiceprefix=X w=46.560e-6 l=0.500e-6}

@@ -1,5 +1,5 @@
 topology bias
 drive 1
 qref {nx 10}
-rref {type rppd w 6.0 l 10.44 segments 2}
-reref {type rppd w 0.5 l 0.5}
+rref {type rppd w 6.0 l 10.44 segments 2 ohm 100}
+reref {type rppd w 0.5 l 0.5 ohm 100}

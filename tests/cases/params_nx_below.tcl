@@ -1,5 +1,5 @@
 topology bias
 drive 1
 qref {nx 0}
-rref {type rppd w 6.0 l 10.44 segments 2}
-reref {type rppd w 6.0 l 2.85}
+rref {type rppd w 6.0 l 10.44 segments 2 ohm 100}
+reref {type rppd w 6.0 l 2.85 ohm 100}

@@ -1,0 +1,410 @@
+#!/usr/bin/env tclsh
+# tclsh gen/resistor_study.tcl OUT_RST RUN
+
+package require json
+source [file join [file dirname [file normalize [info script]]] datasheet.tcl]
+source [file join [file dirname [file normalize [info script]]] params.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] bench lib.tcl]
+
+namespace eval resistors {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable cells {gsk_bias_1 gsk_buf_1 gsk_buf_2 gsk_dlat_1 gsk_mux2_1 gsk_xor2_1}
+    variable types {rhigh rppd rsil}
+
+    # sheet resistance stated for the library, in ohm per square
+    variable stated {rhigh 1350 rppd 300 rsil 7}
+
+    # the PCell table's keys: the Rspec parameter that each PCell shows, and the sheet
+    # resistance, width offset and end resistance with which its resCalc computes R
+    variable pcell_keys {
+        rhigh {shown rhigh_rspec sheet rhighG2_rspec offset rhighG2_lwd ends rhigh_rzspec}
+        rppd {shown rppdG2_rspec sheet rppdG2_rspec offset rppdG2_lwd ends rppd_rzspec}
+        rsil {shown rsilG2_rspec sheet rsilG2_rspec offset rsilG2_lwd ends rsil_rzspec}
+    }
+
+    # largest difference from the target, in percent
+    variable tolerance 1.0
+
+    # across each simulated device, small enough that the model's field and depletion terms stay out
+    variable probe_v 0.01
+}
+
+proc resistors::models_folder {} {
+    return [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+}
+
+# type -> {typ ohm/sq, bcs ohm/sq, wcs ohm/sq, width offset um, end resistance ohm m}; the
+# offset adds the subcircuit's weff and the model card's xw, which the model applies both
+proc resistors::model {folder} {
+    variable types
+    set corners [bench::read_file [file join $folder cornerRES.lib] "resistor corner file"]
+    set sheets [dict create]
+    set section ""
+    foreach line [split $corners \n] {
+        if {[regexp -nocase {^\s*\.lib\s+(\S+)} $line -> name]} {
+            set section $name
+        } elseif {[regexp -nocase {^\s*\.endl} $line]} {
+            set section ""
+        } elseif {$section in {res_typ res_bcs res_wcs}
+                && [regexp {^\s*\.param\s+rsh_(\w+)\s*=\s*(\S+)\s*$} $line -> type value]} {
+            if {![string is double -strict $value]} {
+                error "resistors: cornerRES.lib gives rsh_$type in $section as '$value'"
+            }
+            dict set sheets $type $section $value
+        }
+    }
+
+    set bodies [bench::read_file [file join $folder resistors_mod.lib] "resistor model file"]
+    set model [dict create]
+    foreach type $types {
+        if {![regexp -nocase "\\.subckt $type \[^\\n\]*\\n(.*?)\\.ends" $bodies -> body]} {
+            error "resistors: resistors_mod.lib has no subcircuit $type"
+        }
+        if {![regexp {\+weff=w([-+][0-9.eE+-]+)\s} $body -> offset]
+                || ![regexp {\+xw=([-+]?[0-9.eE+-]+)\s} $body -> card]
+                || ![regexp {\+rzspec=([0-9.eE+-]+)\s} $body -> ends]
+                || ![string is double -strict $offset] || ![string is double -strict $card]
+                || ![string is double -strict $ends]} {
+            error "resistors: the $type subcircuit of resistors_mod.lib gives no weff, xw or rzspec that can be read"
+        }
+        set entry [list offset [expr {$offset * 1e6 + $card}] ends $ends]
+        foreach section {res_typ res_bcs res_wcs} {
+            if {![dict exists $sheets $type $section]} {
+                error "resistors: cornerRES.lib gives no rsh_$type in $section"
+            }
+            lappend entry $section [dict get $sheets $type $section]
+        }
+        dict set model $type $entry
+    }
+    return $model
+}
+
+# type -> {shown ohm/sq, sheet ohm/sq, offset um, ends ohm m} of the PCells
+proc resistors::pcell {path} {
+    variable pcell_keys
+    set data [json::json2dict [bench::read_file $path "PCell parameter table"]]
+    set table [dict create]
+    dict for {type keys} $pcell_keys {
+        dict for {name key} $keys {
+            if {![dict exists $data techParams $key]} {
+                error "resistors: the PCell parameter table has no $key"
+            }
+            set text [dict get $data techParams $key]
+            if {[regexp {^(-?[0-9.]+)u$} $text -> number]} {
+                set text $number
+            }
+            if {![string is double -strict $text]} {
+                error "resistors: the PCell parameter table gives $key as '$text'"
+            }
+            dict set table $type $name $text
+        }
+    }
+    return $table
+}
+
+# sheet resistance times squares of the effective width, plus the end resistance of both heads
+proc resistors::hand {entry sheet w l} {
+    set effective [expr {$w + [dict get $entry offset]}]
+    return [expr {$sheet * $l / $effective + 2.0 * [dict get $entry ends] / ($w * 1e-6)}]
+}
+
+proc resistors::um {text what} {
+    if {[regexp {^([0-9.]+)u$} $text -> number] && [string is double -strict $number]} {
+        return $number
+    }
+    if {[regexp {^([0-9.]+)e-6$} $text -> number] && [string is double -strict $number]} {
+        return $number
+    }
+    error "resistors: $what is '$text', not a length in um"
+}
+
+# resistors of the xschem netlist: {instance type w l {net net}}
+proc resistors::schematic {text cell} {
+    variable types
+    set found {}
+    foreach line [split $text \n] {
+        if {![regexp {^R} $line] || ![regexp {\$\[(\w+)\]} $line -> type] || $type ni $types} continue
+        if {![regexp {^RR(\S+)\s+(\S+)\s+(\S+)\s+\S+\s.*\sw=(\S+)\s+l=(\S+)} $line -> instance one two w l]} {
+            error "resistors: $cell: the schematic line '$line' can't be read"
+        }
+        lappend found [list $instance $type [um $w "$instance w"] [um $l "$instance l"] [list $one $two]]
+    }
+    return $found
+}
+
+# resistors of the extracted netlist: {name type {net net} words}
+proc resistors::extracted {text cell} {
+    variable types
+    set found {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] < 5 || [string index [lindex $words 0] 0] ni {X x}} continue
+        set type [lindex $words 4]
+        if {$type ni $types} continue
+        set sizes [lrange $words 5 end]
+        if {![regexp {(?:^| )l=(\S+)} $sizes -> l] || ![regexp {(?:^| )w=(\S+)} $sizes -> w]} {
+            error "resistors: $cell: the extracted line '$line' gives no length or width"
+        }
+        um $l "[lindex $words 0] l"
+        um $w "[lindex $words 0] w"
+        lappend found [list [lindex $words 0] $type [lrange $words 1 2] $sizes]
+    }
+    return $found
+}
+
+# the extracted device of each schematic resistor, matched by type and nets; a schematic
+# net that the extraction does not name matches any net that the schematic does not name
+proc resistors::match {cell drawn devices} {
+    set schematic_nets {}
+    foreach resistor $drawn {
+        lappend schematic_nets {*}[lindex $resistor 4]
+    }
+    set extracted_nets {}
+    foreach device $devices {
+        lappend extracted_nets {*}[lindex $device 2]
+    }
+    set used {}
+    set pairs {}
+    foreach resistor $drawn {
+        lassign $resistor instance type
+        set candidates {}
+        foreach device $devices {
+            lassign $device name kind nets
+            if {$kind ne $type || $name in $used} continue
+            if {[nets_match [lindex $resistor 4] $nets $schematic_nets $extracted_nets]} {
+                lappend candidates $device
+            }
+        }
+        if {[llength $candidates] == 0} {
+            error "resistors: $cell: no extracted device for $instance ($type between [join [lindex $resistor 4] { and }])"
+        }
+        if {[llength $candidates] > 1} {
+            error "resistors: $cell: $instance matches [llength $candidates] extracted devices: [join [lmap device $candidates {lindex $device 0}] {, }]"
+        }
+        lappend used [lindex $candidates 0 0]
+        lappend pairs $instance [lindex $candidates 0]
+    }
+    return $pairs
+}
+
+proc resistors::nets_match {wanted found schematic_nets extracted_nets} {
+    foreach order [list $found [lreverse $found]] {
+        set ok 1
+        foreach want $wanted have $order {
+            set named [expr {[lsearch -exact -nocase $extracted_nets $want] >= 0}]
+            if {$named} {
+                set ok [expr {$ok && [string equal -nocase $want $have]}]
+            } else {
+                set ok [expr {$ok && [lsearch -exact -nocase $schematic_nets $have] < 0}]
+            }
+        }
+        if {$ok} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# ohm of each extracted device at the typical corner and 27 C, one ngspice run
+proc resistors::simulate {folder cell devices} {
+    variable probe_v
+    set lines [list "$cell resistors, extracted, each alone at $probe_v V" \
+        ".lib [file join [models_folder] cornerRES.lib] res_typ" ".temp 27"]
+    set index 0
+    foreach device $devices {
+        incr index
+        lappend lines "V$index end$index 0 $probe_v" \
+            "X$index end$index 0 0 [lindex $device 1] [lindex $device 3]"
+    }
+    lappend lines ".control" "op"
+    set index 0
+    foreach device $devices {
+        incr index
+        lappend lines "let ohm$index = $probe_v / (-i(V$index))" "print ohm$index"
+    }
+    lappend lines ".endc"
+    set values [bench::values [bench::ngspice $folder $cell $lines]]
+    set ohms [dict create]
+    set index 0
+    foreach device $devices {
+        incr index
+        if {![dict exists $values ohm$index]} {
+            error "resistors: $cell: ngspice gave no value for [lindex $device 0]"
+        }
+        dict set ohms [lindex $device 0] [dict get $values ohm$index]
+    }
+    return $ohms
+}
+
+proc resistors::deviation {value target} {
+    return [expr {($value - $target) / $target * 100.0}]
+}
+
+# miss where the model's value or the simulated one lies beyond the tolerance of the target
+proc resistors::verdict {hand simulated target} {
+    variable tolerance
+    foreach value [list $hand $simulated] {
+        if {![regexp {^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$} $value] || $value <= 0} {
+            error "resistors: '$value' is not a resistance"
+        }
+        if {abs([deviation $value $target]) > $tolerance} {
+            return miss
+        }
+    }
+    return met
+}
+
+# rows of one cell: every resistor of its parameter set, series segments summed
+proc resistors::study_cell {cell model pcell folder {extracted_path ""}} {
+    variable root
+    variable types
+    variable stated
+    if {$extracted_path eq ""} {
+        set extracted_path [file join $root build extracted $cell.spice]
+    }
+    set set [params::read [file join $root params $cell.tcl] $cell]
+    set drawn [schematic [bench::read_file [file join $root build netlist $cell.spice] "schematic netlist"] $cell]
+    set devices [extracted [bench::read_file $extracted_path "extracted netlist"] $cell]
+    set pairs [match $cell $drawn $devices]
+    set ohms [simulate $folder $cell [dict values $pairs]]
+
+    set rows {}
+    foreach key [lsort [dict keys $set]] {
+        set values [dict get $set $key]
+        if {[catch {dict exists $values type}] || ![dict exists $values type] || [dict get $values type] ni $types} continue
+        set type [dict get $values type]
+        set w [dict get $values w]
+        set l [dict get $values l]
+        set segments [expr {[dict exists $values segments] ? [dict get $values segments] : 1}]
+        set instances [lmap resistor $drawn {
+            if {![regexp "^${key}\\d*\$" [lindex $resistor 0]]} continue
+            lindex $resistor 0
+        }]
+        if {![llength $instances]} {
+            error "resistors: $cell: the schematic has no instance of $key"
+        }
+        set groups [expr {$segments > 1 ? [list $instances] : [lmap instance $instances {list $instance}]}]
+        if {$segments > 1 && [llength $instances] != $segments} {
+            error "resistors: $cell: $key has $segments segments and the schematic [llength $instances]"
+        }
+        set entry [dict get $model $type]
+        foreach group $groups {
+            set simulated 0.0
+            foreach instance $group {
+                set simulated [expr {$simulated + [dict get $ohms [lindex [dict get $pairs $instance] 0]]}]
+            }
+            set count [llength $group]
+            set target [dict get $values ohm]
+            set hand [expr {$count * [hand $entry [dict get $entry res_typ] $w $l]}]
+            set at_pcell [expr {$count * [hand [dict get $pcell $type] [dict get $pcell $type sheet] $w $l]}]
+            set at_stated [expr {$count * [hand $entry [dict get $stated $type] $w $l]}]
+            lappend rows [dict create cell $cell resistor [join $group " + "] type $type \
+                size [format "%s x %s um" $w $l] target $target hand $hand simulated $simulated \
+                pcell $at_pcell stated $at_stated verdict [verdict $hand $simulated $target]]
+        }
+    }
+    return $rows
+}
+
+# the resistor whose PCell value lies furthest from its simulated one
+proc resistors::pcell_sentence {rows} {
+    set worst {}
+    foreach row $rows {
+        set difference [deviation [dict get $row pcell] [dict get $row simulated]]
+        if {![llength $worst] || abs($difference) > abs([lindex $worst 0])} {
+            set worst [list $difference [dict get $row cell] [dict get $row resistor] [dict get $row type] [dict get $row size]]
+        }
+    }
+    lassign $worst difference cell resistor type size
+    return "The PCell value lies furthest from the simulated one for $resistor of $cell, the\
+$size $type, at [format %+.2f $difference] %."
+}
+
+proc resistors::write {out run rows model pcell} {
+    variable types
+    variable stated
+    variable tolerance
+    set text [list ".. generated by gen/resistor_study.tcl" "" "Resistor study" "==============" "" \
+        "The study computes every resistor of every cell in three ways and compares each with\
+the target of the cell's parameter set. The model value is the typical sheet resistance of\
+the kit's ngspice models times the squares of the model's effective width, plus the model's\
+end resistance at both heads. The simulated value is that of the device that Magic extracts\
+from the layout, simulated alone in ngspice at the typical corner and 27 C. A resistor whose\
+model or simulated value lies more than $tolerance % from its target is a miss." "" \
+        "This page was written by ``tclsh gen/resistor_study.tcl`` in $run." "" \
+        "Sheet resistance" "----------------" "" \
+        "The library's stated sheet resistances differ from the kit's. The models give the typical\
+value and the best and worst cases of the resistor corners, and the KLayout PCells compute\
+their own value with a sheet resistance of their own." ""]
+    set table {}
+    foreach type $types {
+        set entry [dict get $model $type]
+        lappend table [list $type [dict get $stated $type] [dict get $entry res_typ] \
+            [dict get $entry res_bcs] [dict get $entry res_wcs] [dict get $pcell $type shown] \
+            [dict get $pcell $type sheet]]
+    }
+    lappend text {*}[datasheet::table {{Type Stated "Model typ" "Model bcs" "Model wcs" "PCell shown" "PCell R"}
+        {"" ohm/sq ohm/sq ohm/sq ohm/sq ohm/sq ohm/sq}} $table] ""
+
+    lappend text "Resistors" "---------" "" \
+        "Segments in series are one resistor. The last two value columns are for comparison only.\
+The PCell column is the value that the PCells' resCalc computes, and the last is the model\
+value with the sheet resistance stated for the library." "" \
+        "The model widens a resistor twice, by the subcircuit's effective width and again by the\
+model card's xw, where the PCells widen it once. The model value here follows the model, so\
+it agrees with the simulated one. [pcell_sentence $rows]" ""
+    set table {}
+    set misses {}
+    foreach row $rows {
+        dict with row {
+            lappend table [list $cell $resistor $type $size [format %.1f $target] \
+                [format %.1f $hand] [format %+.2f [deviation $hand $target]] \
+                [format %.1f $simulated] [format %+.2f [deviation $simulated $target]] \
+                [format %.1f $pcell] [format %.1f $stated] $verdict]
+            if {$verdict eq "miss"} {
+                lappend misses "$cell $resistor"
+            }
+        }
+    }
+    lappend text {*}[datasheet::table {{Cell Resistor Type "Drawn size" Target Model Diff Simulated Diff "At PCell" "At stated" Verdict}
+        {"" "" "" "" ohm ohm % ohm % ohm ohm ""}} $table] ""
+    if {[llength $misses]} {
+        lappend text "The misses are [join $misses {, }]." ""
+    } else {
+        lappend text "Every resistor lies within $tolerance % of its target." ""
+    }
+    set handle [open $out w]
+    puts $handle [join $text \n]
+    close $handle
+    return $misses
+}
+
+proc resistors::run {out run} {
+    variable root
+    variable cells
+    set model [model [models_folder]]
+    set pcell [pcell [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout python \
+        sg13g2_pycell_lib sg13g2_tech.json]]
+    set folder [file join $root build resistor_study]
+    file delete -force $folder
+    set rows {}
+    foreach cell $cells {
+        lappend rows {*}[study_cell $cell $model $pcell $folder]
+    }
+    return [write $out $run $rows $model $pcell]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 2} {
+        puts stderr "usage: tclsh gen/resistor_study.tcl OUT_RST RUN"
+        exit 2
+    }
+    if {[catch {resistors::run {*}$argv} misses]} {
+        puts stderr $misses
+        exit 1
+    }
+    if {[llength $misses]} {
+        puts stderr "resistors: misses: [join $misses {, }]"
+        exit 1
+    }
+}

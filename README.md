@@ -19,6 +19,7 @@ The project needs the kit ihp-sg13g2 under `PDK_ROOT`, Magic 8.3, xschem 3.4, KL
 | `make corners-ext` | runs the benches at 150 C, at the best-case corner and at 3.15 V, and writes `doc/corners_ext.rst`; not part of CI |
 | `make datasheet` | writes `doc/datasheet.rst` and its swing plots from the spec values of the last sign-off run |
 | `make views` | builds, then copies the LEF, xschem, Liberty and Verilog views over the committed ones |
+| `make resistor-study` | computes every resistor of every cell from the models, simulates its extracted device and compares both with the parameter set's target, writing `doc/resistors.rst` |
 | `make rule-study` | runs the rule study into `build/rule_study/` |
 | `make signoff` | runs `signoff run signoff/goskein.toml` on what `make` built |
 
