@@ -11,7 +11,9 @@ The hand calculations take VBE = 0.875 V for an npn13G2 at 1 mA per emitter and
 27 C, the ngspice 45 value in the architecture, section Headroom and breakdown.
 The resistances are the values that the kit's schematic symbols give for the
 drawn sizes: each RREF segment 463.6 ohm, REREF 135.0 ohm, RE 269.8 ohm and
-RL 300.1 ohm.
+RL 300.1 ohm. The model widens a resistor once more than the symbols do, and the
+Resistor study gives each rppd resistor of the library within 0.2 % of these
+values in ngspice.
 
 =========================== =================================================== ========= ========= =====
 Figure                      Hand calculation or second simulation               Expected  Bench     Ratio

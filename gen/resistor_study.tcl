@@ -15,7 +15,7 @@ namespace eval resistors {
     variable stated {rhigh 1350 rppd 300 rsil 7}
 
     # the PCell table's keys: the Rspec parameter that each PCell shows, and the sheet
-    # resistance, width offset and end resistance with which its resCalc computes R
+    # resistance, width offset and end resistance with which its CbResCalc computes R
     variable pcell_keys {
         rhigh {shown rhigh_rspec sheet rhighG2_rspec offset rhighG2_lwd ends rhigh_rzspec}
         rppd {shown rppdG2_rspec sheet rppdG2_rspec offset rppdG2_lwd ends rppd_rzspec}
@@ -299,7 +299,7 @@ proc resistors::study_cell {cell model pcell folder {extracted_path ""}} {
             set at_pcell [expr {$count * [hand [dict get $pcell $type] [dict get $pcell $type sheet] $w $l]}]
             set at_stated [expr {$count * [hand $entry [dict get $stated $type] $w $l]}]
             lappend rows [dict create cell $cell resistor [join $group " + "] type $type \
-                size [format "%s x %s um" $w $l] target $target hand $hand simulated $simulated \
+                size [format "%s x %s um%s" $w $l [expr {$count > 1 ? " each" : ""}]] target $target hand $hand simulated $simulated \
                 pcell $at_pcell stated $at_stated verdict [verdict $hand $simulated $target]]
         }
     }
@@ -334,8 +334,8 @@ model or simulated value lies more than $tolerance % from its target is a miss."
         "This page was written by ``tclsh gen/resistor_study.tcl`` in $run." "" \
         "Sheet resistance" "----------------" "" \
         "The library's stated sheet resistances differ from the kit's. The models give the typical\
-value and the best and worst cases of the resistor corners, and the KLayout PCells compute\
-their own value with a sheet resistance of their own." ""]
+value and the best and worst cases of the resistor corners. Each KLayout PCell shows an Rspec\
+parameter and computes its R with the sheet resistance of the last column." ""]
     set table {}
     foreach type $types {
         set entry [dict get $model $type]
@@ -345,10 +345,17 @@ their own value with a sheet resistance of their own." ""]
     }
     lappend text {*}[datasheet::table {{Type Stated "Model typ" "Model bcs" "Model wcs" "PCell shown" "PCell R"}
         {"" ohm/sq ohm/sq ohm/sq ohm/sq ohm/sq ohm/sq}} $table] ""
+    foreach type $types {
+        set shown [dict get $pcell $type shown]
+        set sheet [dict get $pcell $type sheet]
+        if {$shown != $sheet} {
+            lappend text "The $type PCell shows $shown ohm/sq and computes with $sheet ohm/sq." ""
+        }
+    }
 
     lappend text "Resistors" "---------" "" \
         "Segments in series are one resistor. The last two value columns are for comparison only.\
-The PCell column is the value that the PCells' resCalc computes, and the last is the model\
+The PCell column is the value that the PCells' CbResCalc computes for a straight resistor, and the last is the model\
 value with the sheet resistance stated for the library." "" \
         "The model widens a resistor twice, by the subcircuit's effective width and again by the\
 model card's xw, where the PCells widen it once. The model value here follows the model, so\
