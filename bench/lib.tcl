@@ -180,9 +180,8 @@ proc bench::ngspice {folder name lines} {
     set handle [open $deck w]
     puts $handle [lindex $lines 0]
     # Some operating points of the XOR fail at the default reltol on the bias cell's
-    # self-heating node and converge at 1e-4. The mux's operating point at ff and 150 C
-    # fails gmin stepping from the default gmin of 1e-12 S and converges from 1e-15 S.
-    puts $handle ".options reltol=1e-4 gmin=1e-15"
+    # self-heating node and converge at 1e-4.
+    puts $handle ".options reltol=1e-4"
     puts $handle [join [lrange $lines 1 end] \n]
     puts $handle ".end"
     close $handle
