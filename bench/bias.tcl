@@ -1,4 +1,4 @@
-# bias bench: the bias cell at full fan-out, its largest VCE, reference current, VBIAS and settling
+# bias bench: the bias cell at full fan-out, its largest and least VCE, reference current, VBIAS and settling
 
 source [file join [file dirname [info script]] lib.tcl]
 
@@ -34,6 +34,9 @@ proc bias::dc {folder} {
     lassign [bench::vce_max $cells gsk_bias_1 {xbias {xvcc vee vbias}} $values] vce device
     puts "* largest VCE on $device"
     bench::figure vce_max_v $vce
+    lassign [bench::vce_min $cells gsk_bias_1 {xbias {xvcc vee vbias}} $values] vce device
+    puts "* least VCE on $device"
+    bench::figure vce_min_v $vce
     bench::figure iref_ma [expr {[dict get $values vref#branch] * 1000.0}]
     bench::figure vbias_v [dict get $values vbias]
     set finals {}

@@ -1,4 +1,4 @@
-# buf bench: DC swing, largest VCE, tail current and power of a buffer in both input states
+# buf bench: DC swing, largest and least VCE, tail current and power of a buffer in both input states
 
 source [file join [file dirname [info script]] lib.tcl]
 
@@ -39,6 +39,9 @@ proc buf_dc {cell tail_ma} {
     lassign [bench::vce_max $cells $cell $instances $values] vce device
     puts "* largest VCE on $device"
     bench::figure vce_max_v $vce
+    lassign [bench::vce_min $cells $cell $instances $values] vce device
+    puts "* least VCE on $device"
+    bench::figure vce_min_v $vce
     foreach state {1 0} {
         bench::figure tail_ma [expr {[dict get $values vee$state#branch] * 1000.0}]
         bench::figure power_mw [expr {-[dict get $values vcc$state#branch] * $vdd * 1000.0}]

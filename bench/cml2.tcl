@@ -1,4 +1,4 @@
-# DC bench of a two-level gate: swing, largest VCE, tail current and power over every input state
+# DC bench of a two-level gate: swing, largest and least VCE, tail current and power over every input state
 
 source [file join [file dirname [info script]] lib.tcl]
 
@@ -21,6 +21,7 @@ proc gate_dc {cell tail_ma kind} {
     set pairs [dict get $gate pairs]
     set levels {1 {} 0 {}}
     set worst {}
+    set least {}
     set tails {}
     set powers {}
     for {set state 0} {$state < (1 << [llength $pairs])} {incr state} {
@@ -50,6 +51,10 @@ proc gate_dc {cell tail_ma kind} {
         if {![llength $worst] || $vce > [lindex $worst 0]} {
             set worst [list $vce $device $state]
         }
+        lassign [bench::vce_min $cells $cell [list xdut $pins] $values] vce device
+        if {![llength $least] || $vce < [lindex $least 0]} {
+            set least [list $vce $device $state]
+        }
         lappend tails [expr {[bench::tail_current $cells $cell xdut $values] * 1000.0}]
         lappend powers [expr {-[dict get $values vccdut#branch] * $vdd * 1000.0}]
     }
@@ -67,6 +72,9 @@ proc gate_dc {cell tail_ma kind} {
     lassign $worst vce device state
     puts "* largest VCE on $device in state $state"
     bench::figure vce_max_v $vce
+    lassign $least vce device state
+    puts "* least VCE on $device in state $state"
+    bench::figure vce_min_v $vce
     bench::figure tail_ma [tcl::mathfunc::max {*}$tails]
     bench::figure power_mw [tcl::mathfunc::max {*}$powers]
 }

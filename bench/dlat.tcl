@@ -1,4 +1,4 @@
-# dlat bench: DC swing, largest VCE, tail current and power of the latch, tracking and holding
+# dlat bench: DC swing, largest and least VCE, tail current and power of the latch, tracking and holding
 
 source [file join [file dirname [info script]] lib.tcl]
 
@@ -70,6 +70,13 @@ proc dlat_dc {cell tail_ma} {
     }
     puts "* largest VCE on $device"
     bench::figure vce_max_v $vce
+    lassign [bench::vce_min $cells $cell $instances $tracking] vce device
+    lassign [bench::vce_min $cells $cell $held $holding] held_vce held_device
+    if {$held_vce < $vce} {
+        lassign [list $held_vce $held_device] vce device
+    }
+    puts "* least VCE on $device"
+    bench::figure vce_min_v $vce
     bench::figure tail_ma [expr {[bench::tail_current $cells $cell xduttrack1 $tracking] * 1000.0}]
     bench::figure power_mw [expr {-[dict get $tracking vcctrack1#branch] * $vdd * 1000.0}]
 }

@@ -87,22 +87,53 @@ proc bench::node {cells cell instance pins node} {
 proc bench::vce_max {cells cell instances voltages} {
     set worst ""
     foreach {instance pins} $instances {
-        foreach device [npns $cells $cell] {
-            lassign $device name collector base emitter
-            set c [node $cells $cell $instance $pins $collector]
-            set e [node $cells $cell $instance $pins $emitter]
-            foreach probe [list $c $e] {
-                if {![dict exists $voltages $probe]} {
-                    error "bench: ngspice gave no voltage for $probe"
-                }
-            }
-            set vce [expr {[dict get $voltages $c] - [dict get $voltages $e]}]
+        foreach device [biases $cells $cell $instance $pins $voltages] {
+            lassign $device name vbe vce
             if {$worst eq "" || $vce > [lindex $worst 0]} {
                 set worst [list $vce "$instance.$name"]
             }
         }
     }
     return $worst
+}
+
+# least VCE over the conducting npn13G2 of each instance. A device whose VBE lies more than
+# 0.12 V below the largest of its instance carries under 1/27 of that device's current density
+# at 150 C and 1/100 at 27 C, as the off side of a pair whose tail is switched away does, and
+# is left out.
+proc bench::vce_min {cells cell instances voltages} {
+    set least ""
+    foreach {instance pins} $instances {
+        set devices [biases $cells $cell $instance $pins $voltages]
+        set largest [tcl::mathfunc::max {*}[lmap device $devices {lindex $device 1}]]
+        foreach device $devices {
+            lassign $device name vbe vce
+            if {$vbe < $largest - 0.12} continue
+            if {$least eq "" || $vce < [lindex $least 0]} {
+                set least [list $vce "$instance.$name"]
+            }
+        }
+    }
+    return $least
+}
+
+# name, VBE and VCE of every npn13G2 of one instance
+proc bench::biases {cells cell instance pins voltages} {
+    set found {}
+    foreach device [npns $cells $cell] {
+        lassign $device name collector base emitter
+        set levels {}
+        foreach node [list $collector $base $emitter] {
+            set probe [node $cells $cell $instance $pins $node]
+            if {![dict exists $voltages $probe]} {
+                error "bench: ngspice gave no voltage for $probe"
+            }
+            lappend levels [dict get $voltages $probe]
+        }
+        lassign $levels c b e
+        lappend found [list $name [expr {$b - $e}] [expr {$c - $e}]]
+    }
+    return $found
 }
 
 # the bias cell and dummy tails up to the full fan-out, less the tails the bench brings
@@ -227,7 +258,9 @@ proc bench::vce_nodes {cells cell instances} {
     foreach {instance pins} $instances {
         foreach device [npns $cells $cell] {
             lassign $device name collector base emitter
-            lappend nodes [node $cells $cell $instance $pins $collector] [node $cells $cell $instance $pins $emitter]
+            foreach terminal [list $collector $base $emitter] {
+                lappend nodes [node $cells $cell $instance $pins $terminal]
+            }
         }
     }
     return [lsort -unique $nodes]

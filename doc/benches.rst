@@ -19,11 +19,14 @@ ramps.
 ========== ============================ =====================================================
 Bench      Script                       Figures
 ========== ============================ =====================================================
-buf        ``bench/buf.tcl``            swing_mv, vce_max_v, tail_ma, power_mw
+buf        ``bench/buf.tcl``            swing_mv, vce_max_v, vce_min_v, tail_ma, power_mw
 buf_speed  ``bench/buf_speed.tcl``      delay_ps, toggle_ghz
-dlat       ``bench/dlat.tcl``           swing_mv, vce_max_v, tail_ma, power_mw
+dlat       ``bench/dlat.tcl``           swing_mv, vce_max_v, vce_min_v, tail_ma, power_mw
 dlat_speed ``bench/dlat_speed.tcl``     delay_ps, toggle_ghz
-bias       ``bench/bias.tcl``           vce_max_v, iref_ma, vbias_v, settle_ns
+mux2, xor2 ``bench/cml2.tcl``           swing_mv, vce_max_v, vce_min_v, tail_ma, power_mw
+mux2_speed ``bench/cml2_speed.tcl``     delay_ps, toggle_ghz
+xor2_speed ``bench/cml2_speed.tcl``     delay_ps, toggle_ghz
+bias       ``bench/bias.tcl``           vce_max_v, vce_min_v, iref_ma, vbias_v, settle_ns
 ========== ============================ =====================================================
 
 The specification has no rows for gsk_buf_2. The project's configuration runs the
@@ -46,6 +49,15 @@ every line whose model is npn13G2 in the cell's subcircuit, so that no device
 list is written by hand, and takes each device's VCE in both copies. It
 therefore covers the pair's off device and the diode of the buffer. The bias
 bench scans the bias cell the same way at full fan-out.
+
+The least VCE comes from the same scan, over the conducting devices only. A
+device whose VBE lies more than 0.12 V below the largest VBE of its copy is left
+out, because it carries under 1/27 of that device's current density at 150 C.
+That leaves out the off side of a pair whose tail current is switched to the
+other pair, whose emitters float up towards its bases so that its VCE falls to
+about 0.2 V while it carries almost no current. No row of the specification
+judges the least VCE. ``make corners-ext`` compares it with the HBT model's
+stated range.
 
 The dlat bench runs the latch in four states, tracking a 1, tracking a 0, holding
 a 1 with D low and holding a 0 with D high. The tracking copies come from an

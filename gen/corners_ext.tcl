@@ -38,7 +38,7 @@ proc corners_ext::parse {text} {
             if {$greatest eq ""} {
                 set greatest $least
             }
-            dict set values $name [expr {$name in {swing_mv toggle_ghz} ? $least : $greatest}]
+            dict set values $name [expr {$name in {swing_mv toggle_ghz vce_min_v} ? $least : $greatest}]
         }
         lappend runs [dict create bench $bench corner $corner temp [format %g $temperature] \
             vdd [format %g $vdd] values $values]
@@ -55,6 +55,12 @@ proc corners_ext::outside {run} {
     set temperature [dict get $run temp]
     if {$temperature < $cold || $temperature > $hot} {
         lappend reasons "$temperature C"
+    }
+    if {[dict exists $run values vce_min_v]} {
+        set vce [dict get $run values vce_min_v]
+        if {$vce < [lindex $model_vce 0]} {
+            lappend reasons "VCE [format %.3f $vce] V"
+        }
     }
     if {[dict exists $run values vce_max_v]} {
         set vce [dict get $run values vce_max_v]
@@ -105,6 +111,7 @@ proc corners_ext::write {path run runs} {
     set rows {}
     set swing {}
     set vce {}
+    set least_vce {}
     foreach entry $runs {
         set key [list [cell_of [dict get $entry bench]] [dict get $entry corner] [dict get $entry temp] [dict get $entry vdd]]
         dict for {name value} [dict get $entry values] {
@@ -115,6 +122,9 @@ proc corners_ext::write {path run runs} {
         }
         if {[dict exists $entry values vce_max_v]} {
             lappend vce [list [dict get $entry values vce_max_v] $key]
+        }
+        if {[dict exists $entry values vce_min_v]} {
+            lappend least_vce [list [dict get $entry values vce_min_v] $key]
         }
         set reason [outside $entry]
         if {$reason ne ""} {
@@ -127,25 +137,32 @@ proc corners_ext::write {path run runs} {
         "``signoff sim`` on the extracted netlists at 150 C, at the best-case corner ff with" \
         "cornerHBT, cornerRES and cornerCAP bcs, and at 3.15 V. They are no sign-off, and no" \
         "limit is judged here. The HBT model's stated range is -40 C to 125 C and VCE 0.4 V to" \
-        "2.0 V. The last column names what lies outside it. The benches report the largest VCE" \
-        "only, so a VCE below 0.4 V is not looked for." ""]
-    set header {Cell Corner Temp Vdd Swing VCE Delay Toggle Outside}
-    set units {{} {} C V mV V ps GHz {}}
+        "2.0 V. The last column names what lies outside it. The least VCE is that of the" \
+        "conducting devices, as the benches take it (Benches)." ""]
+    set header {Cell Corner Temp Vdd Swing "Least VCE" "Largest VCE" Delay Toggle Outside}
+    set units {{} {} C V mV V V ps GHz {}}
     set table {}
     foreach key [lsort -index 0 [dict keys $rows]] {
         set values [dict get $rows $key]
         set row $key
-        foreach name {swing_mv vce_max_v delay_ps toggle_ghz} {
+        foreach name {swing_mv vce_min_v vce_max_v delay_ps toggle_ghz} {
             lappend row [expr {[dict exists $values $name] ? [format %.4g [dict get $values $name]] : "-"}]
         }
         lappend row [expr {[dict exists $values outside] ? [join [lsort -unique [dict get $values outside]] ", "] : "-"}]
         lappend table $row
     }
     lappend lines {*}[datasheet::table [list $header $units] $table] ""
+    foreach {list what} [list $swing swing $vce "largest VCE" $least_vce "least VCE"] {
+        if {![llength $list]} {
+            error "corners_ext: no run gave a $what"
+        }
+    }
     set least [lindex [lsort -real -index 0 $swing] 0]
     set most [lindex [lsort -real -index 0 $vce] end]
+    set lowest [lindex [lsort -real -index 0 $least_vce] 0]
     lappend lines "The smallest swing is [format %.1f [lindex $least 0]] mV, of [lindex $least 1 0] at [lindex $least 1 1], [lindex $least 1 2] C and [lindex $least 1 3] V." \
-        "The largest VCE is [format %.3f [lindex $most 0]] V, of [lindex $most 1 0] at [lindex $most 1 1], [lindex $most 1 2] C and [lindex $most 1 3] V."
+        "The largest VCE is [format %.3f [lindex $most 0]] V, of [lindex $most 1 0] at [lindex $most 1 1], [lindex $most 1 2] C and [lindex $most 1 3] V." \
+        "The least VCE is [format %.3f [lindex $lowest 0]] V, of [lindex $lowest 1 0] at [lindex $lowest 1 1], [lindex $lowest 1 2] C and [lindex $lowest 1 3] V."
     set handle [open $path w]
     puts $handle [join $lines \n]
     close $handle

@@ -23,11 +23,11 @@ test bench_missing_netlist_fails {
 test bench_vce_picks_the_worse_device_either_order {
     set pins {a y vcc vee}
     # XQQa sees y - inner, XQQb sees inner - vee
-    set first [dict create y 2.0 x1.inner 0.9 vee 0.0]
+    set first [dict create a 1.8 y 2.0 x1.inner 0.9 vee 0.0]
     lassign [bench::vce_max [two_cells] two [list x1 $pins] $first] vce device
     expect_near 1.1 $vce 1e-9 "VCE, first device worse"
     expect_equal x1.XQQa $device device
-    set second [dict create y 2.0 x1.inner 1.3 vee 0.0]
+    set second [dict create a 2.2 y 2.0 x1.inner 1.3 vee 0.0]
     lassign [bench::vce_max [two_cells] two [list x1 $pins] $second] vce device
     expect_near 1.3 $vce 1e-9 "VCE, second device worse"
     expect_equal x1.XQQb $device device
@@ -35,7 +35,7 @@ test bench_vce_picks_the_worse_device_either_order {
 
 test bench_vce_missing_voltage_fails {
     expect_error "*no voltage for x1.inner*" {
-        bench::vce_max [two_cells] two {x1 {a y vcc vee}} [dict create y 2.0 vee 0.0]
+        bench::vce_max [two_cells] two {x1 {a y vcc vee}} [dict create a 1.0 y 2.0 vee 0.0]
     }
 }
 
@@ -112,4 +112,34 @@ test bench_settle_fails_when_a_tail_never_settles {
 
 test bench_settle_fails_on_a_count_mismatch {
     expect_error "*1 DC currents for 2 tails*" {bias::settle {{0 1.0 1.0} {1 1.0 1.0}} {1.0} 0.02}
+}
+
+test bench_least_vce_picks_the_lower_device_either_order {
+    set pins {a y vcc vee}
+    set first [dict create a 0.9 y 2.0 x1.inner 0.1 vee 0.0]
+    lassign [bench::vce_min [two_cells] two [list x1 $pins] $first] vce device
+    expect_near 0.1 $vce 1e-9 "least VCE, second device lower"
+    expect_equal x1.XQQb $device device
+    set second [dict create a 0.9 y 0.15 x1.inner 0.1 vee 0.0]
+    lassign [bench::vce_min [two_cells] two [list x1 $pins] $second] vce device
+    expect_near 0.05 $vce 1e-9 "least VCE, first device lower"
+    expect_equal x1.XQQa $device device
+}
+
+# XQQa's VBE lies 0.11 V and then 0.13 V below XQQb's
+test bench_least_vce_leaves_out_a_device_just_past_conducting {
+    set pins {a y vcc vee}
+    set within [dict create a 0.9 y 0.15 x1.inner 0.11 vee 0.0]
+    lassign [bench::vce_min [two_cells] two [list x1 $pins] $within] vce device
+    expect_equal x1.XQQa $device "device 0.11 V below"
+    set past [dict create a 0.9 y 0.15 x1.inner 0.13 vee 0.0]
+    lassign [bench::vce_min [two_cells] two [list x1 $pins] $past] vce device
+    expect_equal x1.XQQb $device "device 0.13 V below"
+    expect_near 0.13 $vce 1e-9 "least VCE of the conducting device"
+}
+
+test bench_least_vce_missing_base_voltage_fails {
+    expect_error "*no voltage for a*" {
+        bench::vce_min [two_cells] two {x1 {a y vcc vee}} [dict create y 2.0 x1.inner 0.5 vee 0.0]
+    }
 }

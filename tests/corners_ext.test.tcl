@@ -1,7 +1,7 @@
 source gen/corners_ext.tcl
 
 proc ext_run {temperature {vce ""}} {
-    set values [dict create swing_mv 300]
+    set values [dict create swing_mv 300 vce_min_v 0.5]
     if {$vce ne ""} {
         dict set values vce_max_v $vce
     }
@@ -13,6 +13,19 @@ test corners_ext_temperature_range {
     expect_equal "125.1 C" [corners_ext::outside [ext_run 125.1]] "just past the hot end"
     expect_equal "" [corners_ext::outside [ext_run -40]] "at the cold end"
     expect_equal "-40.1 C" [corners_ext::outside [ext_run -40.1]] "just past the cold end"
+}
+
+test corners_ext_least_vce_range {
+    set at [dict create bench buf corner ff temp 27 vdd 3.15 values {vce_min_v 0.4}]
+    expect_equal "" [corners_ext::outside $at] "at the model's least VCE"
+    set below [dict create bench buf corner ff temp 27 vdd 3.15 values {vce_min_v 0.399}]
+    expect_equal "VCE 0.399 V" [corners_ext::outside $below] "just below it"
+}
+
+test corners_ext_reads_least_vce_as_least {
+    set runs [corners_ext::parse "dlat ss temp=150.0 vdd=2.85: vce_max_v=1.05..1.07, vce_min_v=0.45..0.52"]
+    expect_equal 0.45 [dict get [lindex $runs 0] values vce_min_v] "least VCE"
+    expect_equal 1.07 [dict get [lindex $runs 0] values vce_max_v] "largest VCE"
 }
 
 test corners_ext_vce_range {
@@ -47,9 +60,9 @@ test corners_ext_names_each_reason_once {
     }
 }
 
-test corners_ext_picks_least_swing_and_largest_vce_in_either_order {
-    set low [dict create bench buf corner ss temp 150 vdd 2.85 values {swing_mv 270 vce_max_v 1.0}]
-    set high [dict create bench dlat corner ff temp 150 vdd 3.15 values {swing_mv 340 vce_max_v 1.3}]
+test corners_ext_picks_least_swing_and_vce_extremes_in_either_order {
+    set low [dict create bench buf corner ss temp 150 vdd 2.85 values {swing_mv 270 vce_max_v 1.0 vce_min_v 0.6}]
+    set high [dict create bench dlat corner ff temp 150 vdd 3.15 values {swing_mv 340 vce_max_v 1.3 vce_min_v 0.45}]
     set path [file join $::root build tests corners_ext_order.rst]
     file mkdir [file dirname $path]
     foreach runs [list [list $low $high] [list $high $low]] {
@@ -58,8 +71,16 @@ test corners_ext_picks_least_swing_and_largest_vce_in_either_order {
         set text [read $handle]
         close $handle
         if {![string match "*smallest swing is 270.0 mV, of gsk_buf_1 at ss*" $text]
-                || ![string match "*largest VCE is 1.300 V, of gsk_dlat_1 at ff*" $text]} {
-            error "wrong least swing or largest VCE:\n$text"
+                || ![string match "*largest VCE is 1.300 V, of gsk_dlat_1 at ff*" $text]
+                || ![string match "*least VCE is 0.450 V, of gsk_dlat_1 at ff*" $text]} {
+            error "wrong least swing or VCE:\n$text"
         }
     }
+}
+
+test corners_ext_report_without_least_vce_fails {
+    set run [dict create bench buf corner ff temp 27 vdd 3.15 values {swing_mv 300 vce_max_v 1.0}]
+    set path [file join $::root build tests corners_ext_no_least.rst]
+    file mkdir [file dirname $path]
+    expect_error "*no run gave a least VCE*" {corners_ext::write $path "a test" [list $run]}
 }
