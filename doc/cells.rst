@@ -143,7 +143,7 @@ reference current, 1.5 mA, and RL is 220 ohm for a 330 mV swing. The latch runs
 at one and a half times the buffer's tail current because its outputs carry the
 collectors of both upper pairs. At ss, 2.85 V and 125 C its swing falls to
 272.5 mV and its toggle rate to 21.12 GHz, as the datasheet gives them from the
-CI run of commit 8dfaa91. The toggle test asks for 240 mV of swing, so the larger
+CI run of commit 8db6da9. The toggle test asks for 240 mV of swing, so the larger
 DC swing is what keeps the toggle rate above 20 GHz there. Each follower runs at
 about 0.45 mA through its 5.2 kohm pull-down. RF is 5.32 um long because the
 kit's model widens an rhigh resistor twice over, so that the PCell's own figure
