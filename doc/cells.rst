@@ -145,7 +145,9 @@ collectors of both upper pairs. At ss, 2.85 V and 125 C its swing falls to
 272.5 mV and its toggle rate to 21.12 GHz, as the datasheet gives them from the
 CI run of commit 8db6da9. The toggle test asks for 240 mV of swing, so the larger
 DC swing is what keeps the toggle rate above 20 GHz there. Each follower runs at
-about 0.45 mA through its 5.2 kohm pull-down. RF is 5.32 um long because the
+0.33 mA to 0.44 mA through its 5.2 kohm pull-down at tt and 27 C, the clock
+levels over both supplies divided by RF in ``signoff sim signoff/goskein.toml
+dlat --corner tt`` on commit 8e72ada. RF is 5.32 um long because the
 kit's model widens an rhigh resistor twice over, so that the PCell's own figure
 of 5.06 kohm lies 2.7 % below what the model simulates (Resistor study).
 
