@@ -25,6 +25,7 @@ buf.tail_ma                 IREF x REREF / RE                                   
 buf.swing_mv                tail current x RL                                   321.6     317.0     0.986
 buf.power_mw                VCC x tail current                                  3.376     3.344     0.991
 buf.vce_max_v               the tail, VCC - 2 VBE - tail current x RE           1.111     1.099     0.989
+buf.vce_min_v               the pair's on device, VBE - swing                   0.558     0.566     1.014
 buf_speed.delay_ps, rise    second deck ``bench/second/buf_delay.sp``           3.78      3.51      0.93
 buf_speed.delay_ps, fall    second deck ``bench/second/buf_delay.sp``           3.57      3.34      0.94
 buf_speed.toggle_ghz        one pole of tau = mean delay / ln 2, where a        46.0      51.6      1.12
@@ -45,6 +46,11 @@ cell_rise A to Y, ps,       second deck ``tests/cases/char_second_delay.sp``    
 
 The test char_delay_matches_second_deck runs the second deck and fails when the
 two delays differ by more than 10 %.
+
+The least VCE comes from ``signoff sim signoff/goskein.toml buf --corner tt``
+on commit 8e72ada, the first with that figure. The on device of the pair has its
+base at VCC and its collector one swing below it, so its VCE is its VBE less the
+swing of 317.0 mV.
 
 The tail current falls short of the mirror's ratio by 0.8 %, because the 16 mA
 of tails on the bias cell draw their base current from the reference. The swing
