@@ -121,11 +121,12 @@ DR-12 minor    A toggle bench passes a cell with no DC swing The toggle search n
                result fails.                                 bench_toggle_unbracketed_range_fails
                                                              cover both.
 
-DR-13 minor    Runs at 150 C and an upper pair near 0.36 V   ``make corners-ext`` is built but
-               lie outside the HBT model's stated range. The stops at ff, 150 C and 3.15 V, where
-               extended report names those runs, and the     the mux2_speed bench does not
-               swing limit keeps the upper pair at 0.4 V or  converge, so its report is not
-               more up to 125 C.                             written yet.
+DR-13 minor    Runs at 150 C and an upper pair near 0.36 V   ``make corners-ext`` names the runs
+               lie outside the HBT model's stated range. The at 150 C (Extended corners). Its run
+               extended report names those runs, and the     on commit 8e72ada finds the least
+               swing limit keeps the upper pair at 0.4 V or  VCE of a conducting device at 0.441 V
+               more up to 125 C.                             and the largest at 1.321 V, both at
+                                                             ff, 150 C and 3.15 V.
 
 DR-14 minor    The stock tracks of ORFS do not match the     The block's platform copy puts Metal2
                template's 0.48 um Metal2 pins and 0.42 um    and Metal4 tracks on the 0.48 um sites
