@@ -126,7 +126,9 @@ DR-13 minor    Runs at 150 C and an upper pair near 0.36 V   ``make corners-ext`
                extended report names those runs, and the     on commit 8e72ada finds the least
                swing limit keeps the upper pair at 0.4 V or  VCE of a conducting device at 0.441 V
                more up to 125 C.                             and the largest at 1.321 V, both at
-                                                             ff, 150 C and 3.15 V.
+                                                             ff, 150 C and 3.15 V. Up to 125 C the
+                                                             least is 0.465 V, of gsk_buf_2 at ff
+                                                             and 3.15 V.
 
 DR-14 minor    The stock tracks of ORFS do not match the     The block's platform copy puts Metal2
                template's 0.48 um Metal2 pins and 0.42 um    and Metal4 tracks on the 0.48 um sites
