@@ -25,7 +25,7 @@ namespace eval resistors {
     # largest difference from the target, in percent
     variable tolerance 1.0
 
-    # across each simulated device, small enough that the model's field and depletion terms stay out
+    # volts across each simulated device
     variable probe_v 0.01
 }
 
@@ -33,8 +33,9 @@ proc resistors::models_folder {} {
     return [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
 }
 
-# type -> {typ ohm/sq, bcs ohm/sq, wcs ohm/sq, width offset um, end resistance ohm m}; the
-# offset adds the subcircuit's weff and the model card's xw, which the model applies both
+# type -> {typ ohm/sq, bcs ohm/sq, wcs ohm/sq, width offset um, end resistance ohm m}. The
+# model widens by the subcircuit's weff and again by the model card's xw, so the offset adds
+# both; xw is in um where weff is in metres.
 proc resistors::model {folder} {
     variable types
     set corners [bench::read_file [file join $folder cornerRES.lib] "resistor corner file"]
@@ -57,9 +58,12 @@ proc resistors::model {folder} {
     set bodies [bench::read_file [file join $folder resistors_mod.lib] "resistor model file"]
     set model [dict create]
     foreach type $types {
-        if {![regexp -nocase "\\.subckt $type \[^\\n\]*\\n(.*?)\\.ends" $bodies -> body]} {
+        set start [string first ".subckt $type " [string tolower $bodies]]
+        set end [string first ".ends" [string tolower $bodies] $start]
+        if {$start < 0 || $end < 0} {
             error "resistors: resistors_mod.lib has no subcircuit $type"
         }
+        set body [string range $bodies $start $end]
         if {![regexp {\+weff=w([-+][0-9.eE+-]+)\s} $body -> offset]
                 || ![regexp {\+xw=([-+]?[0-9.eE+-]+)\s} $body -> card]
                 || ![regexp {\+rzspec=([0-9.eE+-]+)\s} $body -> ends]

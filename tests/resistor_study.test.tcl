@@ -75,6 +75,29 @@ test resistors_missing_model_folder_fails {
     expect_error "*resistor corner file * is missing*" {resistors::model [case_path nokit]}
 }
 
+test resistors_model_card_without_xw_fails {
+    expect_error "*rppd subcircuit of resistors_mod.lib gives no weff, xw or rzspec*" \
+        {resistors::model [case_path resistor_models_without_xw]}
+}
+
+# the same folder with the xw line put back gives the kit's offsets
+test resistors_model_offsets_of_a_written_folder {
+    set folder [file join $::root build tests resistor_models]
+    file delete -force $folder
+    file copy [case_path resistor_models_without_xw] $folder
+    set path [file join $folder resistors_mod.lib]
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set handle [open $path w]
+    puts -nonewline $handle [string map {"+rsh=rsh_rppd\n" "+rsh=rsh_rppd\n+xw=0.006\n"} $text]
+    close $handle
+    set model [resistors::model $folder]
+    expect_near 0.012 [dict get $model rppd offset] 1e-9 "rppd offset"
+    expect_near -0.08 [dict get $model rhigh offset] 1e-9 "rhigh offset"
+    expect_near 286.0 [dict get $model rppd res_wcs] 1e-9 "rppd worst case"
+}
+
 test resistors_built_cells_meet_targets {
     foreach cell $resistors::cells {
         foreach row [study_rows $cell] {

@@ -40,4 +40,4 @@ The project needs the kit ihp-sg13g2 under `PDK_ROOT`, Magic 8.3, xschem 3.4, KL
 | `bench/` | the benches that the sign-off's spec group runs, and a second delay deck |
 | `tests/faults/` | the planted faults of the specification |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the template, the cells, the benches, the characterisation, the routed block, the datasheet, the hand checks, the rule check and the design review |
+| `doc/` | the template, the cells, the benches, the characterisation, the routed block, the datasheet, the extended corners, the resistor study, the hand checks, the rule check and the design review |
