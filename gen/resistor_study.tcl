@@ -335,7 +335,7 @@ the kit's ngspice models times the squares of the model's effective width, plus 
 end resistance at both heads. The simulated value is that of the device that Magic extracts\
 from the layout, simulated alone in ngspice at the typical corner and 27 C. A resistor whose\
 model or simulated value lies more than $tolerance % from its target is a miss." "" \
-        "This page was written by ``tclsh gen/resistor_study.tcl`` in $run." "" \
+        "These figures come from $run." "" \
         "Sheet resistance" "----------------" "" \
         "The library's stated sheet resistances differ from the kit's. The models give the typical\
 value and the best and worst cases of the resistor corners. Each KLayout PCell shows an Rspec\
