@@ -194,14 +194,15 @@ spacings, metal3 to metal5 spacings          Mn_b, TM1_a and TM1_b from the rule
 rppd 300 against 260 ohm/sq                  A length computed from 300 ohm/sq gives a resistor
                                              that simulates 13 % low with the models.
 rhigh 1350 against 1360 and 1300 ohm/sq      A length computed from 1350 ohm/sq simulates 0.7 %
-                                             high. The PCell states 1300 ohm/sq, 4.4 % below
-                                             the models, so its displayed resistance is not the
-                                             simulated one.
+                                             high. The PCell shows an Rspec of 1300 ohm/sq, 4.4 %
+                                             below the models, and computes its R with 1360
+                                             ohm/sq. Its R is still not the simulated one,
+                                             because the model widens the resistor twice.
 ============================================ ===================================================
 
-The resistor study reports each resistor from sheet resistance, from the
-extracted device in ngspice and from the parameter set, so these differences
-show there per resistor.
+The Resistor study reports each resistor from sheet resistance, from the
+extracted device in ngspice and from the parameter set's target, so these
+differences show there per resistor.
 
 Not compared
 ------------
