@@ -2,7 +2,7 @@
 # tclsh char/characterise.tcl ?--out DIR? ?CELL ...?
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {gen/rules.tcl gen/params.tcl char/measure.tcl char/pool.tcl char/latch.tcl char/liberty.tcl} {
+foreach file {gen/rules.tcl gen/params.tcl gen/toml.tcl char/measure.tcl char/pool.tcl char/latch.tcl char/liberty.tcl} {
     source [file join $root $file]
 }
 
@@ -17,21 +17,9 @@ namespace eval char {
 
 # corners of the locked limits: name, process, hbt, res, cap, vdd, temp
 proc char::corners {path} {
-    if {![file readable $path]} {
-        error "char: the limits file $path is missing"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
     set corners {}
-    foreach block [lrange [split [string map {"\[\[corner\]\]" \x01} $text] \x01] 1 end] {
-        set block [lindex [split [string map {"\[\[" \x02} $block] \x02] 0]
-        set corner [dict create process tt hbt typ res typ cap typ]
-        foreach line [split $block \n] {
-            if {[regexp {^\s*(\w+)\s*=\s*"?([^"\s]+)"?\s*$} $line -> key value]} {
-                dict set corner $key $value
-            }
-        }
+    foreach block [toml::blocks $path corner "char: the limits file"] {
+        set corner [dict merge {process tt hbt typ res typ cap typ} $block]
         foreach key {name vdd temp} {
             if {![dict exists $corner $key]} {
                 error "char: a corner of $path has no $key"

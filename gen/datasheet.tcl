@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # tclsh gen/datasheet.tcl VALUES_CSV OUT_FOLDER RUN
 
+source [file join [file dirname [file normalize [info script]]] toml.tcl]
+
 namespace eval datasheet {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable corners {tt ss}
@@ -18,23 +20,10 @@ namespace eval datasheet {
     }
 }
 
-# [[spec]] blocks of a TOML file as dicts of their plain keys
+# [[spec]] rows that name a figure and a cell
 proc datasheet::spec_rows {path} {
-    if {![file readable $path]} {
-        error "datasheet: $path is missing"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
     set rows {}
-    foreach block [lrange [split [string map {"\[\[spec\]\]" \x01} $text] \x01] 1 end] {
-        set block [lindex [split [string map {"\n\[" \x02} $block] \x02] 0]
-        set row [dict create]
-        foreach line [split $block \n] {
-            if {[regexp {^\s*(\w+)\s*=\s*"([^"]*)"\s*$} $line -> key value]} {
-                dict set row $key $value
-            }
-        }
+    foreach row [toml::blocks $path spec "datasheet:"] {
         if {[dict exists $row name] && [dict exists $row figure] && [dict exists $row cell]} {
             lappend rows $row
         }
