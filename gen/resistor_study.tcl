@@ -1,9 +1,10 @@
 #!/usr/bin/env tclsh
 # tclsh gen/resistor_study.tcl OUT_RST RUN
 
-package require json
 source [file join [file dirname [file normalize [info script]]] datasheet.tcl]
+source [file join [file dirname [file normalize [info script]]] rules.tcl]
 source [file join [file dirname [file normalize [info script]]] params.tcl]
+source [file join [file dirname [file normalize [info script]]] template.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] bench lib.tcl]
 
 namespace eval resistors {
@@ -14,13 +15,9 @@ namespace eval resistors {
     # sheet resistance stated for the library, in ohm per square
     variable stated {rhigh 1350 rppd 300 rsil 7}
 
-    # the PCell table's keys: the Rspec parameter that each PCell shows, and the sheet
-    # resistance, width offset and end resistance with which its CbResCalc computes R
-    variable pcell_keys {
-        rhigh {shown rhigh_rspec sheet rhighG2_rspec offset rhighG2_lwd ends rhigh_rzspec}
-        rppd {shown rppdG2_rspec sheet rppdG2_rspec offset rppdG2_lwd ends rppd_rzspec}
-        rsil {shown rsilG2_rspec sheet rsilG2_rspec offset rsilG2_lwd ends rsil_rzspec}
-    }
+    # the PCell table's key of the Rspec parameter that each PCell shows; its CbResCalc
+    # computes R as template::resistance does, with the G2 sheet resistance
+    variable shown_keys {rhigh rhigh_rspec rppd rppdG2_rspec rsil rsilG2_rspec}
 
     # largest difference from the target, in percent
     variable tolerance 1.0
@@ -83,25 +80,12 @@ proc resistors::model {folder} {
     return $model
 }
 
-# type -> {shown ohm/sq, sheet ohm/sq, offset um, ends ohm m} of the PCells
-proc resistors::pcell {path} {
-    variable pcell_keys
-    set data [json::json2dict [bench::read_file $path "PCell parameter table"]]
+# type -> {shown ohm/sq, sheet ohm/sq} of the PCells, from the PCell table that rules::load_kit read
+proc resistors::pcell {} {
+    variable shown_keys
     set table [dict create]
-    dict for {type keys} $pcell_keys {
-        dict for {name key} $keys {
-            if {![dict exists $data techParams $key]} {
-                error "resistors: the PCell parameter table has no $key"
-            }
-            set text [dict get $data techParams $key]
-            if {[regexp {^(-?[0-9.]+)u$} $text -> number]} {
-                set text $number
-            }
-            if {![string is double -strict $text]} {
-                error "resistors: the PCell parameter table gives $key as '$text'"
-            }
-            dict set table $type $name $text
-        }
+    dict for {type key} $shown_keys {
+        dict set table $type [list shown [rules::kit_stated $key] sheet [rules::kit_stated ${type}G2_rspec]]
     }
     return $table
 }
@@ -122,16 +106,16 @@ proc resistors::um {text what} {
     error "resistors: $what is '$text', not a length in um"
 }
 
-# resistors of the xschem netlist: {instance type w l {net net}}
+# resistors of the xschem netlist: {instance type {net net}}
 proc resistors::schematic {text cell} {
     variable types
     set found {}
     foreach line [split $text \n] {
         if {![regexp {^R} $line] || ![regexp {\$\[(\w+)\]} $line -> type] || $type ni $types} continue
-        if {![regexp {^RR(\S+)\s+(\S+)\s+(\S+)\s+\S+\s.*\sw=(\S+)\s+l=(\S+)} $line -> instance one two w l]} {
+        if {![regexp {^RR(\S+)\s+(\S+)\s+(\S+)\s} $line -> instance one two]} {
             error "resistors: $cell: the schematic line '$line' can't be read"
         }
-        lappend found [list $instance $type [um $w "$instance w"] [um $l "$instance l"] [list $one $two]]
+        lappend found [list $instance $type [list $one $two]]
     }
     return $found
 }
@@ -161,7 +145,7 @@ proc resistors::extracted {text cell} {
 proc resistors::match {cell drawn devices} {
     set schematic_nets {}
     foreach resistor $drawn {
-        lappend schematic_nets {*}[lindex $resistor 4]
+        lappend schematic_nets {*}[lindex $resistor 2]
     }
     set extracted_nets {}
     foreach device $devices {
@@ -175,12 +159,12 @@ proc resistors::match {cell drawn devices} {
         foreach device $devices {
             lassign $device name kind nets
             if {$kind ne $type || $name in $used} continue
-            if {[nets_match [lindex $resistor 4] $nets $schematic_nets $extracted_nets]} {
+            if {[nets_match [lindex $resistor 2] $nets $schematic_nets $extracted_nets]} {
                 lappend candidates $device
             }
         }
         if {[llength $candidates] == 0} {
-            error "resistors: $cell: no extracted device for $instance ($type between [join [lindex $resistor 4] { and }])"
+            error "resistors: $cell: no extracted device for $instance ($type between [join [lindex $resistor 2] { and }])"
         }
         if {[llength $candidates] > 1} {
             error "resistors: $cell: $instance matches [llength $candidates] extracted devices: [join [lmap device $candidates {lindex $device 0}] {, }]"
@@ -300,7 +284,7 @@ proc resistors::study_cell {cell model pcell folder {extracted_path ""}} {
             set count [llength $group]
             set target [dict get $values ohm]
             set hand [expr {$count * [hand $entry [dict get $entry res_typ] $w $l]}]
-            set at_pcell [expr {$count * [hand [dict get $pcell $type] [dict get $pcell $type sheet] $w $l]}]
+            set at_pcell [expr {$count * [template::resistance [list type $type w $w l $l]]}]
             set at_stated [expr {$count * [hand $entry [dict get $stated $type] $w $l]}]
             lappend rows [dict create cell $cell resistor [join $group " + "] type $type \
                 size [format "%s x %s um%s" $w $l [expr {$count > 1 ? " each" : ""}]] target $target hand $hand simulated $simulated \
@@ -394,8 +378,8 @@ proc resistors::run {out run} {
     variable root
     variable cells
     set model [model [models_folder]]
-    set pcell [pcell [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout python \
-        sg13g2_pycell_lib sg13g2_tech.json]]
+    rules::load_kit
+    set pcell [pcell]
     set folder [file join $root build resistor_study]
     file delete -force $folder
     set rows {}

@@ -2,8 +2,8 @@ source gen/resistor_study.tcl
 
 proc study_rows {cell {extracted ""}} {
     set model [resistors::model [resistors::models_folder]]
-    set pcell [resistors::pcell [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout python \
-        sg13g2_pycell_lib sg13g2_tech.json]]
+    rules::load_kit
+    set pcell [resistors::pcell]
     set folder [file join $::root build tests resistor_study $cell]
     file delete -force $folder
     return [resistors::study_cell $cell $model $pcell $folder $extracted]
