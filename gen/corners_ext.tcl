@@ -107,6 +107,13 @@ proc corners_ext::cell_of {bench} {
         [lindex [split $bench _] 0]]
 }
 
+# a sentence on one extreme: {value {cell corner temp vdd}}
+proc corners_ext::extreme {what format unit entry} {
+    lassign $entry value key
+    lassign $key cell corner temperature vdd
+    return "The $what is [format $format $value] $unit, of $cell at $corner, $temperature C and $vdd V."
+}
+
 proc corners_ext::write {path run runs} {
     set rows {}
     set swing {}
@@ -157,12 +164,9 @@ proc corners_ext::write {path run runs} {
             error "corners_ext: no run gave a $what"
         }
     }
-    set least [lindex [lsort -real -index 0 $swing] 0]
-    set most [lindex [lsort -real -index 0 $vce] end]
-    set lowest [lindex [lsort -real -index 0 $least_vce] 0]
-    lappend lines "The smallest swing is [format %.1f [lindex $least 0]] mV, of [lindex $least 1 0] at [lindex $least 1 1], [lindex $least 1 2] C and [lindex $least 1 3] V." \
-        "The largest VCE is [format %.3f [lindex $most 0]] V, of [lindex $most 1 0] at [lindex $most 1 1], [lindex $most 1 2] C and [lindex $most 1 3] V." \
-        "The least VCE is [format %.3f [lindex $lowest 0]] V, of [lindex $lowest 1 0] at [lindex $lowest 1 1], [lindex $lowest 1 2] C and [lindex $lowest 1 3] V."
+    lappend lines [extreme "smallest swing" %.1f mV [lindex [lsort -real -index 0 $swing] 0]] \
+        [extreme "largest VCE" %.3f V [lindex [lsort -real -index 0 $vce] end]] \
+        [extreme "least VCE" %.3f V [lindex [lsort -real -index 0 $least_vce] 0]]
     set handle [open $path w]
     puts $handle [join $lines \n]
     close $handle
