@@ -48,7 +48,7 @@ proc topology::bias::netlist {set} {
 }
 
 proc topology::bias::hot_current {set} {
-    return [template::reference_current $set]
+    return [hot::largest {rref1 P reref P}]
 }
 
 proc topology::bias::check {cell set} {

@@ -49,10 +49,9 @@ proc topology::buf::netlist {set} {
     }
 }
 
-# the tail current at the hot point, as the bias cell sets it
+# the tail current at the hot point, which either load carries whole while its side is on
 proc topology::buf::hot_current {set} {
-    set bias [params::read [file join $::root params gsk_bias_1.tcl] gsk_bias_1]
-    return [template::tail_current $bias [dict get $set re]]
+    return [hot::largest {qt C re P rl1 P rl2 P}]
 }
 
 # centre of the signal track nearest x

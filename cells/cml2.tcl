@@ -56,6 +56,10 @@ proc topology::cml2::info {set} {
 
 proc topology::cml2::check {cell set} {
     variable kinds
+    set rf [dict get $set rf]
+    if {![dict exists $rf segments] || [dict get $rf segments] != 2} {
+        error "params: $cell: rf segments must be 2; the layout folds each pull-down into two segments"
+    }
     if {![dict exists $set tail_ma] || ![string is double -strict [dict get $set tail_ma]]} {
         error "params: $cell: key tail_ma is missing or not a number"
     }
@@ -73,7 +77,7 @@ proc topology::cml2::devices {set} {
     foreach {instance role} {u1 upper u2 upper u3 upper u4 upper l1 lower l2 lower qt tail f1 follower f2 follower} {
         lappend devices [list $instance npn13G2 [dict create Nx [dict get $set $role nx]]]
     }
-    foreach {instance role} {rl1 rl rl2 rl re re rf1 rf rf2 rf} {
+    foreach {instance role} {rl1 rl rl2 rl re re rf1_1 rf rf1_2 rf rf2_1 rf rf2_2 rf} {
         set values [dict get $set $role]
         lappend devices [list $instance [dict get $values type] \
             [dict create w [dict get $values w] l [dict get $values l]]]
@@ -95,16 +99,23 @@ proc topology::cml2::netlist {set} {
         {qt {C tail B VBIAS E emitter S sub}} \
         [list f1 [list C VCC B $select_n E level_n S sub]] [list f2 [list C VCC B $select E level S sub]] \
         [list rl1 [list P VCC M $out_n]] [list rl2 [list P VCC M $out]] \
-        {re {P emitter M VEE}} {rf1 {P level_n M VEE}} {rf2 {P level M VEE}}
+        {re {P emitter M VEE}} \
+        {rf1_1 {P level_n M pull_n}} {rf1_2 {P pull_n M VEE}} \
+        {rf2_1 {P level M pull}} {rf2_2 {P pull M VEE}}
     return $nets
 }
 
-# the tail as the bias cell sets it, and each follower through its pull-down from VCC - VBE
-proc topology::cml2::hot_currents {set} {
-    set bias [params::read [file join $::root params gsk_bias_1.tcl] gsk_bias_1]
-    set tail [template::tail_current $bias [dict get $set re]]
-    set follower [expr {($template::hot_vcc - $template::hot_vbe) / [template::resistance [dict get $set rf]] * 1000.0}]
+# the hot tail, which one load and one side of the lower pair carry whole while they are on,
+# and the hot follower current
+proc topology::cml2::hot_currents {} {
+    set tail [hot::largest {qt C re P rl1 P rl2 P l1 C l2 C}]
+    set follower [hot::largest {f1 E f2 E rf1_1 P rf2_1 P}]
     return [list $tail $follower]
+}
+
+# the name that the current checks give the cell
+proc topology::cml2::label {set} {
+    return "cml2 [dict get $set function]"
 }
 
 proc topology::cml2::track {x} {
@@ -132,8 +143,9 @@ proc topology::cml2::centre {instance terminal} {
 # it meets the Metal4 of an emitter stack of its own net, that stack's Via4 serves it, because
 # two arrays on different grids would break V4.b
 proc topology::cml2::riser {x0 x1 pad_y0 pad_y1 bus_y0 bus_y1 net current stacks} {
+    variable name
     set cuts [route::via_stack $x0 $pad_y0 $x1 $pad_y1 1 4 $net]
-    route::require cml2 "$net riser" [expr {$cuts * [template::budget via]}] $current
+    route::require $name "$net riser" [expr {$cuts * [template::budget via]}] $current
     draw::rect metal4 $x0 $pad_y0 $x1 $bus_y1 $net
     draw::rect metal5 $x0 $bus_y0 $x1 $bus_y1 $net
     foreach box $stacks {
@@ -146,7 +158,7 @@ proc topology::cml2::riser {x0 x1 pad_y0 pad_y1 bus_y0 bus_y1 net current stacks
     set inset [route::inset]
     set cuts [draw::cut_array via4 [expr {$x0 + $inset}] [expr {$bus_y0 + $inset}] \
         [expr {$x1 - $inset}] [expr {$bus_y1 - $inset}] $net]
-    route::require cml2 "$net riser Via4" [expr {$cuts * [template::budget via]}] $current
+    route::require $name "$net riser Via4" [expr {$cuts * [template::budget via]}] $current
 }
 
 proc topology::cml2::draw {set rows} {
@@ -156,7 +168,8 @@ proc topology::cml2::draw {set rows} {
     lassign [dict get $kind select] select select_n
     set gap [template::device_gap]
     set margin [template::edge_margin]
-    lassign [hot_currents $set] current follower
+    variable name [label $set]
+    lassign [hot_currents] current follower
     set names {}
     foreach device [devices $set] {
         dict set names [lindex $device 0] [devices::name $device]
@@ -168,13 +181,24 @@ proc topology::cml2::draw {set rows} {
     set lower [dict get $rows lower_bottom]
     set upper [dict get $rows upper_bottom]
 
-    # lower row: follower, pull-down, the lower device of u2 and u3, tail, RE, the lower
-    # device of u1 and u4, pull-down, follower
+    # lower row: follower, pull-down in two segments, the lower device of u2 and u3, tail, RE,
+    # the lower device of u1 and u4, pull-down, follower. The pull-downs stand higher, so
+    # that the lower head of the inner segment keeps the wide Metal1 space from the VEE rail.
+    set segment [dict get $names rf1_1]
+    lassign [draw::device_box $segment] - box_y0
+    lassign [dict get $draw::table $segment terminal A] - - head_y0
+    set raised [template::up [expr {max($lower, $template::rail_metal1 / 2.0 + [rules::get M1_e] \
+        - ($head_y0 - $box_y0))}]]
     set x $margin
-    foreach instance {f1 rf1 l2 qt re l1 rf2 f2} {
-        draw::place $instance [dict get $names $instance] $x $lower
+    foreach instance {f1 rf1_2 rf1_1 l2 qt re l1 rf2_1 rf2_2 f2} {
+        set y [expr {[string match rf* $instance] ? $raised : $lower}]
+        draw::place $instance [dict get $names $instance] $x $y
         lassign [draw::device_size [dict get $names $instance]] w
         set x [expr {$x + $w + $gap}]
+    }
+    lassign [draw::outline rf1_1] - - - segment_top
+    if {$segment_top > [dict get $rows lower_top] + 1e-9} {
+        error "cml2: the pull-down segments reach above the lower row"
     }
     set lower_extent [expr {$x - $gap}]
 
@@ -308,13 +332,14 @@ proc topology::cml2::draw {set rows} {
         pin $out_n $right [template::grid [expr {$y1 - 0.5}]] [template::grid [expr {$y2 + $bar + 0.5}]]
     }
 
-    # followers: emitter to the top of the pull-down and to the base of the clock device
-    foreach {f r l net} {f1 rf1 l2 level_n f2 rf2 l1 level} {
+    # followers: emitter and the lower device's base onto the inner segment's lower head, the
+    # upper heads bridged, and the outer segment's lower head into the VEE rail
+    foreach {f inner outer l net} {f1 rf1_1 rf1_2 l2 level_n f2 rf2_1 rf2_2 l1 level} {
         lassign [draw::terminal $f E] - fex0 fey0 fex1 fey1
-        lassign [draw::terminal $r B] - rbx0 rby0 rbx1 rby1
+        lassign [draw::terminal $inner A] - rax0 ray0 rax1 ray1
         lassign [draw::terminal $l B] - lbx0 lby0 lbx1 lby1
-        set column0 [expr {$rbx0 + 0.1}]
-        set column1 [expr {$rbx1 - 0.1}]
+        set column0 [expr {$rax0 + 0.1}]
+        set column1 [expr {$rax1 - 0.1}]
         if {$f eq "f1"} {
             draw::rect metal2 $fex0 $fey0 $column1 $fey1 $net
             draw::rect metal1 $column0 $lby0 $lbx0 $lby1 $net
@@ -322,11 +347,27 @@ proc topology::cml2::draw {set rows} {
             draw::rect metal2 $column0 $fey0 $fex1 $fey1 $net
             draw::rect metal1 $lbx1 $lby0 $column1 $lby1 $net
         }
-        draw::rect metal2 $column0 $lby0 $column1 $rby1 $net
-        set cuts [draw::cut_array via1 [expr {$rbx0 + $inset}] $rby0 [expr {$rbx1 - $inset}] $rby1 $net]
-        route::require cml2 "$r head Via1" [expr {$cuts * [template::budget via]}] $follower
+        draw::rect metal2 $column0 $ray0 $column1 [expr {max($fey1, $lby1)}] $net
+        draw::rect metal2 $rax0 $ray0 $rax1 $ray1 $net
+        set cuts [draw::cut_array via1 [expr {$rax0 + $inset}] $ray0 [expr {$rax1 - $inset}] $ray1 $net]
+        route::require $name "$inner head Via1" [expr {$cuts * [template::budget via]}] $follower
         draw::cut_array via1 [expr {$column0 + $inset}] $lby0 [expr {$column1 - $inset}] $lby1 $net
-        route::head_to_rail $r A VEE
+
+        set join [dict get {f1 pull_n f2 pull} $f]
+        lassign [draw::terminal $inner B] - ibx0 iby0 ibx1 iby1
+        lassign [draw::terminal $outer B] - obx0 - obx1
+        set bridge_x0 [expr {min($ibx0, $obx0)}]
+        set bridge_x1 [expr {max($ibx1, $obx1)}]
+        set band [template::up [expr {max($iby1 - $iby0, $follower / [template::budget metal2])}]]
+        draw::rect metal1 $bridge_x0 $iby0 $bridge_x1 $iby1 $join
+        draw::rect metal2 $bridge_x0 [expr {$iby1 - $band}] $bridge_x1 $iby1 $join
+        route::require $name "$inner bridge" [expr {$band * [template::budget metal2] + \
+            ($iby1 - $iby0) * [template::budget metal1]}] $follower
+        foreach {segment x0 x1} [list $inner $ibx0 $ibx1 $outer $obx0 $obx1] {
+            set cuts [draw::cut_array via1 [expr {$x0 + $inset}] $iby0 [expr {$x1 - $inset}] $iby1 $join]
+            route::require $name "$segment upper head Via1" [expr {$cuts * [template::budget via]}] $follower
+        }
+        route::head_to_rail $outer A VEE
     }
 
     # select pins: the true one reaches f2 and the complement f1 along two channels under
@@ -336,7 +377,7 @@ proc topology::cml2::draw {set rows} {
     set clock_y0 [template::grid [expr {$clock_y1 - $bar}]]
     set clock_n_y1 [template::grid [expr {$clock_y0 - $metal1_space}]]
     set clock_n_y0 [template::grid [expr {$clock_n_y1 - $bar}]]
-    lassign [draw::terminal rf1 A] - - - - rf_head_top
+    lassign [draw::terminal rf1_1 A] - - - - rf_head_top
     if {$clock_n_y0 < $rf_head_top + $metal1_space - 1e-9} {
         error "cml2: the clock channels do not fit above the pull-downs' heads"
     }
@@ -367,21 +408,21 @@ proc topology::cml2::draw {set rows} {
         lassign [draw::terminal $instance E] - ex0 - ex1
         set cuts [draw::cut_array via2 [expr {$ex0 + $inset}] [expr {$bus_y0 + $inset}] \
             [expr {$ex1 - $inset}] [expr {$l2ey1 - $inset}] tail]
-        route::require cml2 "$instance emitter Via2" [expr {$cuts * [template::budget via]}] $current
+        route::require $name "$instance emitter Via2" [expr {$cuts * [template::budget via]}] $current
     }
     set tail_pad [route::collector_pad qt tail $current]
     lassign $tail_pad tx0 ty0 tx1 ty1
     draw::rect metal2 $tx0 $ty0 $tx1 $ty1 tail
     draw::rect metal3 $tx0 $bus_y0 $tx1 $ty1 tail
-    route::require cml2 "tail collector Via1" [expr {[route::via1_on $tail_pad tail] * [template::budget via]}] $current
+    route::require $name "tail collector Via1" [expr {[route::via1_on $tail_pad tail] * [template::budget via]}] $current
     set cuts [draw::cut_array via2 [expr {$tx0 + $inset}] [expr {$ty0 + $inset}] [expr {$tx1 - $inset}] [expr {$ty1 - $inset}] tail]
-    route::require cml2 "tail collector Via2" [expr {$cuts * [template::budget via]}] $current
+    route::require $name "tail collector Via2" [expr {$cuts * [template::budget via]}] $current
 
     # tail base to VBIAS, tail emitter to RE, RE to VEE
     lassign [draw::terminal qt E] - tex0
     set stack_x1 [template::grid [expr {min($tbx0, $tex0) - $metal2_space - 0.05}]]
     route::base_to_vbias qt [template::grid [expr {$stack_x1 - 0.7}]] $stack_x1
-    route::emitter_to_head dlat qt re B $tex0 emitter $current
+    route::emitter_to_head $name qt re B $tex0 emitter $current
     route::head_to_rail re A VEE
 
     # the lower pair's collector nodes: Metal5 buses over the upper row, risers from below
@@ -396,7 +437,7 @@ proc topology::cml2::draw {set rows} {
         u2 zero $hold_y0 $hold_y1 u3 zero $hold_y0 $hold_y1] {
         lassign [draw::terminal $instance E] - ex0 ey0 ex1 ey1
         set cuts [route::via_stack $ex0 $ey0 $ex1 $ey1 2 4 $net]
-        route::require cml2 "$instance emitter stack" [expr {$cuts * [template::budget via]}] [expr {$current / 2.0}]
+        route::require $name "$instance emitter stack" [expr {$cuts * [template::budget via]}] $current
         dict lappend stacks $net [list $ex0 $ey0 $ex1 $ey1]
         draw::rect metal4 $ex0 [expr {min($ey0, $y0)}] $ex1 [expr {max($ey1, $y1)}] $net
         draw::rect metal5 $ex0 $y0 $ex1 $y1 $net
@@ -431,15 +472,15 @@ proc topology::cml2::draw {set rows} {
         set x0 [template::grid [expr {$middle - 0.5}]]
         set x1 [template::grid [expr {$middle + 0.5}]]
         set cuts [route::via_stack $x0 $py0 $x1 $py1 1 4 VCC]
-        route::require cml2 "$instance collector stack" [expr {$cuts * [template::budget via]}] $follower
+        route::require $name "$instance collector stack" [expr {$cuts * [template::budget via]}] $follower
         # the riser ends inside the Metal4 pad of the stack above it
         draw::rect metal4 $x0 $py0 $x1 [expr {$template::height - 0.48}] VCC
         lappend vcc [list $middle $follower]
     }
     foreach load {rl1 rl2} {
-        lappend vcc [list [centre $load B] [expr {$current / 2.0}]]
+        lappend vcc [list [centre $load B] $current]
     }
-    set vee [list [list [centre re A] $current] [list [centre rf1 A] $follower] [list [centre rf2 A] $follower]]
+    set vee [list [list [centre re A] $current] [list [centre rf1_2 A] $follower] [list [centre rf2_2 A] $follower]]
     route::frame $width $rows [route::tie_after f2] $vcc $vee [expr {$current + 2 * $follower}]
     return $width
 }

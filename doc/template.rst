@@ -39,11 +39,20 @@ Via stacks
 
 A row's current runs in the TopMetal1 rails. Each cell joins its Metal1 rails to
 them through stacks of Via1 to Via4 and TopVia1 that lie within 1.26 um of the
-top and bottom edges and stand next to the devices that draw the current. The
-generator sizes each stack for the cell's supply current at the hot point,
-3.15 V with VBE taken at 125 C and the resistors at their low corner. Each cut
-carries at most its budget at 125 C, which is half of the process
+top and bottom edges and stand next to the devices that draw the current. Each
+cut carries at most its budget at 125 C, which is half of the process
 specification's figure for 105 C.
+
+The currents come from the hot point, 3.15 V and 125 C with the HBT and the
+resistors at their best-case corners, hbt_bcs and res_bcs. Before it draws a
+cell, the build runs an ngspice operating point of the cell's parameter set on a
+bias cell of its own, in every state of its inputs, with a 0 V source in series
+with each device terminal, and keeps each terminal's largest current in
+``build/hot/CELL.tsv``. Each stack, strap and via array is sized for the
+current of the devices it serves. A load's stack and the collector path of each
+lower device take the whole tail, because one load and one side of the lower
+pair carry all of it while their side is on. A path of fixed size whose hot
+current exceeds its cuts' budget stops the build with its name.
 
 ============ ============================
 Cut          Budget at 125 C

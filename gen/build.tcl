@@ -2,7 +2,7 @@
 # tclsh gen/build.tcl ?--out DIR? ?--set FILE? ?CELL ...?
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {rules params template devices schematic lef} {
+foreach file {rules params template devices schematic lef hot} {
     source [file join $root gen $file.tcl]
 }
 
@@ -26,7 +26,8 @@ proc run {what args} {
 proc outputs {out cell} {
     return [list [file join $out gds $cell.gds] [file join $out lef $cell.lef] \
         [file join $out xschem $cell.sch] [file join $out xschem $cell.sym] \
-        [file join $out netlist $cell.spice] [file join $out gds $cell.status]]
+        [file join $out netlist $cell.spice] [file join $out gds $cell.status] \
+        [file join $out hot $cell.tsv]]
 }
 
 proc checked_set {cell path} {
@@ -70,7 +71,7 @@ proc build {out cells override} {
     global root
     rules::load
     rules::load_kit
-    foreach folder {devices gds lef xschem netlist} {
+    foreach folder {devices gds lef xschem netlist hot} {
         file mkdir [file join $out $folder]
     }
 
@@ -90,6 +91,23 @@ proc build {out cells override} {
         }
         dict set sets $cell [list $path $set]
         say $cell "parameters checked"
+    }
+
+    # currents at the hot point, which size the stacks and straps
+    if {[dict size $sets]} {
+        set bias [checked_set gsk_bias_1 [file join $root params gsk_bias_1.tcl]]
+    }
+    dict for {cell entry} $sets {
+        lassign $entry path set
+        if {[catch {hot::simulate [file join $out hot $cell] $cell $set $bias} table]} {
+            puts stderr "build: $cell: $table"
+            lappend failed $cell
+            file delete {*}[outputs $out $cell]
+            dict unset sets $cell
+            continue
+        }
+        hot::write [file join $out hot $cell.tsv] $table
+        say $cell "hot-point currents simulated"
     }
 
     # kit devices, each distinct parameter set once
@@ -132,6 +150,7 @@ proc cell_views {out cell path set} {
     set ::env(GSK_CELL) $cell
     set ::env(GSK_SET) [file normalize $path]
     set ::env(GSK_OUT) [file normalize $out]
+    set ::env(GSK_HOT) [file normalize [file join $out hot $cell.tsv]]
     set status [file join $out gds $cell.status]
     file delete $status
     run "Magic" magic -dnull -noconsole -rcfile [kit_file magic ihp-sg13g2.magicrc] \

@@ -1,12 +1,12 @@
-# run by gen/build.tcl in Magic batch mode, with the cell, its parameter set and the
-# build folder in GSK_CELL, GSK_SET and GSK_OUT
+# run by gen/build.tcl in Magic batch mode, with the cell, its parameter set, the build
+# folder and the hot-point table in GSK_CELL, GSK_SET, GSK_OUT and GSK_HOT
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {rules params template devices draw stack route lef schematic} {
+foreach file {rules params template devices draw stack route lef schematic hot} {
     source [file join $root gen $file.tcl]
 }
 
-proc generate {cell path out} {
+proc generate {cell path out hot} {
     global root
     rules::load
     rules::load_kit
@@ -15,6 +15,7 @@ proc generate {cell path out} {
     source [file join $root cells $topology.tcl]
     params::check $cell $set [set topology::${topology}::spec]
     topology::${topology}::check $cell $set
+    hot::read $hot
 
     draw::read_table [file join $out devices table.tsv]
     set npn_height 0
@@ -49,7 +50,7 @@ proc generate {cell path out} {
 # Magic's exit status says nothing of the script, so the outcome goes to a file
 set cell $env(GSK_CELL)
 set status [file join $env(GSK_OUT) gds $cell.status]
-set code [catch {generate $cell $env(GSK_SET) $env(GSK_OUT)} message]
+set code [catch {generate $cell $env(GSK_SET) $env(GSK_OUT) $env(GSK_HOT)} message]
 set handle [open $status w]
 if {$code} {
     puts $handle "failed: $message"

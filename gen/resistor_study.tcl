@@ -5,6 +5,7 @@ source [file join [file dirname [file normalize [info script]]] datasheet.tcl]
 source [file join [file dirname [file normalize [info script]]] rules.tcl]
 source [file join [file dirname [file normalize [info script]]] params.tcl]
 source [file join [file dirname [file normalize [info script]]] template.tcl]
+source [file join [file dirname [file normalize [info script]]] hot.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] bench lib.tcl]
 
 namespace eval resistors {
@@ -141,7 +142,8 @@ proc resistors::extracted {text cell} {
 }
 
 # the extracted device of each schematic resistor, matched by type and nets; a schematic
-# net that the extraction does not name matches any net that the schematic does not name
+# net that the extraction does not name matches any net that the schematic does not name,
+# the same one for every resistor on it, so that a chain of segments resolves from its named end
 proc resistors::match {cell drawn devices} {
     set schematic_nets {}
     foreach resistor $drawn {
@@ -153,44 +155,66 @@ proc resistors::match {cell drawn devices} {
     }
     set used {}
     set pairs {}
-    foreach resistor $drawn {
-        lassign $resistor instance type
-        set candidates {}
-        foreach device $devices {
-            lassign $device name kind nets
-            if {$kind ne $type || $name in $used} continue
-            if {[nets_match [lindex $resistor 2] $nets $schematic_nets $extracted_nets]} {
-                lappend candidates $device
+    set mapped [dict create]
+    set left $drawn
+    while {[llength $left]} {
+        set progress 0
+        set waiting {}
+        foreach resistor $left {
+            lassign $resistor instance type wanted
+            set candidates {}
+            foreach device $devices {
+                lassign $device name kind nets
+                if {$kind ne $type || $name in $used} continue
+                set order [nets_match $wanted $nets $schematic_nets $extracted_nets $mapped]
+                if {[llength $order]} {
+                    lappend candidates [list $device $order]
+                }
             }
+            if {[llength $candidates] == 0} {
+                error "resistors: $cell: no extracted device for $instance ($type between [join $wanted { and }])"
+            }
+            if {[llength $candidates] > 1} {
+                lappend waiting $resistor [lmap candidate $candidates {lindex $candidate 0 0}]
+                continue
+            }
+            lassign [lindex $candidates 0] device order
+            foreach want $wanted have $order {
+                if {[lsearch -exact -nocase $extracted_nets $want] < 0} {
+                    dict set mapped $want $have
+                }
+            }
+            lappend used [lindex $device 0]
+            lappend pairs $instance $device
+            set progress 1
         }
-        if {[llength $candidates] == 0} {
-            error "resistors: $cell: no extracted device for $instance ($type between [join [lindex $resistor 2] { and }])"
+        if {!$progress} {
+            lassign $waiting resistor names
+            error "resistors: $cell: [lindex $resistor 0] matches [llength $names] extracted devices: [join $names {, }]"
         }
-        if {[llength $candidates] > 1} {
-            error "resistors: $cell: $instance matches [llength $candidates] extracted devices: [join [lmap device $candidates {lindex $device 0}] {, }]"
-        }
-        lappend used [lindex $candidates 0 0]
-        lappend pairs $instance [lindex $candidates 0]
+        set left [dict keys $waiting]
     }
     return $pairs
 }
 
-proc resistors::nets_match {wanted found schematic_nets extracted_nets} {
+# the order of the extracted nets that matches the wanted ones, or nothing
+proc resistors::nets_match {wanted found schematic_nets extracted_nets {mapped {}}} {
     foreach order [list $found [lreverse $found]] {
         set ok 1
         foreach want $wanted have $order {
-            set named [expr {[lsearch -exact -nocase $extracted_nets $want] >= 0}]
-            if {$named} {
+            if {[lsearch -exact -nocase $extracted_nets $want] >= 0} {
                 set ok [expr {$ok && [string equal -nocase $want $have]}]
+            } elseif {[dict exists $mapped $want]} {
+                set ok [expr {$ok && [string equal [dict get $mapped $want] $have]}]
             } else {
                 set ok [expr {$ok && [lsearch -exact -nocase $schematic_nets $have] < 0}]
             }
         }
         if {$ok} {
-            return 1
+            return $order
         }
     }
-    return 0
+    return {}
 }
 
 # ohm of each extracted device at the typical corner and 27 C, one ngspice run
@@ -264,19 +288,9 @@ proc resistors::study_cell {cell model pcell folder {extracted_path ""}} {
         set w [dict get $values w]
         set l [dict get $values l]
         set segments [expr {[dict exists $values segments] ? [dict get $values segments] : 1}]
-        set instances [lmap resistor $drawn {
-            if {![regexp "^${key}\\d*\$" [lindex $resistor 0]]} continue
-            lindex $resistor 0
-        }]
-        if {![llength $instances]} {
-            error "resistors: $cell: the schematic has no instance of $key"
-        }
-        set groups [expr {$segments > 1 ? [list $instances] : [lmap instance $instances {list $instance}]}]
-        if {$segments > 1 && [llength $instances] != $segments} {
-            error "resistors: $cell: $key has $segments segments and the schematic [llength $instances]"
-        }
+        set groups [segments $cell $key $segments [lmap resistor $drawn {lindex $resistor 0}]]
         set entry [dict get $model $type]
-        foreach group $groups {
+        foreach group [dict values $groups] {
             set simulated 0.0
             foreach instance $group {
                 set simulated [expr {$simulated + [dict get $ohms [lindex [dict get $pairs $instance] 0]]}]
@@ -289,6 +303,61 @@ proc resistors::study_cell {cell model pcell folder {extracted_path ""}} {
             lappend rows [dict create cell $cell resistor [join $group " + "] type $type \
                 size [format "%s x %s um%s" $w $l [expr {$count > 1 ? " each" : ""}]] target $target hand $hand simulated $simulated \
                 pcell $at_pcell stated $at_stated verdict [verdict $hand $simulated $target]]
+        }
+    }
+    return $rows
+}
+
+# instances of a parameter-set resistor grouped by the resistor they form: KEY1_1 and KEY1_2
+# are the segments of KEY1, and where the names carry no segment number, all of a segmented
+# key's instances form one resistor
+proc resistors::segments {cell key segments instances} {
+    set groups [dict create]
+    foreach instance $instances {
+        if {[regexp "^(${key}\\d+)_\\d+\$" $instance -> whole]} {
+            dict lappend groups $whole $instance
+        } elseif {[regexp "^${key}\\d*\$" $instance]} {
+            dict lappend groups [expr {$segments > 1 ? $key : $instance}] $instance
+        }
+    }
+    if {![dict size $groups]} {
+        error "resistors: $cell: the schematic has no instance of $key"
+    }
+    dict for {name group} $groups {
+        if {[llength $group] != $segments} {
+            error "resistors: $cell: $key has $segments segments and the schematic [llength $group] in $name"
+        }
+    }
+    return $groups
+}
+
+# every resistor's current density at the hot point against its type's budget at 125 C, from
+# the hot-point table of the cell; a resistor past its budget is a miss
+proc resistors::density_cell {cell set table} {
+    set rows {}
+    foreach key [lsort [dict keys $set]] {
+        set values [dict get $set $key]
+        if {[catch {dict exists $values type}] || ![dict exists $values type]} continue
+        set type [dict get $values type]
+        set w [dict get $values w]
+        set budget [template::budget $type]
+        set instances [lsort [lmap entry [dict keys $table] {
+            if {[lindex $entry 1] ne "P"} continue
+            lindex $entry 0
+        }]]
+        set segments [expr {[dict exists $values segments] ? [dict get $values segments] : 1}]
+        dict for {name group} [segments $cell $key $segments $instances] {
+            set current 0.0
+            foreach instance $group {
+                set value [dict get $table "$instance P"]
+                if {![string is double -strict $value] || $value < 0 || $value != $value} {
+                    error "resistors: $cell: the hot current of $name is '$value'"
+                }
+                set current [expr {max($current, $value)}]
+            }
+            set density [expr {$current / $w}]
+            lappend rows [dict create cell $cell resistor $name type $type w $w current $current \
+                density $density budget $budget verdict [expr {$density > $budget ? "miss" : "met"}]]
         }
     }
     return $rows
@@ -308,7 +377,7 @@ proc resistors::pcell_sentence {rows} {
 $size $type, at [format %+.2f $difference] %."
 }
 
-proc resistors::write {out run rows model pcell} {
+proc resistors::write {out run rows model pcell densities} {
     variable types
     variable stated
     variable tolerance
@@ -368,10 +437,43 @@ it agrees with the simulated one. [pcell_sentence $rows]" ""
     } else {
         lappend text "Every resistor lies within $tolerance % of its target." ""
     }
+
+    lappend text "Current density at the hot point" "--------------------------------" "" \
+        "Each resistor's current comes from an ngspice operating point of the cell's parameter\
+set at the hot point, [hot::describe], with the bias cell's reference, in every state of the\
+inputs, and the largest is taken. The density is that current over the drawn width, against\
+the budget of the resistor type at 125 C." ""
+    set table {}
+    set over {}
+    foreach row $densities {
+        dict with row {
+            lappend table [list $cell $resistor $type [format %.2f $w] [format %.3f $current] \
+                [format %.3f $density] [format %.2f $budget] $verdict]
+            if {$verdict eq "miss"} {
+                lappend over "$cell $resistor"
+            }
+        }
+    }
+    lappend text {*}[datasheet::table {{Cell Resistor Type Width Current Density Budget Verdict}
+        {"" "" "" um mA mA/um mA/um ""}} $table] ""
+    set worst [lindex [lsort -decreasing -command resistors::by_share $densities] 0]
+    lappend text "The largest share of its budget is that of [dict get $worst resistor] of\
+[dict get $worst cell], [format %.3f [dict get $worst density]] mA/um against\
+[format %.2f [dict get $worst budget]] mA/um." ""
+    if {[llength $over]} {
+        lappend text "Past the budget: [join $over {, }]." ""
+    }
+    lappend misses {*}$over
     set handle [open $out w]
     puts $handle [join $text \n]
     close $handle
     return $misses
+}
+
+proc resistors::by_share {a b} {
+    set first [expr {[dict get $a density] / [dict get $a budget]}]
+    set second [expr {[dict get $b density] / [dict get $b budget]}]
+    return [expr {$first < $second ? -1 : ($first > $second ? 1 : 0)}]
 }
 
 proc resistors::run {out run} {
@@ -383,10 +485,17 @@ proc resistors::run {out run} {
     set folder [file join $root build resistor_study]
     file delete -force $folder
     set rows {}
+    set densities {}
+    uplevel #0 [list source [file join $root cells bias.tcl]]
+    set bias [params::read [file join $root params gsk_bias_1.tcl] gsk_bias_1]
     foreach cell $cells {
         lappend rows {*}[study_cell $cell $model $pcell $folder]
+        set set [params::read [file join $root params $cell.tcl] $cell]
+        uplevel #0 [list source [file join $root cells [dict get $set topology].tcl]]
+        set table [hot::simulate [file join $folder hot $cell] $cell $set $bias]
+        lappend densities {*}[density_cell $cell $set $table]
     }
-    return [write $out $run $rows $model $pcell]
+    return [write $out $run $rows $model $pcell $densities]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

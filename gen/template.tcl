@@ -11,8 +11,6 @@ namespace eval template {
     variable vbias_width 0.42
     variable pin_pitch 0.96
     variable strip_activ 0.50
-    variable hot_vcc 3.15
-    variable hot_vbe 0.795
 }
 
 # snap to the 5 nm grid that Magic and the kit share
@@ -94,17 +92,4 @@ proc template::resistance {resistor} {
     set ends [rules::kit_stated ${type}_rzspec]
     set effective [expr {$w + [rules::kit ${type}G2_lwd]}]
     return [expr {$sheet * $l / $effective + 2.0 * $ends / ($w * 1e-6)}]
-}
-
-# the bias cell's reference current at the hot point, 3.15 V with VBE taken at 125 C, in mA
-proc template::reference_current {bias} {
-    set rref [dict get $bias rref]
-    set segments [expr {[dict exists $rref segments] ? [dict get $rref segments] : 1}]
-    set total [expr {[resistance [dict get $bias reref]] + $segments * [resistance $rref]}]
-    return [expr {($template::hot_vcc - $template::hot_vbe) / $total * 1000.0}]
-}
-
-# a tail's current at the hot point, mirrored from the bias cell in the ratio REREF to RE
-proc template::tail_current {bias re} {
-    return [expr {[reference_current $bias] * [resistance [dict get $bias reref]] / [resistance $re]}]
 }

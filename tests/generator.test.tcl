@@ -1,7 +1,19 @@
-foreach file {rules params template devices draw stack route} {
+foreach file {rules params template devices draw stack route hot} {
     source [file join $root gen $file.tcl]
 }
-source [file join $root cells buf.tcl]
+foreach topology {bias buf cml2} {
+    source [file join $root cells $topology.tcl]
+}
+
+# the hot-point table of a parameter set, simulated into the test's own folder
+proc generator_hot {name cell path} {
+    global root
+    rules::load
+    rules::load_kit
+    set bias [params::read [file join $root params gsk_bias_1.tcl] gsk_bias_1]
+    set set [params::read $path $cell]
+    set hot::table [hot::simulate [file join $root build tests $name] $cell $set $bias]
+}
 
 proc generator_build {name args} {
     global root
@@ -13,11 +25,12 @@ proc generator_build {name args} {
     return $out
 }
 
-# the layout plan alone, without Magic; returns the cell's width
-proc generator_plan {table path} {
+# the layout plan alone, without Magic, on the hot-point table in hot::table; returns the
+# cell's width
+proc generator_plan {table path {cell gsk_buf_1}} {
     rules::load
     rules::load_kit
-    set set [params::read $path gsk_buf_1]
+    set set [params::read $path $cell]
     draw::read_table $table
     lassign [draw::device_size npn13G2_nx1] - npn_height
     draw::reset
@@ -91,6 +104,7 @@ proc generator_check_instances {gds cell table path} {
     if {![file exists $gds]} {
         error "generator: $cell: cell GDS $gds is missing"
     }
+    generator_hot generator_instances $cell $path
     generator_plan $table $path
     set expected {}
     foreach entry $draw::placed {
@@ -148,7 +162,9 @@ test generator_wider_tail_moves_later_devices {
     set path [case_path generator_buf_tail_nx2.tcl]
     set out [generator_build generator_buf_tail_nx2 --set $path]
     set table [file join $out devices table.tsv]
+    generator_hot generator_buf_1 gsk_buf_1 [file join $root params gsk_buf_1.tcl]
     set plans [list [generator_plan $table [file join $root params gsk_buf_1.tcl]] [generator_outlines]]
+    generator_hot generator_buf_tail_nx2 gsk_buf_1 $path
     lappend plans [generator_plan $table $path] [generator_outlines]
     lassign $plans - before - after
     lassign [draw::device_size npn13G2_nx1] narrow
@@ -194,4 +210,92 @@ test generator_smallest_gap_either_order {
     set last {a {0 0 1 1} b {3 0 4 1} c {6 0 7 1} d {7.2 0 8 1}}
     expect_equal {c d} [lrange [generator_smallest_gap $last] 1 2] "closest pair, listed last"
     expect_near 0.2 [lindex [generator_smallest_gap $last] 0] 1e-9 "gap, listed last"
+}
+
+# The plan with the given terminals raised to one current, which must pass or be refused by
+# the check that names the stack. The first refusal names the stack of least capacity that
+# the plan reaches first; lowering the current below it until the plan passes finds the
+# stack of least capacity overall.
+proc generator_plan_at {cell terminals current} {
+    global root
+    set saved $hot::table
+    foreach {instance terminal} $terminals {
+        dict set hot::table "$instance $terminal" $current
+    }
+    set code [catch {generator_plan [file join $root build devices table.tsv] \
+        [file join $root params $cell.tcl] $cell} message]
+    set hot::table $saved
+    return [list $code $message]
+}
+
+proc generator_least_capacity {cell terminals} {
+    set current [hot::largest $terminals]
+    for {set step 0} {$step < 10} {incr step} {
+        set current [expr {2.0 * $current}]
+        lassign [generator_plan_at $cell $terminals $current] code message
+        if {$code} break
+    }
+    for {set step 0} {$step < 20} {incr step} {
+        lassign [generator_plan_at $cell $terminals $current] code message
+        if {!$code} {
+            return $found
+        }
+        if {![regexp {: (.+) carries ([0-9.]+) mA at its budget, below the hot} $message -> what capacity]} {
+            error "the plan at $current mA failed with '$message'"
+        }
+        set found [list $what $capacity]
+        set current [expr {$capacity - 0.01}]
+    }
+    error "the plan of $cell did not pass in 20 steps"
+}
+
+proc generator_refuses_past_capacity {cell terminals} {
+    global root
+    generator_hot generator_capacity_$cell $cell [file join $root params $cell.tcl]
+    lassign [generator_least_capacity $cell $terminals] what capacity
+    lassign [generator_plan_at $cell $terminals [expr {$capacity + 0.01}]] code message
+    if {!$code || ![string match "*$what carries*" $message]} {
+        error "[expr {$capacity + 0.01}] mA past the $capacity mA of $what gave '$message'"
+    }
+    lassign [generator_plan_at $cell $terminals [expr {$capacity - 0.01}]] code message
+    if {$code} {
+        error "[expr {$capacity - 0.01}] mA within the $capacity mA of $what gave '$message'"
+    }
+}
+
+test generator_buf_tail_past_a_stack_refused {
+    generator_refuses_past_capacity gsk_buf_1 {qt C re P rl1 P rl2 P}
+}
+
+test generator_latch_follower_past_a_stack_refused {
+    generator_refuses_past_capacity gsk_dlat_1 {f1 E f2 E rf1_1 P rf2_1 P}
+}
+
+test generator_latch_tail_past_a_stack_refused {
+    generator_refuses_past_capacity gsk_dlat_1 {qt C re P rl1 P rl2 P l1 C l2 C}
+}
+
+# each load's VCC stack takes the whole tail, which it carries while its side is on
+test generator_loads_take_the_whole_tail {
+    global root
+    generator_hot generator_loads gsk_dlat_1 [file join $root params gsk_dlat_1.tcl]
+    set tail [hot::largest {qt C re P rl1 P rl2 P l1 C l2 C}]
+    rename stack::place stack::logged_place
+    proc stack::place {edge net x current width} {
+        lappend ::generator_placed [list $net $current]
+        return [logged_place $edge $net $x $current $width]
+    }
+    set ::generator_placed {}
+    set code [catch {generator_plan [file join $root build devices table.tsv] \
+        [file join $root params gsk_dlat_1.tcl] gsk_dlat_1} message]
+    rename stack::place {}
+    rename stack::logged_place stack::place
+    if {$code} {
+        error $message
+    }
+    set currents [lsort -real -decreasing [lmap entry [lsearch -all -inline -index 0 $::generator_placed VCC] \
+        {lindex $entry 1}]]
+    expect_equal 4 [llength $currents] "VCC stacks"
+    expect_near $tail [lindex $currents 0] 1e-9 "first load's stack current"
+    expect_near $tail [lindex $currents 1] 1e-9 "second load's stack current"
 }

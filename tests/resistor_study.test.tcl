@@ -115,3 +115,40 @@ test resistors_pcell_sentence_picks_furthest_in_either_order {
         expect_equal 1 [string match "*rf of b*-2.69 %*" [resistors::pcell_sentence $rows]] "sentence names rf of b"
     }
 }
+
+# rhigh's 0.3 mA/um over 2.8 um is 0.84 mA
+test resistors_density_just_past_budget_is_miss {
+    set set {rf {type rhigh w 2.8 l 5.085 segments 2 ohm 5200}}
+    set table {{rf1_1 P} 0.845 {rf1_2 P} 0.845 {rf2_1 P} 0.835 {rf2_2 P} 0.835}
+    set rows [resistors::density_cell gsk_dlat_1 $set $table]
+    expect_equal {rf1 miss rf2 met} [concat {*}[lmap row $rows {list [dict get $row resistor] [dict get $row verdict]}]] \
+        "verdicts at 0.845 and 0.835 mA"
+}
+
+test resistors_density_of_a_segmented_key_without_numbers {
+    set set {rref {type rppd w 6.0 l 10.44 segments 2 ohm 930}}
+    set rows [resistors::density_cell gsk_bias_1 $set {{rref1 P} 3.59 {rref2 P} 3.61}]
+    expect_equal 1 [llength $rows] "rows of rref"
+    expect_equal miss [dict get [lindex $rows 0] verdict] "3.61 mA over 6 um"
+}
+
+test resistors_density_garbled_current_fails {
+    expect_error "*hot current of re is 'nan'*" {
+        resistors::density_cell gsk_buf_1 {re {type rppd w 3.0 l 2.85 ohm 270}} {{re P} nan}
+    }
+}
+
+test resistors_density_missing_segment_fails {
+    expect_error "*rf has 2 segments and the schematic 1 in rf1*" {
+        resistors::density_cell gsk_dlat_1 {rf {type rhigh w 2.8 l 5.085 segments 2 ohm 5200}} {{rf1_1 P} 0.5}
+    }
+}
+
+test resistors_largest_share_in_either_order {
+    set rppd [dict create cell a resistor re density 0.50 budget 0.6]
+    set rhigh [dict create cell b resistor rf1 density 0.27 budget 0.3]
+    foreach rows [list [list $rppd $rhigh] [list $rhigh $rppd]] {
+        set worst [lindex [lsort -decreasing -command resistors::by_share $rows] 0]
+        expect_equal rf1 [dict get $worst resistor] "largest share"
+    }
+}

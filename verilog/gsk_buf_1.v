@@ -10,7 +10,7 @@ module gsk_buf_1 (A, A_N, Y, Y_N);
     not (Y_N, A);
 
     specify
-        (A => Y) = (2.180, 2.742);
-        (A => Y_N) = (2.082, 2.899);
+        (A => Y) = (2.194, 2.752);
+        (A => Y_N) = (2.095, 2.909);
     endspecify
 endmodule

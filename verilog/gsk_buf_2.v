@@ -10,7 +10,7 @@ module gsk_buf_2 (A, A_N, Y, Y_N);
     not (Y_N, A);
 
     specify
-        (A => Y) = (1.923, 2.403);
-        (A => Y_N) = (1.806, 2.566);
+        (A => Y) = (1.937, 2.414);
+        (A => Y_N) = (1.820, 2.577);
     endspecify
 endmodule

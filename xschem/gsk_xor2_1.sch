@@ -58,18 +58,24 @@ C {lab_pin.sym} 1600 30 0 0 {name=l_rl2_M sig_type=std_logic lab=Y}
 C {sg13g2_pr/rppd.sym} 1760 0 0 0 {name=Rre w=4.500e-6 l=2.850e-6 model=rppd body=sub spiceprefix=X b=0 m=1 value=180}
 C {lab_pin.sym} 1760 -30 0 0 {name=l_re_P sig_type=std_logic lab=emitter}
 C {lab_pin.sym} 1760 30 0 0 {name=l_re_M sig_type=std_logic lab=VEE}
-C {sg13g2_pr/rhigh.sym} 1920 0 0 0 {name=Rrf1 w=1.500e-6 l=5.320e-6 model=rhigh body=sub spiceprefix=X b=0 m=1 value=5062}
-C {lab_pin.sym} 1920 -30 0 0 {name=l_rf1_P sig_type=std_logic lab=level_n}
-C {lab_pin.sym} 1920 30 0 0 {name=l_rf1_M sig_type=std_logic lab=VEE}
-C {sg13g2_pr/rhigh.sym} 2080 0 0 0 {name=Rrf2 w=1.500e-6 l=5.320e-6 model=rhigh body=sub spiceprefix=X b=0 m=1 value=5062}
-C {lab_pin.sym} 2080 -30 0 0 {name=l_rf2_P sig_type=std_logic lab=level}
-C {lab_pin.sym} 2080 30 0 0 {name=l_rf2_M sig_type=std_logic lab=VEE}
-C {sg13g2_pr/ptap1.sym} 2240 0 0 0 {name=Rstrip_bottom model=ptap1 spiceprefix=X w=46.560e-6 l=0.500e-6}
-C {lab_pin.sym} 2240 -30 0 0 {name=l_strip_bottom_P sig_type=std_logic lab=VEE}
-C {lab_pin.sym} 2240 30 0 0 {name=l_strip_bottom_M sig_type=std_logic lab=sub}
-C {sg13g2_pr/ptap1.sym} 2400 0 0 0 {name=Rstrip_middle model=ptap1 spiceprefix=X w=46.560e-6 l=0.500e-6}
-C {lab_pin.sym} 2400 -30 0 0 {name=l_strip_middle_P sig_type=std_logic lab=VEE}
-C {lab_pin.sym} 2400 30 0 0 {name=l_strip_middle_M sig_type=std_logic lab=sub}
+C {sg13g2_pr/rhigh.sym} 1920 0 0 0 {name=Rrf1_1 w=2.800e-6 l=5.085e-6 model=rhigh body=sub spiceprefix=X b=0 m=1 value=2563}
+C {lab_pin.sym} 1920 -30 0 0 {name=l_rf1_1_P sig_type=std_logic lab=level_n}
+C {lab_pin.sym} 1920 30 0 0 {name=l_rf1_1_M sig_type=std_logic lab=pull_n}
+C {sg13g2_pr/rhigh.sym} 2080 0 0 0 {name=Rrf1_2 w=2.800e-6 l=5.085e-6 model=rhigh body=sub spiceprefix=X b=0 m=1 value=2563}
+C {lab_pin.sym} 2080 -30 0 0 {name=l_rf1_2_P sig_type=std_logic lab=pull_n}
+C {lab_pin.sym} 2080 30 0 0 {name=l_rf1_2_M sig_type=std_logic lab=VEE}
+C {sg13g2_pr/rhigh.sym} 2240 0 0 0 {name=Rrf2_1 w=2.800e-6 l=5.085e-6 model=rhigh body=sub spiceprefix=X b=0 m=1 value=2563}
+C {lab_pin.sym} 2240 -30 0 0 {name=l_rf2_1_P sig_type=std_logic lab=level}
+C {lab_pin.sym} 2240 30 0 0 {name=l_rf2_1_M sig_type=std_logic lab=pull}
+C {sg13g2_pr/rhigh.sym} 2400 0 0 0 {name=Rrf2_2 w=2.800e-6 l=5.085e-6 model=rhigh body=sub spiceprefix=X b=0 m=1 value=2563}
+C {lab_pin.sym} 2400 -30 0 0 {name=l_rf2_2_P sig_type=std_logic lab=pull}
+C {lab_pin.sym} 2400 30 0 0 {name=l_rf2_2_M sig_type=std_logic lab=VEE}
+C {sg13g2_pr/ptap1.sym} 2560 0 0 0 {name=Rstrip_bottom model=ptap1 spiceprefix=X w=56.160e-6 l=0.500e-6}
+C {lab_pin.sym} 2560 -30 0 0 {name=l_strip_bottom_P sig_type=std_logic lab=VEE}
+C {lab_pin.sym} 2560 30 0 0 {name=l_strip_bottom_M sig_type=std_logic lab=sub}
+C {sg13g2_pr/ptap1.sym} 2720 0 0 0 {name=Rstrip_middle model=ptap1 spiceprefix=X w=56.160e-6 l=0.500e-6}
+C {lab_pin.sym} 2720 -30 0 0 {name=l_strip_middle_P sig_type=std_logic lab=VEE}
+C {lab_pin.sym} 2720 30 0 0 {name=l_strip_middle_M sig_type=std_logic lab=sub}
 C {ipin.sym} 0 200 0 0 {name=p_A lab=A}
 C {ipin.sym} 0 240 0 0 {name=p_A_N lab=A_N}
 C {ipin.sym} 0 280 0 0 {name=p_B lab=B}

@@ -1,0 +1,215 @@
+# the hot point: every device terminal's current from an ngspice run of the parameter set
+
+namespace eval hot {
+    variable vcc 3.15
+    variable temp 125
+    variable hbt bcs
+    variable res bcs
+    variable swing 0.3
+    variable table {}
+}
+
+proc hot::describe {} {
+    variable vcc
+    variable temp
+    variable hbt
+    variable res
+    return "$vcc V, $temp C, hbt_$hbt and res_$res"
+}
+
+proc hot::terminals {kind} {
+    if {$kind eq "npn13G2"} {
+        return {C B E}
+    }
+    return {P M}
+}
+
+# a device line with a 0 V source in series with each terminal, so that ngspice prints
+# every terminal's current as the branch of its source
+proc hot::device_lines {copy device wiring nets} {
+    lassign $device instance kind values
+    set lines {}
+    set nodes {}
+    foreach terminal [terminals $kind] {
+        set net [dict get $wiring $terminal]
+        set node "${copy}_${instance}_[string tolower $terminal]"
+        lappend lines "V${copy}_${instance}_$terminal [net $copy $net $nets] $node 0"
+        lappend nodes $node
+    }
+    if {$kind eq "npn13G2"} {
+        lappend lines "X${copy}_$instance [join $nodes] vee npn13G2 Nx=[dict get $values Nx]"
+    } else {
+        set w [format %.3f [dict get $values w]]
+        set l [format %.3f [dict get $values l]]
+        lappend lines "X${copy}_$instance [join $nodes] vee $kind w=${w}e-6 l=${l}e-6"
+    }
+    return $lines
+}
+
+# a cell's net as a deck node: supplies are shared, ports are mapped, the rest are the copy's own
+proc hot::net {copy net nets} {
+    if {$net in {VCC VEE sub}} {
+        return [expr {$net eq "VCC" ? "vcc" : "vee"}]
+    }
+    if {[dict exists $nets $net]} {
+        return [dict get $nets $net]
+    }
+    return "${copy}_[string tolower $net]"
+}
+
+proc hot::copy_lines {copy topology set nets} {
+    set wiring [dict create {*}[join [topology::${topology}::netlist $set]]]
+    set lines {}
+    foreach device [topology::${topology}::devices $set] {
+        lappend lines {*}[device_lines $copy $device [dict get $wiring [lindex $device 0]] $nets]
+    }
+    return $lines
+}
+
+# every state of the input pairs as a list of 0 and 1, the first pair last
+proc hot::states {count} {
+    set states {}
+    for {set state 0} {$state < (1 << $count)} {incr state} {
+        set bits {}
+        for {set index 0} {$index < $count} {incr index} {
+            lappend bits [expr {($state >> $index) & 1}]
+        }
+        lappend states $bits
+    }
+    return $states
+}
+
+# one copy of the cell for each input state, each on a bias cell of its own, so that no
+# copy sees the others' base current
+proc hot::deck {cell set bias} {
+    variable vcc
+    variable temp
+    variable hbt
+    variable res
+    variable swing
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set lines [list "$cell at the hot point, [describe]" \
+        ".lib [file join $models cornerHBT.lib] hbt_$hbt" \
+        ".lib [file join $models cornerRES.lib] res_$res" \
+        ".temp $temp" "VCC vcc 0 $vcc" "VEE vee 0 0"]
+    set topology [dict get $set topology]
+    set pairs [dict get [params::topology_info $topology $set] pairs]
+    set copies {}
+    foreach bits [states [llength $pairs]] {
+        set copy s[join $bits ""]
+        lappend copies $copy
+        set nets [dict create VBIAS ${copy}_vbias]
+        foreach pair $pairs bit $bits {
+            lassign $pair true complement
+            foreach pin [list $true $complement] level [list $bit [expr {!$bit}]] {
+                set node "${copy}_[string tolower $pin]"
+                dict set nets $pin $node
+                lappend lines "V${copy}_$pin $node 0 [expr {$level ? $vcc : $vcc - $swing}]"
+            }
+        }
+        if {$topology ne "bias"} {
+            lappend lines {*}[copy_lines ${copy}b bias $bias [dict create VBIAS ${copy}_vbias]]
+        }
+        lappend lines {*}[copy_lines $copy $topology $set $nets]
+    }
+    lappend lines ".control" "op" "print all" ".endc" ".end"
+    return [list $lines $copies]
+}
+
+# largest magnitude over the copies of each instance's terminal current, in mA
+proc hot::simulate {folder cell set bias} {
+    lassign [deck $cell $set $bias] lines copies
+    file mkdir $folder
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle "osdi '[file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi r3_cmc.osdi]'"
+    puts $handle "set num_threads=1"
+    close $handle
+    set handle [open [file join $folder $cell.sp] w]
+    puts $handle [join $lines \n]
+    close $handle
+    set here [pwd]
+    cd $folder
+    set ::env(OMP_NUM_THREADS) 1
+    set code [catch {exec ngspice -b $cell.sp 2>@1} output]
+    cd $here
+    set handle [open [file join $folder $cell.log] w]
+    puts $handle $output
+    close $handle
+    if {$code || [regexp -nocase -line {^\s*error|no simulations run|doAnalyses: } $output]} {
+        error "hot: ngspice failed on $cell; see its log in $folder"
+    }
+    return [currents $output $copies [dict get $set topology] $set]
+}
+
+proc hot::currents {output copies topology set} {
+    set values [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^\s*(\S+)#branch\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "hot: ngspice printed '$line', which is no number"
+            }
+            dict set values [string tolower $name] $value
+        }
+    }
+    set table [dict create]
+    foreach device [topology::${topology}::devices $set] {
+        lassign $device instance kind
+        foreach terminal [terminals $kind] {
+            set largest ""
+            foreach copy $copies {
+                set key [string tolower "v${copy}_${instance}_$terminal"]
+                if {![dict exists $values $key]} {
+                    error "hot: ngspice gave no current for $instance $terminal in copy $copy"
+                }
+                set current [expr {abs([dict get $values $key]) * 1000.0}]
+                if {$largest eq "" || $current > $largest} {
+                    set largest $current
+                }
+            }
+            dict set table "$instance $terminal" $largest
+        }
+    }
+    return $table
+}
+
+proc hot::write {path table} {
+    set handle [open $path w]
+    puts $handle "# written by gen/hot.tcl: the largest current of each device terminal at the hot point, [describe], in mA"
+    dict for {key current} $table {
+        puts $handle "$key [format %.6f $current]"
+    }
+    close $handle
+}
+
+proc hot::read {path} {
+    variable table
+    if {![file readable $path]} {
+        error "hot: the hot-point table $path is missing"
+    }
+    set handle [open $path r]
+    set lines [split [::read $handle] \n]
+    close $handle
+    set table [dict create]
+    foreach line $lines {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+        if {[llength $line] != 3 || ![string is double -strict [lindex $line 2]]} {
+            error "hot: $path has the line '$line', not an instance, a terminal and a current"
+        }
+        dict set table "[lindex $line 0] [lindex $line 1]" [lindex $line 2]
+    }
+    return $table
+}
+
+# the current of one terminal, mA
+proc hot::current {instance terminal} {
+    variable table
+    if {![dict exists $table "$instance $terminal"]} {
+        error "hot: no hot-point current for $instance $terminal"
+    }
+    return [dict get $table "$instance $terminal"]
+}
+
+# the largest current of the given {instance terminal} pairs, mA
+proc hot::largest {terminals} {
+    return [tcl::mathfunc::max {*}[lmap {instance terminal} $terminals {current $instance $terminal}]]
+}
