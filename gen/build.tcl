@@ -27,7 +27,7 @@ proc outputs {out cell} {
     return [list [file join $out gds $cell.gds] [file join $out lef $cell.lef] \
         [file join $out xschem $cell.sch] [file join $out xschem $cell.sym] \
         [file join $out netlist $cell.spice] [file join $out gds $cell.status] \
-        [file join $out hot $cell.tsv]]
+        [file join $out hot $cell.tsv] [file join $out hot $cell.stacks]]
 }
 
 proc checked_set {cell path} {
@@ -153,8 +153,8 @@ proc cell_views {out cell path set} {
     set ::env(GSK_HOT) [file normalize [file join $out hot $cell.tsv]]
     set status [file join $out gds $cell.status]
     file delete $status
-    run "Magic" magic -dnull -noconsole -rcfile [kit_file magic ihp-sg13g2.magicrc] \
-        [file join $root gen generate.tcl] < /dev/null
+    set output [run "Magic" magic -dnull -noconsole -rcfile [kit_file magic ihp-sg13g2.magicrc] \
+        [file join $root gen generate.tcl] < /dev/null]
     if {![file exists $status]} {
         error "Magic stopped before the generator finished"
     }
@@ -166,6 +166,11 @@ proc cell_views {out cell path set} {
         error "layout $outcome"
     }
     say $cell "layout, LEF and schematic written"
+    foreach line [split $output \n] {
+        if {[string match "generate: $cell *" $line]} {
+            puts "build: [string range $line 10 end]"
+        }
+    }
     netlist $out $cell
     say $cell "netlist written"
 }

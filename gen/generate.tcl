@@ -30,6 +30,7 @@ proc generate {cell path out hot} {
     magic::gds rescale false
     magic::gds read [file join $out devices devices.gds]
     draw::reset
+    set stack::placed {}
     set width [topology::${topology}::draw $set $rows]
     draw::commit $cell
     magic::select top cell
@@ -44,7 +45,10 @@ proc generate {cell path out hot} {
     lappend wiring {*}[devices::strip_wiring]
     schematic::write [file join $out xschem $cell.sch] $cell $devices [dict create {*}[join $wiring]] $ports
     schematic::write_symbol [file join $out xschem $cell.sym] $cell $ports
-    puts "generate: $cell [format %.2f $width] x [format %.2f $template::height] um"
+    stack::write [file join $out hot $cell.stacks]
+    lassign [stack::largest_per_cut] via topvia
+    puts "generate: $cell [format %.2f $width] x [format %.2f $template::height] um,\
+largest hot current [format %.3f $via] mA a Via1 to Via4 cut and [format %.3f $topvia] mA a TopVia1 cut"
 }
 
 # Magic's exit status says nothing of the script, so the outcome goes to a file

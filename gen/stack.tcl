@@ -1,6 +1,8 @@
 # rails and the via stacks that join each Metal1 rail to its TopMetal1 rail
 
-namespace eval stack {}
+namespace eval stack {
+    variable placed {}
+}
 
 proc stack::rails {width} {
     set height $template::height
@@ -89,7 +91,33 @@ proc stack::place {edge net x current width} {
     for {set column 0} {$column < $top_needed} {incr column} {
         draw::cut topvia1 [expr {$top_left + $column * $top_pitch}] $cut0 $net
     }
+    variable placed
+    lappend placed [list $net [format %.3f $x] $current [expr {$rows * $columns}] $top_needed]
     return [list [expr {$rows * $columns}] $top_needed $x0 $x1]
+}
+
+# the rail stacks of the cell as placed, and the largest current of a Via1 to Via4 cut and of a
+# TopVia1 cut among them
+proc stack::write {path} {
+    variable placed
+    set handle [open $path w]
+    puts $handle "# written by gen/generate.tcl: net, x in um, hot current in mA, Via1 to Via4 cuts, TopVia1 cuts"
+    foreach entry $placed {
+        puts $handle [join [lreplace $entry 2 2 [format %.4f [lindex $entry 2]]]]
+    }
+    close $handle
+}
+
+proc stack::largest_per_cut {} {
+    variable placed
+    set via 0.0
+    set topvia 0.0
+    foreach entry $placed {
+        lassign $entry - - current cuts top
+        set via [expr {max($via, $current / $cuts)}]
+        set topvia [expr {max($topvia, $current / $top)}]
+    }
+    return [list $via $topvia]
 }
 
 # ptap strips: one centred on the VEE edge, one between the device rows. One contact

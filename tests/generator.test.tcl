@@ -299,3 +299,12 @@ test generator_loads_take_the_whole_tail {
     expect_near $tail [lindex $currents 0] 1e-9 "first load's stack current"
     expect_near $tail [lindex $currents 1] 1e-9 "second load's stack current"
 }
+
+test generator_largest_per_cut_in_either_order {
+    foreach placed [list {{VCC 1.0 0.8 4 2} {VEE 2.0 1.9 10 3}} {{VEE 2.0 1.9 10 3} {VCC 1.0 0.8 4 2}}] {
+        set stack::placed $placed
+        lassign [stack::largest_per_cut] via topvia
+        expect_near 0.2 $via 1e-9 "largest per Via cut"
+        expect_near [expr {1.9 / 3}] $topvia 1e-9 "largest per TopVia1 cut"
+    }
+}
