@@ -30,10 +30,9 @@ views: all
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
-# the datasheet from the spec values of the last sign-off run; RUN names that run
-RUN ?= signoff run signoff/goskein.toml on the tree of commit $(shell git rev-parse --short HEAD)
+# the datasheet from the spec values of the last make signoff, only on the clean tree of its commit
 datasheet:
-	$(TCLSH) gen/datasheet.tcl build/signoff/goskein/spec/values.csv doc "$(RUN)"
+	$(TCLSH) gen/datasheet.tcl write build/signoff/goskein/spec/values.csv build/signoff/tree doc
 
 # the benches beyond the specification's corners, with a report; not part of CI's gate
 corners-ext:
@@ -52,5 +51,8 @@ rule-study:
 test:
 	$(TCLSH) tests/run.tcl
 
+# the run between two records of the tree's commit and state, which make datasheet reads
 signoff:
+	$(TCLSH) gen/datasheet.tcl start build/signoff/tree
 	signoff run signoff/goskein.toml
+	$(TCLSH) gen/datasheet.tcl finish build/signoff/tree build/signoff/goskein/spec/values.csv build/signoff/goskein/report.json

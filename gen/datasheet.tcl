@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
-# tclsh gen/datasheet.tcl VALUES_CSV OUT_FOLDER RUN
 
+package require json
+package require sha256
 source [file join [file dirname [file normalize [info script]]] toml.tcl]
 
 namespace eval datasheet {
@@ -18,6 +19,8 @@ namespace eval datasheet {
         iref_ma     {IREF mA greatest}
         settle_ns   {Settling ns greatest}
     }
+
+    variable record_keys {commit clean signoff verdict values}
 }
 
 # [[spec]] rows that name a figure and a cell
@@ -44,6 +47,124 @@ proc datasheet::row_map {paths} {
         }
     }
     return $map
+}
+
+# the commit at HEAD, and whether the tree holds any change or untracked file
+proc datasheet::tree_state {folder} {
+    if {[catch {exec git -C $folder rev-parse --verify HEAD 2>@1} commit] || ![regexp {^[0-9a-f]{40}$} $commit]} {
+        error "datasheet: git names no commit of $folder: $commit"
+    }
+    if {[catch {exec -ignorestderr git -C $folder status --porcelain} changes]} {
+        error "datasheet: git can't read the state of $folder: $changes"
+    }
+    return [dict create commit $commit clean [expr {$changes eq "" ? "yes" : "no"}]]
+}
+
+proc datasheet::sha256 {path} {
+    return [sha2::sha256 -hex -filename $path]
+}
+
+# the run record: the tree's commit and state as the run started, then the sign-off's
+# version and verdict and the checksum of the values that the run left
+proc datasheet::read_record {path} {
+    variable record_keys
+    if {![file readable $path]} {
+        error "datasheet: $path is missing; make signoff writes it with the run"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set record [dict create]
+    foreach line $lines {
+        if {![regexp {^(\w+) (\S+)$} $line -> key value] || $key ni $record_keys || [dict exists $record $key]} {
+            error "datasheet: $path has the line '$line', which is no entry of a run record"
+        }
+        dict set record $key $value
+    }
+    foreach {key pattern} {commit {^[0-9a-f]{40}$} clean {^(yes|no)$}} {
+        if {![dict exists $record $key] || ![regexp $pattern [dict get $record $key]]} {
+            error "datasheet: $path gives no $key of the run's tree"
+        }
+    }
+    if {![dict exists $record values]} {
+        error "datasheet: $path holds no checksum of the values, so its run did not end"
+    }
+    foreach {key pattern} {signoff {^\S+$} verdict {^(PASS|OPEN)$} values {^[0-9a-f]{64}$}} {
+        if {![dict exists $record $key] || ![regexp $pattern [dict get $record $key]]} {
+            error "datasheet: $path gives no $key of the run"
+        }
+    }
+    return $record
+}
+
+proc datasheet::start_record {path state} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle "commit [dict get $state commit]\nclean [dict get $state clean]"
+    close $handle
+}
+
+# the record is clean only if the tree stayed clean at one commit for the whole run
+proc datasheet::finish_record {path values_path report_path state} {
+    set handle [open $path r]
+    set text [string trim [read $handle]]
+    close $handle
+    if {![regexp {^commit ([0-9a-f]{40})\nclean (yes|no)$} $text -> commit clean]} {
+        error "datasheet: $path does not hold the start of a run record"
+    }
+    if {$commit ne [dict get $state commit] || [dict get $state clean] ne "yes"} {
+        set clean no
+    }
+    if {![file readable $report_path]} {
+        error "datasheet: $report_path is missing"
+    }
+    set handle [open $report_path r]
+    set report [json::json2dict [read $handle]]
+    close $handle
+    if {![dict exists $report version] || ![dict exists $report verdict]} {
+        error "datasheet: $report_path gives no version or verdict"
+    }
+    set verdict [dict get $report verdict]
+    if {$verdict ni {PASS OPEN}} {
+        error "datasheet: the run ended SIGNOFF $verdict, and only a PASS or OPEN run makes a datasheet"
+    }
+    if {![file readable $values_path]} {
+        error "datasheet: $values_path is missing"
+    }
+    set handle [open $path w]
+    puts $handle [join [list "commit $commit" "clean $clean" "signoff [dict get $report version]" \
+        "verdict $verdict" "values [sha256 $values_path]"] \n]
+    close $handle
+}
+
+# the run's record against the tree now; returns the record
+proc datasheet::check_run {record_path values_path now} {
+    set record [read_record $record_path]
+    set commit [string range [dict get $record commit] 0 6]
+    if {[dict get $now clean] ne "yes"} {
+        error "datasheet: the tree has changes that no commit holds; commit them and run make signoff"
+    }
+    if {[dict get $record clean] ne "yes"} {
+        error "datasheet: the run on commit $commit was made on a tree with changes; run make signoff on a clean tree"
+    }
+    if {[dict get $record commit] ne [dict get $now commit]} {
+        error "datasheet: the values come from commit $commit, and the tree is at [string range [dict get $now commit] 0 6]; run make signoff"
+    }
+    if {![file readable $values_path]} {
+        error "datasheet: $values_path is missing; run make signoff"
+    }
+    if {[sha256 $values_path] ne [dict get $record values]} {
+        error "datasheet: $values_path is not the file that the run on commit $commit left"
+    }
+    return $record
+}
+
+# the datasheet of a run that make signoff recorded, on the clean tree of the run's commit
+proc datasheet::publish {values_path record_path out now} {
+    set record [check_run $record_path $values_path $now]
+    set run "``make signoff`` on the tree of commit [string range [dict get $record commit] 0 6]"
+    append run " (signoff [dict get $record signoff], SIGNOFF [dict get $record verdict])"
+    write $values_path $out $run
 }
 
 # values of the sign-off's spec/values.csv: {cell kind corner temp vdd} -> values
@@ -234,7 +355,8 @@ proc datasheet::write {values_path out run} {
         "values for one point, the table gives the least swing and toggle rate and the greatest" \
         "tail current, delay, VBIAS, IREF and settling time. Swing and tail current are given at both" \
         "supplies, and delay and toggle rate at the corner's own supply. ``make datasheet`` writes" \
-        "this page again from the values of the last sign-off run." ""]
+        "this page again from the values of the last ``make signoff``, and refuses values of another" \
+        "commit or of a tree with changes." ""]
     foreach cell [lsort [dict keys $cells]] {
         set columns {}
         set header_top {Corner Temp}
@@ -274,12 +396,21 @@ proc datasheet::write {values_path out run} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 3} {
-        puts stderr "usage: tclsh gen/datasheet.tcl VALUES_CSV OUT_FOLDER RUN"
+    set arguments [dict create start 1 finish 3 write 3]
+    set command [lindex $argv 0]
+    if {![dict exists $arguments $command] || [llength $argv] != [dict get $arguments $command] + 1} {
+        puts stderr "usage: tclsh gen/datasheet.tcl start RECORD | finish RECORD VALUES_CSV REPORT_JSON | write VALUES_CSV RECORD OUT_FOLDER"
         exit 2
     }
-    lassign $argv values_path out run
-    if {[catch {datasheet::write $values_path $out $run} message]} {
+    set code [catch {
+        set now [datasheet::tree_state $datasheet::root]
+        switch $command {
+            start {datasheet::start_record [lindex $argv 1] $now}
+            finish {datasheet::finish_record {*}[lrange $argv 1 end] $now}
+            write {datasheet::publish {*}[lrange $argv 1 end] $now}
+        }
+    } message]
+    if {$code} {
         puts stderr $message
         exit 1
     }

@@ -17,13 +17,13 @@ The project needs the kit ihp-sg13g2 under `PDK_ROOT`, Magic 8.3, xschem 3.4, KL
 | `make test` | runs the project's tests, some of them on what `make` built, and ends with a line 'N passed, N failed' |
 | `make lvs-klayout` | runs the kit's KLayout LVS on each built cell against its xschem netlist |
 | `make corners-ext` | runs the benches at 150 C, at the best-case corner and at 3.15 V, and writes `doc/corners_ext.rst`; not part of CI |
-| `make datasheet` | writes `doc/datasheet.rst` and its swing plots from the spec values of the last sign-off run |
+| `make datasheet` | writes `doc/datasheet.rst` and its swing plots from the spec values of the last `make signoff`, and refuses a tree with changes or values of another commit |
 | `make views` | builds, then copies the LEF, xschem, Liberty and Verilog views over the committed ones |
 | `make resistor-study` | computes every resistor of every cell from the models, simulates its extracted device and compares both with the parameter set's target, writing `doc/resistors.rst` |
 | `make rule-study` | runs the rule study into `build/rule_study/` |
-| `make signoff` | runs `signoff run signoff/goskein.toml` on what `make` built |
+| `make signoff` | runs `signoff run signoff/goskein.toml` on what `make` built, and records in `build/signoff/tree` the commit of the tree, whether it held changes, and a checksum of the spec values |
 
-`.ci/run` installs the Debian packages it uses, runs `make`, `make test`, `make lvs-klayout` and the whole sign-off, and prints the pending list.
+`.ci/run` installs the Debian packages it uses, runs `make`, `make test`, `make lvs-klayout` and `make signoff`, and prints the pending list.
 
 ## Layout of the tree
 
