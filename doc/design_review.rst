@@ -1,27 +1,30 @@
 Design review
 =============
 
-The first plan of the library was reviewed by three reviewers who had only the
-requirements and the plan. Each looked for one kind of failure, in ordinary
-operation, at limits and mode changes, or in the budgets, and worked cases with
-short ngspice 45 runs on the kit's models and with the kit's KLayout decks. The
-power distribution was then read a second time by one reviewer with the same two
-documents, with short OpenROAD runs and the kit's KLayout deck on small test
-layouts. A further case came from the second review of the plan. The findings
-are DR-1 to DR-21 of the Design review of the architecture, and the fixes in the
-tables are those now in the architecture.
+The library's first plan was reviewed against its requirements in three
+readings. Each reading was given only those two documents and was aimed at one
+kind of failure, in ordinary operation, at limits and mode changes, or in the
+budgets. Its cases were worked with short ngspice 45 runs on the kit's models and
+with the kit's KLayout decks. The plan's power distribution was then reviewed in
+one more reading with the same two documents, and its cases were worked with
+short OpenROAD runs and the kit's KLayout deck on small test layouts. One further
+case came from a second reading of the plan. The findings are DR-1 to DR-21 of
+the Design review of the architecture, and the fixes in the tables are those now
+in the architecture.
 
 Each row gives a finding's id and severity, the failing case and its fix in
 brief, and where the project covers it now. The generator draws gsk_bias_1,
 gsk_buf_1, gsk_buf_2, gsk_dlat_1, gsk_mux2_1 and gsk_xor2_1, and the
 characteriser writes Liberty for all six. The sign-off checks named in the
-tables belong to ``signoff run signoff/goskein.toml``, which runs drc, abutment,
-lvs, pex, lef, original, logic, liberty, arcs and lock on those cells. They are
-the sign-off's own checks, not the project's. A
-cover marked not built yet names the bench, study or check that will cover the
-finding, in the words of the design review, and stands in the sign-off's pending
-list until it is built. The table says what covers a finding, not whether it
-passes.
+tables are those of ``signoff run signoff/goskein.toml``, the sign-off's own
+checks and not the project's. A cover marked not built yet names the bench,
+study or check that will cover the finding, in the words of the design review,
+and stands in the sign-off's pending list until it is built.
+
+The tables say what covers a finding, and each result they give names its run.
+The sign-off results come from the clean-clone CI run of commit c142994, which
+ended SIGNOFF OPEN with only the arcs and spec checks open, on rows of the
+pending list.
 
 First review
 ------------
@@ -36,11 +39,14 @@ DR-1  serious  With its one pair driven at level 2 and its   The buffer drives i
                collectors at level 1, the buffer's off       with the diode QD below it. The buf
                device sees two VBE, up to 1.85 V at -40 C,   bench scans every npn13G2 of the
                above the 1.6 V limit. The buffer now drives  extracted cell, the pair's off device
-               its pair at level 1, and a diode-connected    and the diode among them, and the row
-               npn13G2 between the pair and the tail takes   buf_vce holds at tt and ss over
-               the second VBE.                               temperature and supply. The best-case
-                                                             HBT corner waits for make corners-ext,
-                                                             which is not built yet.
+               its pair at level 1, and a diode-connected    and the diode among them. The row
+               npn13G2 between the pair and the tail takes   buf_vce held at tt and ss over
+               the second VBE.                               temperature and supply in the CI run
+                                                             of c142994. ``make corners-ext``
+                                                             gives the largest VCE at the
+                                                             best-case HBT corner and judges no
+                                                             limit (Extended corners, run on
+                                                             8e72ada).
 
 DR-2  serious  The base current of many tails on one bias    Every bench hangs 16 mA of tails on
                cell lowers the swing, to 195 mV with 120     one gsk_bias_1, and the buf_swing row
@@ -83,16 +89,20 @@ DR-7  moderate The kit's KLayout LVS extracts a ptap1 device The schematic write
                at the VEE tie, so a schematic of HBTs and    ptap1 symbol for each strip, and each
                resistors alone fails it on every cell. The   strip carries a sub! text. make
                schematic writer now places the kit's ptap1   lvs-klayout runs the kit's KLayout LVS
-               symbol for each strip and ties the substrate  on every cell. gsk_buf_1 matches, and
-               pins as that LVS expects.                     gsk_bias_1 and gsk_buf_2 stand in the
-                                                             pending list with a 'tool:' row for
-                                                             the kit's Nx convention.
+               symbol for each strip and ties the substrate  on every cell. Its run on the tree of
+               pins as that LVS expects.                     commit c142994 matched gsk_buf_1,
+                                                             gsk_dlat_1, gsk_mux2_1 and
+                                                             gsk_xor2_1. gsk_bias_1 and gsk_buf_2
+                                                             stand in the pending list with a
+                                                             'tool:' row for the kit's Nx
+                                                             convention.
 
 DR-8  moderate Full-width PCell ptap1 strips put the         The generator draws the strips with
                contacts of two abutted cells 0.14 um apart   one contact in the middle of every
-               across the joint, below Cnt.b. The generator  site, and sign-off abutment passes for
-               now draws the strips itself, with every       gsk_bias_1, gsk_buf_1 and gsk_buf_2 in
-               contact at least 0.09 um from each cell edge. every pair and flip.
+               across the joint, below Cnt.b. The generator  site. Sign-off abutment, which sets
+               now draws the strips itself, with every       the row cells side by side in every
+               contact at least 0.09 um from each cell edge. pair and flip, passed in the CI run
+                                                             of c142994.
 
 DR-9  moderate Current density was sized to the 105 C limits Not built yet. The current-density
                at nominal current, PCell contact bars were   study over every cell.
@@ -103,10 +113,11 @@ DR-9  moderate Current density was sized to the 105 C limits Not built yet. The 
                each bar counted as the contacts that fit
                along it.
 
-DR-10 minor    At 3.15 V and 150 C the tail's VCE reaches    The largest-VCE rows of the buffer and
-               1.46 V at hbt_bcs, so the 1.4 V stretch row   the bias cell run at tt and ss. The
-               fails from 125 C. VRE is raised to 0.27 V,    report of make corners-ext at 150 C
-               and the headroom table includes hbt_bcs.      and hbt_bcs is not built yet.
+DR-10 minor    At 3.15 V and 150 C the tail's VCE reaches    The largest-VCE rows of every drawn
+               1.46 V at hbt_bcs, so the 1.4 V stretch row   cell run at tt and ss. ``make
+               fails from 125 C. VRE is raised to 0.27 V,    corners-ext`` gives the largest VCE at
+               and the headroom table includes hbt_bcs.      150 C and at the best-case HBT corner
+                                                             (Extended corners, run on 8e72ada).
 
 DR-11 minor    The swing formula subtracted VRE twice, which The Hand checks compare IREF, VBIAS,
                sized the reference about 10 % high. The      the tail current and the swing of the
@@ -134,7 +145,7 @@ DR-14 minor    The stock tracks of ORFS do not match the     The block's platfor
                template's 0.48 um Metal2 pins and 0.42 um    and Metal4 tracks on the 0.48 um sites
                rows. The block's platform copy sets the      and Metal3 and Metal5 on 0.42 um
                tracks to the template's grid.                (Routed block). Sign-off routed
-                                                             passes.
+                                                             passed in the CI run of c142994.
 ===== ======== ============================================= ======================================
 
 Power distribution
@@ -150,24 +161,25 @@ Id    Severity Finding and fix                               Covered now
 DR-15 serious  A 1.68 um Metal1 rail carries only 0.84 mA,   The template draws TopMetal1 rails
                far less than a shared rail must bring to two over the Metal1 rails of every cell,
                rows, and a density check per cell misses the joined by stacks sized for the cell's
-               second row. Each cell now joins its Metal1    hot current. The Routed block page
-               rails to 2.52 um TopMetal1 rails through      gives the block's worst rail segment
-               stacks sized for its hot current, and the     and TopVia2 crossing with both rows of
-               current-density study loads each shared rail  a shared rail counted. The
-               with both rows.                               current-density study of every cell is
-                                                             not built yet.
+               second row. Each cell now joins its Metal1    hot current. The Routed block,
+               rails to 2.52 um TopMetal1 rails through      section Supply currents, gives the
+               stacks sized for its hot current, and the     block's worst rail segment and TopVia2
+               current-density study loads each shared rail  crossing with both rows of a shared
+               with both rows.                               rail counted. The current-density
+                                                             study of every cell is not built yet.
 
 DR-16 serious  The kit's technology LEF makes TopMetal1      The block's technology LEF is the
                vertical and TopMetal2 horizontal, so         kit's with TopMetal1 horizontal and
                OpenROAD's PDN cannot lay TopMetal2 straps    TopMetal2 vertical, and the PDN lays 4
                across the rails. The block's platform copy   um TopMetal2 straps across the rails.
-               swaps the two directions and their tracks.    Sign-off routed passes.
+               swaps the two directions and their tracks.    Sign-off routed passed in the CI run
+                                                             of c142994.
 
 DR-17 serious  VBIAS as a PDN net finds no shapes to join,   VBIAS is a signal net with a 1.0 um
-               the router skips it, and the rows stay open.  non-default rule, and the Routed block
-               VBIAS is now an ordinary signal net with a    page gives its worst drop, 1.16 mV.
-               wide routing rule, and its 3 mV budget runs   Sign-off routed passes.
-               from the nearest bias cell to the farthest
+               the router skips it, and the rows stay open.  non-default rule. The drop table of
+               VBIAS is now an ordinary signal net with a    the Routed block, section VBIAS drop,
+               wide routing rule, and its 3 mV budget runs   gives its worst drop. Sign-off routed
+               from the nearest bias cell to the farthest    passed in the CI run of c142994.
                tail.
 
 DR-18 serious  A one-site gsk_fill_1 carries a TopMetal1     The template makes no cell narrower
@@ -184,7 +196,7 @@ DR-19 moderate A TopVia1 cut 0.21 um from a side edge lacks  The template keeps 
 
 DR-20 moderate Two bias groups as two nets short wherever    The block has one VBIAS net, driven by
                the placer mixes them in one row, because the its one bias cell. Sign-off routed
-               Metal3 rail joins by abutment. A block now    passes.
+               Metal3 rail joins by abutment. A block now    passed in the CI run of c142994.
                has one VBIAS net, driven by all its bias
                cells in parallel.
 
@@ -198,12 +210,12 @@ DR-21 moderate A single 22 um emitter resistor in gsk_drv_1  Not built yet. The 
 Second review of the plan
 -------------------------
 
-The second review of the plan, case 1, found that the template's Metal1 rails
+Case 1 of the second reading of the plan found that the template's Metal1 rails
 cannot carry the 12 mA that gsk_drv_1 sends into VEE, 13.2 mA at the hot point
-and twice that where two drivers share a rail. It also found that a density
-check per cell misses the second row's current on a shared rail. It suggested
-wide upper-metal VCC and VEE pins on gsk_drv_1 and gsk_term_1 that join the PDN
-directly. The case held for the plan, and the architecture answers it with the
+and twice that where two drivers share a rail, and that a density check per cell
+misses the second row's current on a shared rail. Wide upper-metal VCC and VEE
+pins on gsk_drv_1 and gsk_term_1 that join the PDN directly were proposed with
+it. The case held for the plan, and the architecture answers it with the
 TopMetal1 rails and in-cell via stacks of DR-15, the split tail of DR-21, and a
 current-density study that loads each shared rail with both rows. gsk_drv_1,
 gsk_term_1 and the current-density study are not built yet.
@@ -213,8 +225,8 @@ Watched
 
 Two matters were watched but not shown to fail. CI time could grow if setup and
 hold were found by bisection over large tables, so the architecture, section
-Budgets, keeps constraint tables small. The latch's tables are 2 x 2, and its
-searches took 68 s of the 3 min 54 s that ``tclsh char/characterise.tcl`` ran
-on 8 cores for all six cells. The first review did not examine how the
-block's PDN joins the Metal3 VBIAS rails, and the architecture now routes VBIAS
-as an ordinary signal net (DR-17).
+Budgets, keeps constraint tables small. The latch's tables are 2 x 2. In the
+clean-clone CI run of commit 76f72ea, its setup and hold searches took 64 s of
+the 175 s that the characterisation of all six cells took. How the block's PDN
+joins the Metal3 VBIAS rails was not examined in the first reading, and the
+architecture now routes VBIAS as an ordinary signal net (DR-17).
