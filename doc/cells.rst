@@ -1,25 +1,31 @@
 Cells
 =====
 
-Every cell is generated from its parameter set in ``params/`` by the topology of
-the same name in ``cells/``. Its inputs and outputs sit at level 1, with the high
-level at VCC and the low level one swing below, and VBIAS comes from gsk_bias_1.
+Every cell is generated from its parameter set in ``params/`` by the topology
+that the set names. The topologies in ``cells/`` are ``bias`` for gsk_bias_1,
+``buf`` for gsk_buf_1 and gsk_buf_2, and ``cml2`` for the latch, the mux and the
+XOR. A cell's inputs and outputs sit at level 1, with the high level at VCC and
+the low level one swing below, and VBIAS comes from gsk_bias_1.
 
 ================ ========== ============ ================================
 Cell             Sites      Area (um2)   Supply current at 3.0 V, typical
 ================ ========== ============ ================================
-gsk_bias_1       34         411.26       2.0 mA
-gsk_buf_1        38         459.65       1.0 mA
-gsk_buf_2        52         628.99       2.0 mA
-gsk_dlat_1       97         1173.3       2.3 mA
-gsk_mux2_1       97         1173.3       2.3 mA
-gsk_xor2_1       97         1173.3       2.3 mA
+gsk_bias_1       34         411.26       -
+gsk_buf_1        38         459.65       0.99 mA
+gsk_buf_2        52         628.99       1.98 mA
+gsk_dlat_1       97         1173.3       2.15 mA
+gsk_mux2_1       97         1173.3       2.15 mA
+gsk_xor2_1       97         1173.3       2.15 mA
 ================ ========== ============ ================================
 
-The areas are those that the sign-off's lvs check reports in ``signoff run
-signoff/goskein.toml``. The currents are the design values of the parameter
-sets, the reference current of the bias cell and the tail and follower currents
-of the others.
+The sites and areas are the sizes of the committed LEF abstracts. The supply
+currents are the cell leakage power of the committed typical Liberty, at 3.0 V
+and 27 C, divided by 3.0 V. That power is the cell's own, without the bias cell
+of its fixture (Characterisation, section Power and capacitance). In the
+clean-clone CI run of commit c142994, the sign-off's rebuilt check found the
+committed Liberty within 1 % of the one built in that run. The Liberty gives no
+figure for the bias cell, and the datasheet gives its reference current, IREF,
+at 2.85 V and 3.15 V.
 
 gsk_bias_1
 ----------
@@ -39,10 +45,11 @@ RREF         two rppd in series, each 6.0 um by 10.44 um  VCC to VBIAS
 REREF        rppd, 6.0 um by 2.85 um                      emitter to VEE
 ============ ============================================ =====================
 
-The resistors are 6 um wide so that the contact bars of their heads carry the
-hot reference current within the contact budget. RREF is folded into two
-segments because it does not fit the upper row in one piece. The segments join
-at their lower heads through Metal1 and Metal2 side by side, and a Metal2 band
+The resistors are 6 um wide so that the contact bars of their heads can carry
+the hot reference current. No check of those contacts is built yet, and the
+current-density study is to make it. RREF is folded into two segments because
+it does not fit the upper row in one piece. The segments join at their lower
+heads through Metal1 and Metal2 side by side, and a Metal2 band
 carries the reference node from the upper head of the second segment down to
 Qref and to the VBIAS rail.
 
@@ -74,9 +81,11 @@ RE         rppd, 3.0 by 2.85 um   rppd, 6.0 by 2.85 um   emitter to VEE
 ========== ====================== ====================== =================
 
 RL is 300 ohm and RE 270 ohm in gsk_buf_1, so that the tail mirrors half of
-the bias cell's reference current, 1.0 mA, and the swing is 300 mV. gsk_buf_2
+the bias cell's reference current. The design values at 3.0 V are a 1.0 mA tail
+and a 300 mV swing, and the datasheet gives the simulated tail current and swing
+at 2.85 V and 3.15 V. gsk_buf_2
 halves both resistors by doubling their width and doubles every emitter count,
-for a 2.0 mA tail at the same current density.
+for twice the tail current at the same current density.
 
 The lower row holds QD, QT and RE, and the upper row the pair with each load
 above its own device. The pair's emitters join on Metal2 and drop straight onto
@@ -139,12 +148,12 @@ RF         rhigh, 1.5 by 5.32 um        clock levels to VEE
 ========== ============================ =================================
 
 RE is 180 ohm, so that the tail mirrors three quarters of the bias cell's
-reference current, 1.5 mA, and RL is 220 ohm for a 330 mV swing. The latch runs
-at one and a half times the buffer's tail current because its outputs carry the
-collectors of both upper pairs. At ss, 2.85 V and 125 C its swing falls to
-272.5 mV and its toggle rate to 21.12 GHz, as the datasheet gives them from the
-CI run of commit 8db6da9. The toggle test asks for 240 mV of swing, so the larger
-DC swing is what keeps the toggle rate above 20 GHz there. Each follower runs at
+reference current, and RL is 220 ohm. The design values at 3.0 V are a 1.5 mA
+tail and a 330 mV swing. The latch runs at one and a half times the buffer's
+tail current because its outputs carry the collectors of both upper pairs. At
+ss, 2.85 V and 125 C its swing falls to 272.5 mV and its toggle rate to
+21.12 GHz, as the datasheet gives them from the CI run of commit 8db6da9.
+Each follower runs at
 0.33 mA to 0.44 mA through its 5.2 kohm pull-down at tt and 27 C, the clock
 levels over both supplies divided by RF in ``signoff sim signoff/goskein.toml
 dlat --corner tt`` on commit 8e72ada. RF is 5.32 um long because the
