@@ -144,7 +144,7 @@ QT         npn13G2, Nx = 1              tail, VBIAS
 F1, F2     npn13G2, Nx = 1              VCC, CK_N / CK, clock levels
 RL         rppd, 4.5 by 3.54 um         VCC to Q, Q_N
 RE         rppd, 4.5 by 2.85 um         emitter to VEE
-RF         rhigh, 1.5 by 5.32 um        clock levels to VEE
+RF         rhigh, 2 x 2.8 by 5.085 um   clock levels to VEE
 ========== ============================ =================================
 
 RE is 180 ohm, so that the tail mirrors three quarters of the bias cell's
@@ -153,12 +153,22 @@ tail and a 330 mV swing. The latch runs at one and a half times the buffer's
 tail current because its outputs carry the collectors of both upper pairs. At
 ss, 2.85 V and 125 C its swing falls to 272.5 mV and its toggle rate to
 21.12 GHz, as the datasheet gives them from the CI run of commit 8db6da9.
-Each follower runs at
-0.33 mA to 0.44 mA through its 5.2 kohm pull-down at tt and 27 C, the clock
-levels over both supplies divided by RF in ``signoff sim signoff/goskein.toml
-dlat --corner tt`` on commit 8e72ada. RF is 5.32 um long because the
-kit's model widens an rhigh resistor twice over, so that the PCell's own figure
-of 5.06 kohm lies 2.7 % below what the model simulates (Resistor study).
+Each follower runs at 0.33 mA to 0.44 mA through its 5.2 kohm pull-down at tt
+and 27 C, the clock levels over both supplies divided by RF in ``signoff sim
+signoff/goskein.toml dlat --corner tt`` on commit 8e72ada, whose pull-down had
+the same value.
+
+RF is two rhigh segments of 2.8 by 5.085 um in series. rhigh's temperature
+coefficient of -2300 ppm/K and its low corner raise a follower's current by
+about 80 % from 27 C to the hot point, where it is 0.763 mA, 0.272 mA/um of the
+2.8 um width against the 0.3 mA/um budget of rhigh (Resistor study, section
+Current density at the hot point). The earlier 1.5 um pull-down carried
+0.51 mA/um there. One segment of that width and 5.2 kohm would be about 10 um
+long, which the lower row cannot hold, so the inner segment's lower head takes
+the follower's emitter and the clock device's base, the upper heads are bridged
+on Metal1 and Metal2, and the outer segment's lower head joins the VEE rail. The
+segments stand 0.16 um above the other devices of the lower row, so that the
+inner lower head keeps the wide Metal1 space from the VEE rail.
 
 The lower row holds the followers at both ends, their pull-downs, the clock pair,
 the tail and RE. The upper row holds the four upper devices, with each load above
