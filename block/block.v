@@ -1,16 +1,23 @@
-// a chain of buffers in both drives and a latch over several rows, with one bias cell for
-// their 10 mA of tails
-module gsk_block (IN, IN_N, CK, CK_N, OUT, OUT_N);
+`default_nettype none
+// a chain of buffers in both drives, a latch, a mux and an XOR over four rows, with one bias
+// cell for their 13.5 mA of tails
+module gsk_block (IN, IN_N, CK, CK_N, SEL, SEL_N, OUT, OUT_N);
     input IN;
     input IN_N;
     input CK;
     input CK_N;
+    input SEL;
+    input SEL_N;
     output OUT;
     output OUT_N;
 
     wire vbias;
     wire [5:0] p;
     wire [5:0] n;
+    wire held;
+    wire held_n;
+    wire chosen;
+    wire chosen_n;
 
     gsk_bias_1 bias0 (.VBIAS(vbias));
 
@@ -20,13 +27,12 @@ module gsk_block (IN, IN_N, CK, CK_N, OUT, OUT_N);
     gsk_buf_2 stage3 (.A(p[2]), .A_N(n[2]), .Y(p[3]),  .Y_N(n[3]),  .VBIAS(vbias));
     gsk_buf_1 stage4 (.A(p[3]), .A_N(n[3]), .Y(p[4]),  .Y_N(n[4]),  .VBIAS(vbias));
     gsk_buf_2 stage5 (.A(p[4]), .A_N(n[4]), .Y(p[5]),  .Y_N(n[5]),  .VBIAS(vbias));
-    wire held;
-    wire held_n;
-    wire chosen;
-    wire chosen_n;
 
-    gsk_dlat_1 latch0 (.D(p[5]), .D_N(n[5]), .CK(CK), .CK_N(CK_N), .Q(held), .Q_N(held_n), .VBIAS(vbias));
+    gsk_dlat_1 latch0 (.D(p[5]), .D_N(n[5]), .CK(CK), .CK_N(CK_N), .Q(held), .Q_N(held_n),
+        .VBIAS(vbias));
     gsk_mux2_1 mux0 (.A0(held), .A0_N(held_n), .A1(p[2]), .A1_N(n[2]), .S(SEL), .S_N(SEL_N),
         .Y(chosen), .Y_N(chosen_n), .VBIAS(vbias));
-    gsk_xor2_1 xor0 (.A(chosen), .A_N(chosen_n), .B(IN), .B_N(IN_N), .Y(OUT), .Y_N(OUT_N), .VBIAS(vbias));
+    gsk_xor2_1 xor0 (.A(chosen), .A_N(chosen_n), .B(IN), .B_N(IN_N), .Y(OUT), .Y_N(OUT_N),
+        .VBIAS(vbias));
 endmodule
+`default_nettype wire

@@ -1,5 +1,9 @@
-# the block has no clock; the chain is timed from its inputs to its outputs
-set_input_delay 0 [all_inputs]
-set_output_delay 0 [all_outputs]
-set_max_delay 0.2 -from [all_inputs] -to [all_outputs]
+# 100 ps is one bit at 10 Gb/s, the rate at which the PRBS7 macro clocks its flip-flops
+create_clock -name CK -period 0.1 [get_ports CK]
+set data [get_ports {IN IN_N SEL SEL_N}]
+set_input_delay 0 -clock CK $data
+set_output_delay 0 -clock CK [all_outputs]
+
+# every input comes from a buffer of the library, every output drives 10 fF
+set_driving_cell -lib_cell gsk_buf_1 -pin Y [all_inputs]
 set_load 0.01 [all_outputs]

@@ -1,0 +1,87 @@
+# sta -no_init -no_splash -exit block/timing.tcl
+# BLOCK_RESULTS and BLOCK_LIBS name other folders for the routed result and the Liberty files.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set results [file join $root build block results ihp-sg13g2 gsk_block base]
+if {[info exists ::env(BLOCK_RESULTS)]} {
+    set results $::env(BLOCK_RESULTS)
+}
+set libs [file join $root build lib]
+if {[info exists ::env(BLOCK_LIBS)]} {
+    set libs $::env(BLOCK_LIBS)
+}
+set corners {tt ss}
+set groups {to_latch from_latch through}
+
+proc need {path what} {
+    if {![file readable $path]} {
+        error "timing: the $what $path is missing"
+    }
+    return $path
+}
+
+# the routed netlist, its SDC and SPEF, with the Liberty of each corner
+define_corners {*}$corners
+foreach corner $corners {
+    read_liberty -corner $corner [need [file join $libs goskein_$corner.lib] "Liberty of corner $corner"]
+}
+read_verilog [need [file join $results 6_final.v] "routed netlist"]
+link_design gsk_block
+read_sdc [need [file join $results 6_final.sdc] "routed SDC"]
+if {![llength [all_clocks]]} {
+    error "timing: the routed SDC defines no clock"
+}
+set_propagated_clock [all_clocks]
+set spef [need [file join $results 6_final.spef] "routed SPEF"]
+foreach corner $corners {
+    read_spef -corner $corner $spef
+}
+
+# data inputs into the latches, latches to the outputs, and inputs through to the outputs
+set latch_data [all_registers -level_sensitive -data_pins]
+set latch_clocks [all_registers -level_sensitive -clock_pins]
+if {![llength $latch_data]} {
+    error "timing: the routed netlist holds no latch"
+}
+group_path -name to_latch -from [all_inputs -no_clocks] -to $latch_data
+group_path -name from_latch -from $latch_clocks -to [all_outputs]
+group_path -name through -from [all_inputs -no_clocks] -to [all_outputs]
+
+proc picoseconds {seconds} {
+    return [format %.2f [expr {$seconds * 1e12}]]
+}
+
+set worst [dict create]
+set rule "====== ============ ============ ============ ======================"
+puts $rule
+puts [format "%-6s %-12s %-12s %-12s %s" Corner "Path group" "Setup (ps)" "Hold (ps)" "Worst endpoint, setup"]
+puts $rule
+foreach corner $corners {
+    foreach group $groups {
+        set slacks {}
+        set endpoint ""
+        foreach delay {max min} {
+            set ends [find_timing_paths -path_delay $delay -corner $corner -path_group $group -group_path_count 1]
+            if {![llength $ends]} {
+                error "timing: path group $group has no [expr {$delay eq "max" ? "setup" : "hold"}] path at corner $corner"
+            }
+            set end [lindex $ends 0]
+            set slack [$end slack]
+            lappend slacks $slack
+            if {$delay eq "max"} {
+                set endpoint [get_full_name [$end pin]]
+            }
+            set key "$corner $delay"
+            if {![dict exists $worst $key] || $slack < [dict get $worst $key]} {
+                dict set worst $key $slack
+            }
+        }
+        puts [format "%-6s %-12s %-12s %-12s %s" $corner $group [picoseconds [lindex $slacks 0]] \
+            [picoseconds [lindex $slacks 1]] $endpoint]
+    }
+}
+puts $rule
+foreach corner $corners {
+    puts "$corner: worst setup slack [picoseconds [dict get $worst "$corner max"]] ps,\
+        worst hold slack [picoseconds [dict get $worst "$corner min"]] ps"
+}
