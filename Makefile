@@ -1,8 +1,8 @@
 TCLSH ?= tclsh
 
-.PHONY: all cells lib block views lvs-klayout rule-study resistor-study test signoff datasheet corners-ext
+.PHONY: all cells lib block block-vbias block-timing views lvs-klayout rule-study resistor-study test signoff datasheet corners-ext
 
-all: cells lib block
+all: cells lib block block-vbias block-timing
 
 # the benches read the bias cell's netlist from signoff extract
 cells:
@@ -16,12 +16,27 @@ lib: cells
 	mkdir -p build/verilog
 	$(TCLSH) char/verilog.tcl build/lib/goskein_tt.lib build/verilog
 
-# OpenROAD-flow-scripts on block/ with the platform copy in block/platform, one run folder
+# OpenROAD-flow-scripts on block/ with the platform copy in block/platform, one run folder,
+# after yosys has read the netlist
 block: lib
+	$(TCLSH) block/read_netlist.tcl block/block.v build/lib/goskein_tt.lib
 	rm -rf build/block/objects build/block/results build/block/logs build/block/reports
 	mkdir -p build/block
 	$(TCLSH) block/platform/tech_lef.tcl $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef build/block/sg13g2_tech.lef
 	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block GOSKEIN=$(CURDIR)
+
+# the drop on VBIAS from the bias cell to each tail of the routed block, from the cells' joins
+# and the base currents simulated at hbt_wcs, res_bcs, 3.15 V and 125 C; fails over 3 mV
+BLOCK_RESULTS = build/block/results/ihp-sg13g2/gsk_block/base
+block-vbias:
+	$(TCLSH) block/vbias.tcl joins build/block/vbias/joins.txt
+	$(TCLSH) block/base_current.tcl build/block/vbias/base_current.txt
+	$(TCLSH) block/vbias.tcl drop $(BLOCK_RESULTS)/6_final.def build/block/vbias/joins.txt \
+		build/block/vbias/base_current.txt "make block-vbias on the tree of commit $(shell git rev-parse --short HEAD)"
+
+# worst setup and hold slack of the routed block at the tt and ss Liberty, by path group
+block-timing:
+	sta -no_init -no_splash -exit block/timing.tcl
 
 # copy the views just built over the committed ones, after a change to a generator or a parameter set
 views: all

@@ -1,0 +1,35 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO gsk_bias_1
+    CLASS CORE ;
+    ORIGIN 0 0 ;
+    SIZE 10.000 BY 25.200 ;
+    SYMMETRY X ;
+    PIN VBIAS
+        DIRECTION OUTPUT ;
+        USE SIGNAL ;
+        PORT
+        LAYER Metal3 ;
+        RECT 0.000 2.730 10.000 3.150 ;
+        END
+    END VBIAS
+END gsk_bias_1
+
+MACRO tail_cell
+    CLASS CORE ;
+    ORIGIN 0 0 ;
+    SIZE 10.000 BY 25.200 ;
+    SYMMETRY X ;
+    PIN VBIAS
+        DIRECTION INPUT ;
+        USE SIGNAL ;
+        PORT
+        LAYER Metal3 ;
+        RECT 0.000 2.730 10.000 3.150 ;
+        END
+    END VBIAS
+END tail_cell
+
+END LIBRARY
