@@ -12,8 +12,10 @@ The project needs the kit ihp-sg13g2 under `PDK_ROOT`, Magic 8.3, xschem 3.4, KL
 
 | command | what it does |
 |---|---|
-| `make` | builds every drawn cell into `build/` (kit devices, layout, LEF, schematic, symbol and netlist), characterises it into Liberty at each corner, writes its Verilog and routes the block |
+| `make` | builds every drawn cell into `build/` (kit devices, layout, LEF, schematic, symbol and netlist), characterises it into Liberty at each corner, writes its Verilog, routes the block and checks its VBIAS drop and timing |
 | `make block` | places and routes the block of `block/` with OpenROAD-flow-scripts |
+| `make block-vbias` | computes the drop on VBIAS from the bias cell to each tail of the routed block, with base currents from ngspice, and fails over 3 mV |
+| `make block-timing` | reports the routed block's worst setup and hold slack at the tt and ss Liberty |
 | `make test` | runs the project's tests, some of them on what `make` built, and ends with a line 'N passed, N failed' |
 | `make lvs-klayout` | runs the kit's KLayout LVS on each built cell against its xschem netlist |
 | `make corners-ext` | runs the benches at 150 C, at the best-case corner and at 3.15 V, and writes `doc/corners_ext.rst`; not part of CI |
