@@ -8,7 +8,8 @@ structural netlist ``block/block.v`` with a copy of the ihp-sg13g2 platform in
 ``build/block/results/ihp-sg13g2/gsk_block/base``, where the sign-off's routed
 check reads them. The flow reads the cells' LEF and Liberty from ``build/lef``
 and ``build/lib`` and merges their layouts from ``build/gds``, so the block
-always stands on the cells of the same build.
+always stands on the cells of the same build. ``make block-vbias`` and
+``make block-timing`` check the routed result.
 
 Design
 ------
@@ -18,28 +19,77 @@ turn. A gsk_dlat_1 clocked by CK and CK_N holds the chain's output, a gsk_mux2_1
 chooses between the latch and the middle of the chain by SEL and SEL_N, and a
 gsk_xor2_1 combines the mux's output with IN into OUT and OUT_N. One gsk_bias_1
 drives VBIAS for their 13.5 mA of tails. The core holds four rows of 25.2 um on
-200 sites, 96.0 um by 100.8 um, and the cells fill 7197 um2 of it, 74 %.
+200 sites, 96.0 um by 100.8 um.
+
+============== ========= ==================================================
+Port           Direction Use
+============== ========= ==================================================
+IN, IN_N       input     the chain's input and the XOR's input B
+CK, CK_N       input     the latch's clock, transparent while CK is high
+SEL, SEL_N     input     the mux's select, the latch when low
+OUT, OUT_N     output    the XOR's output
+============== ========= ==================================================
+
+The netlist starts with ```default_nettype none``. OpenROAD's Verilog reader
+ignores that directive and takes an undeclared net for a wire, so ``make block``
+first reads the netlist with yosys against the typical Liberty
+(``block/read_netlist.tcl``). The read fails on an undeclared net, a net that
+nothing drives and a cell input left open.
 
 ================================ ======================================================
 Platform copy                    What it changes
 ================================ ======================================================
 technology LEF                   ``block/platform/tech_lef.tcl`` writes the kit's
-                                 file with TopMetal1 horizontal and TopMetal2 vertical
+                                 file with TopMetal1 horizontal and TopMetal2
+                                 vertical, and adds the VBIAS vias
 tracks                           Metal2 and Metal4 on the 0.48 um sites, half a site
                                  in, and Metal3 and Metal5 on 0.42 um from the rows
 PDN                              Metal1 and TopMetal1 followpins, 4 um TopMetal2
                                  straps at a pitch of 28.8 um for each supply
 VBIAS                            a non-default rule of 1.0 um on Metal2 to Metal5
+                                 with vias of eight cuts, on the net of the bias
+                                 cells' VBIAS pins
 cells                            every instance kept, no cell inserted or removed
 ================================ ======================================================
 
 The flow's buffer removal and resizing would treat the buffers as Liberty
 buffers, so the platform marks every instance untouchable and the library as
 unusable after it joins the supply pins. The library has no buffer to insert and
-the block has no clock, so the resizer's repair and clock tree synthesis stand
-down in ``block/platform/no_repair.tcl``. The Metal1 followpins form a grid of
-their own without vias, because each cell joins its Metal1 and TopMetal1 rails
-through its own stacks.
+the clock drives one latch from its port, so the resizer's repair and clock tree
+synthesis stand down in ``block/platform/no_repair.tcl``. The Metal1 followpins
+form a grid of their own without vias, because each cell joins its Metal1 and
+TopMetal1 rails through its own stacks.
+
+Timing
+------
+
+The SDC clocks CK at 100 ps, one bit at 10 Gb/s, the rate at which the PRBS7
+macro clocks its flip-flops. The data inputs arrive and the outputs are taken at
+the rising edge of CK, each input is driven by a gsk_buf_1 and each output
+drives 10 fF. CK_N has no arc in the Liberty and carries no constraint.
+``make block-timing`` runs OpenSTA (``block/timing.tcl``) on the routed
+netlist, its SDC and its SPEF at the tt and ss Liberty of ``build/lib``, with
+the clock propagated. It reports three path groups and fails when a Liberty
+file, the netlist, the SDC, the SPEF or a path of any group is missing.
+
+====== ============ ============ ============ ======================
+Corner Path group   Setup (ps)   Hold (ps)    Worst endpoint, setup
+====== ============ ============ ============ ======================
+tt     to_latch     0.00         89.51        latch0/D
+tt     from_latch   31.35        23.13        OUT_N
+tt     through      56.60        13.31        OUT_N
+ss     to_latch     -5.63        99.49        latch0/D
+ss     from_latch   21.58        29.55        OUT_N
+ss     through      47.33        16.56        OUT_N
+====== ============ ============ ============ ======================
+
+The figures come from ``make block-timing`` after ``make block`` on the tree
+of commit c6309b5. The group to_latch runs from the data inputs to the latch,
+from_latch from the latch to the outputs, and through from the inputs to the
+outputs. The chain of six buffers reaches the latch while it is open, so the
+latch borrows time and the setup slack of to_latch is zero at tt. At ss the
+chain takes more than the half period, the data reaches the latch 5.63 ps too
+late for its closing edge, and the block misses 10 GHz.
 
 Supply currents
 ---------------
@@ -49,6 +99,11 @@ that the generator sizes the cells' stacks for. A tail of gsk_buf_1 draws
 1.11 mA, gsk_buf_2 and the bias cell 2.22 mA each, and gsk_dlat_1 1.66 mA in its
 tail and 0.46 mA in each follower. Each stack's current is taken to flow along
 the TopMetal1 rail to the nearest strap of its supply.
+
+The rail table was worked by hand from the placement of ``make block`` on the
+tree of commit c142994. The block has been placed differently since SEL and
+SEL_N became ports, and the table has not been worked again for the new
+placement.
 
 ============ ======= ================================ ============ ===============
 Rail         Net     Cells on it                      Worst        Worst TopVia2
@@ -65,43 +120,88 @@ Rail         Net     Cells on it                      Worst        Worst TopVia2
 A TopMetal1 rail of 2.52 um carries 18.9 mA at 7.5 mA/um, so the worst segment
 uses a sixth of it, and even the whole 10.69 mA of the VCC rail at 100.8 um
 stays within it. Every crossing of a 4 um strap and a rail holds two TopVia2
-cuts, 10 mA at 5 mA a cut, and the worst crossing uses half of that. The Metal1 followpin lies in parallel with the TopMetal1 rail and takes
-about 10 % of a segment's current by the sheet resistances of the kit's Magic
-extraction rules, 110 and 18 mohm per square, which is 0.31 mA in the worst
-segment against 0.84 mA for 1.68 um of Metal1.
+cuts, 10 mA at 5 mA a cut, and the worst crossing uses half of that. The Metal1
+followpin lies in parallel with the TopMetal1 rail and takes about 10 % of a
+segment's current by the sheet resistances of the kit's Magic extraction rules,
+110 and 18 mohm per square, which is 0.31 mA in the worst segment against
+0.84 mA for 1.68 um of Metal1.
 
 VBIAS drop
 ----------
 
-The bias cell sits at the right end of the top row. The router carries VBIAS
-along that row's Metal3 rail to a Metal4 wire of 1.0 um at x = 53.04 um, which
-drops to the second row from the bottom. From there one Metal4 wire at
-x = 52.56 um reaches the lowest row and one at x = 26.16 um the third, each
-joined through single Via3 cuts. The base currents take a current gain of 100,
-half the value at ss and 125 C, so that each tail draws 1 % of its current,
-149.7 uA in all. Each piece carries the base current of all the tails beyond
-it, and the Metal3 rail of a row is taken to carry its whole row's base current
-over its whole length.
+VBIAS is routed as a signal net under the non-default rule vbias_wide, 1.0 um
+wide with 0.3 um spacing on Metal2 to Metal5. Every via of the net is a row of
+eight cuts at the cut layer's width and spacing from the kit's technology LEF,
+3.16 um by 0.29 um with its metals, so that it lands within a cell's 0.42 um
+VBIAS rail. ``block/platform/tech_lef.tcl`` adds these vias to the platform's
+technology LEF, and ``block/platform/vbias_rule.tcl`` assigns the rule to the
+net that the VBIAS pins of the gsk_bias_1 instances are on. It stops the flow
+when they are on no net or on several.
 
-=================================== ========== ========= ==========
-Piece, towards the third row        Resistance Current   Drop
-=================================== ========== ========= ==========
-top row, Metal3, 28.0 um            5.87 ohm   149.7 uA  0.88 mV
-Via3 into the wire down             2 ohm      122.0 uA  0.24 mV
-Metal4 down, 51.8 um                4.56 ohm   122.0 uA  0.56 mV
-Via3 into the second row            2 ohm      122.0 uA  0.24 mV
-second row, Metal3, 28.3 um         5.93 ohm   55.4 uA   0.33 mV
-two Via3 cuts and 5.9 um of Metal4  4.52 ohm   38.8 uA   0.18 mV
-third row, Metal3, 38.4 um          8.05 ohm   38.8 uA   0.31 mV
-total                                                    2.74 mV
-=================================== ========== ========= ==========
+``make block-vbias`` computes the drop (``block/vbias.tcl``). It reads the
+routed DEF and builds the resistive network of that net from the routed wires
+and vias and from each cell's Metal3 rail, the VBIAS pin of its LEF, placed and
+mirrored with the cell. Each cell joins its rail through the Via2 cuts on the
+rail and, in a tail cell, the Via1 cuts under them, counted in the cell's GDS.
+The bias cells' joins end in one node at 0 V. Each tail cell draws its base
+current at its join, and the network is solved by Gaussian elimination. The
+script fails when the worst drop exceeds the 3 mV of the VBIAS budget, when the
+DEF is missing or unreadable, when a cell with a VBIAS pin is on a net that no
+bias cell drives, and when a tail has no path to a bias cell.
 
-The path to the farthest tail of the lowest row drops 2.54 mV.
-The drop stays within the 3 mV of the VBIAS budget. A larger block needs wider
-VBIAS wires or a second bias cell nearer its far rows. The metals take 88 mohm per
-square from the kit's Magic extraction rules, and a Via3 cut 2 ohm from the
-platform's RC settings.
+================== ================ ===================================================
+Element            Resistance       Source
+================== ================ ===================================================
+Metal2 to Metal5   0.103 ohm/sq     RESISTANCE RPERSQ of each layer in the kit's
+                                    technology LEF
+Via1 to Via4       20 ohm a cut     RESISTANCE of each cut layer in the same file
+a via of n cuts    20 ohm / n       the cuts counted in the via's definition in the
+                                    platform's technology LEF or the DEF
+wire               0.103 ohm/sq     the wire's width from the rule of the DEF, or the
+                                    layer's default width for a tapered end
+rail               0.103 ohm/sq     Metal3 of 0.42 um, the VBIAS pin of the cell's LEF
+join               20 ohm / n each  the Via2 and Via1 cuts of each cell's GDS
+================== ================ ===================================================
 
-The figures come from the DEF of ``make block`` on the tree that holds this
-page. A change of placement moves them, and the routed block of a later cell
-needs the calculation again.
+The kit's technology LEF is the one of the ihp-sg13g2 platform of
+OpenROAD-flow-scripts. Its two-cut vias state 20 ohm for the whole via, and
+the script takes the cut layer's 20 ohm for each cut instead. The platform's
+RC settings in ``block/platform/setRC.tcl`` give 2 ohm a cut and serve only the
+flow's parasitic estimates.
+
+The base currents come from ngspice on the netlists of ``signoff extract``, one
+run for each cell type with one gsk_bias_1 driving the cell, at hbt_wcs,
+res_bcs, 3.15 V and 125 C, where the current gain is lowest and the tail
+current highest (``block/base_current.tcl``). The current gain is the tail's
+emitter current, read in its emitter resistor, over the base current, less one.
+
+============ ============ ============
+Cell         Base current Current gain
+============ ============ ============
+gsk_buf_1    6.33 uA      188.6
+gsk_buf_2    12.72 uA     187.5
+gsk_dlat_1   9.90 uA      165.1
+gsk_mux2_1   9.90 uA      165.1
+gsk_xor2_1   9.90 uA      165.1
+============ ============ ============
+
+========== ============ ============ ==========
+Instance   Cell         Base current Drop
+========== ============ ============ ==========
+stage3     gsk_buf_2    12.72 uA     1.761 mV
+mux0       gsk_mux2_1   9.90 uA      1.583 mV
+stage2     gsk_buf_1    6.33 uA      1.537 mV
+latch0     gsk_dlat_1   9.90 uA      1.392 mV
+stage4     gsk_buf_1    6.33 uA      1.292 mV
+xor0       gsk_xor2_1   9.90 uA      1.239 mV
+stage0     gsk_buf_1    6.33 uA      1.032 mV
+stage1     gsk_buf_2    12.72 uA     0.711 mV
+stage5     gsk_buf_2    12.72 uA     0.682 mV
+========== ============ ============ ==========
+
+Both tables come from ``make block-vbias`` after ``make block`` on the tree of
+commit c6309b5. The largest drop, 1.761 mV to stage3 in the lowest row, leaves
+1.24 mV of the 3 mV budget. The same script on the DEF of ``make block`` on the
+tree of commit c142994, where each via of the net had one cut, gives 5.583 mV.
+A larger block needs the drop computed again, and wider VBIAS wires or a second
+bias cell nearer its far rows where the drop approaches the budget.
