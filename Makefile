@@ -27,11 +27,11 @@ block: lib
 
 # the drop on VBIAS from the bias cell to each tail of the routed block, from the cells' joins
 # and the base currents simulated at hbt_wcs, res_bcs, 3.15 V and 125 C; fails over 3 mV
-BLOCK_RESULTS = build/block/results/ihp-sg13g2/gsk_block/base
+ROUTED = build/block/results/ihp-sg13g2/gsk_block/base
 block-vbias:
 	$(TCLSH) block/vbias.tcl joins build/block/vbias/joins.txt
 	$(TCLSH) block/base_current.tcl build/block/vbias/base_current.txt
-	$(TCLSH) block/vbias.tcl drop $(BLOCK_RESULTS)/6_final.def build/block/vbias/joins.txt \
+	$(TCLSH) block/vbias.tcl drop $(ROUTED)/6_final.def build/block/vbias/joins.txt \
 		build/block/vbias/base_current.txt "make block-vbias on the tree of commit $(shell git rev-parse --short HEAD)"
 
 # worst setup and hold slack of the routed block at the tt and ss Liberty, by path group
