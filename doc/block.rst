@@ -30,9 +30,9 @@ SEL, SEL_N     input     the mux's select, the latch when low
 OUT, OUT_N     output    the XOR's output
 ============== ========= ==================================================
 
-The netlist starts with ```default_nettype none``. OpenROAD's Verilog reader
-ignores that directive and takes an undeclared net for a wire, so ``make block``
-first reads the netlist with yosys against the typical Liberty
+The netlist starts with the directive ``default_nettype none``. OpenROAD's
+Verilog reader ignores it and takes an undeclared net for a wire, so
+``make block`` first reads the netlist with yosys against the typical Liberty
 (``block/read_netlist.tcl``). The read fails on an undeclared net, a net that
 nothing drives and a cell input left open.
 
