@@ -748,8 +748,8 @@ proc vbias::along {conductor x y} {
 
 # The network of the net that the bias cells' VBIAS pins are on: routed wires and vias,
 # each cell's rail from its LEF, and each cell's join from the joins table. The bias cells'
-# joins end in the node source. Returns the net, the tails as {instance cell node}, the count
-# of patches left out and the bias cells.
+# joins end in the node source. Returns the net, the tails as {instance cell node} and the
+# count of patches left out.
 proc vbias::network {def tech vias macros joins} {
     variable bias_cell
     set scale [dict get $def scale]
@@ -941,7 +941,7 @@ proc vbias::network {def tech vias macros joins} {
         }
         incr index
     }
-    return [dict create net $net tails $tails patches $patches biases $biases]
+    return [dict create net $net tails $tails patches $patches]
 }
 
 # node voltages of the network with source at 0 V and each node's injected current;
