@@ -7,40 +7,38 @@ namespace eval bias {
     variable band 0.02
 }
 
-# dummy tails with a sense source in each emitter, so that every tail current is seen
+# dummy tails alone, with a sense source in each emitter, so that every tail current is seen.
+# VCC feeds the bias cell alone, since the dummies' collectors hang from their own source.
 proc bias::deck {supply} {
-    variable ::bench::fanout_ma
-    set lines [list "gsk_bias_1 with $fanout_ma dummy tails" {*}[bench::includes] $supply "VEE vee 0 0" \
-        "VREF vcc xvcc 0" "XBIAS xvcc vee vbias gsk_bias_1" \
-        "BDUMMY dummy_c 0 V=max(V(vcc)-1.75,0)"]
-    for {set index 1} {$index <= $fanout_ma} {incr index} {
-        lappend lines "XQDUMMY$index dummy_c vbias dummy_e$index vee npn13G2 Nx=1" \
-            "VSENSE$index dummy_e$index dummy_r$index 0" \
-            "XRDUMMY$index dummy_r$index vee vee rppd w=3e-6 l=2.85e-6"
-    }
-    return $lines
+    set lines [list "gsk_bias_1 with its full fan-out of dummy tails" {*}[bench::includes] $supply "VEE vee 0 0"]
+    return [concat $lines [fanout::fixture [lrange $lines 1 end] 1]]
+}
+
+proc bias::tails {lines} {
+    return [llength [lsearch -all -regexp $lines {^VSENSE\d+ }]]
 }
 
 proc bias::dc {folder} {
     set cells [bench::subcircuits [bench::read_file [bench::env NETLIST] netlist]]
     set lines [deck "VCC vcc 0 {vdd}"]
+    set count [tails $lines]
     lappend lines ".control" "op" "print all" ".endc"
     set values [bench::values [bench::ngspice $folder bias $lines]]
-    foreach name {vref#branch vbias} {
+    foreach name {vcc#branch vbias} {
         if {![dict exists $values $name]} {
             error "bench: ngspice gave no value for $name"
         }
     }
-    lassign [bench::vce_max $cells gsk_bias_1 {xbias {xvcc vee vbias}} $values] vce device
+    lassign [bench::vce_max $cells gsk_bias_1 {xbias {vcc vee vbias}} $values] vce device
     puts "* largest VCE on $device"
     bench::figure vce_max_v $vce
-    lassign [bench::vce_min $cells gsk_bias_1 {xbias {xvcc vee vbias}} $values] vce device
+    lassign [bench::vce_min $cells gsk_bias_1 {xbias {vcc vee vbias}} $values] vce device
     puts "* least VCE on $device"
     bench::figure vce_min_v $vce
-    bench::figure iref_ma [expr {[dict get $values vref#branch] * 1000.0}]
+    bench::figure iref_ma [expr {-[dict get $values vcc#branch] * 1000.0}]
     bench::figure vbias_v [dict get $values vbias]
     set finals {}
-    for {set index 1} {$index <= $::bench::fanout_ma} {incr index} {
+    for {set index 1} {$index <= $count} {incr index} {
         if {![dict exists $values vsense$index#branch]} {
             error "bench: ngspice gave no current for tail $index"
         }
@@ -80,10 +78,10 @@ proc bias::settle {rows finals band} {
 proc bias::transient {folder finals} {
     variable stop_ns
     variable band
-    variable ::bench::fanout_ma
     set lines [deck "VCC vcc 0 PWL(0 0 1n {vdd})"]
+    set count [tails $lines]
     set probes {}
-    for {set index 1} {$index <= $fanout_ma} {incr index} {
+    for {set index 1} {$index <= $count} {incr index} {
         lappend probes "i(vsense$index)"
     }
     lappend lines ".control" "tran 5p ${stop_ns}n" "wrdata tails.txt [join $probes]" ".endc"
@@ -93,7 +91,7 @@ proc bias::transient {folder finals} {
     foreach line [split [read $handle] \n] {
         set words [regexp -all -inline {\S+} $line]
         if {![llength $words]} continue
-        if {[llength $words] != 2 * $fanout_ma} {
+        if {[llength $words] != 2 * $count} {
             close $handle
             error "bench: tails.txt has a line of [llength $words] columns"
         }

@@ -2,7 +2,7 @@
 
 source [file join [file dirname [info script]] lib.tcl]
 
-proc buf_dc {cell tail_ma} {
+proc buf_dc {cell} {
     set folder [bench::env DIR]
     set vdd [bench::env VDD]
     set cells [bench::subcircuits [bench::read_file [bench::env NETLIST] netlist]]
@@ -12,7 +12,7 @@ proc buf_dc {cell tail_ma} {
 
     # two copies, one in each input state, each loaded by a buffer input
     set lines [list "$cell at DC in both input states, bias cell at full fan-out" {*}[bench::includes] \
-        "VCC vcc 0 {vdd}" "VEE vee 0 0" {*}[bench::fixture [expr {4 * $tail_ma}]]]
+        "VCC vcc 0 {vdd}" "VEE vee 0 0"]
     set instances {}
     foreach state {1 0} {
         if {$state} {
@@ -26,7 +26,7 @@ proc buf_dc {cell tail_ma} {
             "XLOAD$state y$state yn$state ly$state lyn$state vbias vcc vee $cell"
         lappend instances xdut$state $pins
     }
-    lappend lines ".control" "op" "print all" ".endc"
+    lappend lines {*}[fanout::fixture [lrange $lines 1 end]] ".control" "op" "print all" ".endc"
     set values [bench::values [bench::ngspice $folder buf $lines]]
 
     foreach name {y1 y0 yn1 yn0 vcc1#branch vee1#branch vcc0#branch vee0#branch} {
@@ -48,9 +48,10 @@ proc buf_dc {cell tail_ma} {
     }
 }
 
-# tclsh bench/buf.tcl CELL TAIL_MA
-lassign $argv cell tail_ma
-if {[catch {buf_dc $cell $tail_ma} message]} {
+# tclsh bench/buf.tcl CELL ?TAIL_MA?; the fixture takes the tails from the parameter sets,
+# and TAIL_MA is not read
+lassign $argv cell
+if {[catch {buf_dc $cell} message]} {
     puts stderr $message
     exit 1
 }

@@ -6,7 +6,6 @@ namespace eval speed {
     variable pins {a an y yn vbias vcc vee}
     variable held {}
     variable loads {gsk_bias_1 gsk_buf_1}
-    variable load_ma 1.0
     variable low_ghz 5.0
     variable high_ghz 200.0
     variable steps 8
@@ -14,18 +13,17 @@ namespace eval speed {
 }
 
 # the cell with a gsk_buf_1 input as its load, and the bias cell with dummy tails for the
-# rest of 16 mA; the input waveform comes as source lines, and pins and held name the other
-# inputs of a cell that is no buffer
-proc speed::deck {cell tail_ma sources} {
+# rest of its fan-out; the input waveform comes as source lines, and pins and held name the
+# other inputs of a cell that is no buffer
+proc speed::deck {cell sources} {
     variable pins
     variable held
     variable loads
-    variable load_ma
-    return [list "$cell driven by ideal level-1 ramps, bias cell at full fan-out" {*}[bench::includes $loads] \
-        "VCC vcc 0 {vdd}" "VEE vee 0 0" {*}[bench::fixture [expr {$tail_ma + $load_ma}]] \
-        {*}$sources {*}$held \
+    set lines [list "$cell driven by ideal level-1 ramps, bias cell at full fan-out" {*}[bench::includes $loads] \
+        "VCC vcc 0 {vdd}" "VEE vee 0 0" {*}$sources {*}$held \
         "XDUT [join $pins] $cell" \
         "XLOAD y yn ly lyn vbias vcc vee gsk_buf_1"]
+    return [concat $lines [fanout::fixture [lrange $lines 1 end]]]
 }
 
 proc speed::pulse {name node first second period edge} {
@@ -34,12 +32,12 @@ proc speed::pulse {name node first second period edge} {
 }
 
 # swing of Y with the input held in each state
-proc speed::dc_swing {cell tail_ma folder} {
+proc speed::dc_swing {cell folder} {
     set levels {}
     set vdd [bench::env VDD]
     set low [expr {$vdd - 0.3}]
     foreach {state a an} [list high $vdd $low low $low $vdd] {
-        set lines [deck $cell $tail_ma [list "VA a 0 $a" "VAN an 0 $an"]]
+        set lines [deck $cell [list "VA a 0 $a" "VAN an 0 $an"]]
         lappend lines ".control" "op" "print v(y)" ".endc"
         set values [bench::values [bench::ngspice $folder dc_$state $lines]]
         if {![dict exists $values v(y)]} {
@@ -51,7 +49,7 @@ proc speed::dc_swing {cell tail_ma folder} {
 }
 
 # the output's peak-to-peak swing over the last two of the cycles at f GHz
-proc speed::swing_at {cell tail_ma folder ghz} {
+proc speed::swing_at {cell folder ghz} {
     variable cycles
     set period [expr {1000.0 / $ghz}]
     set edge [expr {0.2 * $period}]
@@ -60,7 +58,7 @@ proc speed::swing_at {cell tail_ma folder ghz} {
         [pulse VAN an $vdd [expr {$vdd - 0.3}] $period $edge]]
     set stop [expr {$cycles * $period}]
     set from [expr {($cycles - 2) * $period}]
-    set lines [deck $cell $tail_ma $sources]
+    set lines [deck $cell $sources]
     lappend lines ".control" "tran [expr {$period / 200.0}]p ${stop}p" \
         "meas tran top max v(y) from=${from}p to=${stop}p" \
         "meas tran bottom min v(y) from=${from}p to=${stop}p" \
@@ -95,19 +93,19 @@ proc speed::bisect {passes low high steps} {
 }
 
 # 80 % of the DC swing and at least 240 mV
-proc speed::passes {cell tail_ma folder dc ghz} {
+proc speed::passes {cell folder dc ghz} {
     set floor [expr {max(0.8 * $dc, 0.240)}]
-    return [expr {[swing_at $cell $tail_ma $folder $ghz] >= $floor}]
+    return [expr {[swing_at $cell $folder $ghz] >= $floor}]
 }
 
 # input crossing to output crossing, both edges, at 5 GHz with 10 ps ramps
-proc speed::delays {cell tail_ma folder} {
+proc speed::delays {cell folder} {
     set period 200.0
     set edge 10.0
     set vdd [bench::env VDD]
     set sources [list [pulse VA a [expr {$vdd - 0.3}] $vdd $period $edge] \
         [pulse VAN an $vdd [expr {$vdd - 0.3}] $period $edge]]
-    set lines [deck $cell $tail_ma $sources]
+    set lines [deck $cell $sources]
     lappend lines ".control" "tran 0.1p [expr {3 * $period}]p" \
         "meas tran in_rise when v(a)=v(an) rise=2" \
         "meas tran out_rise when v(y)=v(yn) rise=2" \
@@ -124,23 +122,24 @@ proc speed::delays {cell tail_ma folder} {
         [expr {([dict get $values out_fall] - [dict get $values in_fall]) * 1e12}]]
 }
 
-proc speed::run {cell tail_ma} {
+proc speed::run {cell} {
     variable low_ghz
     variable high_ghz
     variable steps
     set folder [bench::env DIR]
-    foreach delay [delays $cell $tail_ma $folder] {
+    foreach delay [delays $cell $folder] {
         bench::figure delay_ps $delay
     }
-    set dc [dc_swing $cell $tail_ma $folder]
+    set dc [dc_swing $cell $folder]
     puts [format "* DC swing %.1f mV" [expr {$dc * 1000.0}]]
-    bench::figure toggle_ghz [bisect [list passes $cell $tail_ma $folder $dc] $low_ghz $high_ghz $steps]
+    bench::figure toggle_ghz [bisect [list passes $cell $folder $dc] $low_ghz $high_ghz $steps]
 }
 
-# tclsh bench/buf_speed.tcl CELL TAIL_MA
+# tclsh bench/buf_speed.tcl CELL ?TAIL_MA?; the fixture takes the tails from the parameter
+# sets, and TAIL_MA is not read
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    lassign $argv cell tail_ma
-    if {[catch {speed::run $cell $tail_ma} message]} {
+    lassign $argv cell
+    if {[catch {speed::run $cell} message]} {
         puts stderr $message
         exit 1
     }

@@ -12,7 +12,7 @@ proc gate_function {kind} {
 }
 
 # every input state in its own deck, so that one cell and its load sit on the bias cell
-proc gate_dc {cell tail_ma kind} {
+proc gate_dc {cell kind} {
     set folder [bench::env DIR]
     set vdd [bench::env VDD]
     set low [expr {$vdd - 0.3}]
@@ -26,7 +26,7 @@ proc gate_dc {cell tail_ma kind} {
     set powers {}
     for {set state 0} {$state < (1 << [llength $pairs])} {incr state} {
         set lines [list "$cell in state $state, bias cell at full fan-out" {*}[bench::includes {gsk_bias_1 gsk_buf_1}] \
-            "VCC vcc 0 {vdd}" "VEE vee 0 0" {*}[bench::fixture [expr {$tail_ma + 1.0}]]]
+            "VCC vcc 0 {vdd}" "VEE vee 0 0"]
         set index 0
         foreach pair $pairs {
             set bit [expr {($state >> $index) & 1}]
@@ -39,7 +39,8 @@ proc gate_dc {cell tail_ma kind} {
         set map [dict create VBIAS vbias VCC vccdut VEE veedut Y y Y_N yn]
         set pins [lmap pin [dict get $gate pins] {expr {[dict exists $map $pin] ? [dict get $map $pin] : [string tolower $pin]}}]
         lappend lines "VCCDUT vccdut vcc 0" "VEEDUT veedut vee 0" "XDUT [join $pins] $cell" \
-            "XLOAD y yn ly lyn vbias vcc vee gsk_buf_1" ".control" "op" "print all" ".endc"
+            "XLOAD y yn ly lyn vbias vcc vee gsk_buf_1"
+        lappend lines {*}[fanout::fixture [lrange $lines 1 end]] ".control" "op" "print all" ".endc"
         set values [bench::values [bench::ngspice $folder state$state $lines]]
         foreach name {y yn vccdut#branch} {
             if {![dict exists $values $name]} {
@@ -79,10 +80,11 @@ proc gate_dc {cell tail_ma kind} {
     bench::figure power_mw [tcl::mathfunc::max {*}$powers]
 }
 
-# tclsh bench/cml2.tcl CELL TAIL_MA mux|xor
+# tclsh bench/cml2.tcl CELL TAIL_MA mux|xor; the fixture takes the tails from the parameter
+# sets, and TAIL_MA is not read
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    lassign $argv cell tail_ma kind
-    if {[catch {gate_dc $cell $tail_ma $kind} message]} {
+    lassign [lmap index {0 2} {lindex $argv $index}] cell kind
+    if {[catch {gate_dc $cell $kind} message]} {
         puts stderr $message
         exit 1
     }

@@ -44,11 +44,11 @@ proc gate_setup {kind input held} {
 }
 
 # both edges of one arc at 5 GHz with 10 ps ramps, between differential crossings
-proc gate_delays {cell tail_ma folder name} {
+proc gate_delays {cell folder name} {
     set vdd [bench::env VDD]
     set sources [list [speed::pulse VA a [expr {$vdd - 0.3}] $vdd 200.0 10.0] \
         [speed::pulse VAN an $vdd [expr {$vdd - 0.3}] 200.0 10.0]]
-    set lines [speed::deck $cell $tail_ma $sources]
+    set lines [speed::deck $cell $sources]
     lappend lines "BIN in_difference 0 V=V(a)-V(an)" "BOUT out_difference 0 V=V(y)-V(yn)" \
         ".control" "tran 0.1p 600p" \
         "meas tran in_first when v(in_difference)=0 cross=2" \
@@ -73,7 +73,7 @@ proc gate_delays {cell tail_ma folder name} {
     return $delays
 }
 
-proc gate_speed {cell tail_ma kind} {
+proc gate_speed {cell kind} {
     set folder [bench::env DIR]
     set speed::loads {gsk_bias_1 gsk_buf_1}
     set index 0
@@ -81,22 +81,23 @@ proc gate_speed {cell tail_ma kind} {
     foreach {input held} [gate_arcs $kind] {
         set name "${input}_[incr index]"
         gate_setup $kind $input $held
-        foreach delay [gate_delays $cell $tail_ma $folder $name] {
+        foreach delay [gate_delays $cell $folder $name] {
             bench::figure delay_ps $delay
         }
         # one toggle search for each input, in the first side state that passes it
         if {$input in $searched} continue
         lappend searched $input
-        set dc [expr {abs([speed::dc_swing $cell $tail_ma $folder])}]
+        set dc [expr {abs([speed::dc_swing $cell $folder])}]
         puts [format "* %s: DC swing %.1f mV" $name [expr {$dc * 1000.0}]]
-        bench::figure toggle_ghz [speed::bisect [list speed::passes $cell $tail_ma $folder $dc] \
+        bench::figure toggle_ghz [speed::bisect [list speed::passes $cell $folder $dc] \
             $speed::low_ghz $speed::high_ghz $speed::steps]
     }
 }
 
-# tclsh bench/cml2_speed.tcl CELL TAIL_MA mux|xor
-lassign $argv cell tail_ma kind
-if {[catch {gate_speed $cell $tail_ma $kind} message]} {
+# tclsh bench/cml2_speed.tcl CELL TAIL_MA mux|xor; the fixture takes the tails from the
+# parameter sets, and TAIL_MA is not read
+lassign [lmap index {0 2} {lindex $argv $index}] cell kind
+if {[catch {gate_speed $cell $kind} message]} {
     puts stderr $message
     exit 1
 }

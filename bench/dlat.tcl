@@ -19,13 +19,12 @@ proc dlat_copy {cell state clock data vdd} {
 
 # Tracking copies come from an operating point. A holding copy is bistable, so it starts
 # from its state through .ic and settles in a 3 ns transient, whose last point is read.
-proc dlat_dc {cell tail_ma} {
+proc dlat_dc {cell} {
     set folder [bench::env DIR]
     set vdd [bench::env VDD]
     set low [expr {$vdd - 0.3}]
     set cells [bench::subcircuits [bench::read_file [bench::env NETLIST] netlist]]
-    set common [list {*}[bench::includes {gsk_bias_1 gsk_buf_1}] \
-        "VCC vcc 0 {vdd}" "VEE vee 0 0" {*}[bench::fixture [expr {4 * $tail_ma}]]]
+    set common [list {*}[bench::includes {gsk_bias_1 gsk_buf_1}] "VCC vcc 0 {vdd}" "VEE vee 0 0"]
 
     set lines [list "$cell tracking, bias cell at full fan-out" {*}$common]
     set instances {}
@@ -34,7 +33,7 @@ proc dlat_dc {cell tail_ma} {
         lappend lines {*}$copy
         lappend instances {*}$instance
     }
-    lappend lines ".control" "op" "print all" ".endc"
+    lappend lines {*}[fanout::fixture [lrange $lines 1 end]] ".control" "op" "print all" ".endc"
     set tracking [bench::values [bench::ngspice $folder dlat_track $lines]]
 
     set lines [list "$cell holding, bias cell at full fan-out" {*}$common]
@@ -45,7 +44,7 @@ proc dlat_dc {cell tail_ma} {
         lappend held {*}$instance
     }
     set nodes [concat [bench::vce_nodes $cells $cell $held] {qhold1 qhold0 qnhold1 qnhold0}]
-    lappend lines ".control" "tran 10p 3n" "let last = length(time) - 1" {*}[bench::last_prints $nodes] ".endc"
+    lappend lines {*}[fanout::fixture [lrange $lines 1 end]] ".control" "tran 10p 3n" "let last = length(time) - 1" {*}[bench::last_prints $nodes] ".endc"
     set holding [bench::last_values [bench::ngspice $folder dlat_hold $lines]]
 
     foreach {values names} [list $tracking {qtrack1 qtrack0 qntrack1 qntrack0} $holding {qhold1 qhold0 qnhold1 qnhold0}] {
@@ -81,9 +80,10 @@ proc dlat_dc {cell tail_ma} {
     bench::figure power_mw [expr {-[dict get $tracking vcctrack1#branch] * $vdd * 1000.0}]
 }
 
-# tclsh bench/dlat.tcl CELL TAIL_MA
-lassign $argv cell tail_ma
-if {[catch {dlat_dc $cell $tail_ma} message]} {
+# tclsh bench/dlat.tcl CELL ?TAIL_MA?; the fixture takes the tails from the parameter sets,
+# and TAIL_MA is not read
+lassign $argv cell
+if {[catch {dlat_dc $cell} message]} {
     puts stderr $message
     exit 1
 }

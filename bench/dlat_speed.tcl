@@ -28,7 +28,7 @@ proc dlat_pwl {name node low high steps} {
 
 # CK rises into a held 0 with D high, into a held 1 with D low, then D rises and falls
 # while CK stays high
-proc dlat_delays {cell tail_ma folder} {
+proc dlat_delays {cell folder} {
     set vdd [bench::env VDD]
     set low [expr {$vdd - 0.3}]
     set clock {{0 1} {100 0} {300 1} {500 0} {700 1}}
@@ -38,7 +38,7 @@ proc dlat_delays {cell tail_ma folder} {
     set speed::held {}
     set sources [list [dlat_pwl VA a $low $vdd $data] [dlat_pwl VAN an $low $vdd $data_n] \
         [dlat_pwl VCK ck $low $vdd $clock] [dlat_pwl VCKN ckn $low $vdd $clock_n]]
-    set lines [speed::deck $cell $tail_ma $sources]
+    set lines [speed::deck $cell $sources]
     lappend lines "BCLOCK clock_difference 0 V=V(ck)-V(ckn)" "BDATA data_difference 0 V=V(a)-V(an)" \
         "BOUT out_difference 0 V=V(y)-V(yn)" \
         ".control" "tran 0.1p 1300p" \
@@ -68,21 +68,22 @@ proc dlat_delays {cell tail_ma folder} {
     return $delays
 }
 
-proc dlat_speed {cell tail_ma} {
+proc dlat_speed {cell} {
     set folder [bench::env DIR]
-    foreach delay [dlat_delays $cell $tail_ma $folder] {
+    foreach delay [dlat_delays $cell $folder] {
         bench::figure delay_ps $delay
     }
     dlat_transparent [bench::env VDD]
-    set dc [speed::dc_swing $cell $tail_ma $folder]
+    set dc [speed::dc_swing $cell $folder]
     puts [format "* DC swing %.1f mV" [expr {$dc * 1000.0}]]
-    bench::figure toggle_ghz [speed::bisect [list speed::passes $cell $tail_ma $folder $dc] \
+    bench::figure toggle_ghz [speed::bisect [list speed::passes $cell $folder $dc] \
         $speed::low_ghz $speed::high_ghz $speed::steps]
 }
 
-# tclsh bench/dlat_speed.tcl CELL TAIL_MA
-lassign $argv cell tail_ma
-if {[catch {dlat_speed $cell $tail_ma} message]} {
+# tclsh bench/dlat_speed.tcl CELL ?TAIL_MA?; the fixture takes the tails from the parameter
+# sets, and TAIL_MA is not read
+lassign $argv cell
+if {[catch {dlat_speed $cell} message]} {
     puts stderr $message
     exit 1
 }

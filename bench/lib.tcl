@@ -1,8 +1,9 @@
 # shared by the benches: the sign-off's run environment, decks, ngspice and the netlist scan
 
+source [file join [file dirname [file normalize [info script]]] fanout.tcl]
+
 namespace eval bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable fanout_ma 16
 }
 
 proc bench::env {name} {
@@ -136,21 +137,6 @@ proc bench::biases {cells cell instance pins voltages} {
     return $found
 }
 
-# the bias cell and dummy tails up to the full fan-out, less the tails the bench brings
-proc bench::fixture {own_ma} {
-    variable fanout_ma
-    set count [expr {int(floor($fanout_ma - $own_ma + 1e-9))}]
-    set lines [list "XBIAS vcc vee vbias gsk_bias_1" \
-        "* dummy tails with their collectors near VCC - 1.75 V, as the cells' tails sit;" \
-        "* the collector never goes below VEE, which would heat the tails at power-up" \
-        "BDUMMY dummy_c 0 V=max(V(vcc)-1.75,0)"]
-    for {set index 1} {$index <= $count} {incr index} {
-        lappend lines "XQDUMMY$index dummy_c vbias dummy_e$index vee npn13G2 Nx=1"
-        lappend lines "XRDUMMY$index dummy_e$index vee vee rppd w=3e-6 l=2.85e-6"
-    }
-    return $lines
-}
-
 # netlists: the sign-off's netlist of the cell under test, and the others from signoff extract
 proc bench::includes {{others gsk_bias_1}} {
     variable root
@@ -200,8 +186,10 @@ proc bench::tail_current {cells cell instance values} {
     return $total
 }
 
-# run one deck in its own folder with one thread; returns the ngspice output
+# run one deck in its own folder with one thread, once its bias cell is found at the full
+# fan-out; returns the ngspice output
 proc bench::ngspice {folder name lines} {
+    fanout::check [lrange $lines 1 end]
     file mkdir $folder
     set handle [open [file join $folder .spiceinit] w]
     puts $handle "osdi '[file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi r3_cmc.osdi]'"

@@ -2,7 +2,7 @@
 # tclsh char/characterise.tcl ?--out DIR? ?CELL ...?
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {gen/rules.tcl gen/params.tcl gen/toml.tcl char/measure.tcl char/pool.tcl char/latch.tcl char/liberty.tcl} {
+foreach file {gen/rules.tcl gen/params.tcl gen/toml.tcl bench/fanout.tcl char/measure.tcl char/pool.tcl char/latch.tcl char/liberty.tcl} {
     source [file join $root $file]
 }
 
@@ -40,9 +40,6 @@ proc char::cell {name} {
     set topology [dict get $set topology]
     uplevel #0 [list source [file join $root cells $topology.tcl]]
     set info [dict merge [params::topology_info $topology $set] [dict create name $name set $set area [area $name]]]
-    if {[llength [dict get $info pairs]]} {
-        dict set info tail_ma [::topology::${topology}::tail_ma $set]
-    }
 
     # a latch's outputs are measured as the data's buffer while the enable is high
     if {[dict exists $info latch]} {
@@ -101,12 +98,23 @@ proc char::instance {cell prefix suffix {map {}}} {
     return "$prefix [join $pins] [dict get $cell name]"
 }
 
-proc char::common {cell corner own_ma} {
+proc char::common {cell corner} {
     return [list "[dict get $cell name] characterisation at [dict get $corner name]" \
         {*}[measure::header $corner] \
         ".include [measure::netlist [dict get $cell name]]" \
         ".include [measure::netlist gsk_bias_1]" \
-        "VVCC vcc 0 {vdd}" "VVEE vee 0 0" {*}[measure::fixture $own_ma]]
+        "VVCC vcc 0 {vdd}" "VVEE vee 0 0"]
+}
+
+# the deck with the bias cell and the dummy tails that its cells leave to the full fan-out
+proc char::loaded {lines} {
+    return [concat $lines [fanout::fixture [lrange $lines 1 end]]]
+}
+
+# every deck is written once its bias cell is found at the full fan-out
+proc char::prepare {folder name lines} {
+    fanout::check [lrange $lines 1 end]
+    pool::prepare $folder $name $lines
 }
 
 # every state of the pairs that do not switch, as lists of 0 and 1
@@ -131,7 +139,7 @@ proc char::arc_deck {cell corner slew load switching side} {
     set vdd [dict get $corner vdd]
     set low [expr {$vdd - $measure::swing}]
     set ramp [measure::ramp_time $slew]
-    set lines [common $cell $corner [dict get $cell tail_ma]]
+    set lines [common $cell $corner]
     set map {VCC vdut VEE vee VBIAS vbias}
     set others 0
     set index 0
@@ -156,6 +164,7 @@ proc char::arc_deck {cell corner slew load switching side} {
         lappend probes "v([string tolower $pin])"
     }
     lappend lines "VDUT vdut vcc 0" [instance $cell XDUT "" $map]
+    set lines [loaded $lines]
     set input "v([string tolower [lindex [dict get $cell pairs] $switching 0]])"
     set step [expr {min($slew / 20.0, 0.2e-12)}]
     lappend lines ".control" "set wr_singlescale" "tran $step $stop 0 $step" \
@@ -172,7 +181,7 @@ proc char::arc_job {switching side slew load} {
 proc char::static_deck {cell corner} {
     set vdd [dict get $corner vdd]
     set low [expr {$vdd - $measure::swing}]
-    set lines [common $cell $corner [expr {2 * [dict get $cell tail_ma]}]]
+    set lines [common $cell $corner]
     foreach state {1 0} {
         set map [list VCC vcc$state VEE vee VBIAS vbias$state]
         foreach pair [dict get $cell pairs] {
@@ -185,6 +194,7 @@ proc char::static_deck {cell corner} {
         lappend lines "VDUT$state vcc$state vcc 0" "VBIAS$state vbias$state vbias 0 AC 1" \
             [instance $cell XDUT$state $state $map]
     }
+    set lines [loaded $lines]
     lappend lines ".control" "op" "print i(vdut1) i(vdut0)" "ac lin 1 1e9 1e9" \
         "print imag(i(vbias1)) imag(i(vbias0))" ".endc"
     return $lines
@@ -197,7 +207,7 @@ proc char::cap_deck {cell corner index} {
     variable cap_ramp
     set vdd [dict get $corner vdd]
     set low [expr {$vdd - $measure::swing}]
-    set lines [common $cell $corner [dict get $cell tail_ma]]
+    set lines [common $cell $corner]
     set map {VCC vcc VEE vee VBIAS vbias}
     set pairs [dict get $cell pairs]
     lassign [lindex $pairs $index] true complement
@@ -211,8 +221,10 @@ proc char::cap_deck {cell corner index} {
         lappend map $pin [string tolower $pin]
     }
     set probes "i(v[string tolower $true]) i(e[string tolower $complement])"
+    lappend lines [instance $cell XDUT "" $map]
+    set lines [loaded $lines]
     # the sweep runs first, because after a transient ngspice sweeps from its last state
-    lappend lines [instance $cell XDUT "" $map] ".control" "set wr_singlescale" \
+    lappend lines ".control" "set wr_singlescale" \
         "dc v[string tolower $true] $low $vdd [expr {$measure::swing / 300.0}]" \
         "wrdata sweep.txt $probes" "destroy all" "tran 1p 1900p" \
         "wrdata wave.txt v([string tolower $true]) $probes" ".endc"
@@ -248,7 +260,7 @@ proc char::run {out cells} {
                         foreach load $loads {
                             set job [arc_job $switching $side $slew $load]
                             set folder [folder $out $corner $cell $job]
-                            pool::prepare $folder arc [arc_deck $cell $corner $slew $load $switching $side]
+                            prepare $folder arc [arc_deck $cell $corner $slew $load $switching $side]
                             dict set jobs [list $corner $cell $job] [list $folder arc]
                         }
                     }
@@ -259,16 +271,16 @@ proc char::run {out cells} {
                     foreach load $loads {
                         set job [latch::clock_job $slew $load]
                         set folder [folder $out $corner $cell $job]
-                        pool::prepare $folder clock [latch::clock_deck $cell $corner $slew $load]
+                        prepare $folder clock [latch::clock_deck $cell $corner $slew $load]
                         dict set jobs [list $corner $cell $job] [list $folder clock]
                     }
                 }
             }
-            pool::prepare [folder $out $corner $cell static] static [static_deck $cell $corner]
+            prepare [folder $out $corner $cell static] static [static_deck $cell $corner]
             dict set jobs [list $corner $cell static] [list [folder $out $corner $cell static] static]
             for {set index 0} {$index < $count} {incr index} {
                 set folder [folder $out $corner $cell capacitance_$index]
-                pool::prepare $folder capacitance [cap_deck $cell $corner $index]
+                prepare $folder capacitance [cap_deck $cell $corner $index]
                 dict set jobs [list $corner $cell capacitance_$index] [list $folder capacitance]
             }
         }

@@ -52,7 +52,7 @@ proc latch::clock_deck {cell corner slew load} {
     variable data_slew
     set ramp [measure::ramp_time $slew]
     set data_ramp [measure::ramp_time $data_slew]
-    set lines [char::common $cell $corner [dict get $cell tail_ma]]
+    set lines [char::common $cell $corner]
     lappend lines {*}[drive $cell $corner [list $data_ramp 0 {150e-12 450e-12}] \
         [list $ramp 1 {100e-12 250e-12 400e-12 550e-12}]]
     set probes {}
@@ -61,6 +61,7 @@ proc latch::clock_deck {cell corner slew load} {
         lappend probes "v([string tolower $pin])"
     }
     lappend lines "VDUT vdut vcc 0" [char::instance $cell XDUT "" [map $cell]]
+    set lines [char::loaded $lines]
     set clock [string tolower [lindex [dict get $cell pairs] 1 0]]
     set step [expr {min($slew / 20.0, 0.2e-12)}]
     lappend lines ".control" "set wr_singlescale" "tran $step 750e-12 0 $step" \
@@ -126,15 +127,16 @@ proc latch::trial_deck {cell corner kind rising clock_slew data_slew gap} {
     } else {
         set data [list $data_ramp $rising [list [expr {$edge + $gap - $data_ramp / 2.0}]]]
     }
-    set lines [char::common $cell $corner [dict get $cell tail_ma]]
+    set lines [char::common $cell $corner]
     lappend lines {*}[drive $cell $corner $data [list $clock_ramp 1 [list $clock_start]]]
     foreach pin [dict keys [dict get $cell functions]] {
         lappend lines "C$pin [string tolower $pin] 0 2e-15"
     }
     lassign [dict keys [dict get $cell functions]] true complement
     set stop [expr {$edge + $settle}]
-    lappend lines "VDUT vdut vcc 0" [char::instance $cell XDUT "" [map $cell]] \
-        ".control" "tran 0.2e-12 $stop" \
+    lappend lines "VDUT vdut vcc 0" [char::instance $cell XDUT "" [map $cell]]
+    set lines [char::loaded $lines]
+    lappend lines ".control" "tran 0.2e-12 $stop" \
         "let difference = v([string tolower $true]) - v([string tolower $complement])" \
         "meas tran held find difference at=$stop" \
         "print held" ".endc"
@@ -195,7 +197,7 @@ proc latch::run_trials {out cell corners round} {
     dict for {key gap} $round {
         lassign $key corner_name kind rising clock_slew data_slew
         set folder [char::folder $out [dict get $corners $corner_name] $cell trial_$index]
-        pool::prepare $folder trial [trial_deck $cell [dict get $corners $corner_name] $kind $rising \
+        char::prepare $folder trial [trial_deck $cell [dict get $corners $corner_name] $kind $rising \
             $clock_slew $data_slew $gap]
         dict set jobs $key [list $folder trial]
         incr index

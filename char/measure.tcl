@@ -3,7 +3,6 @@
 namespace eval measure {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable swing 0.3
-    variable fanout_ma 16
 }
 
 # the corner's model sections, as the sign-off's decks name them
@@ -27,18 +26,6 @@ proc measure::netlist {cell} {
         error "measure: the netlist $path is missing; run signoff extract"
     }
     return $path
-}
-
-# the bias cell with dummy tails up to the full fan-out, less the cell's own tails
-proc measure::fixture {own_ma} {
-    variable fanout_ma
-    set count [expr {int(floor($fanout_ma - $own_ma + 1e-9))}]
-    set lines [list "XBIAS vcc vee vbias gsk_bias_1" "BDUMMY dummy_c 0 V=max(V(vcc)-1.75,0)"]
-    for {set index 1} {$index <= $count} {incr index} {
-        lappend lines "XQDUMMY$index dummy_c vbias dummy_e$index vee npn13G2 Nx=1" \
-            "XRDUMMY$index dummy_e$index vee vee rppd w=3e-6 l=2.85e-6"
-    }
-    return $lines
 }
 
 # a straight ramp over the input's levels that takes slew seconds from 20 % to 80 %

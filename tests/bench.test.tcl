@@ -68,7 +68,7 @@ test bench_toggle_search_converges_below_the_edge {
 # speed::passes with the simulation replaced by a fixed swing
 proc with_swing {volts body} {
     rename speed::swing_at speed::simulated_swing_at
-    proc speed::swing_at {cell tail_ma folder ghz} [list return $volts]
+    proc speed::swing_at {cell folder ghz} [list return $volts]
     set code [catch {uplevel 1 $body} result]
     rename speed::swing_at {}
     rename speed::simulated_swing_at speed::swing_at
@@ -78,19 +78,19 @@ proc with_swing {volts body} {
 test bench_toggle_zero_swing_fails {
     # a cell with no swing passes 0 >= 0.8 x 0, but not the 240 mV floor
     with_swing 0.0 {
-        expect_error "*fails already at its low end*" {speed::bisect {speed::passes cell 1.0 folder 0.0} 5.0 200.0 8}
+        expect_error "*fails already at its low end*" {speed::bisect {speed::passes cell folder 0.0} 5.0 200.0 8}
     }
 }
 
 test bench_toggle_floor_is_240_mv {
     with_swing 0.235 {
-        expect_equal 0 [speed::passes cell 1.0 folder 0.250 10.0] "235 mV against a 250 mV DC swing"
+        expect_equal 0 [speed::passes cell folder 0.250 10.0] "235 mV against a 250 mV DC swing"
     }
     with_swing 0.245 {
-        expect_equal 1 [speed::passes cell 1.0 folder 0.250 10.0] "245 mV against a 250 mV DC swing"
+        expect_equal 1 [speed::passes cell folder 0.250 10.0] "245 mV against a 250 mV DC swing"
     }
     with_swing 0.239 {
-        expect_equal 0 [speed::passes cell 1.0 folder 0.290 10.0] "239 mV against 80 % of 290 mV"
+        expect_equal 0 [speed::passes cell folder 0.290 10.0] "239 mV against 80 % of 290 mV"
     }
 }
 
@@ -142,4 +142,80 @@ test bench_least_vce_missing_base_voltage_fails {
     expect_error "*no voltage for a*" {
         bench::vce_min [two_cells] two {x1 {a y vcc vee}} [dict create y 2.0 x1.inner 0.5 vee 0.0]
     }
+}
+
+test bench_toggle_unbracketed_range_fails {
+    # the edge at 40 GHz lies above a range of 5 to 30 GHz and below one of 50 to 200 GHz
+    expect_error "*passes at its high end, 30.0 GHz*" {speed::bisect {fake_passes 0.300} 5.0 30.0 8}
+    expect_error "*fails already at its low end, 50.0 GHz*" {speed::bisect {fake_passes 0.300} 50.0 200.0 8}
+}
+
+# a deck of tests/cases after its title line
+proc fanout_case {name} {
+    return [lrange [split [string trimright [bench::read_file [case_path $name] deck] \n] \n] 1 end]
+}
+
+test bench_fanout_deck_of_15_ma_fails {
+    expect_error "*add to 15 mA on its bias cell, not 16 mA*" {fanout::check [fanout_case fanout_dlat_15ma.sp]}
+}
+
+test bench_fanout_deck_of_16_ma_passes {
+    expect_near 16.0 [fanout::check [fanout_case fanout_dlat_16ma.sp]] 1e-9 "latch deck"
+    expect_near 16.0 [fanout::check [fanout_case fanout_mux_16ma.sp]] 1e-9 "mux deck with a 0.5 mA dummy"
+}
+
+test bench_fanout_deck_of_16_5_ma_fails {
+    expect_error "*add to 16.5 mA on its bias cell, not 16 mA*" {fanout::check [fanout_case fanout_mux_16p5ma.sp]}
+}
+
+test bench_fanout_cell_without_parameter_set_fails {
+    expect_error "*names gsk_nope_1, which has no parameter set*" {fanout::check [fanout_case fanout_no_parameter_set.sp]}
+}
+
+test bench_fanout_garbled_instance_fails {
+    expect_error "*has 5 nodes for the 7 ports of gsk_buf_1*" {fanout::check [fanout_case fanout_garbled_instance.sp]}
+}
+
+test bench_fanout_deck_without_bias_cell_fails {
+    set lines [lsearch -all -inline -not -glob [fanout_case fanout_dlat_16ma.sp] XBIAS*]
+    expect_error "*holds 0 bias cells, not one*" {fanout::check $lines}
+}
+
+test bench_fanout_dummy_resistor_without_length_fails {
+    set lines [string map {"w=3e-6 l=2.85e-6" "w=3e-6"} [fanout_case fanout_dlat_16ma.sp]]
+    expect_error "*has no number for l*" {fanout::check $lines}
+}
+
+# the fixture from the cells of each case deck gives back that deck's dummies
+test bench_fixture_brings_the_cells_to_16_ma {
+    foreach name {fanout_dlat_16ma.sp fanout_mux_16ma.sp} count {11 14} {
+        set cells [lsearch -all -inline -regexp [fanout_case $name] {^X.* gsk_(?!bias)\w+$}]
+        set fixture [fanout::fixture $cells]
+        expect_equal $count [llength [lsearch -all $fixture XQDUMMY*]] "dummies of $name"
+        expect_near 16.0 [fanout::check [concat $cells $fixture]] 1e-9 "total of $name"
+    }
+    expect_equal "XRDUMMY14 dummy_e14 vee vee rppd w=1.5e-6 l=2.85e-6" [lindex $fixture end] "the 0.5 mA dummy"
+}
+
+test bench_fixture_over_16_ma_fails {
+    set cells [lrepeat 9 "XDUT a an y yn vbias vcc vee gsk_buf_2"]
+    expect_error "*draw 18 mA, more than the 16 mA*" {fanout::fixture $cells}
+}
+
+test bench_fixture_fraction_below_the_kit_width_fails {
+    expect_near 1.5 [fanout::fraction_width 0.5] 1e-9 "width of a 0.5 mA dummy"
+    expect_error "*below the kit's least width*" {fanout::fraction_width 0.1}
+}
+
+# the decks written apart from the benches and the characteriser load their bias cell as these do
+test bench_second_decks_carry_16_ma {
+    foreach path [list [file join $root bench second buf_delay.sp] [case_path char_second_delay.sp] \
+        [case_path char_second_setup.sp]] {
+        set lines [lrange [split [string trimright [bench::read_file $path deck] \n] \n] 1 end]
+        expect_near 16.0 [fanout::check $lines] 1e-9 [file tail $path]
+    }
+}
+
+test bench_fanout_resistor_deck_loads_no_bias_cell {
+    expect_equal "" [fanout::check {"V1 end1 0 0.1" "X1 end1 0 0 rppd w=3e-6 l=2.85e-6"}] "resistor study deck"
 }

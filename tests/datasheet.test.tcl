@@ -60,6 +60,10 @@ test datasheet_missing_corner_fails {
 test datasheet_refuses_bench_without_125c {
     set folder [datasheet_out datasheet_fault]
     file copy [file join $root bench lib.tcl] [file join $folder lib.tcl]
+    # the copy reads the fixture's procedures beside it, which the project's file gives
+    set handle [open [file join $folder fanout.tcl] w]
+    puts $handle [list source [file join $root bench fanout.tcl]]
+    close $handle
     set patch [file join $root tests faults bench_without_125c.patch]
     if {[catch {exec patch -s -d $folder lib.tcl < $patch} message]} {
         error "the fault's patch does not apply: $message"

@@ -1,5 +1,5 @@
 broken deck
-XQ1 c b e 0 no_such_model
+R1 c 0 no_such_model
 V1 c 0 1
 .control
 op

@@ -2,7 +2,7 @@ gsk_dlat_1 setup of a rising D at 5 ps slews on both pairs, written apart from t
 * CK falls through its middle at 300 ps and D rises through its middle gap before that.
 * Each trial runs 150 ps past the edge and prints Q - Q_N, which is positive where the
 * latch kept the new level. Ramps are 8.33 ps over the 0.3 V swing, 2 fF on each output,
-* and the bias cell carries 14 dummy tails besides the latch.
+* and the bias cell carries 14 dummy tails and one of 0.5 mA besides the latch's 1.5 mA.
 .param vdd=3.0
 .param gap=0
 .temp 27
@@ -38,6 +38,8 @@ XQ13 dc vbias e13 vee npn13G2 Nx=1
 XR13 e13 vee vee rppd w=3e-6 l=2.85e-6
 XQ14 dc vbias e14 vee npn13G2 Nx=1
 XR14 e14 vee vee rppd w=3e-6 l=2.85e-6
+XQ15 dc vbias e15 vee npn13G2 Nx=1
+XR15 e15 vee vee rppd w=1.5e-6 l=2.85e-6
 VD d 0 PWL(0 2.7 {295.8333e-12-gap} 2.7 {304.1667e-12-gap} 3.0)
 VDN dn 0 PWL(0 3.0 {295.8333e-12-gap} 3.0 {304.1667e-12-gap} 2.7)
 VCK ck 0 PWL(0 3.0 295.8333p 3.0 304.1667p 2.7)

@@ -1,0 +1,331 @@
+# the bias cell's load in every deck: the tails of the deck's cells from their parameter sets,
+# the dummy tails that bring them to one bias cell's full fan-out, and the check of the total
+
+namespace eval fanout {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable total_ma 16.0
+    variable bias_cell gsk_bias_1
+    variable tolerance_ma 1e-6
+    variable cells [dict create]
+
+    # the 1 mA dummy tail; a fraction of it scales the resistor's width, as the cells' own
+    # tails of 1.5 and 2 mA scale their RE
+    variable dummy_w_um 3.0
+    variable dummy_l_um 2.85
+    variable resistors {rppd rhigh rsil}
+}
+
+# Re-reading gen/rules.tcl would empty a rule table that the characteriser has loaded.
+foreach {file namespace} {gen/params.tcl params gen/rules.tcl rules} {
+    if {![namespace exists ::$namespace]} {
+        source [file join $fanout::root $file]
+    }
+}
+
+# a library cell's tail current and port count, from its parameter set through its topology
+proc fanout::cell {name} {
+    variable root
+    variable cells
+    if {[dict exists $cells $name]} {
+        return [dict get $cells $name]
+    }
+    set path [file join $root params $name.tcl]
+    if {![regexp {^[A-Za-z]\w*$} $name] || ![file exists $path]} {
+        error "fanout: the deck names $name, which has no parameter set"
+    }
+    set set [params::read $path $name]
+    if {![dict exists $set topology]} {
+        error "fanout: the parameter set of $name names no topology"
+    }
+    set topology [dict get $set topology]
+    set script [file join $root cells $topology.tcl]
+    if {![file exists $script]} {
+        error "fanout: $name's topology $topology has no cells/$topology.tcl"
+    }
+    uplevel #0 [list source $script]
+    set ports [dict keys [dict get [params::topology_info $topology $set] ports]]
+    if {[llength [info procs ::topology::${topology}::tail_ma]]} {
+        set tail [::topology::${topology}::tail_ma $set]
+        if {![string is double -strict $tail] || $tail <= 0} {
+            error "fanout: $name's tail current is '$tail', not a positive number of mA"
+        }
+    } else {
+        set tail ""
+    }
+    dict set cells $name [dict create tail_ma $tail ports $ports]
+    return [dict get $cells $name]
+}
+
+# the netlist lines of a deck after its title, continuations joined, without comments,
+# control blocks, subcircuit definitions and dot lines, each as a list of words
+proc fanout::statements {lines} {
+    set joined {}
+    foreach line $lines {
+        if {[string index $line 0] eq "+" && [llength $joined]} {
+            lset joined end "[lindex $joined end] [string range $line 1 end]"
+        } else {
+            lappend joined $line
+        }
+    }
+    set statements {}
+    set skipping ""
+    foreach line $joined {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words] || [string index [lindex $words 0] 0] eq "*"} continue
+        set first [string tolower [lindex $words 0]]
+        if {$skipping ne ""} {
+            if {$first eq $skipping} {
+                set skipping ""
+            }
+            continue
+        }
+        switch -- $first {
+            .control {set skipping .endc}
+            .subckt {set skipping .ends}
+        }
+        if {[string index $first 0] ne "."} {
+            lappend statements $words
+        }
+    }
+    return $statements
+}
+
+# an instance line as name, nodes, model and parameters; parameters are key=value words
+# after the model
+proc fanout::instance {words} {
+    set parameters [dict create]
+    set positional {}
+    foreach word [lrange $words 1 end] {
+        if {[string first = $word] >= 0} {
+            if {![regexp {^([A-Za-z]\w*)=(\S+)$} $word -> key value]} {
+                error "fanout: the instance line '[join $words]' has the garbled parameter '$word'"
+            }
+            dict set parameters [string tolower $key] $value
+        } elseif {[dict size $parameters]} {
+            error "fanout: the instance line '[join $words]' has a node after its parameters"
+        } else {
+            lappend positional $word
+        }
+    }
+    if {[llength $positional] < 2} {
+        error "fanout: the instance line '[join $words]' names no model and nodes"
+    }
+    return [list [lindex $words 0] [lrange $positional 0 end-1] [lindex $positional end] $parameters]
+}
+
+# the deck's instances by kind: bias cells, library cells, npn13G2 and resistors, and the
+# nodes that zero-volt sources join, as a node -> representative map
+proc fanout::read_deck {lines} {
+    variable bias_cell
+    variable resistors
+    set deck [dict create bias {} cells {} npns {} resistors {} joined [dict create]]
+    foreach words [statements $lines] {
+        set kind [string toupper [string index [lindex $words 0] 0]]
+        if {$kind eq "V"} {
+            dict set deck joined [join_source [dict get $deck joined] $words]
+            continue
+        }
+        if {$kind ne "X"} continue
+        lassign [instance $words] name nodes model parameters
+        set model_lower [string tolower $model]
+        if {$model_lower eq "npn13g2"} {
+            if {[llength $nodes] != 4} {
+                error "fanout: the npn13G2 line '[join $words]' has [llength $nodes] nodes, not 4"
+            }
+            dict lappend deck npns [list $name $nodes $parameters]
+        } elseif {$model_lower in $resistors} {
+            if {[llength $nodes] != 3} {
+                error "fanout: the resistor line '[join $words]' has [llength $nodes] nodes, not 3"
+            }
+            dict lappend deck resistors [list $name $nodes $model_lower $parameters]
+        } else {
+            set ports [dict get [cell $model] ports]
+            if {[llength $nodes] != [llength $ports]} {
+                error "fanout: the instance line '[join $words]' has [llength $nodes] nodes for the [llength $ports] ports of $model"
+            }
+            if {[dict size $parameters]} {
+                error "fanout: the instance line '[join $words]' gives a library cell parameters"
+            }
+            set pins [dict create]
+            foreach port $ports node $nodes {
+                dict set pins $port $node
+            }
+            dict lappend deck [expr {$model eq $bias_cell ? "bias" : "cells"}] [list $name $model $pins]
+        }
+    }
+    return $deck
+}
+
+# a source of 0 V, the current sense of a tail, joins its two nodes
+proc fanout::join_source {joined words} {
+    set value [lrange $words 3 end]
+    if {[string equal -nocase [lindex $value 0] dc]} {
+        set value [lrange $value 1 end]
+    }
+    set level [lindex $value 0]
+    if {[llength $words] < 4 || ![string is double -strict $level] || $level != 0} {
+        return $joined
+    }
+    set first [find $joined [string tolower [lindex $words 1]]]
+    set second [find $joined [string tolower [lindex $words 2]]]
+    if {$first ne $second} {
+        dict set joined $first $second
+    }
+    return $joined
+}
+
+proc fanout::find {joined node} {
+    set node [string tolower $node]
+    while {[dict exists $joined $node]} {
+        set node [dict get $joined $node]
+    }
+    return $node
+}
+
+# sum of the tails of the deck's library cells, mA
+proc fanout::cells_ma {deck} {
+    set total 0.0
+    foreach entry [dict get $deck cells] {
+        lassign $entry name model
+        set tail [dict get [cell $model] tail_ma]
+        if {$tail eq ""} {
+            error "fanout: $name is a $model, whose topology has no tail current"
+        }
+        set total [expr {$total + $tail}]
+    }
+    return $total
+}
+
+# the bias cell, its comment, the collector source and the dummy tails that bring the cells
+# of the given deck lines (those after the title) to the full fan-out. With sense, each
+# dummy's resistor hangs from a 0 V source VSENSEn, which reads its current.
+proc fanout::fixture {lines {sense 0}} {
+    variable total_ma
+    variable tolerance_ma
+    variable bias_cell
+    variable dummy_w_um
+    variable dummy_l_um
+    set deck [read_deck $lines]
+    if {[llength [dict get $deck bias]]} {
+        error "fanout: the deck already holds a bias cell, [lindex [dict get $deck bias] 0 0]"
+    }
+    set own [cells_ma $deck]
+    set rest [expr {$total_ma - $own}]
+    if {$rest < -$tolerance_ma} {
+        error "fanout: the deck's cells draw [format %.4g $own] mA, more than the [format %g $total_ma] mA that one bias cell serves"
+    }
+    set count [expr {int(floor($rest + $tolerance_ma))}]
+    set fraction [expr {$rest - $count}]
+    set widths [lrepeat $count $dummy_w_um]
+    if {$fraction > $tolerance_ma} {
+        lappend widths [fraction_width $fraction]
+    }
+    set fixture [list "XBIAS vcc vee vbias $bias_cell" \
+        "* dummy tails with their collectors near VCC - 1.75 V, as the cells' tails sit;" \
+        "* the collector never goes below VEE, which would heat the tails at power-up" \
+        "BDUMMY dummy_c 0 V=max(V(vcc)-1.75,0)"]
+    set index 0
+    foreach width $widths {
+        incr index
+        lappend fixture "XQDUMMY$index dummy_c vbias dummy_e$index vee npn13G2 Nx=1"
+        set end dummy_e$index
+        if {$sense} {
+            lappend fixture "VSENSE$index dummy_e$index dummy_r$index 0"
+            set end dummy_r$index
+        }
+        lappend fixture [format "XRDUMMY%d %s vee vee rppd w=%.6ge-6 l=%.6ge-6" $index $end $width $dummy_l_um]
+    }
+    return $fixture
+}
+
+# width of the resistor of a dummy tail that carries fraction of 1 mA, um
+proc fanout::fraction_width {fraction} {
+    variable dummy_w_um
+    if {![dict size $::rules::kit]} {
+        rules::load_kit
+    }
+    set width [expr {$dummy_w_um * $fraction}]
+    set least [rules::kit rppd_minW]
+    if {$width < $least} {
+        error "fanout: a dummy tail of [format %.4g $fraction] mA needs rppd [format %.3g $width] um wide, below the kit's least width of $least um"
+    }
+    return $width
+}
+
+# the current of each dummy tail, mA: an npn13G2 of Nx=1 with its base on the bias cell's
+# VBIAS, whose emitter reaches VEE through one rppd of the dummy's length
+proc fanout::dummies_ma {deck vbias vee} {
+    variable dummy_w_um
+    variable dummy_l_um
+    set total 0.0
+    set emitters {}
+    foreach npn [dict get $deck npns] {
+        lassign $npn name nodes parameters
+        lassign $nodes collector base emitter
+        if {[find [dict get $deck joined] $base] ne $vbias} continue
+        if {$parameters ne [dict create nx 1]} {
+            error "fanout: the dummy tail $name has '[join [lmap {key value} $parameters {string cat $key = $value}]]', not Nx=1 alone"
+        }
+        set emitter [find [dict get $deck joined] $emitter]
+        if {$emitter in $emitters} {
+            error "fanout: the dummy tail $name shares its emitter with another"
+        }
+        lappend emitters $emitter
+        set found {}
+        foreach resistor [dict get $deck resistors] {
+            lassign $resistor resistor_name ends model values
+            set ends [lmap node [lrange $ends 0 1] {find [dict get $deck joined] $node}]
+            if {[lsort $ends] eq [lsort [list $emitter $vee]]} {
+                lappend found $resistor
+            }
+        }
+        if {[llength $found] != 1} {
+            error "fanout: the dummy tail $name has [llength $found] resistors from its emitter to VEE, not one"
+        }
+        lassign [lindex $found 0] resistor_name ends model values
+        foreach key {w l} {
+            if {![dict exists $values $key] || ![string is double -strict [dict get $values $key]]} {
+                error "fanout: the dummy tail's resistor $resistor_name has no number for $key"
+            }
+        }
+        set length [expr {[dict get $values l] * 1e6}]
+        if {$model ne "rppd" || abs($length - $dummy_l_um) > 1e-6 || [dict size $values] != 2} {
+            error "fanout: the dummy tail's resistor $resistor_name is not an rppd of l=${dummy_l_um} um with w alone"
+        }
+        set total [expr {$total + [dict get $values w] * 1e6 / $dummy_w_um}]
+    }
+    return $total
+}
+
+# total tail current on the deck's bias cell, cells and dummies, mA. A deck of kit
+# resistors alone, as the resistor study runs, loads no bias cell and gives an empty string.
+proc fanout::total {lines} {
+    set deck [read_deck $lines]
+    if {![llength [dict get $deck bias]] && ![llength [dict get $deck cells]] && ![llength [dict get $deck npns]]} {
+        return ""
+    }
+    if {[llength [dict get $deck bias]] != 1} {
+        error "fanout: the deck holds [llength [dict get $deck bias]] bias cells, not one"
+    }
+    set pins [lindex [dict get $deck bias] 0 2]
+    set vbias [find [dict get $deck joined] [dict get $pins VBIAS]]
+    set vee [find [dict get $deck joined] [dict get $pins VEE]]
+    foreach entry [dict get $deck cells] {
+        lassign $entry name model cell_pins
+        if {![dict exists $cell_pins VBIAS] || [find [dict get $deck joined] [dict get $cell_pins VBIAS]] ne $vbias} {
+            error "fanout: $name is not on the bias cell's VBIAS"
+        }
+    }
+    return [expr {[cells_ma $deck] + [dummies_ma $deck $vbias $vee]}]
+}
+
+# a deck whose bias cell does not carry exactly the full fan-out fails
+proc fanout::check {lines} {
+    variable total_ma
+    variable tolerance_ma
+    set total [total $lines]
+    if {$total ne "" && abs($total - $total_ma) > $tolerance_ma} {
+        error "fanout: the deck's tails add to [format %.4g $total] mA on its bias cell, not [format %g $total_ma] mA"
+    }
+    return $total
+}
