@@ -18,10 +18,10 @@ module gsk_dlat_1 (D, D_N, CK, CK_N, Q, Q_N);
     assign Q_N = ~state;
 
     specify
-        (D => Q) = (4.348, 3.583);
-        (posedge CK => (Q +: D)) = (6.861, 7.611);
+        (D => Q) = (4.347, 3.583);
+        (posedge CK => (Q +: D)) = (6.863, 7.610);
         (D => Q_N) = (4.171, 3.774);
-        (posedge CK => (Q_N -: D)) = (6.811, 7.629);
+        (posedge CK => (Q_N -: D)) = (6.812, 7.628);
         $setuphold(negedge CK, D, -2.139, 2.256);
     endspecify
 endmodule
