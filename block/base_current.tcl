@@ -2,7 +2,7 @@
 # tclsh block/base_current.tcl OUT ?CELL ...?
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {char/measure.tcl bench/lib.tcl block/vbias.tcl} {
+foreach file {char/measure.tcl bench/lib.tcl bench/fanout.tcl block/vbias.tcl} {
     source [file join $root $file]
 }
 
@@ -11,8 +11,9 @@ namespace eval base {
     variable corner {process tt hbt wcs res bcs cap typ vdd 3.15 temp 125}
 }
 
-# the current of a cell into its VBIAS pin from one bias cell, and the current gain of its
-# tails, IE / IB - 1, with IE from the flow through each tail's emitter resistor
+# the current of a cell into its VBIAS pin from a bias cell at its full fan-out, and the
+# current gain of its tails, IE / IB - 1, with IE from the flow through each tail's emitter
+# resistor
 proc base::measure {cell folder} {
     variable corner
     global root
@@ -37,7 +38,7 @@ proc base::measure {cell folder} {
     dict for {name path} $netlists {
         lappend lines ".include $path"
     }
-    lappend lines "VCC vcc 0 {vdd}" "VEE vee 0 0" "XBIAS vcc vee vbias gsk_bias_1" "VPIN vbias vbias_pin 0"
+    lappend lines "VCC vcc 0 {vdd}" "VEE vee 0 0" "VPIN vbias vbias_pin 0"
     set nodes {}
     foreach port [dict get $cells $cell ports] {
         switch -- $port {
@@ -63,7 +64,8 @@ proc base::measure {cell folder} {
     if {"vbias_pin" ni $nodes} {
         error "base: $cell has no VBIAS port"
     }
-    lappend lines "XDUT [join $nodes] $cell" ".control" "op" "print all" ".endc"
+    set instance "XDUT [join $nodes] $cell"
+    lappend lines {*}[fanout::fixture [list $instance]] $instance ".control" "op" "print all" ".endc"
     set values [bench::values [bench::ngspice $folder base $lines]]
     if {![dict exists $values vpin#branch]} {
         error "base: ngspice gave no current into VBIAS of $cell"

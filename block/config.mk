@@ -7,6 +7,6 @@ export SYNTH_NETLIST_FILES = $(GOSKEIN)/block/block.v
 export VERILOG_FILES = $(GOSKEIN)/block/block.v
 export SDC_FILE = $(GOSKEIN)/block/constraint.sdc
 
-# four rows of 25.2 um; the core's corner sits on a site and a row boundary
-export DIE_AREA = 0 0 115.2 151.2
-export CORE_AREA = 9.6 25.2 105.6 126.0
+# four rows of 25.2 um and 250 sites; the core's corner sits on a site and a row boundary
+export DIE_AREA = 0 0 139.2 151.2
+export CORE_AREA = 9.6 25.2 129.6 126.0

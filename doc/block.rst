@@ -19,7 +19,7 @@ turn. A gsk_dlat_1 clocked by CK and CK_N holds the chain's output, a gsk_mux2_1
 chooses between the latch and the middle of the chain by SEL and SEL_N, and a
 gsk_xor2_1 combines the mux's output with IN into OUT and OUT_N. One gsk_bias_1
 drives VBIAS for their 13.5 mA of tails. The core holds four rows of 25.2 um on
-200 sites, 96.0 um by 100.8 um.
+250 sites, 120.0 um by 100.8 um.
 
 ============== ========= ==================================================
 Port           Direction Use

@@ -220,6 +220,90 @@ TopMetal1 rails and in-cell via stacks of DR-15, the split tail of DR-21, and a
 current-density study that loads each shared rail with both rows. gsk_drv_1,
 gsk_term_1 and the current-density study are not built yet.
 
+First-release review
+--------------------
+
+The landed first release was measured in a clean clone and read, and the second
+release's plan was reviewed in one reading with only the requirements and the
+plan. These findings are DR-22 to DR-29 of the section First-release review of
+the Design review of the architecture. The repairs of DR-22 to DR-25 and DR-28
+are in the cells, the block and the benches that exist. DR-26, DR-27 and DR-29
+belong to the PRBS7 macro, the retimed mux and the demux, which are not built
+yet.
+
+===== ======== ============================================= ======================================
+Id    Severity Finding and fix                               Covered now
+===== ======== ============================================= ======================================
+DR-22 serious  The block's mux select SEL and SEL_N was      ``make block`` reads the netlist with
+               never declared, so it floated, and the SDC    yosys before the flow, because
+               had no clock. The netlist now starts with     OpenROAD's reader ignores the
+               ``default_nettype none`` and takes SEL and    directive. The tests block_undeclared
+               SEL_N as ports, the SDC clocks CK, and the    _net_fails, block_undriven_net_fails
+               VBIAS rule follows the net of the bias        and block_open_input_fails cover the
+               cells' VBIAS pins.                            read, block_timing_reports_both
+                                                             _corners the slack report of
+                                                             ``make block-timing`` (Routed block,
+                                                             section Timing), and
+                                                             vbias_rule_takes_the_bias_cells_net
+                                                             the rule.
+
+DR-23 serious  The VBIAS drop took 2 ohm a Via3 cut from the ``make block-vbias`` computes the drop
+               flow's fitted RC. At the technology LEF's     from the routed DEF at the technology
+               20 ohm a cut and 0.103 ohm/sq, with the       LEF's resistances and base currents
+               current gain at wcs and 125 C, it exceeded    simulated at hbt_wcs and 125 C, and
+               the 3 mV budget. Every VBIAS via now has      fails above 3 mV (Routed block,
+               eight cuts.                                   section VBIAS drop). Its tests include
+                                                             vbias_drop_by_hand and
+                                                             vbias_just_past_budget_fails.
+
+DR-24 moderate The stacks were sized at the nominal sheet    The build takes every current from an
+               resistance, and a two-level cell's load       ngspice operating point of the cell at
+               stack for half a tail. The build now sizes    3.15 V, 125 C, hbt_bcs and res_bcs
+               every stack from an ngspice operating point   (Template, section Via stacks). The
+               at the hot point, and each load's stack for   tests generator_buf_tail_past_a_stack
+               the whole tail.                               _refused, generator_latch_follower
+                                                             _past_a_stack_refused and
+                                                             generator_latch_tail_past_a_stack
+                                                             _refused raise a current just past a
+                                                             path's cuts, and generator_loads_take
+                                                             _the_whole_tail checks the loads'
+                                                             stacks. The current-density study is
+                                                             not built yet.
+
+DR-25 moderate The latch bench loaded the bias cell with     Every bench and the characteriser take
+               about 15 mA. The fixture now counts the       the dummy tails from the cells in each
+               tails that are in each deck.                  deck and check 16 mA before ngspice
+                                                             starts. The tests bench_fanout_deck
+                                                             _of_15_ma_fails and bench_fanout_deck
+                                                             _of_16_5_ma_fails cover the check.
+
+DR-26 moderate Three bias nets shorted where cells of two    Not built yet. The PRBS7 macro's
+               groups abut, and the detailed placer fails    routed checks.
+               at 75 % core use. The macro has one VBIAS
+               net and about 65 % core use or less.
+
+DR-27 serious  A shift register's hold fails with 9 ps to    Not built yet. The macro's hold report
+               12 ps of late capture clock. The macro, the   and a case with one lengthened leaf
+               retimed mux and the demux take a balanced     that must fail.
+               clock with 3 ps of skew, and hold is checked
+               with OpenSTA.
+
+DR-28 serious  The 1.5 um rhigh follower pull-down carried   The resistor study gives every
+               0.51 mA/um at the hot point against the       resistor's density at the hot point
+               0.3 mA/um budget. It is now 2.8 um wide in    (Resistor study, section Current
+               two segments, 0.272 mA/um at the hot point.   density at the hot point). The test
+                                                             resistors_density_just_past_budget_is
+                                                             _miss covers the verdict. The
+                                                             current-density study is not built
+                                                             yet.
+
+DR-29 moderate The CI estimates added to the 60-minute       Not built yet. The PRBS7 runs side by
+               limit, and the PRBS7 runs take 3 to 4.5       side with a time-out each, and the CI
+               minutes each. The six runs go side by side,   wall time in every closing note.
+               the fault copy runs at one corner, and every
+               run has a time-out.
+===== ======== ============================================= ======================================
+
 Watched
 -------
 

@@ -19,9 +19,9 @@ module gsk_dlat_1 (D, D_N, CK, CK_N, Q, Q_N);
 
     specify
         (D => Q) = (4.374, 3.588);
-        (posedge CK => (Q +: D)) = (6.731, 7.828);
+        (posedge CK => (Q +: D)) = (6.732, 7.827);
         (D => Q_N) = (4.185, 3.772);
-        (posedge CK => (Q_N -: D)) = (6.741, 7.816);
+        (posedge CK => (Q_N -: D)) = (6.742, 7.815);
         $setuphold(negedge CK, D, -1.875, 1.992);
     endspecify
 endmodule

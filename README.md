@@ -12,7 +12,7 @@ The project needs the kit ihp-sg13g2 under `PDK_ROOT`, Magic 8.3, xschem 3.4, KL
 
 | command | what it does |
 |---|---|
-| `make` | builds every drawn cell into `build/` (kit devices, layout, LEF, schematic, symbol and netlist), characterises it into Liberty at each corner, writes its Verilog, routes the block and checks its VBIAS drop and timing |
+| `make` | simulates each cell's hot-point currents, builds every drawn cell into `build/` (kit devices, layout, LEF, schematic, symbol and netlist), characterises it into Liberty at each corner, writes its Verilog, routes the block and checks its VBIAS drop and timing |
 | `make block` | places and routes the block of `block/` with OpenROAD-flow-scripts |
 | `make block-vbias` | computes the drop on VBIAS from the bias cell to each tail of the routed block, with base currents from ngspice, and fails over 3 mV |
 | `make block-timing` | reports the routed block's worst setup and hold slack at the tt and ss Liberty |
@@ -33,7 +33,7 @@ The project needs the kit ihp-sg13g2 under `PDK_ROOT`, Magic 8.3, xschem 3.4, KL
 |---|---|
 | `params/` | one parameter set for each cell |
 | `cells/` | each topology's devices, schematic wiring and layout plan |
-| `gen/` | the generator: template, rules, drawing, via stacks, schematic and LEF writers, and the build driver |
+| `gen/` | the generator: template, rules, hot-point currents, drawing, via stacks, schematic and LEF writers, and the build driver |
 | `devices/` | the KLayout script that draws the kit's PCells and tables their outlines |
 | `lef/`, `xschem/`, `lib/` | committed views, compared with the built ones by the sign-off |
 | `char/` | the characteriser and the Verilog writer |
