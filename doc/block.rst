@@ -75,21 +75,22 @@ file, the netlist, the SDC, the SPEF or a path of any group is missing.
 ====== ============ ============ ============ ======================
 Corner Path group   Setup (ps)   Hold (ps)    Worst endpoint, setup
 ====== ============ ============ ============ ======================
-tt     to_latch     0.00         89.51        latch0/D
-tt     from_latch   31.35        23.13        OUT_N
-tt     through      56.60        13.31        OUT_N
-ss     to_latch     -5.63        99.49        latch0/D
-ss     from_latch   21.58        29.55        OUT_N
-ss     through      47.33        16.56        OUT_N
+tt     to_latch     0.00         91.40        latch0/D
+tt     from_latch   32.43        21.61        OUT
+tt     through      55.20        14.60        OUT
+ss     to_latch     -6.91        101.28       latch0/D
+ss     from_latch   24.13        27.59        OUT
+ss     through      45.91        17.92        OUT
 ====== ============ ============ ============ ======================
 
 The figures come from ``make block-timing`` after ``make block`` on the tree
-of commit c6309b5. The group to_latch runs from the data inputs to the latch,
+of commit c487adb. The group to_latch runs from the data inputs to the latch,
 from_latch from the latch to the outputs, and through from the inputs to the
 outputs. The chain of six buffers reaches the latch while it is open, so the
 latch borrows time and the setup slack of to_latch is zero at tt. At ss the
-chain takes more than the half period, the data reaches the latch 5.63 ps too
-late for its closing edge, and the block misses 10 GHz.
+chain takes more than the half period, the data reaches the latch 6.91 ps too
+late for its closing edge, and the block misses 10 GHz. The miss stands in the
+pending list.
 
 Supply currents
 ---------------
@@ -170,38 +171,39 @@ RC settings in ``block/platform/setRC.tcl`` give 2 ohm a cut and serve only the
 flow's parasitic estimates.
 
 The base currents come from ngspice on the netlists of ``signoff extract``, one
-run for each cell type with one gsk_bias_1 driving the cell, at hbt_wcs,
-res_bcs, 3.15 V and 125 C, where the current gain is lowest and the tail
-current highest (``block/base_current.tcl``). The current gain is the tail's
-emitter current, read in its emitter resistor, over the base current, less one.
+run for each cell type with the cell on a gsk_bias_1 that carries dummy tails up
+to its full 16 mA, as in every bench, at hbt_wcs, res_bcs, 3.15 V and 125 C,
+where the current gain is lowest and the tail current highest
+(``block/base_current.tcl``). The current gain is the tail's emitter current,
+read in its emitter resistor, over the base current, less one.
 
 ============ ============ ============
 Cell         Base current Current gain
 ============ ============ ============
-gsk_buf_1    6.33 uA      188.6
-gsk_buf_2    12.72 uA     187.5
-gsk_dlat_1   9.90 uA      165.1
-gsk_mux2_1   9.90 uA      165.1
-gsk_xor2_1   9.90 uA      165.1
+gsk_buf_1    6.07 uA      190.6
+gsk_buf_2    12.22 uA     189.4
+gsk_dlat_1   9.46 uA      167.4
+gsk_mux2_1   9.46 uA      167.4
+gsk_xor2_1   9.46 uA      167.4
 ============ ============ ============
 
 ========== ============ ============ ==========
 Instance   Cell         Base current Drop
 ========== ============ ============ ==========
-stage3     gsk_buf_2    12.72 uA     1.761 mV
-mux0       gsk_mux2_1   9.90 uA      1.583 mV
-stage2     gsk_buf_1    6.33 uA      1.537 mV
-latch0     gsk_dlat_1   9.90 uA      1.392 mV
-stage4     gsk_buf_1    6.33 uA      1.292 mV
-xor0       gsk_xor2_1   9.90 uA      1.239 mV
-stage0     gsk_buf_1    6.33 uA      1.032 mV
-stage1     gsk_buf_2    12.72 uA     0.711 mV
-stage5     gsk_buf_2    12.72 uA     0.682 mV
+stage5     gsk_buf_2    12.22 uA     2.556 mV
+latch0     gsk_dlat_1   9.46 uA      2.370 mV
+stage3     gsk_buf_2    12.22 uA     2.126 mV
+mux0       gsk_mux2_1   9.46 uA      2.101 mV
+stage4     gsk_buf_1    6.07 uA      2.095 mV
+stage1     gsk_buf_2    12.22 uA     2.004 mV
+stage2     gsk_buf_1    6.07 uA      1.980 mV
+xor0       gsk_xor2_1   9.46 uA      1.940 mV
+stage0     gsk_buf_1    6.07 uA      0.772 mV
 ========== ============ ============ ==========
 
 Both tables come from ``make block-vbias`` after ``make block`` on the tree of
-commit c6309b5. The largest drop, 1.761 mV to stage3 in the lowest row, leaves
-1.24 mV of the 3 mV budget. The same script on the DEF of ``make block`` on the
-tree of commit c142994, where each via of the net had one cut, gives 5.583 mV.
-A larger block needs the drop computed again, and wider VBIAS wires or a second
+commit c487adb. The largest drop, 2.556 mV to stage5, leaves 0.44 mV of the
+3 mV budget. The same script on the DEF of ``make block`` on the tree of
+commit c142994, where each via of the net had one cut, gives 5.583 mV, with the
+base currents of one bias cell driving one cell. A larger block needs the drop computed again, and wider VBIAS wires or a second
 bias cell nearer its far rows where the drop approaches the budget.
