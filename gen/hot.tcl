@@ -1,5 +1,7 @@
 # the hot point: every device terminal's current from an ngspice run of the parameter set
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] char pool.tcl]
+
 namespace eval hot {
     variable vcc 3.15
     variable temp 125
@@ -112,32 +114,18 @@ proc hot::deck {cell set bias} {
         }
         lappend lines {*}[copy_lines $copy $topology $set $nets]
     }
-    lappend lines ".control" "op" "print all" ".endc" ".end"
+    lappend lines ".control" "op" "print all" ".endc"
     return [list $lines $copies]
 }
 
 # largest magnitude over the copies of each instance's terminal current, in mA
 proc hot::simulate {folder cell set bias} {
     lassign [deck $cell $set $bias] lines copies
-    file mkdir $folder
-    set handle [open [file join $folder .spiceinit] w]
-    puts $handle "osdi '[file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi r3_cmc.osdi]'"
-    puts $handle "set num_threads=1"
-    close $handle
-    set handle [open [file join $folder $cell.sp] w]
-    puts $handle [join $lines \n]
-    close $handle
-    set here [pwd]
-    cd $folder
-    set ::env(OMP_NUM_THREADS) 1
-    set code [catch {exec ngspice -b $cell.sp 2>@1} output]
-    cd $here
-    set handle [open [file join $folder $cell.log] w]
-    puts $handle $output
-    close $handle
-    if {$code || [regexp -nocase -line {^\s*error|no simulations run|doAnalyses: } $output]} {
-        error "hot: ngspice failed on $cell; see its log in $folder"
+    pool::prepare $folder $cell $lines
+    if {[catch {pool::run [dict create $cell [list $folder $cell]]} message]} {
+        error "hot: ngspice failed on $cell: $message"
     }
+    set output [pool::check_log [file join $folder $cell.log]]
     return [currents $output $copies [dict get $set topology] $set]
 }
 
