@@ -2,7 +2,7 @@
 # tclsh block/base_current.tcl OUT ?CELL ...?
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {char/measure.tcl bench/lib.tcl block/vbias.tcl} {
+foreach file {char/measure.tcl bench/lib.tcl block/layout.tcl} {
     source [file join $root $file]
 }
 
@@ -27,7 +27,7 @@ proc base::measure {cell folder} {
     if {![dict exists $cells $cell]} {
         error "base: the netlist of $cell holds no subcircuit $cell"
     }
-    set macros [vbias::macros [list [file join $root build lef $cell.lef]]]
+    set macros [layout::macros [list [file join $root build lef $cell.lef]]]
     if {![dict exists $macros $cell]} {
         error "base: the LEF of $cell defines no macro $cell"
     }
@@ -83,7 +83,7 @@ proc base::main {argv} {
         error "usage: tclsh block/base_current.tcl OUT ?CELL ...?"
     }
     if {![llength $cells]} {
-        set macros [vbias::macros [glob -nocomplain -directory [file join $root build lef] *.lef]]
+        set macros [layout::macros [glob -nocomplain -directory [file join $root build lef] *.lef]]
         foreach cell [lsort [dict keys $macros]] {
             if {[dict exists $macros $cell pins VBIAS direction] &&
                 [dict get $macros $cell pins VBIAS direction] eq "INPUT"} {

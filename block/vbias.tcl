@@ -2,27 +2,12 @@
 # tclsh block/vbias.tcl joins OUT
 # tclsh block/vbias.tcl drop DEF JOINS CURRENTS ?RUN?
 
+source [file join [file dirname [file normalize [info script]]] layout.tcl]
+
 namespace eval vbias {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable bias_cell gsk_bias_1
     variable limit_mv 3.0
-}
-
-proc vbias::read_text {path what} {
-    if {![file readable $path]} {
-        error "vbias: the $what $path is missing"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc vbias::number {value what} {
-    if {![string is double -strict $value]} {
-        error "vbias: $what is '$value', not a number"
-    }
-    return $value
 }
 
 proc vbias::kit_lef {} {
@@ -30,100 +15,6 @@ proc vbias::kit_lef {} {
         error "vbias: FLOW_HOME is not set"
     }
     return [file join $::env(FLOW_HOME) platforms ihp-sg13g2 lef sg13g2_tech.lef]
-}
-
-# the layers of a technology LEF in order, with type, default width and resistance, and its vias
-# with the cuts of each; a layer's RESISTANCE is per square on a routing layer and per cut on a
-# cut layer
-proc vbias::tech {path} {
-    set layers [dict create]
-    set vias [dict create]
-    set block ""
-    set name ""
-    set via_layer ""
-    foreach line [split [read_text $path "technology LEF"] \n] {
-        set line [string trim [regsub {#.*$} $line ""]]
-        if {$line eq ""} continue
-        if {$block eq ""} {
-            if {[regexp {^LAYER\s+(\S+)$} $line -> name]} {
-                set block layer
-                dict set layers $name [dict create order [dict size $layers] type "" width "" resistance ""]
-            } elseif {[regexp -nocase {^VIA\s+(\S+)} $line -> name]} {
-                set block via
-                set via_layer ""
-                dict set vias $name [dict create layers {}]
-            } elseif {[regexp -nocase {^VIARULE\s+(\S+)} $line -> name]} {
-                set block skip
-            } elseif {[regexp {^(SITE|MACRO|PROPERTYDEFINITIONS|UNITS|SPACING|NONDEFAULTRULE)(?:\s+(\S+))?} $line -> keyword name]} {
-                set block skip
-                if {$name eq ""} {
-                    set name $keyword
-                }
-            }
-            continue
-        }
-        if {[regexp {^END\s+(\S+)$} $line -> ended] && $ended eq $name} {
-            set block ""
-            continue
-        }
-        if {$block eq "layer"} {
-            if {[regexp {^TYPE\s+(\S+)\s*;$} $line -> type]} {
-                dict set layers $name type $type
-            } elseif {[regexp {^WIDTH\s+(\S+)\s*;$} $line -> width]} {
-                dict set layers $name width [number $width "the width of $name"]
-            } elseif {[regexp {^RESISTANCE\s+RPERSQ\s+(\S+)\s*;$} $line -> value]} {
-                dict set layers $name resistance [number $value "the sheet resistance of $name"]
-            } elseif {[regexp {^RESISTANCE\s+(\S+)\s*;$} $line -> value]} {
-                dict set layers $name resistance [number $value "the cut resistance of $name"]
-            }
-        } elseif {$block eq "via"} {
-            if {[regexp {^LAYER\s+(\S+)\s*;$} $line -> via_layer]} {
-                set via_layers [dict get $vias $name layers]
-                if {$via_layer ni $via_layers} {
-                    dict set vias $name layers [lappend via_layers $via_layer]
-                }
-            } elseif {[regexp {^RECT\s} $line] && $via_layer ne ""} {
-                dict set vias $name rects $via_layer \
-                    [expr {[dict exists $vias $name rects $via_layer] ? [dict get $vias $name rects $via_layer] + 1 : 1}]
-            }
-        }
-    }
-    if {$block ne ""} {
-        error "vbias: $path ends inside $block $name"
-    }
-    if {![dict size $layers]} {
-        error "vbias: $path defines no layer"
-    }
-    dict for {name via} $vias {
-        dict set vias $name [via_entry $layers $name [dict get $via layers] \
-            [expr {[dict exists $via rects] ? [dict get $via rects] : {}}]]
-    }
-    return [dict create layers $layers vias $vias]
-}
-
-# bottom, cut and top layer of a via from its layers, and the count of its cuts
-proc vbias::via_entry {layers name via_layers rects} {
-    set cut ""
-    set metals {}
-    foreach layer $via_layers {
-        if {![dict exists $layers $layer]} {
-            error "vbias: via $name is on layer $layer, which the technology LEF does not define"
-        }
-        if {[dict get $layers $layer type] eq "CUT"} {
-            set cut $layer
-        } else {
-            lappend metals $layer
-        }
-    }
-    if {$cut eq "" || [llength $metals] != 2 || ![dict exists $rects $cut]} {
-        error "vbias: via $name has no cut between two metals"
-    }
-    set metals [lsort -command [list vbias::by_order $layers] $metals]
-    return [dict create bottom [lindex $metals 0] cut $cut top [lindex $metals 1] cuts [dict get $rects $cut]]
-}
-
-proc vbias::by_order {layers a b} {
-    return [expr {[dict get $layers $a order] - [dict get $layers $b order]}]
 }
 
 # the resistance of a layer, per square or per cut, as the kit's technology LEF states it
@@ -138,50 +29,9 @@ proc vbias::resistance {tech layer} {
     return $value
 }
 
-# size and pins of each macro of the cell LEFs; a pin holds its direction and its port rectangles
-proc vbias::macros {paths} {
-    set macros [dict create]
-    foreach path $paths {
-        set macro ""
-        set pin ""
-        set layer ""
-        foreach line [split [read_text $path "cell LEF"] \n] {
-            set line [string trim [regsub {#.*$} $line ""]]
-            if {[regexp {^MACRO\s+(\S+)$} $line -> macro]} {
-                dict set macros $macro [dict create width "" height "" pins {}]
-            } elseif {$macro eq ""} {
-                continue
-            } elseif {[regexp {^SIZE\s+(\S+)\s+BY\s+(\S+)\s*;$} $line -> width height]} {
-                dict set macros $macro width [number $width "the width of $macro"]
-                dict set macros $macro height [number $height "the height of $macro"]
-            } elseif {[regexp {^PIN\s+(\S+)$} $line -> pin]} {
-                dict set macros $macro pins $pin [dict create direction "" rects {}]
-            } elseif {$pin ne "" && [regexp {^DIRECTION\s+(\S+)\s*;$} $line -> direction]} {
-                dict set macros $macro pins $pin direction $direction
-            } elseif {$pin ne "" && [regexp {^LAYER\s+(\S+)\s*;$} $line -> layer]} {
-            } elseif {$pin ne "" && [regexp {^RECT\s+(.*);$} $line -> numbers]} {
-                set numbers [regexp -all -inline {\S+} $numbers]
-                if {[llength $numbers] != 4} {
-                    error "vbias: $path: pin $pin of $macro has the rectangle '$line'"
-                }
-                foreach value $numbers {
-                    number $value "a coordinate of pin $pin of $macro"
-                }
-                set rects [dict get $macros $macro pins $pin rects]
-                dict set macros $macro pins $pin rects [lappend rects [list $layer {*}$numbers]]
-            } elseif {$pin ne "" && $line eq "END $pin"} {
-                set pin ""
-            } elseif {$line eq "END $macro"} {
-                set macro ""
-            }
-        }
-    }
-    return $macros
-}
-
 # the GDS layer of a kit layer's drawn shapes, from the kit's layer map
 proc vbias::gds_layer {map_path name} {
-    foreach line [split [read_text $map_path "layer map"] \n] {
+    foreach line [split [layout::read_text $map_path "layer map"] \n] {
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] == 4 && [lindex $words 0] eq $name && "VIA" in [split [lindex $words 1] ,]} {
             return [lrange $words 2 3]
@@ -396,7 +246,7 @@ proc vbias::rail {macros cell} {
 
 # joins of every macro with a VBIAS pin: cell x y via2 via1, one line each
 proc vbias::write_joins {out lefs gds_folder map_path} {
-    set macros [macros $lefs]
+    set macros [layout::macros $lefs]
     set lines [list "# generated by block/vbias.tcl joins from the cells' LEF and GDS" \
         "# cell, join position in the cell (um), Via2 cuts on the rail, Via1 cuts under them"]
     foreach cell [lsort [dict keys $macros]] {
@@ -418,7 +268,7 @@ proc vbias::write_joins {out lefs gds_folder map_path} {
 proc vbias::table {path what columns} {
     set table [dict create]
     set number 0
-    foreach line [split [read_text $path $what] \n] {
+    foreach line [split [layout::read_text $path $what] \n] {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
@@ -427,7 +277,7 @@ proc vbias::table {path what columns} {
             error "vbias: line $number of $path reads '$line', expected a cell and $columns numbers"
         }
         foreach value [lrange $words 1 end] {
-            number $value "a value of line $number of $path"
+            layout::number $value "a value of line $number of $path"
         }
         if {[dict exists $table [lindex $words 0]]} {
             error "vbias: $path gives [lindex $words 0] twice"
@@ -438,232 +288,6 @@ proc vbias::table {path what columns} {
         error "vbias: $path holds no line"
     }
     return $table
-}
-
-# the statements of one section of a DEF, each a list of tokens without its ';'
-proc vbias::def_section {tokens name} {
-    set start [lsearch -exact $tokens $name]
-    if {$start < 0} {
-        return {}
-    }
-    if {![string is integer -strict [lindex $tokens $start+1]] || [lindex $tokens $start+2] ne ";"} {
-        error "vbias: the DEF's $name section opens with '[lrange $tokens $start $start+2]'"
-    }
-    set statements {}
-    set statement {}
-    for {set index [expr {$start + 3}]} {$index < [llength $tokens]} {incr index} {
-        set token [lindex $tokens $index]
-        if {$token eq "END" && [lindex $tokens $index+1] eq $name} {
-            if {[llength $statement]} {
-                error "vbias: the DEF's $name section ends inside a statement"
-            }
-            return $statements
-        }
-        if {$token eq ";"} {
-            lappend statements $statement
-            set statement {}
-        } else {
-            lappend statement $token
-        }
-    }
-    error "vbias: the DEF's $name section has no end"
-}
-
-# components, nets, vias and rules of a routed DEF; coordinates in um
-proc vbias::read_def {path} {
-    set text [read_text $path "routed DEF"]
-    set text [regsub -all -line {^\s*#.*$} $text ""]
-    set tokens [regexp -all -inline {\S+} [string map {";" " ; "} $text]]
-    if {[lsearch -exact $tokens DESIGN] < 0 || ![regexp {\mEND\s+DESIGN\M} $text]} {
-        error "vbias: $path is no complete DEF"
-    }
-    set at [lsearch -exact $tokens UNITS]
-    if {$at < 0 || [lrange $tokens $at $at+2] ne {UNITS DISTANCE MICRONS}} {
-        error "vbias: $path gives no distance units"
-    }
-    set scale [number [lindex $tokens $at+3] "the DEF's units"]
-
-    set components [dict create]
-    foreach statement [def_section $tokens COMPONENTS] {
-        lassign $statement dash name master
-        set at [lsearch -regexp $statement {^(PLACED|FIXED|COVER)$}]
-        if {$dash ne "-" || $at < 0 || [lindex $statement $at+1] ne "(" || [lindex $statement $at+4] ne ")"} {
-            error "vbias: component '[join $statement]' of $path is not placed"
-        }
-        set x [number [lindex $statement $at+2] "the x of $name"]
-        set y [number [lindex $statement $at+3] "the y of $name"]
-        dict set components $name [dict create master $master x [expr {$x / double($scale)}] \
-            y [expr {$y / double($scale)}] orient [lindex $statement $at+5]]
-    }
-    if {![dict size $components]} {
-        error "vbias: $path places no component"
-    }
-
-    set rules [dict create]
-    foreach statement [def_section $tokens NONDEFAULTRULES] {
-        set name [lindex $statement 1]
-        dict set rules $name [dict create]
-        foreach at [lsearch -all -exact $statement LAYER] {
-            set layer [lindex $statement $at+1]
-            if {[lindex $statement $at+2] eq "WIDTH"} {
-                dict set rules $name $layer [expr {[number [lindex $statement $at+3] "a width of $name"] / double($scale)}]
-            }
-        }
-    }
-
-    set vias [dict create]
-    foreach statement [def_section $tokens VIAS] {
-        set name [lindex $statement 1]
-        set at [lsearch -exact $statement LAYERS]
-        set rowcol [lsearch -exact $statement ROWCOL]
-        if {$at < 0 || $rowcol < 0} {
-            dict set vias $name {}
-            continue
-        }
-        lassign [lrange $statement $at+1 $at+3] bottom cut top
-        set cuts [expr {[lindex $statement $rowcol+1] * [lindex $statement $rowcol+2]}]
-        dict set vias $name [dict create bottom $bottom cut $cut top $top cuts $cuts]
-    }
-
-    set nets [dict create]
-    foreach statement [def_section $tokens NETS] {
-        dict set nets [lindex $statement 1] $statement
-    }
-    set special {}
-    foreach statement [def_section $tokens SPECIALNETS] {
-        lappend special [lindex $statement 1]
-    }
-    return [dict create scale $scale components $components rules $rules vias $vias nets $nets special $special]
-}
-
-# connections, rule and, when asked, routing of one net statement; routing is a list of
-# paths, each a list of items {point x y ext}, {via name} or {rect} after a head {layer taper}
-proc vbias::parse_net {statement scale {routing 0}} {
-    set connections {}
-    set rule ""
-    set paths {}
-    set index 2
-    set count [llength $statement]
-    while {$index < $count} {
-        set token [lindex $statement $index]
-        if {$token eq "("} {
-            lappend connections [lrange $statement $index+1 $index+2]
-            if {[lindex $statement $index+3] ne ")"} {
-                error "vbias: net [lindex $statement 1] has the connection '[lrange $statement $index $index+3]'"
-            }
-            incr index 4
-        } elseif {$token eq "+"} {
-            set keyword [lindex $statement $index+1]
-            incr index 2
-            if {$keyword eq "NONDEFAULTRULE"} {
-                set rule [lindex $statement $index]
-                incr index
-            } elseif {$keyword in {ROUTED FIXED COVER NOSHIELD}} {
-                set end [lsearch -exact -start $index $statement +]
-                if {$end < 0} {
-                    set end $count
-                }
-                if {$routing} {
-                    lappend paths {*}[parse_routing [lrange $statement $index $end-1] $scale [lindex $statement 1]]
-                }
-                set index $end
-            } else {
-                set end [lsearch -exact -start $index $statement +]
-                set index [expr {$end < 0 ? $count : $end}]
-            }
-        } else {
-            error "vbias: net [lindex $statement 1] holds '$token' where a connection or a '+' belongs"
-        }
-    }
-    return [dict create connections $connections rule $rule paths $paths]
-}
-
-proc vbias::parse_routing {tokens scale net} {
-    set paths {}
-    set path {}
-    set index 0
-    set count [llength $tokens]
-    set x ""
-    set y ""
-    while {$index < $count} {
-        set token [lindex $tokens $index]
-        if {$token eq "NEW" || $index == 0} {
-            if {$token eq "NEW"} {
-                incr index
-            }
-            if {[llength $path]} {
-                lappend paths $path
-            }
-            set path [list [list layer [lindex $tokens $index] taper 0]]
-            incr index
-            set x ""
-            set y ""
-            continue
-        }
-        switch -- $token {
-            TAPER {
-                lset path 0 [list layer [dict get [lindex $path 0] layer] taper 1]
-                incr index
-            }
-            ( {
-                set close [lsearch -exact -start $index $tokens )]
-                set values [lrange $tokens $index+1 $close-1]
-                if {$close < 0 || [llength $values] < 2 || [llength $values] > 3} {
-                    error "vbias: net $net has the point '[lrange $tokens $index $index+4]'"
-                }
-                lassign $values vx vy ext
-                set x [expr {$vx eq "*" ? $x : [number $vx "a coordinate of net $net"] / double($scale)}]
-                set y [expr {$vy eq "*" ? $y : [number $vy "a coordinate of net $net"] / double($scale)}]
-                if {$x eq "" || $y eq ""} {
-                    error "vbias: net $net starts a path with '*'"
-                }
-                if {$ext ne ""} {
-                    set ext [expr {[number $ext "an extension of net $net"] / double($scale)}]
-                }
-                lappend path [list point $x $y $ext]
-                set index [expr {$close + 1}]
-            }
-            RECT {
-                if {[lindex $tokens $index+1] ne "(" || [lindex $tokens $index+6] ne ")"} {
-                    error "vbias: net $net has the patch '[lrange $tokens $index $index+6]'"
-                }
-                lappend path [list rect]
-                incr index 7
-            }
-            TAPERRULE - STYLE - MASK - VIRTUAL {
-                error "vbias: net $net uses $token, which this reader does not read"
-            }
-            default {
-                if {$x eq ""} {
-                    error "vbias: net $net places via $token before any point"
-                }
-                lappend path [list via $token]
-                incr index
-                if {[lindex $tokens $index] in {N S E W FN FS FE FW}} {
-                    incr index
-                }
-            }
-        }
-    }
-    if {[llength $path]} {
-        lappend paths $path
-    }
-    return $paths
-}
-
-# a point of a macro placed at x y with a DEF orientation
-proc vbias::place {component macro px py} {
-    set width [dict get $macro width]
-    set height [dict get $macro height]
-    set x [dict get $component x]
-    set y [dict get $component y]
-    switch -- [dict get $component orient] {
-        N {return [list [expr {$x + $px}] [expr {$y + $py}]]}
-        S {return [list [expr {$x + $width - $px}] [expr {$y + $height - $py}]]}
-        FN {return [list [expr {$x + $width - $px}] [expr {$y + $py}]]}
-        FS {return [list [expr {$x + $px}] [expr {$y + $height - $py}]]}
-        default {error "vbias: orientation [dict get $component orient] is not a row's"}
-    }
 }
 
 namespace eval vbias::graph {
@@ -758,7 +382,7 @@ proc vbias::network {def tech vias macros joins} {
     # the net of the bias cells' VBIAS pins, and every VBIAS pin on it
     set by_pin [dict create]
     dict for {name statement} [dict get $def nets] {
-        foreach connection [dict get [parse_net $statement $scale] connections] {
+        foreach connection [dict get [layout::parse_net $statement $scale] connections] {
             lassign $connection instance pin
             if {$pin eq "VBIAS"} {
                 dict set by_pin $instance $name
@@ -794,10 +418,10 @@ proc vbias::network {def tech vias macros joins} {
             error "vbias: VBIAS of $instance is on net $other, which no $bias_cell drives"
         }
     }
-    if {$net in [dict get $def special]} {
+    if {[dict exists $def special $net]} {
         error "vbias: net $net has special wiring, which this reader does not read"
     }
-    set parsed [parse_net [dict get $def nets $net] $scale 1]
+    set parsed [layout::parse_net [dict get $def nets $net] $scale 1]
     set rule [dict get $parsed rule]
     if {$rule ne "" && ![dict exists $def rules $rule]} {
         error "vbias: net $net takes rule $rule, which the DEF does not define"
@@ -872,8 +496,8 @@ proc vbias::network {def tech vias macros joins} {
         }
         set macro [dict get $macros $master]
         lassign [rail $macros $master] layer x0 y0 x1 y1
-        lassign [place $component $macro $x0 $y0] ax ay
-        lassign [place $component $macro $x1 $y1] bx by
+        lassign [layout::place $component $macro $x0 $y0] ax ay
+        lassign [layout::place $component $macro $x1 $y1] bx by
         if {abs($bx - $ax) >= abs($by - $ay)} {
             set y [expr {($ay + $by) / 2.0}]
             lappend conductors [conductor $layer $ax $y $bx $y [expr {abs($by - $ay)}]]
@@ -891,7 +515,7 @@ proc vbias::network {def tech vias macros joins} {
         if {$via2 < 1} {
             error "vbias: the joins table gives $master no Via2 cut"
         }
-        lassign [place $component $macro $jx $jy] jx jy
+        lassign [layout::place $component $macro $jx $jy] jx jy
         lappend points [list $layer $jx $jy]
         set ohms [expr {[resistance $tech Via2] / double($via2)}]
         if {$master eq $bias_cell} {
@@ -1054,10 +678,10 @@ proc vbias::solve {injections} {
 
 # the drop from the bias cells to each tail: rows {instance cell current_a drop_v}, worst first
 proc vbias::drops {def_path tech_path cell_lefs joins_path currents_path} {
-    set def [read_def $def_path]
-    set tech [tech [kit_lef]]
-    set vias [dict get [tech $tech_path] vias]
-    return [drops_with $def $tech $vias [macros $cell_lefs] [table $joins_path "joins table" 4] \
+    set def [layout::read_def $def_path]
+    set tech [layout::tech [kit_lef]]
+    set vias [dict get [layout::tech $tech_path] vias]
+    return [drops_with $def $tech $vias [layout::macros $cell_lefs] [table $joins_path "joins table" 4] \
         [table $currents_path "base currents" 2]]
 }
 
@@ -1144,7 +768,7 @@ proc vbias::main {argv} {
         set tech_path [file join $root build block sg13g2_tech.lef]
         set lefs [glob -nocomplain -directory [file join $root build lef] *.lef]
         set result [drops $def_path $tech_path $lefs $joins_path $currents_path]
-        puts [report $result [tech [kit_lef]] [table $currents_path "base currents" 2] $run]
+        puts [report $result [layout::tech [kit_lef]] [table $currents_path "base currents" 2] $run]
         lassign [verdict [dict get $result rows]] instance drop_mv
         puts [format "largest drop %.3f mV, to %s" $drop_mv $instance]
         return

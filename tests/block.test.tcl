@@ -1,9 +1,9 @@
 source block/vbias.tcl
 
 proc vbias_case {def currents} {
-    set tech [vbias::tech [vbias::kit_lef]]
-    return [vbias::drops_with [vbias::read_def [case_path $def]] $tech [dict get $tech vias] \
-        [vbias::macros [list [case_path vbias_cells.lef]]] [vbias::table [case_path vbias_joins.txt] joins 4] \
+    set tech [layout::tech [vbias::kit_lef]]
+    return [vbias::drops_with [layout::read_def [case_path $def]] $tech [dict get $tech vias] \
+        [layout::macros [list [case_path vbias_cells.lef]]] [vbias::table [case_path vbias_joins.txt] joins 4] \
         [vbias::table [case_path $currents] "base currents" 2]]
 }
 
@@ -99,17 +99,17 @@ test vbias_cell_without_current_fails {
 }
 
 test vbias_missing_via_fails {
-    set tech [vbias::tech [vbias::kit_lef]]
+    set tech [layout::tech [vbias::kit_lef]]
     set vias [dict remove [dict get $tech vias] Via3_XY]
     expect_error "*uses via Via3_XY, which neither the DEF nor the technology LEF defines*" {
-        vbias::drops_with [vbias::read_def [case_path vbias_two_rows.def]] $tech $vias \
-            [vbias::macros [list [case_path vbias_cells.lef]]] [vbias::table [case_path vbias_joins.txt] joins 4] \
+        vbias::drops_with [layout::read_def [case_path vbias_two_rows.def]] $tech $vias \
+            [layout::macros [list [case_path vbias_cells.lef]]] [vbias::table [case_path vbias_joins.txt] joins 4] \
             [vbias::table [case_path vbias_currents_within.txt] "base currents" 2]
     }
 }
 
 test vbias_kit_resistances {
-    set tech [vbias::tech [vbias::kit_lef]]
+    set tech [layout::tech [vbias::kit_lef]]
     expect_equal 20 [vbias::resistance $tech Via3] "Via3 a cut"
     expect_equal 0.103 [vbias::resistance $tech Metal4] "Metal4 a square"
     expect_equal 2 [dict get $tech vias Via3_DC1L cuts] "cuts of Via3_DC1L"
@@ -191,7 +191,7 @@ test vbias_garbled_gds_fails {
 }
 
 test vbias_joins_of_built_cells {
-    set macros [vbias::macros [glob -directory [file join $root build lef] *.lef]]
+    set macros [layout::macros [glob -directory [file join $root build lef] *.lef]]
     set count 0
     dict for {cell macro} $macros {
         if {![dict exists $macro pins VBIAS]} continue
