@@ -7,6 +7,7 @@ export SYNTH_NETLIST_FILES = $(GOSKEIN)/block/block.v
 export VERILOG_FILES = $(GOSKEIN)/block/block.v
 export SDC_FILE = $(GOSKEIN)/block/constraint.sdc
 
-# four rows of 25.2 um; the core's corner sits on a site and a row boundary
-export DIE_AREA = 0 0 115.2 151.2
-export CORE_AREA = 9.6 25.2 105.6 126.0
+# Four rows of 25.2 um on 220 sites; the core's corner sits on a site and a row boundary. On
+# 200 sites the detailed placer finds no row for the third cell of 56.16 um.
+export DIE_AREA = 0 0 124.8 151.2
+export CORE_AREA = 9.6 25.2 115.2 126.0
