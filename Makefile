@@ -1,8 +1,8 @@
 TCLSH ?= tclsh
 
-.PHONY: all cells lib block block-vbias block-timing views lvs-klayout rule-study resistor-study test signoff datasheet corners-ext
+.PHONY: all cells lib block block-vbias block-rails block-timing views lvs-klayout rule-study resistor-study test signoff datasheet corners-ext
 
-all: cells lib block block-vbias block-timing
+all: cells lib block block-vbias block-rails block-timing
 
 # the benches read the bias cell's netlist from signoff extract
 cells:
@@ -33,6 +33,12 @@ block-vbias:
 	$(TCLSH) block/base_current.tcl build/block/vbias/base_current.txt
 	$(TCLSH) block/vbias.tcl drop $(ROUTED)/6_final.def build/block/vbias/joins.txt \
 		build/block/vbias/base_current.txt "make block-vbias on the tree of commit $(shell git rev-parse --short HEAD)"
+
+# the current in each TopMetal1 rail of the routed block and through each TopVia2 crossing, from the
+# cells' stacks at the hot point; fails over 7.5 mA/um of a rail or 5 mA a TopVia2 cut
+block-rails:
+	$(TCLSH) block/rails.tcl $(ROUTED)/6_final.def build/hot \
+		"make block-rails on the tree of commit $(shell git rev-parse --short HEAD)"
 
 # worst setup and hold slack of the routed block at the tt and ss Liberty, by path group
 block-timing:
