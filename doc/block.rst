@@ -8,8 +8,8 @@ structural netlist ``block/block.v`` with a copy of the ihp-sg13g2 platform in
 ``build/block/results/ihp-sg13g2/gsk_block/base``, where the sign-off's routed
 check reads them. The flow reads the cells' LEF and Liberty from ``build/lef``
 and ``build/lib`` and merges their layouts from ``build/gds``, so the block
-always stands on the cells of the same build. ``make block-vbias`` and
-``make block-timing`` check the routed result.
+always stands on the cells of the same build. ``make block-vbias``,
+``make block-rails`` and ``make block-timing`` check the routed result.
 
 Design
 ------
@@ -19,7 +19,8 @@ turn. A gsk_dlat_1 clocked by CK and CK_N holds the chain's output, a gsk_mux2_1
 chooses between the latch and the middle of the chain by SEL and SEL_N, and a
 gsk_xor2_1 combines the mux's output with IN into OUT and OUT_N. One gsk_bias_1
 drives VBIAS for their 13.5 mA of tails. The core holds four rows of 25.2 um on
-200 sites, 96.0 um by 100.8 um.
+220 sites, 105.6 um by 100.8 um. On 200 sites the detailed placer finds no row
+for the third cell of 56.16 um.
 
 ============== ========= ==================================================
 Port           Direction Use
