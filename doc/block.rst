@@ -95,37 +95,48 @@ late for its closing edge, and the block misses 10 GHz.
 Supply currents
 ---------------
 
-The currents below are those of the hot point, 3.15 V with VBE taken at 125 C,
-that the generator sizes the cells' stacks for. A tail of gsk_buf_1 draws
-1.11 mA, gsk_buf_2 and the bias cell 2.22 mA each, and gsk_dlat_1 1.66 mA in its
-tail and 0.46 mA in each follower. Each stack's current is taken to flow along
-the TopMetal1 rail to the nearest strap of its supply.
+Each cell joins its Metal1 rails to its TopMetal1 rails through its own stacks
+(Template, section Via stacks), and the generator lists them in
+``build/hot/CELL.stacks`` with the net, the x in the cell and the hot current of
+each. That current is the largest that the stack's devices draw in any state of
+the inputs at the hot point, 3.15 V and 125 C at hbt_bcs and res_bcs. The PDN
+joins each TopMetal1 rail through TopVia2 to the TopMetal2 straps of its net,
+4 um wide at a pitch of 28.8 um. Rows flip, so the two rows that abut on a rail
+share it.
 
-The rail table was worked by hand from the placement of ``make block`` on the
-tree of commit c142994. The block has been placed differently since SEL and
-SEL_N became ports, and the table has not been worked again for the new
-placement.
+``make block-rails`` (``block/rails.tcl``) reads the rails, the straps and the
+TopVia2 vias at each crossing from the special nets of the routed DEF. It places
+each cell's stacks on the rails of its edges, mirrored with the cell as its
+orientation says, and lets each stack's current flow along its TopMetal1 rail to
+the centre of the nearest strap of its net, half to each of two at equal
+distance. The largest current of a segment is then the one beside a strap. The
+model leaves out the Metal1 followpins, which lie in parallel with the TopMetal1
+rails and join them only through the cells' stacks. The script fails when a
+segment carries more than 7.5 mA/um of its rail's width, 18.9 mA for a rail of
+2.52 um, when a TopVia2 cut carries more than 5 mA, when the DEF or a stacks
+file is missing or unreadable, when a cell with a VCC or VEE pin has no stacks
+file, and when a rail has no strap of its net.
 
-============ ======= ================================ ============ ===============
-Rail         Net     Cells on it                      Worst        Worst TopVia2
-                                                      segment      crossing
-============ ======= ================================ ============ ===============
-25.2 um      VEE     stage2, stage3, stage4           2.22 mA      2.22 mA
-50.4 um      VCC     stage1 to stage4, xor0           3.05 mA      3.88 mA
-75.6 um      VEE     stage1, stage5, latch0, xor0     2.67 mA      4.79 mA
-100.8 um     VCC     stage0, stage5, latch0, mux0,    2.67 mA      3.96 mA
-                     bias0
-126.0 um     VEE     stage0, mux0, bias0              2.22 mA      2.22 mA
-============ ======= ================================ ============ ===============
+======== ===== ================================ ======== ========= ========= ===== ========
+Rail     Net   Cells on it                      Total    Worst     Worst     Cuts  Current
+                                                         segment   crossing        a cut
+======== ===== ================================ ======== ========= ========= ===== ========
+25.2 um  VEE   stage0, stage1, stage5           6.13 mA  2.45 mA   2.45 mA   2     1.23 mA
+50.4 um  VCC   mux0, stage0, stage1, stage3,    14.77 mA 3.22 mA   4.93 mA   2     2.47 mA
+               stage4, stage5
+75.6 um  VEE   bias0, latch0, mux0, stage2,     13.81 mA 3.22 mA   4.47 mA   2     2.24 mA
+               stage3, stage4
+100.8 um VCC   bias0, latch0, stage2, xor0      13.56 mA 4.90 mA   5.42 mA   2     2.71 mA
+126.0 um VEE   xor0                             3.25 mA  1.71 mA   2.48 mA   2     1.24 mA
+======== ===== ================================ ======== ========= ========= ===== ========
 
-A TopMetal1 rail of 2.52 um carries 18.9 mA at 7.5 mA/um, so the worst segment
-uses a sixth of it, and even the whole 10.69 mA of the VCC rail at 100.8 um
-stays within it. Every crossing of a 4 um strap and a rail holds two TopVia2
-cuts, 10 mA at 5 mA a cut, and the worst crossing uses half of that. The Metal1
-followpin lies in parallel with the TopMetal1 rail and takes about 10 % of a
-segment's current by the sheet resistances of the kit's Magic extraction rules,
-110 and 18 mohm per square, which is 0.31 mA in the worst segment against
-0.84 mA for 1.68 um of Metal1.
+The table comes from ``make block-rails`` after ``make block`` on the tree of
+commit 4b9aeb9. The worst segment, 4.90 mA on the VCC rail at 100.8 um, uses a
+quarter of the 18.9 mA of a rail, and the worst crossing, 5.42 mA on the same
+rail, puts 2.71 mA on each of its two TopVia2 cuts against 5 mA. Even the total
+of the busiest rail, 14.77 mA, stays within 18.9 mA. The stacks' currents
+overstate the supply current, because each is the largest of its own devices.
+The VCC stacks of gsk_dlat_1 add up to 4.96 mA and its VEE stacks to 3.25 mA.
 
 VBIAS drop
 ----------
