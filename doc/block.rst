@@ -76,20 +76,20 @@ file, the netlist, the SDC, the SPEF or a path of any group is missing.
 ====== ============ ============ ============ ======================
 Corner Path group   Setup (ps)   Hold (ps)    Worst endpoint, setup
 ====== ============ ============ ============ ======================
-tt     to_latch     0.00         91.40        latch0/D
-tt     from_latch   32.43        21.61        OUT
-tt     through      55.20        14.60        OUT
-ss     to_latch     -6.91        101.28       latch0/D
-ss     from_latch   24.13        27.59        OUT
-ss     through      45.91        17.92        OUT
+tt     to_latch     0.00         91.41        latch0/D
+tt     from_latch   28.75        25.54        OUT
+tt     through      54.20        16.08        OUT
+ss     to_latch     -7.11        101.29       latch0/D
+ss     from_latch   20.26        32.00        OUT
+ss     through      44.77        19.57        OUT
 ====== ============ ============ ============ ======================
 
 The figures come from ``make block-timing`` after ``make block`` on the tree
-of commit c487adb. The group to_latch runs from the data inputs to the latch,
+of commit e357acf. The group to_latch runs from the data inputs to the latch,
 from_latch from the latch to the outputs, and through from the inputs to the
 outputs. The chain of six buffers reaches the latch while it is open, so the
 latch borrows time and the setup slack of to_latch is zero at tt. At ss the
-chain takes more than the half period, the data reaches the latch 6.91 ps too
+chain takes more than the half period, the data reaches the latch 7.11 ps too
 late for its closing edge, and the block misses 10 GHz. The miss stands in the
 pending list.
 
@@ -132,7 +132,7 @@ Rail     Net   Cells on it                      Total    Worst     Worst     Cut
 ======== ===== ================================ ======== ========= ========= ===== ========
 
 The table comes from ``make block-rails`` after ``make block`` on the tree of
-commit 4b9aeb9. The worst segment, 4.90 mA on the VCC rail at 100.8 um, uses a
+commit e357acf. The worst segment, 4.90 mA on the VCC rail at 100.8 um, uses a
 quarter of the 18.9 mA of a rail, and the worst crossing, 5.42 mA on the same
 rail, puts 2.71 mA on each of its two TopVia2 cuts against 5 mA. Even the total
 of the busiest rail, 14.77 mA, stays within 18.9 mA. The stacks' currents
@@ -202,19 +202,19 @@ gsk_xor2_1   9.46 uA      167.4
 ========== ============ ============ ==========
 Instance   Cell         Base current Drop
 ========== ============ ============ ==========
-stage5     gsk_buf_2    12.22 uA     2.556 mV
-latch0     gsk_dlat_1   9.46 uA      2.370 mV
-stage3     gsk_buf_2    12.22 uA     2.126 mV
-mux0       gsk_mux2_1   9.46 uA      2.101 mV
-stage4     gsk_buf_1    6.07 uA      2.095 mV
-stage1     gsk_buf_2    12.22 uA     2.004 mV
-stage2     gsk_buf_1    6.07 uA      1.980 mV
-xor0       gsk_xor2_1   9.46 uA      1.940 mV
-stage0     gsk_buf_1    6.07 uA      0.772 mV
+stage5     gsk_buf_2    12.22 uA     1.590 mV
+stage1     gsk_buf_2    12.22 uA     1.516 mV
+stage3     gsk_buf_2    12.22 uA     1.428 mV
+stage4     gsk_buf_1    6.07 uA      1.339 mV
+stage0     gsk_buf_1    6.07 uA      1.307 mV
+mux0       gsk_mux2_1   9.46 uA      1.244 mV
+latch0     gsk_dlat_1   9.46 uA      1.037 mV
+stage2     gsk_buf_1    6.07 uA      0.835 mV
+xor0       gsk_xor2_1   9.46 uA      0.623 mV
 ========== ============ ============ ==========
 
 Both tables come from ``make block-vbias`` after ``make block`` on the tree of
-commit c487adb. The largest drop, 2.556 mV to stage5, leaves 0.44 mV of the
+commit e357acf. The largest drop, 1.590 mV to stage5, leaves 1.41 mV of the
 3 mV budget. The same script on the DEF of ``make block`` on the tree of
 commit c142994, where each via of the net had one cut, gives 5.583 mV, with the
 base currents of one bias cell driving one cell. A larger block needs the drop computed again, and wider VBIAS wires or a second
