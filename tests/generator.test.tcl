@@ -12,7 +12,7 @@ proc generator_hot {name cell path} {
     rules::load_kit
     set bias [params::read [file join $root params gsk_bias_1.tcl] gsk_bias_1]
     set set [params::read $path $cell]
-    set hot::table [hot::simulate [file join $root build tests $name] $cell $set $bias]
+    set hot::table [hot::simulate [file join $root build tests hot_$name] $cell $set $bias]
 }
 
 proc generator_build {name args} {
