@@ -10,20 +10,20 @@ the low level one swing below, and VBIAS comes from gsk_bias_1.
 ================ ========== ============ ================================
 Cell             Sites      Area (um2)   Supply current at 3.0 V, typical
 ================ ========== ============ ================================
-gsk_bias_1       34         411.26       -
+gsk_bias_1       35         423.36       -
 gsk_buf_1        38         459.65       0.99 mA
 gsk_buf_2        52         628.99       1.98 mA
-gsk_dlat_1       97         1173.3       2.15 mA
-gsk_mux2_1       97         1173.3       2.15 mA
-gsk_xor2_1       97         1173.3       2.15 mA
+gsk_dlat_1       117        1415.2       2.15 mA
+gsk_mux2_1       117        1415.2       2.15 mA
+gsk_xor2_1       117        1415.2       2.15 mA
 ================ ========== ============ ================================
 
 The sites and areas are the sizes of the committed LEF abstracts. The supply
 currents are the cell leakage power of the committed typical Liberty, at 3.0 V
 and 27 C, divided by 3.0 V. That power is the cell's own, without the bias cell
 of its fixture (Characterisation, section Power and capacitance). In the
-clean-clone CI run of commit c142994, the sign-off's rebuilt check found the
-committed Liberty within 1 % of the one built in that run. The Liberty gives no
+run of ``make signoff`` on the tree of commit 149e79d, the sign-off's rebuilt
+check found the committed Liberty within 1 % of the one built in that run. The Liberty gives no
 figure for the bias cell, and the datasheet gives its reference current, IREF,
 at 2.85 V and 3.15 V.
 
@@ -151,8 +151,9 @@ RE is 180 ohm, so that the tail mirrors three quarters of the bias cell's
 reference current, and RL is 220 ohm. The design values at 3.0 V are a 1.5 mA
 tail and a 330 mV swing. The latch runs at one and a half times the buffer's
 tail current because its outputs carry the collectors of both upper pairs. At
-ss, 2.85 V and 125 C its swing falls to 272.5 mV and its toggle rate to
-21.12 GHz, as the datasheet gives them from the CI run of commit 8db6da9.
+ss, 2.85 V and 125 C its swing falls to 271.9 mV and its toggle rate to
+21.12 GHz, as the datasheet gives them from ``make signoff`` on the tree of
+commit 149e79d.
 Each follower runs at 0.33 mA to 0.44 mA through its 5.2 kohm pull-down at tt
 and 27 C, the clock levels over both supplies divided by RF in ``signoff sim
 signoff/goskein.toml dlat --corner tt`` on commit 8e72ada, whose pull-down had
