@@ -199,10 +199,11 @@ proc bench::ngspice {folder name lines} {
     set handle [open $deck w]
     puts $handle [lindex $lines 0]
     # Some operating points of the XOR fail at the default reltol on the bias cell's
-    # self-heating node and converge at 1e-4. Its state 3 at ss, 125 C and 3.15 V also needs
-    # a shunt of 1e12 ohm from every node, 3 pA at 3 V. At that point the other three states
-    # print the same supply currents and outputs to seven digits with and without it.
-    puts $handle ".options reltol=1e-4 rshunt=1e12"
+    # self-heating node and converge at 1e-4. The XOR's state 3 at ss, 125 C and 3.15 V and
+    # gsk_buf_2's DC point at ff, 150 C and 3.15 V also need a shunt of 1e10 ohm from every
+    # node, 0.3 nA at 3 V. The XOR's other three states at that point print the same supply
+    # currents and outputs to five digits with and without it.
+    puts $handle ".options reltol=1e-4 rshunt=1e10"
     puts $handle [join [lrange $lines 1 end] \n]
     puts $handle ".end"
     close $handle

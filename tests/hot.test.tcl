@@ -12,7 +12,7 @@ proc hot_bias {} {
     return [params::read [file join $root params gsk_bias_1.tcl] gsk_bias_1]
 }
 
-# The reference current by hand: the low corner's rppd sheet of 234 ohm/sq against the
+# The reference current from its formula: the low corner's rppd sheet of 234 ohm/sq against the
 # typical 260, raised by TC1 170 ppm/K over 98 K, and VBE at 125 C from the architecture's
 # table. A factor of 2 or a swapped corner lies far outside the 3 %.
 test hot_reference_current_matches_hand_calculation {
