@@ -20,7 +20,7 @@ chooses between the latch and the middle of the chain by SEL and SEL_N, and a
 gsk_xor2_1 combines the mux's output with IN into OUT and OUT_N. One gsk_bias_1
 drives VBIAS for their 13.5 mA of tails. The core holds four rows of 25.2 um on
 220 sites, 105.6 um by 100.8 um. On 200 sites the detailed placer finds no row
-for the third cell of 56.16 um.
+for the third cell of 57.60 um.
 
 ============== ========= ==================================================
 Port           Direction Use

@@ -13,9 +13,9 @@ Cell             Sites      Area (um2)   Supply current at 3.0 V, typical
 gsk_bias_1       35         423.36       -
 gsk_buf_1        38         459.65       0.99 mA
 gsk_buf_2        52         628.99       1.98 mA
-gsk_dlat_1       117        1415.2       2.15 mA
-gsk_mux2_1       117        1415.2       2.15 mA
-gsk_xor2_1       117        1415.2       2.15 mA
+gsk_dlat_1       120        1451.52      2.15 mA
+gsk_mux2_1       120        1451.52      2.15 mA
+gsk_xor2_1       120        1451.52      2.15 mA
 ================ ========== ============ ================================
 
 The sites and areas are the sizes of the committed LEF abstracts. The supply

@@ -91,9 +91,12 @@ the cell is wide and 0.50 um high. The kit's KLayout LVS reads a ptap1 only
 where a text "sub!" lies on the strip's Substrate marker, and Magic writes no
 text on that layer, so the device script draws the text into a cell of its own,
 ptap1_label, which the generator places on each strip. The strips are 0.50 um
-high because the kit's ptap1 symbol prints its area to four significant digits
-and the deck compares it exactly. The area of a strip 0.48 um times n wide then
-prints without rounding.
+high because the kit's ptap1 symbol prints its area and perimeter to four
+significant digits and the deck compares both exactly. The area of a strip
+0.48 um times n wide then prints without rounding. Its perimeter does so up to
+49.5 um, and above that only where n is a multiple of five, so the generator
+rounds a wider cell's site count up to the next such width. The two-level
+cells are 120 sites wide for that reason, where 117 would hold them.
 
 The lower row holds one npn13G2 above the bottom strip, and the upper row takes
 the rest of the height. Two devices keep 0.42 um between their outlines, the

@@ -35,11 +35,27 @@ proc template::edge_margin {} {
     return [up [expr {[device_gap] / 2.0}]]
 }
 
+# The kit's ptap1 symbol prints a strip's area and perimeter to four significant digits,
+# and the kit's KLayout LVS compares them exactly, so a cell takes the next site count at
+# which both print without rounding. From 49.5 um on, that is every fifth site.
 proc template::width_of {extent} {
     variable site
     variable least_sites
+    variable strip_activ
     set sites [expr {max($least_sites, int(ceil($extent / $site - 1e-6)))}]
-    return [format %.3f [expr {$sites * $site}]]
+    while 1 {
+        set width [expr {$sites * $site}]
+        set area [expr {$width * $strip_activ}]
+        set perimeter [expr {2.0 * ($width + $strip_activ)}]
+        if {[prints_exactly $area] && [prints_exactly $perimeter]} {
+            return [format %.3f $width]
+        }
+        incr sites
+    }
+}
+
+proc template::prints_exactly {value} {
+    return [expr {abs([format %.4g $value] - $value) < 1e-9}]
 }
 
 # rows: the lower row holds one npn13G2 above the bottom strip, the upper row fills the rest

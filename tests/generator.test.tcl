@@ -308,3 +308,11 @@ test generator_largest_per_cut_in_either_order {
         expect_near [expr {1.9 / 3}] $topvia 1e-9 "largest per TopVia1 cut"
     }
 }
+
+# 117 sites give a strip perimeter of 113.32 um, which the ptap1 symbol prints as 113.3
+test generator_width_keeps_the_strips_printable {
+    expect_equal 18.240 [template::width_of 18.0] "width of an 18 um extent"
+    expect_equal 57.600 [template::width_of 55.9] "width of a 55.9 um extent"
+    expect_equal 0 [template::prints_exactly 113.32] "113.32 in four digits"
+    expect_equal 1 [template::prints_exactly 116.2] "116.2 in four digits"
+}

@@ -70,10 +70,10 @@ C {lab_pin.sym} 2240 30 0 0 {name=l_rf2_1_M sig_type=std_logic lab=pull}
 C {sg13g2_pr/rhigh.sym} 2400 0 0 0 {name=Rrf2_2 w=2.800e-6 l=5.085e-6 model=rhigh body=sub spiceprefix=X b=0 m=1 value=2563}
 C {lab_pin.sym} 2400 -30 0 0 {name=l_rf2_2_P sig_type=std_logic lab=pull}
 C {lab_pin.sym} 2400 30 0 0 {name=l_rf2_2_M sig_type=std_logic lab=VEE}
-C {sg13g2_pr/ptap1.sym} 2560 0 0 0 {name=Rstrip_bottom model=ptap1 spiceprefix=X w=56.160e-6 l=0.500e-6}
+C {sg13g2_pr/ptap1.sym} 2560 0 0 0 {name=Rstrip_bottom model=ptap1 spiceprefix=X w=57.600e-6 l=0.500e-6}
 C {lab_pin.sym} 2560 -30 0 0 {name=l_strip_bottom_P sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 2560 30 0 0 {name=l_strip_bottom_M sig_type=std_logic lab=sub}
-C {sg13g2_pr/ptap1.sym} 2720 0 0 0 {name=Rstrip_middle model=ptap1 spiceprefix=X w=56.160e-6 l=0.500e-6}
+C {sg13g2_pr/ptap1.sym} 2720 0 0 0 {name=Rstrip_middle model=ptap1 spiceprefix=X w=57.600e-6 l=0.500e-6}
 C {lab_pin.sym} 2720 -30 0 0 {name=l_strip_middle_P sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 2720 30 0 0 {name=l_strip_middle_M sig_type=std_logic lab=sub}
 C {ipin.sym} 0 200 0 0 {name=p_A0 lab=A0}
