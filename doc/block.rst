@@ -76,20 +76,20 @@ file, the netlist, the SDC, the SPEF or a path of any group is missing.
 ====== ============ ============ ============ ======================
 Corner Path group   Setup (ps)   Hold (ps)    Worst endpoint, setup
 ====== ============ ============ ============ ======================
-tt     to_latch     0.00         91.41        latch0/D
-tt     from_latch   28.75        25.54        OUT
-tt     through      54.20        16.08        OUT
-ss     to_latch     -7.11        101.29       latch0/D
-ss     from_latch   20.26        32.00        OUT
-ss     through      44.77        19.57        OUT
+tt     to_latch     0.00         87.77        latch0/D
+tt     from_latch   33.51        24.94        OUT
+tt     through      55.63        16.46        OUT
+ss     to_latch     -2.45        97.15        latch0/D
+ss     from_latch   20.80        31.32        OUT
+ss     through      46.34        19.92        OUT
 ====== ============ ============ ============ ======================
 
 The figures come from ``make block-timing`` after ``make block`` on the tree
-of commit e357acf. The group to_latch runs from the data inputs to the latch,
+of commit c09afb2. The group to_latch runs from the data inputs to the latch,
 from_latch from the latch to the outputs, and through from the inputs to the
 outputs. The chain of six buffers reaches the latch while it is open, so the
 latch borrows time and the setup slack of to_latch is zero at tt. At ss the
-chain takes more than the half period, the data reaches the latch 7.11 ps too
+chain takes more than the half period, the data reaches the latch 2.45 ps too
 late for its closing edge, and the block misses 10 GHz. The miss stands in the
 pending list.
 
@@ -122,22 +122,22 @@ file, and when a rail has no strap of its net.
 Rail     Net   Cells on it                      Total    Worst     Worst     Cuts  Current
                                                          segment   crossing        a cut
 ======== ===== ================================ ======== ========= ========= ===== ========
-25.2 um  VEE   stage0, stage1, stage5           6.13 mA  2.45 mA   2.45 mA   2     1.23 mA
-50.4 um  VCC   mux0, stage0, stage1, stage3,    14.77 mA 3.22 mA   4.93 mA   2     2.47 mA
+25.2 um  VEE   stage0, stage1, stage5           6.13 mA  2.45 mA   3.68 mA   2     1.84 mA
+50.4 um  VCC   latch0, stage0, stage1, stage2,  13.54 mA 4.17 mA   5.88 mA   2     2.94 mA
                stage4, stage5
-75.6 um  VEE   bias0, latch0, mux0, stage2,     13.81 mA 3.22 mA   4.47 mA   2     2.24 mA
-               stage3, stage4
-100.8 um VCC   bias0, latch0, stage2, xor0      13.56 mA 4.90 mA   5.42 mA   2     2.71 mA
-126.0 um VEE   xor0                             3.25 mA  1.71 mA   2.48 mA   2     1.24 mA
+75.6 um  VEE   latch0, mux0, stage2, stage3,    11.39 mA 4.44 mA   5.21 mA   2     2.60 mA
+               stage4
+100.8 um VCC   bias0, mux0, stage3, xor0        14.79 mA 4.93 mA   4.93 mA   2     2.47 mA
+126.0 um VEE   bias0, xor0                      5.66 mA  2.42 mA   2.42 mA   2     1.21 mA
 ======== ===== ================================ ======== ========= ========= ===== ========
 
 The table comes from ``make block-rails`` after ``make block`` on the tree of
-commit e357acf. The worst segment, 4.90 mA on the VCC rail at 100.8 um, uses a
-quarter of the 18.9 mA of a rail, and the worst crossing, 5.42 mA on the same
-rail, puts 2.71 mA on each of its two TopVia2 cuts against 5 mA. Even the total
-of the busiest rail, 14.77 mA, stays within 18.9 mA. The stacks' currents
-overstate the supply current, because each is the largest of its own devices.
-The VCC stacks of gsk_dlat_1 add up to 4.96 mA and its VEE stacks to 3.25 mA.
+commit c09afb2. The worst segment, 4.93 mA on the VCC rail at 100.8 um, uses a
+quarter of the 18.9 mA of a rail, and the worst crossing, 5.88 mA on the VCC
+rail at 50.4 um, puts 2.94 mA on each of its two TopVia2 cuts against 5 mA. Even
+the total of the busiest rail, 14.79 mA, stays within 18.9 mA. The stacks'
+currents overstate the supply current, because each is the largest of its own
+devices. The VCC stacks of gsk_dlat_1 add up to 4.96 mA and its VEE stacks to 3.25 mA.
 
 VBIAS drop
 ----------
@@ -193,7 +193,7 @@ read in its emitter resistor, over the base current, less one.
 Cell         Base current Current gain
 ============ ============ ============
 gsk_buf_1    6.07 uA      190.6
-gsk_buf_2    12.22 uA     189.4
+gsk_buf_2    12.23 uA     189.4
 gsk_dlat_1   9.46 uA      167.4
 gsk_mux2_1   9.46 uA      167.4
 gsk_xor2_1   9.46 uA      167.4
@@ -202,19 +202,19 @@ gsk_xor2_1   9.46 uA      167.4
 ========== ============ ============ ==========
 Instance   Cell         Base current Drop
 ========== ============ ============ ==========
-stage5     gsk_buf_2    12.22 uA     1.590 mV
-stage1     gsk_buf_2    12.22 uA     1.516 mV
-stage3     gsk_buf_2    12.22 uA     1.428 mV
-stage4     gsk_buf_1    6.07 uA      1.339 mV
-stage0     gsk_buf_1    6.07 uA      1.307 mV
-mux0       gsk_mux2_1   9.46 uA      1.244 mV
-latch0     gsk_dlat_1   9.46 uA      1.037 mV
-stage2     gsk_buf_1    6.07 uA      0.835 mV
-xor0       gsk_xor2_1   9.46 uA      0.623 mV
+stage3     gsk_buf_2    12.23 uA     1.980 mV
+stage1     gsk_buf_2    12.23 uA     1.852 mV
+stage5     gsk_buf_2    12.23 uA     1.834 mV
+stage4     gsk_buf_1    6.07 uA      1.763 mV
+latch0     gsk_dlat_1   9.46 uA      1.685 mV
+stage0     gsk_buf_1    6.07 uA      1.669 mV
+stage2     gsk_buf_1    6.07 uA      1.544 mV
+mux0       gsk_mux2_1   9.46 uA      1.297 mV
+xor0       gsk_xor2_1   9.46 uA      0.549 mV
 ========== ============ ============ ==========
 
 Both tables come from ``make block-vbias`` after ``make block`` on the tree of
-commit e357acf. The largest drop, 1.590 mV to stage5, leaves 1.41 mV of the
+commit c09afb2. The largest drop, 1.980 mV to stage3, leaves 1.02 mV of the
 3 mV budget. The same script on the DEF of ``make block`` on the tree of
 commit c142994, where each via of the net had one cut, gives 5.583 mV, with the
 base currents of one bias cell driving one cell. A larger block needs the drop computed again, and wider VBIAS wires or a second
