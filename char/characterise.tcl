@@ -69,10 +69,10 @@ proc char::arc_plan {cell} {
     return $plan
 }
 
-# the cell's area from its committed LEF
+# the cell's area from the LEF that the build just wrote, so that a changed width reaches the Liberty
 proc char::area {name} {
     global root
-    set path [file join $root lef $name.lef]
+    set path [file join $root build lef $name.lef]
     if {![file readable $path]} {
         error "char: the LEF $path is missing"
     }
