@@ -22,7 +22,7 @@ The sites and areas are the sizes of the committed LEF abstracts. The supply
 currents are the cell leakage power of the committed typical Liberty, at 3.0 V
 and 27 C, divided by 3.0 V. That power is the cell's own, without the bias cell
 of its fixture (Characterisation, section Power and capacitance). In the
-run of ``make signoff`` on the tree of commit 149e79d, the sign-off's rebuilt
+run of ``make signoff`` on the tree of commit 69462a2, the sign-off's rebuilt
 check found the committed Liberty within 1 % of the one built in that run. The Liberty gives no
 figure for the bias cell, and the datasheet gives its reference current, IREF,
 at 2.85 V and 3.15 V.
@@ -153,7 +153,7 @@ tail and a 330 mV swing. The latch runs at one and a half times the buffer's
 tail current because its outputs carry the collectors of both upper pairs. At
 ss, 2.85 V and 125 C its swing falls to 271.9 mV and its toggle rate to
 21.12 GHz, as the datasheet gives them from ``make signoff`` on the tree of
-commit 149e79d.
+commit 69462a2.
 Each follower runs at 0.33 mA to 0.44 mA through its 5.2 kohm pull-down at tt
 and 27 C, the clock levels over both supplies divided by RF in ``signoff sim
 signoff/goskein.toml dlat --corner tt`` on commit 8e72ada, whose pull-down had
