@@ -1,5 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {rules params template devices draw stack route lef schematic hot} {
+foreach file {rules params template devices draw stack route lef leaves schematic hot} {
     source [file join $root gen $file.tcl]
 }
 

@@ -1,0 +1,243 @@
+namespace eval leaves {}
+
+# the abstract of a library cell that the build just wrote
+proc leaves::abstract {cell} {
+    return [dict get [lef::macros [list [file join $draw::out lef $cell.lef]]] $cell]
+}
+
+# the single Metal2 rectangle of a leaf's pin, shifted by x
+proc leaves::pin_box {abstract pin x} {
+    set rects [dict get $abstract pins $pin rects]
+    if {[llength $rects] != 1 || [lindex $rects 0 0] ne "Metal2"} {
+        error "leaves: the leaf's pin $pin is not one Metal2 rectangle"
+    }
+    lassign [lindex $rects 0] - x0 y0 x1 y1
+    return [list [expr {$x0 + $x}] $y0 [expr {$x1 + $x}] $y1]
+}
+
+# The Metal3 boxes of a band at y between pins, without drawing them, and the bottom of
+# each pin's Via2. A band is one Via2 tall and lands on each pin with a Via2, whose Metal3
+# spans the pin's width for the cut's end enclosure. Where the band lies outside a pin's
+# height, a Metal3 stub over the pin's width joins them.
+proc leaves::band_boxes {net pins y} {
+    set size [rules::get Vn_a]
+    set side [rules::get Vn_c]
+    set end [rules::get Vn_c1]
+    set bottom [expr {$y - $side}]
+    set top [expr {$y + $size + $side}]
+    set boxes {}
+    set vias {}
+    foreach box $pins {
+        lassign $box x0 y0 x1 y1
+        set via [expr {max($y, $y0 + $end)}]
+        set via [expr {min($via, $y1 - $end - $size)}]
+        if {$via < $y0 + $end - 1e-9} {
+            error "leaves: the pin of $net at $x0 um is too short for a Via2"
+        }
+        lappend vias [list $x0 $x1 $via]
+        lappend boxes [list $x0 [expr {min($via - $side, $bottom)}] $x1 [expr {max($via + $size + $side, $top)}]]
+    }
+    set left [tcl::mathfunc::min {*}[lmap box $pins {lindex $box 0}]]
+    set right [tcl::mathfunc::max {*}[lmap box $pins {lindex $box 2}]]
+    lappend boxes [list $left $bottom $right $top]
+    return [list $boxes $vias]
+}
+
+proc leaves::band {net pins y} {
+    lassign [band_boxes $net $pins $y] boxes vias
+    set size [rules::get Vn_a]
+    foreach via $vias {
+        lassign $via x0 x1 bottom
+        draw::cut via2 [template::grid [expr {($x0 + $x1 - $size) / 2.0}]] $bottom $net
+    }
+    foreach box $boxes {
+        draw::rect metal3 {*}$box $net
+    }
+    return $boxes
+}
+
+# The Metal3 shapes that a band must keep clear of, as {x0 y0 x1 y1 net space}: the leaves'
+# Metal3 at the wide spacing, since their obstructions have grown already, and the boxes
+# drawn so far at the plain spacing.
+proc leaves::others {drawn} {
+    set wide [rules::get Mn_e]
+    set plain [rules::get Mn_b]
+    set others {}
+    foreach shape [concat $draw::leaf_obstructions $draw::leaf_pins] {
+        if {[lindex $shape 0] eq "Metal3"} {
+            lappend others [concat [lrange $shape 1 4] [list [lindex $shape 5] $wide]]
+        }
+    }
+    dict for {net boxes} $drawn {
+        foreach box $boxes {
+            lappend others [concat $box [list $net $plain]]
+        }
+    }
+    return $others
+}
+
+# the first of a net's boxes that comes too near another net's shape, as a message, or ""
+proc leaves::clash {net boxes others} {
+    foreach box $boxes {
+        lassign $box x0 y0 x1 y1
+        foreach other $others {
+            lassign $other ox0 oy0 ox1 oy1 onet space
+            if {$onet eq $net} continue
+            set dx [expr {max($ox0 - $x1, $x0 - $ox1, 0.0)}]
+            set dy [expr {max($oy0 - $y1, $y0 - $oy1, 0.0)}]
+            if {hypot($dx, $dy) < $space - 1e-9} {
+                return "the Metal3 of $net at $x0 $y0 $x1 $y1 comes [format %.3f [expr {hypot($dx, $dy)}]] um from $onet's at $ox0 $oy0 $ox1 $oy1"
+            }
+        }
+    }
+    return ""
+}
+
+proc leaves::check_metal3 {drawn} {
+    set others [others $drawn]
+    dict for {net boxes} $drawn {
+        set message [clash $net $boxes $others]
+        if {$message ne ""} {
+            error "leaves: $message"
+        }
+    }
+}
+
+# The boxes of a bridge at y between pins, as {layer box} pairs, and its cuts. A bridge runs
+# on Metal5, which crosses the Metal3 of other nets, and meets each pin through a Metal3 stub
+# over the pin's width from a Via2 on the pin to a Via3 and Via4 stacked at y.
+proc leaves::bridge_boxes {net pins y} {
+    set size [rules::get Vn_a]
+    set side [rules::get Vn_c]
+    set end [rules::get Vn_c1]
+    set area [rules::get Mn_d]
+    set bottom [expr {$y - $side}]
+    set top [expr {$y + $size + $side}]
+    set boxes {}
+    set cuts {}
+    foreach box $pins {
+        lassign $box x0 y0 x1 y1
+        set via [expr {max($y, $y0 + $end)}]
+        set via [expr {min($via, $y1 - $end - $size)}]
+        if {$via < $y0 + $end - 1e-9} {
+            error "leaves: the pin of $net at $x0 um is too short for a Via2"
+        }
+        set cut_x [template::grid [expr {($x0 + $x1 - $size) / 2.0}]]
+        lappend cuts [list via2 $cut_x $via] [list via3 $cut_x $y] [list via4 $cut_x $y]
+        set stub_bottom [expr {min($via, $y) - $side}]
+        set stub_top [expr {max($via, $y) + $size + $side}]
+        set stub_top [template::up [expr {max($stub_top, $stub_bottom + $area / ($x1 - $x0))}]]
+        lappend boxes Metal3 [list $x0 $stub_bottom $x1 $stub_top]
+        set pad [expr {max($size + 2 * $side, $area / ($x1 - $x0))}]
+        set pad_bottom [template::grid [expr {$y + ($size - $pad) / 2.0}]]
+        lappend boxes Metal4 [list $x0 $pad_bottom $x1 [template::up [expr {$pad_bottom + $pad}]]]
+    }
+    set left [tcl::mathfunc::min {*}[lmap box $pins {lindex $box 0}]]
+    set right [tcl::mathfunc::max {*}[lmap box $pins {lindex $box 2}]]
+    lappend boxes Metal5 [list $left $bottom $right $top]
+    return [list $boxes $cuts]
+}
+
+# the leaves' shapes on a layer and the boxes drawn so far on it, as for others
+proc leaves::others_on {layer drawn} {
+    set wide [rules::get Mn_e]
+    set plain [rules::get Mn_b]
+    set others {}
+    foreach shape [concat $draw::leaf_obstructions $draw::leaf_pins] {
+        if {[lindex $shape 0] eq $layer} {
+            lappend others [concat [lrange $shape 1 4] [list [lindex $shape 5] $wide]]
+        }
+    }
+    dict for {net boxes} $drawn {
+        foreach {box_layer box} $boxes {
+            if {$box_layer eq $layer} {
+                lappend others [concat $box [list $net $plain]]
+            }
+        }
+    }
+    return $others
+}
+
+# Each connection {net pins} in turn gets the bridge nearest to the foot of its first pin,
+# on the Via2 grid between low and high, that keeps clear on every layer of the leaves, the
+# Metal3 bands in drawn, and the bridges before it. Returns the bridges as net -> {layer box ...}.
+proc leaves::route_bridges {connections drawn low high} {
+    set pitch 0.05
+    set bridges [dict create]
+    foreach connection $connections {
+        lassign $connection net pins
+        set foot [expr {[lindex $pins 0 1] + [rules::get Vn_c1]}]
+        set candidates {}
+        for {set y $low} {$y <= $high + 1e-9} {set y [expr {$y + $pitch}]} {
+            lappend candidates [list [expr {abs($y - $foot)}] [format %.3f $y]]
+        }
+        set layers [dict create Metal3 [others $drawn]]
+        dict for {other boxes} $bridges {
+            foreach {layer box} $boxes {
+                if {$layer eq "Metal3"} {
+                    dict lappend layers Metal3 [concat $box [list $other [rules::get Mn_b]]]
+                }
+            }
+        }
+        foreach layer {Metal4 Metal5} {
+            dict set layers $layer [others_on $layer $bridges]
+        }
+        set placed 0
+        foreach candidate [lsort -real -index 0 $candidates] {
+            set y [lindex $candidate 1]
+            if {[catch {bridge_boxes $net $pins $y} result]} continue
+            lassign $result boxes cuts
+            set clear 1
+            foreach {layer box} $boxes {
+                if {[clash $net [list $box] [dict get $layers $layer]] ne ""} {
+                    set clear 0
+                    break
+                }
+            }
+            if {!$clear} continue
+            foreach cut $cuts {
+                draw::cut {*}$cut $net
+            }
+            foreach {layer box} $boxes {
+                draw::rect [string tolower $layer] {*}$box $net
+            }
+            dict set bridges $net $boxes
+            set placed 1
+            break
+        }
+        if {!$placed} {
+            error "leaves: no bridge between $low and $high um keeps $net clear"
+        }
+    }
+    return $bridges
+}
+
+# the rail rectangle of a supply pin on a layer: the widest one
+proc leaves::rail {abstract pin layer} {
+    set best {}
+    foreach box [dict get $abstract pins $pin rects] {
+        lassign $box rect_layer x0 y0 x1 y1
+        if {$rect_layer ne $layer} continue
+        if {![llength $best] || $x1 - $x0 > [lindex $best 2] - [lindex $best 0]} {
+            set best [list $x0 $y0 $x1 $y1]
+        }
+    }
+    if {![llength $best]} {
+        error "leaves: the leaf's $pin has no $layer"
+    }
+    return $best
+}
+
+# a port over a Metal2 box, and the supply ports over the first leaf's rails
+proc leaves::port {name box} {
+    draw::pin_rect metal2 {*}$box $name
+    draw::label $name metal2 {*}$box
+}
+
+proc leaves::supply_ports {abstract} {
+    foreach {port layer magic} {VBIAS Metal3 metal3 VCC Metal1 metal1 VEE Metal1 metal1} {
+        set box [rail $abstract $port $layer]
+        draw::pin_rect $magic {*}$box $port
+        draw::label $port $magic {*}$box
+    }
+}
