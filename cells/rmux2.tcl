@@ -117,8 +117,9 @@ proc topology::rmux2::draw {set rows} {
         dict set clock_ports $port [list [format %.3f $left] $y0 [format %.3f [expr {$left + $x1 - $x0}]] $y1]
     }
 
-    # clock bands at the foot of the clock pins, one above the other, across every leaf
-    set step [expr {[rules::get Vn_a] + 2 * [rules::get Vn_c] + [rules::get Mn_b]}]
+    # Clock bands at the foot of the clock pins, one above the other, across every leaf. They
+    # stand the wide spacing apart, which their straps need.
+    set step [expr {[rules::get Vn_a] + 2 * [rules::get Vn_c] + [rules::get Mn_e]}]
     set low [expr {$y0 + [rules::get Vn_c1]}]
     set drawn [dict create]
     foreach net {CK CK_N} y [list $low [expr {$low + $step}]] {
@@ -133,6 +134,15 @@ proc topology::rmux2::draw {set rows} {
         }
         dict set drawn $net [leaves::band $net $pins $y]
     }
+
+    # Metal4 and Metal5 straps over both bands, CK's down to the leaves' supply patches at the
+    # foot of the cell and CK_N's up to their Metal4 risers
+    lassign [lindex [dict get $drawn CK] end] ck_left - ck_right ck_top
+    lassign [lindex [dict get $drawn CK_N] end] ck_n_left ck_n_bottom ck_n_right
+    lassign [leaves::free_span {Metal4 Metal5} [expr {min($ck_left, $ck_n_left)}] \
+        [expr {max($ck_right, $ck_n_right)}] $low] foot head
+    leaves::strap CK $ck_left $ck_right $foot $ck_top $low
+    leaves::strap CK_N $ck_n_left $ck_n_right $ck_n_bottom $head [expr {$low + $step}]
 
     # each internal net from its driver to the next leaf's input, the input's pin first
     set connections {}

@@ -212,6 +212,50 @@ proc leaves::route_bridges {connections drawn low high} {
     return $bridges
 }
 
+# the lowest and highest y that metal on the given layers may reach between left and right
+# around y, clear of the leaves' shapes on those layers
+proc leaves::free_span {layers left right y} {
+    set bottom -1e9
+    set top 1e9
+    foreach layer $layers {
+        foreach other [others_on $layer {}] {
+            lassign $other x0 y0 x1 y1 - space
+            if {$x1 + $space <= $left || $x0 - $space >= $right} continue
+            if {$y1 <= $y} {
+                set bottom [expr {max($bottom, $y1 + $space)}]
+            } elseif {$y0 >= $y} {
+                set top [expr {min($top, $y0 - $space)}]
+            } else {
+                error "leaves: a leaf's $layer at $x0 $y0 $x1 $y1 covers y = $y"
+            }
+        }
+    }
+    return [list [template::up $bottom] [template::grid [expr {floor($top / 0.005) * 0.005}]]]
+}
+
+# A strap on Metal4 and Metal5 over a Metal3 band of the same net, from left to right,
+# joined to the band by a row of Via3 and to each other by a row of Via4 in the middle,
+# which lowers the band's resistance along a long row.
+proc leaves::strap {net left right bottom top band_y} {
+    set size [rules::get Vn_a]
+    set end [rules::get Vn_c1]
+    set pitch [expr {6 * $template::site}]
+    set boxes [list Metal4 [list $left $bottom $right $top] Metal5 [list $left $bottom $right $top]]
+    foreach {layer box} $boxes {
+        set message [clash $net [list $box] [others_on $layer {}]]
+        if {$message ne ""} {
+            error "leaves: $message"
+        }
+        draw::rect [string tolower $layer] {*}$box $net
+    }
+    set middle [template::grid [expr {($bottom + $top - $size) / 2.0}]]
+    for {set x [expr {$left + $end}]} {$x + $size + $end <= $right + 1e-9} {set x [expr {$x + $pitch}]} {
+        draw::cut via3 [template::grid $x] $band_y $net
+        draw::cut via4 [template::grid $x] $middle $net
+    }
+    return $boxes
+}
+
 # the rail rectangle of a supply pin on a layer: the widest one
 proc leaves::rail {abstract pin layer} {
     set best {}
