@@ -109,7 +109,8 @@ proc topology::rmux2::draw {set rows} {
     # The clock's ports stand in the middle of the cell, on Metal2 as the leaves' clock pins
     # are and one pin pitch apart, so that its wires reach both ends with the least skew.
     lassign [dict get $places a1_master] abstract
-    lassign [leaves::pin_box $abstract CK 0] x0 y0 x1 y1
+    set clock_pin [leaves::pin_box $abstract CK 0]
+    lassign $clock_pin x0 y0 x1 y1
     set offset [expr {$x0 - $template::site * floor($x0 / $template::site)}]
     set middle [expr {round($width / 2.0 / $template::site) * $template::site}]
     set clock_ports [dict create]
@@ -117,32 +118,29 @@ proc topology::rmux2::draw {set rows} {
         dict set clock_ports $port [list [format %.3f $left] $y0 [format %.3f [expr {$left + $x1 - $x0}]] $y1]
     }
 
-    # Clock bands at the foot of the clock pins, one above the other, across every leaf. They
-    # stand the wide spacing apart, which their straps need.
-    set step [expr {[rules::get Vn_a] + 2 * [rules::get Vn_c] + [rules::get Mn_e]}]
-    set low [expr {$y0 + [rules::get Vn_c1]}]
-    set drawn [dict create]
-    foreach net {CK CK_N} y [list $low [expr {$low + $step}]] {
-        set pins [list [dict get $clock_ports $net]]
-        foreach {instance parameter} $order {
-            lassign [dict get $places $instance] abstract left
-            dict for {pin pin_net} [dict get $nets $instance] {
-                if {$pin_net eq $net} {
-                    lappend pins [leaves::pin_box $abstract $pin $left]
-                }
+    # Clock trunks on Metal5 across every leaf, CK's at the foot of the cell and CK_N's under
+    # the leaves' Metal4 risers, over one pin pitch apart so that they couple little. Each
+    # clock pin takes its stack at the foot of the clock pins, CK's lower than CK_N's.
+    set pins [dict create CK {} CK_N {}]
+    dict for {net box} $clock_ports {
+        dict lappend pins $net $box
+    }
+    foreach {instance parameter} $order {
+        lassign [dict get $places $instance] abstract left
+        dict for {pin pin_net} [dict get $nets $instance] {
+            if {$pin_net in {CK CK_N}} {
+                dict lappend pins $pin_net [leaves::pin_box $abstract $pin $left]
             }
         }
-        dict set drawn $net [leaves::band $net $pins $y]
     }
-
-    # Metal4 and Metal5 straps over both bands, CK's down to the leaves' supply patches at the
-    # foot of the cell and CK_N's up to their Metal4 risers
-    lassign [lindex [dict get $drawn CK] end] ck_left - ck_right ck_top
-    lassign [lindex [dict get $drawn CK_N] end] ck_n_left ck_n_bottom ck_n_right
-    lassign [leaves::free_span {Metal4 Metal5} [expr {min($ck_left, $ck_n_left)}] \
-        [expr {max($ck_right, $ck_n_right)}] $low] foot head
-    leaves::strap CK $ck_left $ck_right $foot $ck_top $low
-    leaves::strap CK_N $ck_n_left $ck_n_right $ck_n_bottom $head [expr {$low + $step}]
+    set low [expr {$y0 + [rules::get Vn_c1]}]
+    lassign [leaves::rail $abstract VBIAS Metal3] - vbias_bottom
+    set high [expr {min($y1 - [rules::get Vn_c1], $vbias_bottom - [rules::get Mn_e] - [rules::get Vn_c]) - [rules::get Vn_a]}]
+    lassign [leaves::free_span {Metal4 Metal5} [lindex $clock_pin 0] [expr {$width - [lindex $clock_pin 0]}] $low] foot head
+    set trunk_width 1.0
+    set drawn [dict create]
+    dict set drawn CK [leaves::trunk CK [dict get $pins CK] $low $foot [expr {$foot + $trunk_width}]]
+    dict set drawn CK_N [leaves::trunk CK_N [dict get $pins CK_N] $high [expr {$head - $trunk_width}] $head]
 
     # each internal net from its driver to the next leaf's input, the input's pin first
     set connections {}
@@ -169,7 +167,6 @@ proc topology::rmux2::draw {set rows} {
         }
         lappend routed [list $net $pins]
     }
-    leaves::check_metal3 $drawn
     leaves::route_bridges $routed $drawn 6.5 23.5
 
     # ports over the leaves' pins, the clock's own and the rails

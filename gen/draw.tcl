@@ -304,3 +304,25 @@ proc draw::commit {cell} {
         magic::port make
     }
 }
+
+# the cell's own metal and cuts with their nets, as the clock-skew study reads them
+proc draw::write_wires {path} {
+    variable shapes
+    variable cuts
+    set lines {}
+    foreach shape $shapes {
+        lassign $shape layer x0 y0 x1 y1 net
+        if {$net ne ""} {
+            lappend lines [join [list rect $layer $x0 $y0 $x1 $y1 $net] \t]
+        }
+    }
+    foreach entry $cuts {
+        lassign $entry kind x0 y0 size net
+        if {$net ne ""} {
+            lappend lines [join [list cut $kind $x0 $y0 $size $net] \t]
+        }
+    }
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}

@@ -45,6 +45,7 @@ proc generate {cell path out hot} {
     draw::commit $cell
     magic::select top cell
     magic::gds write [file join $out gds $cell.gds]
+    draw::write_wires [file join $out wires $cell.tsv]
     set ports [dict get $info ports]
     lef::write [file join $out lef $cell.lef] $cell $width $ports
 

@@ -159,11 +159,11 @@ proc leaves::others_on {layer drawn} {
 }
 
 # Each connection {net pins} in turn gets the bridge nearest to the foot of its first pin,
-# on the Via2 grid between low and high, that keeps clear on every layer of the leaves, the
-# Metal3 bands in drawn, and the bridges before it. Returns the bridges as net -> {layer box ...}.
+# on the Via2 grid between low and high, that keeps clear on every layer of the leaves, of
+# the wiring in drawn and of the bridges before it. drawn and the result are net -> {layer
+# box ...}.
 proc leaves::route_bridges {connections drawn low high} {
     set pitch 0.05
-    set bridges [dict create]
     foreach connection $connections {
         lassign $connection net pins
         set foot [expr {[lindex $pins 0 1] + [rules::get Vn_c1]}]
@@ -171,16 +171,9 @@ proc leaves::route_bridges {connections drawn low high} {
         for {set y $low} {$y <= $high + 1e-9} {set y [expr {$y + $pitch}]} {
             lappend candidates [list [expr {abs($y - $foot)}] [format %.3f $y]]
         }
-        set layers [dict create Metal3 [others $drawn]]
-        dict for {other boxes} $bridges {
-            foreach {layer box} $boxes {
-                if {$layer eq "Metal3"} {
-                    dict lappend layers Metal3 [concat $box [list $other [rules::get Mn_b]]]
-                }
-            }
-        }
-        foreach layer {Metal4 Metal5} {
-            dict set layers $layer [others_on $layer $bridges]
+        set layers [dict create]
+        foreach layer {Metal3 Metal4 Metal5} {
+            dict set layers $layer [others_on $layer $drawn]
         }
         set placed 0
         foreach candidate [lsort -real -index 0 $candidates] {
@@ -201,7 +194,7 @@ proc leaves::route_bridges {connections drawn low high} {
             foreach {layer box} $boxes {
                 draw::rect [string tolower $layer] {*}$box $net
             }
-            dict set bridges $net $boxes
+            dict lappend drawn $net {*}$boxes
             set placed 1
             break
         }
@@ -209,7 +202,7 @@ proc leaves::route_bridges {connections drawn low high} {
             error "leaves: no bridge between $low and $high um keeps $net clear"
         }
     }
-    return $bridges
+    return $drawn
 }
 
 # the lowest and highest y that metal on the given layers may reach between left and right
@@ -233,25 +226,47 @@ proc leaves::free_span {layers left right y} {
     return [list [template::up $bottom] [template::grid [expr {floor($top / 0.005) * 0.005}]]]
 }
 
-# A strap on Metal4 and Metal5 over a Metal3 band of the same net, from left to right,
-# joined to the band by a row of Via3 and to each other by a row of Via4 in the middle,
-# which lowers the band's resistance along a long row.
-proc leaves::strap {net left right bottom top band_y} {
+# A clock trunk on Metal5 between bottom and top, over the leftmost to the rightmost of
+# its pins. Each pin takes a Via2 and a Via3 stacked at via_y, with a Metal3 pad of the
+# least area, and a Metal4 riser up or down to a Via4 in the middle of the trunk. The trunk
+# stays on Metal5 so that the two trunks of a clock pair can stand apart, and only their
+# short pads and risers meet the other net's.
+proc leaves::trunk {net pins via_y bottom top} {
     set size [rules::get Vn_a]
-    set end [rules::get Vn_c1]
-    set pitch [expr {6 * $template::site}]
-    set boxes [list Metal4 [list $left $bottom $right $top] Metal5 [list $left $bottom $right $top]]
+    set side [rules::get Vn_c]
+    set area [rules::get Mn_d]
+    set trunk_via [template::grid [expr {($bottom + $top - $size) / 2.0}]]
+    set left [tcl::mathfunc::min {*}[lmap box $pins {lindex $box 0}]]
+    set right [tcl::mathfunc::max {*}[lmap box $pins {lindex $box 2}]]
+    set boxes [list Metal5 [list $left $bottom $right $top]]
+    set cuts {}
+    foreach box $pins {
+        lassign $box x0 y0 x1 y1
+        if {$via_y < $y0 + [rules::get Vn_c1] - 1e-9 || $via_y + $size > $y1 - [rules::get Vn_c1] + 1e-9} {
+            error "leaves: the pin of $net at $x0 um does not hold a Via2 at $via_y um"
+        }
+        set width [expr {$x1 - $x0}]
+        set cut_x [template::grid [expr {($x0 + $x1 - $size) / 2.0}]]
+        lappend cuts [list via2 $cut_x $via_y] [list via3 $cut_x $via_y] [list via4 $cut_x $trunk_via]
+        set pad_top [expr {$via_y + $size + $side}]
+        set pad_bottom [expr {floor(min($via_y - $side, $pad_top - $area / $width) / 0.005 + 1e-6) * 0.005}]
+        lappend boxes Metal3 [list $x0 [template::grid $pad_bottom] $x1 $pad_top]
+        set riser_bottom [expr {min($via_y, $trunk_via) - $side}]
+        set riser_top [expr {max($via_y, $trunk_via) + $size + $side}]
+        set riser_top [template::up [expr {max($riser_top, $riser_bottom + $area / $width)}]]
+        lappend boxes Metal4 [list $x0 $riser_bottom $x1 $riser_top]
+    }
     foreach {layer box} $boxes {
         set message [clash $net [list $box] [others_on $layer {}]]
         if {$message ne ""} {
             error "leaves: $message"
         }
-        draw::rect [string tolower $layer] {*}$box $net
     }
-    set middle [template::grid [expr {($bottom + $top - $size) / 2.0}]]
-    for {set x [expr {$left + $end}]} {$x + $size + $end <= $right + 1e-9} {set x [expr {$x + $pitch}]} {
-        draw::cut via3 [template::grid $x] $band_y $net
-        draw::cut via4 [template::grid $x] $middle $net
+    foreach cut $cuts {
+        draw::cut {*}$cut $net
+    }
+    foreach {layer box} $boxes {
+        draw::rect [string tolower $layer] {*}$box $net
     }
     return $boxes
 }
