@@ -1,6 +1,6 @@
 TCLSH ?= tclsh
 
-.PHONY: all cells lib block block-vbias block-rails block-timing views lvs-klayout rule-study resistor-study test signoff datasheet corners-ext toggle-divider
+.PHONY: all cells lib block block-vbias block-rails block-timing views lvs-klayout rule-study resistor-study test signoff datasheet corners-ext toggle-divider clock-skew
 
 all: cells lib block block-vbias block-rails block-timing
 
@@ -64,6 +64,13 @@ corners-ext:
 # every resistor of every cell three ways, on the netlists of make lib
 resistor-study:
 	$(TCLSH) report/resistor_study.tcl doc/resistors.rst "make resistor-study on the tree of commit $(shell git rev-parse --short HEAD)"
+
+# the clock skew of each cell of leaves and the hold margins between its leaves, on the extracted
+# netlists with the wires' resistance; fails over 3 ps of skew or a negative margin
+CLOCK_SKEW_DOC ?= build/clock_skew/report.rst
+clock-skew:
+	$(TCLSH) report/clock_skew.tcl $(CLOCK_SKEW_DOC) "make clock-skew on the tree of commit $(shell git rev-parse --short HEAD)" \
+		gsk_dff_1 gsk_rmux2_1
 
 lvs-klayout:
 	$(TCLSH) report/lvs_klayout.tcl

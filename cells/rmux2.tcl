@@ -176,7 +176,6 @@ proc topology::rmux2::draw {set rows} {
         leaves::port $port [leaves::pin_box $abstract $pin $left]
     }
     dict for {port box} $clock_ports {
-        draw::rect metal2 {*}$box $port
         leaves::port $port $box
     }
     leaves::supply_ports [lindex [dict get $places a1_master] 0]

@@ -309,7 +309,12 @@ proc draw::commit {cell} {
 proc draw::write_wires {path} {
     variable shapes
     variable cuts
+    variable placed
     set lines {}
+    foreach entry $placed {
+        lassign $entry instance cell x y
+        lappend lines [join [list place $instance $cell $x $y] \t]
+    }
     foreach shape $shapes {
         lassign $shape layer x0 y0 x1 y1 net
         if {$net ne ""} {

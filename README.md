@@ -18,6 +18,7 @@ The project needs the kit ihp-sg13g2 under `PDK_ROOT`, Magic 8.3, xschem 3.4, KL
 | `make block-rails` | puts each cell's stack currents from the hot point on the routed block's TopMetal1 rails, and fails over 7.5 mA/um of a rail or 5 mA a TopVia2 cut |
 | `make block-timing` | reports the routed block's worst setup and hold slack at the tt and ss Liberty |
 | `make test` | runs the project's tests, some of them on what `make` built, and ends with a line 'N passed, N failed' |
+| `make clock-skew` | simulates the clock of each cell of leaves on its extracted netlist with its wires' resistance, reports the skew between leaves and the hold margin of each path between them, and fails over 3 ps of skew or a negative margin |
 | `make lvs-klayout` | runs the kit's KLayout LVS on each built cell against its xschem netlist |
 | `make corners-ext` | runs the benches at 150 C, at the best-case corner and at 3.15 V, and writes `doc/corners_ext.rst`; not part of CI |
 | `make datasheet` | writes `doc/datasheet.rst` and its swing plots from the spec values of the last `make signoff`, and refuses a tree with changes or values of another commit |
@@ -27,7 +28,7 @@ The project needs the kit ihp-sg13g2 under `PDK_ROOT`, Magic 8.3, xschem 3.4, KL
 | `make signoff` | runs `signoff run signoff/goskein.toml` on what `make` built, and records in `build/signoff/tree` the commit of the tree, whether it held changes, and a checksum of the spec values |
 | `make toggle-divider` | compares the divider's highest input frequency with the flip-flop's toggle rate at 125 C at tt and ss, from the spec values of the last `make signoff`, and fails outside 0.70 to 1.05 |
 
-`.ci/run` installs the Debian packages it uses, runs `make`, `make test`, `make lvs-klayout`, `make signoff` and `make toggle-divider`, and prints the pending list.
+`.ci/run` installs the Debian packages it uses, runs `make`, `make test`, `make clock-skew`, `make lvs-klayout`, `make signoff` and `make toggle-divider`, and prints the pending list.
 
 ## Layout of the tree
 
