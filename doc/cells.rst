@@ -288,3 +288,105 @@ VBIAS                          input     from gsk_bias_1
 VCC                            supply
 VEE                            ground
 ============================== ========= =====================
+
+gsk_rmux2_1
+-----------
+
+The retimed mux is the serialiser stage. It takes A1 and A0 at each rising edge
+of CK and sends them out on Y one after the other, A1 while CK is low and A0
+while CK is high. It is a cell of leaves, five gsk_dlat_1 and one gsk_mux2_1 in
+one row.
+
+A1 passes a flip-flop, the latches a1_master and a1_slave. A0 passes the same
+flip-flop, a0_master and a0_slave, and then a0_late, a latch that is transparent
+while CK is low and so holds A0's bit half a period longer. The mux, select,
+takes a0_late on its A0 pins and a1_slave on its A1 pins, with CK_N on S. While
+CK is high it passes a0_late, which has held since the falling edge, and while CK
+is low it passes a1_slave, which has held since the rising edge. Each input of
+the mux is thus selected only while the latch that drives it holds, so Y changes
+once in each half period, one select delay after each edge of CK, and no latch's
+clock-to-Q delay reaches Y. A bit of A1 taken at rising edge k leaves while CK is
+low after edge k, and the bit of A0 taken at the same edge leaves while CK is
+high after edge k + 1.
+
+================ ============ ================================= ============
+Leaf             Cell         Transparent while                 Output
+================ ============ ================================= ============
+a0_master        gsk_dlat_1   CK low                            a0m, a0m_n
+a0_slave         gsk_dlat_1   CK high                           a0s, a0s_n
+a0_late          gsk_dlat_1   CK low                            a0l, a0l_n
+select           gsk_mux2_1   passes a0l while CK is high       Y, Y_N
+a1_slave         gsk_dlat_1   CK high                           a1s, a1s_n
+a1_master        gsk_dlat_1   CK low                            a1m, a1m_n
+================ ============ ================================= ============
+
+The leaves stand in this order from left to right, so that A0 enters at the left
+end and A1 at the right end. The A0 chain then reaches the mux's A0 pins, which
+stand left of its A1 pins, without crossing the A1 chain. Each leaf keeps its
+own tail and clock followers, so the cell's tail current is six times 1.5 mA,
+9.0 mA. One gsk_bias_1 serves 16 mA of tails, one gsk_rmux2_1 and 7 mA more.
+The cell is 720 sites wide, 345.6 um, and 8709.12 um2.
+
+The generator places the leaves from their LEF and GDS and wires them above
+their devices. Each net between leaves is a bridge, a Metal5 wire that meets each
+pin through a Metal3 stub over the pin, from a Via2 on the pin to a stacked Via3
+and Via4. Bridges run on Metal5 because the latches' pins Q and D stand in the
+same order in every leaf, so that a chain of three latches cannot be wired on
+Metal3 alone without a crossing. The generator gives each bridge the lowest free
+track near its input pin and checks every layer against the leaves'
+obstructions at the wide spacing.
+
+The clock runs on two trunks of Metal5, 1 um wide, across all six leaves. CK's
+trunk lies at the foot of the cell above the leaves' supply patches, and CK_N's
+below the leaves' Metal4 risers, 1.67 um apart, so that the pair couples little.
+Each clock pin of a leaf takes a Via2 and a Via3 stacked at the foot of the pin,
+and a Metal4 riser to a Via4 under its trunk. The ports CK and CK_N are Metal2
+pins of the cell's own in the middle of the row, one pin pitch apart, so that
+the trunks reach both ends with equal resistance. An earlier layout with Metal3
+bands under Metal4 and Metal5 straps side by side loaded CK with 263 fF of
+wiring, 175 fF of it to CK_N. The trunks load it with 73 fF, 12 fF of it to CK_N,
+in the netlist of signoff extract.
+
+========= ========= ===================================
+Port      Direction Level
+========= ========= ===================================
+A0, A0_N  input     level 1, a0_master's D and D_N pins
+A1, A1_N  input     level 1, a1_master's D and D_N pins
+CK, CK_N  input     level 1, the cell's own pins in the middle
+Y, Y_N    output    level 1, the mux's Y and Y_N pins
+VBIAS     input     from gsk_bias_1
+VCC       supply
+VEE       ground
+========= ========= ===================================
+
+The cell has no reset. The sign-off's logic check starts it with every latch at
+0, Y and the inner nets low and their complements high.
+
+Clock skew of the cells of leaves
+---------------------------------
+
+The clock of a cell of leaves must reach every leaf within 3 ps, the budget of
+the design review's DR-27, so that no path between leaves loses its hold.
+Magic's extraction gives no resistance to a net that only reaches bases, so
+``make clock-skew`` adds it. It reads the cell's own wires, which the generator
+writes to ``build/wires``, and spreads each clock net of the netlist of ``signoff
+extract`` over a ladder with a node at each clock pin. Each segment is the
+parallel resistance of the net's long wires on Metal3 to Metal5 that span it. The
+sheet resistance is the process specification's, 88 mohm per square typical and
+103 at most, with its temperature coefficient of 3500 ppm/K from 25 C and its
+line-width delta, -16 nm typical and -56 nm at most. Each leaf's follower bases
+take their own node, joined to the ladder through three vias of 9 ohm each, or
+20 ohm at most. Every capacitance of a clock net is shared over the ladder's nodes
+by length.
+
+The deck drives the clock pair with ramps of 15 ps and puts a rising edge on
+every other input pair while CK is high. The skew at each edge is the spread of
+the times at which each leaf's clock followers cross. A path between leaves
+launches at the edge that opens its first leaf and must not reach the second
+before that leaf has closed and held for its hold time, the largest of the
+latch's hold table in the committed Liberty. The mux has no hold of its own and
+needs only that its deselected input change after its select has switched. The
+typical metal runs at tt at -40 C and 27 C, the largest at ss at 125 C. The
+Elmore delay of the same ladder is the second calculation of the skew, which
+must lie within 0.6 to 1.6 times the simulated one. The figures are in Clock
+skew.
