@@ -15,6 +15,18 @@ proc leaves::pin_box {abstract pin x} {
     return [list [expr {$x0 + $x}] $y0 [expr {$x1 + $x}] $y1]
 }
 
+# the bottom of a Via2 on a pin, as near to y as the pin's ends allow
+proc leaves::via_on_pin {net box y} {
+    lassign $box x0 y0 x1 y1
+    set size [rules::get Vn_a]
+    set end [rules::get Vn_c1]
+    set via [expr {min(max($y, $y0 + $end), $y1 - $end - $size)}]
+    if {$via < $y0 + $end - 1e-9} {
+        error "leaves: the pin of $net at $x0 um is too short for a Via2"
+    }
+    return $via
+}
+
 # The Metal3 boxes of a band at y between pins, without drawing them, and the bottom of
 # each pin's Via2. A band is one Via2 tall and lands on each pin with a Via2, whose Metal3
 # spans the pin's width for the cut's end enclosure. Where the band lies outside a pin's
@@ -29,11 +41,7 @@ proc leaves::band_boxes {net pins y} {
     set vias {}
     foreach box $pins {
         lassign $box x0 y0 x1 y1
-        set via [expr {max($y, $y0 + $end)}]
-        set via [expr {min($via, $y1 - $end - $size)}]
-        if {$via < $y0 + $end - 1e-9} {
-            error "leaves: the pin of $net at $x0 um is too short for a Via2"
-        }
+        set via [via_on_pin $net $box $y]
         lappend vias [list $x0 $x1 $via]
         lappend boxes [list $x0 [expr {min($via - $side, $bottom)}] $x1 [expr {max($via + $size + $side, $top)}]]
     }
@@ -117,11 +125,7 @@ proc leaves::bridge_boxes {net pins y} {
     set cuts {}
     foreach box $pins {
         lassign $box x0 y0 x1 y1
-        set via [expr {max($y, $y0 + $end)}]
-        set via [expr {min($via, $y1 - $end - $size)}]
-        if {$via < $y0 + $end - 1e-9} {
-            error "leaves: the pin of $net at $x0 um is too short for a Via2"
-        }
+        set via [via_on_pin $net $box $y]
         set cut_x [template::grid [expr {($x0 + $x1 - $size) / 2.0}]]
         lappend cuts [list via2 $cut_x $via] [list via3 $cut_x $y] [list via4 $cut_x $y]
         set stub_bottom [expr {min($via, $y) - $side}]
@@ -223,7 +227,7 @@ proc leaves::free_span {layers left right y} {
             }
         }
     }
-    return [list [template::up $bottom] [template::grid [expr {floor($top / 0.005) * 0.005}]]]
+    return [list [template::up $bottom] [template::grid [expr {floor($top / 0.005 + 1e-6) * 0.005}]]]
 }
 
 # A clock trunk on Metal5 between bottom and top, over the leftmost to the rightmost of
