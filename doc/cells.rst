@@ -343,7 +343,7 @@ Each clock pin of a leaf takes a Via2 and a Via3 stacked at the foot of the pin,
 and a Metal4 riser to a Via4 under its trunk. The ports CK and CK_N are Metal2
 pins of the cell's own in the middle of the row, one pin pitch apart, so that
 the trunks reach both ends with equal resistance. An earlier layout with Metal3
-bands under Metal4 and Metal5 straps side by side loaded CK with 263 fF of
+bands under Metal4 and Metal5 straps side by side, commit 3092f6c, loaded CK with 263 fF of
 wiring, 175 fF of it to CK_N. The trunks load it with 73 fF, 12 fF of it to CK_N,
 in the netlist that ``signoff extract`` wrote on commit 8337d4d.
 
