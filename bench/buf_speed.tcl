@@ -71,6 +71,30 @@ proc speed::swing_at {cell folder ghz} {
     return [expr {[dict get $values top] - [dict get $values bottom]}]
 }
 
+# A transient of the deck's lines to stop ps, with steps of step ps. Returns the
+# peak-to-peak swing of Y from from ps to to ps, and Y - Y_N at each of the times in ps.
+proc speed::sampled {folder name lines step stop from to times} {
+    lappend lines "BOUT out_difference 0 V=V(y)-V(yn)" ".control" "tran ${step}p ${stop}p" \
+        "meas tran top max v(y) from=${from}p to=${to}p" \
+        "meas tran bottom min v(y) from=${from}p to=${to}p"
+    set keys {top bottom}
+    set index 0
+    foreach time $times {
+        incr index
+        lappend lines "meas tran sample$index find v(out_difference) at=${time}p"
+        lappend keys sample$index
+    }
+    lappend lines "print [join $keys]" ".endc"
+    set values [bench::values [bench::ngspice $folder $name $lines]]
+    foreach key $keys {
+        if {![dict exists $values $key]} {
+            error "bench: ngspice gave no $key in $name"
+        }
+    }
+    return [list [expr {[dict get $values top] - [dict get $values bottom]}] \
+        [lmap key [lrange $keys 2 end] {dict get $values $key}]]
+}
+
 # bisect between two frequencies in a fixed count of steps, geometric; the range must bracket
 proc speed::bisect {passes low high steps} {
     if {![{*}$passes $low]} {

@@ -9,9 +9,6 @@ namespace eval dff {
     variable fall_ps 1000.0
     variable upset_ps 1500.0
     variable stop_ps 2500.0
-
-    # the hold of the states from their operating point
-    variable hold_ps 3000.0
 }
 
 # One copy of the flip-flop with its own supply leads and a gsk_buf_1 on Q and Q_N, its
@@ -63,60 +60,22 @@ proc dff::deck {cell title kind vdd} {
     return [list [concat $lines [fanout::fixture [lrange $lines 1 end]]] $instances]
 }
 
-# A flip-flop has no reset and a holding latch is bistable, so each copy takes its bit
-# through clock edges in a transient. The outputs of every cross-coupled pair at its last
-# point then clamp the operating point of a second transient with the inputs at DC, whose
-# last point is read. The operating point settles the tails' self-heating, whose time
-# constant of some 5 ns the first transient would not cover. An operating point seeded by
-# .nodeset instead falls back on gmin stepping at 125 C and ends between the states.
 # Returns the cells, each copy's leaves (the latches where the netlist holds them as
-# subcircuits, or the flip-flop itself where it is flat) and the values of the last point.
+# subcircuits, or the flip-flop itself where it is flat) and the values of the last point
+# of the copies in their states.
 proc dff::settle {cell folder} {
     variable copies
     variable stop_ps
-    variable hold_ps
     set vdd [bench::env VDD]
     set cells [bench::subcircuits [bench::read_file [bench::env NETLIST] netlist]]
-
-    lassign [deck $cell "loaded into its four states" load $vdd] lines instances
+    lassign [deck $cell "loaded into its four states" load $vdd] load instances
+    lassign [deck $cell "in its four states" state $vdd] state
+    set leads [lmap name [dict keys $copies] {string cat vcc $name #branch}]
+    lassign [bench::settle $folder dff $cell $cells $load $state $instances $stop_ps $leads] found values
     set leaves [dict create]
-    set nodes {}
-    set states {}
-    foreach name [dict keys $copies] {instance pins} $instances {
-        foreach leaf [bench::leaves $cells $cell $instance $pins] {
-            dict lappend leaves $name $leaf
-            lassign $leaf leaf_cell leaf_instance leaf_pins
-            lappend nodes {*}[bench::vce_nodes $cells $leaf_cell [list $leaf_instance $leaf_pins]]
-            lappend states {*}[bench::state_nodes $cells $leaf_cell [list $leaf_instance $leaf_pins]]
-        }
+    foreach name [dict keys $copies] copy_leaves $found {
+        dict set leaves $name $copy_leaves
     }
-    if {![llength $states]} {
-        error "bench: $cell has no cross-coupled pair whose outputs hold its state"
-    }
-    # At ff, 125 C and 3.15 V the first steps after the operating point fail with 10 ps of
-    # step, so the step is held to 2 ps at most.
-    lappend lines ".control" "tran 10p ${stop_ps}p 0 2p" "let last = length(time) - 1" {*}[bench::last_prints $states] ".endc"
-    set loaded [bench::last_values [bench::ngspice $folder dff_load $lines]]
-
-    lassign [deck $cell "in its four states" state $vdd] lines
-    foreach node $states {
-        if {![dict exists $loaded $node]} {
-            error "bench: ngspice gave no value for $node"
-        }
-        lappend lines ".ic v($node)=[dict get $loaded $node]"
-    }
-    set vectors {}
-    dict for {name copy_leaves} $leaves {
-        lappend vectors vcc$name#branch
-        foreach leaf $copy_leaves {
-            lassign $leaf leaf_cell leaf_instance
-            lappend vectors {*}[bench::tail_vectors $cells $leaf_cell $leaf_instance]
-        }
-    }
-    lappend lines ".control" "tran 10p ${hold_ps}p" "let last = length(time) - 1" \
-        {*}[bench::last_prints [lsort -unique [concat $nodes $states]]] \
-        {*}[lmap vector $vectors {format "print %s\[last\]" $vector}] ".endc"
-    set values [bench::last_values [bench::ngspice $folder dff_states $lines]]
     dict for {name state} $copies {
         foreach node [list q$name qn$name] {
             if {![dict exists $values $node]} {

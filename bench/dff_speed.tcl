@@ -68,24 +68,13 @@ proc dff_speed::toggle_at {cell folder ghz} {
     set from [expr {($cycles - $checked) * $period}]
     set to [expr {$cycles * $period}]
     set lines [speed::deck $cell $sources]
-    lappend lines [start_low $vdd] "BOUT out_difference 0 V=V(y)-V(yn)" \
-        ".control" "tran [expr {$period / 200.0}]p [expr {$to + $period / 4.0}]p" \
-        "meas tran top max v(y) from=${from}p to=${to}p" \
-        "meas tran bottom min v(y) from=${from}p to=${to}p"
-    set keys {top bottom}
+    lappend lines [start_low $vdd]
+    set times {}
     for {set cycle [expr {$cycles - $checked + 1}]} {$cycle <= $cycles} {incr cycle} {
-        lappend lines "meas tran held$cycle find v(out_difference) at=[expr {$cycle * $period}]p"
-        lappend keys held$cycle
+        lappend times [expr {$cycle * $period}]
     }
-    lappend lines "print [join $keys]" ".endc"
-    set values [bench::values [bench::ngspice $folder [format "toggle_%.3f" $ghz] $lines]]
-    foreach key $keys {
-        if {![dict exists $values $key]} {
-            error "bench: ngspice gave no $key at $ghz GHz"
-        }
-    }
-    set held [lmap key [lrange $keys 2 end] {dict get $values $key}]
-    return [list [expr {[dict get $values top] - [dict get $values bottom]}] $held]
+    return [speed::sampled $folder [format "toggle_%.3f" $ghz] $lines [expr {$period / 200.0}] \
+        [expr {$to + $period / 4.0}] $from $to $times]
 }
 
 # Q holds a 1 at the end of the even cycles and a 0 at the end of the odd ones, and swings

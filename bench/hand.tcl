@@ -26,6 +26,12 @@ namespace eval hand {
     # droops by some 80 mV while the master turns from following D to holding it, which
     # takes overdrive from the slave's data pair and lengthens the flip-flop's delay.
     variable flop_delay_tolerance 0.20
+
+    # The retimed mux's swing at its toggle rate in the second toggle deck, as a fraction of
+    # its DC swing, against the bench's floor of 80 %. The bench's search resolves 1.5 % of
+    # the rate, and the deck holds its levels for 600 ps where the bench settles them for 3 ns.
+    variable toggle_fraction 0.8
+    variable toggle_fraction_tolerance 0.05
 }
 
 if {![namespace exists ::params]} {
@@ -195,6 +201,27 @@ proc hand::dff {cell vdd} {
         vce_max_v [dict get $latch vce_max_v] vce_min_v [dict get $latch vce_min_v]]
 }
 
+# The retimed mux is five latches and the mux, each of its own parameter set, so its tail
+# current and power add six leaves. Y is the mux's output and its VCE positions are those of
+# the two-level leaves.
+proc hand::rmux2 {cell vdd} {
+    set set [parameters $cell]
+    foreach key {latch mux} {
+        if {![dict exists $set $key]} {
+            error "hand: the parameter set of $cell names no $key"
+        }
+    }
+    set latch [cml2 [dict get $set latch] $vdd]
+    set mux [cml2 [dict get $set mux] $vdd]
+    set figures [dict create swing_mv [dict get $mux swing_mv] \
+        vce_max_v [expr {max([dict get $latch vce_max_v], [dict get $mux vce_max_v])}] \
+        vce_min_v [expr {min([dict get $latch vce_min_v], [dict get $mux vce_min_v])}]]
+    foreach key {tail_ma power_mw} {
+        dict set figures $key [expr {5.0 * [dict get $latch $key] + [dict get $mux $key]}]
+    }
+    return $figures
+}
+
 # a square wave through one pole of tau = mean delay / ln 2 keeps tanh(1 / (4 f tau)) of its
 # swing, which is 80 % at f = 1 / (4 atanh(0.8) tau)
 proc hand::single_pole_ghz {delays_ps} {
@@ -317,9 +344,9 @@ proc hand::run {script folder cell vdd temperature} {
     return $output
 }
 
-# the second delay deck with the typical header and the extracted netlists, in its own folder;
-# returns {rise fall} in ps
-proc hand::second_delays {deck folder vdd temperature} {
+# a second deck with the typical header, the extracted netlists of the cells it names and
+# the given parameters, in its own folder; returns what ngspice printed
+proc hand::second {deck folder vdd temperature cells {parameters {}}} {
     variable root
     file delete -force $folder
     file mkdir $folder
@@ -329,19 +356,32 @@ proc hand::second_delays {deck folder vdd temperature} {
     set lines [split [string trimright [read $handle] \n] \n]
     close $handle
     set includes [list ".include $header"]
-    foreach cell {gsk_buf_1 gsk_bias_1} {
+    foreach cell $cells {
         lappend includes ".include [file join $root build extracted $cell.spice]"
     }
-    set body [lsearch -all -inline -not -regexp [lrange $lines 1 end] {^\.end\s*$}]
-    set output [bench::ngspice $folder second [concat [lrange $lines 0 0] $includes $body]]
-    set delays {}
-    foreach edge {rise fall} {
-        if {![regexp -line "^delay_$edge\\s*=\\s*(\\S+)" $output -> value] || ![string is double -strict $value]} {
-            error "hand: the second deck measured no $edge delay"
-        }
-        lappend delays [expr {$value * 1e12}]
+    dict for {name value} $parameters {
+        lappend includes ".param $name=$value"
     }
-    return $delays
+    set body [lsearch -all -inline -not -regexp [lrange $lines 1 end] {^\.end\s*$}]
+    return [bench::ngspice $folder second [concat [lrange $lines 0 0] $includes $body]]
+}
+
+# the values that a second deck printed under the given names, each a number
+proc hand::printed {output names} {
+    set values {}
+    foreach name $names {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value] || ![string is double -strict $value]} {
+            error "hand: the second deck printed no $name"
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+# the second delay deck of gsk_buf_1; returns {rise fall} in ps
+proc hand::second_delays {deck folder vdd temperature} {
+    set output [second $deck $folder $vdd $temperature {gsk_buf_1 gsk_bias_1}]
+    return [lmap value [printed $output {delay_rise delay_fall}] {expr {$value * 1e12}}]
 }
 
 # a copy of the project's benches with a patch applied, reading the project's parameter sets,

@@ -2,6 +2,9 @@ source [file join [file dirname [file normalize [info script]]] fanout.tcl]
 
 namespace eval bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # the hold of a loaded state from its operating point
+    variable hold_ps 3000.0
 }
 
 proc bench::env {name} {
@@ -370,4 +373,59 @@ proc bench::last_values {output} {
         }
     }
     return $values
+}
+
+# A cell without reset holds its state in bistable latches, so each copy takes its state
+# through clock edges in the transient of the load deck, which ends at stop ps. The outputs
+# of every cross-coupled pair at its last point then clamp the operating point of a second
+# transient of the state deck, whose inputs are at DC, and whose last point is read. The
+# operating point settles the tails' self-heating, whose time constant of some 5 ns the
+# first transient would not cover. An operating point seeded by .nodeset instead falls back
+# on gmin stepping at 125 C and ends between the states. Instances are {instance pins ...}
+# of the cell, vectors the other currents to read, such as supply leads. Returns each
+# instance's leaves, in the order of the instances, and the values of the last point.
+proc bench::settle {folder name cell cells load state instances stop vectors} {
+    variable hold_ps
+    set leaves {}
+    set nodes {}
+    set states {}
+    foreach {instance pins} $instances {
+        set found [leaves $cells $cell $instance $pins]
+        lappend leaves $found
+        foreach leaf $found {
+            lassign $leaf leaf_cell leaf_instance leaf_pins
+            lappend nodes {*}[vce_nodes $cells $leaf_cell [list $leaf_instance $leaf_pins]]
+            lappend states {*}[state_nodes $cells $leaf_cell [list $leaf_instance $leaf_pins]]
+            lappend vectors {*}[tail_vectors $cells $leaf_cell $leaf_instance]
+        }
+    }
+    if {![llength $states]} {
+        error "bench: $cell has no cross-coupled pair whose outputs hold its state"
+    }
+
+    # At ff, 125 C and 3.15 V the first steps after the operating point fail with 10 ps of
+    # step, so the step is held to 2 ps at most.
+    lappend load ".control" "tran 10p ${stop}p 0 2p" "let last = length(time) - 1" {*}[last_prints $states] ".endc"
+    set loaded [last_values [ngspice $folder ${name}_load $load]]
+
+    foreach node $states {
+        if {![dict exists $loaded $node]} {
+            error "bench: ngspice gave no value for $node"
+        }
+        lappend state ".ic v($node)=[dict get $loaded $node]"
+    }
+    lappend state ".control" "tran 10p ${hold_ps}p" "let last = length(time) - 1" \
+        {*}[last_prints [lsort -unique [concat $nodes $states]]] \
+        {*}[lmap vector $vectors {format "print %s\[last\]" $vector}] ".endc"
+    return [list $leaves [last_values [ngspice $folder ${name}_states $state]]]
+}
+
+# the sum of the tail currents of leaves {cell instance pins}, from the values of a point
+proc bench::tails_over {cells leaves values} {
+    set total 0.0
+    foreach leaf $leaves {
+        lassign $leaf leaf_cell instance
+        set total [expr {$total + [tail_current $cells $leaf_cell $instance $values]}]
+    }
+    return $total
 }

@@ -3,6 +3,7 @@ source bench/buf_speed.tcl
 source bench/bias.tcl
 source bench/dff_speed.tcl
 source bench/div2.tcl
+source bench/rmux2_speed.tcl
 
 proc two_cells {} {
     return [bench::subcircuits [bench::read_file [case_path bench_two_npn.spice] netlist]]
@@ -211,8 +212,9 @@ test bench_fixture_fraction_below_the_kit_width_fails {
 
 # the decks written apart from the benches and the characteriser load their bias cell as these do
 test bench_second_decks_carry_16_ma {
-    foreach path [list [file join $root bench second buf_delay.sp] [case_path char_second_delay.sp] \
-        [case_path char_second_setup.sp]] {
+    foreach path [list [file join $root bench second buf_delay.sp] [file join $root bench second rmux2_order.sp] \
+        [case_path char_second_delay.sp] [case_path char_second_setup.sp] [case_path rmux2_second_delay.sp] \
+        [case_path rmux2_second_toggle.sp]] {
         set lines [lrange [split [string trimright [bench::read_file $path deck] \n] \n] 1 end]
         expect_near 16.0 [fanout::check $lines] 1e-9 [file tail $path]
     }
@@ -406,4 +408,132 @@ test bench_divider_waveform_garbled_or_empty_fails {
     close $handle
     expect_error "*is empty*" {divider::columns $path 2}
     expect_error "*waveform * is missing*" {divider::columns [file join $folder none.txt] 2}
+}
+
+# rmux2_speed::passes with the simulation replaced by a swing and Y - Y_N in the middle of
+# the halves of cycles 9 to 12, the high half of CK first
+proc with_rmux2_toggle {swing samples body} {
+    rename rmux2_speed::toggle_at rmux2_speed::simulated_toggle_at
+    proc rmux2_speed::toggle_at {cell folder delay ghz} [list return [list $swing $samples]]
+    set code [catch {uplevel 1 $body} result]
+    rename rmux2_speed::toggle_at {}
+    rename rmux2_speed::simulated_toggle_at rmux2_speed::toggle_at
+    return -code $code $result
+}
+
+test bench_rmux2_toggle_takes_the_pattern {
+    with_rmux2_toggle 0.290 {-0.2 0.3 -0.2 0.3 -0.2 0.3 -0.2 0.3} {
+        expect_equal 1 [rmux2_speed::passes cell folder 0.300 8.0 30.0] "0 while CK is high, 1 while it is low"
+    }
+    with_rmux2_toggle 0.290 {0.3 -0.2 0.3 -0.2 0.3 -0.2 0.3 -0.2} {
+        expect_equal 0 [rmux2_speed::passes cell folder 0.300 8.0 30.0] "every bit half a period late"
+    }
+    with_rmux2_toggle 0.290 {-0.2 0.3 -0.2 0.3 0.2 0.3 -0.2 0.3} {
+        expect_equal 0 [rmux2_speed::passes cell folder 0.300 8.0 30.0] "a missed 0 in cycle 11"
+    }
+    with_rmux2_toggle 0.290 {-0.2 0.3 -0.2 0.3 -0.2 0.3 -0.2 -0.01} {
+        expect_equal 0 [rmux2_speed::passes cell folder 0.300 8.0 30.0] "a missed 1 in cycle 12"
+    }
+    with_rmux2_toggle 0.290 {-0.2 0.3 -0.2 0.0 -0.2 0.3 -0.2 0.3} {
+        expect_equal 0 [rmux2_speed::passes cell folder 0.300 8.0 30.0] "Y at zero in cycle 10"
+    }
+}
+
+test bench_rmux2_toggle_swing_just_past_its_floors {
+    set samples {-0.2 0.3 -0.2 0.3 -0.2 0.3 -0.2 0.3}
+    foreach {swing dc passes what} {
+        0.2401 0.300 1 "240.1 mV against 80 % of 300 mV"
+        0.2399 0.300 0 "239.9 mV against 80 % of 300 mV"
+        0.2399 0.270 0 "239.9 mV against the 240 mV floor"
+        0.2401 0.270 1 "240.1 mV against the 240 mV floor"
+        0.2641 0.330 1 "264.1 mV against 80 % of 330 mV"
+        0.2639 0.330 0 "263.9 mV against 80 % of 330 mV"
+    } {
+        expect_equal $passes [rmux2_speed::judge $swing $samples $dc] $what
+    }
+}
+
+test bench_rmux2_toggle_sample_count_mismatch_fails {
+    expect_error "*7 samples of Y for the 4 checked cycles*" {rmux2_speed::judge 0.29 {-0.2 0.3 -0.2 0.3 -0.2 0.3 -0.2} 0.3}
+    expect_error "*0 samples of Y*" {rmux2_speed::judge 0.29 {} 0.3}
+}
+
+# the sample times at 20 GHz with a mean delay of 8 ps: a period of 50 ps, ramps of 10 ps,
+# so Y's halves start 13 ps after CK's
+test bench_rmux2_toggle_reads_y_in_the_middle_of_its_halves {
+    rename speed::deck speed::simulated_deck
+    rename speed::sampled speed::simulated_sampled
+    proc speed::deck {cell sources} {return {}}
+    proc speed::sampled {folder name lines step stop from to times} {
+        return [list $from $to $stop $times [lsearch -all -inline $lines .ic*]]
+    }
+    set saved [array get ::env SIGNOFF_VDD]
+    set ::env(SIGNOFF_VDD) 3.0
+    set code [catch {rmux2_speed::toggle_at gsk_rmux2_1 folder 8.0 20.0} result]
+    unset ::env(SIGNOFF_VDD)
+    array set ::env $saved
+    rename speed::deck {}
+    rename speed::sampled {}
+    rename speed::simulated_deck speed::deck
+    rename speed::simulated_sampled speed::sampled
+    if {$code} {
+        error $result
+    }
+    lassign $result from to stop times start
+    expect_near 413.0 $from 1e-9 "start of the swing window"
+    expect_near 613.0 $to 1e-9 "end of the swing window"
+    expect_equal {425.5 450.5 475.5 500.5 525.5 550.5 575.5 600.5} [lmap time $times {format %.1f $time}] "sample times"
+    if {![string match "*v(xdut.a1s)=2.7*" $start] || ![string match "*v(yn)=3.0*" $start]} {
+        error "the start state is '$start'"
+    }
+}
+
+test bench_rmux2_delays_in_order {
+    set values [bench::values "clock_a = 4.05e-10\nout_a = 4.136e-10\nclock_b = 6.05e-10\nout_b = 6.128e-10"]
+    set delays [rmux2_speed::arc_delays $values {b a}]
+    expect_near 7.8 [lindex $delays 0] 1e-6 "first arc"
+    expect_near 8.6 [lindex $delays 1] 1e-6 "second arc"
+}
+
+test bench_rmux2_delays_missing_late_or_garbled_fail {
+    expect_error "*gave no out_a*" {rmux2_speed::arc_delays {clock_a 4.05e-10} a}
+    expect_error "*gave no clock_a*" {rmux2_speed::arc_delays {out_a 4.1e-10} a}
+    expect_error "*-5.00 ps after CK on the arc a*" {rmux2_speed::arc_delays {clock_a 4.05e-10 out_a 4.0e-10} a}
+    expect_error "*100.01 ps after CK on the arc a*" {rmux2_speed::arc_delays {clock_a 4.0e-10 out_a 5.0001e-10} a}
+    expect_error "*printed 'out_a = 4.1e-10ps', which is no number*" {bench::values "clock_a = 4.0e-10\nout_a = 4.1e-10ps"}
+}
+
+test bench_rmux2_expected_states {
+    expect_equal {a0m 0 a0s 0 a0l 1 a1m 0 a1s 0 y 1} [rmux2::expected {1 {1 0 1} {0 0 1}}] "CK high, the late latch's 1"
+    expect_equal {a0m 1 a0s 0 a0l 0 a1m 0 a1s 1 y 1} [rmux2::expected {0 {0 0 1} {1 1 0}}] "CK low, A1's 1"
+}
+
+# Y holds a 1 and a0m a 0; differences just past the 100 mV that makes a bit
+test bench_rmux2_state_check_just_past_its_bit {
+    set values [dict create y 3.0 yn 2.8999 xdut.a0m 2.9 xdut.a0m_n 3.0001]
+    rmux2::check high2 {y 1 a0m 0} $values
+    dict set values yn 2.9001
+    expect_error "*state high2, y lies 100 mV from its complement where it should hold a 1*" {rmux2::check high2 {y 1 a0m 0} $values}
+    set values [dict create y 3.0 yn 2.8 xdut.a0m 2.9 xdut.a0m_n 2.9999]
+    expect_error "*a0m lies -100 mV*should hold a 0*" {rmux2::check high2 {y 1 a0m 0} $values}
+    set values [dict create y 2.7 yn 3.0 xdut.a0m 2.7 xdut.a0m_n 3.0]
+    expect_error "*y lies -300 mV*should hold a 1*" {rmux2::check high2 {y 1 a0m 0} $values}
+}
+
+test bench_rmux2_state_check_missing_node_fails {
+    expect_error "*no value for xdut.a0m_n in state low1*" {rmux2::check low1 {y 0 a0m 0} {y 2.7 yn 3.0 xdut.a0m 2.7}}
+}
+
+test bench_rmux2_swing_range_either_order {
+    expect_equal {0.20 0.30} [lmap value [rmux2::swing_range {3.0 2.98} {2.7 2.78}] {format %.2f $value}] "high first"
+    expect_equal {0.20 0.30} [lmap value [rmux2::swing_range {2.98 3.0} {2.78 2.7}] {format %.2f $value}] "high last"
+    expect_error "*needs high and low levels*" {rmux2::swing_range {3.0} {}}
+}
+
+test bench_rmux2_extreme_either_order {
+    expect_equal {1.2 x.Q2 low1} [rmux2::extreme largest {{1.1 x.Q1 high1} {1.2 x.Q2 low1}}] "largest last"
+    expect_equal {1.2 x.Q2 low1} [rmux2::extreme largest {{1.2 x.Q2 low1} {1.1 x.Q1 high1}}] "largest first"
+    expect_equal {0.5 x.Q1 high1} [rmux2::extreme least {{0.6 x.Q2 low1} {0.5 x.Q1 high1}}] "least last"
+    expect_equal {0.5 x.Q1 high1} [rmux2::extreme least {{0.5 x.Q1 high1} {0.6 x.Q2 low1}}] "least first"
+    expect_error "*no value to choose the largest from*" {rmux2::extreme largest {}}
 }

@@ -192,3 +192,65 @@ test hand_parameter_set_without_resistance_fails {
     expect_error "*no resistance for re*" {hand::ohm {re {type rppd w 3.0 l 2.85}} re}
     expect_error "*no emitter count for tail*" {hand::nx {pair {nx 1}} tail}
 }
+
+test hand_rmux2_figures_match {
+    hand_print [hand_bench $root rmux2.tcl gsk_rmux2_1 [hand::rmux2 gsk_rmux2_1 [lindex $hand_dc 0]] rmux2]
+}
+
+test hand_rmux2_without_latch_fails {
+    expect_error "*of gsk_dlat_1 names no latch*" {hand::rmux2 gsk_dlat_1 3.15}
+}
+
+# The retimed mux's CK-to-Y delays against the second delay deck, arc by arc, with the slower
+# edge of CK the same in both for each edge of Y; its toggle rate against the swing that the
+# second toggle deck finds at that rate
+test hand_rmux2_speed_matches_second_decks {
+    lassign $hand_speed vdd temperature
+    set cells {gsk_rmux2_1 gsk_buf_1 gsk_bias_1}
+    set figures [hand::figures [hand::run [file join $root bench rmux2_speed.tcl] [hand_folder rmux2_speed] \
+        gsk_rmux2_1 $vdd $temperature]]
+    set delays [dict get $figures delay_ps]
+    expect_equal 4 [llength $delays] "delays of the retimed mux"
+    set arcs {rising_to_falling rising_to_rising falling_to_rising falling_to_falling}
+    set output [hand::second [case_path rmux2_second_delay.sp] [hand_folder rmux2_second_delay] $vdd $temperature $cells]
+    set second [dict create]
+    foreach arc $arcs value [hand::printed $output $arcs] {
+        dict set second $arc [expr {$value * 1e12}]
+    }
+    set rows {}
+    foreach {rising falling} {rising_to_rising falling_to_rising rising_to_falling falling_to_falling} {
+        set bench [list [lindex $delays [lsearch $arcs $rising]] [lindex $delays [lsearch $arcs $falling]]]
+        foreach row [hand::compare_edges $bench [list [dict get $second $rising] [dict get $second $falling]] \
+            $hand::delay_tolerance] name [list $rising $falling] {
+            lappend rows [lreplace $row 0 0 $name]
+        }
+    }
+    set toggle [dict get $figures toggle_ghz]
+    set output [hand::second [case_path rmux2_second_toggle.sp] [hand_folder rmux2_second_toggle] $vdd $temperature \
+        $cells [list toggle_ghz $toggle]]
+    set fraction [hand::printed $output swing_fraction]
+    lappend rows {*}[hand::compare [dict create swing_fraction $hand::toggle_fraction] \
+        [dict create swing_fraction $fraction] $hand::toggle_fraction_tolerance]
+    hand_print $rows
+}
+
+# the order deck as the sign-off runs it, and on a copy whose retimed mux has A0 and A1
+# exchanged
+test hand_rmux2_order_deck_counts_the_bits {
+    lassign $hand_speed vdd temperature
+    set cells {gsk_rmux2_1 gsk_buf_1 gsk_bias_1}
+    set output [hand::second [file join $root bench second rmux2_order.sp] [hand_folder rmux2_order] \
+        $vdd $temperature $cells]
+    expect_equal {0 32} [lmap value [hand::printed $output {order_mismatch_bits order_bits}] {expr {int($value)}}] \
+        "mismatches and bits"
+    set top [hand::planted [case_path rmux2_order_inputs_swapped.patch] [hand_folder planted_rmux2_order]]
+    set output [hand::second [file join $top bench second rmux2_order.sp] [hand_folder planted_rmux2_order_run] \
+        $vdd $temperature $cells]
+    expect_equal {20 32} [lmap value [hand::printed $output {order_mismatch_bits order_bits}] {expr {int($value)}}] \
+        "mismatches and bits with A0 and A1 exchanged"
+}
+
+test hand_second_deck_without_figure_fails {
+    expect_error "*printed no order_bits*" {hand::printed "order_mismatch_bits = 0\norder_bits = x" {order_mismatch_bits order_bits}}
+    expect_error "*printed no swing_fraction*" {hand::printed "top = 3.0" swing_fraction}
+}
