@@ -339,6 +339,18 @@ proc bench::values {output} {
     return $values
 }
 
+# run a bench's procedure on the cell named on the command line where the script is the
+# one that tclsh was given, and fail with its message
+proc bench::main {script procedure} {
+    if {![info exists ::argv0] || [file normalize $::argv0] ne [file normalize $script]} {
+        return
+    }
+    if {[catch {$procedure [lindex $::argv 0]} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
+
 proc bench::figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }

@@ -203,10 +203,4 @@ proc rmux2::dc {cell} {
 }
 
 # tclsh bench/rmux2.tcl CELL
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    lassign $argv cell
-    if {[catch {rmux2::dc $cell} message]} {
-        puts stderr $message
-        exit 1
-    }
-}
+bench::main [info script] rmux2::dc

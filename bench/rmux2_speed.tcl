@@ -3,11 +3,8 @@ source [file join [file dirname [info script]] buf_speed.tcl]
 source [file join [file dirname [info script]] dff_speed.tcl]
 source [file join [file dirname [info script]] rmux2.tcl]
 
+# A toggle run has the flip-flop's counts of clock cycles and of checked cycles.
 namespace eval rmux2_speed {
-    # clock cycles of a toggle run, of which the last checked ones are judged
-    variable cycles 12
-    variable checked 4
-
     # A1 high and A0 low, so that Y carries 1 while CK is low and 0 while it is high
     variable toggle_held {A1 1 A0 0}
 }
@@ -91,8 +88,7 @@ proc rmux2_speed::arc_delays {values arcs} {
 # delayed the same, and Y - Y_N at the middle of each of their halves, the high half of CK
 # first.
 proc rmux2_speed::toggle_at {cell folder delay ghz} {
-    variable cycles
-    variable checked
+    upvar #0 dff_speed::cycles cycles dff_speed::checked checked
     variable toggle_held
     set period [expr {1000.0 / $ghz}]
     set edge [expr {0.2 * $period}]
@@ -127,7 +123,7 @@ proc rmux2_speed::passes {cell folder dc delay ghz} {
 }
 
 proc rmux2_speed::judge {swing samples dc} {
-    variable checked
+    upvar #0 dff_speed::checked checked
     if {[llength $samples] != 2 * $checked} {
         error "bench: [llength $samples] samples of Y for the $checked checked cycles"
     }
@@ -156,10 +152,4 @@ proc rmux2_speed::run {cell} {
 }
 
 # tclsh bench/rmux2_speed.tcl CELL
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    lassign $argv cell
-    if {[catch {rmux2_speed::run $cell} message]} {
-        puts stderr $message
-        exit 1
-    }
-}
+bench::main [info script] rmux2_speed::run
