@@ -3,11 +3,11 @@ source [file join [file dirname [info script]] dff.tcl]
 
 namespace eval rmux2 {
     # Each state by name: the level at which CK ends, and the bits of A0 and of A1 at the
-    # two rising edges of CK and at the end. With CK high the masters hold either bit with
-    # their input at either level, and the late latch and the mux's selected input take
-    # either bit beside the other input's. With CK low the slaves do the same. So every
-    # latch holds and follows each bit with its data at each level, and the mux passes each
-    # input with the other at each level, which sets every device's VCE.
+    # two rising edges of CK and at the end. The four that end with CK high give each holding
+    # master either bit with its input at either level, and the mux either bit of the late
+    # latch beside either bit of A1's slave. The four that end low do the same for the
+    # slaves. So every leaf passes through each state that sets the VCE of its devices, in
+    # eight copies where the cell's 48 states would take six times as long.
     variable states {
         high1 {1 {0 0 0} {0 0 0}}
         high2 {1 {1 0 1} {0 0 1}}
@@ -19,8 +19,9 @@ namespace eval rmux2 {
         low4 {0 {1 1 1} {1 1 1}}
     }
 
-    # the rising and falling edges of CK, the data's steps while CK is high, and the end;
-    # the copies that end with CK high stop before the second falling edge
+    # the rising and falling edges of CK, the steps of the data while CK is high between the
+    # edges and after them, and the end; the copies that end with CK high have no second
+    # falling edge
     variable rises_ps {500.0 1500.0}
     variable falls_ps {1000.0 2000.0}
     variable steps_ps {750.0 2250.0}
@@ -51,7 +52,6 @@ proc rmux2::expected {state} {
 proc rmux2::sources {state vdd kind} {
     variable rises_ps
     variable falls_ps
-    variable steps_ps
     lassign $state clock a0 a1
     set low [expr {$vdd - 0.3}]
     set edges [list {0 0} [list [lindex $rises_ps 0] 1] [list [lindex $falls_ps 0] 0] [list [lindex $rises_ps 1] 1]]
@@ -72,6 +72,7 @@ proc rmux2::sources {state vdd kind} {
     return $lines
 }
 
+# the steps of a data input from its three bits
 proc rmux2::data {bits} {
     variable steps_ps
     return [list [list 0 [lindex $bits 0]] [list [lindex $steps_ps 0] [lindex $bits 1]] \
