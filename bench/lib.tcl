@@ -326,12 +326,13 @@ proc bench::pwl {name node low high steps} {
     return "$name $node 0 PWL([join $points])"
 }
 
-# lines 'name = value' of ngspice's print, as a dict; a line that looks like one but is not fails
+# lines 'name = value' of ngspice's print, as a dict; a line that looks like one but is not,
+# or whose value is nan or infinite, fails
 proc bench::values {output} {
     set values [dict create]
     foreach line [split $output \n] {
         if {![regexp {^\s*([^\s=]+)\s*=\s*(\S+)\s*$} $line -> name value]} continue
-        if {![string is double -strict $value]} {
+        if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
             error "bench: ngspice printed '$line', which is no number"
         }
         dict set values [string tolower $name] $value

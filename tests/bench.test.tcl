@@ -44,6 +44,10 @@ test bench_vce_missing_voltage_fails {
 
 test bench_garbled_value_fails {
     expect_error "*no number*" {bench::values "v(y) = 2.9e+00\nv(yn) = nan(ind)x"}
+    expect_error "*'v(yn) = nan', which is no number*" {bench::values "v(y) = 2.9e+00\nv(yn) = nan"}
+    expect_error "*'v(yn) = -inf', which is no number*" {bench::values "v(yn) = -inf"}
+    expect_error "*'v(yn) = 1e400', which is no number*" {bench::values "v(yn) = 1e400"}
+    expect_equal {v(yn) -1e300} [bench::values "v(yn) = -1e300"] "a large finite value"
 }
 
 test bench_ngspice_error_fails {
@@ -536,4 +540,40 @@ test bench_rmux2_extreme_either_order {
     expect_equal {0.5 x.Q1 high1} [rmux2::extreme least {{0.6 x.Q2 low1} {0.5 x.Q1 high1}}] "least last"
     expect_equal {0.5 x.Q1 high1} [rmux2::extreme least {{0.5 x.Q1 high1} {0.6 x.Q2 low1}}] "least first"
     expect_error "*no value to choose the largest from*" {rmux2::extreme largest {}}
+}
+
+# bench::settle with ngspice replaced by the given outputs of the load and the state decks;
+# returns the result and the state deck that ngspice was given
+proc with_settle {loaded held} {
+    set cells [bench::subcircuits [bench::read_file [case_path bench_held_pair.spice] netlist]]
+    rename bench::ngspice bench::simulated_ngspice
+    proc bench::ngspice {folder name lines} [string map [list LOADED [list $loaded] HELD [list $held]] {
+        if {[string match *_load $name]} {
+            return LOADED
+        }
+        set ::settled_deck $lines
+        return HELD
+    }]
+    set code [catch {bench::settle folder held held $cells {title} {title} {x1 {q1 qn1 vbias vcc vee}} 2500.0 {vcc1#branch}} result]
+    rename bench::ngspice {}
+    rename bench::simulated_ngspice bench::ngspice
+    return -code $code $result
+}
+
+test bench_settle_clamps_the_loaded_state {
+    set held "v(q1)\[last\] = 3.0\nv(qn1)\[last\] = 2.7\nn.x1.xre.nr1#flow(b_re1)\[last\] = 1.5e-3"
+    lassign [with_settle "v(q1)\[last\] = 2.99\nv(qn1)\[last\] = 2.71" $held] leaves values
+    expect_equal {{{held x1 {q1 qn1 vbias vcc vee}}}} $leaves "leaves"
+    expect_equal 3.0 [dict get $values q1] "Q at the last point"
+    expect_equal {.ic v(q1)=2.99} [lsearch -inline $::settled_deck ".ic v(q1)*"] "clamp of Q"
+    expect_equal {.ic v(qn1)=2.71} [lsearch -inline $::settled_deck ".ic v(qn1)*"] "clamp of Q_N"
+    if {[lsearch $::settled_deck "print n.x1.xre.nr1#flow(b_re1)\\\[last\\\]"] < 0 || [lsearch $::settled_deck "print vcc1#branch\\\[last\\\]"] < 0} {
+        error "the state deck reads no tail or lead current"
+    }
+}
+
+test bench_settle_missing_or_garbled_state_fails {
+    expect_error "*ngspice gave no value for qn1*" {with_settle "v(q1)\[last\] = 2.99" ""}
+    expect_error "*printed 'v(qn1)?last? = 2.71V', which is no number*" {with_settle "v(q1)\[last\] = 2.99\nv(qn1)\[last\] = 2.71V" ""}
+    expect_error "*printed 'v(q1)?last? = nan', which is no number*" {with_settle "v(q1)\[last\] = 2.99\nv(qn1)\[last\] = 2.71" "v(q1)\[last\] = nan"}
 }
