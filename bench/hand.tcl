@@ -370,7 +370,7 @@ proc hand::second {deck folder vdd temperature cells {parameters {}}} {
 proc hand::printed {output names} {
     set values {}
     foreach name $names {
-        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value] || ![string is double -strict $value]} {
+        if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value] || ![bench::finite $value]} {
             error "hand: the second deck printed no $name"
         }
         lappend values $value

@@ -326,13 +326,18 @@ proc bench::pwl {name node low high steps} {
     return "$name $node 0 PWL([join $points])"
 }
 
+# a number that is neither nan nor infinite
+proc bench::finite {value} {
+    return [expr {[string is double -strict $value] && ![catch {expr {abs($value) < Inf}} finite] && $finite}]
+}
+
 # lines 'name = value' of ngspice's print, as a dict; a line that looks like one but is not,
 # or whose value is nan or infinite, fails
 proc bench::values {output} {
     set values [dict create]
     foreach line [split $output \n] {
         if {![regexp {^\s*([^\s=]+)\s*=\s*(\S+)\s*$} $line -> name value]} continue
-        if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
+        if {![finite $value]} {
             error "bench: ngspice printed '$line', which is no number"
         }
         dict set values [string tolower $name] $value

@@ -253,4 +253,6 @@ test hand_rmux2_order_deck_counts_the_bits {
 test hand_second_deck_without_figure_fails {
     expect_error "*printed no order_bits*" {hand::printed "order_mismatch_bits = 0\norder_bits = x" {order_mismatch_bits order_bits}}
     expect_error "*printed no swing_fraction*" {hand::printed "top = 3.0" swing_fraction}
+    expect_error "*printed no swing_fraction*" {hand::printed "swing_fraction = nan" swing_fraction}
+    expect_equal {0.8 32} [hand::printed "swing_fraction = 0.8\norder_bits = 32 at=1e-9" {swing_fraction order_bits}] "values"
 }
