@@ -20,17 +20,19 @@ proc rmux2_speed::start {cell vdd} {
     return ".ic [join $levels]"
 }
 
+# the cell's pins and load in the speed decks
 proc rmux2_speed::setup {} {
     set speed::pins {a0 a0n a1 a1n ck ckn y yn vbias vcc vee}
     set speed::loads {gsk_bias_1 gsk_buf_1}
     set speed::held {}
 }
 
-# CK's edges 200 ps apart from the start state, with A1 and A0 set while CK is high before
-# the rising edge that takes them. Y stays at 0 through the first rising edge, rises as CK
-# falls to A1's 1, falls as CK rises to A0's 0, stays at 0 through the next falling edge,
-# rises as CK rises to A0's 1 and falls as CK falls to A1's 0. Returns the delays of CK
-# rising to Y falling and rising, then of CK falling to Y rising and falling.
+# CK's edges 200 ps apart from the start state, with A1 and A0 set before the rising edge
+# that takes them, while CK is high after the first. Y stays at 0 through the first rising
+# edge, rises as CK falls to A1's 1, falls as CK rises to A0's 0, stays at 0 through the
+# next falling edge, rises as CK rises to A0's 1 and falls as CK falls to A1's 0. Returns
+# the delays of CK rising to Y falling and rising, then of CK falling to Y rising and
+# falling.
 proc rmux2_speed::delays {cell folder} {
     set vdd [bench::env VDD]
     set low [expr {$vdd - 0.3}]
