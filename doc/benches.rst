@@ -20,21 +20,23 @@ table alike. Each bench takes only the cell's name on its command line, and
 reads the tail, the ports and the function from the cell's interface (Cells,
 section Interface).
 
-========== ============================ =====================================================
-Bench      Script                       Figures
-========== ============================ =====================================================
-buf        ``bench/buf.tcl``            swing_mv, vce_max_v, vce_min_v, tail_ma, power_mw
-buf_speed  ``bench/buf_speed.tcl``      delay_ps, toggle_ghz
-dlat       ``bench/dlat.tcl``           swing_mv, vce_max_v, vce_min_v, tail_ma, power_mw
-dlat_speed ``bench/dlat_speed.tcl``     delay_ps, toggle_ghz
-dff        ``bench/dff.tcl``            swing_mv, vce_max_v, vce_min_v, tail_ma, power_mw
-dff_speed  ``bench/dff_speed.tcl``      delay_ps, toggle_ghz
-div2       ``bench/div2.tcl``           fmax_ghz
-mux2, xor2 ``bench/cml2.tcl``           swing_mv, vce_max_v, vce_min_v, tail_ma, power_mw
-mux2_speed ``bench/cml2_speed.tcl``     delay_ps, toggle_ghz
-xor2_speed ``bench/cml2_speed.tcl``     delay_ps, toggle_ghz
-bias       ``bench/bias.tcl``           vce_max_v, vce_min_v, iref_ma, vbias_v, settle_ns
-========== ============================ =====================================================
+=========== ========================= =================================================
+Bench       Script                    Figures
+=========== ========================= =================================================
+buf         ``bench/buf.tcl``         swing_mv, vce_max_v, vce_min_v, tail_ma, power_mw
+buf_speed   ``bench/buf_speed.tcl``   delay_ps, toggle_ghz
+dlat        ``bench/dlat.tcl``        swing_mv, vce_max_v, vce_min_v, tail_ma, power_mw
+dlat_speed  ``bench/dlat_speed.tcl``  delay_ps, toggle_ghz
+dff         ``bench/dff.tcl``         swing_mv, vce_max_v, vce_min_v, tail_ma, power_mw
+dff_speed   ``bench/dff_speed.tcl``   delay_ps, toggle_ghz
+div2        ``bench/div2.tcl``        fmax_ghz
+rmux2       ``bench/rmux2.tcl``       swing_mv, vce_max_v, vce_min_v, tail_ma, power_mw
+rmux2_speed ``bench/rmux2_speed.tcl`` delay_ps, toggle_ghz
+mux2, xor2  ``bench/cml2.tcl``        swing_mv, vce_max_v, vce_min_v, tail_ma, power_mw
+mux2_speed  ``bench/cml2_speed.tcl``  delay_ps, toggle_ghz
+xor2_speed  ``bench/cml2_speed.tcl``  delay_ps, toggle_ghz
+bias        ``bench/bias.tcl``        vce_max_v, vce_min_v, iref_ma, vbias_v, settle_ns
+=========== ========================= =================================================
 
 The specification has no rows for gsk_buf_2. The project's configuration runs the
 buf and buf_speed scripts on it as the benches buf2 and buf2_speed, with rows
@@ -168,6 +170,40 @@ toggle-divider`` after ``make signoff`` on the tree of commit 3edf12d, fmax_ghz 
 against 40.40 GHz at ss. A figure off
 by a factor of two in either bench falls outside. A missing file, row or value at
 125 C, and a value that is no number, fail the check.
+
+Retimed mux
+-----------
+
+The rmux2 bench loads gsk_rmux2_1 into eight states through clock edges and
+settles each as the dff bench does, one state a pair of decks, since one bias
+cell serves only one copy of the cell. Four states end with CK high and four
+with CK low, with A0 and A1 such that each holding latch holds either bit with
+its input at either level, and the mux passes either bit beside either bit of
+its other input. Every leaf so passes through each state that sets the VCE of its
+devices, in eight copies where the cell's 48 states would take six times as
+long. The bench fails when Y or an inner net a0m, a0s, a0l, a1m or a1s holds
+less than 100 mV of the bit that the cell's description gives it. The swing is
+that of Y with its gsk_buf_1 load at each level of CK, the VCE figures cover
+every npn13G2 of every leaf, and tail_ma and power_mw are printed for each state.
+
+The rmux2_speed bench measures four CK-to-Y delays in one transient with CK's
+edges 200 ps apart. CK rising moves Y to A0's bit, falling and rising, and CK
+falling moves it to A1's bit, rising and falling. Each delay runs between the
+differential crossings of CK and of Y with a gsk_buf_1 on Y. Its toggle rate is
+the highest clock frequency at which Y carries 1 while CK is low and 0 while it
+is high, with A1 held at 1 and A0 at 0, and a peak-to-peak swing of at least 80 %
+of the DC swing and 240 mV. Y is read in the middle of each of its own half
+periods, those of CK delayed by the mean CK-to-Y delay, because at the highest
+rates that delay is a good part of a half period and a read at CK's own middle
+would judge the latency, not the rate. The search is the buffer's.
+
+The deck ``bench/second/rmux2_order.sp``, written apart from both benches, runs
+the cell at 10 GHz with two different 16-bit patterns on A1 and A0 from ideal
+sources and reads Y in the middle of each of 32 half periods. It prints
+order_mismatch_bits, the bits that differ from A1's bit of the period while CK is
+low and A0's while CK is high, a bit within 100 mV of zero counted as a miss, and
+order_bits, the bits compared. The project's rows rmux2_order_mismatch and
+rmux2_order_bits hold them to 0 and 32 at every corner and temperature.
 
 Settling
 --------
