@@ -85,22 +85,14 @@ proc lvs::emitter_count_as_nx {text} {
 # The ptap1 strips of abutted leaves merge into strips of the parent's width, which the
 # kit's deck extracts at the parent's level. The stand-in takes each leaf's strips out, gives
 # the leaves their substrate as a port, and puts the strips of the parent's width at the top.
+# Every subcircuit but the top is a leaf, and a leaf placed inside another leaf passes the
+# substrate on, so that a cell of cells of leaves reads the same way.
 proc lvs::strips_at_top {text cell width} {
-    set lines {}
-    set current ""
     set leaves {}
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> current]} {
-            if {$current ne $cell} {
-                lappend leaves $current
-                set line "$line sub"
-            }
-        } elseif {[regexp -nocase {^\.ends} $line]} {
-            set current ""
-        } elseif {$current ne $cell && $current ne "" && [regexp -nocase {^R\S*\s+\S+\s+sub\s+ptap1\s} $line]} {
-            continue
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name] && $name ne $cell} {
+            lappend leaves $name
         }
-        lappend lines $line
     }
     if {![llength $leaves]} {
         error "lvs: the netlist of $cell holds no leaf"
@@ -112,20 +104,43 @@ proc lvs::strips_at_top {text cell width} {
         set l [dict get $size l]
         lappend strips [format "R%s VEE sub ptap1 A=%.6ge-12 P=%.6ge-6" $instance [expr {$w * $l}] [expr {2.0 * ($w + $l)}]]
     }
-    set done {}
+    set lines {}
+    set current ""
     set top 0
-    foreach line $lines {
-        if {[regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
-            set top 1
-        } elseif {$top && [regexp -nocase {^x\S*\s.*\s(\S+)\s*$} $line -> model] && $model in $leaves} {
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> current]} {
+            if {$current ne $cell} {
+                set line "$line sub"
+            }
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            if {$current eq $cell} {
+                lappend lines {*}$strips
+                incr top
+            }
+            set current ""
+        } elseif {$current ne $cell && $current ne "" && [regexp -nocase {^R\S*\s+\S+\s+sub\s+ptap1\s} $line]} {
+            continue
+        } elseif {$current ne "" && [regexp -nocase {^x\S*\s.*\s(\S+)\s*$} $line -> model] && $model in $leaves} {
             set line "[lrange $line 0 end-1] sub $model"
-        } elseif {$top && [regexp -nocase {^\.ends} $line]} {
-            lappend done {*}$strips
-            set top 0
         }
-        lappend done $line
+        lappend lines $line
     }
-    return [join $done \n]
+    if {$top != 1} {
+        error "lvs: the netlist of $cell defines it $top times"
+    }
+    return [join $lines \n]
+}
+
+# The stand-in of a listed cell: a cell of leaves gets its strips at the top and runs deep,
+# and every cell gets its emitter counts as Nx, since a leaf may hold an npn13G2 of several
+# emitters. Returns what was done, the text and the deck's mode.
+proc lvs::stand_in {cell text width leaves} {
+    set text [emitter_count_as_nx $text]
+    if {$leaves} {
+        return [list "with the strips at the top and Nx written out, run deep," \
+            [strips_at_top $text $cell $width] deep]
+    }
+    return [list "with Nx written out" $text flat]
 }
 
 # rows library:lvs_klayout:CELL of signoff/pending, which must give a 'tool:' reason
@@ -188,16 +203,8 @@ proc lvs::run {out cells} {
             set handle [open $netlist r]
             set text [read $handle]
             close $handle
-            set interface [params::interface $cell]
-            if {[dict exists $interface leaves]} {
-                set what "with the strips at the top, run deep,"
-                set text [strips_at_top $text $cell [lef_width [file join $out lef $cell.lef]]]
-                set mode deep
-            } else {
-                set what "with Nx written out"
-                set text [emitter_count_as_nx $text]
-                set mode flat
-            }
+            lassign [stand_in $cell $text [lef_width [file join $out lef $cell.lef]] \
+                [dict exists [params::interface $cell] leaves]] what text mode
             set stand_in [file join $out lvs_klayout $cell.stand_in.spice]
             set handle [open $stand_in w]
             puts $handle $text

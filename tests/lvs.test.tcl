@@ -86,3 +86,55 @@ test lvs_lef_without_size_fails {
     expect_error "*gives no SIZE*" {lvs::lef_width [case_path lvs_leaves.spice]}
     expect_error "*is missing*" {lvs::lef_width [case_path no_such.lef]}
 }
+
+# a leaf inside a leaf passes the substrate on, and a leaf's emitter count becomes Nx
+test lvs_stand_in_of_nested_leaves {
+    lassign [lvs::stand_in ring [read_case lvs_nested_leaves.spice] 172.8 1] what text mode
+    set lines [split $text \n]
+    expect_equal deep $mode "mode"
+    expect_equal "xpair A m VBIAS VCC VEE sub pair" [lsearch -inline $lines xpair*] "leaf of the top"
+    expect_equal "xfirst A n VBIAS VCC VEE sub leaf" [lsearch -inline $lines xfirst*] "leaf inside a leaf"
+    expect_equal ".subckt pair A Y VBIAS VCC VEE sub" [lsearch -inline $lines ".subckt pair*"] "middle header"
+    expect_equal "QQ1 Y A VEE sub npn13G2 le=900e-9 we=70.0n Nx=2 m=1" [lsearch -inline $lines "*Nx=2*"] "two emitters"
+    expect_equal 2 [llength [lsearch -all $lines "* ptap1 *"]] "strips"
+    expect_equal {Rstrip_bottom Rstrip_middle .ends} [lmap line [lrange $lines 4 6] {lindex $line 0}] \
+        "the strips close the top cell"
+}
+
+test lvs_stand_in_of_a_flat_cell {
+    lassign [lvs::stand_in leaf [read_case lvs_nested_leaves.spice] 57.6 0] what text mode
+    expect_equal flat $mode "mode"
+    expect_equal 4 [llength [lsearch -all [split $text \n] "* ptap1 *"]] "strips left in place"
+}
+
+test lvs_stand_in_without_its_top_fails {
+    expect_error "*defines it 0 times*" {lvs::strips_at_top [read_case lvs_leaves.spice] other 57.6}
+}
+
+# The built retimed mux: its stand-in matches, and with the select's two data inputs
+# exchanged it does not.
+test lvs_stand_in_of_built_retimed_mux {
+    set cell gsk_rmux2_1
+    set out [file join $root build tests lvs_rmux2]
+    file delete -force $out
+    file mkdir $out
+    set handle [open [file join $root build netlist $cell.spice] r]
+    set text [read $handle]
+    close $handle
+    lassign [lvs::stand_in $cell $text [lvs::lef_width [file join $root build lef $cell.lef]] \
+        [dict exists [params::interface $cell] leaves]] what stand_in mode
+    set exchanged [regsub {(?n)^(xselect) a0l a0l_n a1s a1s_n } $stand_in {\1 a1s a1s_n a0l a0l_n }]
+    if {$exchanged eq $stand_in} {
+        error "the select's line was not found in the netlist"
+    }
+    set gds [file join $root build gds $cell.gds]
+    foreach name {stand_in exchanged} {
+        set path [file join $out $name.spice]
+        set handle [open $path w]
+        puts $handle [set $name]
+        close $handle
+    }
+    expect_equal match [lvs::compare $cell $gds [file join $out stand_in.spice] [file join $out stand_in] $mode] "stand-in"
+    expect_equal mismatch [lvs::compare $cell $gds [file join $out exchanged.spice] [file join $out exchanged] $mode] \
+        "stand-in with A0 and A1 exchanged"
+}
