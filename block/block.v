@@ -1,7 +1,7 @@
 `default_nettype none
-// a chain of buffers in both drives, a latch, a flip-flop, a mux and an XOR over five rows,
-// with two bias cells for their 16.5 mA of tails
-module gsk_block (IN, IN_N, CK, CK_N, SEL, SEL_N, OUT, OUT_N);
+// a chain of buffers in both drives, a latch, a flip-flop, a mux, an XOR and a retimed mux,
+// with three bias cells for their 25.5 mA of tails
+module gsk_block (IN, IN_N, CK, CK_N, SEL, SEL_N, OUT, OUT_N, SERIAL, SERIAL_N);
     input IN;
     input IN_N;
     input CK;
@@ -10,6 +10,8 @@ module gsk_block (IN, IN_N, CK, CK_N, SEL, SEL_N, OUT, OUT_N);
     input SEL_N;
     output OUT;
     output OUT_N;
+    output SERIAL;
+    output SERIAL_N;
 
     wire vbias;
     wire [5:0] p;
@@ -23,6 +25,7 @@ module gsk_block (IN, IN_N, CK, CK_N, SEL, SEL_N, OUT, OUT_N);
 
     gsk_bias_1 bias0 (.VBIAS(vbias));
     gsk_bias_1 bias1 (.VBIAS(vbias));
+    gsk_bias_1 bias2 (.VBIAS(vbias));
 
     gsk_buf_1 stage0 (.A(IN),   .A_N(IN_N), .Y(p[0]),  .Y_N(n[0]),  .VBIAS(vbias));
     gsk_buf_2 stage1 (.A(p[0]), .A_N(n[0]), .Y(p[1]),  .Y_N(n[1]),  .VBIAS(vbias));
@@ -39,5 +42,9 @@ module gsk_block (IN, IN_N, CK, CK_N, SEL, SEL_N, OUT, OUT_N);
         .Y(chosen), .Y_N(chosen_n), .VBIAS(vbias));
     gsk_xor2_1 xor0 (.A(chosen), .A_N(chosen_n), .B(IN), .B_N(IN_N), .Y(OUT), .Y_N(OUT_N),
         .VBIAS(vbias));
+
+    // the latch's bit as A0 and the flip-flop's, one clock older, as A1
+    gsk_rmux2_1 serial0 (.A0(held), .A0_N(held_n), .A1(captured), .A1_N(captured_n), .CK(CK), .CK_N(CK_N),
+        .Y(SERIAL), .Y_N(SERIAL_N), .VBIAS(vbias));
 endmodule
 `default_nettype wire

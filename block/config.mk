@@ -7,7 +7,9 @@ export SYNTH_NETLIST_FILES = $(GOSKEIN)/block/block.v
 export VERILOG_FILES = $(GOSKEIN)/block/block.v
 export SDC_FILE = $(GOSKEIN)/block/constraint.sdc
 
-# Five rows of 25.2 um on 300 sites, 63 % of them used; the core's corner sits on a site and a
-# row boundary. The flip-flop needs a row of 240 sites.
-export DIE_AREA = 0 0 163.2 176.4
-export CORE_AREA = 9.6 25.2 153.6 151.2
+# Four rows of 25.2 um on 800 sites, 53 % of them used; the core's corner sits on a site and a
+# row boundary. The retimed mux needs a row of 720 sites.
+export DIE_AREA = 0 0 403.2 151.2
+export CORE_AREA = 9.6 25.2 393.6 126.0
+export POST_FLOORPLAN_TCL = $(GOSKEIN)/block/placement.tcl
+export POST_GLOBAL_PLACE_TCL = $(GOSKEIN)/block/bias_centre.tcl

@@ -37,20 +37,29 @@ foreach corner $corners {
     read_spef -corner $corner $spef
 }
 
-# data inputs into the latches, latches into the flip-flops, flip-flops to the outputs, and
-# inputs through to the outputs
-set latch_data [all_registers -level_sensitive -data_pins]
-set latch_clocks [all_registers -level_sensitive -clock_pins]
-if {![llength $latch_data]} {
-    error "timing: the routed netlist holds no latch"
-}
+# data inputs into the latches, latches and flip-flops into the flip-flops, flip-flops to the
+# outputs, and inputs through to the outputs
 set flop_data [all_registers -edge_triggered -data_pins]
 set flop_clocks [all_registers -edge_triggered -clock_pins]
 if {![llength $flop_data]} {
     error "timing: the routed netlist holds no flip-flop"
 }
+
+# A cell with flip-flops and a latch, as the retimed mux is, counts as both kinds, and its
+# latch takes its data inside the cell. Its pins stand with the flip-flops.
+set flop_names [lmap pin $flop_data {get_full_name $pin}]
+set latch_data {}
+foreach pin [all_registers -level_sensitive -data_pins] {
+    if {[get_property $pin direction] eq "input" && [get_full_name $pin] ni $flop_names} {
+        lappend latch_data $pin
+    }
+}
+set latch_clocks [all_registers -level_sensitive -clock_pins]
+if {![llength $latch_data]} {
+    error "timing: the routed netlist holds no latch"
+}
 group_path -name to_latch -from [all_inputs -no_clocks] -to $latch_data
-group_path -name to_flop -from $latch_clocks -to $flop_data
+group_path -name to_flop -from [concat $latch_clocks $flop_clocks] -to $flop_data
 group_path -name from_flop -from $flop_clocks -to [all_outputs]
 group_path -name through -from [all_inputs -no_clocks] -to [all_outputs]
 
@@ -73,14 +82,15 @@ proc picoseconds {seconds} {
 }
 
 set worst [dict create]
-set rule "====== ============ ============ ============ ======================"
+set rule "====== ============ ============ ============ ====================== ======================"
 puts $rule
-puts [format "%-6s %-12s %-12s %-12s %s" Corner "Path group" "Setup (ps)" "Hold (ps)" "Worst endpoint, setup"]
+puts [format "%-6s %-12s %-12s %-12s %-22s %s" Corner "Path group" "Setup (ps)" "Hold (ps)" "Worst endpoint, setup" \
+    "Worst endpoint, hold"]
 puts $rule
 foreach corner $corners {
     foreach group $groups {
         set slacks {}
-        set endpoint ""
+        set endpoints {}
         foreach delay {max min} {
             set ends [find_timing_paths -path_delay $delay -corner $corner -path_group $group -group_path_count 1]
             if {![llength $ends]} {
@@ -89,16 +99,14 @@ foreach corner $corners {
             set end [lindex $ends 0]
             set slack [$end slack]
             lappend slacks $slack
-            if {$delay eq "max"} {
-                set endpoint [get_full_name [$end pin]]
-            }
+            lappend endpoints [get_full_name [$end pin]]
             set key "$corner $delay"
             if {![dict exists $worst $key] || $slack < [dict get $worst $key]} {
                 dict set worst $key $slack
             }
         }
-        puts [format "%-6s %-12s %-12s %-12s %s" $corner $group [picoseconds [lindex $slacks 0]] \
-            [picoseconds [lindex $slacks 1]] $endpoint]
+        puts [format "%-6s %-12s %-12s %-12s %-22s %s" $corner $group [picoseconds [lindex $slacks 0]] \
+            [picoseconds [lindex $slacks 1]] {*}$endpoints]
     }
 }
 puts $rule

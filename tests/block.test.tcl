@@ -515,3 +515,89 @@ test block_timing_path_outside_groups_fails {
     expect_error "*1 setup paths at corner tt lie in no path group, the first to latch1/D*" \
         {block_timing [timing_case outside_groups [case_path timing_outside_groups.v]] [file join $root build lib]}
 }
+
+# The retimed mux holds flip-flops and a latch. Its A1 from the flip-flop lies in to_flop
+# and its output in from_flop; its A0 straight from an input lies in no group, because the
+# mux's data pins are no latch's.
+test block_timing_retimed_mux_in_groups {
+    set output [block_timing [timing_case retimed [case_path timing_retimed.v]] [file join $root build lib]]
+    foreach group {to_latch to_flop from_flop through} {
+        if {![regexp "\ntt +$group " $output]} {
+            error "no row for group $group"
+        }
+    }
+}
+
+test block_timing_retimed_mux_from_input_fails {
+    expect_error "*setup paths at corner tt lie in no path group, the first to serial0/A0*" \
+        {block_timing [timing_case retimed_from_input [case_path timing_retimed_from_input.v]] [file join $root build lib]}
+}
+
+# the block's placement scripts in OpenROAD on a case of three rows; returns each instance as
+# {name x y orientation status}, x and y in database units
+proc placement {def scripts} {
+    global root
+    set folder [file join $root build tests placement]
+    file mkdir $folder
+    exec tclsh [file join $root block platform tech_lef.tcl] \
+        [file join $::env(FLOW_HOME) platforms ihp-sg13g2 lef sg13g2_tech.lef] [file join $folder tech.lef]
+    set script [file join $folder run.tcl]
+    set handle [open $script w]
+    puts $handle "read_lef [file join $folder tech.lef]"
+    foreach lef [lsort [glob -directory [file join $root build lef] *.lef]] {
+        puts $handle "read_lef $lef"
+    }
+    puts $handle "read_def [case_path $def]"
+    foreach name $scripts {
+        puts $handle "source [file join $root block $name]"
+    }
+    puts $handle {foreach inst [[ord::get_db_block] getInsts] {
+        puts "placed [$inst getName] [$inst getLocation] [$inst getOrient] [$inst getPlacementStatus]"
+    }}
+    close $handle
+    if {[catch {exec openroad -no_init -no_splash -exit $script 2>@1} output]} {
+        error "openroad failed: $output"
+    }
+    set placed [dict create]
+    foreach line [split $output \n] {
+        if {[lindex $line 0] eq "placed"} {
+            dict set placed [lindex $line 1] [lrange $line 2 end]
+        }
+    }
+    return $placed
+}
+
+# bias0, the retimed mux and bias1 abut from the lowest row's left edge
+test placement_retimed_mux_between_bias_cells {
+    set placed [placement placement_rows.def placement.tcl]
+    expect_equal {9600 25200 R0 FIRM} [dict get $placed bias0] "bias0"
+    expect_equal {26400 25200 R0 FIRM} [dict get $placed serial0] "serial0"
+    expect_equal {372000 25200 R0 FIRM} [dict get $placed bias1] "bias1"
+    expect_equal PLACED [lindex [dict get $placed bias2] 3] "bias2 left to the placer"
+}
+
+# the centre of latch0 (88.8 um) and stage0 (309.12 um) in the row they share, the upper or
+# the lower of the two free rows
+test placement_third_bias_cell_at_the_centre {
+    set placed [placement placement_rows.def {placement.tcl bias_centre.tcl}]
+    expect_equal {190560 75600 R0 FIRM} [dict get $placed bias2] "bias2 in the upper row"
+    set placed [placement placement_tails_low.def {placement.tcl bias_centre.tcl}]
+    expect_equal {190560 50400 MX FIRM} [dict get $placed bias2] "bias2 in the lower row"
+}
+
+test placement_tight_row_holds_the_three {
+    expect_equal {372000 25200 R0 FIRM} [dict get [placement placement_tight_rows.def placement.tcl] bias1] "bias1"
+}
+
+test placement_short_row_fails {
+    expect_error "*need 790 sites, and the lowest row has 789*" {placement placement_short_rows.def placement.tcl}
+}
+
+test placement_without_retimed_mux_fails {
+    expect_error "*places 0 gsk_rmux2_1, expected one*" {placement placement_without_retimed_mux.def placement.tcl}
+}
+
+test placement_two_bias_cells_left_fail {
+    expect_error "*2 bias cells are left to place, expected one*" \
+        {placement placement_four_bias_cells.def {placement.tcl bias_centre.tcl}}
+}

@@ -193,13 +193,32 @@ test rails_stacks_of_built_flip_flop {
     expect_equal [lsort $expected] [lsort $found] "stacks of gsk_dff_1"
 }
 
+# the built retimed mux's stacks are its six leaves' stacks, each leaf beside the last
+test rails_stacks_of_built_retimed_mux {
+    set macros [lef::macros [glob -directory [file join $root build lef] *.lef]]
+    set expected {}
+    set x 0.0
+    foreach leaf {gsk_dlat_1 gsk_dlat_1 gsk_dlat_1 gsk_mux2_1 gsk_dlat_1 gsk_dlat_1} {
+        foreach stack [rails::stacks [file join $root build hot $leaf.stacks] $leaf] {
+            lassign $stack net at current
+            lappend expected [format "%s %.3f %.4f" $net [expr {$at + $x}] $current]
+        }
+        set x [expr {$x + [dict get $macros $leaf width]}]
+    }
+    expect_near 345.6 $x 1e-9 "width of the leaves"
+    set found [lmap stack [rails::stacks [file join $root build hot gsk_rmux2_1.stacks] gsk_rmux2_1] {
+        format "%s %.3f %.4f" {*}$stack
+    }]
+    expect_equal [lsort $expected] [lsort $found] "stacks of gsk_rmux2_1"
+}
+
 test rails_of_routed_block {
     set def [layout::read_def [file join $root build block results ihp-sg13g2 gsk_block base 6_final.def]]
     set vias [dict get [layout::tech [file join $root build block sg13g2_tech.lef]] vias]
     set rows [rails::measure $def $vias [lef::macros [glob -directory [file join $root build lef] *.lef]] \
         [file join $root build hot]]
-    expect_equal 6 [llength $rows] "rails"
-    expect_equal {VEE VCC VEE VCC VEE VCC} [lmap row $rows {lindex $row 0}] "nets from the bottom"
+    expect_equal 5 [llength $rows] "rails"
+    expect_equal {VEE VCC VEE VCC VEE} [lmap row $rows {lindex $row 0}] "nets from the bottom"
     set cells {}
     foreach row $rows {
         lappend cells {*}[lindex $row 2]

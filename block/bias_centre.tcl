@@ -1,0 +1,77 @@
+# After global placement, the bias cells that do not stand at the retimed mux's ends move to
+# the centre of the other cells that draw on VBIAS, in the row nearest it, so that the route
+# from them to the farthest tail stays short. The route joins the cells' 0.42 um Metal3 rails
+# where they line up, so a bias cell at one end of the block feeds the far end through rails
+# of about four times the resistance of the route's own wires. Detailed placement then makes
+# room around them.
+proc bias_centre_fail {message} {
+    error "bias_centre: $message"
+}
+
+set block [ord::get_db_block]
+set unit [expr {double([$block getDbUnitsPerMicron])}]
+set movable {}
+set tails {}
+foreach inst [$block getInsts] {
+    set master [$inst getMaster]
+    if {[$master getName] eq "gsk_bias_1"} {
+        if {![$inst isFixed]} {
+            lappend movable $inst
+        }
+    } elseif {[$master getName] ne "gsk_rmux2_1" && [$master findMTerm VBIAS] ne "NULL"} {
+        lappend tails $inst
+    }
+}
+if {[llength $movable] != 1} {
+    bias_centre_fail "[llength $movable] bias cells are left to place, expected one"
+}
+if {![llength $tails]} {
+    bias_centre_fail "no cell besides the retimed mux draws on VBIAS"
+}
+
+set sum_x 0.0
+set sum_y 0.0
+foreach inst $tails {
+    lassign [$inst getLocation] x y
+    set master [$inst getMaster]
+    set sum_x [expr {$sum_x + $x + [$master getWidth] / 2.0}]
+    set sum_y [expr {$sum_y + $y + [$master getHeight] / 2.0}]
+}
+set centre_x [expr {$sum_x / [llength $tails]}]
+set centre_y [expr {$sum_y / [llength $tails]}]
+
+# the row nearest the centre among those with no fixed cell
+set best ""
+foreach row [$block getRows] {
+    lassign [$row getOrigin] rx ry
+    set site [[$row getSite] getWidth]
+    set top [expr {$ry + [[$row getSite] getHeight]}]
+    set taken 0
+    foreach inst [$block getInsts] {
+        lassign [$inst getLocation] ix iy
+        if {[$inst isFixed] && $iy == $ry} {
+            set taken 1
+        }
+    }
+    if {$taken} continue
+    set distance [expr {abs(($ry + $top) / 2.0 - $centre_y)}]
+    if {$best eq "" || $distance < [lindex $best 0]} {
+        set best [list $distance $row]
+    }
+}
+if {$best eq ""} {
+    bias_centre_fail "every row holds a fixed cell"
+}
+set row [lindex $best 1]
+lassign [$row getOrigin] rx ry
+set site [[$row getSite] getWidth]
+set inst [lindex $movable 0]
+set width [[$inst getMaster] getWidth]
+set sites [expr {round(($centre_x - $width / 2.0 - $rx) / $site)}]
+set sites [expr {max(0, min($sites, [$row getSiteCount] - $width / $site))}]
+$inst setOrient [$row getOrient]
+$inst setLocation [expr {int($rx + $sites * $site)}] $ry
+$inst setPlacementStatus FIRM
+puts [format "bias_centre: %s at (%.2f, %.2f) um, the centre of %d cells at (%.2f, %.2f) um" [$inst getName] \
+    [expr {($rx + $sites * $site) / $unit}] [expr {$ry / $unit}] [llength $tails] \
+    [expr {$centre_x / $unit}] [expr {$centre_y / $unit}]]
