@@ -1,9 +1,9 @@
-# After global placement, the bias cells that do not stand at the retimed mux's ends move to
-# the centre of the other cells that draw on VBIAS, in the row nearest it, so that the route
-# from them to the farthest tail stays short. The route joins the cells' 0.42 um Metal3 rails
-# where they line up, so a bias cell at one end of the block feeds the far end through rails
-# of about four times the resistance of the route's own wires. Detailed placement then makes
-# room around them.
+# After global placement, the bias cell that does not stand at the retimed mux's ends moves
+# to the centre of the other cells that draw on VBIAS, in the free row nearest it, so that the
+# route from it to the farthest tail stays short. The route uses the cells' 0.42 um Metal3
+# rails as wire where they line up, at 2.4 times the resistance of its own 1 um wires, so a
+# bias cell at one end of the block would feed the far end mostly through rails. Detailed
+# placement then makes room around it.
 proc bias_centre_fail {message} {
     error "bias_centre: $message"
 }

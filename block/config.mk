@@ -8,7 +8,7 @@ export VERILOG_FILES = $(GOSKEIN)/block/block.v
 export SDC_FILE = $(GOSKEIN)/block/constraint.sdc
 
 # Four rows of 25.2 um on 800 sites, 53 % of them used; the core's corner sits on a site and a
-# row boundary. The retimed mux needs a row of 720 sites.
+# row boundary. The lowest row holds the retimed mux between two bias cells, 790 sites.
 export DIE_AREA = 0 0 403.2 151.2
 export CORE_AREA = 9.6 25.2 393.6 126.0
 export POST_FLOORPLAN_TCL = $(GOSKEIN)/block/placement.tcl

@@ -359,6 +359,13 @@ test vbias_joins_of_built_cells {
             [vbias::rails $macros gsk_dff_1] [vbias_map]]
         expect_near 57.6 [expr {[lindex $joins 1 0] - [lindex $joins 0 0]}] 1e-6 "distance of the flip-flop's joins"
     }
+    if {[dict exists $macros gsk_rmux2_1]} {
+        set joins [vbias::cell_joins [file join $root build gds gsk_rmux2_1.gds] gsk_rmux2_1 \
+            [vbias::rails $macros gsk_rmux2_1] [vbias_map]]
+        foreach left [lrange $joins 0 end-1] right [lrange $joins 1 end] {
+            expect_near 57.6 [expr {[lindex $right 0] - [lindex $left 0]}] 1e-6 "distance of the retimed mux's joins"
+        }
+    }
 }
 
 test vbias_base_current_simulated {
@@ -379,6 +386,16 @@ test vbias_base_current_of_two_tails {
     expect_equal 2 $flop_tails "tails of gsk_dff_1"
     expect_near [expr {2 * $latch}] $flop [expr {0.01 * $latch}] "base current of gsk_dff_1"
     expect_near $latch_gain $flop_gain 1.0 "current gain of gsk_dff_1"
+}
+
+# the retimed mux's six tails, five latches and a mux of the latch's tail, draw six times a
+# latch's base current through one VBIAS pin
+test vbias_base_current_of_six_tails {
+    lassign [base::measure gsk_dlat_1 [file join $root build tests base_current]] latch latch_gain latch_tails
+    lassign [base::measure gsk_rmux2_1 [file join $root build tests base_current]] mux mux_gain mux_tails
+    expect_equal 6 $mux_tails "tails of gsk_rmux2_1"
+    expect_near [expr {6 * $latch}] $mux [expr {0.01 * $latch}] "base current of gsk_rmux2_1"
+    expect_near $latch_gain $mux_gain 1.0 "current gain of gsk_rmux2_1"
 }
 
 test vbias_base_current_without_netlist_fails {
