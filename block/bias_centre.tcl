@@ -44,7 +44,6 @@ set centre_y [expr {$sum_y / [llength $tails]}]
 set best ""
 foreach row [$block getRows] {
     lassign [$row getOrigin] rx ry
-    set site [[$row getSite] getWidth]
     set top [expr {$ry + [[$row getSite] getHeight]}]
     set taken 0
     foreach inst [$block getInsts] {
