@@ -326,7 +326,9 @@ serial0.6  gsk_rmux2_1  9.45 uA      0.568 mV
 Both tables come from ``make block-vbias`` in the run of commit 6774f4d. The
 largest drop, 1.542 mV to stage5, leaves 1.458 mV of the 3 mV budget. The
 retimed mux, fed at both ends by abutment, sees 0.568 mV at its end leaves and
-1.098 mV in its middle. The base current of gsk_rmux2_1 is 0.14 % less than six
+1.098 mV in its middle. ``make test`` checks the network of a cell of two joins
+between two abutting bias cells against a hand calculation of its nodal
+equations. The base current of gsk_rmux2_1 is 0.14 % less than six
 times a latch's, and ``make test`` checks it within 1 %. A larger block needs the drop computed
 again, and wider VBIAS wires, more cuts or another bias cell where the drop
 approaches the budget.

@@ -124,6 +124,18 @@ test vbias_split_current_by_hand {
     }
 }
 
+# A bias cell abuts each end of the pair, as at the retimed mux of the block. Each bias cell's
+# 4 ohm join and the rail to the nearer join, 14 um on the left and 6 um on the right, make
+# 7.4333 ohm and 5.4714 ohm, and the 10 um between the joins 2.4524 ohm. The two nodal
+# equations with 50 uA at each join give 0.32419 mV and 0.30852 mV on the rail, and each
+# join's 20 ohm adds 1 mV.
+test vbias_fed_from_both_ends_by_hand {
+    set result [vbias_case vbias_pair_both_ends.def vbias_currents_pair.txt]
+    expect_near 1.324186e-3 [lindex [vbias_row $result pair0.1] 3] 1e-9 "drop to pair0.1"
+    expect_near 1.308521e-3 [lindex [vbias_row $result pair0.2] 3] 1e-9 "drop to pair0.2"
+    expect_equal pair0.1 [lindex [vbias::verdict [dict get $result rows]] 0] "worst join"
+}
+
 test vbias_joins_unlike_tails_fail {
     expect_error "*pair_cell has 2 joins in the joins table and 1 tails in the base currents*" \
         {vbias_case vbias_pair.def vbias_currents_pair_one_tail.txt}
