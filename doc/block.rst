@@ -55,8 +55,9 @@ never committed. ``make block-vbias``, ``make block-rails`` and ``make
 block-timing`` then ran on that result, and the sign-off's routed check (``signoff
 run signoff/goskein.toml --only routed``) passes on it, with all eight cells used,
 230 devices matched by LVS and no DRC violation. The flow's placement is not
-timing-driven and its resizer stands down, so the routed layout does not depend on
-the Liberty, and only the timing figures wait for the characterised one.
+timing-driven and its resizer stands down, so the routed layout should not change
+with the characterised Liberty, which was not yet run. The timing figures wait for
+it.
 
 The netlist starts with the directive ``default_nettype none``. OpenROAD's
 Verilog reader ignores it and takes an undeclared net for a wire, so
