@@ -124,6 +124,18 @@ test vbias_split_current_by_hand {
     }
 }
 
+# A bias cell abuts each end of the pair, as at the retimed mux of the block. Each bias cell's
+# 4 ohm join and the rail to the nearer join, 14 um on the left and 6 um on the right, make
+# 7.4333 ohm and 5.4714 ohm, and the 10 um between the joins 2.4524 ohm. The two nodal
+# equations with 50 uA at each join give 0.32419 mV and 0.30852 mV on the rail, and each
+# join's 20 ohm adds 1 mV.
+test vbias_fed_from_both_ends_by_hand {
+    set result [vbias_case vbias_pair_both_ends.def vbias_currents_pair.txt]
+    expect_near 1.324186e-3 [lindex [vbias_row $result pair0.1] 3] 1e-9 "drop to pair0.1"
+    expect_near 1.308521e-3 [lindex [vbias_row $result pair0.2] 3] 1e-9 "drop to pair0.2"
+    expect_equal pair0.1 [lindex [vbias::verdict [dict get $result rows]] 0] "worst join"
+}
+
 test vbias_joins_unlike_tails_fail {
     expect_error "*pair_cell has 2 joins in the joins table and 1 tails in the base currents*" \
         {vbias_case vbias_pair.def vbias_currents_pair_one_tail.txt}
@@ -359,6 +371,13 @@ test vbias_joins_of_built_cells {
             [vbias::rails $macros gsk_dff_1] [vbias_map]]
         expect_near 57.6 [expr {[lindex $joins 1 0] - [lindex $joins 0 0]}] 1e-6 "distance of the flip-flop's joins"
     }
+    if {[dict exists $macros gsk_rmux2_1]} {
+        set joins [vbias::cell_joins [file join $root build gds gsk_rmux2_1.gds] gsk_rmux2_1 \
+            [vbias::rails $macros gsk_rmux2_1] [vbias_map]]
+        foreach left [lrange $joins 0 end-1] right [lrange $joins 1 end] {
+            expect_near 57.6 [expr {[lindex $right 0] - [lindex $left 0]}] 1e-6 "distance of the retimed mux's joins"
+        }
+    }
 }
 
 test vbias_base_current_simulated {
@@ -379,6 +398,16 @@ test vbias_base_current_of_two_tails {
     expect_equal 2 $flop_tails "tails of gsk_dff_1"
     expect_near [expr {2 * $latch}] $flop [expr {0.01 * $latch}] "base current of gsk_dff_1"
     expect_near $latch_gain $flop_gain 1.0 "current gain of gsk_dff_1"
+}
+
+# the retimed mux's six tails, five latches and a mux of the latch's tail, draw six times a
+# latch's base current through one VBIAS pin
+test vbias_base_current_of_six_tails {
+    lassign [base::measure gsk_dlat_1 [file join $root build tests base_current]] latch latch_gain latch_tails
+    lassign [base::measure gsk_rmux2_1 [file join $root build tests base_current]] mux mux_gain mux_tails
+    expect_equal 6 $mux_tails "tails of gsk_rmux2_1"
+    expect_near [expr {6 * $latch}] $mux [expr {0.01 * $latch}] "base current of gsk_rmux2_1"
+    expect_near $latch_gain $mux_gain 1.0 "current gain of gsk_rmux2_1"
 }
 
 test vbias_base_current_without_netlist_fails {
@@ -514,4 +543,90 @@ test block_timing_without_flip_flop_fails {
 test block_timing_path_outside_groups_fails {
     expect_error "*1 setup paths at corner tt lie in no path group, the first to latch1/D*" \
         {block_timing [timing_case outside_groups [case_path timing_outside_groups.v]] [file join $root build lib]}
+}
+
+# The retimed mux holds flip-flops and a latch. Its A1 from the flip-flop lies in to_flop
+# and its output in from_flop; its A0 straight from an input lies in no group, because the
+# mux's data pins are no latch's.
+test block_timing_retimed_mux_in_groups {
+    set output [block_timing [timing_case retimed [case_path timing_retimed.v]] [file join $root build lib]]
+    foreach group {to_latch to_flop from_flop through} {
+        if {![regexp "\ntt +$group " $output]} {
+            error "no row for group $group"
+        }
+    }
+}
+
+test block_timing_retimed_mux_from_input_fails {
+    expect_error "*setup paths at corner tt lie in no path group, the first to serial0/A0*" \
+        {block_timing [timing_case retimed_from_input [case_path timing_retimed_from_input.v]] [file join $root build lib]}
+}
+
+# the block's placement scripts in OpenROAD on a case of three rows; returns each instance as
+# {name x y orientation status}, x and y in database units
+proc placement {def scripts} {
+    global root
+    set folder [file join $root build tests placement]
+    file mkdir $folder
+    exec tclsh [file join $root block platform tech_lef.tcl] \
+        [file join $::env(FLOW_HOME) platforms ihp-sg13g2 lef sg13g2_tech.lef] [file join $folder tech.lef]
+    set script [file join $folder run.tcl]
+    set handle [open $script w]
+    puts $handle "read_lef [file join $folder tech.lef]"
+    foreach lef [lsort [glob -directory [file join $root build lef] *.lef]] {
+        puts $handle "read_lef $lef"
+    }
+    puts $handle "read_def [case_path $def]"
+    foreach name $scripts {
+        puts $handle "source [file join $root block $name]"
+    }
+    puts $handle {foreach inst [[ord::get_db_block] getInsts] {
+        puts "placed [$inst getName] [$inst getLocation] [$inst getOrient] [$inst getPlacementStatus]"
+    }}
+    close $handle
+    if {[catch {exec openroad -no_init -no_splash -exit $script 2>@1} output]} {
+        error "openroad failed: $output"
+    }
+    set placed [dict create]
+    foreach line [split $output \n] {
+        if {[lindex $line 0] eq "placed"} {
+            dict set placed [lindex $line 1] [lrange $line 2 end]
+        }
+    }
+    return $placed
+}
+
+# bias0, the retimed mux and bias1 abut from the lowest row's left edge
+test placement_retimed_mux_between_bias_cells {
+    set placed [placement placement_rows.def placement.tcl]
+    expect_equal {9600 25200 R0 FIRM} [dict get $placed bias0] "bias0"
+    expect_equal {26400 25200 R0 FIRM} [dict get $placed serial0] "serial0"
+    expect_equal {372000 25200 R0 FIRM} [dict get $placed bias1] "bias1"
+    expect_equal PLACED [lindex [dict get $placed bias2] 3] "bias2 left to the placer"
+}
+
+# the centre of latch0 (88.8 um) and stage0 (309.12 um) in the row they share, the upper or
+# the lower of the two free rows
+test placement_third_bias_cell_at_the_centre {
+    set placed [placement placement_rows.def {placement.tcl bias_centre.tcl}]
+    expect_equal {190560 75600 R0 FIRM} [dict get $placed bias2] "bias2 in the upper row"
+    set placed [placement placement_tails_low.def {placement.tcl bias_centre.tcl}]
+    expect_equal {190560 50400 MX FIRM} [dict get $placed bias2] "bias2 in the lower row"
+}
+
+test placement_tight_row_holds_the_three {
+    expect_equal {372000 25200 R0 FIRM} [dict get [placement placement_tight_rows.def placement.tcl] bias1] "bias1"
+}
+
+test placement_short_row_fails {
+    expect_error "*need 790 sites, and the lowest row has 789*" {placement placement_short_rows.def placement.tcl}
+}
+
+test placement_without_retimed_mux_fails {
+    expect_error "*places 0 gsk_rmux2_1, expected one*" {placement placement_without_retimed_mux.def placement.tcl}
+}
+
+test placement_two_bias_cells_left_fail {
+    expect_error "*2 bias cells are left to place, expected one*" \
+        {placement placement_four_bias_cells.def {placement.tcl bias_centre.tcl}}
 }
