@@ -37,24 +37,58 @@ proc char::cell {name} {
     return [storage [dict merge [params::interface $name] [dict create area [area $name]]]]
 }
 
-# A latch's or flip-flop's outputs are measured as the data's buffer, with Liberty's state
-# behind them. storage names the data, the clock, the clock's edge that takes the data, and
-# the state that the decks set on the outputs at power-up. A latch needs none, since it
-# takes its state from D while the clock is high.
+# A cell that stores is measured from its clock, with Liberty's state behind its outputs.
+# storage names the data inputs, the clock, the clock's edge that takes the data, the clock
+# edges after that one until the outputs show each data input, and the state that the decks
+# set at power-up. A latch needs none, since it takes its state from D while the clock is high.
 proc char::storage {info} {
     set name [dict get $info name]
     if {[dict exists $info latch]} {
-        set storage [dict create data [dict get $info latch data] clock [dict get $info latch enable] \
-            capture falling power_up ""]
+        set data [dict get $info latch data]
+        set clock [dict get $info latch enable]
+        set storage [dict create data [list $data] clock $clock capture falling power_up "" later [list $data 0]]
+        set groups [list [list latch {IQ IQN} [list enable $clock data_in $data]]]
+        set shown {IQ IQN}
+        set follows $data
     } elseif {[dict exists $info flop]} {
-        set storage [dict create data [dict get $info flop data] clock [dict get $info flop clock] \
-            capture rising power_up 0]
+        set data [dict get $info flop data]
+        set clock [dict get $info flop clock]
+        set storage [dict create data [list $data] clock $clock capture rising power_up 0 later [list $data 0]]
+        set groups [list [list ff {IQ IQN} [list clocked_on $clock next_state $data]]]
+        set shown {IQ IQN}
+        set follows $data
+    } elseif {[dict exists $info serialiser]} {
+        # Each input passes a flip-flop on the rising edge. The second passes a latch besides,
+        # transparent while the clock is low, and the output shows the first while the clock
+        # is low and the second's latch while it is high.
+        set serialiser [dict get $info serialiser]
+        foreach key {first second clock} {
+            if {![dict exists $serialiser $key]} {
+                error "char: $name's serialiser names no $key"
+            }
+        }
+        set first [dict get $serialiser first]
+        set second [dict get $serialiser second]
+        set clock [dict get $serialiser clock]
+        set data [lmap pair [dict get $info pairs] {
+            if {[lindex $pair 0] ni [list $first $second]} continue
+            lindex $pair 0
+        }]
+        set storage [dict create data $data clock $clock capture rising power_up 0 later [list $first 1 $second 2]]
+        set groups [list [list ff {IQ1 IQN1} [list clocked_on $clock next_state $first]] \
+            [list ff {IQ0 IQN0} [list clocked_on $clock next_state $second]] \
+            [list latch {IL ILN} [list enable !$clock data_in IQ0]]]
+        set shown [list "($clock&IL)|(!$clock&IQ1)" "($clock&ILN)|(!$clock&IQN1)"]
+        set follows $first
     } else {
         return [dict merge $info [dict create leakage [leakage_levels $info]]]
     }
     set trues [lmap pair [dict get $info pairs] {lindex $pair 0}]
-    if {$trues ne [list [dict get $storage data] [dict get $storage clock]]} {
-        error "char: $name stores [dict get $storage data] on [dict get $storage clock], but its pairs are [join $trues {, }]"
+    if {$trues ne [concat [dict get $storage data] $clock]} {
+        error "char: $name stores [join [dict get $storage data] { and }] on $clock, but its pairs are [join $trues {, }]"
+    }
+    if {[dict get $storage power_up] ne "" && ![dict exists $info start]} {
+        error "char: $name has no start, the state that its decks set at power-up"
     }
     set outputs [lmap {port port_info} [dict get $info ports] {
         if {[dict get $port_info direction] ne "output"} continue
@@ -64,10 +98,11 @@ proc char::storage {info} {
         error "char: $name has [llength $outputs] outputs, not a true one and its complement"
     }
     lassign $outputs true complement
-    set data [dict get $storage data]
+    lassign $shown true_function complement_function
     dict set info storage $storage
-    dict set info functions [list $true $data $complement !$data]
-    dict set info liberty_functions [list $true IQ $complement IQN]
+    dict set info functions [list $true $follows $complement !$follows]
+    dict set info liberty_storage $groups
+    dict set info liberty_functions [list $true $true_function $complement $complement_function]
     dict set info leakage [leakage_levels $info]
     return $info
 }
@@ -105,7 +140,9 @@ proc char::power_up {cell} {
     return [dict get $cell storage power_up]
 }
 
-# .nodeset of the outputs at a stored state, which every analysis starts from, or no line
+# .nodeset of every net of the interface's start at a stored state, which every analysis
+# starts from, or no line. A state of 1 turns every net of start over. Ports are the deck's
+# nodes and other nets lie inside the instance.
 proc char::state_lines {cell corner state {suffix ""}} {
     if {$state eq ""} {
         return {}
@@ -115,19 +152,42 @@ proc char::state_lines {cell corner state {suffix ""}} {
     }
     set vdd [dict get $corner vdd]
     set low [expr {$vdd - $measure::swing}]
-    lassign [dict keys [dict get $cell functions]] true complement
-    return [list ".nodeset v([string tolower $true]$suffix)=[expr {$state ? $vdd : $low}] v([string tolower $complement]$suffix)=[expr {$state ? $low : $vdd}]"]
+    set settings {}
+    foreach {net level} [dict get $cell start] {
+        set node [string tolower $net]
+        if {![dict exists $cell ports $net]} {
+            set node xdut$suffix.$node
+        } else {
+            append node $suffix
+        }
+        lappend settings "v($node)=[expr {$level != $state ? $vdd : $low}]"
+    }
+    return [list ".nodeset [join $settings]"]
+}
+
+# the nets of start that are no port must be nets of the netlist, since ngspice passes over
+# a .nodeset of a node that isn't there
+proc char::check_start {cell path} {
+    set handle [open $path r]
+    set words [regexp -all -inline {\S+} [string tolower [read $handle]]]
+    close $handle
+    foreach {net level} [dict get $cell start] {
+        if {![dict exists $cell ports $net] && [string tolower $net] ni $words} {
+            error "char: [dict get $cell name]'s start names $net, which is no net of $path"
+        }
+    }
 }
 
 # the switching pairs and their side states whose arcs are combinational: every pair in
-# every state, a latch's data while it is transparent, and none of a flip-flop
+# every state, a latch's data while it is transparent, and none of a cell that changes only
+# at the edges of its clock
 proc char::arc_plan {cell} {
     set count [llength [dict get $cell pairs]]
-    if {[dict exists $cell flop]} {
-        return {}
-    }
     if {[dict exists $cell latch]} {
         return [list 0 [list [lrepeat [expr {$count - 1}] 1]]]
+    }
+    if {[dict exists $cell storage]} {
+        return {}
     }
     set plan {}
     for {set switching 0} {$switching < $count} {incr switching} {
@@ -244,28 +304,28 @@ proc char::arc_job {switching side slew load} {
         [expr {$slew * 1e12}] [expr {$load * 1e15}]]
 }
 
-# both leakage states at once for the static power, and VBIAS's capacitance by AC
-proc char::static_deck {cell corner} {
+# The static power of one leakage state, 1 for high and 0 for low, and VBIAS's capacitance by
+# AC. Each state takes a deck of its own, since two instances of a large cell would draw more
+# than one bias cell serves.
+proc char::static_deck {cell corner state} {
     set vdd [dict get $corner vdd]
     set low [expr {$vdd - $measure::swing}]
     set lines [common $cell $corner]
-    foreach state {1 0} {
-        set map [list VCC vcc$state VEE vee VBIAS vbias$state]
-        set levels [dict get $cell leakage [expr {$state ? "high" : "low"}]]
-        foreach pair [dict get $cell pairs] level $levels {
-            lassign $pair true complement
-            set high [expr {$level ? $vdd : $low}]
-            set other [expr {$level ? $low : $vdd}]
-            lappend lines "V$true$state [string tolower $true]$state 0 $high" \
-                "V$complement$state [string tolower $complement]$state 0 $other"
-        }
-        lappend lines "VDUT$state vcc$state vcc 0" "VBIAS$state vbias$state vbias 0 AC 1" \
-            [instance $cell XDUT$state $state $map] \
-            {*}[state_lines $cell $corner [power_up $cell] $state]
+    set map [list VCC vcc$state VEE vee VBIAS vbias$state]
+    set levels [dict get $cell leakage [expr {$state ? "high" : "low"}]]
+    foreach pair [dict get $cell pairs] level $levels {
+        lassign $pair true complement
+        set high [expr {$level ? $vdd : $low}]
+        set other [expr {$level ? $low : $vdd}]
+        lappend lines "V$true$state [string tolower $true]$state 0 $high" \
+            "V$complement$state [string tolower $complement]$state 0 $other"
     }
+    lappend lines "VDUT$state vcc$state vcc 0" "VBIAS$state vbias$state vbias 0 AC 1" \
+        [instance $cell XDUT$state $state $map] \
+        {*}[state_lines $cell $corner [power_up $cell] $state]
     set lines [loaded $lines]
-    lappend lines ".control" "op" "print i(vdut1) i(vdut0)" "ac lin 1 1e9 1e9" \
-        "print imag(i(vbias1)) imag(i(vbias0))" ".endc"
+    lappend lines ".control" "op" "print i(vdut$state)" "ac lin 1 1e9 1e9" \
+        "print imag(i(vbias$state))" ".endc"
     return $lines
 }
 
@@ -316,6 +376,9 @@ proc char::run {out cells} {
     set infos {}
     foreach name $cells {
         set info [cell $name]
+        if {[power_up $info] ne ""} {
+            check_start $info [measure::netlist $name]
+        }
         lappend infos $info
     }
 
@@ -347,8 +410,11 @@ proc char::run {out cells} {
                     }
                 }
             }
-            prepare [folder $out $corner $cell static] static [static_deck $cell $corner]
-            dict set jobs [list $corner $cell static] [list [folder $out $corner $cell static] static]
+            foreach state {1 0} {
+                set folder [folder $out $corner $cell static_$state]
+                prepare $folder static [static_deck $cell $corner $state]
+                dict set jobs [list $corner $cell static_$state] [list $folder static]
+            }
             for {set index 0} {$index < $count} {incr index} {
                 set folder [folder $out $corner $cell capacitance_$index]
                 prepare $folder capacitance [cap_deck $cell $corner $index]
@@ -507,8 +573,18 @@ proc char::timing_sense {senses} {
     return [expr {$senses ? "positive_unate" : "negative_unate"}]
 }
 
-# tables of every arc, keyed by related pin, output and kind, each entry the slowest of
-# the side states in which the related pin moves the output
+# one grid point's value appended to a table of an arc, keyed by related pin, output and timing type
+proc char::add {tables_name key kind value} {
+    upvar 1 $tables_name tables
+    set values {}
+    if {[dict exists $tables $key $kind]} {
+        set values [dict get $tables $key $kind]
+    }
+    dict set tables $key $kind [linsert $values end $value]
+}
+
+# tables of every combinational arc, each entry the slowest of the side states in which the
+# related pin moves the output
 proc char::timing {out corner cell} {
     variable slews
     variable loads
@@ -526,9 +602,10 @@ proc char::timing {out corner cell} {
                         set state
                     }]
                     if {![llength $moving]} continue
-                    dict set tables "$related $pin sense" [timing_sense [lmap state $moving {dict get $state "$pin sense"}]]
+                    set key [list $related $pin combinational]
+                    dict set tables $key sense [timing_sense [lmap state $moving {dict get $state "$pin sense"}]]
                     foreach kind {cell_rise cell_fall rise_transition fall_transition rise_power fall_power} {
-                        dict lappend tables "$related $pin $kind" [measure::slowest [lmap state $moving {dict get $state "$pin $kind"}]]
+                        add tables $key $kind [measure::slowest [lmap state $moving {dict get $state "$pin $kind"}]]
                     }
                 }
             }
@@ -537,24 +614,29 @@ proc char::timing {out corner cell} {
     return $tables
 }
 
-# A latch's or flip-flop's tables from its clock's rising edge to each output. The switching
-# energy goes to these arcs where the cell has no arcs from its data.
+# The tables of a storing cell from the edges of its clock to each output. The switching energy
+# goes to the arcs of the edge that takes the data, where the cell has no arcs from its data.
 proc char::clock_tables {out corner cell} {
     variable slews
     variable loads
     set clock [dict get $cell storage clock]
-    set kinds {cell_rise cell_fall rise_transition fall_transition}
-    if {![llength [arc_plan $cell]]} {
-        lappend kinds rise_power fall_power
-    }
+    set types [lsort -unique [lmap event [dict get [latch::clock_plan $cell] events] {lindex $event 0}]]
+    set powered [dict get $cell storage capture]_edge
     set tables [dict create]
     foreach slew $slews {
         foreach load $loads {
             set result [latch::clock_measure $out $corner $cell [latch::clock_job $slew $load]]
             foreach pin [dict keys [dict get $cell functions]] {
-                dict set tables "$clock $pin sense" rising_edge
-                foreach kind $kinds {
-                    dict lappend tables "$clock $pin $kind" [dict get $result "$pin $kind"]
+                foreach type $types {
+                    set key [list $clock $pin $type]
+                    foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+                        add tables $key $kind [dict get $result "$pin $type $kind"]
+                    }
+                    if {$type eq $powered && ![llength [arc_plan $cell]]} {
+                        foreach kind {rise_power fall_power} {
+                            add tables $key $kind [dict get $result "$pin $kind"]
+                        }
+                    }
                 }
             }
         }
@@ -563,15 +645,16 @@ proc char::clock_tables {out corner cell} {
 }
 
 proc char::static {out corner cell} {
-    set folder [folder $out $corner $cell static]
-    set text [pool::check_log [file join $folder static.log]]
     set values [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {![string is double -strict $value]} {
-                error "char: [dict get $cell name]: ngspice printed '$line'"
+    foreach state {1 0} {
+        set text [pool::check_log [file join [folder $out $corner $cell static_$state] static.log]]
+        foreach line [split $text \n] {
+            if {[regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+                if {![string is double -strict $value]} {
+                    error "char: [dict get $cell name]: ngspice printed '$line'"
+                }
+                dict set values [string tolower $name] $value
             }
-            dict set values [string tolower $name] $value
         }
     }
     foreach name {i(vdut1) i(vdut0) imag(i(vbias1)) imag(i(vbias0))} {

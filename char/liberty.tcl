@@ -107,16 +107,16 @@ proc liberty::cell {lines_name cell slews loads} {
         set functions [dict get $cell liberty_functions]
     }
     set clock ""
-    set data ""
+    set data {}
     if {[dict exists $cell storage]} {
         set clock [dict get $cell storage clock]
         set data [dict get $cell storage data]
         set capture [dict get $cell storage capture]
-    }
-    if {[dict exists $cell latch]} {
-        lappend lines "        latch (IQ, IQN) \{ enable : \"$clock\"; data_in : \"$data\"; \}"
-    } elseif {[dict exists $cell flop]} {
-        lappend lines "        ff (IQ, IQN) \{ clocked_on : \"$clock\"; next_state : \"$data\"; \}"
+        foreach group [dict get $cell liberty_storage] {
+            lassign $group kind names controls
+            set settings [lmap {key value} $controls {string cat "$key : \"$value\";"}]
+            lappend lines "        $kind ([join $names {, }]) \{ [join $settings] \}"
+        }
     }
     foreach {port info} [dict get $cell ports] {
         if {$port in {VCC VEE}} continue
@@ -137,13 +137,13 @@ proc liberty::cell {lines_name cell slews loads} {
         if {$port eq $clock} {
             lappend lines "            clock : true;"
         }
-        if {$port eq $data} {
+        if {$port in $data} {
             foreach kind {setup hold} {
                 lappend lines "            timing () \{" \
                     "                related_pin : \"$clock\";" \
                     "                timing_type : ${kind}_$capture;"
                 foreach edge {rise fall} {
-                    table lines 16 ${edge}_constraint constraint_template [dict get $cell constraints "$kind $edge"] \
+                    table lines 16 ${edge}_constraint constraint_template [dict get $cell constraints $port "$kind $edge"] \
                         $latch::slews $latch::slews 1e9
                 }
                 lappend lines "            \}"
@@ -155,24 +155,25 @@ proc liberty::cell {lines_name cell slews loads} {
                 "            function : \"[dict get $functions $port]\";"
             foreach pair [dict get $cell pairs] {
                 set related [lindex $pair 0]
-                if {![dict exists $tables "$related $port sense"]} continue
-                set sense [dict get $tables "$related $port sense"]
-                lappend lines "            timing () \{" "                related_pin : \"$related\";"
-                if {$sense eq "rising_edge"} {
-                    lappend lines "                timing_type : rising_edge;"
-                } else {
-                    lappend lines "                timing_sense : $sense;" "                timing_type : combinational;"
+                foreach type {combinational rising_edge falling_edge} {
+                    if {![dict exists $tables [list $related $port $type]]} continue
+                    set arc [dict get $tables [list $related $port $type]]
+                    lappend lines "            timing () \{" "                related_pin : \"$related\";"
+                    if {$type eq "combinational"} {
+                        lappend lines "                timing_sense : [dict get $arc sense];"
+                    }
+                    lappend lines "                timing_type : $type;"
+                    foreach kind {cell_rise rise_transition cell_fall fall_transition} {
+                        table lines 16 $kind delay_template [dict get $arc $kind] $slews $loads 1e9
+                    }
+                    lappend lines "            \}"
+                    if {![dict exists $arc rise_power]} continue
+                    lappend lines "            internal_power () \{" "                related_pin : \"$related\";"
+                    foreach kind {rise_power fall_power} {
+                        table lines 16 $kind energy_template [dict get $arc $kind] $slews $loads 1e12
+                    }
+                    lappend lines "            \}"
                 }
-                foreach kind {cell_rise rise_transition cell_fall fall_transition} {
-                    table lines 16 $kind delay_template [dict get $tables "$related $port $kind"] $slews $loads 1e9
-                }
-                lappend lines "            \}"
-                if {![dict exists $tables "$related $port rise_power"]} continue
-                lappend lines "            internal_power () \{" "                related_pin : \"$related\";"
-                foreach kind {rise_power fall_power} {
-                    table lines 16 $kind energy_template [dict get $tables "$related $port $kind"] $slews $loads 1e12
-                }
-                lappend lines "            \}"
             }
         }
         lappend lines "        \}"

@@ -3,7 +3,8 @@
 
 namespace eval verilog {}
 
-# the cells of a Liberty file: name -> {pins, functions, delays at the first grid point}
+# The cells of a Liberty file: name -> pins, storage groups, arcs keyed by related pin, output
+# and timing type, and constraints keyed by clock and data, each with the first grid point.
 proc verilog::read_lib {path} {
     if {![file readable $path]} {
         error "verilog: the Liberty $path is missing"
@@ -20,6 +21,7 @@ proc verilog::read_lib {path} {
     foreach line [split $text \n] {
         if {[regexp {^\s*cell \((\S+)\)} $line -> cell]} {
             dict set cells $cell pins {}
+            dict set cells $cell storage {}
             dict set cells $cell arcs {}
             dict set cells $cell constraints {}
         } elseif {$cell ne "" && [regexp {^\s*pin \((\S+)\)} $line -> pin]} {
@@ -28,12 +30,12 @@ proc verilog::read_lib {path} {
             dict set cells $cell pins $pin direction $direction
         } elseif {$pin ne "" && [regexp {^\s*function : "([^"]+)";} $line -> function]} {
             dict set cells $cell pins $pin function $function
-        } elseif {$cell ne "" && [regexp {^\s*latch \((\w+), (\w+)\) \{ enable : "(\w+)"; data_in : "(\w+)"; \}} $line -> true complement clock data]} {
-            dict set cells $cell storage [dict create kind latch states [dict create $true state $complement ~state] \
-                clock $clock data $data]
-        } elseif {$cell ne "" && [regexp {^\s*ff \((\w+), (\w+)\) \{ clocked_on : "(\w+)"; next_state : "(\w+)"; \}} $line -> true complement clock data]} {
-            dict set cells $cell storage [dict create kind flop states [dict create $true state $complement ~state] \
-                clock $clock data $data]
+        } elseif {$cell ne "" && [regexp {^\s*latch \((\w+), (\w+)\) \{ enable : "(!?\w+)"; data_in : "(\w+)"; \}} $line -> true complement clock data]} {
+            dict set cells $cell storage [linsert [dict get $cells $cell storage] end \
+                [dict create kind latch true $true complement $complement clock $clock data $data]]
+        } elseif {$cell ne "" && [regexp {^\s*ff \((\w+), (\w+)\) \{ clocked_on : "(!?\w+)"; next_state : "(\w+)"; \}} $line -> true complement clock data]} {
+            dict set cells $cell storage [linsert [dict get $cells $cell storage] end \
+                [dict create kind flop true $true complement $complement clock $clock data $data]]
         } elseif {[regexp {^\s*(latch|ff) \(} $line]} {
             error "verilog: $path: the line '[string trim $line]' of $cell can't be read"
         } elseif {$pin ne "" && [regexp {^\s*timing \(\) \{} $line]} {
@@ -45,9 +47,8 @@ proc verilog::read_lib {path} {
             if {![string is double -strict $first]} {
                 error "verilog: $path: $cell $pin $table starts with '$first'"
             }
-            if {$type in {combinational rising_edge}} {
-                dict set cells $cell arcs "$related $pin" $table $first
-                dict set cells $cell arcs "$related $pin" type $type
+            if {$type in {combinational rising_edge falling_edge}} {
+                dict set cells $cell arcs [list $related $pin $type] $table $first
             } else {
                 dict set cells $cell constraints "$related $pin" $type $table $first
             }
@@ -65,8 +66,71 @@ proc verilog::stricter {first second} {
     return [expr {max($first, $second)}]
 }
 
-# one module, with buf and not for a buffer's outputs and an assignment for any other
-# function, and the delays of the smallest slew and load
+# the value of a Liberty function, values a dict of name to 0 or 1; Tcl's operators keep
+# Liberty's order, ! before ^ before & before |
+proc verilog::evaluate {function values} {
+    foreach name [regexp -all -inline {[A-Za-z_]\w*} $function] {
+        if {![dict exists $values $name]} {
+            error "verilog: the function '$function' names $name, which is neither the clock nor a state"
+        }
+    }
+    set text [regsub -all {[A-Za-z_]\w*} [string map {& " && " | " || "} $function] {[dict get $values &]}]
+    return [expr "([subst -nobackslashes -novariables $text]) ? 1 : 0"]
+}
+
+# a Liberty function in Verilog, with each state's register in place of its name
+proc verilog::expression {function names} {
+    set text ""
+    foreach {token name} [regexp -all -inline {([A-Za-z_]\w*)|[^A-Za-z_]} $function] {
+        append text [expr {[dict exists $names $name] ? [dict get $names $name] : $token}]
+    }
+    return [string map {! ~} $text]
+}
+
+# The data input whose level an output shows after an edge of a clock, and whether the output
+# follows it or inverts it, as {data +|-}. The output shows one state, whose latch or
+# flip-flop takes a data input, or another state, which leads to one in turn.
+proc verilog::carried {cell info pin clock level} {
+    set function [dict get $info pins $pin function]
+    set storage [dict get $info storage]
+    set shown {}
+    foreach group $storage {
+        set levels [dict create $clock $level]
+        foreach other $storage {
+            set value [expr {$other eq $group}]
+            dict set levels [dict get $other true] $value
+            dict set levels [dict get $other complement] [expr {!$value}]
+        }
+        set high [evaluate $function $levels]
+        dict set levels [dict get $group true] 0
+        dict set levels [dict get $group complement] 1
+        if {$high != [evaluate $function $levels]} {
+            lappend shown [list $group [expr {$high ? "+" : "-"}]]
+        }
+    }
+    if {[llength $shown] != 1} {
+        error "verilog: $cell: after $clock turns to $level, $pin shows [llength $shown] states, not one"
+    }
+    lassign [lindex $shown 0] group polarity
+    set data [dict get $group data]
+    for {set step 0} {$step < [llength $storage]} {incr step} {
+        set next ""
+        foreach other $storage {
+            if {[dict get $other true] eq $data} {
+                set next $other
+            }
+        }
+        if {$next eq ""} {
+            return [list $data $polarity]
+        }
+        set data [dict get $next data]
+    }
+    error "verilog: $cell: the states that $pin shows take one another in a ring"
+}
+
+# A module of buf and not for a buffer's outputs and an assignment for any other function, a
+# register for each latch or flip-flop, and the delays of the smallest slew and load. A cell of
+# one latch or flip-flop names its register state.
 proc verilog::module {cell info lib} {
     set signals {}
     set lines {}
@@ -76,68 +140,89 @@ proc verilog::module {cell info lib} {
         lappend signals $pin
         lappend lines "    $direction $pin;"
     }
+    set storage [dict get $info storage]
     set body {}
     set paths {}
-    set states {}
-    if {[dict exists $info storage]} {
-        set storage [dict get $info storage]
-        set clock [dict get $storage clock]
-        set data [dict get $storage data]
-        set states [dict get $storage states]
-        if {[dict get $storage kind] eq "latch"} {
-            lappend body "    reg state;" "" "    always @(*)" "        if ($clock)" "            state = $data;" ""
-            set edge negedge
+    set names [dict create]
+    set registers {}
+    foreach group $storage {
+        set register [expr {[llength $storage] == 1 ? "state" : [dict get $group true]}]
+        dict set names [dict get $group true] $register
+        dict set names [dict get $group complement] ~$register
+        lappend registers $register
+    }
+    if {[llength $registers]} {
+        lappend body "    reg [join $registers {, }];" ""
+    }
+
+    # a cell with a flip-flop has no reset and powers up in Liberty's state 0
+    if {"flop" in [lmap group $storage {dict get $group kind}]} {
+        if {[llength $registers] == 1} {
+            lappend body "    initial" "        [lindex $registers 0] = 1'b0;" ""
         } else {
-            # a flip-flop has no reset and powers up in Liberty's state 0
-            lappend body "    reg state;" "" "    initial" "        state = 1'b0;" "" \
-                "    always @(posedge $clock)" "        state <= $data;" ""
-            set edge posedge
+            lappend body "    initial begin" {*}[lmap register $registers {string cat "        $register = 1'b0;"}] "    end" ""
         }
-        if {![dict exists $info constraints "$clock $data"]} {
+    }
+    foreach group $storage {
+        set register [dict get $names [dict get $group true]]
+        set data [expression [dict get $group data] $names]
+        set clock [string map {! ~} [dict get $group clock]]
+        if {[dict get $group kind] eq "latch"} {
+            lappend body "    always @(*)" "        if ($clock)" "            $register = $data;" ""
+        } elseif {[regexp {^~(\w+)$} $clock -> name]} {
+            lappend body "    always @(negedge $name)" "        $register <= $data;" ""
+        } else {
+            lappend body "    always @(posedge $clock)" "        $register <= $data;" ""
+        }
+    }
+    foreach group $storage {
+        set data [dict get $group data]
+        if {![dict exists $names $data] && ![dict exists $info constraints "[string trimleft [dict get $group clock] !] $data"]} {
             error "verilog: $cell: $lib has no setup or hold of $data"
         }
     }
+
     foreach {pin pininfo} [dict get $info pins] {
         if {![dict exists $pininfo function]} continue
         set function [dict get $pininfo function]
-        if {[regexp {^IQN?$} $function] && ![dict exists $states $function]} {
-            error "verilog: $cell: $pin gives $function, and $lib has no latch or ff of it"
+        foreach name [regexp -all -inline {[A-Za-z_]\w*} $function] {
+            if {![dict exists $names $name] && ![dict exists $info pins $name]} {
+                error "verilog: $cell: $pin gives $function, and $lib has no pin, latch or ff of $name"
+            }
         }
-        if {[dict exists $states $function]} {
-            lappend body "    assign $pin = [dict get $states $function];"
+        if {[dict exists $names $function]} {
+            lappend body "    assign $pin = [dict get $names $function];"
         } elseif {[regexp {^(!?)(\w+)$} $function -> inverted input]} {
             lappend body "    [expr {$inverted eq "!" ? "not" : "buf"}] ($pin, $input);"
         } elseif {[regexp {^[\w\s()!&|^]+$} $function]} {
-            lappend body "    assign $pin = [string map {! ~} $function];"
+            lappend body "    assign $pin = [expression $function $names];"
         } else {
             error "verilog: $cell: the function '$function' of $pin can't be written in Verilog"
         }
-        set related {}
-        foreach key [dict keys [dict get $info arcs]] {
-            lassign $key input output
-            if {$output eq $pin} {
-                lappend related $input
-            }
-        }
-        if {![llength $related]} {
+        set arcs [lmap key [dict keys [dict get $info arcs]] {
+            if {[lindex $key 1] ne $pin} continue
+            set key
+        }]
+        if {![llength $arcs]} {
             error "verilog: $cell: $lib has no delay to $pin"
         }
-        foreach input $related {
-            set key "$input $pin"
+        foreach key $arcs {
+            lassign $key input output type
             if {![dict exists $info arcs $key cell_rise] || ![dict exists $info arcs $key cell_fall]} {
                 error "verilog: $cell: $lib has no delay of $input to $pin"
             }
             set rise [format %.3f [expr {[dict get $info arcs $key cell_rise] * 1000.0}]]
             set fall [format %.3f [expr {[dict get $info arcs $key cell_fall] * 1000.0}]]
-            if {[dict get $info arcs $key type] eq "rising_edge"} {
-                if {![dict exists $states $function]} {
-                    error "verilog: $cell: $lib has an edge to $pin, whose function '$function' is no state"
-                }
-                set polarity [expr {[dict get $states $function] eq "state" ? "+" : "-"}]
-                lappend paths "        (posedge $input => ($pin $polarity: $data)) = ($rise, $fall);"
-            } else {
+            if {$type eq "combinational"} {
                 lappend paths "        ($input => $pin) = ($rise, $fall);"
+                continue
             }
+            if {![llength $storage]} {
+                error "verilog: $cell: $lib has an edge to $pin, whose function '$function' is no state"
+            }
+            set level [expr {$type eq "rising_edge"}]
+            lassign [carried $cell $info $pin $input $level] data polarity
+            lappend paths "        ([expr {$level ? "posedge" : "negedge"}] $input => ($pin $polarity: $data)) = ($rise, $fall);"
         }
     }
 
@@ -145,10 +230,10 @@ proc verilog::module {cell info lib} {
     # edge that closes a latch or clocks a flip-flop
     dict for {key types} [dict get $info constraints] {
         lassign $key clock data
-        if {![dict exists $info storage]} {
+        if {![llength $storage]} {
             error "verilog: $cell: $lib constrains $data, but has no latch or ff"
         }
-        set type [dict get {negedge falling posedge rising} $edge]
+        set type [expr {[dict exists $types setup_falling] ? "falling" : "rising"}]
         foreach kind {setup hold} {
             if {![dict exists $types ${kind}_$type]} {
                 error "verilog: $cell: $lib has no ${kind}_$type of $data"
@@ -161,7 +246,7 @@ proc verilog::module {cell info lib} {
             }
             set $kind [format %.3f [expr {[stricter [dict get $values rise_constraint] [dict get $values fall_constraint]] * 1000.0}]]
         }
-        lappend paths "        \$setuphold($edge $clock, $data, $setup, $hold);"
+        lappend paths "        \$setuphold([dict get {rising posedge falling negedge} $type] $clock, $data, $setup, $hold);"
     }
     return [join [list "// generated by char/verilog.tcl from $lib" \
         "`timescale 1ps/1fs" \

@@ -157,14 +157,19 @@ test char_latch_trial_without_value_fails {
     file delete -force $folder
     file mkdir $folder
     set handle [open [file join $folder trial.log] w]
-    puts $handle "held = not_a_number"
+    puts $handle "held_d = not_a_number"
+    puts $handle "held_a0 = 0.3"
     close $handle
-    expect_error "*no held value*" {latch::trial_passed $folder 1}
+    expect_error "*no held_d value*" {latch::trial_passed $folder D 1}
+    expect_error "*no held_a1 value*" {latch::trial_passed $folder A1 1}
 }
 
-# one setup time of the committed Liberty against a scan written apart from the characteriser
-test char_setup_matches_second_deck {
-    set text [second_deck gsk_dlat_1 char_second_setup.sp char_second_setup]
+# One setup time of the committed Liberty against a scan of 13 trials written apart from the
+# characteriser. The Liberty value must lie between the scan's last failing and first passing
+# trial.
+proc setup_matches_scan {cell pin case name} {
+    global root
+    set text [second_deck $cell $case $name]
     set trials [regexp -all -inline -line {^second_trial (\S+) (\S+)$} $text]
     if {[llength $trials] != 39} {
         error "the second deck printed [expr {[llength $trials] / 3}] trials, expected 13"
@@ -181,10 +186,19 @@ test char_setup_matches_second_deck {
     if {$first eq "" || $previous eq ""} {
         error "the second deck's scan does not bracket the setup"
     }
-    set lib [expr {[liberty_entry [file join $root lib goskein_tt.lib] gsk_dlat_1 D rise_constraint 0 0] * 1e-9}]
+    set lib [expr {[liberty_entry [file join $root lib goskein_tt.lib] $cell $pin rise_constraint 0 0] * 1e-9}]
     if {$lib <= $previous || $lib > $first} {
         error "Liberty gives [format %.3f [expr {$lib * 1e12}]] ps, the second deck's scan passes from [format %.1f [expr {$first * 1e12}]] ps and fails at [format %.1f [expr {$previous * 1e12}]] ps"
     }
+}
+
+test char_setup_matches_second_deck {
+    setup_matches_scan gsk_dlat_1 D char_second_setup.sp char_second_setup
+}
+
+# the serialiser's second input, which Y shows only after CK rises again
+test char_rmux2_setup_matches_second_deck {
+    setup_matches_scan gsk_rmux2_1 A0 char_second_rmux2_setup.sp char_second_rmux2_setup
 }
 
 # the interface of a flip-flop or a latch as params::interface gives it, without a parameter set
@@ -197,6 +211,7 @@ proc storage_interface {kind {pairs {{D D_N} {CK CK_N}}}} {
     set info [dict create name gsk_test_$kind ports $ports pairs $pairs functions {}]
     if {$kind eq "flop"} {
         dict set info flop {data D clock CK}
+        dict set info start {Q 0 Q_N 1 m 0 m_n 1}
     } else {
         dict set info latch {data D enable CK}
     }
@@ -207,9 +222,17 @@ test char_flop_storage {
     set cell [char::storage [storage_interface flop]]
     expect_equal {Q D Q_N !D} [dict get $cell functions] "functions"
     expect_equal {Q IQ Q_N IQN} [dict get $cell liberty_functions] "Liberty functions"
-    expect_equal {data D clock CK capture rising power_up 0} [dict get $cell storage] "storage"
+    expect_equal {data D clock CK capture rising power_up 0 later {D 0}} [dict get $cell storage] "storage"
+    expect_equal {{ff {IQ IQN} {clocked_on CK next_state D}}} [dict get $cell liberty_storage] "flip-flop's state"
     set latch [char::storage [storage_interface latch]]
-    expect_equal {data D clock CK capture falling power_up {}} [dict get $latch storage] "latch storage"
+    expect_equal {data D clock CK capture falling power_up {} later {D 0}} [dict get $latch storage] "latch storage"
+    expect_equal {{latch {IQ IQN} {enable CK data_in D}}} [dict get $latch liberty_storage] "latch's state"
+}
+
+test char_flop_without_start_fails {
+    set info [storage_interface flop]
+    dict unset info start
+    expect_error "*gsk_test_flop has no start*" {char::storage $info}
 }
 
 test char_flop_storage_on_other_pairs_fails {
@@ -250,32 +273,38 @@ test char_flop_garbled_capture_fails {
 test char_state_lines {
     set flop [char::storage [storage_interface flop]]
     set corner {vdd 3.0}
-    expect_equal [list ".nodeset v(q)=2.7 v(q_n)=3.0"] [char::state_lines $flop $corner 0] "state 0"
-    expect_equal [list ".nodeset v(q1)=3.0 v(q_n1)=2.7"] [char::state_lines $flop $corner 1 1] "state 1 of instance 1"
+    expect_equal [list ".nodeset v(q)=2.7 v(q_n)=3.0 v(xdut.m)=2.7 v(xdut.m_n)=3.0"] \
+        [char::state_lines $flop $corner 0] "state 0"
+    expect_equal [list ".nodeset v(q1)=3.0 v(q_n1)=2.7 v(xdut1.m)=3.0 v(xdut1.m_n)=2.7"] \
+        [char::state_lines $flop $corner 1 1] "state 1 of instance 1"
     expect_equal {} [char::state_lines $flop $corner ""] "no state"
     expect_error "*stored state is '2'*" {char::state_lines $flop $corner 2}
 }
 
-test char_clock_wave_of_each_storage {
-    expect_equal {1 {100e-12 250e-12 400e-12 550e-12}} [latch::clock_wave ""] "latch"
-    expect_equal {0 {250e-12 400e-12 550e-12}} [latch::clock_wave 0] "flip-flop"
+test char_clock_plan_of_each_storage {
+    set latch [latch::clock_plan [char::storage [storage_interface latch]]]
+    expect_equal {1 {100e-12 250e-12 400e-12 550e-12}} [dict get $latch clock] "latch's clock"
+    set flop [latch::clock_plan [char::storage [storage_interface flop]]]
+    expect_equal {0 {250e-12 400e-12 550e-12}} [dict get $flop clock] "flip-flop's clock"
+    expect_equal {D {0 {150e-12 450e-12}}} [dict get $flop data] "flip-flop's data"
+    expect_equal {{rising_edge rise 250e-12} {rising_edge fall 550e-12}} [dict get $flop events] "flip-flop's events"
 }
 
 test char_trial_waves_of_each_edge {
-    lassign [latch::trial_waves rising setup 1 10e-12 20e-12 5e-12] data clock
+    lassign [latch::trial_waves rising setup 1 10e-12 20e-12 5e-12 0] data clock
     expect_equal 0 [lindex $clock 1] "clock before a rising edge"
     expect_near 295e-12 [lindex $clock 2 0] 1e-18 "clock's ramp"
     expect_equal 0 [lindex $data 1] "data before a rising setup"
     expect_near 285e-12 [lindex $data 2 0] 1e-18 "data's ramp before the edge"
-    lassign [latch::trial_waves falling hold 0 10e-12 20e-12 5e-12] data clock
+    lassign [latch::trial_waves falling hold 0 10e-12 20e-12 5e-12 0] data clock
     expect_equal 1 [lindex $clock 1] "clock before a falling edge"
     expect_equal 0 [lindex $data 1] "data before a falling hold"
     expect_near 295e-12 [lindex $data 2 0] 1e-18 "data's ramp after the edge"
 }
 
 test char_trial_waves_of_garbled_edge_fails {
-    expect_error "*capture edge is 'up'*" {latch::trial_waves up setup 1 10e-12 20e-12 5e-12}
-    expect_error "*trial of 'recovery'*" {latch::trial_waves rising recovery 1 10e-12 20e-12 5e-12}
+    expect_error "*capture edge is 'up'*" {latch::trial_waves up setup 1 10e-12 20e-12 5e-12 0}
+    expect_error "*trial of 'recovery'*" {latch::trial_waves rising recovery 1 10e-12 20e-12 5e-12 0}
 }
 
 # a supply current of 1 mA, with 1 mA more from start to end, sampled each picosecond to 750 ps
@@ -291,21 +320,21 @@ proc pulse_current {start end} {
 
 test char_clock_energy_windows {
     lassign [pulse_current 0 -1] times current
-    expect_equal {0.0 0.0} [latch::clock_energy $times $current 3.0] "steady current"
+    expect_equal {0.0 0.0} [latch::clock_energy $times $current 3.0 {250e-12 550e-12}] "steady current"
 
     # 3 V times 1 mA over 4 ps, with half a picosecond of ramp at each end
     lassign [pulse_current 246 250] times current
-    lassign [latch::clock_energy $times $current 3.0] first second
+    lassign [latch::clock_energy $times $current 3.0 {250e-12 550e-12}] first second
     expect_near 15e-15 $first 1e-18 "pulse just inside the first window"
     expect_near 0 $second 1e-21 "second window"
     lassign [pulse_current 239 244] times current
-    expect_near 0 [lindex [latch::clock_energy $times $current 3.0] 0] 1e-21 "pulse just before the first window"
+    expect_near 0 [lindex [latch::clock_energy $times $current 3.0 {250e-12 550e-12}] 0] 1e-21 "pulse just before the first window"
     lassign [pulse_current 396 400] times current
-    expect_near 0 [lindex [latch::clock_energy $times $current 3.0] 0] 1e-21 "pulse just after the first window"
+    expect_near 0 [lindex [latch::clock_energy $times $current 3.0 {250e-12 550e-12}] 0] 1e-21 "pulse just after the first window"
     lassign [pulse_current 546 550] times current
-    expect_near 15e-15 [lindex [latch::clock_energy $times $current 3.0] 1] 1e-18 "pulse just inside the second window"
+    expect_near 15e-15 [lindex [latch::clock_energy $times $current 3.0 {250e-12 550e-12}] 1] 1e-18 "pulse just inside the second window"
     lassign [pulse_current 696 700] times current
-    expect_near 0 [lindex [latch::clock_energy $times $current 3.0] 1] 1e-21 "pulse just after the second window"
+    expect_near 0 [lindex [latch::clock_energy $times $current 3.0 {250e-12 550e-12}] 1] 1e-21 "pulse just after the second window"
 }
 
 # a flip-flop's entry as char::run hands it to the Liberty writer, with made-up figures: each
@@ -321,16 +350,15 @@ proc flop_entry {} {
     }
     set timing [dict create]
     foreach pin {Q Q_N} {
-        dict set timing "CK $pin sense" rising_edge
         foreach kind {cell_rise cell_fall rise_transition fall_transition} {
-            dict set timing "CK $pin $kind" $values
+            dict set timing [list CK $pin rising_edge] $kind $values
         }
         foreach kind {rise_power fall_power} {
-            dict set timing "CK $pin $kind" [lrepeat 9 [expr {$pin eq "Q" ? 3e-15 : 0.0}]]
+            dict set timing [list CK $pin rising_edge] $kind [lrepeat 9 [expr {$pin eq "Q" ? 3e-15 : 0.0}]]
         }
     }
     dict set cell timing $timing
-    dict set cell constraints [dict create "setup rise" {2e-12 0 0 0} "setup fall" {3e-12 0 0 0} \
+    dict set cell constraints D [dict create "setup rise" {2e-12 0 0 0} "setup fall" {3e-12 0 0 0} \
         "hold rise" {1.5e-12 0 0 0} "hold fall" {1e-12 0 0 0}]
     return $cell
 }
@@ -465,14 +493,14 @@ test char_verilog_flop_without_ff_fails {
     puts -nonewline $handle $text
     close $handle
     set info [dict get [verilog::read_lib $path] gsk_test_flop]
-    expect_error "*Q gives IQ, and x.lib has no latch or ff of it*" {verilog::module gsk_test_flop $info x.lib}
+    expect_error "*Q gives IQ, and x.lib has no pin, latch or ff of IQ*" {verilog::module gsk_test_flop $info x.lib}
     dict set info pins Q function D
     expect_error "*has an edge to Q, whose function 'D' is no state*" {verilog::module gsk_test_flop $info x.lib}
 }
 
 test char_verilog_constraint_without_storage_fails {
     set info [dict create pins {A {direction input} Y {direction output function A}} \
-        arcs {{A Y} {cell_rise 0.001 cell_fall 0.001 type combinational}} \
+        storage {} arcs {{A Y combinational} {cell_rise 0.001 cell_fall 0.001}} \
         constraints {{CK A} {setup_rising {rise_constraint 0.001 fall_constraint 0.001}}}]
     expect_error "*constrains A, but has no latch or ff*" {verilog::module gsk_test_buf $info x.lib}
 }
@@ -523,10 +551,10 @@ test char_clock_measure_of_a_flop {
     set corner {name tt vdd 3.0}
     clock_wave_file [file join [char::folder $out $corner $cell clock_test] wave.txt]
     set result [latch::clock_measure $out $corner $cell clock_test]
-    expect_near 12e-12 [dict get $result "Q cell_rise"] 0.01e-12 "Q's delay after the first edge"
-    expect_near 15e-12 [dict get $result "Q cell_fall"] 0.01e-12 "Q's delay after the second edge"
-    expect_near 15e-12 [dict get $result "Q_N cell_rise"] 0.01e-12 "Q_N's delay after the second edge"
-    expect_near 6e-12 [dict get $result "Q rise_transition"] 0.01e-12 "Q's rising slew"
+    expect_near 12e-12 [dict get $result "Q rising_edge cell_rise"] 0.01e-12 "Q's delay after the first edge"
+    expect_near 15e-12 [dict get $result "Q rising_edge cell_fall"] 0.01e-12 "Q's delay after the second edge"
+    expect_near 15e-12 [dict get $result "Q_N rising_edge cell_rise"] 0.01e-12 "Q_N's delay after the second edge"
+    expect_near 6e-12 [dict get $result "Q rising_edge rise_transition"] 0.01e-12 "Q's rising slew"
 
     # half a sample of ramp at each end of a pulse adds 0.5 ps
     expect_near 7.5e-15 [dict get $result "Q rise_power"] 1e-19 "energy of the first edge"
@@ -551,12 +579,12 @@ test char_clock_tables_give_energy_where_no_data_arc {
     }
     set flop [dict get $tables flop]
     set latch [dict get $tables latch]
-    expect_equal [lrepeat 9 7.5e-15] [lmap value [dict get $flop "CK Q rise_power"] {format %.2g $value}] "flip-flop's energy"
-    expect_equal rising_edge [dict get $flop "CK Q_N sense"] "flip-flop's arc"
-    if {[dict exists $latch "CK Q rise_power"]} {
+    expect_equal [lrepeat 9 7.5e-15] [lmap value [dict get $flop {CK Q rising_edge} rise_power] {format %.2g $value}] "flip-flop's energy"
+    expect_equal {{CK Q rising_edge} {CK Q_N rising_edge}} [dict keys $flop] "flip-flop's arcs"
+    if {[dict exists $latch {CK Q rising_edge} rise_power]} {
         error "the latch's arcs from CK carry the energy of its arcs from D"
     }
-    expect_equal 9 [llength [dict get $latch "CK Q cell_rise"]] "latch's delays"
+    expect_equal 9 [llength [dict get $latch {CK Q rising_edge} cell_rise]] "latch's delays"
 }
 
 test char_power_up_of_each_cell {
@@ -571,6 +599,435 @@ test char_constraint_names_the_edge_of_d {
     expect_equal fall [latch::data_edge setup 0] "setup of a low level"
     expect_equal fall [latch::data_edge hold 1] "hold of a high level"
     expect_equal rise [latch::data_edge hold 0] "hold of a low level"
-    lassign [latch::trial_waves rising hold 1 10e-12 10e-12 2e-12] data
+    lassign [latch::trial_waves rising hold 1 10e-12 10e-12 2e-12 0] data
     expect_equal 1 [lindex $data 1] "D starts at the new high level in a hold trial"
+}
+
+# the interface of a retimed mux as params::interface gives it, without a parameter set
+proc serialiser_interface {{serialiser {first A1 second A0 clock CK}}} {
+    set ports {
+        A0 {direction input} A0_N {direction input} A1 {direction input} A1_N {direction input}
+        CK {direction input} CK_N {direction input} Y {direction output} Y_N {direction output}
+        VBIAS {direction input} VCC {direction inout} VEE {direction inout}
+    }
+    set start {Y 0 Y_N 1}
+    foreach net {a1m a1s a0m a0s a0l} {
+        lappend start $net 0 ${net}_n 1
+    }
+    return [dict create name gsk_test_serialiser ports $ports pairs {{A0 A0_N} {A1 A1_N} {CK CK_N}} \
+        functions {} serialiser $serialiser start $start]
+}
+
+test char_serialiser_storage {
+    set cell [char::storage [serialiser_interface]]
+    expect_equal {data {A0 A1} clock CK capture rising power_up 0 later {A1 1 A0 2}} [dict get $cell storage] "storage"
+    expect_equal [list {ff {IQ1 IQN1} {clocked_on CK next_state A1}} {ff {IQ0 IQN0} {clocked_on CK next_state A0}} \
+        {latch {IL ILN} {enable !CK data_in IQ0}}] [dict get $cell liberty_storage] "Liberty's state"
+    expect_equal {Y (CK&IL)|(!CK&IQ1) Y_N (CK&ILN)|(!CK&IQN1)} [dict get $cell liberty_functions] "Liberty's functions"
+    expect_equal {Y A1 Y_N !A1} [dict get $cell functions] "the outputs' sense"
+    expect_equal {} [char::arc_plan $cell] "arcs from the data"
+    expect_equal {high {1 1 0} low {0 0 0}} [dict get $cell leakage] "leakage states with CK low"
+}
+
+test char_serialiser_of_other_pins_fails {
+    expect_error "*stores A0 on CK, but its pairs are A0, A1, CK*" {char::storage [serialiser_interface {first A2 second A0 clock CK}]}
+    expect_error "*stores A0 and A1 on CLK, but its pairs are A0, A1, CK*" {char::storage [serialiser_interface {first A1 second A0 clock CLK}]}
+    expect_error "*serialiser names no second*" {char::storage [serialiser_interface {first A1 clock CK}]}
+    set info [serialiser_interface]
+    dict unset info start
+    expect_error "*has no start*" {char::storage $info}
+}
+
+# The Liberty state of the serialiser stepped through a pattern as Liberty reads its groups: at
+# a clock edge every flip-flop takes its next_state as it stood before the edge, then every
+# latch whose enable holds takes its data_in. Y must carry A1 and then A0 in each period
+# counted from a falling edge of CK, where A1 and A0 are taken at the rising edge.
+test char_serialiser_function_follows_its_sequence {
+    set cell [char::storage [serialiser_interface]]
+    set functions [dict get $cell liberty_functions]
+    set states {IQ1 0 IQN1 1 IQ0 0 IQN0 1 IL 0 ILN 1}
+    set pattern {{1 0} {0 1} {1 1} {0 0} {1 0} {1 1} {0 1} {0 0}}
+    set shown {}
+    set wanted {}
+    set taken {}
+    foreach inputs $pattern {
+        lassign $inputs a1 a0
+        foreach ck {1 0} {
+            set levels [dict merge $states [dict create A1 $a1 A0 $a0 CK $ck]]
+            set next $states
+            foreach group [dict get $cell liberty_storage] {
+                lassign $group kind names controls
+                lassign $names true complement
+                if {$kind eq "ff" && $ck} {
+                    set value [char::evaluate [dict get $controls next_state] $levels]
+                } elseif {$kind eq "latch"} {
+                    continue
+                } else {
+                    set value [dict get $states $true]
+                }
+                dict set next $true $value
+                dict set next $complement [expr {!$value}]
+            }
+            set levels [dict merge $next [dict create A1 $a1 A0 $a0 CK $ck]]
+            foreach group [dict get $cell liberty_storage] {
+                lassign $group kind names controls
+                lassign $names true complement
+                if {$kind eq "latch" && [char::evaluate [dict get $controls enable] $levels]} {
+                    set value [char::evaluate [dict get $controls data_in] $levels]
+                    dict set next $true $value
+                    dict set next $complement [expr {!$value}]
+                }
+            }
+            set states $next
+            set levels [dict merge $states [dict create A1 $a1 A0 $a0 CK $ck]]
+            lappend shown [list [char::evaluate [dict get $functions Y] $levels] [char::evaluate [dict get $functions Y_N] $levels]]
+            if {$ck} {
+                lappend taken $inputs
+                set before [lindex $taken end-1]
+                set y [expr {[llength $taken] > 1 ? [lindex $before 1] : 0}]
+            } else {
+                set y [lindex $taken end 0]
+            }
+            lappend wanted [list $y [expr {!$y}]]
+        }
+    }
+    expect_equal $wanted $shown "Y and Y_N after each edge"
+}
+
+# the serialiser's entry as char::run hands it to the Liberty writer, with made-up figures:
+# each delay entry of the rising edge is its index in ps and of the falling edge twice that,
+# and each input's setup and hold are unequal in both orders
+proc serialiser_entry {} {
+    set cell [char::storage [serialiser_interface]]
+    dict set cell area 8709.1200
+    dict set cell static {high 38.7e-3 low 38.6e-3 vbias_capacitance 80e-15}
+    dict set cell capacitance {A0 {9.1e-15 9.5e-15} A0_N {9.0e-15 8.9e-15} A1 {9.2e-15 9.4e-15} \
+        A1_N {9.3e-15 9.0e-15} CK {40.6e-15 40.5e-15} CK_N {40.5e-15 40.6e-15}}
+    set timing [dict create]
+    foreach pin {Y Y_N} {
+        foreach type {rising_edge falling_edge} scale {1 2} {
+            set values {}
+            for {set index 1} {$index <= 9} {incr index} {
+                lappend values [expr {$scale * $index * 1e-12}]
+            }
+            foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+                dict set timing [list CK $pin $type] $kind $values
+            }
+        }
+        foreach kind {rise_power fall_power} {
+            dict set timing [list CK $pin rising_edge] $kind [lrepeat 9 [expr {$pin eq "Y" ? 3e-15 : 0.0}]]
+        }
+    }
+    dict set cell timing $timing
+    dict set cell constraints A0 [dict create "setup rise" {2e-12 0 0 0} "setup fall" {3e-12 0 0 0} \
+        "hold rise" {1.5e-12 0 0 0} "hold fall" {1e-12 0 0 0}]
+    dict set cell constraints A1 [dict create "setup rise" {4e-12 0 0 0} "setup fall" {3.5e-12 0 0 0} \
+        "hold rise" {0.5e-12 0 0 0} "hold fall" {2.5e-12 0 0 0}]
+    return $cell
+}
+
+proc serialiser_lib {name} {
+    global root
+    set path [file join $root build tests $name.lib]
+    file mkdir [file dirname $path]
+    liberty::write $path {name tt vdd 3.0 temp 27} [list [serialiser_entry]] $char::slews $char::loads
+    return $path
+}
+
+test char_serialiser_liberty {
+    set text [read_text [serialiser_lib char_serialiser]]
+    foreach line {
+        {        ff (IQ1, IQN1) { clocked_on : "CK"; next_state : "A1"; }}
+        {        ff (IQ0, IQN0) { clocked_on : "CK"; next_state : "A0"; }}
+        {        latch (IL, ILN) { enable : "!CK"; data_in : "IQ0"; }}
+        {            function : "(CK&IL)|(!CK&IQ1)";}
+        {            function : "(CK&ILN)|(!CK&IQN1)";}
+        {        leakage_power () { value : 3.87e+07; when : "A0&!A0_N&A1&!A1_N&!CK&CK_N"; }}
+    } {
+        if {[string first "$line\n" $text] < 0} {
+            error "the Liberty has no line '[string trim $line]'"
+        }
+    }
+    foreach {pattern count what} {
+        {timing_type : rising_edge;} 2 "arcs on the rising edge"
+        {timing_type : falling_edge;} 2 "arcs on the falling edge"
+        {timing_type : setup_rising;} 2 "setups"
+        {timing_type : hold_rising;} 2 "holds"
+        {internal_power \(\)} 2 "energy tables"
+        {clock : true;} 1 "clocks"
+    } {
+        expect_equal $count [regexp -all $pattern $text] $what
+    }
+    if {[regexp {combinational|timing_sense} $text]} {
+        error "the Liberty gives the serialiser a combinational arc"
+    }
+}
+
+test char_serialiser_liberty_reads_in_opensta_and_yosys {
+    global root
+    set path [serialiser_lib char_serialiser_tools]
+    set script [file join $root build tests char_serialiser_tools.tcl]
+    set handle [open $script w]
+    puts $handle "read_liberty $path"
+    close $handle
+    set log [exec sta -no_init -no_splash -exit $script 2>@1]
+    if {[regexp -nocase {warning|error} $log]} {
+        error "OpenSTA: $log"
+    }
+    set log [exec yosys -q -p "read_liberty -lib $path" 2>@1]
+    if {[regexp -nocase {warning|error} $log]} {
+        error "Yosys: $log"
+    }
+}
+
+test char_serialiser_verilog {
+    set lib [serialiser_lib char_serialiser_verilog]
+    set text [verilog::module gsk_test_serialiser [dict get [verilog::read_lib $lib] gsk_test_serialiser] char_serialiser_verilog.lib]
+    foreach line {
+        {    reg IQ1, IQ0, IL;}
+        {        IL = 1'b0;}
+        {    always @(posedge CK)}
+        {        IQ1 <= A1;}
+        {        IQ0 <= A0;}
+        {        if (~CK)}
+        {            IL = IQ0;}
+        {    assign Y = (CK&IL)|(~CK&IQ1);}
+        {    assign Y_N = (CK&~IL)|(~CK&~IQ1);}
+        {        (posedge CK => (Y +: A0)) = (1.000, 1.000);}
+        {        (negedge CK => (Y +: A1)) = (2.000, 2.000);}
+        {        (posedge CK => (Y_N -: A0)) = (1.000, 1.000);}
+        {        (negedge CK => (Y_N -: A1)) = (2.000, 2.000);}
+        {        $setuphold(posedge CK, A0, 3.000, 1.500);}
+        {        $setuphold(posedge CK, A1, 4.000, 2.500);}
+    } {
+        if {[string first "$line\n" $text] < 0} {
+            error "the model has no line '[string trim $line]'"
+        }
+    }
+}
+
+test char_verilog_output_of_two_states_fails {
+    set info [dict get [verilog::read_lib [serialiser_lib char_serialiser_two_states]] gsk_test_serialiser]
+    dict set info pins Y function "IL|IQ1"
+    expect_error "*after CK turns to 1, Y shows 2 states, not one*" {verilog::module gsk_test_serialiser $info x.lib}
+    dict set info pins Y function "CK&IL"
+    expect_error "*after CK turns to 0, Y shows 0 states, not one*" {verilog::module gsk_test_serialiser $info x.lib}
+}
+
+# Runs a serialiser's model under Icarus Verilog through 24 clock periods of a fixed random
+# pattern and returns what it shows and what it must show: Y low from power-up, then after
+# each falling edge of CK the A1 taken at the rising edge before, and after each rising edge
+# the A0 taken one rising edge earlier.
+proc serialiser_pattern {folder model cell} {
+    file delete -force $folder
+    file mkdir $folder
+    expr {srand(27)}
+    set steps [list "        #10 \$display(\"start %b %b\", y, y_n);"]
+    set wanted [list {start 0 1}]
+    set before 0
+    for {set period 0} {$period < 24} {incr period} {
+        set a1 [expr {int(rand() * 2)}]
+        set a0 [expr {int(rand() * 2)}]
+        lappend steps "        #15 a1 = 1'b$a1; a0 = 1'b$a0;" "        #25 ck = 1'b1;" \
+            "        #40 \$display(\"high %b %b\", y, y_n);" "        #10 ck = 1'b0;" \
+            "        #40 \$display(\"low %b %b\", y, y_n);" "        #10;"
+        lappend wanted [list high $before [expr {!$before}]] [list low $a1 [expr {!$a1}]]
+        set before $a0
+    }
+    set handle [open [file join $folder bench.v] w]
+    puts $handle [join [list "`timescale 1ps/1fs" "module bench;" \
+        "    reg a0 = 1'b0, a1 = 1'b0, ck = 1'b0;" "    wire y, y_n;" \
+        "    $cell dut (.A0(a0), .A0_N(~a0), .A1(a1), .A1_N(~a1), .CK(ck), .CK_N(~ck), .Y(y), .Y_N(y_n));" \
+        "    initial begin" {*}$steps "        \$finish;" "    end" "endmodule"] \n]
+    close $handle
+    exec iverilog -o [file join $folder bench.vvp] [file join $folder bench.v] $model 2>@1
+    set log [exec vvp -n [file join $folder bench.vvp] 2>@1]
+    return [list [regexp -all -inline -line {^(?:start|high|low) .*$} $log] $wanted]
+}
+
+test char_serialiser_verilog_follows_a_pattern {
+    global root
+    set folder [file join $root build tests char_serialiser_sim]
+    file mkdir $folder
+    set lib [serialiser_lib char_serialiser_sim]
+    set model [file join $folder gsk_test_serialiser.v]
+    set handle [open $model w]
+    puts $handle [verilog::module gsk_test_serialiser [dict get [verilog::read_lib $lib] gsk_test_serialiser] char_serialiser_sim.lib]
+    close $handle
+    lassign [serialiser_pattern [file join $folder run] $model gsk_test_serialiser] shown wanted
+    expect_equal $wanted $shown "the model's outputs"
+}
+
+test char_committed_rmux2_verilog_follows_a_pattern {
+    global root
+    lassign [serialiser_pattern [file join $root build tests char_rmux2_sim] [file join $root verilog gsk_rmux2_1.v] gsk_rmux2_1] shown wanted
+    expect_equal $wanted $shown "gsk_rmux2_1's outputs"
+}
+
+# The wave file of the serialiser's clock deck: CK turns over 10 ps from 250 ps, 400 ps and so on
+# every 150 ps, and Y rises 8 ps after CK starts to fall at 400 ps, falls 11 ps after it starts to
+# rise at 550 ps, rises 9 ps after 850 ps and falls 7 ps after 1000 ps, each over 10 ps. The
+# supply draws 1 mA more for 2 ps at 420 ps, 4 ps at 570 ps, 6 ps at 870 ps and 8 ps at 1020 ps.
+proc serialiser_wave_file {path {rows 2301}} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    set clock {0 2.7}
+    set level 2.7
+    foreach time {250 400 550 700 850 1000} {
+        set level [expr {$level == 2.7 ? 3.0 : 2.7}]
+        lappend clock $time [expr {$level == 3.0 ? 2.7 : 3.0}] [expr {$time + 10}] $level
+    }
+    set y {0 2.7 408 2.7 418 3.0 561 3.0 571 2.7 859 2.7 869 3.0 1007 3.0 1017 2.7}
+    for {set step 0} {$step < $rows} {incr step} {
+        set time [expr {$step * 0.5}]
+        set value [pwl_level $time $y]
+        set extra 0
+        foreach {start length} {420 2 570 4 870 6 1020 8} {
+            if {$time >= $start && $time <= $start + $length} {
+                set extra 1
+            }
+        }
+        puts $handle [format "%.6e %.6f %.6f %.6f %.6e" [expr {$time * 1e-12}] [pwl_level $time $clock] \
+            $value [expr {5.7 - $value}] [expr {$extra ? -2e-3 : -1e-3}]]
+    }
+    close $handle
+}
+
+test char_serialiser_clock_measure_takes_each_edge {
+    global root
+    set out [file join $root build tests char_serialiser_measure]
+    set cell [char::storage [serialiser_interface]]
+    set corner {name tt vdd 3.0}
+    serialiser_wave_file [file join [char::folder $out $corner $cell clock_test] wave.txt]
+    set result [latch::clock_measure $out $corner $cell clock_test]
+    foreach {key delay} {
+        {Y falling_edge cell_rise} 8e-12 {Y rising_edge cell_fall} 11e-12
+        {Y rising_edge cell_rise} 9e-12 {Y falling_edge cell_fall} 7e-12
+        {Y_N falling_edge cell_fall} 8e-12 {Y_N rising_edge cell_rise} 11e-12
+        {Y_N rising_edge cell_fall} 9e-12 {Y_N falling_edge cell_rise} 7e-12
+    } {
+        expect_near $delay [dict get $result $key] 0.01e-12 $key
+    }
+    expect_near 6e-12 [dict get $result "Y falling_edge rise_transition"] 0.01e-12 "Y's rising slew"
+
+    # Each energy is the mean of its two edges, 3 V times 1 mA over each pulse, where half a
+    # sample of ramp at each end adds 0.5 ps: 7.5 fJ and 19.5 fJ for the rises, 13.5 fJ and
+    # 25.5 fJ for the falls.
+    expect_near 13.5e-15 [dict get $result "Y rise_power"] 1e-19 "energy of Y's rises"
+    expect_near 19.5e-15 [dict get $result "Y fall_power"] 1e-19 "energy of Y's falls"
+    expect_equal 0.0 [dict get $result "Y_N rise_power"] "complement's energy"
+}
+
+test char_serialiser_clock_measure_of_missing_or_garbled_wave_fails {
+    global root
+    set out [file join $root build tests char_serialiser_broken]
+    set cell [char::storage [serialiser_interface]]
+    set corner {name tt vdd 3.0}
+    set path [file join [char::folder $out $corner $cell clock_test] wave.txt]
+    file delete -force [file dirname $path]
+    expect_error "*ngspice wrote no*wave.txt*" {latch::clock_measure $out $corner $cell clock_test}
+
+    # a row that lost its supply current
+    serialiser_wave_file $path
+    set handle [open $path r]
+    set lines [split [string trimright [read $handle] \n] \n]
+    close $handle
+    lset lines 900 [lrange [lindex $lines 900] 0 end-1]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    expect_error "*a row of 4 columns, expected 5*" {latch::clock_measure $out $corner $cell clock_test}
+
+    # a run cut off before CK falls the second time
+    serialiser_wave_file $path 1900
+    expect_error "*never crosses*" {latch::clock_measure $out $corner $cell clock_test}
+}
+
+test char_serialiser_trial_judges_after_the_later_edges {
+    set cell [char::storage [dict replace [serialiser_interface] name gsk_rmux2_1]]
+    set corner {name tt process tt hbt typ res typ cap typ vdd 3.0 temp 27}
+    set deck [join [latch::trial_deck $cell $corner setup 1 5e-12 5e-12 {A1 2e-12 A0 3e-12}] \n]
+
+    # CK rises at 300 ps, falls at 450 ps and rises again at 600 ps, each through its middle
+    set clock {VCK ck 0 PWL(0 2.7 2.95833e-10 2.7 3.04167e-10 3 4.45833e-10 3 4.54167e-10 2.7 5.95833e-10 2.7 6.04167e-10 3)}
+    expect_equal 1 [regexp -lineanchor "^[string map {( \\( ) \\)} $clock]\$" $deck] "the clock"
+    expect_equal 1 [regexp {VA1 a1 0 PWL\(0 2.7 2.93833e-10 2.7 3.02167e-10 3\)} $deck] "A1 rising 2 ps before the edge"
+    expect_equal 1 [regexp {VA0 a0 0 PWL\(0 2.7 2.92833e-10 2.7 3.01167e-10 3\)} $deck] "A0 rising 3 ps before the edge"
+
+    # A1 shows while CK is low, until CK starts to rise again, and A0 150 ps after CK rises again
+    expect_equal 1 [regexp {\nmeas tran held_a1 find difference at=5.95833e-10\n} $deck] "A1's verdict"
+    expect_equal 1 [regexp {\nmeas tran held_a0 find difference at=7.5e-10\n} $deck] "A0's verdict"
+    expect_equal 1 [regexp {\ntran 0.2e-12 7.5e-10\n} $deck] "the trial's end"
+    expect_equal 1 [regexp {\.nodeset v\(y\)=2.7 v\(y_n\)=3.0 v\(xdut.a1m\)=2.7} $deck] "the old state"
+
+    # an input without a gap holds the old level, and the clock turns only as far as A1 needs
+    set deck [join [latch::trial_deck $cell $corner hold 0 5e-12 5e-12 {A1 2e-12}] \n]
+    expect_equal 1 [regexp {VA0 a0 0 PWL\(0 3\)} $deck] "A0 in A1's trial"
+    expect_equal 1 [regexp {VCK ck 0 PWL\(0 2.7 2.95833e-10 2.7 3.04167e-10 3 4.45833e-10 3 4.54167e-10 2.7\)} $deck] "A1's clock"
+    expect_equal 1 [regexp {\nmeas tran held_a1 find difference at=6e-10\n} $deck] "A1's verdict at the end"
+    expect_error "*gives no data input a gap*" {latch::trial_deck $cell $corner hold 0 5e-12 5e-12 {}}
+}
+
+# a trial's verdict is the sign of Y - Y_N at its end, taken just past zero either way
+test char_trial_verdict_just_past_zero {
+    global root
+    set folder [file join $root build tests char_trial_verdict]
+    file delete -force $folder
+    file mkdir $folder
+    foreach {held rising verdict} {1e-6 1 1 -1e-6 1 0 -1e-6 0 1 1e-6 0 0} {
+        set handle [open [file join $folder trial.log] w]
+        puts $handle "held_a1             =  $held"
+        close $handle
+        expect_equal $verdict [latch::trial_passed $folder A1 $rising] "held $held for a new level of $rising"
+    }
+    file delete [file join $folder trial.log]
+    expect_error "*no log*" {latch::trial_passed $folder A1 1}
+}
+
+test char_start_of_a_net_not_in_the_netlist_fails {
+    set cell [char::storage [serialiser_interface]]
+    expect_error "*start names a0l, which is no net of*" {char::check_start $cell [case_path char_start_netlist.spice]}
+    dict set cell start {Y 0 Y_N 1 a1s 0 a0s_n 1}
+    char::check_start $cell [case_path char_start_netlist.spice]
+}
+
+# one entry of the table of an output's timing group of the given type, row by slew and
+# column by load
+proc liberty_edge_entry {path cell pin type kind row column} {
+    set text [read_text $path]
+    set start 0
+    foreach step [list "cell ($cell)" "pin ($pin)" "timing_type : $type;" "$kind ("] {
+        set start [string first $step $text $start]
+        if {$start < 0} {
+            error "$path has no $kind of the $type arc to $cell $pin"
+        }
+    }
+    set rows [regexp -all -inline {"[^"]+"} [string range $text $start [string first ");" $text $start]]]
+    return [string trim [lindex [split [string trim [lindex $rows $row] \"] ,] $column]]
+}
+
+# Each delay of gsk_rmux2_1 from an edge of CK to Y in the committed Liberty against a deck
+# written apart from the characteriser. The two delays of each edge differ by about 20 %, so
+# that a swapped edge or direction falls outside the band.
+test char_rmux2_delays_match_second_deck {
+    global root
+    set text [second_deck gsk_rmux2_1 char_second_rmux2_delay.sp char_second_rmux2]
+    set lib [file join $root lib goskein_tt.lib]
+    set wrong {}
+    foreach {name type kind} {
+        second_falling_rise falling_edge cell_rise second_rising_fall rising_edge cell_fall
+        second_rising_rise rising_edge cell_rise second_falling_fall falling_edge cell_fall
+    } {
+        if {![regexp "$name\\s*=\\s*(\\S+)" $text -> second] || ![string is double -strict $second]} {
+            error "the second deck printed no $name"
+        }
+        set table [liberty_edge_entry $lib gsk_rmux2_1 Y $type $kind 0 1]
+        set ratio [expr {$table / ($second * 1e9)}]
+        if {$ratio < 0.9 || $ratio > 1.1} {
+            lappend wrong "$type $kind [format %.3f [expr {$table * 1000}]] ps against [format %.3f [expr {$second * 1e12}]] ps"
+        }
+    }
+    if {[llength $wrong]} {
+        error "Liberty against the second deck: [join $wrong {, }]"
+    }
 }
