@@ -1,6 +1,6 @@
 `default_nettype none
 // a chain of buffers in both drives, a latch, a flip-flop, a mux, an XOR and a retimed mux,
-// with three bias cells for their 25.5 mA of tails
+// their clock through one buffer, with three bias cells for their 27.5 mA of tails
 module gsk_block (IN, IN_N, CK, CK_N, SEL, SEL_N, OUT, OUT_N, SERIAL, SERIAL_N);
     input IN;
     input IN_N;
@@ -22,6 +22,8 @@ module gsk_block (IN, IN_N, CK, CK_N, SEL, SEL_N, OUT, OUT_N, SERIAL, SERIAL_N);
     wire captured_n;
     wire chosen;
     wire chosen_n;
+    wire clock;
+    wire clock_n;
 
     gsk_bias_1 bias0 (.VBIAS(vbias));
     gsk_bias_1 bias1 (.VBIAS(vbias));
@@ -34,9 +36,13 @@ module gsk_block (IN, IN_N, CK, CK_N, SEL, SEL_N, OUT, OUT_N, SERIAL, SERIAL_N);
     gsk_buf_1 stage4 (.A(p[3]), .A_N(n[3]), .Y(p[4]),  .Y_N(n[4]),  .VBIAS(vbias));
     gsk_buf_2 stage5 (.A(p[4]), .A_N(n[4]), .Y(p[5]),  .Y_N(n[5]),  .VBIAS(vbias));
 
-    gsk_dlat_1 latch0 (.D(p[5]), .D_N(n[5]), .CK(CK), .CK_N(CK_N), .Q(held), .Q_N(held_n),
+    // One buffer drives every clock input, so that the three sinks see the same latency and
+    // the port's driver sees one input instead of the retimed mux's long clock trunks.
+    gsk_buf_2 clock0 (.A(CK), .A_N(CK_N), .Y(clock), .Y_N(clock_n), .VBIAS(vbias));
+
+    gsk_dlat_1 latch0 (.D(p[5]), .D_N(n[5]), .CK(clock), .CK_N(clock_n), .Q(held), .Q_N(held_n),
         .VBIAS(vbias));
-    gsk_dff_1 flop0 (.D(held), .D_N(held_n), .CK(CK), .CK_N(CK_N), .Q(captured), .Q_N(captured_n),
+    gsk_dff_1 flop0 (.D(held), .D_N(held_n), .CK(clock), .CK_N(clock_n), .Q(captured), .Q_N(captured_n),
         .VBIAS(vbias));
     gsk_mux2_1 mux0 (.A0(captured), .A0_N(captured_n), .A1(p[2]), .A1_N(n[2]), .S(SEL), .S_N(SEL_N),
         .Y(chosen), .Y_N(chosen_n), .VBIAS(vbias));
@@ -44,7 +50,7 @@ module gsk_block (IN, IN_N, CK, CK_N, SEL, SEL_N, OUT, OUT_N, SERIAL, SERIAL_N);
         .VBIAS(vbias));
 
     // the latch's bit as A0 and the flip-flop's, one clock older, as A1
-    gsk_rmux2_1 serial0 (.A0(held), .A0_N(held_n), .A1(captured), .A1_N(captured_n), .CK(CK), .CK_N(CK_N),
+    gsk_rmux2_1 serial0 (.A0(held), .A0_N(held_n), .A1(captured), .A1_N(captured_n), .CK(clock), .CK_N(clock_n),
         .Y(SERIAL), .Y_N(SERIAL_N), .VBIAS(vbias));
 endmodule
 `default_nettype wire
