@@ -91,14 +91,13 @@ proc topology::rmux2::netlist {set} {
 proc topology::rmux2::draw {set rows} {
     variable order
     set nets [nets]
+    set ports [dict get [info $set] ports]
     set x 0.0
     set places [dict create]
     foreach {instance parameter} $order {
         set cell [dict get $set $parameter]
         set abstract [leaves::abstract $cell]
-        set ported [dict filter [dict get $nets $instance] script {pin net} {
-            expr {[dict exists [topology::rmux2::info $set] ports $net]}
-        }]
+        set ported [dict filter [dict get $nets $instance] script {pin net} {dict exists $ports $net}]
         draw::leaf $instance $cell $x $abstract $ported
         stack::take [file join $draw::out hot $cell.stacks] $x
         dict set places $instance [list $abstract $x]
@@ -139,16 +138,15 @@ proc topology::rmux2::draw {set rows} {
     lassign [leaves::free_span {Metal4 Metal5} [lindex $clock_pin 0] [expr {$width - [lindex $clock_pin 0]}] $low] foot head
     set trunk_width 1.0
     set drawn [dict create]
-    dict set drawn CK [leaves::trunk CK [dict get $pins CK] $low $foot [expr {$foot + $trunk_width}]]
-    dict set drawn CK_N [leaves::trunk CK_N [dict get $pins CK_N] $high [expr {$head - $trunk_width}] $head]
+    dict set drawn CK [leaves::trunk CK [dict get $pins CK] $low $foot [expr {$foot + $trunk_width}] $drawn]
+    dict set drawn CK_N [leaves::trunk CK_N [dict get $pins CK_N] $high [expr {$head - $trunk_width}] $head $drawn]
 
     # each internal net from its driver to the next leaf's input, the input's pin first
     set connections {}
     foreach {instance parameter} $order {
         lassign [dict get $places $instance] abstract left
         dict for {pin net} [dict get $nets $instance] {
-            if {$net ni {a1m a1m_n a1s a1s_n a0m a0m_n a0s a0s_n a0l a0l_n}} continue
-            if {[dict get $abstract pins $pin direction] ne "INPUT"} continue
+            if {[dict exists $ports $net] || [dict get $abstract pins $pin direction] ne "INPUT"} continue
             dict set connections $net [list [leaves::pin_box $abstract $pin $left]]
         }
     }

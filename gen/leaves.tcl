@@ -34,7 +34,6 @@ proc leaves::via_on_pin {net box y} {
 proc leaves::band_boxes {net pins y} {
     set size [rules::get Vn_a]
     set side [rules::get Vn_c]
-    set end [rules::get Vn_c1]
     set bottom [expr {$y - $side}]
     set top [expr {$y + $size + $side}]
     set boxes {}
@@ -64,24 +63,12 @@ proc leaves::band {net pins y} {
     return $boxes
 }
 
-# The Metal3 shapes that a band must keep clear of, as {x0 y0 x1 y1 net space}: the leaves'
-# Metal3 at the wide spacing, since their obstructions have grown already, and the boxes
-# drawn so far at the plain spacing.
+# The Metal3 shapes that a band must keep clear of, as {x0 y0 x1 y1 net space}, with the
+# bands drawn so far as net -> {box ...}
 proc leaves::others {drawn} {
-    set wide [rules::get Mn_e]
-    set plain [rules::get Mn_b]
-    set others {}
-    foreach shape [concat $draw::leaf_obstructions $draw::leaf_pins] {
-        if {[lindex $shape 0] eq "Metal3"} {
-            lappend others [concat [lrange $shape 1 4] [list [lindex $shape 5] $wide]]
-        }
-    }
-    dict for {net boxes} $drawn {
-        foreach box $boxes {
-            lappend others [concat $box [list $net $plain]]
-        }
-    }
-    return $others
+    return [others_on Metal3 [dict map {net boxes} $drawn {
+        concat {*}[lmap box $boxes {list Metal3 $box}]
+    }]]
 }
 
 # the first of a net's boxes that comes too near another net's shape, as a message, or ""
@@ -94,7 +81,7 @@ proc leaves::clash {net boxes others} {
             set dx [expr {max($ox0 - $x1, $x0 - $ox1, 0.0)}]
             set dy [expr {max($oy0 - $y1, $y0 - $oy1, 0.0)}]
             if {hypot($dx, $dy) < $space - 1e-9} {
-                return "the Metal3 of $net at $x0 $y0 $x1 $y1 comes [format %.3f [expr {hypot($dx, $dy)}]] um from $onet's at $ox0 $oy0 $ox1 $oy1"
+                return "the metal of $net at $x0 $y0 $x1 $y1 comes [format %.3f [expr {hypot($dx, $dy)}]] um from $onet's at $ox0 $oy0 $ox1 $oy1"
             }
         }
     }
@@ -117,7 +104,6 @@ proc leaves::check_metal3 {drawn} {
 proc leaves::bridge_boxes {net pins y} {
     set size [rules::get Vn_a]
     set side [rules::get Vn_c]
-    set end [rules::get Vn_c1]
     set area [rules::get Mn_d]
     set bottom [expr {$y - $side}]
     set top [expr {$y + $size + $side}]
@@ -142,7 +128,9 @@ proc leaves::bridge_boxes {net pins y} {
     return [list $boxes $cuts]
 }
 
-# the leaves' shapes on a layer and the boxes drawn so far on it, as for others
+# The shapes on a layer that new metal must keep clear of, as {x0 y0 x1 y1 net space}: the
+# leaves' at the wide spacing, since their obstructions have grown already, and the boxes
+# drawn so far on it at the plain spacing, drawn being net -> {layer box ...}.
 proc leaves::others_on {layer drawn} {
     set wide [rules::get Mn_e]
     set plain [rules::get Mn_b]
@@ -234,8 +222,9 @@ proc leaves::free_span {layers left right y} {
 # its pins. Each pin takes a Via2 and a Via3 stacked at via_y, with a Metal3 pad of the
 # least area, and a Metal4 riser up or down to a Via4 in the middle of the trunk. The trunk
 # stays on Metal5 so that the two trunks of a clock pair can stand apart, and only their
-# short pads and risers meet the other net's.
-proc leaves::trunk {net pins via_y bottom top} {
+# short pads and risers meet the other net's. Every box keeps clear of the leaves and of the
+# wiring in drawn, net -> {layer box ...}.
+proc leaves::trunk {net pins via_y bottom top drawn} {
     set size [rules::get Vn_a]
     set side [rules::get Vn_c]
     set area [rules::get Mn_d]
@@ -261,7 +250,7 @@ proc leaves::trunk {net pins via_y bottom top} {
         lappend boxes Metal4 [list $x0 $riser_bottom $x1 $riser_top]
     }
     foreach {layer box} $boxes {
-        set message [clash $net [list $box] [others_on $layer {}]]
+        set message [clash $net [list $box] [others_on $layer $drawn]]
         if {$message ne ""} {
             error "leaves: $message"
         }

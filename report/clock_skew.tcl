@@ -29,6 +29,9 @@ namespace eval skew {
     # characterisation's middle slew of 15 ps
     variable slew_ps 15.0
     variable edges_ps {100.0 300.0 500.0 700.0}
+
+    # every input pair but the clock rises here, while CK is high after its first edge
+    variable data_ps 200.0
     variable stop_ps 900.0
 
     # the points: a corner of the limits, its metal and the temperatures
@@ -182,6 +185,17 @@ proc skew::ladder {runs xs corner temperature} {
     return [dict create xs $xs resistances $resistances shares $shares]
 }
 
+# the index of the node of a ladder nearest to x
+proc skew::nearest {xs x} {
+    set best 0
+    for {set index 1} {$index < [llength $xs]} {incr index} {
+        if {abs([lindex $xs $index] - $x) < abs([lindex $xs $best] - $x)} {
+            set best $index
+        }
+    }
+    return $best
+}
+
 proc skew::node_name {net index} {
     return [string tolower "${net}__t$index"]
 }
@@ -217,10 +231,7 @@ proc skew::spread {text cell pins ladders via_ohm} {
                 foreach pin $pins {
                     lassign $pin pin_net instance x
                     if {$pin_net ne $net} continue
-                    set at [lsearch -real -exact [dict get $ladder xs] $x]
-                    if {$at < 0} {
-                        set at [lsearch -real -sorted -bisect [dict get $ladder xs] $x]
-                    }
+                    set at [nearest [dict get $ladder xs] $x]
                     set node [expr {$instance eq "port" ? $net : [string tolower "${net}_$instance"]}]
                     lappend lines [format "RSTACK_%s_%s %s %s %.6g" $net $instance $node [node_name $net $at] [expr {3 * $via_ohm}]]
                 }
@@ -251,8 +262,10 @@ proc skew::spread {text cell pins ladders via_ohm} {
             }
             if {$a in $clock_pair && $b in $clock_pair} {
                 set shares [dict get $ladders $a shares]
+                set xs [dict get $ladders $a xs]
                 for {set index 0} {$index < [llength $shares]} {incr index} {
-                    lappend lines [format "%s_%d %s %s %.6g" $name $index [node_name $a $index] [node_name $b $index] [expr {$value * [lindex $shares $index]}]]
+                    set other [nearest [dict get $ladders $b xs] [lindex $xs $index]]
+                    lappend lines [format "%s_%d %s %s %.6g" $name $index [node_name $a $index] [node_name $b $other] [expr {$value * [lindex $shares $index]}]]
                 }
             } else {
                 if {$b in $clock_pair} {
@@ -394,7 +407,7 @@ proc skew::liberty_largest {path cell pin related type} {
 # The deck of one point: the clock's four edges, every other input pair rising while CK is
 # high so that each latch passes a new level at the next edges, and a buffer on the first
 # output pair.
-proc skew::deck {cell corner netlist folder} {
+proc skew::deck {cell corner netlist} {
     variable slew_ps
     variable edges_ps
     set info [params::interface $cell]
@@ -409,7 +422,8 @@ proc skew::deck {cell corner netlist folder} {
         lappend clock [format %.4gp [expr {$edge - $ramp / 2.0}]] $level [format %.4gp [expr {$edge + $ramp / 2.0}]] $next
         set level $next
     }
-    set data [list 0 $low 200p $low [format %.4gp [expr {200 + $ramp}]] $vdd]
+    variable data_ps
+    set data [list 0 $low ${data_ps}p $low [format %.4gp [expr {$data_ps + $ramp}]] $vdd]
     set lines [list "$cell clock skew at [dict get $corner name] and [dict get $corner temp] C" \
         {*}[measure::header $corner] ".include $netlist" ".include [measure::netlist $params::bias_cell]" \
         ".include [measure::netlist gsk_buf_1]" "VVCC vcc 0 {vdd}" "VVEE vee 0 0"]
@@ -451,7 +465,7 @@ proc skew::measures {instances data_nets} {
         incr edge_index
     }
     foreach net $data_nets {
-        lappend lines "meas tran data_$net when v(d_$net)=0 cross=1 td=210p"
+        lappend lines "meas tran data_$net when v(d_$net)=0 cross=1 td=${::skew::data_ps}p"
         lappend names data_$net
     }
     lappend lines "print [join $names]" ".endc"
@@ -598,7 +612,7 @@ proc skew::point {cell corner metal folder} {
     set paths [paths $entries $pair]
     set data_nets [lsort -unique [lmap path $paths {lindex $path 2}]]
     lassign [measures $instances $data_nets] control names
-    set lines [concat [deck $cell $corner $netlist $folder] $control]
+    set lines [concat [deck $cell $corner $netlist] $control]
     return [dict create cell $cell entries $entries folder $folder lines $lines names $names instances $instances paths $paths \
         ladders $ladders pins $pins capacitances [capacitances $extracted $pair] pair $pair \
         via_ohm [dict get $via $metal]]

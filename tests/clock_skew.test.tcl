@@ -115,3 +115,20 @@ test skew_paths_follow_the_leaves_and_edges {
     expect_equal 1 [skew::edge_before 310.0] "after the first fall"
     expect_error "*before the first edge*" {skew::edge_before 50.0}
 }
+
+# CK's ladder has three nodes and CK_N's two, so each share of their capacitance lands on
+# the node of the other nearest in x
+test skew_spread_pairs_unequal_ladders_by_position {
+    set text [skew::read_netlist [case_path skew_extracted.spice]]
+    set pins {{CK port 50.0} {CK left 0.0} {CK right 100.0} {CK_N port 1.0} {CK_N left 1.0} {CK_N right 101.0}}
+    set ladders [dict create CK [skew_ladder] CK_N [dict create xs {1.0 101.0} resistances {5.0} shares {0.5 0.5}]]
+    set spread [split [skew::spread $text pair $pins $ladders 9.0] \n]
+    foreach line {"Cw0_0 ck__t0 ck_n__t0 2.5e-15" "Cw0_1 ck__t1 ck_n__t0 5e-15" "Cw0_2 ck__t2 ck_n__t1 2.5e-15"} {
+        if {[lsearch -exact $spread $line] < 0} {
+            error "the spread netlist has no line '$line'"
+        }
+    }
+    if {[llength [lsearch -all -glob $spread "* ck_n__t2 *"]]} {
+        error "a capacitance lands on ck_n__t2, which CK_N's ladder does not have"
+    }
+}

@@ -61,8 +61,19 @@ test leaves_bridge_with_no_free_track_fails {
 
 test leaves_trunk_spans_its_pins_and_a_short_pin_fails {
     draw::reset
-    set boxes [leaves::trunk ck {{10.0 1.75 10.29 2.55} {100.0 1.75 100.29 2.55}} 1.8 1.095 2.095]
+    set boxes [leaves::trunk ck {{10.0 1.75 10.29 2.55} {100.0 1.75 100.29 2.55}} 1.8 1.095 2.095 {}]
     expect_equal {10.0 1.095 100.29 2.095} [lindex $boxes 1] "the Metal5 trunk"
-    expect_error "*does not hold a Via2 at 2.4 um*" {leaves::trunk ck {{10.0 1.75 10.29 2.55}} 2.4 3.0 4.0}
+    expect_error "*does not hold a Via2 at 2.4 um*" {leaves::trunk ck {{10.0 1.75 10.29 2.55}} 2.4 3.0 4.0 {}}
     draw::reset
 }
+
+test leaves_trunk_keeps_clear_of_the_other_net {
+    draw::reset
+    set pins {{10.0 1.75 10.29 2.55} {100.0 1.75 100.29 2.55}}
+    set near [dict create ck_n [list Metal4 {10.45 1.0 10.74 3.0}]]
+    expect_error "*the metal of ck at 10.0*comes 0.160 um from ck_n's*" {leaves::trunk ck $pins 1.8 1.095 2.095 $near}
+    set apart [dict create ck_n [list Metal4 {10.5 3.0 10.79 4.0}]]
+    leaves::trunk ck $pins 1.8 1.095 2.095 $apart
+    draw::reset
+}
+
