@@ -18,17 +18,20 @@ Six buffers form a differential chain from IN and IN_N, gsk_buf_1 and gsk_buf_2 
 turn. A gsk_dlat_1 clocked by CK and CK_N holds the chain's output, and a
 gsk_dff_1 takes the latch's output at the rising edge of CK. A gsk_mux2_1 chooses
 between the flip-flop and the middle of the chain by SEL and SEL_N, and a
-gsk_xor2_1 combines the mux's output with IN into OUT and OUT_N. A gsk_rmux2_1
+gsk_xor2_1 combines the mux's output with IN into OUT and OUT_N. One gsk_buf_2,
+clock0, drives the clock of the latch, the flip-flop and the retimed mux from CK
+and CK_N, so that the three see the same latency and the port's driver sees one
+input instead of the retimed mux's clock trunks. A gsk_rmux2_1
 takes the latch's output on A0 and the flip-flop's on A1 at each rising edge of
 CK. SERIAL and SERIAL_N then carry two successive bits of the latch in each
 period, the older one while CK is low.
 
-The tails draw 25.5 mA, 1 mA in each gsk_buf_1, 2 mA in each gsk_buf_2, 1.5 mA
+The tails draw 27.5 mA, 1 mA in each gsk_buf_1, 2 mA in each gsk_buf_2, 1.5 mA
 in the latch, the mux and the XOR, 3 mA in the flip-flop and 9 mA in the retimed
 mux. One gsk_bias_1 serves 16 mA, so two would serve the block. It has three,
 which drive the one VBIAS net in parallel, so that every tail has a bias cell
 near it (VBIAS drop below). The core holds four rows of 25.2 um on 800 sites,
-384 um by 100.8 um, in a die of 403.2 um by 151.2 um, and the cells cover 53 %
+384 um by 100.8 um, in a die of 403.2 um by 151.2 um, and the cells cover 55 %
 of it. The lowest row holds the retimed mux of 720 sites between two bias cells,
 790 sites in all.
 
@@ -44,20 +47,12 @@ OUT, OUT_N       output    the XOR's output
 SERIAL, SERIAL_N output    the retimed mux's output, a bit in each half period
 ================ ========= ==================================================
 
-The routed figures below come from the run of commit 6774f4d. Its ``make block``
-ran the flow as ``make block`` does but without ``make lib`` before it, on the
-committed Liberty of the other seven cells and a provisional Liberty of
-gsk_rmux2_1, because the characterised one was not yet written. The provisional
-cell has the retimed mux's pins, area and state (two flip-flops on the rising
-edge of CK and a latch open while CK is low) and the flip-flop's delay and
-constraint tables, with three times its clock and VBIAS capacitance. It was
-never committed. ``make block-vbias``, ``make block-rails`` and ``make
-block-timing`` then ran on that result, and the sign-off's routed check (``signoff
-run signoff/goskein.toml --only routed``) passes on it, with all eight cells used,
-230 devices matched by LVS and no DRC violation. The flow's placement is not
-timing-driven and its resizer stands down, so the routed layout should not change
-with the characterised Liberty, which was not yet run. The timing figures wait for
-it.
+The routed figures below come from ``make`` on the tree of commit e938e53, which
+characterised every cell, ran the flow and then ``make block-vbias``, ``make
+block-rails`` and ``make block-timing``. The sign-off's routed check (``signoff
+run signoff/goskein.toml`` on commit 0751791, the same cells and block without
+clock0) passed with all eight cells used, LVS matched and no DRC violation. It
+has not been run on the block with clock0, which CI's ``make signoff`` runs.
 
 The netlist starts with the directive ``default_nettype none``. OpenROAD's
 Verilog reader ignores it and takes an undeclared net for a wire, so
@@ -126,11 +121,11 @@ they are also taken at the falling edge. Each input is driven by a gsk_buf_1 and
 each output drives 10 fF. CK_N has no arc in the Liberty and carries no
 constraint. ``make block-timing`` runs OpenSTA (``block/timing.tcl``) on the
 routed netlist, its SDC and its SPEF at the tt and ss Liberty of ``build/lib``,
-with the clock propagated. It reports four path groups. The group to_latch runs
+with the clock propagated through clock0. It reports four path groups. The group to_latch runs
 from the data inputs to the latch, to_flop from the latch and the flip-flops to
 the flip-flops, from_flop from the flip-flops to the outputs, and through from
 the inputs to the outputs. A cell whose Liberty holds flip-flops and a latch, as
-the provisional one of gsk_rmux2_1 does, counts as both kinds in OpenSTA. Its
+gsk_rmux2_1's does, counts as both kinds in OpenSTA. Its
 latch takes its data inside the cell, so the script takes its data pins as a
 flip-flop's. The script fails when a Liberty file, the netlist, the SDC, the
 SPEF, the latch, the flip-flop or a path of any group is missing, and when a
@@ -139,37 +134,37 @@ path lies in no group.
 ====== ============ ========== ========= ===================== ====================
 Corner Path group   Setup (ps) Hold (ps) Worst endpoint, setup Worst endpoint, hold
 ====== ============ ========== ========= ===================== ====================
-tt     to_latch     0.00       55.74     latch0/D              latch0/D
-tt     to_flop      76.22      4.38      flop0/D               serial0/A0
-tt     from_flop    -8.92      50.66     SERIAL_N              SERIAL_N
-tt     through      51.53      16.83     OUT                   OUT_N
-ss     to_latch     0.00       59.42     latch0/D              latch0/D
-ss     to_flop      69.65      6.36      flop0/D               serial0/A0
-ss     from_flop    -16.96     57.34     SERIAL_N              SERIAL_N
-ss     through      41.90      20.34     OUT                   OUT_N
+tt     to_latch     0.00       69.15     latch0/D              latch0/D
+tt     to_flop      63.79      1.82      flop0/D               serial0/A0
+tt     from_flop    0.92       42.32     SERIAL_N              SERIAL
+tt     through      55.77      14.03     OUT                   OUT
+ss     to_latch     0.00       75.32     latch0/D              latch0/D
+ss     to_flop      55.41      4.16      flop0/D               serial0/A0
+ss     from_flop    -6.38      46.49     SERIAL_N              SERIAL
+ss     through      46.46      17.32     OUT                   OUT
 ====== ============ ========== ========= ===================== ====================
 
-The figures come from ``make block-timing`` in the run of commit 6774f4d, on the
-provisional Liberty of gsk_rmux2_1. The rows of the retimed mux, its setup to
-SERIAL and SERIAL_N and its hold at A0 and A1, stand until the block runs on the
-characterised Liberty.
+The figures come from ``make block-timing`` in the run of commit e938e53.
 
-SERIAL and SERIAL_N miss their setup by 8.92 ps at tt and 16.96 ps at ss. The
+SERIAL_N misses its setup by 6.38 ps at ss and meets it by 0.92 ps at tt. The
 bit that the retimed mux sends at one edge of CK must reach the port by the next
 edge, half a period later, while the clock reaches the cells through the
-gsk_buf_1 that drives the CK port. CK carries 0.182 pF, 4.5 times the largest
-load of the Liberty's tables, so OpenSTA extends the driver's table to give an
-arrival 44.0 ps after the edge with a slew of 70 ps at tt, and 49.0 ps at ss. The
-output's check sees none of that delay on its own side. Every cell's delay table
-ends at 0.04 pF, so no cell of the library drives this clock within its tables,
-and the block's clock driver is open. The hold at A0 of the retimed mux, 4.38 ps
-at tt and 6.36 ps at ss, is the margin of a path with no logic between the latch
-and the flip-flops of the retimed mux, as in the design review, DR-27.
+gsk_buf_1 that drives the CK port and through clock0, whose load is the retimed
+mux's CK pin of 0.089 pF with the latch's and the flip-flop's. Every cell's delay
+table ends at 0.04 pF, so OpenSTA extends clock0's table beyond it, and no cell
+of the library drives this clock within its tables. The output's check sees none
+of that latency on its own side. Before clock0, with the clock straight from the
+port, the same check missed by 8.92 ps at tt and 16.96 ps at ss (run of commit
+6774f4d on a provisional Liberty of gsk_rmux2_1). The hold at A0 of the retimed
+mux, 1.82 ps at tt and 4.16 ps at ss, is the margin of a path with no logic
+between the latch, which opens at the rising edge, and the flip-flops of the
+retimed mux, which take A0 at the same edge, as in the design review, DR-27.
 
 The chain of six buffers reaches the latch while it is open, so the latch
 borrows time and the setup slack of to_latch is zero at both corners. OpenSTA's
-``report_checks`` on the same routed block gives a borrow of 14.6 ps of the
-53.1 ps allowed at tt and of 20.8 ps of the 55.2 ps allowed at ss.
+``report_checks`` on the routed block of commit 6774f4d gave a borrow of 14.6 ps
+of the 53.1 ps allowed at tt and of 20.8 ps of the 55.2 ps allowed at ss, and was
+not run again with clock0.
 
 Supply currents
 ---------------
@@ -205,25 +200,27 @@ Rail     Net   Cells on it                    Total    Worst     Worst     Cuts 
                                                        segment   crossing        a cut
 ======== ===== ============================== ======== ========= ========= ===== ========
 25.2 um  VEE   bias0, bias1, serial0          24.31 mA 2.42 mA   2.48 mA   2     1.24 mA
-50.4 um  VCC   bias0, bias1, flop0, mux0,     50.69 mA 3.43 mA   6.85 mA   2     3.43 mA
-               serial0, stage0
-75.6 um  VEE   bias2, flop0, latch0, mux0,    22.32 mA 3.43 mA   4.96 mA   2     2.48 mA
-               stage0, stage1, xor0
-100.8 um VCC   bias2, latch0, stage1, stage2, 22.14 mA 2.45 mA   4.19 mA   2     2.10 mA
-               stage3, stage4, stage5, xor0
-126.0 um VEE   stage2, stage3, stage4, stage5 7.36 mA  2.45 mA   2.45 mA   2     1.23 mA
+50.4 um  VCC   bias0, bias1, flop0, mux0,     49.46 mA 4.19 mA   7.62 mA   2     3.81 mA
+               serial0
+75.6 um  VEE   bias2, flop0, latch0, mux0,    21.53 mA 3.22 mA   4.19 mA   2     2.10 mA
+               stage1, stage2, stage3
+100.8 um VCC   bias2, clock0, latch0, stage0, 25.82 mA 4.17 mA   4.93 mA   2     2.47 mA
+               stage1, stage2, stage3,
+               stage4, stage5, xor0
+126.0 um VEE   clock0, stage0, stage4,        10.60 mA 2.45 mA   2.45 mA   2     1.23 mA
+               stage5, xor0
 ======== ===== ============================== ======== ========= ========= ===== ========
 
-The table comes from ``make block-rails`` in the run of commit 6774f4d. The worst
-segment, 3.43 mA on the VCC rail at 50.4 um and on the VEE rail at 75.6 um, uses
-18 % of the 18.9 mA of a rail. The worst crossing, 6.85 mA on the VCC rail at
-50.4 um, puts 3.43 mA on each of its two TopVia2 cuts against 5 mA. The total of
-that rail, 50.69 mA, is 2.7 times the 18.9 mA of a rail, because the retimed
-mux's VCC stacks alone add up to 29.75 mA, but the thirteen straps along it each
-take a share, and no segment carries the total. The stacks' currents overstate
-the supply current, because each is the largest of its own devices. The VCC
-stacks of gsk_dlat_1 add up to 4.96 mA and its VEE stacks to 3.25 mA, those of
-gsk_dff_1 to twice that and those of gsk_rmux2_1 to six times that.
+The table comes from ``make block-rails`` in the run of commit e938e53. The worst
+segment, 4.19 mA on the VCC rail at 50.4 um, uses 22 % of the 18.9 mA of a rail.
+The worst crossing, 7.62 mA on the same rail, puts 3.81 mA on each of its two
+TopVia2 cuts against 5 mA. The total of that rail, 49.46 mA, is 2.6 times the
+18.9 mA of a rail, because the retimed mux's VCC stacks alone add up to
+29.75 mA, but the thirteen straps along it each take a share, and no segment
+carries the total. The stacks' currents overstate the supply current, because
+each is the largest of its own devices. The VCC stacks of gsk_dlat_1 add up to
+4.96 mA and its VEE stacks to 3.25 mA, those of gsk_dff_1 to twice that and those
+of gsk_rmux2_1 to six times that.
 
 VBIAS drop
 ----------
@@ -305,29 +302,30 @@ gsk_xor2_1   9.46 uA      167.4        1
 ========== ============ ============ ==========
 Tail       Cell         Base current Drop
 ========== ============ ============ ==========
-stage5     gsk_buf_2    12.23 uA     1.542 mV
-stage3     gsk_buf_2    12.23 uA     1.443 mV
-stage4     gsk_buf_1    6.07 uA      1.327 mV
-latch0     gsk_dlat_1   9.46 uA      1.301 mV
-flop0.1    gsk_dff_1    9.46 uA      1.219 mV
-stage1     gsk_buf_2    12.23 uA     1.122 mV
-flop0.2    gsk_dff_1    9.46 uA      1.106 mV
-serial0.3  gsk_rmux2_1  9.45 uA      1.098 mV
-serial0.4  gsk_rmux2_1  9.45 uA      1.055 mV
-serial0.2  gsk_rmux2_1  9.45 uA      1.008 mV
-stage2     gsk_buf_1    6.07 uA      0.980 mV
-stage0     gsk_buf_1    6.07 uA      0.944 mV
-mux0       gsk_mux2_1   9.46 uA      0.933 mV
-xor0       gsk_xor2_1   9.46 uA      0.924 mV
-serial0.5  gsk_rmux2_1  9.45 uA      0.878 mV
-serial0.1  gsk_rmux2_1  9.45 uA      0.650 mV
-serial0.6  gsk_rmux2_1  9.45 uA      0.568 mV
+clock0     gsk_buf_2    12.23 uA     1.943 mV
+stage5     gsk_buf_2    12.23 uA     1.848 mV
+stage4     gsk_buf_1    6.07 uA      1.714 mV
+latch0     gsk_dlat_1   9.46 uA      1.645 mV
+flop0.1    gsk_dff_1    9.46 uA      1.524 mV
+flop0.2    gsk_dff_1    9.46 uA      1.323 mV
+xor0       gsk_xor2_1   9.46 uA      1.231 mV
+stage0     gsk_buf_1    6.07 uA      1.190 mV
+serial0.4  gsk_rmux2_1  9.45 uA      1.069 mV
+serial0.3  gsk_rmux2_1  9.45 uA      1.039 mV
+stage1     gsk_buf_2    12.23 uA     1.036 mV
+stage2     gsk_buf_1    6.07 uA      1.001 mV
+serial0.5  gsk_rmux2_1  9.45 uA      0.966 mV
+mux0       gsk_mux2_1   9.46 uA      0.913 mV
+serial0.2  gsk_rmux2_1  9.45 uA      0.875 mV
+stage3     gsk_buf_2    12.23 uA     0.782 mV
+serial0.6  gsk_rmux2_1  9.45 uA      0.729 mV
+serial0.1  gsk_rmux2_1  9.45 uA      0.578 mV
 ========== ============ ============ ==========
 
-Both tables come from ``make block-vbias`` in the run of commit 6774f4d. The
-largest drop, 1.542 mV to stage5, leaves 1.458 mV of the 3 mV budget. The
-retimed mux, fed at both ends by abutment, sees 0.568 mV at its end leaves and
-1.098 mV in its middle. ``make test`` checks the network of a cell of two joins
+Both tables come from ``make block-vbias`` in the run of commit e938e53. The
+largest drop, 1.943 mV to clock0, leaves 1.057 mV of the 3 mV budget. The
+retimed mux, fed at both ends by abutment, sees 0.578 mV at its end leaf and
+1.069 mV in its middle. ``make test`` checks the network of a cell of two joins
 between two abutting bias cells against a hand calculation of its nodal
 equations. The base current of gsk_rmux2_1 is 0.14 % less than six
 times a latch's, and ``make test`` checks it within 1 %. A larger block needs the drop computed
