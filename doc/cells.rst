@@ -4,8 +4,10 @@ Cells
 Every cell is generated from its parameter set in ``params/`` by the topology
 that the set names. The topologies in ``cells/`` are ``bias`` for gsk_bias_1,
 ``buf`` for gsk_buf_1 and gsk_buf_2, ``cml2`` for the latch, the mux and the
-XOR, and ``dff`` for the flip-flop, which places two latches. A cell's inputs and outputs sit at level 1, with the high level at VCC and
-the low level one swing below, and VBIAS comes from gsk_bias_1.
+XOR, ``dff`` for the flip-flop, which places two latches, and ``rmux2`` for the
+retimed mux, which places five latches and a mux. A cell's inputs and outputs sit
+at level 1, with the high level at VCC and the low level one swing below, and
+VBIAS comes from gsk_bias_1.
 
 ================ ========== ============ ================================
 Cell             Sites      Area (um2)   Supply current at 3.0 V, typical
@@ -17,6 +19,7 @@ gsk_dlat_1       120        1451.52      2.15 mA
 gsk_dff_1        240        2903.04      4.30 mA
 gsk_mux2_1       120        1451.52      2.15 mA
 gsk_xor2_1       120        1451.52      2.15 mA
+gsk_rmux2_1      720        8709.12      12.91 mA
 ================ ========== ============ ================================
 
 The sites and areas are the sizes of the committed LEF abstracts. The supply

@@ -201,9 +201,10 @@ test hand_rmux2_without_latch_fails {
     expect_error "*of gsk_dlat_1 names no latch*" {hand::rmux2 gsk_dlat_1 3.15}
 }
 
-# The retimed mux's CK-to-Y delays against the second delay deck, arc by arc, with the slower
-# edge of CK the same in both for each edge of Y; its toggle rate against the swing that the
-# second toggle deck finds at that rate
+# The retimed mux's CK-to-Y delays against the second delay deck, arc by arc, and its toggle
+# rate against the swing that the second toggle deck finds at that rate. The arcs lie within
+# about 1 % of each other, so the test does not judge which edge is slower. A delay taken
+# from the wrong edge of CK or of Y is off by half a clock period, 150 ps in the second deck.
 test hand_rmux2_speed_matches_second_decks {
     lassign $hand_speed vdd temperature
     set cells {gsk_rmux2_1 gsk_buf_1 gsk_bias_1}
@@ -217,14 +218,11 @@ test hand_rmux2_speed_matches_second_decks {
     foreach arc $arcs value [hand::printed $output $arcs] {
         dict set second $arc [expr {$value * 1e12}]
     }
-    set rows {}
-    foreach {rising falling} {rising_to_rising falling_to_rising rising_to_falling falling_to_falling} {
-        set bench [list [lindex $delays [lsearch $arcs $rising]] [lindex $delays [lsearch $arcs $falling]]]
-        foreach row [hand::compare_edges $bench [list [dict get $second $rising] [dict get $second $falling]] \
-            $hand::delay_tolerance] name [list $rising $falling] {
-            lappend rows [lreplace $row 0 0 $name]
-        }
+    set measured [dict create]
+    foreach arc $arcs delay $delays {
+        dict set measured $arc $delay
     }
+    set rows [hand::compare $second $measured $hand::delay_tolerance]
     set toggle [dict get $figures toggle_ghz]
     set output [hand::second [case_path rmux2_second_toggle.sp] [hand_folder rmux2_second_toggle] $vdd $temperature \
         $cells [list toggle_ghz $toggle]]

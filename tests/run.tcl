@@ -21,22 +21,28 @@ if {[file exists $missfile]} {
 
 proc test {name body} {
     global passed failed missed misses failures
+    set started [clock milliseconds]
     set code [catch {uplevel #0 $body} message]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set label $name
+    if {$seconds >= 5.0} {
+        append label [format " (%.0f s)" $seconds]
+    }
     set known [expr {$name in $misses}]
     if {$code == 0} {
         if {$known} {
-            puts "PASS  $name (listed as a miss; remove it from tests/misses.txt)"
+            puts "PASS  $label (listed as a miss; remove it from tests/misses.txt)"
             incr failed
             lappend failures $name
         } else {
-            puts "PASS  $name"
+            puts "PASS  $label"
             incr passed
         }
     } elseif {$known} {
-        puts "MISS  $name: $message"
+        puts "MISS  $label: $message"
         lappend missed $name
     } else {
-        puts "FAIL  $name: $message"
+        puts "FAIL  $label: $message"
         incr failed
         lappend failures $name
     }
