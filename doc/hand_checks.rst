@@ -166,6 +166,45 @@ dff_speed.delay_ps, rise    dlat_speed's CK to Q, rising                    8.23
 dff_speed.delay_ps, fall    dlat_speed's CK to Q, falling                   8.262     9.155     1.108
 =========================== =============================================== ========= ========= =====
 
+The retimed mux gsk_rmux2_1 is five latches and a mux, each of the two-level parameter
+sets. Its tail current and its power are therefore six times a two-level cell's, from six
+tails and twelve followers. Its swing is the mux's, and its VCE positions are those of
+the two-level cells. The bench column comes from ``make test`` on the tree of commit
+26b0bff, on the extracted gsk_rmux2_1, and gives each figure's value farthest from the
+hand calculation over the eight states.
+
+=========================== =============================================== ========= ========= =====
+Figure                      Hand calculation                                Expected  Bench     Ratio
+=========================== =============================================== ========= ========= =====
+rmux2.tail_ma               six mirrors of IREF                             9.285     8.904     0.959
+rmux2.swing_mv              tail current of the mux x RL                    340.4     323.6     0.950
+rmux2.power_mw              VCC x (six tails + twelve followers)            44.86     43.69     0.974
+rmux2.vce_max_v             a lower pair's off device                       1.150     1.141     0.992
+rmux2.vce_min_v             an upper pair's on device                       0.546     0.581     1.065
+=========================== =============================================== ========= ========= =====
+
+The retimed mux's four CK-to-Y delays are compared with the second deck
+``tests/cases/rmux2_second_delay.sp``, written apart from ``bench/rmux2_speed.tcl``. It
+drives the cell from ideal sources with 10 ps edges and a clock period of 300 ps, and
+measures with TRIG and TARG on the differential voltages. Each delay must lie within 10 %
+of the second deck's. The four arcs lie within 2 % of each other in either deck, so the
+comparison does not judge which is slower. A delay taken from the wrong edge of CK or of Y
+would be off by half a clock period. The toggle rate is checked by the second deck
+``tests/cases/rmux2_second_toggle.sp``, which holds A1 high and A0 low, toggles CK at the
+bench's rate for twelve cycles and measures Y's swing over the last two as a fraction of
+the levels it held before. That fraction must lie within 5 % of 0.8, the bench's
+criterion of the toggle rate, and the last row gives it in the bench column.
+
+======================================== ================================ ========= ========= =====
+Figure                                   Second simulation                Expected  Bench     Ratio
+======================================== ================================ ========= ========= =====
+rmux2_speed.delay_ps, CK rise to Y fall  second deck                      8.023     8.149     1.016
+rmux2_speed.delay_ps, CK rise to Y rise  second deck                      8.024     8.098     1.009
+rmux2_speed.delay_ps, CK fall to Y rise  second deck                      8.113     8.081     0.996
+rmux2_speed.delay_ps, CK fall to Y fall  second deck                      7.970     8.102     1.017
+rmux2_speed.toggle_ghz, swing fraction   second deck at the bench's rate  0.8       0.806     1.008
+======================================== ================================ ========= ========= =====
+
 The speed benches of the latch, the mux and the XOR have no second deck and no hand
 check yet. Their delays include the follower stage, and a single pole does not model
 the latch's toggle rate.

@@ -203,8 +203,9 @@ test hand_rmux2_without_latch_fails {
 
 # The retimed mux's CK-to-Y delays against the second delay deck, arc by arc, and its toggle
 # rate against the swing that the second toggle deck finds at that rate. The arcs lie within
-# about 1 % of each other, so the test does not judge which edge is slower. A delay taken
-# from the wrong edge of CK or of Y is off by half a clock period, 150 ps in the second deck.
+# 2 % of each other in either deck, so the test does not judge which edge is slower. A delay
+# taken from the wrong edge of CK or of Y is off by half a clock period, 150 ps in the second
+# deck.
 test hand_rmux2_speed_matches_second_decks {
     lassign $hand_speed vdd temperature
     set cells {gsk_rmux2_1 gsk_buf_1 gsk_bias_1}
