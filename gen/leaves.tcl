@@ -293,3 +293,112 @@ proc leaves::supply_ports {abstract} {
         draw::label $port $magic {*}$box
     }
 }
+
+# A row of leaves from left to right, order being {instance parameter ...} and nets each
+# instance's {pin net ...}. CK and CK_N run on the two Metal5 trunks with their ports in the
+# middle of the row, VBIAS, VCC and VEE on the abutted rails, and every other net on Metal5
+# bridges: a net between leaves from its driver to each input, and an input port that
+# reaches several leaves across their pins. port_pins is {port instance pin ...} for the
+# other ports. Returns the width.
+proc leaves::row {set order nets ports port_pins} {
+    set x 0.0
+    set places [dict create]
+    set first {}
+    foreach {instance parameter} $order {
+        set cell [dict get $set $parameter]
+        set abstract [abstract $cell]
+        set ported [dict filter [dict get $nets $instance] script {pin net} {dict exists $ports $net}]
+        draw::leaf $instance $cell $x $abstract $ported
+        stack::take [file join $draw::out hot $cell.stacks] $x
+        dict set places $instance [list $abstract $x]
+        if {![llength $first] && [dict exists $abstract pins CK]} {
+            set first $abstract
+        }
+        set x [expr {$x + [dict get $abstract width]}]
+    }
+    set width $x
+    if {![llength $first]} {
+        error "leaves: no leaf of the row has a clock pin"
+    }
+
+    # The clock's ports stand in the middle of the cell, on Metal2 as the leaves' clock pins
+    # are and one pin pitch apart, so that its wires reach both ends with the least skew.
+    set clock_pin [pin_box $first CK 0]
+    lassign $clock_pin x0 y0 x1 y1
+    set offset [expr {$x0 - $template::site * floor($x0 / $template::site)}]
+    set middle [expr {round($width / 2.0 / $template::site) * $template::site}]
+    set clock_ports [dict create]
+    foreach port {CK CK_N} left [list [expr {$middle - $template::pin_pitch + $offset}] [expr {$middle + $offset}]] {
+        dict set clock_ports $port [list [format %.3f $left] $y0 [format %.3f [expr {$left + $x1 - $x0}]] $y1]
+    }
+
+    # Clock trunks on Metal5 across every leaf, CK's at the foot of the cell and CK_N's under
+    # the leaves' Metal4 risers, over one pin pitch apart so that they couple little. Each
+    # clock pin takes its stack at the foot of the clock pins, CK's lower than CK_N's.
+    set pins [dict create CK {} CK_N {}]
+    dict for {net box} $clock_ports {
+        dict lappend pins $net $box
+    }
+    foreach {instance parameter} $order {
+        lassign [dict get $places $instance] abstract left
+        dict for {pin pin_net} [dict get $nets $instance] {
+            if {$pin_net in {CK CK_N}} {
+                dict lappend pins $pin_net [pin_box $abstract $pin $left]
+            }
+        }
+    }
+    set low [expr {$y0 + [rules::get Vn_c1]}]
+    lassign [rail $first VBIAS Metal3] - vbias_bottom
+    set high [expr {min($y1 - [rules::get Vn_c1], $vbias_bottom - [rules::get Mn_e] - [rules::get Vn_c]) - [rules::get Vn_a]}]
+    lassign [free_span {Metal4 Metal5} [lindex $clock_pin 0] [expr {$width - [lindex $clock_pin 0]}] $low] foot head
+    set trunk_width 1.0
+    set drawn [dict create]
+    dict set drawn CK [trunk CK [dict get $pins CK] $low $foot [expr {$foot + $trunk_width}] $drawn]
+    dict set drawn CK_N [trunk CK_N [dict get $pins CK_N] $high [expr {$head - $trunk_width}] $head $drawn]
+
+    # the bridges, each net's input pins first
+    set inputs [dict create]
+    set drivers [dict create]
+    foreach {instance parameter} $order {
+        lassign [dict get $places $instance] abstract left
+        dict for {pin net} [dict get $nets $instance] {
+            if {$net in {CK CK_N VBIAS VCC VEE}} continue
+            set direction [dict get $abstract pins $pin direction]
+            if {$direction eq "INPUT"} {
+                dict lappend inputs $net [pin_box $abstract $pin $left]
+            } elseif {$direction eq "OUTPUT" && ![dict exists $ports $net]} {
+                dict lappend drivers $net [pin_box $abstract $pin $left]
+            }
+        }
+    }
+    set routed {}
+    dict for {net boxes} $inputs {
+        if {[dict exists $ports $net]} {
+            if {[llength $boxes] > 1} {
+                lappend routed [list $net $boxes]
+            }
+            continue
+        }
+        if {![dict exists $drivers $net] || [llength [dict get $drivers $net]] != 1} {
+            error "leaves: $net has [expr {[dict exists $drivers $net] ? [llength [dict get $drivers $net]] : 0}] drivers, not one"
+        }
+        lappend routed [list $net [concat $boxes [dict get $drivers $net]]]
+    }
+    foreach net [dict keys $drivers] {
+        if {![dict exists $inputs $net]} {
+            error "leaves: $net drives no input"
+        }
+    }
+    route_bridges $routed $drawn 6.5 23.5
+
+    # ports over the leaves' pins, the clock's own and the rails
+    foreach {port instance pin} $port_pins {
+        lassign [dict get $places $instance] abstract left
+        port $port [pin_box $abstract $pin $left]
+    }
+    dict for {port box} $clock_ports {
+        port $port $box
+    }
+    supply_ports $first
+    return $width
+}
