@@ -70,7 +70,7 @@ resistor-study:
 CLOCK_SKEW_DOC ?= build/clock_skew/report.rst
 clock-skew:
 	$(TCLSH) report/clock_skew.tcl $(CLOCK_SKEW_DOC) "make clock-skew on the tree of commit $(shell git rev-parse --short HEAD)" \
-		gsk_dff_1 gsk_rmux2_1
+		gsk_dff_1 gsk_rmux2_1 gsk_demux2_1
 
 lvs-klayout:
 	$(TCLSH) report/lvs_klayout.tcl

@@ -383,7 +383,9 @@ take their own node, joined to the ladder through three vias of 9 ohm each, or
 by length.
 
 The deck drives the clock pair with ramps of 15 ps and puts a rising edge on
-every other input pair while CK is high. The skew at each edge is the spread of
+every other input pair while CK is high. An input that reaches leaves open in both
+phases of CK, such as the demux's D, falls again while CK is low, so that every
+leaf takes a new level at an edge that opens it. The skew at each edge is the spread of
 the times at which each leaf's clock followers cross. A path between leaves
 launches at the edge that opens its first leaf and must not reach the second
 before that leaf has closed and held for its hold time, the largest of the

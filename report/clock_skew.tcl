@@ -25,13 +25,16 @@ namespace eval skew {
     # a wire is a run of the clock's trunk when it is this many times longer than it is high
     variable run_ratio 20.0
 
-    # clock edges of the deck: CK rises at rise_ps and falls at fall_ps, with the
-    # characterisation's middle slew of 15 ps
+    # clock edges of the deck, rising first, with the characterisation's middle slew of
+    # 15 ps
     variable slew_ps 15.0
     variable edges_ps {100.0 300.0 500.0 700.0}
 
-    # every input pair but the clock rises here, while CK is high after its first edge
+    # Every input pair but the clock rises at data_ps, while CK is high after its first
+    # edge. An input that reaches leaves of both phases falls again at data_fall_ps, while
+    # CK is low, so that its leaf open while CK is high takes a new level at an edge too.
     variable data_ps 200.0
+    variable data_fall_ps 400.0
     variable stop_ps 900.0
 
     # the points: a corner of the limits, its metal and the temperatures
@@ -407,7 +410,7 @@ proc skew::liberty_largest {path cell pin related type} {
 # The deck of one point: the clock's four edges, every other input pair rising while CK is
 # high so that each latch passes a new level at the next edges, and a buffer on the first
 # output pair.
-proc skew::deck {cell corner netlist} {
+proc skew::deck {cell corner netlist pulsed} {
     variable slew_ps
     variable edges_ps
     set info [params::interface $cell]
@@ -423,12 +426,14 @@ proc skew::deck {cell corner netlist} {
         set level $next
     }
     variable data_ps
-    set data [list 0 $low ${data_ps}p $low [format %.4gp [expr {$data_ps + $ramp}]] $vdd]
+    variable data_fall_ps
+    set step [list 0 $low ${data_ps}p $low [format %.4gp [expr {$data_ps + $ramp}]] $vdd]
+    set pulse [concat $step [list ${data_fall_ps}p $vdd [format %.4gp [expr {$data_fall_ps + $ramp}]] $low]]
     set lines [list "$cell clock skew at [dict get $corner name] and [dict get $corner temp] C" \
         {*}[measure::header $corner] ".include $netlist" ".include [measure::netlist $params::bias_cell]" \
         ".include [measure::netlist gsk_buf_1]" "VVCC vcc 0 {vdd}" "VVEE vee 0 0"]
     foreach input [dict get $info pairs] {
-        set wave [expr {$input eq $pair ? $clock : $data}]
+        set wave [expr {$input eq $pair ? $clock : [lindex $input 0] in $pulsed ? $pulse : $step}]
         lassign $input true complement
         set inverse [lmap {time value} $wave {list $time [expr {$value == $low ? $vdd : $low}]}]
         lappend lines "V$true [string tolower $true] 0 PWL([join $wave])" \
@@ -443,16 +448,16 @@ proc skew::deck {cell corner netlist} {
 }
 
 # The arrival of the clock at each leaf's clock pair at each edge, and the first crossing
-# of each inner data net after A0 and A1 have risen. Each such net switches once in the
-# deck, at the edge that opens the latch that drives it.
-proc skew::measures {instances data_nets} {
+# of each inner data net from just before the first edge after data_ps that opens the leaf
+# driving it, starts being net -> that edge.
+proc skew::measures {instances starts} {
     variable edges_ps
     set lines {}
     set names {}
     foreach instance $instances {
         lappend lines "B_$instance d_$instance 0 V=v(xdut.x${instance}_level)-v(xdut.x${instance}_level_n)"
     }
-    foreach net $data_nets {
+    dict for {net start} $starts {
         lappend lines "B_$net d_$net 0 V=v(xdut.$net)-v(xdut.${net}_n)"
     }
     lappend lines ".control" "tran 0.05p ${::skew::stop_ps}p"
@@ -464,8 +469,8 @@ proc skew::measures {instances data_nets} {
         }
         incr edge_index
     }
-    foreach net $data_nets {
-        lappend lines "meas tran data_$net when v(d_$net)=0 cross=1 td=${::skew::data_ps}p"
+    dict for {net start} $starts {
+        lappend lines "meas tran data_$net when v(d_$net)=0 cross=1 td=[expr {$start - 20.0}]p"
         lappend names data_$net
     }
     lappend lines "print [join $names]" ".endc"
@@ -497,6 +502,65 @@ proc skew::paths {entries clock_pair} {
         error "skew: no leaf drives another"
     }
     return $paths
+}
+
+# each leaf with a clock pin of its own as instance -> the edge of the clock pair's true
+# net that opens it: a latch opens and a flip-flop takes its data as its own clock pin rises
+proc skew::openings {entries clock_pair} {
+    set openings [dict create]
+    foreach entry $entries {
+        lassign $entry instance leaf nets
+        set info [params::interface $leaf]
+        foreach {key field} {latch enable flop clock} {
+            if {![dict exists $info $key $field]} continue
+            set net [dict get $nets [dict get $info $key $field]]
+            if {$net eq [lindex $clock_pair 0]} {
+                dict set openings $instance rising
+            } elseif {$net eq [lindex $clock_pair 1]} {
+                dict set openings $instance falling
+            } else {
+                error "skew: $instance has $net on its clock pin, neither net of the clock pair"
+            }
+        }
+    }
+    return $openings
+}
+
+# the first edge after data_ps of a kind, rising or falling
+proc skew::first_opening {kind} {
+    variable edges_ps
+    variable data_ps
+    set index 0
+    foreach edge $edges_ps {
+        if {$edge > $data_ps && $kind eq [expr {$index % 2 ? "falling" : "rising"}]} {
+            return $edge
+        }
+        incr index
+    }
+    error "skew: the deck has no $kind edge after [format %.0f $data_ps] ps"
+}
+
+# the cell's data inputs, as true nets of its input pairs, that reach leaves of both phases
+proc skew::pulsed {info entries openings} {
+    set phases [dict create]
+    foreach entry $entries {
+        lassign $entry instance leaf nets
+        if {![dict exists $openings $instance]} continue
+        dict for {pin net} $nets {
+            if {[dict exists $info ports $net level] && [dict get $info ports $net direction] eq "input"} {
+                dict lappend phases $net [dict get $openings $instance]
+            }
+        }
+    }
+    set pulsed {}
+    foreach input [dict get $info pairs] {
+        set net [lindex $input 0]
+        if {$input eq [clock_pair $info]} continue
+        if {[dict exists $phases $net] && [llength [lsort -unique [dict get $phases $net]]] > 1} {
+            lappend pulsed $net
+        }
+    }
+    return $pulsed
 }
 
 # the last edge at or before a time, as its index
@@ -538,7 +602,7 @@ proc skew::values {text names} {
 # the clock pair of a cell of leaves: the pair whose true input is the clock of its
 # interface
 proc skew::clock_pair {info} {
-    foreach key {serialiser flop} {
+    foreach key {serialiser deserialiser flop} {
         if {[dict exists $info $key clock]} {
             set clock [dict get $info $key clock]
             foreach pair [dict get $info pairs] {
@@ -610,9 +674,17 @@ proc skew::point {cell corner metal folder} {
     set entries [::topology::[params::topology $cell $set]::netlist $set]
     set instances [lmap entry $entries {lindex $entry 0}]
     set paths [paths $entries $pair]
-    set data_nets [lsort -unique [lmap path $paths {lindex $path 2}]]
-    lassign [measures $instances $data_nets] control names
-    set lines [concat [deck $cell $corner $netlist] $control]
+    set openings [openings $entries $pair]
+    set starts [dict create]
+    foreach path [lsort -unique -index 2 $paths] {
+        lassign $path launch - net
+        if {![dict exists $openings $launch]} {
+            error "skew: $launch drives $net but has no clock pin"
+        }
+        dict set starts $net [first_opening [dict get $openings $launch]]
+    }
+    lassign [measures $instances $starts] control names
+    set lines [concat [deck $cell $corner $netlist [pulsed $info $entries $openings]] $control]
     return [dict create cell $cell entries $entries folder $folder lines $lines names $names instances $instances paths $paths \
         ladders $ladders pins $pins capacitances [capacitances $extracted $pair] pair $pair \
         via_ohm [dict get $via $metal]]

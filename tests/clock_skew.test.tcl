@@ -132,3 +132,34 @@ test skew_spread_pairs_unequal_ladders_by_position {
         error "a capacitance lands on ck_n__t2, which CK_N's ladder does not have"
     }
 }
+
+# a demux's leaves: the master open while CK is low, the first latch of the other chain while
+# it is high, both reading D
+proc skew_demux_entries {} {
+    return {{master gsk_dlat_1 {D D D_N D_N Q m Q_N m_n CK CK_N CK_N CK}}
+        {first gsk_dlat_1 {D D D_N D_N Q f Q_N f_n CK CK CK_N CK_N}}}
+}
+
+proc skew_demux_info {} {
+    return [dict create name demux pairs {{D D_N} {CK CK_N}} deserialiser {clock CK} ports {
+        D {direction input level 1} D_N {direction input level 1} CK {direction input level 1}
+        CK_N {direction input level 1} VBIAS {direction input}}]
+}
+
+test skew_openings_follow_the_clock_pin {
+    expect_equal {master falling first rising} [skew::openings [skew_demux_entries] {CK CK_N}] "both phases"
+    expect_error "*neither net of the clock pair*" {skew::openings {{odd gsk_dlat_1 {CK other}}} {CK CK_N}}
+}
+
+test skew_first_opening_after_the_data_step {
+    expect_equal 500.0 [skew::first_opening rising] "rising"
+    expect_equal 300.0 [skew::first_opening falling] "falling"
+    expect_error "*no sideways edge*" {skew::first_opening sideways}
+}
+
+test skew_input_of_both_phases_is_pulsed {
+    set entries [skew_demux_entries]
+    expect_equal {D} [skew::pulsed [skew_demux_info] $entries [skew::openings $entries {CK CK_N}]] "demux"
+    set entries [lrange $entries 0 0]
+    expect_equal {} [skew::pulsed [skew_demux_info] $entries [skew::openings $entries {CK CK_N}]] "one phase"
+}
