@@ -28,7 +28,7 @@ The project needs the kit ihp-sg13g2 under `PDK_ROOT`, Magic 8.3, xschem 3.4, KL
 | `make signoff` | runs `signoff run signoff/goskein.toml` on what `make` built, and records in `build/signoff/tree` the commit of the tree, whether it held changes, and a checksum of the spec values |
 | `make toggle-divider` | compares the divider's highest input frequency with the flip-flop's toggle rate at 125 C at tt and ss, from the spec values of the last `make signoff`, and fails outside 0.70 to 1.05 |
 
-`.ci/run` installs the Debian packages it uses, runs `make`, `make test`, `make clock-skew`, `make lvs-klayout`, `make signoff` and `make toggle-divider`, and prints the pending list.
+`.ci/run` installs the Debian packages it uses and runs `make`. It then runs `make test`, `make clock-skew` and `make lvs-klayout` beside `make signoff`, since they only read what `make` built, then `make toggle-divider`, and prints the pending list.
 
 ## Layout of the tree
 
