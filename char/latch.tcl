@@ -244,7 +244,9 @@ proc latch::trial_deck {cell corner kind rising clock_slew data_slew gaps} {
     lappend lines "VDUT vdut vcc 0" [char::instance $cell XDUT "" [map $cell]] \
         {*}[char::state_lines $cell $corner $state]
     set lines [char::loaded $lines]
-    lappend lines ".control" "tran 0.2e-12 $last" \
+    # The step may grow to 1 ps between edges, which takes a quarter of the time of the
+    # 0.2 ps that ngspice would hold it to, while the PWL corners still set breakpoints.
+    lappend lines ".control" "tran 0.2e-12 $last 0 1e-12" \
         "let difference = v([string tolower $true]) - v([string tolower $complement])"
     dict for {input end} $ends {
         lappend lines "meas tran held_[string tolower $input] find difference at=[format %.6g $end]"
