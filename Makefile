@@ -1,6 +1,6 @@
 TCLSH ?= tclsh
 
-.PHONY: all cells lib block block-vbias block-rails block-timing views lvs-klayout rule-study resistor-study test signoff datasheet corners-ext toggle-divider clock-skew
+.PHONY: all cells lib block block-vbias block-rails block-timing views lvs-klayout abutment-split rule-study resistor-study test signoff datasheet corners-ext toggle-divider clock-skew
 
 all: cells lib block block-vbias block-rails block-timing
 
@@ -74,6 +74,11 @@ clock-skew:
 
 lvs-klayout:
 	$(TCLSH) report/lvs_klayout.tcl
+
+# each row cell beside every row cell, in one array a cell of at most 4000 emitters, through
+# the kit's three DRC runs of the sign-off's abutment check
+abutment-split:
+	$(TCLSH) report/abutment_split.tcl
 
 rule-study:
 	$(TCLSH) report/rule_study.tcl

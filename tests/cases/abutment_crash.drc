@@ -1,0 +1,2 @@
+# a deck that stops at its first line
+raise "planted crash"

@@ -1,0 +1,2 @@
+# a deck that ends cleanly and writes no report
+puts "no report"
