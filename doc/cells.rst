@@ -393,3 +393,58 @@ typical metal runs at tt at -40 C and 27 C, the largest at ss at 125 C. The
 Elmore delay of the same ladder is the second calculation of the skew, which
 must lie within 0.6 to 1.6 times the simulated one. The figures are in Clock
 skew.
+
+Abutment arrays of the row cells
+--------------------------------
+
+The sign-off's abutment check places every pair of row cells in every flip in
+one flat array. With gsk_demux2_1 in the library that array holds 5092 npn13G2
+emitter windows, and the kit's recommended rule npn13G2.bR, a limit on the
+emitters of a chip, flags it. The array is no chip, and that item was the only
+one in the check's three reports. ``make abutment-split`` stands in for the
+check with one array for each row cell, each of them below that count.
+
+A row cell is a cell whose LEF names the site gsk_cml. The array of a cell A
+places A beside every other row cell B in a group of five cells, B, A, B flipped,
+A and B, which puts each side of A against each side of B. A group of four, A, A,
+A flipped and A, puts A against itself. A pair with A flipped is the mirror
+image of one of these, so it brings no other junction. The groups stand 10.08 um
+apart, twice the widest spacing of the kit's rules outside pads, seal ring and
+fill, so that only the intended junctions touch. A second row, the first
+mirrored about its upper rail, shares that rail with it. The array keeps the
+hierarchy, with the tree of each cell copied from its GDS in ``build/gds``.
+
+Each array goes through the sign-off's three runs of the kit's KLayout decks,
+with the same flags, one thread a run and two runs at a time, each run in its
+own folder under ``build/abutment_split``.
+
+===================================== ==================================
+Check                                 An array fails on
+===================================== ==================================
+emitter windows, EmWind               more than 4000
+main deck, deep, FEOL and recommended any item of the report
+main deck, flat, BEOL and recommended any item of the report
+maximal deck, flat                    any item of the report
+===================================== ==================================
+
+A missing LEF or GDS, a deck that ends with a non-zero exit, and a report that is
+missing, of another top cell or cut short fail as well. Each failure names the
+array, the run, the rule and the place, with the junction nearest to it. The
+command prints a line for each array and exits non-zero on any failure.
+
+In the run of ``make abutment-split`` on the tree of commit c7bffc3, no report
+of any array held an item, and the whole run took 2 min 57 s.
+
+================ ================
+Array            Emitter windows
+================ ================
+gsk_bias_1       1016
+gsk_buf_1        1084
+gsk_buf_2        1220
+gsk_demux2_1     2478
+gsk_dff_1        1560
+gsk_dlat_1       1254
+gsk_mux2_1       1254
+gsk_rmux2_1      2784
+gsk_xor2_1       1254
+================ ================
