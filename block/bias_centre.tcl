@@ -1,4 +1,4 @@
-# After global placement, the bias cell that does not stand at the retimed mux's ends moves
+# After global placement, the bias cell that does not stand at a fixed cell's ends moves
 # to the centre of the other cells that draw on VBIAS, in the free row nearest it, so that the
 # route from it to the farthest tail stays short. The route uses the cells' 0.42 um Metal3
 # rails as wire where they line up, at 2.4 times the resistance of its own 1 um wires, so a
@@ -18,7 +18,7 @@ foreach inst [$block getInsts] {
         if {![$inst isFixed]} {
             lappend movable $inst
         }
-    } elseif {[$master getName] ne "gsk_rmux2_1" && [$master findMTerm VBIAS] ne "NULL"} {
+    } elseif {![$inst isFixed] && [$master findMTerm VBIAS] ne "NULL"} {
         lappend tails $inst
     }
 }
@@ -26,7 +26,7 @@ if {[llength $movable] != 1} {
     bias_centre_fail "[llength $movable] bias cells are left to place, expected one"
 }
 if {![llength $tails]} {
-    bias_centre_fail "no cell besides the retimed mux draws on VBIAS"
+    bias_centre_fail "no cell that the placer moves draws on VBIAS"
 }
 
 set sum_x 0.0

@@ -1,58 +1,74 @@
-# The retimed mux fills the lowest row between two bias cells, whose Metal3 rails feed its
-# VBIAS rail by abutment at both ends, so that its six tails never hang on one access point
-# of the route. The placer moves none of the three; block/bias_centre.tcl places the others.
+# Each retimed mux and each demux fills a row of its own from the lowest, between two bias
+# cells whose Metal3 rails feed its VBIAS rail by abutment at both ends, so that its tails
+# never hang on one access point of the route. The placer moves none of these;
+# block/bias_centre.tcl places the bias cell left over.
 proc placement_fail {message} {
     error "placement: $message"
 }
 
+proc by_name {insts} {
+    return [lsort -command {apply {{a b} {string compare [$a getName] [$b getName]}}} $insts]
+}
+
 set block [ord::get_db_block]
-set retimed {}
-set biases {}
-foreach inst [$block getInsts] {
-    switch -- [[$inst getMaster] getName] {
-        gsk_rmux2_1 {lappend retimed $inst}
-        gsk_bias_1 {lappend biases $inst}
+set framed_masters {gsk_rmux2_1 gsk_demux2_1}
+set framed {}
+foreach master $framed_masters {
+    set found {}
+    foreach inst [$block getInsts] {
+        if {[[$inst getMaster] getName] eq $master} {
+            lappend found $inst
+        }
     }
+    lappend framed {*}[by_name $found]
 }
-if {[llength $retimed] != 1} {
-    placement_fail "the block places [llength $retimed] gsk_rmux2_1, expected one"
+set biases [by_name [lmap inst [$block getInsts] {
+    if {[[$inst getMaster] getName] ne "gsk_bias_1"} continue
+    set inst
+}]]
+if {![llength $framed]} {
+    placement_fail "the block places no [join $framed_masters { or }]"
 }
-if {[llength $biases] < 2} {
-    placement_fail "the block places [llength $biases] gsk_bias_1, expected two or more"
+if {[llength $biases] < 2 * [llength $framed]} {
+    placement_fail "the block places [llength $biases] gsk_bias_1, and its [llength $framed] retimed muxes and\
+        demuxes need [expr {2 * [llength $framed]}]"
 }
-set biases [lsort -command {apply {{a b} {string compare [$a getName] [$b getName]}}} $biases]
 
 # rows from the lowest
 set rows [lsort -integer -index 0 [lmap row [$block getRows] {list [lindex [$row getOrigin] 1] $row}]]
-if {[llength $rows] < 2} {
-    placement_fail "the core has [llength $rows] rows, expected two or more"
+if {[llength $rows] < [llength $framed] + 1} {
+    placement_fail "the core has [llength $rows] rows, expected [expr {[llength $framed] + 1}] or more"
 }
-set lowest [lindex $rows 0 1]
-lassign [$lowest getOrigin] x0 y0
-set site [[$lowest getSite] getWidth]
-set row_width [expr {[$lowest getSiteCount] * $site}]
 
-# bias cell, retimed mux, bias cell from the core's left edge
-set mux [lindex $retimed 0]
-set run [list [lindex $biases 0] $mux [lindex $biases 1]]
-set needed 0
-foreach inst $run {
-    incr needed [[$inst getMaster] getWidth]
-}
-if {$needed > $row_width} {
-    placement_fail "a bias cell, [$mux getName] and a bias cell need [expr {$needed / $site}] sites,\
-        and the lowest row has [$lowest getSiteCount]"
-}
-set x $x0
-foreach inst $run {
-    $inst setOrient [$lowest getOrient]
-    $inst setLocation $x $y0
-    $inst setPlacementStatus FIRM
-    incr x [[$inst getMaster] getWidth]
+# bias cell, framed cell, bias cell from the core's left edge
+set runs {}
+set index 0
+foreach inst $framed {
+    set row [lindex $rows $index 1]
+    lassign [$row getOrigin] x0 y0
+    set site [[$row getSite] getWidth]
+    set run [list [lindex $biases [expr {2 * $index}]] $inst [lindex $biases [expr {2 * $index + 1}]]]
+    set needed 0
+    foreach member $run {
+        incr needed [[$member getMaster] getWidth]
+    }
+    if {$needed > [$row getSiteCount] * $site} {
+        placement_fail "a bias cell, [$inst getName] and a bias cell need [expr {$needed / $site}] sites,\
+            and row $index from the lowest has [$row getSiteCount]"
+    }
+    set x $x0
+    foreach member $run {
+        $member setOrient [$row getOrient]
+        $member setLocation $x $y0
+        $member setPlacementStatus FIRM
+        incr x [[$member getMaster] getWidth]
+    }
+    lappend runs {*}$run
+    incr index
 }
 
 set unit [expr {double([$block getDbUnitsPerMicron])}]
-foreach inst $run {
+foreach inst $runs {
     lassign [$inst getLocation] ix iy
     puts [format "placement: %s at (%.2f, %.2f) um" [$inst getName] [expr {$ix / $unit}] [expr {$iy / $unit}]]
 }

@@ -4,8 +4,9 @@ Cells
 Every cell is generated from its parameter set in ``params/`` by the topology
 that the set names. The topologies in ``cells/`` are ``bias`` for gsk_bias_1,
 ``buf`` for gsk_buf_1 and gsk_buf_2, ``cml2`` for the latch, the mux and the
-XOR, ``dff`` for the flip-flop, which places two latches, and ``rmux2`` for the
-retimed mux, which places five latches and a mux. A cell's inputs and outputs sit
+XOR, ``dff`` for the flip-flop, which places two latches, ``rmux2`` for the
+retimed mux, which places five latches and a mux, and ``demux2`` for the demux,
+which places five latches. A cell's inputs and outputs sit
 at level 1, with the high level at VCC and the low level one swing below, and
 VBIAS comes from gsk_bias_1.
 
@@ -364,6 +365,56 @@ VEE       ground
 
 The cell has no reset. The sign-off's logic check starts it with every latch at
 0, Y and the inner nets low and their complements high.
+
+gsk_demux2_1
+------------
+
+The demux is the receive-side stage that splits a full-rate stream on D into two
+half-rate streams. Y0 takes D at the rising edge of CK and Y1 at the falling
+edge, and both change as CK rises, so that the two streams are aligned. It is a
+cell of leaves, five gsk_dlat_1 in one row, drawn by the topology ``demux2``
+with the same row procedure as the retimed mux.
+
+Y0 passes a flip-flop, the latches y0_master and y0_slave. Y1 passes y1_first, a
+latch that is transparent while CK is high and so holds the bit of the falling
+edge, and then a flip-flop on the rising edge, y1_second and y1_third. After
+rising edge k, Y0 carries the bit that D held at that edge and Y1 the bit that D
+held at the falling edge half a period before. Behind a gsk_rmux2_1 on the same
+clock, Y0 therefore carries the serialiser's A1 and Y1 its A0.
+
+================ ============ ================================= ============
+Leaf             Cell         Transparent while                 Output
+================ ============ ================================= ============
+y0_slave         gsk_dlat_1   CK high                           Y0, Y0_N
+y0_master        gsk_dlat_1   CK low                            y0m, y0m_n
+y1_first         gsk_dlat_1   CK high                           y1f, y1f_n
+y1_second        gsk_dlat_1   CK low                            y1s, y1s_n
+y1_third         gsk_dlat_1   CK high                           Y1, Y1_N
+================ ============ ================================= ============
+
+The leaves stand in this order from left to right. D enters between the two
+chains, and one Metal5 bridge joins the D pins of y0_master and y1_first, and
+another their D_N pins. Y0 leaves at the left end and Y1 at the right end. The
+middle of the row falls on y1_first's own clock pins, which carry CK and CK_N as
+the cell's ports do, so the ports stand on them. The clock trunks, the bridges
+and their checks are those of the retimed mux. The cell's tail current is five
+times 1.5 mA, 7.5 mA, and one gsk_bias_1 serves one demux and 8.5 mA more. The
+cell is 600 sites wide, 288 um, and 7257.6 um2.
+
+========= ========= ===================================
+Port      Direction Level
+========= ========= ===================================
+D, D_N    input     level 1, y0_master's D and D_N pins
+CK, CK_N  input     level 1, the cell's pins in the middle
+Y0, Y0_N  output    level 1, y0_slave's Q and Q_N pins
+Y1, Y1_N  output    level 1, y1_third's Q and Q_N pins
+VBIAS     input     from gsk_bias_1
+VCC       supply
+VEE       ground
+========= ========= ===================================
+
+The cell has no reset. The sign-off's logic check starts it with every latch at
+0, the outputs and the inner nets low and their complements high.
 
 Clock skew of the cells of leaves
 ---------------------------------

@@ -153,8 +153,9 @@ proc leaves::others_on {layer drawn} {
 # Each connection {net pins} in turn gets the bridge nearest to the foot of its first pin,
 # on the Via2 grid between low and high, that keeps clear on every layer of the leaves, of
 # the wiring in drawn and of the bridges before it. drawn and the result are net -> {layer
-# box ...}.
-proc leaves::route_bridges {connections drawn low high} {
+# box ...}. The bridge of a net in ports is part of that port, because as an obstruction
+# over the port's own pins it would leave the router no access to them.
+proc leaves::route_bridges {connections drawn low high {ports {}}} {
     set pitch 0.05
     foreach connection $connections {
         lassign $connection net pins
@@ -184,7 +185,11 @@ proc leaves::route_bridges {connections drawn low high} {
                 draw::cut {*}$cut $net
             }
             foreach {layer box} $boxes {
-                draw::rect [string tolower $layer] {*}$box $net
+                if {$net in $ports} {
+                    draw::pin_rect [string tolower $layer] {*}$box $net
+                } else {
+                    draw::rect [string tolower $layer] {*}$box $net
+                }
             }
             dict lappend drawn $net {*}$boxes
             set placed 1
@@ -389,7 +394,7 @@ proc leaves::row {set order nets ports port_pins} {
             error "leaves: $net drives no input"
         }
     }
-    route_bridges $routed $drawn 6.5 23.5
+    route_bridges $routed $drawn 6.5 23.5 [dict keys $ports]
 
     # ports over the leaves' pins, the clock's own and the rails
     foreach {port instance pin} $port_pins {

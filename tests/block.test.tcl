@@ -619,11 +619,27 @@ test placement_tight_row_holds_the_three {
 }
 
 test placement_short_row_fails {
-    expect_error "*need 790 sites, and the lowest row has 789*" {placement placement_short_rows.def placement.tcl}
+    expect_error "*need 790 sites, and row 0 from the lowest has 789*" {placement placement_short_rows.def placement.tcl}
 }
 
 test placement_without_retimed_mux_fails {
-    expect_error "*places 0 gsk_rmux2_1, expected one*" {placement placement_without_retimed_mux.def placement.tcl}
+    expect_error "*places no gsk_rmux2_1 or gsk_demux2_1*" {placement placement_without_retimed_mux.def placement.tcl}
+}
+
+# the retimed mux in the lowest row and the demux in the next, each between two bias cells in
+# the order of their names, and the fifth bias cell left to the placer
+test placement_demux_in_the_second_row {
+    set placed [placement placement_demux.def placement.tcl]
+    expect_equal {26400 25200 R0 FIRM} [dict get $placed serial0] "serial0"
+    expect_equal {9600 50400 MX FIRM} [dict get $placed bias2] "bias2"
+    expect_equal {26400 50400 MX FIRM} [dict get $placed demux0] "demux0"
+    expect_equal {314400 50400 MX FIRM} [dict get $placed bias3] "bias3"
+    expect_equal PLACED [lindex [dict get $placed bias4] 3] "bias4 left to the placer"
+}
+
+test placement_too_few_bias_cells_fail {
+    expect_error "*places 3 gsk_bias_1, and its 2 retimed muxes and demuxes need 4*" \
+        {placement placement_demux_three_bias_cells.def placement.tcl}
 }
 
 test placement_two_bias_cells_left_fail {
