@@ -4,6 +4,7 @@ source bench/bias.tcl
 source bench/dff_speed.tcl
 source bench/div2.tcl
 source bench/rmux2_speed.tcl
+source bench/demux2_speed.tcl
 
 proc two_cells {} {
     return [bench::subcircuits [bench::read_file [case_path bench_two_npn.spice] netlist]]
@@ -218,7 +219,8 @@ test bench_fixture_fraction_below_the_kit_width_fails {
 test bench_second_decks_carry_16_ma {
     foreach path [list [file join $root bench second buf_delay.sp] [file join $root bench second rmux2_order.sp] \
         [case_path char_second_delay.sp] [case_path char_second_setup.sp] [case_path rmux2_second_delay.sp] \
-        [case_path rmux2_second_toggle.sp]] {
+        [case_path rmux2_second_toggle.sp] [file join $root bench second demux2_split.sp] \
+        [case_path demux2_second_delay.sp] [case_path demux2_second_toggle.sp]] {
         set lines [lrange [split [string trimright [bench::read_file $path deck] \n] \n] 1 end]
         expect_near 16.0 [fanout::check $lines] 1e-9 [file tail $path]
     }
@@ -576,4 +578,175 @@ test bench_settle_missing_or_garbled_state_fails {
     expect_error "*ngspice gave no value for qn1*" {with_settle "v(q1)\[last\] = 2.99" ""}
     expect_error "*printed 'v(qn1)?last? = 2.71V', which is no number*" {with_settle "v(q1)\[last\] = 2.99\nv(qn1)\[last\] = 2.71V" ""}
     expect_error "*printed 'v(q1)?last? = nan', which is no number*" {with_settle "v(q1)\[last\] = 2.99\nv(qn1)\[last\] = 2.71" "v(q1)\[last\] = nan"}
+}
+
+test bench_demux2_expected_states {
+    expect_equal {y0m 0 y0 0 y1f 1 y1s 1 y1 1} [demux2::expected {1 {1 0 1 1}}] "CK high, D of the first falling edge in Y1"
+    expect_equal {y0m 1 y0 0 y1f 0 y1s 0 y1 1} [demux2::expected {0 {1 0 0 1}}] "CK low, D of the second falling edge in y1f"
+}
+
+# Each latch that holds at the end of a state, with the bit that it holds and the level of
+# its input, and each latch that follows, with its bit. The latches that hold with CK high
+# are Y0's master and Y1's second, and with CK low Y0's slave and Y1's first and third.
+proc demux2_latches {state} {
+    set nets [demux2::expected $state]
+    set last [lindex $state 1 end]
+    dict with nets {
+        if {[lindex $state 0]} {
+            return [list [list master $y0m $last second $y1s $y1f] [list slave $y0 first $y1f third $y1]]
+        }
+        return [list [list slave $y0 $y0m first $y1f $last third $y1 $y1s] [list master $y0m second $y1s]]
+    }
+}
+
+test bench_demux2_states_hold_either_bit_at_either_input {
+    set holding [dict create]
+    set following [dict create]
+    dict for {name state} $demux2::states {
+        lassign [demux2_latches $state] held followed
+        foreach {latch bit input} $held {
+            dict lappend holding $latch $bit$input
+        }
+        foreach {latch bit} $followed {
+            dict lappend following $latch $bit
+        }
+    }
+    dict for {latch pairs} $holding {
+        expect_equal {00 01 10 11} [lsort -unique $pairs] "bits and inputs of $latch while it holds"
+    }
+    dict for {latch bits} $following {
+        expect_equal {0 1} [lsort -unique $bits] "bits of $latch while it follows"
+    }
+    expect_equal {first master second slave third} [lsort [dict keys $holding]] "latches that hold"
+}
+
+# Y1 holds a 1 and y0m a 0; differences just past the 100 mV that makes a bit
+test bench_demux2_state_check_just_past_its_bit {
+    set values [dict create y1 3.0 y1n 2.8999 xdut.y0m 2.9 xdut.y0m_n 3.0001]
+    demux2::check low3 {y1 1 y0m 0} $values
+    dict set values y1n 2.9001
+    expect_error "*state low3, y1 lies 100 mV from its complement where it should hold a 1*" {demux2::check low3 {y1 1 y0m 0} $values}
+    set values [dict create y1 3.0 y1n 2.8 xdut.y0m 2.9 xdut.y0m_n 2.9999]
+    expect_error "*y0m lies -100 mV*should hold a 0*" {demux2::check low3 {y1 1 y0m 0} $values}
+    set values [dict create y0 3.0 y0n 2.7 y1 3.0 y1n 2.7]
+    expect_error "*y0 lies 300 mV*should hold a 0*" {demux2::check high3 {y1 1 y0 0} $values}
+}
+
+test bench_demux2_state_check_missing_node_fails {
+    expect_error "*no value for y0n in state high1*" {demux2::check high1 {y0 0} {y0 2.7 y1 2.7 y1n 3.0}}
+    expect_error "*no value for xdut.y1s_n in state high1*" {demux2::check high1 {y1s 0} {xdut.y1s 2.7}}
+}
+
+# the inner nets of the interface's start state from a netlist that holds them, or lacks one
+proc demux2_start {lines} {
+    return [demux2_speed::start gsk_demux2_1 3.0 [dict create gsk_demux2_1 [dict create ports {} lines $lines]]]
+}
+
+test bench_demux2_start_state_names_the_nets {
+    set start [demux2_start {{X1 y0m y0m_n y1f y1f_n} {X2 y1s y1s_n VEE rppd}}]
+    foreach level {v(y0)=2.7 v(y0n)=3.0 v(y1)=2.7 v(y1n)=3.0 v(xdut.y1s)=2.7 v(xdut.y1s_n)=3.0} {
+        if {[lsearch -exact $start $level] < 0} {
+            error "the start state '$start' lacks $level"
+        }
+    }
+    expect_error "*start state names y1s_n, which the netlist of gsk_demux2_1 does not hold*" {
+        demux2_start {{X1 y0m y0m_n y1f y1f_n} {X2 y1s VEE VEE rppd}}
+    }
+}
+
+# demux2_speed::passes with the simulation replaced by the swings of Y0 and Y1 and their
+# differences in the middle of cycles 8 to 11, Y0 before Y1 in each
+proc with_demux2_toggle {swings samples body} {
+    rename demux2_speed::toggle_at demux2_speed::simulated_toggle_at
+    proc demux2_speed::toggle_at {cell folder delay ghz} [list return [list $swings $samples]]
+    set code [catch {uplevel 1 $body} result]
+    rename demux2_speed::toggle_at {}
+    rename demux2_speed::simulated_toggle_at demux2_speed::toggle_at
+    return -code $code $result
+}
+
+test bench_demux2_toggle_takes_the_halves {
+    set good {-0.3 0.3 0.3 -0.3 -0.3 0.3 0.3 -0.3}
+    with_demux2_toggle {0.29 0.29} $good {
+        expect_equal 1 [demux2_speed::passes cell folder {0.3 0.3} 8.0 40.0] "Y0 1 after odd edges, Y1 after even"
+    }
+    foreach {samples what} {
+        {0.3 -0.3 -0.3 0.3 0.3 -0.3 -0.3 0.3} "Y0 and Y1 exchanged"
+        {-0.3 -0.3 0.3 0.3 -0.3 -0.3 0.3 0.3} "Y1 a cycle late"
+        {-0.3 0.3 0.3 -0.3 0.2 0.3 0.3 -0.3} "a missed 0 of Y0 in cycle 10"
+        {-0.3 0.3 0.3 -0.3 -0.3 0.3 0.3 0.01} "a missed 0 of Y1 in cycle 11"
+        {-0.3 0.3 0.0 -0.3 -0.3 0.3 0.3 -0.3} "Y0 at zero in cycle 9"
+    } {
+        with_demux2_toggle {0.29 0.29} $samples {
+            expect_equal 0 [demux2_speed::passes cell folder {0.3 0.3} 8.0 40.0] $what
+        }
+    }
+}
+
+test bench_demux2_toggle_swing_just_past_its_floors_either_output {
+    set samples {-0.3 0.3 0.3 -0.3 -0.3 0.3 0.3 -0.3}
+    foreach {swings dcs passes what} {
+        {0.2401 0.29} {0.300 0.300} 1 "Y0 240.1 mV against 80 % of 300 mV"
+        {0.2399 0.29} {0.300 0.300} 0 "Y0 239.9 mV against 80 % of 300 mV"
+        {0.29 0.2399} {0.300 0.300} 0 "Y1 239.9 mV against 80 % of 300 mV"
+        {0.29 0.2401} {0.300 0.300} 1 "Y1 240.1 mV against 80 % of 300 mV"
+        {0.2399 0.29} {0.270 0.270} 0 "Y0 239.9 mV against the 240 mV floor"
+        {0.29 0.2399} {0.270 0.270} 0 "Y1 239.9 mV against the 240 mV floor"
+        {0.2641 0.2641} {0.330 0.330} 1 "264.1 mV against 80 % of 330 mV"
+        {0.2641 0.2639} {0.300 0.330} 0 "Y1 263.9 mV against 80 % of its own 330 mV"
+        {0.2639 0.2641} {0.330 0.300} 0 "Y0 263.9 mV against 80 % of its own 330 mV"
+    } {
+        expect_equal $passes [demux2_speed::judge $swings $samples $dcs] $what
+    }
+}
+
+test bench_demux2_toggle_garbled_counts_fail {
+    expect_error "*7 samples of Y0 and Y1 for the 4 checked cycles*" {
+        demux2_speed::judge {0.29 0.29} {-0.3 0.3 0.3 -0.3 -0.3 0.3 0.3} {0.3 0.3}
+    }
+    expect_error "*0 samples of Y0 and Y1*" {demux2_speed::judge {0.29 0.29} {} {0.3 0.3}}
+    expect_error "*swings {0.29} and DC swings {0.3 0.3} are not one of each output*" {
+        demux2_speed::judge {0.29} {-0.3 0.3 0.3 -0.3 -0.3 0.3 0.3 -0.3} {0.3 0.3}
+    }
+}
+
+# the sample times at 20 GHz with a mean delay of 8 ps: a period of 50 ps, ramps of 10 ps,
+# so the outputs' bits start 13 ps after the cycles
+test bench_demux2_toggle_reads_the_outputs_in_the_middle_of_their_bits {
+    rename demux2_speed::deck demux2_speed::simulated_deck
+    rename demux2_speed::sampled demux2_speed::simulated_sampled
+    proc demux2_speed::deck {cell sources} {return $sources}
+    proc demux2_speed::sampled {folder name lines step stop from to times} {
+        return [list $from $to $stop $step $times [lsearch -inline $lines VD*]]
+    }
+    set saved [array get ::env SIGNOFF_VDD]
+    set ::env(SIGNOFF_VDD) 3.0
+    set code [catch {demux2_speed::toggle_at gsk_demux2_1 folder 8.0 20.0} result]
+    unset ::env(SIGNOFF_VDD)
+    array set ::env $saved
+    rename demux2_speed::deck {}
+    rename demux2_speed::sampled {}
+    rename demux2_speed::simulated_deck demux2_speed::deck
+    rename demux2_speed::simulated_sampled demux2_speed::sampled
+    if {$code} {
+        error $result
+    }
+    lassign $result from to stop step times data
+    expect_near 413.0 $from 1e-9 "start of the swing window"
+    expect_near 613.0 $to 1e-9 "end of the swing window"
+    expect_near 0.5 $step 1e-9 "step"
+    expect_equal {438.0 488.0 538.0 588.0} [lmap time $times {format %.1f $time}] "sample times"
+    expect_equal "VD d 0 PULSE(2.7 3.0 37.5p 10p 10p 40p 100p)" $data "D, crossing 12.5 ps after the falling crossing of CK at 30 ps"
+}
+
+test bench_demux2_toggle_missing_sample_fails {
+    rename bench::ngspice bench::simulated_ngspice
+    proc bench::ngspice {folder name lines} {
+        return "top_y0 = 3.0\nbottom_y0 = 2.7\ntop_y1 = 3.0\nbottom_y1 = 2.7\nsample_y0_1 = -0.3"
+    }
+    set code [catch {demux2_speed::sampled folder toggle {} 0.5 600 400 600 {450}} result]
+    rename bench::ngspice {}
+    rename bench::simulated_ngspice bench::ngspice
+    expect_equal 1 $code "a run without Y1's sample"
+    expect_equal "bench: ngspice gave no sample_y1_1 in toggle" $result "message"
 }
