@@ -32,6 +32,13 @@ namespace eval hand {
     # the rate, and the deck holds its levels for 600 ps where the bench settles them for 3 ns.
     variable toggle_fraction 0.8
     variable toggle_fraction_tolerance 0.05
+
+    # Near its toggle rate the demux fails by timing through Y1's three latches, and its
+    # swing falls steeply with frequency. The second toggle deck's swing at the bench's rate
+    # can so lie well above 80 % while its own rate differs by a few percent. The deck must
+    # therefore hold 80 % at the bench's rate and lose it 10 % above, which puts its own
+    # rate between the bench's and 10 % above it.
+    variable demux_toggle_above 1.1
 }
 
 if {![namespace exists ::params]} {
@@ -222,6 +229,22 @@ proc hand::rmux2 {cell vdd} {
     return $figures
 }
 
+# The demux is five latches of one parameter set, so its tail current and power add five
+# tails and ten followers. Its outputs are latches' outputs, so its swing and its VCE
+# positions are the latch's.
+proc hand::demux2 {cell vdd} {
+    set set [parameters $cell]
+    if {![dict exists $set latch]} {
+        error "hand: the parameter set of $cell names no latch"
+    }
+    set latch [cml2 [dict get $set latch] $vdd]
+    set figures [dict filter $latch key swing_mv vce_max_v vce_min_v]
+    foreach key {tail_ma power_mw} {
+        dict set figures $key [expr {5.0 * [dict get $latch $key]}]
+    }
+    return $figures
+}
+
 # a square wave through one pole of tau = mean delay / ln 2 keeps tanh(1 / (4 f tau)) of its
 # swing, which is 80 % at f = 1 / (4 atanh(0.8) tau)
 proc hand::single_pole_ghz {delays_ps} {
@@ -306,6 +329,23 @@ proc hand::compare_edges {bench second tolerance} {
         lappend rows [list delay_$edge $reference $value $ratio]
     }
     return $rows
+}
+
+# a swing fraction at a rate and at a higher rate against the floor that the bench's rate
+# must straddle, as rows {name floor value ratio}
+proc hand::straddle {at above floor} {
+    foreach value [list $at $above] {
+        if {![bench::finite $value]} {
+            error "hand: the swing fractions {$at $above} are not two numbers"
+        }
+    }
+    if {!($at >= $floor)} {
+        error [format "hand: the swing is %.3f of its levels at the bench's rate, under %.3f" $at $floor]
+    }
+    if {!($above < $floor)} {
+        error [format "hand: the swing is still %.3f of its levels above the bench's rate, not under %.3f" $above $floor]
+    }
+    return [list [list swing_at $floor $at [expr {$at / $floor}]] [list swing_above $floor $above [expr {$above / $floor}]]]
 }
 
 # the header that the sign-off gives a bench at the typical corner

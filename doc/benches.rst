@@ -20,23 +20,25 @@ table alike. Each bench takes only the cell's name on its command line, and
 reads the tail, the ports and the function from the cell's interface (Cells,
 section Interface).
 
-=========== ========================= =================================================
-Bench       Script                    Figures
-=========== ========================= =================================================
-buf         ``bench/buf.tcl``         swing_mv, vce_max_v, vce_min_v, tail_ma, power_mw
-buf_speed   ``bench/buf_speed.tcl``   delay_ps, toggle_ghz
-dlat        ``bench/dlat.tcl``        swing_mv, vce_max_v, vce_min_v, tail_ma, power_mw
-dlat_speed  ``bench/dlat_speed.tcl``  delay_ps, toggle_ghz
-dff         ``bench/dff.tcl``         swing_mv, vce_max_v, vce_min_v, tail_ma, power_mw
-dff_speed   ``bench/dff_speed.tcl``   delay_ps, toggle_ghz
-div2        ``bench/div2.tcl``        fmax_ghz
-rmux2       ``bench/rmux2.tcl``       swing_mv, vce_max_v, vce_min_v, tail_ma, power_mw
-rmux2_speed ``bench/rmux2_speed.tcl`` delay_ps, toggle_ghz
-mux2, xor2  ``bench/cml2.tcl``        swing_mv, vce_max_v, vce_min_v, tail_ma, power_mw
-mux2_speed  ``bench/cml2_speed.tcl``  delay_ps, toggle_ghz
-xor2_speed  ``bench/cml2_speed.tcl``  delay_ps, toggle_ghz
-bias        ``bench/bias.tcl``        vce_max_v, vce_min_v, iref_ma, vbias_v, settle_ns
-=========== ========================= =================================================
+============ ========================== =================================================
+Bench        Script                     Figures
+============ ========================== =================================================
+buf          ``bench/buf.tcl``          swing_mv, vce_max_v, vce_min_v, tail_ma, power_mw
+buf_speed    ``bench/buf_speed.tcl``    delay_ps, toggle_ghz
+dlat         ``bench/dlat.tcl``         swing_mv, vce_max_v, vce_min_v, tail_ma, power_mw
+dlat_speed   ``bench/dlat_speed.tcl``   delay_ps, toggle_ghz
+dff          ``bench/dff.tcl``          swing_mv, vce_max_v, vce_min_v, tail_ma, power_mw
+dff_speed    ``bench/dff_speed.tcl``    delay_ps, toggle_ghz
+div2         ``bench/div2.tcl``         fmax_ghz
+rmux2        ``bench/rmux2.tcl``        swing_mv, vce_max_v, vce_min_v, tail_ma, power_mw
+rmux2_speed  ``bench/rmux2_speed.tcl``  delay_ps, toggle_ghz
+demux2       ``bench/demux2.tcl``       swing_mv, vce_max_v, vce_min_v, tail_ma, power_mw
+demux2_speed ``bench/demux2_speed.tcl`` delay_ps, toggle_ghz
+mux2, xor2   ``bench/cml2.tcl``         swing_mv, vce_max_v, vce_min_v, tail_ma, power_mw
+mux2_speed   ``bench/cml2_speed.tcl``   delay_ps, toggle_ghz
+xor2_speed   ``bench/cml2_speed.tcl``   delay_ps, toggle_ghz
+bias         ``bench/bias.tcl``         vce_max_v, vce_min_v, iref_ma, vbias_v, settle_ns
+============ ========================== =================================================
 
 The specification has no rows for gsk_buf_2. The project's configuration runs the
 buf and buf_speed scripts on it as the benches buf2 and buf2_speed, with rows
@@ -204,6 +206,71 @@ order_mismatch_bits, the bits that differ from A1's bit of the period while CK i
 low and A0's while CK is high, a bit within 100 mV of zero counted as a miss, and
 order_bits, the bits compared. The project's rows rmux2_order_mismatch and
 rmux2_order_bits hold them to 0 and 32 at every corner and temperature.
+
+Demux
+-----
+
+The demux2 bench loads gsk_demux2_1 into eight states through clock edges and
+settles each as the dff bench does, one state a pair of decks, with a gsk_buf_1 on
+Y0 and one on Y1. CK rises at 500 ps and 1500 ps and falls at 1000 ps, and again at
+2000 ps in the states that end with CK low. D moves 250 ps before each of the three
+edges that take it and 250 ps after the last. The bits of the table are those of D
+at the first falling edge, the second rising edge, the second falling edge and the
+end.
+
+===== ============= ======= === === ===========================================
+State CK at the end D       Y0  Y1  Held
+===== ============= ======= === === ===========================================
+high1 high          0 0 0 0 0   0   Y0's master and Y1's second latch
+high2 high          1 1 0 0 1   1
+high3 high          1 0 1 1 0   1
+high4 high          0 1 1 1 1   0
+low1  low           0 0 1 0 0   0   Y0's slave and Y1's first and third latches
+low2  low           0 1 0 0 1   0
+low3  low           1 0 0 1 0   1
+low4  low           1 1 1 1 1   1
+===== ============= ======= === === ===========================================
+
+In either group of four, each latch that holds at the end holds either bit with its
+input at either level, and each latch that follows takes either bit. Y0 and Y1 take
+all four pairs of bits at either level of CK. Every leaf so passes through each state
+that sets the VCE of its devices. The bench fails when Y0, Y1 or an inner net y0m,
+y1f or y1s holds less than 100 mV of the bit that the cell's description gives it.
+The swing is that of each output and its complement at each level of CK, the VCE
+figures cover every npn13G2 of every leaf, and tail_ma and power_mw are printed for
+each state.
+
+The demux2_speed bench measures four CK-to-Y delays in one transient from the start
+state of the cell's interface, with CK's edges 150 ps apart and a gsk_buf_1 on each
+output. Both outputs move as CK rises. The first rising edge keeps both outputs at 0,
+because Y0 rises 0.8 ps later at the first edge after the start state than at the
+second. The second rising edge takes a 1 into Y0. The third takes a 0 into Y0 and
+the 1 of the falling edge before it into Y1, and the fourth the 0 of the falling edge
+before it into Y1. Each delay runs between the differential crossings of CK and of
+the output, and the bench prints those of Y0 rising and falling, then of Y1 rising
+and falling.
+
+Its toggle rate is the highest clock frequency at which both outputs carry their
+halves of D. D repeats 1 1 0 0 with one bit each half period and moves a quarter
+period after each falling edge of CK, so each rising edge and the falling edge after
+it take the same bit, and Y0 and Y1 carry opposite bits that change at every rising
+edge. A frequency passes when, in the middle of each output bit of the last four of
+twelve cycles, each output has the sign of its bit, and when the peak-to-peak swing of
+each output over those cycles is at least 80 % of its own DC swing and 240 mV. The
+middle of an output bit is that of its clock cycle delayed by the mean CK-to-Y delay.
+The DC swings come from the states high1 and high2 of the demux2 bench. The search is
+the buffer's. The transients step a hundredth of the period, where the retimed mux's
+step a two-hundredth, which halves the run. Near its rate the demux fails by timing
+through Y1's three latches, so its swing falls steeply with frequency there.
+
+The deck ``bench/second/demux2_split.sp``, written apart from both benches, runs the
+cell at 10 GHz with a 32-bit pattern on D from ideal sources, one bit each half period,
+and reads Y0 and Y1 at the rising edge that ends each of their 16 bits. It prints
+split_mismatch_bits, the bits of Y1 that differ from D at the falling edge before the
+rising edge that set them and the bits of Y0 that differ from D at that rising edge,
+a bit within 100 mV of zero counted as a miss. It also prints split_bits, the bits
+compared. The project's rows demux2_split_mismatch and demux2_split_bits hold them to
+0 and 32 at every corner and temperature.
 
 Settling
 --------

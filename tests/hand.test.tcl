@@ -255,3 +255,69 @@ test hand_second_deck_without_figure_fails {
     expect_error "*printed no swing_fraction*" {hand::printed "swing_fraction = nan" swing_fraction}
     expect_equal {0.8 32} [hand::printed "swing_fraction = 0.8\norder_bits = 32 at=1e-9" {swing_fraction order_bits}] "values"
 }
+
+test hand_demux2_figures_match {
+    hand_print [hand_bench $root demux2.tcl gsk_demux2_1 [hand::demux2 gsk_demux2_1 [lindex $hand_dc 0]] demux2]
+}
+
+test hand_demux2_without_latch_fails {
+    expect_error "*of gsk_dlat_1 names no latch*" {hand::demux2 gsk_dlat_1 3.15}
+}
+
+# The demux's CK-to-Y0 and CK-to-Y1 delays against the second delay deck, arc by arc, and its
+# toggle rate against the second toggle deck at that rate and 10 % above it. The second deck
+# moves one output at each edge where the bench moves both at one of them. A delay taken
+# from the wrong edge of CK is off by half a clock period, 100 ps in the second deck.
+test hand_demux2_speed_matches_second_decks {
+    lassign $hand_speed vdd temperature
+    set cells {gsk_demux2_1 gsk_buf_1 gsk_bias_1}
+    set figures [hand::figures [hand::run [file join $root bench demux2_speed.tcl] [hand_folder demux2_speed] \
+        gsk_demux2_1 $vdd $temperature]]
+    set delays [dict get $figures delay_ps]
+    expect_equal 4 [llength $delays] "delays of the demux"
+    set arcs {rising_to_y0_rising rising_to_y0_falling rising_to_y1_rising rising_to_y1_falling}
+    set output [hand::second [case_path demux2_second_delay.sp] [hand_folder demux2_second_delay] $vdd $temperature $cells]
+    set second [dict create]
+    foreach arc $arcs value [hand::printed $output $arcs] {
+        dict set second $arc [expr {$value * 1e12}]
+    }
+    set measured [dict create]
+    foreach arc $arcs delay $delays {
+        dict set measured $arc $delay
+    }
+    set rows [hand::compare $second $measured $hand::delay_tolerance]
+    set toggle [dict get $figures toggle_ghz]
+    set fractions {}
+    foreach rate [list $toggle [expr {$toggle * $hand::demux_toggle_above}]] name {at above} {
+        set output [hand::second [case_path demux2_second_toggle.sp] [hand_folder demux2_second_toggle_$name] \
+            $vdd $temperature $cells [list toggle_ghz $rate]]
+        lappend fractions [hand::printed $output swing_fraction]
+    }
+    lappend rows {*}[hand::straddle {*}$fractions $hand::toggle_fraction]
+    hand_print $rows
+    puts [format "      toggle_ghz %.3f, and %.3f above" $toggle [expr {$toggle * $hand::demux_toggle_above}]]
+}
+
+test hand_straddle_just_past_either_side_fails {
+    expect_equal 2 [llength [hand::straddle 0.8 0.7999 0.8]] "rows just within both sides"
+    expect_error "*0.800 of its levels at the bench's rate, under 0.800*" {hand::straddle 0.7999 0.7 0.8}
+    expect_error "*still 0.800 of its levels above the bench's rate*" {hand::straddle 0.9 0.8 0.8}
+    expect_error "*0.700 of its levels at the bench's rate*" {hand::straddle 0.7 0.9 0.8}
+    expect_error "*not two numbers*" {hand::straddle 0.9 nan 0.8}
+    expect_error "*not two numbers*" {hand::straddle {} 0.7 0.8}
+}
+
+# the split deck as the sign-off runs it, and on a copy whose deck takes Y1 for Y0
+test hand_demux2_split_deck_counts_the_bits {
+    lassign $hand_speed vdd temperature
+    set cells {gsk_demux2_1 gsk_buf_1 gsk_bias_1}
+    set output [hand::second [file join $root bench second demux2_split.sp] [hand_folder demux2_split] \
+        $vdd $temperature $cells]
+    expect_equal {0 32} [lmap value [hand::printed $output {split_mismatch_bits split_bits}] {expr {int($value)}}] \
+        "mismatches and bits"
+    set top [hand::planted [case_path demux2_split_outputs_swapped.patch] [hand_folder planted_demux2_split]]
+    set output [hand::second [file join $top bench second demux2_split.sp] [hand_folder planted_demux2_split_run] \
+        $vdd $temperature $cells]
+    expect_equal {18 32} [lmap value [hand::printed $output {split_mismatch_bits split_bits}] {expr {int($value)}}] \
+        "mismatches and bits with Y0 and Y1 exchanged"
+}
