@@ -205,6 +205,58 @@ rmux2_speed.delay_ps, CK fall to Y fall  second deck                      7.970 
 rmux2_speed.toggle_ghz, swing fraction   second deck at the bench's rate  0.8       0.806     1.008
 ======================================== ================================ ========= ========= =====
 
+The demux gsk_demux2_1 is five latches of gsk_dlat_1's parameter set. Its tail current and
+its power are therefore five times the latch's, from five tails and ten followers. Y0 and
+Y1 are latches' outputs, so its swing and its VCE positions are the latch's. The bench
+column comes from ``tclsh tests/run.tcl hand`` on the tree of commit 0194688, on the
+extracted gsk_demux2_1, and gives each figure's value farthest from the hand calculation
+over the eight states and both outputs.
+
+=========================== =============================================== ========= ========= =====
+Figure                      Hand calculation                                Expected  Bench     Ratio
+=========================== =============================================== ========= ========= =====
+demux2.tail_ma              five mirrors of IREF                            7.737     7.420     0.959
+demux2.swing_mv             tail current of a latch x RL                    340.4     323.0     0.949
+demux2.power_mw             VCC x (five tails + ten followers)              37.38     36.42     0.974
+demux2.vce_max_v            a lower pair's off device                       1.150     1.141     0.992
+demux2.vce_min_v            an upper pair's on device                       0.546     0.581     1.065
+=========================== =============================================== ========= ========= =====
+
+The demux's four CK-to-Y delays are compared with the second deck
+``tests/cases/demux2_second_delay.sp``, written apart from ``bench/demux2_speed.tcl``. It
+drives the cell from ideal sources with 10 ps edges and a clock period of 200 ps, where the
+bench's is 300 ps, and moves one output at each rising edge, where the bench moves both at
+one of them. It measures with TRIG and TARG on the differential voltages. Each delay must
+lie within 10 % of the second deck's. A delay taken from the wrong edge of CK would be off
+by half a clock period, 100 ps in the second deck.
+
+Near its toggle rate the demux fails by timing through Y1's three latches, and its swing
+falls steeply with frequency. A swing fraction at the bench's rate therefore does not pin
+the rate as the retimed mux's does. The second deck ``tests/cases/demux2_second_toggle.sp``
+loads both outputs with 1 and then with 0 through slow edges, toggles CK for twelve cycles
+with D carrying 1 1 0 0 as in the bench, and prints the lesser of the two outputs' swings
+over the last four cycles as a fraction of the levels they held. The fraction must be at
+least 0.8 at the bench's rate and below 0.8 at 1.1 times that rate, so that the deck's own
+rate lies between the bench's and 10 % above it. The bench's rate in this run is
+52.36 GHz, and the deck runs at it and at 57.60 GHz.
+
+============================================= ================================ ========= ========= =====
+Figure                                        Second simulation                Expected  Bench     Ratio
+============================================= ================================ ========= ========= =====
+demux2_speed.delay_ps, CK rise to Y0 rise     second deck                      9.057     9.179     1.014
+demux2_speed.delay_ps, CK rise to Y0 fall     second deck                      8.832     8.988     1.018
+demux2_speed.delay_ps, CK rise to Y1 rise     second deck                      8.825     8.965     1.016
+demux2_speed.delay_ps, CK rise to Y1 fall     second deck                      8.846     9.006     1.018
+demux2_speed.toggle_ghz, fraction at the rate second deck at the bench's rate  0.8       0.953     1.191
+demux2_speed.toggle_ghz, fraction 10 % above  second deck at 1.1 times it      0.8       0.573     0.716
+============================================= ================================ ========= ========= =====
+
+In the last two rows the expected column holds the floor of 0.8 and the bench column the
+second deck's fraction at each rate. The test hand_demux2_split_deck_counts_the_bits runs the split deck
+``bench/second/demux2_split.sp`` as the sign-off does and finds 0 of 32 bits amiss, and on
+a copy patched by ``tests/cases/demux2_split_outputs_swapped.patch``, which takes Y1 for Y0,
+finds 18 of 32.
+
 The speed benches of the latch, the mux and the XOR have no second deck and no hand
 check yet. Their delays include the follower stage, and a single pole does not model
 the latch's toggle rate.
