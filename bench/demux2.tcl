@@ -86,8 +86,8 @@ proc demux2::deck {cell name state vdd kind} {
 }
 
 # each net of a state against its expected bit, as the difference of the net and its
-# complement; a net that ngspice did not print, or that sits within the bit of its
-# complement that the retimed mux's check takes, fails
+# complement; a net that ngspice did not print, or that sits within the retimed mux's
+# bit_v of its complement, fails
 proc demux2::check {name expected values} {
     upvar #0 rmux2::bit_v bit_v
     dict for {net bit} $expected {

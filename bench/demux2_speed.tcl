@@ -101,10 +101,13 @@ proc demux2_speed::toggle_at {cell folder delay ghz} {
     set shift [expr {$edge / 2.0 + $delay}]
     set from [expr {($cycles - $checked) * $period + $shift}]
     set to [expr {$cycles * $period + $shift}]
+
+    # middle of each output bit
     set times {}
     for {set cycle [expr {$cycles - $checked}]} {$cycle < $cycles} {incr cycle} {
         lappend times [expr {($cycle + 0.5) * $period + $shift}]
     }
+
     # Steps of a hundredth of the period, where the retimed mux takes a two-hundredth, halve
     # the run. At tt, 27 C and 3.15 V the swings and samples of 50 to 57 GHz agree with those
     # of the finer steps within 0.1 mV.
@@ -118,12 +121,16 @@ proc demux2_speed::toggle_at {cell folder delay ghz} {
 proc demux2_speed::sampled {folder name lines step stop from to times} {
     lappend lines "BOUT0 y0_difference 0 V=V(y0)-V(y0n)" "BOUT1 y1_difference 0 V=V(y1)-V(y1n)" \
         ".control" "tran ${step}p ${stop}p"
+
+    # swing windows
     set keys {}
     foreach output {y0 y1} {
         lappend lines "meas tran top_$output max v($output) from=${from}p to=${to}p" \
             "meas tran bottom_$output min v($output) from=${from}p to=${to}p"
         lappend keys top_$output bottom_$output
     }
+
+    # samples of both outputs
     set samples {}
     set index 0
     foreach time $times {
@@ -161,6 +168,8 @@ proc demux2_speed::judge {swings samples dcs} {
     if {[llength $swings] != 2 || [llength $dcs] != 2} {
         error "bench: swings {$swings} and DC swings {$dcs} are not one of each output"
     }
+
+    # bits of each checked cycle
     set cycle [expr {$cycles - $checked}]
     foreach {y0 y1} $samples {
         set odd [expr {$cycle % 2}]
@@ -169,6 +178,8 @@ proc demux2_speed::judge {swings samples dcs} {
         }
         incr cycle
     }
+
+    # swing of each output
     foreach swing $swings dc $dcs {
         if {$swing < max(0.8 * $dc, 0.240)} {
             return 0
@@ -192,6 +203,8 @@ proc demux2_speed::run {cell} {
         puts [format "* DC swing of %s %.1f mV" [string toupper $output] [expr {$dc * 1000.0}]]
         lappend dcs $dc
     }
+
+    # search of the toggle rate
     set mean [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
     bench::figure toggle_ghz [speed::bisect [list demux2_speed::passes $cell $folder $dcs $mean] \
         $speed::low_ghz $speed::high_ghz $speed::steps]
