@@ -97,18 +97,21 @@ runs at two steps of the flow, and the placer moves none of them.
 =========================== ============== ==========================================
 Script                      Runs after     What it places
 =========================== ============== ==========================================
-``block/placement.tcl``     the floorplan  gsk_rmux2_1 in the lowest row from the
-                                           core's left edge, with a bias cell
-                                           abutting each end, so that their rails
-                                           feed its rail from both ends
-``block/bias_centre.tcl``   global         the third bias cell at the centre of the
-                            placement      ten other cells that draw on VBIAS, in the
-                                           nearest row that holds no fixed cell
+``block/placement.tcl``     the floorplan  each gsk_rmux2_1 and then each
+                                           gsk_demux2_1 in a row of its own from the
+                                           lowest, from the core's left edge, with a
+                                           bias cell abutting each end, so that
+                                           their rails feed its rail from both ends
+``block/bias_centre.tcl``   global         the bias cell left over at the centre of
+                            placement      the cells that the placer moves and that
+                                           draw on VBIAS, in the nearest row that
+                                           holds no fixed cell
 =========================== ============== ==========================================
 
-Both scripts stop the flow when the block does not hold one gsk_rmux2_1, when
-the lowest row is too short for it and two bias cells, and when other than one
-bias cell is left to place. Detailed placement then makes room around the third
+The scripts stop the flow when the block holds no gsk_rmux2_1 or gsk_demux2_1,
+when it holds fewer than two bias cells for each, when a row is too short for its
+cell and two bias cells, and when other than one bias cell is left to place. The
+block holds no gsk_demux2_1 yet (signoff/pending). Detailed placement then makes room around the third
 bias cell.
 
 Timing
