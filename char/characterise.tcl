@@ -38,25 +38,33 @@ proc char::cell {name} {
 }
 
 # A cell that stores is measured from its clock, with Liberty's state behind its outputs.
-# storage names the data inputs, the clock, the clock's edge that takes the data, the clock
-# edges after that one until the outputs show each data input, and the state that the decks
-# set at power-up. A latch needs none, since it takes its state from D while the clock is high.
+# storage names the data inputs, the clock, the clock's edge at which the outputs take a new
+# state, the state that the decks set at power-up, and the checks of setup and hold. A check
+# names a data input, the clock's edge that takes it, the edges after that one until an
+# output shows it, and that output. A latch needs no power-up state, since it takes its
+# state from D while the clock is high.
 proc char::storage {info} {
     set name [dict get $info name]
+    set outputs [lmap {port port_info} [dict get $info ports] {
+        if {[dict get $port_info direction] ne "output"} continue
+        set port
+    }]
     if {[dict exists $info latch]} {
         set data [dict get $info latch data]
         set clock [dict get $info latch enable]
-        set storage [dict create data [list $data] clock $clock capture falling power_up "" later [list $data 0]]
+        set storage [dict create data [list $data] clock $clock capture falling power_up "" \
+            checks [list [list $data falling 0 [lindex $outputs 0]]]]
         set groups [list [list latch {IQ IQN} [list enable $clock data_in $data]]]
         set shown {IQ IQN}
-        set follows $data
+        set follows [list $data]
     } elseif {[dict exists $info flop]} {
         set data [dict get $info flop data]
         set clock [dict get $info flop clock]
-        set storage [dict create data [list $data] clock $clock capture rising power_up 0 later [list $data 0]]
+        set storage [dict create data [list $data] clock $clock capture rising power_up 0 \
+            checks [list [list $data rising 0 [lindex $outputs 0]]]]
         set groups [list [list ff {IQ IQN} [list clocked_on $clock next_state $data]]]
         set shown {IQ IQN}
-        set follows $data
+        set follows [list $data]
     } elseif {[dict exists $info serialiser]} {
         # Each input passes a flip-flop on the rising edge. The second passes a latch besides,
         # transparent while the clock is low, and the output shows the first while the clock
@@ -74,12 +82,40 @@ proc char::storage {info} {
             if {[lindex $pair 0] ni [list $first $second]} continue
             lindex $pair 0
         }]
-        set storage [dict create data $data clock $clock capture rising power_up 0 later [list $first 1 $second 2]]
+        set later [dict create $first 1 $second 2]
+        set checks [lmap input $data {
+            list $input rising [dict get $later $input] [lindex $outputs 0]
+        }]
+        set storage [dict create data $data clock $clock capture rising power_up 0 checks $checks]
         set groups [list [list ff {IQ1 IQN1} [list clocked_on $clock next_state $first]] \
             [list ff {IQ0 IQN0} [list clocked_on $clock next_state $second]] \
             [list latch {IL ILN} [list enable !$clock data_in IQ0]]]
         set shown [list "($clock&IL)|(!$clock&IQ1)" "($clock&ILN)|(!$clock&IQN1)"]
-        set follows $first
+        set follows [list $first]
+    } elseif {[dict exists $info deserialiser]} {
+        # The rising output passes a flip-flop on the rising edge. The falling output passes a
+        # flip-flop on the falling edge and then one on the rising edge, so that both outputs
+        # change as the clock rises.
+        set deserialiser [dict get $info deserialiser]
+        foreach key {data clock rising falling} {
+            if {![dict exists $deserialiser $key]} {
+                error "char: $name's deserialiser names no $key"
+            }
+        }
+        set data [dict get $deserialiser data]
+        set clock [dict get $deserialiser clock]
+        set rising [dict get $deserialiser rising]
+        set falling [dict get $deserialiser falling]
+        if {[lindex $outputs 0] ne $rising || [lindex $outputs 2] ne $falling} {
+            error "char: $name's outputs are [join $outputs {, }], not $rising and $falling each followed by its complement"
+        }
+        set storage [dict create data [list $data] clock $clock capture rising power_up 0 \
+            checks [list [list $data rising 0 $rising] [list $data falling 1 $falling]]]
+        set groups [list [list ff {IQ0 IQN0} [list clocked_on $clock next_state $data]] \
+            [list ff {IQF IQNF} [list clocked_on !$clock next_state $data]] \
+            [list ff {IQ1 IQN1} [list clocked_on $clock next_state IQF]]]
+        set shown {IQ0 IQN0 IQ1 IQN1}
+        set follows [list $data $data]
     } else {
         return [dict merge $info [dict create leakage [leakage_levels $info]]]
     }
@@ -90,19 +126,19 @@ proc char::storage {info} {
     if {[dict get $storage power_up] ne "" && ![dict exists $info start]} {
         error "char: $name has no start, the state that its decks set at power-up"
     }
-    set outputs [lmap {port port_info} [dict get $info ports] {
-        if {[dict get $port_info direction] ne "output"} continue
-        set port
-    }]
-    if {[llength $outputs] != 2} {
-        error "char: $name has [llength $outputs] outputs, not a true one and its complement"
+    if {[llength $outputs] != [llength $shown]} {
+        error "char: $name has [llength $outputs] outputs, not [llength $shown], each true one followed by its complement"
     }
-    lassign $outputs true complement
-    lassign $shown true_function complement_function
+    set functions {}
+    set liberty_functions {}
+    foreach {true complement} $outputs {true_function complement_function} $shown follow $follows {
+        lappend functions $true $follow $complement !$follow
+        lappend liberty_functions $true $true_function $complement $complement_function
+    }
     dict set info storage $storage
-    dict set info functions [list $true $follows $complement !$follows]
+    dict set info functions $functions
     dict set info liberty_storage $groups
-    dict set info liberty_functions [list $true $true_function $complement $complement_function]
+    dict set info liberty_functions $liberty_functions
     dict set info leakage [leakage_levels $info]
     return $info
 }

@@ -1,7 +1,9 @@
 namespace eval latch {
     variable slews {5e-12 40e-12}
     variable data_slew 15e-12
-    variable edge 300e-12
+    # A trial starts from its operating point, so the capture edge comes early. The widest
+    # setup trial, 60 ps at a slew of 40 ps, starts to turn D 57 ps into the run.
+    variable edge 150e-12
     variable settle 150e-12
     variable steps 10
     variable window {-30e-12 60e-12}
@@ -47,7 +49,7 @@ proc latch::map {cell} {
 }
 
 # The waves of a clock deck and the edges that it measures, as {start times} of CK and of each
-# data input, the events and the stop. An event is {timing type, direction of the first output,
+# data input, the events and the stop. An event is {timing type, direction of the true outputs,
 # time at which CK starts to turn}. A latch or flip-flop takes D's high level at the rising
 # edge of CK at 250 ps and its low level at 550 ps. A latch starts with CK high and takes D's
 # low level, and a cell with a power-up state holds CK low from the start, while its outputs
@@ -64,6 +66,14 @@ proc latch::clock_plan {cell} {
             data [list $first {0 {100e-12 450e-12}} $second {0 {450e-12}}] \
             events {{falling_edge rise 400e-12} {rising_edge fall 550e-12} {rising_edge rise 850e-12} {falling_edge fall 1000e-12}} \
             stop 1150e-12]
+    }
+    if {[dict exists $cell deserialiser]} {
+        # CK rises at 100 ps, where both outputs stay low. D rises while CK is high and falls
+        # after CK rises at 400 ps, so that both outputs rise after CK rises at 400 ps and fall
+        # after it rises at 700 ps.
+        return [dict create clock {0 {100e-12 250e-12 400e-12 550e-12 700e-12}} \
+            data [list [dict get $cell deserialiser data] {0 {175e-12 475e-12}}] \
+            events {{rising_edge rise 400e-12} {rising_edge fall 700e-12}} stop 900e-12]
     }
     set clock_wave {0 {250e-12 400e-12 550e-12}}
     if {[dict get $storage power_up] eq ""} {
@@ -195,13 +205,24 @@ proc latch::trial_waves {capture kind rising clock_ramp data_ramp gap later} {
     return [list $data [list $clock_ramp [expr {$capture eq "falling"}] $clock_times]]
 }
 
-# One trial of every data input in gaps, each at its own gap, which passes for an input where
-# the outputs show its new level settle after the edge of CK that shows it. Where CK turns
-# again at that time to show another input, the first is judged as that turn starts. A cell
-# with a power-up state starts at the old level, and an input without a gap holds it, so that
-# a pass needs the output to move. The inputs of a serialiser go through separate flip-flops
-# and are shown at separate times, so that one deck serves both searches.
-proc latch::trial_deck {cell corner kind rising clock_slew data_slew gaps} {
+# the check of a data input against one edge of the clock, as {input capture later output}
+proc latch::check {cell input capture} {
+    foreach check [dict get $cell storage checks] {
+        if {[lrange $check 0 1] eq [list $input $capture]} {
+            return $check
+        }
+    }
+    error "latch: [dict get $cell name] takes $input on no $capture edge of [dict get $cell storage clock]"
+}
+
+# One trial against the capture edge of every data input in gaps, each at its own gap, which
+# passes for an input where the output of its check shows the new level settle after the
+# edge of CK that shows it. Where CK turns again at that time to show another input, the
+# first is judged as that turn starts. A cell with a power-up state starts at the old level,
+# and an input without a gap holds it, so that a pass needs the output to move. The inputs
+# of a serialiser go through separate flip-flops and are shown at separate times, so that
+# one deck serves both searches.
+proc latch::trial_deck {cell corner capture kind rising clock_slew data_slew gaps} {
     variable edge
     variable settle
     set clock_ramp [measure::ramp_time $clock_slew]
@@ -209,17 +230,19 @@ proc latch::trial_deck {cell corner kind rising clock_slew data_slew gaps} {
     set storage [dict get $cell storage]
     set waves [dict create]
     set ends [dict create]
+    set judged [dict create]
     set clock ""
     foreach input [dict get $storage data] {
         if {![dict exists $gaps $input]} {
             dict set waves $input [list $data_ramp [expr {!$rising}] {}]
             continue
         }
-        set later [dict get $storage later $input]
-        lassign [trial_waves [dict get $storage capture] $kind $rising $clock_ramp $data_ramp \
+        lassign [check $cell $input $capture] - - later output
+        lassign [trial_waves $capture $kind $rising $clock_ramp $data_ramp \
             [dict get $gaps $input] $later] data wave
         dict set waves $input $data
         dict set ends $input [expr {$edge + ($later + 1) * $settle}]
+        dict set judged $input $output
         if {[llength [lindex $wave 2]] > [llength [lindex $clock 2]]} {
             set clock $wave
         }
@@ -237,17 +260,20 @@ proc latch::trial_deck {cell corner kind rising clock_slew data_slew gaps} {
     set state [expr {[char::power_up $cell] eq "" ? "" : !$rising}]
     set lines [char::common $cell $corner]
     lappend lines {*}[drive $cell $corner $waves]
-    foreach output [dict keys [dict get $cell functions]] {
+    set outputs [dict keys [dict get $cell functions]]
+    foreach output $outputs {
         lappend lines "C$output [string tolower $output] 0 2e-15"
     }
-    lassign [dict keys [dict get $cell functions]] true complement
     lappend lines "VDUT vdut vcc 0" [char::instance $cell XDUT "" [map $cell]] \
         {*}[char::state_lines $cell $corner $state]
     set lines [char::loaded $lines]
-    lappend lines ".control" "tran 0.2e-12 $last" \
-        "let difference = v([string tolower $true]) - v([string tolower $complement])"
+    lappend lines ".control" "tran 0.2e-12 $last"
+    foreach output [lsort -unique [dict values $judged]] {
+        set complement [lindex $outputs [expr {[lsearch -exact $outputs $output] + 1}]]
+        lappend lines "let difference_[string tolower $output] = v([string tolower $output]) - v([string tolower $complement])"
+    }
     dict for {input end} $ends {
-        lappend lines "meas tran held_[string tolower $input] find difference at=[format %.6g $end]"
+        lappend lines "meas tran held_[string tolower $input] find difference_[string tolower [dict get $judged $input]] at=[format %.6g $end]"
     }
     lappend lines "print [join [lmap input [dict keys $ends] {string cat held_ [string tolower $input]}]]" ".endc"
     return $lines
@@ -301,8 +327,8 @@ proc latch::bisect {searches steps run} {
     return [dict map {key range} $searches {lindex $range 1}]
 }
 
-# One round of trials over the cores, each key {corner pin kind rising clock_slew data_slew}.
-# The keys that differ only in their pin share a deck.
+# One round of trials over the cores, each key {corner pin capture kind rising clock_slew
+# data_slew}. The keys that differ only in their pin share a deck.
 proc latch::run_trials {out cell corners round} {
     set groups [dict create]
     dict for {key gap} $round {
@@ -311,16 +337,16 @@ proc latch::run_trials {out cell corners round} {
     set jobs [dict create]
     set index 0
     dict for {group gaps} $groups {
-        lassign $group corner_name kind rising clock_slew data_slew
+        lassign $group corner_name capture kind rising clock_slew data_slew
         set folder [char::folder $out [dict get $corners $corner_name] $cell trial_$index]
-        char::prepare $folder trial [trial_deck $cell [dict get $corners $corner_name] $kind $rising \
+        char::prepare $folder trial [trial_deck $cell [dict get $corners $corner_name] $capture $kind $rising \
             $clock_slew $data_slew $gaps]
         dict set jobs $group [list $folder trial]
         incr index
     }
     pool::run $jobs
     return [dict map {key gap} $round {
-        trial_passed [lindex [dict get $jobs [lreplace $key 1 1]] 0] [lindex $key 1] [lindex $key 3]
+        trial_passed [lindex [dict get $jobs [lreplace $key 1 1]] 0] [lindex $key 1] [lindex $key 4]
     }]
 }
 
@@ -333,23 +359,24 @@ proc latch::data_edge {kind rising} {
     return [expr {$rising ? "fall" : "rise"}]
 }
 
-# setup and hold tables of every corner and data input: corner -> pin -> {setup|hold rise|fall}
-# -> values, with the clock's slew as rows and the data's as columns
+# setup and hold tables of every corner and check: corner -> pin -> capture edge ->
+# {setup|hold rise|fall} -> values, with the clock's slew as rows and the data's as columns
 proc latch::constraints {out cell corners} {
     variable slews
     variable window
     variable steps
     set searches [dict create]
     set by_name [dict create]
-    set pins [dict get $cell storage data]
+    set checks [dict get $cell storage checks]
     foreach corner $corners {
         dict set by_name [dict get $corner name] $corner
-        foreach pin $pins {
+        foreach check $checks {
+            lassign $check pin capture
             foreach kind {setup hold} {
                 foreach rising {1 0} {
                     foreach clock_slew $slews {
                         foreach data_slew $slews {
-                            dict set searches [list [dict get $corner name] $pin $kind $rising $clock_slew $data_slew] $window
+                            dict set searches [list [dict get $corner name] $pin $capture $kind $rising $clock_slew $data_slew] $window
                         }
                     }
                 }
@@ -359,16 +386,17 @@ proc latch::constraints {out cell corners} {
     set found [bisect $searches $steps [list latch::run_trials $out $cell $by_name]]
     set tables [dict create]
     foreach corner $corners {
-        foreach pin $pins {
+        foreach check $checks {
+            lassign $check pin capture
             foreach kind {setup hold} {
                 foreach rising {1 0} {
                     set values {}
                     foreach clock_slew $slews {
                         foreach data_slew $slews {
-                            lappend values [dict get $found [list [dict get $corner name] $pin $kind $rising $clock_slew $data_slew]]
+                            lappend values [dict get $found [list [dict get $corner name] $pin $capture $kind $rising $clock_slew $data_slew]]
                         }
                     }
-                    dict set tables [dict get $corner name] $pin "$kind [data_edge $kind $rising]" $values
+                    dict set tables [dict get $corner name] $pin $capture "$kind [data_edge $kind $rising]" $values
                 }
             }
         }

@@ -111,7 +111,6 @@ proc liberty::cell {lines_name cell slews loads} {
     if {[dict exists $cell storage]} {
         set clock [dict get $cell storage clock]
         set data [dict get $cell storage data]
-        set capture [dict get $cell storage capture]
         foreach group [dict get $cell liberty_storage] {
             lassign $group kind names controls
             set settings [lmap {key value} $controls {string cat "$key : \"$value\";"}]
@@ -138,15 +137,17 @@ proc liberty::cell {lines_name cell slews loads} {
             lappend lines "            clock : true;"
         }
         if {$port in $data} {
-            foreach kind {setup hold} {
-                lappend lines "            timing () \{" \
-                    "                related_pin : \"$clock\";" \
-                    "                timing_type : ${kind}_$capture;"
-                foreach edge {rise fall} {
-                    table lines 16 ${edge}_constraint constraint_template [dict get $cell constraints $port "$kind $edge"] \
-                        $latch::slews $latch::slews 1e9
+            dict for {capture constraints} [dict get $cell constraints $port] {
+                foreach kind {setup hold} {
+                    lappend lines "            timing () \{" \
+                        "                related_pin : \"$clock\";" \
+                        "                timing_type : ${kind}_$capture;"
+                    foreach edge {rise fall} {
+                        table lines 16 ${edge}_constraint constraint_template [dict get $constraints "$kind $edge"] \
+                            $latch::slews $latch::slews 1e9
+                    }
+                    lappend lines "            \}"
                 }
-                lappend lines "            \}"
             }
         }
         if {[dict exists $functions $port]} {

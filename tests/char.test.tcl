@@ -222,10 +222,10 @@ test char_flop_storage {
     set cell [char::storage [storage_interface flop]]
     expect_equal {Q D Q_N !D} [dict get $cell functions] "functions"
     expect_equal {Q IQ Q_N IQN} [dict get $cell liberty_functions] "Liberty functions"
-    expect_equal {data D clock CK capture rising power_up 0 later {D 0}} [dict get $cell storage] "storage"
+    expect_equal {data D clock CK capture rising power_up 0 checks {{D rising 0 Q}}} [dict get $cell storage] "storage"
     expect_equal {{ff {IQ IQN} {clocked_on CK next_state D}}} [dict get $cell liberty_storage] "flip-flop's state"
     set latch [char::storage [storage_interface latch]]
-    expect_equal {data D clock CK capture falling power_up {} later {D 0}} [dict get $latch storage] "latch storage"
+    expect_equal {data D clock CK capture falling power_up {} checks {{D falling 0 Q}}} [dict get $latch storage] "latch storage"
     expect_equal {{latch {IQ IQN} {enable CK data_in D}}} [dict get $latch liberty_storage] "latch's state"
 }
 
@@ -293,13 +293,13 @@ test char_clock_plan_of_each_storage {
 test char_trial_waves_of_each_edge {
     lassign [latch::trial_waves rising setup 1 10e-12 20e-12 5e-12 0] data clock
     expect_equal 0 [lindex $clock 1] "clock before a rising edge"
-    expect_near 295e-12 [lindex $clock 2 0] 1e-18 "clock's ramp"
+    expect_near 145e-12 [lindex $clock 2 0] 1e-18 "clock's ramp"
     expect_equal 0 [lindex $data 1] "data before a rising setup"
-    expect_near 285e-12 [lindex $data 2 0] 1e-18 "data's ramp before the edge"
+    expect_near 135e-12 [lindex $data 2 0] 1e-18 "data's ramp before the edge"
     lassign [latch::trial_waves falling hold 0 10e-12 20e-12 5e-12 0] data clock
     expect_equal 1 [lindex $clock 1] "clock before a falling edge"
     expect_equal 0 [lindex $data 1] "data before a falling hold"
-    expect_near 295e-12 [lindex $data 2 0] 1e-18 "data's ramp after the edge"
+    expect_near 145e-12 [lindex $data 2 0] 1e-18 "data's ramp after the edge"
 }
 
 test char_trial_waves_of_garbled_edge_fails {
@@ -358,7 +358,7 @@ proc flop_entry {} {
         }
     }
     dict set cell timing $timing
-    dict set cell constraints D [dict create "setup rise" {2e-12 0 0 0} "setup fall" {3e-12 0 0 0} \
+    dict set cell constraints D rising [dict create "setup rise" {2e-12 0 0 0} "setup fall" {3e-12 0 0 0} \
         "hold rise" {1.5e-12 0 0 0} "hold fall" {1e-12 0 0 0}]
     return $cell
 }
@@ -620,7 +620,7 @@ proc serialiser_interface {{serialiser {first A1 second A0 clock CK}}} {
 
 test char_serialiser_storage {
     set cell [char::storage [serialiser_interface]]
-    expect_equal {data {A0 A1} clock CK capture rising power_up 0 later {A1 1 A0 2}} [dict get $cell storage] "storage"
+    expect_equal {data {A0 A1} clock CK capture rising power_up 0 checks {{A0 rising 2 Y} {A1 rising 1 Y}}} [dict get $cell storage] "storage"
     expect_equal [list {ff {IQ1 IQN1} {clocked_on CK next_state A1}} {ff {IQ0 IQN0} {clocked_on CK next_state A0}} \
         {latch {IL ILN} {enable !CK data_in IQ0}}] [dict get $cell liberty_storage] "Liberty's state"
     expect_equal {Y (CK&IL)|(!CK&IQ1) Y_N (CK&ILN)|(!CK&IQN1)} [dict get $cell liberty_functions] "Liberty's functions"
@@ -719,9 +719,9 @@ proc serialiser_entry {} {
         }
     }
     dict set cell timing $timing
-    dict set cell constraints A0 [dict create "setup rise" {2e-12 0 0 0} "setup fall" {3e-12 0 0 0} \
+    dict set cell constraints A0 rising [dict create "setup rise" {2e-12 0 0 0} "setup fall" {3e-12 0 0 0} \
         "hold rise" {1.5e-12 0 0 0} "hold fall" {1e-12 0 0 0}]
-    dict set cell constraints A1 [dict create "setup rise" {4e-12 0 0 0} "setup fall" {3.5e-12 0 0 0} \
+    dict set cell constraints A1 rising [dict create "setup rise" {4e-12 0 0 0} "setup fall" {3.5e-12 0 0 0} \
         "hold rise" {0.5e-12 0 0 0} "hold fall" {2.5e-12 0 0 0}]
     return $cell
 }
@@ -946,26 +946,28 @@ test char_serialiser_clock_measure_of_missing_or_garbled_wave_fails {
 test char_serialiser_trial_judges_after_the_later_edges {
     set cell [char::storage [dict replace [serialiser_interface] name gsk_rmux2_1]]
     set corner {name tt process tt hbt typ res typ cap typ vdd 3.0 temp 27}
-    set deck [join [latch::trial_deck $cell $corner setup 1 5e-12 5e-12 {A1 2e-12 A0 3e-12}] \n]
+    set deck [join [latch::trial_deck $cell $corner rising setup 1 5e-12 5e-12 {A1 2e-12 A0 3e-12}] \n]
 
-    # CK rises at 300 ps, falls at 450 ps and rises again at 600 ps, each through its middle
-    set clock {VCK ck 0 PWL(0 2.7 2.95833e-10 2.7 3.04167e-10 3 4.45833e-10 3 4.54167e-10 2.7 5.95833e-10 2.7 6.04167e-10 3)}
+    # CK rises at 150 ps, falls at 300 ps and rises again at 450 ps, each through its middle
+    set clock {VCK ck 0 PWL(0 2.7 1.45833e-10 2.7 1.54167e-10 3 2.95833e-10 3 3.04167e-10 2.7 4.45833e-10 2.7 4.54167e-10 3)}
     expect_equal 1 [regexp -lineanchor "^[string map {( \\( ) \\)} $clock]\$" $deck] "the clock"
-    expect_equal 1 [regexp {VA1 a1 0 PWL\(0 2.7 2.93833e-10 2.7 3.02167e-10 3\)} $deck] "A1 rising 2 ps before the edge"
-    expect_equal 1 [regexp {VA0 a0 0 PWL\(0 2.7 2.92833e-10 2.7 3.01167e-10 3\)} $deck] "A0 rising 3 ps before the edge"
+    expect_equal 1 [regexp {VA1 a1 0 PWL\(0 2.7 1.43833e-10 2.7 1.52167e-10 3\)} $deck] "A1 rising 2 ps before the edge"
+    expect_equal 1 [regexp {VA0 a0 0 PWL\(0 2.7 1.42833e-10 2.7 1.51167e-10 3\)} $deck] "A0 rising 3 ps before the edge"
 
     # A1 shows while CK is low, until CK starts to rise again, and A0 150 ps after CK rises again
-    expect_equal 1 [regexp {\nmeas tran held_a1 find difference at=5.95833e-10\n} $deck] "A1's verdict"
-    expect_equal 1 [regexp {\nmeas tran held_a0 find difference at=7.5e-10\n} $deck] "A0's verdict"
-    expect_equal 1 [regexp {\ntran 0.2e-12 7.5e-10\n} $deck] "the trial's end"
+    expect_equal 1 [regexp {\nlet difference_y = v\(y\) - v\(y_n\)\n} $deck] "Y against Y_N"
+    expect_equal 1 [regexp {\nmeas tran held_a1 find difference_y at=4.45833e-10\n} $deck] "A1's verdict"
+    expect_equal 1 [regexp {\nmeas tran held_a0 find difference_y at=6e-10\n} $deck] "A0's verdict"
+    expect_equal 1 [regexp {\ntran 0.2e-12 6e-10\n} $deck] "the trial's end"
     expect_equal 1 [regexp {\.nodeset v\(y\)=2.7 v\(y_n\)=3.0 v\(xdut.a1m\)=2.7} $deck] "the old state"
 
     # an input without a gap holds the old level, and the clock turns only as far as A1 needs
-    set deck [join [latch::trial_deck $cell $corner hold 0 5e-12 5e-12 {A1 2e-12}] \n]
+    set deck [join [latch::trial_deck $cell $corner rising hold 0 5e-12 5e-12 {A1 2e-12}] \n]
     expect_equal 1 [regexp {VA0 a0 0 PWL\(0 3\)} $deck] "A0 in A1's trial"
-    expect_equal 1 [regexp {VCK ck 0 PWL\(0 2.7 2.95833e-10 2.7 3.04167e-10 3 4.45833e-10 3 4.54167e-10 2.7\)} $deck] "A1's clock"
-    expect_equal 1 [regexp {\nmeas tran held_a1 find difference at=6e-10\n} $deck] "A1's verdict at the end"
-    expect_error "*gives no data input a gap*" {latch::trial_deck $cell $corner hold 0 5e-12 5e-12 {}}
+    expect_equal 1 [regexp {VCK ck 0 PWL\(0 2.7 1.45833e-10 2.7 1.54167e-10 3 2.95833e-10 3 3.04167e-10 2.7\)} $deck] "A1's clock"
+    expect_equal 1 [regexp {\nmeas tran held_a1 find difference_y at=4.5e-10\n} $deck] "A1's verdict at the end"
+    expect_error "*gives no data input a gap*" {latch::trial_deck $cell $corner rising hold 0 5e-12 5e-12 {}}
+    expect_error "*takes A1 on no falling edge of CK*" {latch::trial_deck $cell $corner falling hold 0 5e-12 5e-12 {A1 2e-12}}
 }
 
 # a trial's verdict is the sign of Y - Y_N at its end, taken just past zero either way
@@ -1030,4 +1032,389 @@ test char_rmux2_delays_match_second_deck {
     if {[llength $wrong]} {
         error "Liberty against the second deck: [join $wrong {, }]"
     }
+}
+
+# the interface of a demux as params::interface gives it, without a parameter set
+proc deserialiser_interface {{deserialiser {data D clock CK rising Y0 falling Y1}}} {
+    set ports {
+        D {direction input} D_N {direction input} CK {direction input} CK_N {direction input}
+        Y0 {direction output} Y0_N {direction output} Y1 {direction output} Y1_N {direction output}
+        VBIAS {direction input} VCC {direction inout} VEE {direction inout}
+    }
+    set start {Y0 0 Y0_N 1 Y1 0 Y1_N 1}
+    foreach net {y0m y1f y1s} {
+        lappend start $net 0 ${net}_n 1
+    }
+    return [dict create name gsk_test_deserialiser ports $ports pairs {{D D_N} {CK CK_N}} \
+        functions {} deserialiser $deserialiser start $start]
+}
+
+test char_deserialiser_storage {
+    set cell [char::storage [deserialiser_interface]]
+    expect_equal {data D clock CK capture rising power_up 0 checks {{D rising 0 Y0} {D falling 1 Y1}}} \
+        [dict get $cell storage] "storage"
+    expect_equal [list {ff {IQ0 IQN0} {clocked_on CK next_state D}} {ff {IQF IQNF} {clocked_on !CK next_state D}} \
+        {ff {IQ1 IQN1} {clocked_on CK next_state IQF}}] [dict get $cell liberty_storage] "Liberty's state"
+    expect_equal {Y0 IQ0 Y0_N IQN0 Y1 IQ1 Y1_N IQN1} [dict get $cell liberty_functions] "Liberty's functions"
+    expect_equal {Y0 D Y0_N !D Y1 D Y1_N !D} [dict get $cell functions] "the outputs' sense"
+    expect_equal {} [char::arc_plan $cell] "arcs from the data"
+    expect_equal {high {1 0} low {0 0}} [dict get $cell leakage] "leakage states with CK low"
+    expect_equal {D rising 0 Y0} [latch::check $cell D rising] "check on the rising edge"
+    expect_equal {D falling 1 Y1} [latch::check $cell D falling] "check on the falling edge"
+    expect_error "*takes D_N on no rising edge of CK*" {latch::check $cell D_N rising}
+}
+
+test char_deserialiser_of_other_pins_fails {
+    expect_error "*stores E on CK, but its pairs are D, CK*" {char::storage [deserialiser_interface {data E clock CK rising Y0 falling Y1}]}
+    expect_error "*stores D on CLK, but its pairs are D, CK*" {char::storage [deserialiser_interface {data D clock CLK rising Y0 falling Y1}]}
+    expect_error "*deserialiser names no falling*" {char::storage [deserialiser_interface {data D clock CK rising Y0}]}
+    expect_error "*outputs are Y0, Y0_N, Y1, Y1_N, not Y1 and Y0 each followed by its complement*" \
+        {char::storage [deserialiser_interface {data D clock CK rising Y1 falling Y0}]}
+    set info [deserialiser_interface]
+    dict unset info ports Y1_N
+    expect_error "*has 3 outputs, not 4*" {char::storage $info}
+    set info [deserialiser_interface]
+    dict unset info start
+    expect_error "*has no start*" {char::storage $info}
+}
+
+# The Liberty state of the demux stepped through a pattern as Liberty reads its groups: where
+# an edge turns a flip-flop's clocked_on true, the flip-flop takes its next_state as it stood
+# before the edge. Y0 must show D taken at each rising edge of CK, and Y1 D taken at the falling
+# edge before it, both changing only as CK rises.
+test char_deserialiser_function_follows_its_sequence {
+    set cell [char::storage [deserialiser_interface]]
+    set functions [dict get $cell liberty_functions]
+    set states {IQ0 0 IQN0 1 IQF 0 IQNF 1 IQ1 0 IQN1 1}
+    set pattern {{1 0} {0 1} {1 1} {0 0} {1 0} {1 1} {0 1} {0 0}}
+    set clock 0
+    set y0 0
+    set y1 0
+    set taken 0
+    set shown {}
+    set wanted {}
+    foreach inputs $pattern {
+        foreach d $inputs ck {1 0} {
+            set before [dict merge $states [dict create D $d CK $clock]]
+            set after [dict merge $states [dict create D $d CK $ck]]
+            set next $states
+            foreach group [dict get $cell liberty_storage] {
+                lassign $group kind names controls
+                lassign $names true complement
+                set clocked_on [dict get $controls clocked_on]
+                if {![char::evaluate $clocked_on $before] && [char::evaluate $clocked_on $after]} {
+                    set value [char::evaluate [dict get $controls next_state] $before]
+                    dict set next $true $value
+                    dict set next $complement [expr {!$value}]
+                }
+            }
+            set states $next
+            set clock $ck
+            set levels [dict merge $states [dict create D $d CK $ck]]
+            lappend shown [lmap pin {Y0 Y0_N Y1 Y1_N} {char::evaluate [dict get $functions $pin] $levels}]
+            if {$ck} {
+                set y0 $d
+                set y1 $taken
+            } else {
+                set taken $d
+            }
+            lappend wanted [list $y0 [expr {!$y0}] $y1 [expr {!$y1}]]
+        }
+    }
+    expect_equal $wanted $shown "Y0, Y0_N, Y1 and Y1_N after each edge"
+}
+
+# the demux's entry as char::run hands it to the Liberty writer, with made-up figures: each
+# delay entry to Y0 is its index in ps and to Y1 twice that, and the setup and hold of each
+# edge are unequal in both orders
+proc deserialiser_entry {} {
+    set cell [char::storage [deserialiser_interface]]
+    dict set cell area 7257.6000
+    dict set cell static {high 32.2e-3 low 32.1e-3 vbias_capacitance 70e-15}
+    dict set cell capacitance {D {18.1e-15 18.5e-15} D_N {18.0e-15 17.9e-15} CK {50.6e-15 50.5e-15} CK_N {50.5e-15 50.6e-15}}
+    set timing [dict create]
+    foreach pin {Y0 Y0_N Y1 Y1_N} scale {1 1 2 2} {
+        set values {}
+        for {set index 1} {$index <= 9} {incr index} {
+            lappend values [expr {$scale * $index * 1e-12}]
+        }
+        foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+            dict set timing [list CK $pin rising_edge] $kind $values
+        }
+        foreach kind {rise_power fall_power} {
+            dict set timing [list CK $pin rising_edge] $kind [lrepeat 9 [expr {$pin eq "Y0" ? 3e-15 : 0.0}]]
+        }
+    }
+    dict set cell timing $timing
+    dict set cell constraints D rising [dict create "setup rise" {2e-12 0 0 0} "setup fall" {3e-12 0 0 0} \
+        "hold rise" {1.5e-12 0 0 0} "hold fall" {1e-12 0 0 0}]
+    dict set cell constraints D falling [dict create "setup rise" {4e-12 0 0 0} "setup fall" {3.5e-12 0 0 0} \
+        "hold rise" {0.5e-12 0 0 0} "hold fall" {2.5e-12 0 0 0}]
+    return $cell
+}
+
+proc deserialiser_lib {name} {
+    global root
+    set path [file join $root build tests $name.lib]
+    file mkdir [file dirname $path]
+    liberty::write $path {name tt vdd 3.0 temp 27} [list [deserialiser_entry]] $char::slews $char::loads
+    return $path
+}
+
+test char_deserialiser_liberty {
+    set path [deserialiser_lib char_deserialiser]
+    set text [read_text $path]
+    foreach line {
+        {        ff (IQ0, IQN0) { clocked_on : "CK"; next_state : "D"; }}
+        {        ff (IQF, IQNF) { clocked_on : "!CK"; next_state : "D"; }}
+        {        ff (IQ1, IQN1) { clocked_on : "CK"; next_state : "IQF"; }}
+        {            function : "IQ0";}
+        {            function : "IQN0";}
+        {            function : "IQ1";}
+        {            function : "IQN1";}
+        {        leakage_power () { value : 3.22e+07; when : "D&!D_N&!CK&CK_N"; }}
+        {        leakage_power () { value : 3.21e+07; when : "!D&D_N&!CK&CK_N"; }}
+    } {
+        if {[string first "$line\n" $text] < 0} {
+            error "the Liberty has no line '[string trim $line]'"
+        }
+    }
+    foreach {pattern count what} {
+        {timing_type : rising_edge;} 4 "arcs on the rising edge"
+        {timing_type : falling_edge;} 0 "arcs on the falling edge"
+        {timing_type : setup_rising;} 1 "setups against the rising edge"
+        {timing_type : hold_rising;} 1 "holds against the rising edge"
+        {timing_type : setup_falling;} 1 "setups against the falling edge"
+        {timing_type : hold_falling;} 1 "holds against the falling edge"
+        {internal_power \(\)} 4 "energy tables"
+        {clock : true;} 1 "clocks"
+    } {
+        expect_equal $count [regexp -all $pattern $text] $what
+    }
+    if {[regexp {combinational|timing_sense|latch \(} $text]} {
+        error "the Liberty gives the demux a combinational arc or a latch"
+    }
+    foreach {type kind value} {
+        setup_rising rise_constraint 0.002 setup_rising fall_constraint 0.003
+        hold_rising rise_constraint 0.0015 hold_rising fall_constraint 0.001
+        setup_falling rise_constraint 0.004 setup_falling fall_constraint 0.0035
+        hold_falling rise_constraint 0.0005 hold_falling fall_constraint 0.0025
+    } {
+        expect_equal $value [liberty_edge_entry $path gsk_test_deserialiser D $type $kind 0 0] "$type $kind"
+    }
+    expect_equal 0.002 [liberty_edge_entry $path gsk_test_deserialiser Y1 rising_edge cell_rise 0 0] "Y1's delay"
+}
+
+test char_deserialiser_liberty_reads_in_opensta_and_yosys {
+    global root
+    set path [deserialiser_lib char_deserialiser_tools]
+    set script [file join $root build tests char_deserialiser_tools.tcl]
+    set handle [open $script w]
+    puts $handle "read_liberty $path"
+    close $handle
+    set log [exec sta -no_init -no_splash -exit $script 2>@1]
+    if {[regexp -nocase {warning|error} $log]} {
+        error "OpenSTA: $log"
+    }
+    set log [exec yosys -q -p "read_liberty -lib $path" 2>@1]
+    if {[regexp -nocase {warning|error} $log]} {
+        error "Yosys: $log"
+    }
+}
+
+test char_deserialiser_verilog {
+    set lib [deserialiser_lib char_deserialiser_verilog]
+    set text [verilog::module gsk_test_deserialiser [dict get [verilog::read_lib $lib] gsk_test_deserialiser] char_deserialiser_verilog.lib]
+    foreach line {
+        {    reg IQ0, IQF, IQ1;}
+        {        IQF = 1'b0;}
+        {    always @(posedge CK)}
+        {        IQ0 <= D;}
+        {    always @(negedge CK)}
+        {        IQF <= D;}
+        {        IQ1 <= IQF;}
+        {    assign Y0 = IQ0;}
+        {    assign Y0_N = ~IQ0;}
+        {    assign Y1 = IQ1;}
+        {    assign Y1_N = ~IQ1;}
+        {        (posedge CK => (Y0 +: D)) = (1.000, 1.000);}
+        {        (posedge CK => (Y0_N -: D)) = (1.000, 1.000);}
+        {        (posedge CK => (Y1 +: D)) = (2.000, 2.000);}
+        {        (posedge CK => (Y1_N -: D)) = (2.000, 2.000);}
+        {        $setuphold(posedge CK, D, 3.000, 1.500);}
+        {        $setuphold(negedge CK, D, 4.000, 2.500);}
+    } {
+        if {[string first "$line\n" $text] < 0} {
+            error "the model has no line '[string trim $line]'"
+        }
+    }
+}
+
+test char_verilog_constraint_of_neither_setup_nor_hold_fails {
+    set info [dict get [verilog::read_lib [deserialiser_lib char_deserialiser_recovery]] gsk_test_deserialiser]
+    dict set info constraints "CK D" [dict create recovery_rising {rise_constraint 0.001 fall_constraint 0.001}]
+    expect_error "*constrains D by recovery_rising, neither a setup nor a hold*" {verilog::module gsk_test_deserialiser $info x.lib}
+    set info [dict get [verilog::read_lib [deserialiser_lib char_deserialiser_half]] gsk_test_deserialiser]
+    dict unset info constraints "CK D" hold_falling
+    expect_error "*has no hold_falling of D*" {verilog::module gsk_test_deserialiser $info x.lib}
+}
+
+# Runs a demux's model under Icarus Verilog through 24 clock periods of a fixed random pattern
+# and returns what it shows and what it must show: both outputs low from power-up, then after
+# each rising edge of CK Y0 at the D of that edge and Y1 at the D of the falling edge before,
+# and after each falling edge no change.
+proc deserialiser_pattern {folder model cell} {
+    file delete -force $folder
+    file mkdir $folder
+    expr {srand(27)}
+    set steps [list "        #10 \$display(\"start %b %b %b %b\", y0, y0_n, y1, y1_n);"]
+    set wanted [list {start 0 1 0 1}]
+    set taken 0
+    for {set period 0} {$period < 24} {incr period} {
+        set early [expr {int(rand() * 2)}]
+        set late [expr {int(rand() * 2)}]
+        lappend steps "        #15 d = 1'b$early;" "        #25 ck = 1'b1;" \
+            "        #40 \$display(\"high %b %b %b %b\", y0, y0_n, y1, y1_n);" "        #5 d = 1'b$late;" \
+            "        #5 ck = 1'b0;" "        #40 \$display(\"low %b %b %b %b\", y0, y0_n, y1, y1_n);" "        #10;"
+        set state [list $early [expr {!$early}] $taken [expr {!$taken}]]
+        lappend wanted "high $state" "low $state"
+        set taken $late
+    }
+    set handle [open [file join $folder bench.v] w]
+    puts $handle [join [list "`timescale 1ps/1fs" "module bench;" \
+        "    reg d = 1'b0, ck = 1'b0;" "    wire y0, y0_n, y1, y1_n;" \
+        "    $cell dut (.D(d), .D_N(~d), .CK(ck), .CK_N(~ck), .Y0(y0), .Y0_N(y0_n), .Y1(y1), .Y1_N(y1_n));" \
+        "    initial begin" {*}$steps "        \$finish;" "    end" "endmodule"] \n]
+    close $handle
+    exec iverilog -o [file join $folder bench.vvp] [file join $folder bench.v] $model 2>@1
+    set log [exec vvp -n [file join $folder bench.vvp] 2>@1]
+    return [list [regexp -all -inline -line {^(?:start|high|low) .*$} $log] $wanted]
+}
+
+test char_deserialiser_verilog_follows_a_pattern {
+    global root
+    set folder [file join $root build tests char_deserialiser_sim]
+    file mkdir $folder
+    set lib [deserialiser_lib char_deserialiser_sim]
+    set model [file join $folder gsk_test_deserialiser.v]
+    set handle [open $model w]
+    puts $handle [verilog::module gsk_test_deserialiser [dict get [verilog::read_lib $lib] gsk_test_deserialiser] char_deserialiser_sim.lib]
+    close $handle
+    lassign [deserialiser_pattern [file join $folder run] $model gsk_test_deserialiser] shown wanted
+    expect_equal $wanted $shown "the model's outputs"
+}
+
+test char_committed_demux2_verilog_follows_a_pattern {
+    global root
+    lassign [deserialiser_pattern [file join $root build tests char_demux2_sim] [file join $root verilog gsk_demux2_1.v] gsk_demux2_1] shown wanted
+    expect_equal $wanted $shown "gsk_demux2_1's outputs"
+}
+
+# The wave file of the demux's clock deck: CK turns over 10 ps from 100 ps, 250 ps and so on
+# every 150 ps. Y0 rises 8 ps after CK starts to rise at 400 ps and falls 11 ps after it starts
+# to rise at 700 ps, and Y1 rises 9 ps and falls 7 ps after the same edges, each over 10 ps.
+# The supply draws 1 mA more for 2 ps at 420 ps and for 4 ps at 720 ps.
+proc deserialiser_wave_file {path {rows 1801}} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    set clock {0 2.7}
+    set level 2.7
+    foreach time {100 250 400 550 700} {
+        set level [expr {$level == 2.7 ? 3.0 : 2.7}]
+        lappend clock $time [expr {$level == 3.0 ? 2.7 : 3.0}] [expr {$time + 10}] $level
+    }
+    set y0 {0 2.7 408 2.7 418 3.0 711 3.0 721 2.7}
+    set y1 {0 2.7 409 2.7 419 3.0 707 3.0 717 2.7}
+    for {set step 0} {$step < $rows} {incr step} {
+        set time [expr {$step * 0.5}]
+        set first [pwl_level $time $y0]
+        set second [pwl_level $time $y1]
+        set extra 0
+        foreach {start length} {420 2 720 4} {
+            if {$time >= $start && $time <= $start + $length} {
+                set extra 1
+            }
+        }
+        puts $handle [format "%.6e %.6f %.6f %.6f %.6f %.6f %.6e" [expr {$time * 1e-12}] [pwl_level $time $clock] \
+            $first [expr {5.7 - $first}] $second [expr {5.7 - $second}] [expr {$extra ? -2e-3 : -1e-3}]]
+    }
+    close $handle
+}
+
+test char_deserialiser_clock_measure_takes_each_output {
+    global root
+    set out [file join $root build tests char_deserialiser_measure]
+    set cell [char::storage [deserialiser_interface]]
+    set corner {name tt vdd 3.0}
+    expect_equal {rising_edge} [lsort -unique [lmap event [dict get [latch::clock_plan $cell] events] {lindex $event 0}]] "the plan's edges"
+    deserialiser_wave_file [file join [char::folder $out $corner $cell clock_test] wave.txt]
+    set result [latch::clock_measure $out $corner $cell clock_test]
+    foreach {key delay} {
+        {Y0 rising_edge cell_rise} 8e-12 {Y0 rising_edge cell_fall} 11e-12
+        {Y0_N rising_edge cell_fall} 8e-12 {Y0_N rising_edge cell_rise} 11e-12
+        {Y1 rising_edge cell_rise} 9e-12 {Y1 rising_edge cell_fall} 7e-12
+        {Y1_N rising_edge cell_fall} 9e-12 {Y1_N rising_edge cell_rise} 7e-12
+    } {
+        expect_near $delay [dict get $result $key] 0.01e-12 $key
+    }
+    expect_near 6e-12 [dict get $result "Y1 rising_edge rise_transition"] 0.01e-12 "Y1's rising slew"
+
+    # 3 V times 1 mA over each pulse, where half a sample of ramp at each end adds 0.5 ps
+    expect_near 7.5e-15 [dict get $result "Y0 rise_power"] 1e-19 "energy of Y0's rise"
+    expect_near 13.5e-15 [dict get $result "Y0 fall_power"] 1e-19 "energy of Y0's fall"
+    foreach pin {Y0_N Y1 Y1_N} {
+        expect_equal 0.0 [dict get $result "$pin rise_power"] "$pin's energy"
+    }
+}
+
+test char_deserialiser_clock_measure_of_missing_or_garbled_wave_fails {
+    global root
+    set out [file join $root build tests char_deserialiser_broken]
+    set cell [char::storage [deserialiser_interface]]
+    set corner {name tt vdd 3.0}
+    set path [file join [char::folder $out $corner $cell clock_test] wave.txt]
+    file delete -force [file dirname $path]
+    expect_error "*ngspice wrote no*wave.txt*" {latch::clock_measure $out $corner $cell clock_test}
+
+    # a row that lost Y1_N and the supply current
+    deserialiser_wave_file $path
+    set handle [open $path r]
+    set lines [split [string trimright [read $handle] \n] \n]
+    close $handle
+    lset lines 900 [lrange [lindex $lines 900] 0 end-2]
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+    expect_error "*a row of 5 columns, expected 7*" {latch::clock_measure $out $corner $cell clock_test}
+
+    # a run cut off as CK starts to rise the third time
+    deserialiser_wave_file $path 1401
+    expect_error "*never crosses*" {latch::clock_measure $out $corner $cell clock_test}
+}
+
+test char_deserialiser_trial_judges_each_edge {
+    set cell [char::storage [dict replace [deserialiser_interface] name gsk_demux2_1]]
+    set corner {name tt process tt hbt typ res typ cap typ vdd 3.0 temp 27}
+
+    # against the rising edge D turns 2 ps before CK rises through its middle at 150 ps, and
+    # Y0 is judged 150 ps later
+    set deck [join [latch::trial_deck $cell $corner rising setup 1 5e-12 5e-12 {D 2e-12}] \n]
+    expect_equal 1 [regexp {\nVCK ck 0 PWL\(0 2.7 1.45833e-10 2.7 1.54167e-10 3\)\n} $deck] "the rising clock"
+    expect_equal 1 [regexp {\nVD d 0 PWL\(0 2.7 1.43833e-10 2.7 1.52167e-10 3\)\n} $deck] "D rising 2 ps before the edge"
+    expect_equal 1 [regexp {\nlet difference_y0 = v\(y0\) - v\(y0_n\)\n} $deck] "Y0 against Y0_N"
+    expect_equal 1 [regexp {\nmeas tran held_d find difference_y0 at=3e-10\n} $deck] "D's verdict on Y0"
+    expect_equal 0 [regexp {difference_y1} $deck] "Y1 in the rising trial"
+    expect_equal 1 [regexp {\.nodeset v\(y0\)=2.7 v\(y0_n\)=3.0 v\(y1\)=2.7 v\(y1_n\)=3.0 v\(xdut.y0m\)=2.7} $deck] "the old state"
+
+    # against the falling edge CK starts high, falls through its middle at 150 ps and rises at
+    # 300 ps, and Y1 is judged 150 ps after that; a hold trial of a low level starts with D low
+    # and all nets high
+    set deck [join [latch::trial_deck $cell $corner falling hold 0 5e-12 5e-12 {D 2e-12}] \n]
+    expect_equal 1 [regexp {\nVCK ck 0 PWL\(0 3 1.45833e-10 3 1.54167e-10 2.7 2.95833e-10 2.7 3.04167e-10 3\)\n} $deck] "the falling clock"
+    expect_equal 1 [regexp {\nVD d 0 PWL\(0 2.7 1.47833e-10 2.7 1.56167e-10 3\)\n} $deck] "D rising back 2 ps after the edge"
+    expect_equal 1 [regexp {\nlet difference_y1 = v\(y1\) - v\(y1_n\)\n} $deck] "Y1 against Y1_N"
+    expect_equal 1 [regexp {\nmeas tran held_d find difference_y1 at=4.5e-10\n} $deck] "D's verdict on Y1"
+    expect_equal 1 [regexp {\ntran 0.2e-12 4.5e-10\n} $deck] "the trial's end"
+    expect_equal 1 [regexp {\.nodeset v\(y0\)=3.0 v\(y0_n\)=2.7 v\(y1\)=3.0 v\(y1_n\)=2.7 v\(xdut.y0m\)=3.0} $deck] "the old state"
+    expect_error "*takes D on no both edge of CK*" {latch::trial_deck $cell $corner both setup 1 5e-12 5e-12 {D 2e-12}}
 }
