@@ -21,6 +21,7 @@ gsk_dff_1        240        2903.04      4.30 mA
 gsk_mux2_1       120        1451.52      2.15 mA
 gsk_xor2_1       120        1451.52      2.15 mA
 gsk_rmux2_1      720        8709.12      12.91 mA
+gsk_demux2_1     600        7257.60      10.76 mA
 ================ ========== ============ ================================
 
 The sites and areas are the sizes of the committed LEF abstracts. The supply

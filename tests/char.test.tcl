@@ -958,7 +958,7 @@ test char_serialiser_trial_judges_after_the_later_edges {
     expect_equal 1 [regexp {\nlet difference_y = v\(y\) - v\(y_n\)\n} $deck] "Y against Y_N"
     expect_equal 1 [regexp {\nmeas tran held_a1 find difference_y at=4.45833e-10\n} $deck] "A1's verdict"
     expect_equal 1 [regexp {\nmeas tran held_a0 find difference_y at=6e-10\n} $deck] "A0's verdict"
-    expect_equal 1 [regexp {\ntran 0.2e-12 6e-10\n} $deck] "the trial's end"
+    expect_equal 1 [regexp {\ntran 0.2e-12 6e-10 0 1e-12\n} $deck] "the trial's end"
     expect_equal 1 [regexp {\.nodeset v\(y\)=2.7 v\(y_n\)=3.0 v\(xdut.a1m\)=2.7} $deck] "the old state"
 
     # an input without a gap holds the old level, and the clock turns only as far as A1 needs
@@ -1414,7 +1414,7 @@ test char_deserialiser_trial_judges_each_edge {
     expect_equal 1 [regexp {\nVD d 0 PWL\(0 2.7 1.47833e-10 2.7 1.56167e-10 3\)\n} $deck] "D rising back 2 ps after the edge"
     expect_equal 1 [regexp {\nlet difference_y1 = v\(y1\) - v\(y1_n\)\n} $deck] "Y1 against Y1_N"
     expect_equal 1 [regexp {\nmeas tran held_d find difference_y1 at=4.5e-10\n} $deck] "D's verdict on Y1"
-    expect_equal 1 [regexp {\ntran 0.2e-12 4.5e-10\n} $deck] "the trial's end"
+    expect_equal 1 [regexp {\ntran 0.2e-12 4.5e-10 0 1e-12\n} $deck] "the trial's end"
     expect_equal 1 [regexp {\.nodeset v\(y0\)=3.0 v\(y0_n\)=2.7 v\(y1\)=3.0 v\(y1_n\)=2.7 v\(xdut.y0m\)=3.0} $deck] "the old state"
     expect_error "*takes D on no both edge of CK*" {latch::trial_deck $cell $corner both setup 1 5e-12 5e-12 {D 2e-12}}
 }
