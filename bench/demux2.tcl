@@ -27,9 +27,6 @@ namespace eval demux2 {
     variable falls_ps {1000.0 2000.0}
     variable steps_ps {750.0 1250.0 1750.0 2250.0}
     variable stop_ps 3000.0
-
-    # the outputs and their complements as the decks name them
-    variable outputs {y0 y0n y1 y1n}
 }
 
 # The bits that each net holds at the end of a state's load. Y0's master follows D while CK
@@ -85,51 +82,12 @@ proc demux2::deck {cell name state vdd kind} {
     return [list [concat $lines [fanout::fixture [lrange $lines 1 end]]] [list xdut $pins]]
 }
 
-# each net of a state against its expected bit, as the difference of the net and its
-# complement; a net that ngspice did not print, or that sits within the retimed mux's
-# bit_v of its complement, fails
 proc demux2::check {name expected values} {
-    upvar #0 rmux2::bit_v bit_v
-    dict for {net bit} $expected {
-        if {$net in {y0 y1}} {
-            set true $net
-            set complement ${net}n
-        } else {
-            set true xdut.$net
-            set complement xdut.${net}_n
-        }
-        foreach node [list $true $complement] {
-            if {![dict exists $values $node]} {
-                error "bench: ngspice gave no value for $node in state $name"
-            }
-        }
-        set difference [expr {[dict get $values $true] - [dict get $values $complement]}]
-        if {($bit ? $difference : -$difference) < $bit_v} {
-            error [format "bench: in state %s, %s lies %.0f mV from its complement where it should hold a %d" \
-                $name $net [expr {$difference * 1000.0}] $bit]
-        }
-    }
+    rmux2::check $name $expected $values {y0 y1}
 }
 
-# Every state loaded and settled. Returns the cells and, for each state by name, its leaves
-# and the values of its last point.
 proc demux2::settle {cell folder names} {
-    variable states
-    variable stop_ps
-    variable outputs
-    set vdd [bench::env VDD]
-    set cells [bench::subcircuits [bench::read_file [bench::env NETLIST] netlist]]
-    set settled [dict create]
-    foreach name $names {
-        set state [dict get $states $name]
-        lassign [deck $cell $name $state $vdd load] load instance
-        lassign [deck $cell $name $state $vdd state] held
-        lassign [bench::settle $folder demux2_$name $cell $cells $load $held $instance $stop_ps \
-            [list vccdut#branch {*}[lmap node $outputs {string cat v( $node )}]]] leaves values
-        check $name [expected $state] $values
-        dict set settled $name [list [lindex $leaves 0] $values]
-    }
-    return [list $cells $settled]
+    return [rmux2::settle_states ::demux2 $cell $folder $names {y0 y1}]
 }
 
 proc demux2::dc {cell} {

@@ -91,14 +91,20 @@ proc rmux2::deck {cell name state vdd kind} {
     return [list [concat $lines [fanout::fixture [lrange $lines 1 end]]] [list xdut $pins]]
 }
 
-# each net of a state against its expected bit, as the difference of the net and its
-# complement; a net that ngspice did not print, or that sits within bit_v of its complement,
-# fails
-proc rmux2::check {name expected values} {
+# Each net of a state against its expected bit, as the difference of the net and its
+# complement. outputs are the cell's output nets as the decks name them, the others are
+# inner nets of XDUT. A net that ngspice did not print, or that sits within bit_v of its
+# complement, fails.
+proc rmux2::check {name expected values {outputs {y}}} {
     variable bit_v
     dict for {net bit} $expected {
-        set true [expr {$net eq "y" ? "y" : "xdut.$net"}]
-        set complement [expr {$net eq "y" ? "yn" : "xdut.${net}_n"}]
+        if {$net in $outputs} {
+            set true $net
+            set complement ${net}n
+        } else {
+            set true xdut.$net
+            set complement xdut.${net}_n
+        }
         foreach node [list $true $complement] {
             if {![dict exists $values $node]} {
                 error "bench: ngspice gave no value for $node in state $name"
@@ -112,24 +118,31 @@ proc rmux2::check {name expected values} {
     }
 }
 
-# Every state loaded and settled. Returns the cells and, for each state by name, its leaves
-# and the values of its last point.
-proc rmux2::settle {cell folder names} {
-    variable states
-    variable stop_ps
+# Every state of a bench loaded and settled, the bench being the namespace space with its
+# states, stop_ps, deck and expected, and outputs the cell's output nets. Returns the cells
+# and, for each state by name, its leaves and the values of its last point.
+proc rmux2::settle_states {space cell folder names outputs} {
     set vdd [bench::env VDD]
     set cells [bench::subcircuits [bench::read_file [bench::env NETLIST] netlist]]
+    set vectors [list vccdut#branch]
+    foreach output $outputs {
+        lappend vectors v($output) v(${output}n)
+    }
     set settled [dict create]
     foreach name $names {
-        set state [dict get $states $name]
-        lassign [deck $cell $name $state $vdd load] load instance
-        lassign [deck $cell $name $state $vdd state] held
-        lassign [bench::settle $folder rmux2_$name $cell $cells $load $held $instance $stop_ps \
-            {vccdut#branch v(y) v(yn)}] leaves values
-        check $name [expected $state] $values
+        set state [dict get [set ${space}::states] $name]
+        lassign [${space}::deck $cell $name $state $vdd load] load instance
+        lassign [${space}::deck $cell $name $state $vdd state] held
+        lassign [bench::settle $folder [namespace tail $space]_$name $cell $cells $load $held $instance \
+            [set ${space}::stop_ps] $vectors] leaves values
+        check $name [${space}::expected $state] $values $outputs
         dict set settled $name [list [lindex $leaves 0] $values]
     }
     return [list $cells $settled]
+}
+
+proc rmux2::settle {cell folder names} {
+    return [settle_states ::rmux2 $cell $folder $names {y}]
 }
 
 # the least and the largest difference of a level that should be high and one that should
