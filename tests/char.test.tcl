@@ -834,15 +834,21 @@ proc serialiser_pattern {folder model cell} {
         lappend wanted [list high $before [expr {!$before}]] [list low $a1 [expr {!$a1}]]
         set before $a0
     }
+    set shown [pattern_bench $folder $model [list "    reg a0 = 1'b0, a1 = 1'b0, ck = 1'b0;" "    wire y, y_n;" \
+        "    $cell dut (.A0(a0), .A0_N(~a0), .A1(a1), .A1_N(~a1), .CK(ck), .CK_N(~ck), .Y(y), .Y_N(y_n));"] $steps]
+    return [list $shown $wanted]
+}
+
+# a Verilog bench of declarations and initial steps in folder, run in Icarus on the model;
+# returns the lines that it displays as start, high or low
+proc pattern_bench {folder model declarations steps} {
     set handle [open [file join $folder bench.v] w]
-    puts $handle [join [list "`timescale 1ps/1fs" "module bench;" \
-        "    reg a0 = 1'b0, a1 = 1'b0, ck = 1'b0;" "    wire y, y_n;" \
-        "    $cell dut (.A0(a0), .A0_N(~a0), .A1(a1), .A1_N(~a1), .CK(ck), .CK_N(~ck), .Y(y), .Y_N(y_n));" \
+    puts $handle [join [list "`timescale 1ps/1fs" "module bench;" {*}$declarations \
         "    initial begin" {*}$steps "        \$finish;" "    end" "endmodule"] \n]
     close $handle
     exec iverilog -o [file join $folder bench.vvp] [file join $folder bench.v] $model 2>@1
     set log [exec vvp -n [file join $folder bench.vvp] 2>@1]
-    return [list [regexp -all -inline -line {^(?:start|high|low) .*$} $log] $wanted]
+    return [regexp -all -inline -line {^(?:start|high|low) .*$} $log]
 }
 
 test char_serialiser_verilog_follows_a_pattern {
@@ -1280,15 +1286,9 @@ proc deserialiser_pattern {folder model cell} {
         lappend wanted "high $state" "low $state"
         set taken $late
     }
-    set handle [open [file join $folder bench.v] w]
-    puts $handle [join [list "`timescale 1ps/1fs" "module bench;" \
-        "    reg d = 1'b0, ck = 1'b0;" "    wire y0, y0_n, y1, y1_n;" \
-        "    $cell dut (.D(d), .D_N(~d), .CK(ck), .CK_N(~ck), .Y0(y0), .Y0_N(y0_n), .Y1(y1), .Y1_N(y1_n));" \
-        "    initial begin" {*}$steps "        \$finish;" "    end" "endmodule"] \n]
-    close $handle
-    exec iverilog -o [file join $folder bench.vvp] [file join $folder bench.v] $model 2>@1
-    set log [exec vvp -n [file join $folder bench.vvp] 2>@1]
-    return [list [regexp -all -inline -line {^(?:start|high|low) .*$} $log] $wanted]
+    set shown [pattern_bench $folder $model [list "    reg d = 1'b0, ck = 1'b0;" "    wire y0, y0_n, y1, y1_n;" \
+        "    $cell dut (.D(d), .D_N(~d), .CK(ck), .CK_N(~ck), .Y0(y0), .Y0_N(y0_n), .Y1(y1), .Y1_N(y1_n));"] $steps]
+    return [list $shown $wanted]
 }
 
 test char_deserialiser_verilog_follows_a_pattern {
