@@ -28,8 +28,8 @@ The sites and areas are the sizes of the committed LEF abstracts. The supply
 currents are the cell leakage power of the committed typical Liberty, at 3.0 V
 and 27 C, divided by 3.0 V. That power is the cell's own, without the bias cell
 of its fixture (Characterisation, section Power and capacitance). In the
-run of ``make signoff`` on the tree of commit 26b0bff, the sign-off's rebuilt
-check found the committed Liberty within 1 % of the one built in that run. The
+clean-clone CI run on the tree of commit b101b23, the sign-off's rebuilt check
+found the committed Liberty within 1 % of the one built in that run. The
 Liberty gives no figure for the bias cell, and the datasheet gives its reference
 current, IREF, at 2.85 V and 3.15 V.
 

@@ -201,6 +201,23 @@ test hand_rmux2_without_latch_fails {
     expect_error "*of gsk_dlat_1 names no latch*" {hand::rmux2 gsk_dlat_1 3.15}
 }
 
+# a bench's delays, in the order of arcs, each against the value that the second deck of
+# tests/cases prints under the arc's name, at the speed point
+proc hand_arcs {delays deck cells arcs} {
+    lassign $::hand_speed vdd temperature
+    expect_equal [llength $arcs] [llength $delays] "delays of $deck's arcs"
+    set output [hand::second [case_path $deck.sp] [hand_folder $deck] $vdd $temperature $cells]
+    set second [dict create]
+    foreach arc $arcs value [hand::printed $output $arcs] {
+        dict set second $arc [expr {$value * 1e12}]
+    }
+    set measured [dict create]
+    foreach arc $arcs delay $delays {
+        dict set measured $arc $delay
+    }
+    return [hand::compare $second $measured $hand::delay_tolerance]
+}
+
 # The retimed mux's CK-to-Y delays against the second delay deck, arc by arc, and its toggle
 # rate against the swing that the second toggle deck finds at that rate. The arcs lie within
 # 2 % of each other in either deck, so the test does not judge which edge is slower. A delay
@@ -211,19 +228,8 @@ test hand_rmux2_speed_matches_second_decks {
     set cells {gsk_rmux2_1 gsk_buf_1 gsk_bias_1}
     set figures [hand::figures [hand::run [file join $root bench rmux2_speed.tcl] [hand_folder rmux2_speed] \
         gsk_rmux2_1 $vdd $temperature]]
-    set delays [dict get $figures delay_ps]
-    expect_equal 4 [llength $delays] "delays of the retimed mux"
-    set arcs {rising_to_falling rising_to_rising falling_to_rising falling_to_falling}
-    set output [hand::second [case_path rmux2_second_delay.sp] [hand_folder rmux2_second_delay] $vdd $temperature $cells]
-    set second [dict create]
-    foreach arc $arcs value [hand::printed $output $arcs] {
-        dict set second $arc [expr {$value * 1e12}]
-    }
-    set measured [dict create]
-    foreach arc $arcs delay $delays {
-        dict set measured $arc $delay
-    }
-    set rows [hand::compare $second $measured $hand::delay_tolerance]
+    set rows [hand_arcs [dict get $figures delay_ps] rmux2_second_delay $cells \
+        {rising_to_falling rising_to_rising falling_to_rising falling_to_falling}]
     set toggle [dict get $figures toggle_ghz]
     set output [hand::second [case_path rmux2_second_toggle.sp] [hand_folder rmux2_second_toggle] $vdd $temperature \
         $cells [list toggle_ghz $toggle]]
@@ -273,19 +279,8 @@ test hand_demux2_speed_matches_second_decks {
     set cells {gsk_demux2_1 gsk_buf_1 gsk_bias_1}
     set figures [hand::figures [hand::run [file join $root bench demux2_speed.tcl] [hand_folder demux2_speed] \
         gsk_demux2_1 $vdd $temperature]]
-    set delays [dict get $figures delay_ps]
-    expect_equal 4 [llength $delays] "delays of the demux"
-    set arcs {rising_to_y0_rising rising_to_y0_falling rising_to_y1_rising rising_to_y1_falling}
-    set output [hand::second [case_path demux2_second_delay.sp] [hand_folder demux2_second_delay] $vdd $temperature $cells]
-    set second [dict create]
-    foreach arc $arcs value [hand::printed $output $arcs] {
-        dict set second $arc [expr {$value * 1e12}]
-    }
-    set measured [dict create]
-    foreach arc $arcs delay $delays {
-        dict set measured $arc $delay
-    }
-    set rows [hand::compare $second $measured $hand::delay_tolerance]
+    set rows [hand_arcs [dict get $figures delay_ps] demux2_second_delay $cells \
+        {rising_to_y0_rising rising_to_y0_falling rising_to_y1_rising rising_to_y1_falling}]
     set toggle [dict get $figures toggle_ghz]
     set fractions {}
     foreach rate [list $toggle [expr {$toggle * $hand::demux_toggle_above}]] name {at above} {
