@@ -176,9 +176,12 @@ proc char::power_up {cell} {
     return [dict get $cell storage power_up]
 }
 
-# .nodeset of every net of the interface's start at a stored state, which every analysis
-# starts from, or no line. A state of 1 turns every net of start over. Ports are the deck's
-# nodes and other nets lie inside the instance.
+# The lines that set every net of the interface's start at a stored state, or none. A state
+# of 1 turns every net of start over. Ports are the deck's nodes and other nets lie inside
+# the instance. A transient takes the state from .ic, which holds the nets through its
+# operating point, because at ss ngspice finds that point by gmin stepping, which drops a
+# .nodeset, and every latch that holds then starts balanced between its states. The
+# .nodeset serves op, DC and AC.
 proc char::state_lines {cell corner state {suffix ""}} {
     if {$state eq ""} {
         return {}
@@ -198,7 +201,7 @@ proc char::state_lines {cell corner state {suffix ""}} {
         }
         lappend settings "v($node)=[expr {$level != $state ? $vdd : $low}]"
     }
-    return [list ".nodeset [join $settings]"]
+    return [list ".nodeset [join $settings]" ".ic [join $settings]"]
 }
 
 # the nets of start that are no port must be nets of the netlist, since ngspice passes over

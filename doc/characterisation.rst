@@ -43,15 +43,17 @@ state gives no arc. Each table entry is the slowest of the side states that move
 the output, and an arc whose states differ in sense is non-unate. The XOR's arcs
 from A and B and the mux's arcs from S are non-unate for that reason.
 
-=========== ================================= =================================
-Cell        Function of Y                     Arcs to Y and Y_N
-=========== ================================= =================================
-gsk_mux2_1  ``(A1&S)|(A0&!S)``                A0 and A1 unate, S non-unate
-gsk_xor2_1  ``A^B``                           A and B non-unate
-gsk_dlat_1  ``IQ`` of a latch enabled by CK   D unate, CK on its rising edge
-gsk_dff_1   ``IQ`` of a flip-flop clocked     CK on its rising edge
-            by CK
-=========== ================================= =================================
+============ ================================= =================================
+Cell         Function of each true output      Arcs to the outputs
+============ ================================= =================================
+gsk_mux2_1   ``(A1&S)|(A0&!S)``                A0 and A1 unate, S non-unate
+gsk_xor2_1   ``A^B``                           A and B non-unate
+gsk_dlat_1   ``IQ`` of a latch enabled by CK   D unate, CK on its rising edge
+gsk_dff_1    ``IQ`` of a flip-flop clocked     CK on its rising edge
+             by CK
+gsk_rmux2_1  ``(CK&IL)|(!CK&IQ1)``             CK on both edges
+gsk_demux2_1 ``IQ0`` on Y0 and ``IQ1`` on Y1   CK on its rising edge
+============ ================================= =================================
 
 The Verilog models take the same functions, with ``buf`` and ``not`` for a
 buffer and an assignment for any other function. Each path delay is the table
@@ -68,7 +70,8 @@ output starts at the other level, once for each direction of the output.
 Setup and hold are found against the falling edge of CK by bisection. A setup
 trial holds D at the old level, turns it to the new level a gap before the
 middle of the CK edge, and passes when Q - Q_N holds the new level 150 ps after
-the edge. A hold trial turns D back a gap after the edge and passes when the
+the edge. Every trial starts from its operating point, so the edge comes 150 ps
+into the run. A hold trial turns D back a gap after the edge and passes when the
 latch keeps the level it held. Each search starts from -30 ps to 60 ps, where
 the trial must fail at the lower end and pass at the upper one, and halves the
 range ten times. It ends on the passing side within 0.09 ps. The tables hold
@@ -111,6 +114,85 @@ others. It is taken over 150 ps from 5 ps before the edge.
 The Verilog model takes D into a register at the rising edge of CK. The register
 starts at 0, so that Q starts low and Q_N high. Its ``$setuphold`` is taken
 against ``posedge CK``.
+
+The retimed mux
+---------------
+
+gsk_rmux2_1 takes A1 and A0 at each rising edge of CK and shows A1 on Y while CK
+is low and A0 while CK is high. Its Liberty gives two flip-flops and a latch.
+
+=========== ============================ ============= ==========================
+State       Clock                        Data          Shown on Y
+=========== ============================ ============= ==========================
+IQ1, IQN1   flip-flop clocked on CK      A1            while CK is low
+IQ0, IQN0   flip-flop clocked on CK      A0            through IL
+IL, ILN     latch enabled by !CK         IQ0           while CK is high
+=========== ============================ ============= ==========================
+
+Y moves at both edges of CK, so the cell has arcs from the rising and the falling
+edge and none from its data. The clock deck holds CK low from the start and
+turns it every 150 ps from 250 ps. A1 rises at 100 ps and falls at 450 ps, and
+A0 rises at 450 ps. Y rises after CK falls at 400 ps, falls after CK rises at
+550 ps, rises after CK rises at 850 ps and falls after CK falls at 1000 ps. The
+switching energy of each direction of Y is the mean over its two edges and goes
+to the arcs of the rising edge.
+
+Setup and hold of A1 and A0 are found against the rising edge, and each trial is
+judged on Y. Y shows A1 while CK is low after the edge, so an A1 trial is judged
+as CK starts to rise again. Y shows A0 only after CK rises again, so an A0 trial
+is judged 150 ps after that edge. The two inputs pass separate flip-flops and
+show at separate times, so one deck serves a trial of each. The test
+``char_rmux2_setup_matches_second_deck`` scans the setup of a rising A0 as the
+latch's test does.
+
+The demux
+---------
+
+gsk_demux2_1 takes D at both edges of CK and shows both bits as CK rises. Y0
+takes D at the rising edge. Y1 takes D at the falling edge and passes it on at
+the next rising edge, so it carries the bit that D held half a period before
+Y0's. Its Liberty gives three flip-flops.
+
+=========== ============================ ============= ==========================
+State       Clock                        Data          Shown on
+=========== ============================ ============= ==========================
+IQ0, IQN0   flip-flop clocked on CK      D             Y0 and Y0_N
+IQF, IQNF   flip-flop clocked on !CK     D             none
+IQ1, IQN1   flip-flop clocked on CK      IQF           Y1 and Y1_N
+=========== ============================ ============= ==========================
+
+The cell has no reset and powers up in Liberty's state 0. Its decks set every
+latch to 0 with ``.nodeset`` and hold CK low where it does not switch, as the
+flip-flop's do. The outputs move only at the rising edge of CK, so the cell has
+arcs from that edge to all four outputs and no others. The clock deck holds CK
+low from the start, raises it at 100, 400 and 700 ps and lowers it at 250 and
+550 ps. D rises at 175 ps and falls at 475 ps. Both outputs stay low after the
+edge at 100 ps, rise after the edge at 400 ps and fall after the edge at 700 ps.
+The switching energy of each rising edge goes to Y0. The energy of the falling
+edges, where the inner latches of Y0 and Y1 change, is not in the Liberty.
+
+D has a setup and a hold against each edge of CK. Against the rising edge,
+``setup_rising`` and ``hold_rising``, a trial starts with CK low and is judged on
+Y0 - Y0_N 150 ps after the edge. Against the falling edge, ``setup_falling``
+and ``hold_falling``, a trial starts with CK high, CK rises again 150 ps after
+the edge, and the trial is judged on Y1 - Y1_N 150 ps after that. The two checks
+turn D at different times, so each takes decks of its own.
+
+=============================== ================================================
+Check                           Judged on
+=============================== ================================================
+D against the rising edge       Y0 - Y0_N, 150 ps after the edge
+D against the falling edge      Y1 - Y1_N, 150 ps after the next rising edge
+=============================== ================================================
+
+The Verilog model holds a register for each flip-flop, all starting at 0, and
+gives D one ``$setuphold`` against ``posedge CK`` and one against
+``negedge CK``. The test ``char_demux2_setup_matches_second_deck`` scans the
+setup of a rising D against the falling edge, and
+``char_demux2_delays_match_second_deck`` compares the four delays of Y0 and Y1
+at 5 ps and 10 fF with a deck written apart from the characteriser. Y0 and Y1
+leave through the same kind of latch and have nearly equal delays, so that
+comparison cannot tell the outputs apart. The sign-off's logic check does.
 
 Power and capacitance
 ---------------------

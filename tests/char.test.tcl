@@ -46,6 +46,13 @@ test char_unparsed_liberty_delay_fails {
     expect_error "*starts with 'abc'*" {verilog::read_lib $path}
 }
 
+proc read_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 proc bench_case {name} {
     set handle [open [case_path $name] r]
     set text [read $handle]
@@ -164,10 +171,25 @@ test char_latch_trial_without_value_fails {
     expect_error "*no held_a1 value*" {latch::trial_passed $folder A1 1}
 }
 
-# One setup time of the committed Liberty against a scan of 13 trials written apart from the
-# characteriser. The Liberty value must lie between the scan's last failing and first passing
-# trial.
-proc setup_matches_scan {cell pin case name} {
+# one entry of the table of a pin's timing group of the given type, row by slew and column
+# by load
+proc liberty_edge_entry {path cell pin type kind row column} {
+    set text [read_text $path]
+    set start 0
+    foreach step [list "cell ($cell)" "pin ($pin)" "timing_type : $type;" "$kind ("] {
+        set start [string first $step $text $start]
+        if {$start < 0} {
+            error "$path has no $kind of the $type arc to $cell $pin"
+        }
+    }
+    set rows [regexp -all -inline {"[^"]+"} [string range $text $start [string first ");" $text $start]]]
+    return [string trim [lindex [split [string trim [lindex $rows $row] \"] ,] $column]]
+}
+
+# One setup time of the committed Liberty, of a rising data input against the edge of type,
+# against a scan of 13 trials written apart from the characteriser. The Liberty value must lie
+# between the scan's last failing and first passing trial.
+proc setup_matches_scan {cell pin type case name} {
     global root
     set text [second_deck $cell $case $name]
     set trials [regexp -all -inline -line {^second_trial (\S+) (\S+)$} $text]
@@ -186,19 +208,24 @@ proc setup_matches_scan {cell pin case name} {
     if {$first eq "" || $previous eq ""} {
         error "the second deck's scan does not bracket the setup"
     }
-    set lib [expr {[liberty_entry [file join $root lib goskein_tt.lib] $cell $pin rise_constraint 0 0] * 1e-9}]
+    set lib [expr {[liberty_edge_entry [file join $root lib goskein_tt.lib] $cell $pin $type rise_constraint 0 0] * 1e-9}]
     if {$lib <= $previous || $lib > $first} {
         error "Liberty gives [format %.3f [expr {$lib * 1e12}]] ps, the second deck's scan passes from [format %.1f [expr {$first * 1e12}]] ps and fails at [format %.1f [expr {$previous * 1e12}]] ps"
     }
 }
 
 test char_setup_matches_second_deck {
-    setup_matches_scan gsk_dlat_1 D char_second_setup.sp char_second_setup
+    setup_matches_scan gsk_dlat_1 D setup_falling char_second_setup.sp char_second_setup
 }
 
 # the serialiser's second input, which Y shows only after CK rises again
 test char_rmux2_setup_matches_second_deck {
-    setup_matches_scan gsk_rmux2_1 A0 char_second_rmux2_setup.sp char_second_rmux2_setup
+    setup_matches_scan gsk_rmux2_1 A0 setup_rising char_second_rmux2_setup.sp char_second_rmux2_setup
+}
+
+# the demux's data against the falling edge, which Y1 shows only after CK rises again
+test char_demux2_setup_matches_second_deck {
+    setup_matches_scan gsk_demux2_1 D setup_falling char_second_demux2_setup.sp char_second_demux2_setup
 }
 
 # the interface of a flip-flop or a latch as params::interface gives it, without a parameter set
@@ -273,9 +300,11 @@ test char_flop_garbled_capture_fails {
 test char_state_lines {
     set flop [char::storage [storage_interface flop]]
     set corner {vdd 3.0}
-    expect_equal [list ".nodeset v(q)=2.7 v(q_n)=3.0 v(xdut.m)=2.7 v(xdut.m_n)=3.0"] \
+    expect_equal [list ".nodeset v(q)=2.7 v(q_n)=3.0 v(xdut.m)=2.7 v(xdut.m_n)=3.0" \
+        ".ic v(q)=2.7 v(q_n)=3.0 v(xdut.m)=2.7 v(xdut.m_n)=3.0"] \
         [char::state_lines $flop $corner 0] "state 0"
-    expect_equal [list ".nodeset v(q1)=3.0 v(q_n1)=2.7 v(xdut1.m)=3.0 v(xdut1.m_n)=2.7"] \
+    expect_equal [list ".nodeset v(q1)=3.0 v(q_n1)=2.7 v(xdut1.m)=3.0 v(xdut1.m_n)=2.7" \
+        ".ic v(q1)=3.0 v(q_n1)=2.7 v(xdut1.m)=3.0 v(xdut1.m_n)=2.7"] \
         [char::state_lines $flop $corner 1 1] "state 1 of instance 1"
     expect_equal {} [char::state_lines $flop $corner ""] "no state"
     expect_error "*stored state is '2'*" {char::state_lines $flop $corner 2}
@@ -369,13 +398,6 @@ proc flop_lib {name} {
     file mkdir [file dirname $path]
     liberty::write $path {name tt vdd 3.0 temp 27} [list [flop_entry]] $char::slews $char::loads
     return $path
-}
-
-proc read_text {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 test char_flop_liberty {
@@ -993,21 +1015,6 @@ test char_start_of_a_net_not_in_the_netlist_fails {
     char::check_start $cell [case_path char_start_netlist.spice]
 }
 
-# one entry of the table of an output's timing group of the given type, row by slew and
-# column by load
-proc liberty_edge_entry {path cell pin type kind row column} {
-    set text [read_text $path]
-    set start 0
-    foreach step [list "cell ($cell)" "pin ($pin)" "timing_type : $type;" "$kind ("] {
-        set start [string first $step $text $start]
-        if {$start < 0} {
-            error "$path has no $kind of the $type arc to $cell $pin"
-        }
-    }
-    set rows [regexp -all -inline {"[^"]+"} [string range $text $start [string first ");" $text $start]]]
-    return [string trim [lindex [split [string trim [lindex $rows $row] \"] ,] $column]]
-}
-
 # Each delay of gsk_rmux2_1 from an edge of CK to Y in the committed Liberty against a deck
 # written apart from the characteriser. The two delays of each edge differ by about 20 %, so
 # that a swapped edge or direction falls outside the band.
@@ -1417,4 +1424,65 @@ test char_deserialiser_trial_judges_each_edge {
     expect_equal 1 [regexp {\ntran 0.2e-12 4.5e-10\n} $deck] "the trial's end"
     expect_equal 1 [regexp {\.nodeset v\(y0\)=3.0 v\(y0_n\)=2.7 v\(y1\)=3.0 v\(y1_n\)=2.7 v\(xdut.y0m\)=3.0} $deck] "the old state"
     expect_error "*takes D on no both edge of CK*" {latch::trial_deck $cell $corner both setup 1 5e-12 5e-12 {D 2e-12}}
+}
+
+# Each delay of gsk_demux2_1 from the rising edge of CK in the committed Liberty against a deck
+# written apart from the characteriser. The rise and the fall of each output differ by about
+# 20 %, so that a swapped direction falls outside the band. Y0 and Y1 lie within 2 % of each
+# other, so that the band does not tell them apart; the logic check of the sign-off does.
+test char_demux2_delays_match_second_deck {
+    global root
+    set text [second_deck gsk_demux2_1 char_second_demux2_delay.sp char_second_demux2]
+    set lib [file join $root lib goskein_tt.lib]
+    set wrong {}
+    foreach {name pin kind} {
+        second_y0_rise Y0 cell_rise second_y0_fall Y0 cell_fall
+        second_y1_rise Y1 cell_rise second_y1_fall Y1 cell_fall
+    } {
+        if {![regexp "$name\\s*=\\s*(\\S+)" $text -> second] || ![string is double -strict $second]} {
+            error "the second deck printed no $name"
+        }
+        set table [liberty_edge_entry $lib gsk_demux2_1 $pin rising_edge $kind 0 1]
+        set ratio [expr {$table / ($second * 1e9)}]
+        if {$ratio < 0.9 || $ratio > 1.1} {
+            lappend wrong "$pin $kind [format %.3f [expr {$table * 1000}]] ps against [format %.3f [expr {$second * 1e12}]] ps"
+        }
+    }
+    if {[llength $wrong]} {
+        error "Liberty against the second deck: [join $wrong {, }]"
+    }
+}
+
+# At ss ngspice finds a flip-flop's operating point by gmin stepping, which drops the
+# .nodeset, so that its holding latch starts balanced; the .ic of the state lines holds it
+# at the stored level. Both decks stop 100 ps into a setup trial, before D or CK turns.
+test char_held_state_survives_gmin_stepping_at_ss {
+    global root
+    rules::load
+    rules::load_kit
+    set corner [lindex [char::corners [file join $root signoff goskein.limits.toml]] 1]
+    expect_equal ss [dict get $corner name] "the slow corner"
+    set cell [char::cell gsk_dff_1]
+    set lines [latch::trial_deck $cell $corner rising setup 1 5e-12 5e-12 {D 2e-12}]
+    set lines [lrange $lines 0 [lsearch -exact $lines .control]]
+    lappend lines "tran 0.2e-12 100e-12" "let difference = v(q) - v(q_n)" \
+        "meas tran held find difference at=100e-12" "print held" ".endc"
+    set held {}
+    foreach name {with_ic without_ic} {
+        set deck [expr {$name eq "with_ic" ? $lines : [lsearch -all -inline -not -glob $lines ".ic *"]}]
+        set folder [file join $root build tests char_held_state_$name]
+        char::prepare $folder trial $deck
+        pool::run [dict create trial [list $folder trial]]
+        if {![regexp -line {^held\s*=\s*(\S+)$} [pool::check_log [file join $folder trial.log]] -> value]} {
+            error "ngspice gave no held value $name"
+        }
+        lappend held $value
+    }
+    lassign $held with without
+    if {$with > -0.2} {
+        error "Q - Q_N is [format %.3f $with] V with .ic, not the stored low level"
+    }
+    if {abs($without) > 0.05} {
+        error "Q - Q_N is [format %.3f $without] V with .nodeset alone, so the test no longer shows the hazard"
+    }
 }
