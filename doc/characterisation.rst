@@ -71,7 +71,10 @@ Setup and hold are found against the falling edge of CK by bisection. A setup
 trial holds D at the old level, turns it to the new level a gap before the
 middle of the CK edge, and passes when Q - Q_N holds the new level 150 ps after
 the edge. Every trial starts from its operating point, so the edge comes 150 ps
-into the run. A hold trial turns D back a gap after the edge and passes when the
+into the run. That point holds CK at its level before the edge, and the tails'
+self-heating, whose time constant is some 5 ns, keeps the temperatures of that
+state through the trial. A trial thus gives the setup and hold of a clock that
+stood at that level, not of a running clock. A hold trial turns D back a gap after the edge and passes when the
 latch keeps the level it held. Each search starts from -30 ps to 60 ps, where
 the trial must fail at the lower end and pass at the upper one, and halves the
 range ten times. It ends on the passing side within 0.09 ps. The tables hold
@@ -95,8 +98,11 @@ Liberty's state 0, with Q low and Q_N high. While CK is low its slave latch hold
 the state on Q and Q_N. While CK is high its master latch holds it on nodes
 inside the cell, whose names the extraction decides. Every deck of the flip-flop
 therefore holds CK low wherever CK does not switch, and sets the state on the
-outputs with ``.nodeset``, which the operating point of every analysis starts
-from.
+nets of the interface's start. A transient takes it from ``.ic``, which holds
+those nets through its operating point. At ss ngspice finds that point by gmin
+stepping, which drops a ``.nodeset``, and a holding latch would then start
+balanced between its states. The operating point of op, DC and AC takes the
+state from ``.nodeset``.
 
 The arcs from CK use the latch's deck and measurement, with CK low from the
 start and the outputs at state 0. D rises before the rising edge of CK at
@@ -162,8 +168,7 @@ IQ1, IQN1   flip-flop clocked on CK      IQF           Y1 and Y1_N
 =========== ============================ ============= ==========================
 
 The cell has no reset and powers up in Liberty's state 0. Its decks set every
-latch to 0 with ``.nodeset`` and hold CK low where it does not switch, as the
-flip-flop's do. The outputs move only at the rising edge of CK, so the cell has
+latch to 0 and hold CK low where it does not switch, as the flip-flop's do. The outputs move only at the rising edge of CK, so the cell has
 arcs from that edge to all four outputs and no others. The clock deck holds CK
 low from the start, raises it at 100, 400 and 700 ps and lowers it at 250 and
 550 ps. D rises at 175 ps and falls at 475 ps. Both outputs stay low after the
