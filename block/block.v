@@ -1,7 +1,7 @@
 `default_nettype none
-// a chain of buffers in both drives, a latch, a flip-flop, a mux, an XOR and a retimed mux,
-// their clock through one buffer, with three bias cells for their 27.5 mA of tails
-module gsk_block (IN, IN_N, CK, CK_N, SEL, SEL_N, OUT, OUT_N, SERIAL, SERIAL_N);
+// a chain of buffers in both drives, a latch, a flip-flop, a mux, an XOR, a retimed mux and a
+// demux, their clock through two buffers, with five bias cells for their 38 mA of tails
+module gsk_block (IN, IN_N, CK, CK_N, SEL, SEL_N, OUT, OUT_N, SERIAL, SERIAL_N, PAR0, PAR0_N, PAR1, PAR1_N);
     input IN;
     input IN_N;
     input CK;
@@ -12,6 +12,10 @@ module gsk_block (IN, IN_N, CK, CK_N, SEL, SEL_N, OUT, OUT_N, SERIAL, SERIAL_N);
     output OUT_N;
     output SERIAL;
     output SERIAL_N;
+    output PAR0;
+    output PAR0_N;
+    output PAR1;
+    output PAR1_N;
 
     wire vbias;
     wire [5:0] p;
@@ -24,10 +28,16 @@ module gsk_block (IN, IN_N, CK, CK_N, SEL, SEL_N, OUT, OUT_N, SERIAL, SERIAL_N);
     wire chosen_n;
     wire clock;
     wire clock_n;
+    wire split_clock;
+    wire split_clock_n;
+    wire tapped;
+    wire tapped_n;
 
     gsk_bias_1 bias0 (.VBIAS(vbias));
     gsk_bias_1 bias1 (.VBIAS(vbias));
     gsk_bias_1 bias2 (.VBIAS(vbias));
+    gsk_bias_1 bias3 (.VBIAS(vbias));
+    gsk_bias_1 bias4 (.VBIAS(vbias));
 
     gsk_buf_1 stage0 (.A(IN),   .A_N(IN_N), .Y(p[0]),  .Y_N(n[0]),  .VBIAS(vbias));
     gsk_buf_2 stage1 (.A(p[0]), .A_N(n[0]), .Y(p[1]),  .Y_N(n[1]),  .VBIAS(vbias));
@@ -52,5 +62,14 @@ module gsk_block (IN, IN_N, CK, CK_N, SEL, SEL_N, OUT, OUT_N, SERIAL, SERIAL_N);
     // the latch's bit as A0 and the flip-flop's, one clock older, as A1
     gsk_rmux2_1 serial0 (.A0(held), .A0_N(held_n), .A1(captured), .A1_N(captured_n), .CK(clock), .CK_N(clock_n),
         .Y(SERIAL), .Y_N(SERIAL_N), .VBIAS(vbias));
+
+    // The demux splits the retimed mux's stream back into two bits a period. It reads the
+    // stream through a buffer, so that the retimed mux drives the port and one buffer input
+    // instead of the demux's bridges, and its clock has a buffer of its own, so that clock0
+    // keeps the load of the three sinks above.
+    gsk_buf_1 tap0 (.A(SERIAL), .A_N(SERIAL_N), .Y(tapped), .Y_N(tapped_n), .VBIAS(vbias));
+    gsk_buf_2 clock1 (.A(CK), .A_N(CK_N), .Y(split_clock), .Y_N(split_clock_n), .VBIAS(vbias));
+    gsk_demux2_1 split0 (.D(tapped), .D_N(tapped_n), .CK(split_clock), .CK_N(split_clock_n),
+        .Y0(PAR0), .Y0_N(PAR0_N), .Y1(PAR1), .Y1_N(PAR1_N), .VBIAS(vbias));
 endmodule
 `default_nettype wire

@@ -1,7 +1,8 @@
-# Each retimed mux and each demux fills a row of its own from the lowest, between two bias
-# cells whose Metal3 rails feed its VBIAS rail by abutment at both ends, so that its tails
-# never hang on one access point of the route. The placer moves none of these;
-# block/bias_centre.tcl places the bias cell left over.
+# Each retimed mux and each demux fills a row of its own, every other row from the lowest,
+# between two bias cells whose Metal3 rails feed its VBIAS rail by abutment at both ends, so
+# that its tails never hang on one access point of the route. The row above each stays free
+# for the cell's clock driver, which block/clock_drivers.tcl moves there. The placer moves
+# none of these cells; block/bias_centre.tcl places the bias cell left over.
 proc placement_fail {message} {
     error "placement: $message"
 }
@@ -36,15 +37,15 @@ if {[llength $biases] < 2 * [llength $framed]} {
 
 # rows from the lowest
 set rows [lsort -integer -index 0 [lmap row [$block getRows] {list [lindex [$row getOrigin] 1] $row}]]
-if {[llength $rows] < [llength $framed] + 1} {
-    placement_fail "the core has [llength $rows] rows, expected [expr {[llength $framed] + 1}] or more"
+if {[llength $rows] < 2 * [llength $framed]} {
+    placement_fail "the core has [llength $rows] rows, expected [expr {2 * [llength $framed]}] or more"
 }
 
 # bias cell, framed cell, bias cell from the core's left edge
 set runs {}
 set index 0
 foreach inst $framed {
-    set row [lindex $rows $index 1]
+    set row [lindex $rows [expr {2 * $index}] 1]
     lassign [$row getOrigin] x0 y0
     set site [[$row getSite] getWidth]
     set run [list [lindex $biases [expr {2 * $index}]] $inst [lindex $biases [expr {2 * $index + 1}]]]
@@ -54,7 +55,7 @@ foreach inst $framed {
     }
     if {$needed > [$row getSiteCount] * $site} {
         placement_fail "a bias cell, [$inst getName] and a bias cell need [expr {$needed / $site}] sites,\
-            and row $index from the lowest has [$row getSiteCount]"
+            and row [expr {2 * $index}] from the lowest has [$row getSiteCount]"
     }
     set x $x0
     foreach member $run {

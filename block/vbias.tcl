@@ -340,7 +340,9 @@ proc vbias::cell_joins {gds_path cell rails map_path} {
     return $joins
 }
 
-# the VBIAS rails of a macro: every port rectangle of its VBIAS pin, {layer x0 y0 x1 y1}
+# The VBIAS rails of a macro, each {layer x0 y0 x1 y1}. A row cell's rail is a port only at
+# its ends and an obstruction of the same height between them, so a port rectangle grows
+# along every port rectangle and obstruction of its layer and height that joins it end to end.
 proc vbias::rails {macros cell} {
     if {![dict exists $macros $cell pins VBIAS]} {
         error "vbias: the LEF of $cell has no VBIAS pin"
@@ -349,7 +351,33 @@ proc vbias::rails {macros cell} {
     if {![llength $rects]} {
         error "vbias: the VBIAS pin of $cell has no rectangle"
     }
-    return $rects
+    set obstructions [dict get $macros $cell obstructions]
+    set rails {}
+    foreach rect $rects {
+        lassign $rect layer x0 y0 x1 y1
+        set pieces [lsort -real -index 1 [lmap box [concat $rects $obstructions] {
+            lassign $box box_layer - box_y0 - box_y1
+            if {$box_layer ne $layer || abs($box_y0 - $y0) > 1e-6 || abs($box_y1 - $y1) > 1e-6} continue
+            set box
+        }]]
+        set grown 1
+        while {$grown} {
+            set grown 0
+            foreach piece $pieces {
+                lassign $piece - px0 - px1
+                if {$px0 <= $x1 + 1e-6 && $px1 >= $x0 - 1e-6 && ($px0 < $x0 - 1e-6 || $px1 > $x1 + 1e-6)} {
+                    set x0 [expr {min($x0, $px0)}]
+                    set x1 [expr {max($x1, $px1)}]
+                    set grown 1
+                }
+            }
+        }
+        set rail [list $layer [format %.3f $x0] $y0 [format %.3f $x1] $y1]
+        if {$rail ni $rails} {
+            lappend rails $rail
+        }
+    }
+    return $rails
 }
 
 # the rail of a macro that holds a point of the cell's frame

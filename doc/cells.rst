@@ -341,6 +341,14 @@ Metal3 alone without a crossing. The generator gives each bridge the lowest free
 track near its input pin and checks every layer against the leaves'
 obstructions at the wide spacing.
 
+The leaves' VBIAS rails join into one Metal3 rail along the row. The LEF gives
+VBIAS a pin only over 2.4 um at each end of that rail, where the bias cells of a
+block abut, and an obstruction between the ends. A pin along the whole rail has
+hundreds of access points, and OpenROAD's pin access weighs each of them against
+the access points of the cell's other pins, so that the routing of a block with
+one demux took many minutes. The VBIAS drop of a block (Routed block, section
+VBIAS drop) takes the whole rail as wire.
+
 The clock runs on two trunks of Metal5, 1 um wide, across all six leaves. CK's
 trunk lies at the foot of the cell above the leaves' supply patches, and CK_N's
 below the leaves' Metal4 risers, 1.675 um apart, so that the pair couples little.

@@ -26,7 +26,8 @@ true and complement pins     Metal2      0.96 um between centres, true pin left
 
 The LEF gives each rail's Metal1 and TopMetal1 and the Metal2 to Metal5 pads of
 its stacks to the rail's pin, with SHAPE ABUTMENT. VBIAS is an ordinary signal
-pin on its Metal3 rail, which joins by abutment along a row. All other metal of
+pin on its Metal3 rail, which joins by abutment along a row. A cell of leaves
+gives VBIAS a pin only at the ends of its rail (Cells, section gsk_rmux2_1). All other metal of
 a cell, the devices' own included, is an obstruction. The stacks' pads also
 stand as obstructions, because the router keeps no other net off a supply pin.
 Each obstruction is grown by the difference between the wide-metal and the

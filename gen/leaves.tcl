@@ -1,4 +1,6 @@
-namespace eval leaves {}
+namespace eval leaves {
+    variable bias_end 2.4
+}
 
 # the abstract of a library cell that the build just wrote
 proc leaves::abstract {cell} {
@@ -291,11 +293,43 @@ proc leaves::port {name box} {
     draw::label $name metal2 {*}$box
 }
 
-proc leaves::supply_ports {abstract} {
-    foreach {port layer magic} {VBIAS Metal3 metal3 VCC Metal1 metal1 VEE Metal1 metal1} {
+proc leaves::supply_ports {abstract {ports {VBIAS VCC VEE}}} {
+    set layers {VBIAS {Metal3 metal3} VCC {Metal1 metal1} VEE {Metal1 metal1}}
+    foreach port $ports {
+        lassign [dict get $layers $port] layer magic
         set box [rail $abstract $port $layer]
         draw::pin_rect $magic {*}$box $port
         draw::label $port $magic {*}$box
+    }
+}
+
+# The VBIAS rail is a port only over bias_end at each end of the row, where the bias cells
+# abut, and an obstruction between them. As a port along its whole length, the router's pin
+# access weighed each of its hundreds of access points against every other pin's and took
+# many minutes on one demux.
+proc leaves::bias_ends {abstract width} {
+    variable bias_end
+    lassign [rail $abstract VBIAS Metal3] - y0 - y1
+    set kept {}
+    foreach shape $draw::leaf_pins {
+        lassign $shape layer x0 shape_y0 x1 shape_y1 net
+        if {$net ne "VBIAS"} {
+            lappend kept $shape
+        } elseif {$layer eq "Metal3" && $shape_y0 == $y0 && $shape_y1 == $y1} {
+            set x0 [expr {max($x0, $bias_end)}]
+            set x1 [expr {min($x1, $width - $bias_end)}]
+            if {$x1 > $x0} {
+                lappend draw::leaf_obstructions [list $layer $x0 $y0 $x1 $y1]
+            }
+        } else {
+            lappend draw::leaf_obstructions [lrange $shape 0 4]
+        }
+    }
+    set draw::leaf_pins $kept
+    foreach x0 [list 0.0 [expr {$width - $bias_end}]] {
+        set x1 [expr {$x0 + $bias_end}]
+        draw::pin_rect metal3 $x0 $y0 $x1 $y1 VBIAS
+        draw::label VBIAS metal3 $x0 $y0 $x1 $y1
     }
 }
 
@@ -404,6 +438,7 @@ proc leaves::row {set order nets ports port_pins} {
     dict for {port box} $clock_ports {
         port $port $box
     }
-    supply_ports $first
+    supply_ports $first {VCC VEE}
+    bias_ends $first $width
     return $width
 }

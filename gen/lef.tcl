@@ -164,7 +164,7 @@ proc lef::write {path cell width ports} {
                 }
             }
         }
-        # a leaf's obstructions have grown already
+        # a leaf's obstructions have grown already, and the bias rail is narrow metal
         foreach shape $draw::leaf_obstructions {
             lassign $shape shape_layer x0 y0 x1 y1
             if {$shape_layer eq $name_in_lef} {

@@ -337,6 +337,31 @@ test vbias_garbled_gds_fails {
     expect_error "*has a record of * bytes*" {vbias::cell_joins $cut tail_cell $vbias_rail [vbias_map]}
 }
 
+test vbias_rails_join_a_row_cells_ends_across_its_obstruction {
+    set ends {{Metal3 0.000 2.730 2.400 3.150} {Metal3 285.600 2.730 288.000 3.150}}
+    set middle {Metal3 2.400 2.730 285.600 3.150}
+    foreach order [list $ends [lreverse $ends]] {
+        set macros [dict create row [dict create pins [dict create VBIAS [dict create rects $order]] \
+            obstructions [list {Metal3 10.0 2.0 20.0 2.5} $middle {Metal2 0.0 2.73 288.0 3.15}]]]
+        expect_equal {{Metal3 0.000 2.730 288.000 3.150}} [vbias::rails $macros row] "ends in the order $order"
+    }
+    foreach {what box} {
+        "a gap" {Metal3 2.450 2.730 285.600 3.150}
+        "another height" {Metal3 2.400 2.700 285.600 3.150}
+        "another layer" {Metal4 2.400 2.730 285.600 3.150}
+    } {
+        set macros [dict create row [dict create pins [dict create VBIAS [dict create rects $ends]] \
+            obstructions [list $box]]]
+        expect_equal [llength $ends] [llength [vbias::rails $macros row]] "across $what"
+    }
+    set macros [dict create row [dict create pins [dict create VBIAS [dict create rects \
+        [concat $ends {{Metal4 2.0 2.73 286.0 3.15}}]]] obstructions {}]]
+    expect_equal [concat $ends {{Metal4 2.000 2.73 286.000 3.15}}] [vbias::rails $macros row] "a port on another layer"
+    set macros [dict create row [dict create pins [dict create VBIAS [dict create rects {}]] obstructions {}]]
+    expect_error "*has no rectangle*" {vbias::rails $macros row}
+    expect_error "*has no VBIAS pin*" {vbias::rails [dict create row [dict create pins {} obstructions {}]] row}
+}
+
 source block/base_current.tcl
 
 # every built cell with a VBIAS pin has a join on one of its rails for each tail of its
@@ -626,15 +651,42 @@ test placement_without_retimed_mux_fails {
     expect_error "*places no gsk_rmux2_1 or gsk_demux2_1*" {placement placement_without_retimed_mux.def placement.tcl}
 }
 
-# the retimed mux in the lowest row and the demux in the next, each between two bias cells in
-# the order of their names, and the fifth bias cell left to the placer
-test placement_demux_in_the_second_row {
+# the retimed mux in the lowest row and the demux two rows higher, each between two bias cells
+# in the order of their names, and the fifth bias cell left to the placer
+test placement_demux_in_the_third_row {
     set placed [placement placement_demux.def placement.tcl]
     expect_equal {26400 25200 R0 FIRM} [dict get $placed serial0] "serial0"
-    expect_equal {9600 50400 MX FIRM} [dict get $placed bias2] "bias2"
-    expect_equal {26400 50400 MX FIRM} [dict get $placed demux0] "demux0"
-    expect_equal {314400 50400 MX FIRM} [dict get $placed bias3] "bias3"
+    expect_equal {9600 75600 R0 FIRM} [dict get $placed bias2] "bias2"
+    expect_equal {26400 75600 R0 FIRM} [dict get $placed demux0] "demux0"
+    expect_equal {314400 75600 R0 FIRM} [dict get $placed bias3] "bias3"
     expect_equal PLACED [lindex [dict get $placed bias4] 3] "bias4 left to the placer"
+}
+
+test placement_three_rows_for_two_framed_cells_fail {
+    expect_error "*the core has 3 rows, expected 4 or more*" {placement placement_demux_three_rows.def placement.tcl}
+}
+
+# The retimed mux's clock pins span 28.895 um to 317.185 um of the cell, so their centre lies at
+# 26.4 + 173.04 = 199.44 um, and the 24.96 um buffer starts at 186.96 um, 369.5 sites from
+# the row's origin at 9.6 um, which rounds to 370 sites, 187.2 um.
+test clock_drivers_over_the_clock_of_the_retimed_mux {
+    set placed [placement clock_drivers.def clock_drivers.tcl]
+    expect_equal {187200 50400 MX PLACED} [dict get $placed clock0] "clock0"
+    expect_equal {26400 25200 R0 FIRM} [dict get $placed serial0] "serial0 as the case fixed it"
+}
+
+test clock_drivers_fail_without_one_movable_driver {
+    foreach {case pattern} {
+        clock_drivers_fixed.def "*clock0, the clock driver of serial0, is fixed*"
+        clock_drivers_two.def "*the clock of serial0 has 2 drivers, expected one*"
+        clock_drivers_port.def "*the clock of serial0 comes from a port, not a cell*"
+        clock_drivers_open.def "*the clock pin CK of serial0 is on no net*"
+        clock_drivers_top_row.def "*serial0 stands in no row with a row above it*"
+        clock_drivers_shared.def "*clock0 drives the clock of more than one retimed mux or demux*"
+        clock_drivers_none.def "*the block places no gsk_rmux2_1 or gsk_demux2_1*"
+    } {
+        expect_error $pattern {placement $case clock_drivers.tcl}
+    }
 }
 
 test placement_too_few_bias_cells_fail {

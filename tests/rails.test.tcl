@@ -217,8 +217,8 @@ test rails_of_routed_block {
     set vias [dict get [layout::tech [file join $root build block sg13g2_tech.lef]] vias]
     set rows [rails::measure $def $vias [lef::macros [glob -directory [file join $root build lef] *.lef]] \
         [file join $root build hot]]
-    expect_equal 5 [llength $rows] "rails"
-    expect_equal {VEE VCC VEE VCC VEE} [lmap row $rows {lindex $row 0}] "nets from the bottom"
+    expect_equal 6 [llength $rows] "rails of the five rows"
+    expect_equal {VEE VCC VEE VCC VEE VCC} [lmap row $rows {lindex $row 0}] "nets from the bottom"
     set cells {}
     foreach row $rows {
         lappend cells {*}[lindex $row 2]

@@ -1,0 +1,19 @@
+VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN clock_drivers_case ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 403200 126000 ) ;
+ROW ROW_0 gsk_cml 9600 25200 N DO 800 BY 1 STEP 480 0 ;
+ROW ROW_1 gsk_cml 9600 50400 FS DO 800 BY 1 STEP 480 0 ;
+ROW ROW_2 gsk_cml 9600 75600 N DO 800 BY 1 STEP 480 0 ;
+COMPONENTS 1 ;
+    - serial0 gsk_rmux2_1 + FIXED ( 26400 25200 ) N ;
+END COMPONENTS
+PINS 1 ;
+    - CK + NET CK + DIRECTION INPUT + USE SIGNAL ;
+END PINS
+NETS 1 ;
+    - CK ( PIN CK ) ( serial0 CK ) ;
+END NETS
+END DESIGN

@@ -1,0 +1,20 @@
+VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN placement_case ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 403200 126000 ) ;
+ROW ROW_0 gsk_cml 9600 25200 N DO 800 BY 1 STEP 480 0 ;
+ROW ROW_1 gsk_cml 9600 50400 FS DO 800 BY 1 STEP 480 0 ;
+ROW ROW_2 gsk_cml 9600 75600 N DO 800 BY 1 STEP 480 0 ;
+COMPONENTS 8 ;
+    - bias3 gsk_bias_1 + PLACED ( 100800 75600 ) N ;
+    - bias0 gsk_bias_1 + PLACED ( 200160 50400 ) FS ;
+    - demux0 gsk_demux2_1 + PLACED ( 9600 75600 ) N ;
+    - bias4 gsk_bias_1 + PLACED ( 300000 75600 ) N ;
+    - bias2 gsk_bias_1 + PLACED ( 9600 50400 ) FS ;
+    - bias1 gsk_bias_1 + PLACED ( 150000 75600 ) N ;
+    - serial0 gsk_rmux2_1 + PLACED ( 9600 75600 ) N ;
+    - latch0 gsk_dlat_1 + PLACED ( 60000 75600 ) N ;
+END COMPONENTS
+END DESIGN
