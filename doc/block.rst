@@ -26,14 +26,20 @@ takes the latch's output on A0 and the flip-flop's on A1 at each rising edge of
 CK. SERIAL and SERIAL_N then carry two successive bits of the latch in each
 period, the older one while CK is low.
 
-The tails draw 27.5 mA, 1 mA in each gsk_buf_1, 2 mA in each gsk_buf_2, 1.5 mA
-in the latch, the mux and the XOR, 3 mA in the flip-flop and 9 mA in the retimed
-mux. One gsk_bias_1 serves 16 mA, so two would serve the block. It has three,
-which drive the one VBIAS net in parallel, so that every tail has a bias cell
-near it (VBIAS drop below). The core holds four rows of 25.2 um on 800 sites,
-384 um by 100.8 um, in a die of 403.2 um by 151.2 um, and the cells cover 55 %
-of it. The lowest row holds the retimed mux of 720 sites between two bias cells,
-790 sites in all.
+A gsk_demux2_1 splits that stream back into two bits a period on PAR0 and PAR1.
+It reads SERIAL through a gsk_buf_1, tap0, so that the retimed mux drives the
+port and one buffer input instead of the demux's bridges. Its clock comes from a
+second gsk_buf_2, clock1, so that clock0 keeps the load of its three sinks.
+
+The tails draw 38 mA, 1 mA in each gsk_buf_1, 2 mA in each gsk_buf_2, 1.5 mA in
+the latch, the mux and the XOR, 3 mA in the flip-flop, 9 mA in the retimed mux
+and 7.5 mA in the demux. One gsk_bias_1 serves 16 mA, so three would serve the
+block. It has five, which drive the one VBIAS net in parallel, so that every
+tail has a bias cell near it (VBIAS drop below). The core holds five rows of
+25.2 um on 800 sites, 384 um by 126 um, in a die of 403.2 um by 176.4 um, and the
+cells cover 63 % of it. The lowest row holds the retimed mux of 720 sites
+between two bias cells, 790 sites in all, and the third row the demux of 600
+sites between two more, 670 sites in all.
 
 ================ ========= ==================================================
 Port             Direction Use
@@ -45,14 +51,19 @@ CK, CK_N         input     the clock of the latch, open while CK is high, of
 SEL, SEL_N       input     the mux's select, the flip-flop when low
 OUT, OUT_N       output    the XOR's output
 SERIAL, SERIAL_N output    the retimed mux's output, a bit in each half period
+PAR0, PAR0_N     output    the demux's Y0, the bit that SERIAL held at the
+                           rising edge of CK
+PAR1, PAR1_N     output    the demux's Y1, the bit that SERIAL held at the
+                           falling edge before it
 ================ ========= ==================================================
 
-The routed figures below come from ``make`` on the tree of commit e938e53, which
-characterised every cell, ran the flow and then ``make block-vbias``, ``make
-block-rails`` and ``make block-timing``. The sign-off's routed check (``signoff
-run signoff/goskein.toml`` on commit 0751791, the same cells and block without
-clock0) passed with all eight cells used, LVS matched and no DRC violation. It
-has not been run on the block with clock0, which CI's ``make signoff`` runs.
+The routed figures below come from the flow of ``make block`` and then ``make
+block-vbias``, ``make block-rails`` and ``make block-timing`` on the tree of
+commit 12e9acf, with the cells that ``make cells`` built on that tree and the
+Liberty that ``make lib`` built on the tree of commit 2034b00. The later commit
+changes the cells' LEF and labels, not their netlists. The sign-off's routed check
+(``signoff run signoff/goskein.toml --only routed`` on the same tree) passed
+with all nine cells used, LVS matched on 339 devices and no DRC violation.
 
 The netlist starts with the directive ``default_nettype none``. OpenROAD's
 Verilog reader ignores it and takes an undeclared net for a wire, so
@@ -90,29 +101,43 @@ Placement
 
 The route of VBIAS uses the cells' 0.42 um Metal3 rails as wire wherever they line
 up in a row, at 2.4 times the resistance of its own 1.0 um wires, and it reaches
-a cell of several tails at one point of its rail. The retimed mux and the bias
-cells are therefore placed by the block's own scripts, which the configuration
-runs at two steps of the flow, and the placer moves none of them.
+a cell of several tails at one point of its rail. The retimed mux, the demux and
+the bias cells are therefore placed by the block's own scripts, which the
+configuration runs at two steps of the flow. Global placement also pulls a clock
+buffer towards the clock port on the die's edge, far from the trunks of the cell
+that it drives, so a script moves each of those buffers as well.
 
 =========================== ============== ==========================================
 Script                      Runs after     What it places
 =========================== ============== ==========================================
 ``block/placement.tcl``     the floorplan  each gsk_rmux2_1 and then each
-                                           gsk_demux2_1 in a row of its own from the
-                                           lowest, from the core's left edge, with a
-                                           bias cell abutting each end, so that
-                                           their rails feed its rail from both ends
+                                           gsk_demux2_1 in a row of its own, every
+                                           other row from the lowest, from the
+                                           core's left edge, with a bias cell
+                                           abutting each end, so that their rails
+                                           feed its rail from both ends
+``block/clock_drivers.tcl`` global         the cell that drives the clock of each
+                            placement      gsk_rmux2_1 and gsk_demux2_1 in the row
+                                           above it, centred over its clock pins
 ``block/bias_centre.tcl``   global         the bias cell left over at the centre of
                             placement      the cells that the placer moves and that
                                            draw on VBIAS, in the nearest row that
                                            holds no fixed cell
 =========================== ============== ==========================================
 
+``block/global_placement.tcl`` runs the two scripts after global placement, the
+clock drivers first, so that the bias cell's centre takes them where they end.
+The placer moves none of the cells that ``block/placement.tcl`` and
+``block/bias_centre.tcl`` place, and detailed placement makes room around them
+and legalises the clock drivers.
+
 The scripts stop the flow when the block holds no gsk_rmux2_1 or gsk_demux2_1,
-when it holds fewer than two bias cells for each, when a row is too short for its
-cell and two bias cells, and when other than one bias cell is left to place. The
-block holds no gsk_demux2_1 yet (signoff/pending). Detailed placement then makes room around the third
-bias cell.
+when it holds fewer than two bias cells for each, when the core has fewer than
+two rows for each, when a row is too short for its cell and two bias cells, and
+when other than one bias cell is left to place. ``block/clock_drivers.tcl`` also
+stops it when such a cell's clock is on no net, comes from a port, has other than
+one driver, or has a fixed driver, when one driver serves two such cells, and
+when no row lies above the cell.
 
 Timing
 ------
@@ -137,31 +162,43 @@ path lies in no group.
 ====== ============ ========== ========= ===================== ====================
 Corner Path group   Setup (ps) Hold (ps) Worst endpoint, setup Worst endpoint, hold
 ====== ============ ========== ========= ===================== ====================
-tt     to_latch     0.00       69.15     latch0/D              latch0/D
-tt     to_flop      63.79      1.82      flop0/D               serial0/A0
-tt     from_flop    0.92       42.32     SERIAL_N              SERIAL
-tt     through      55.77      14.03     OUT                   OUT
-ss     to_latch     0.00       75.32     latch0/D              latch0/D
-ss     to_flop      55.41      4.16      flop0/D               serial0/A0
-ss     from_flop    -6.38      46.49     SERIAL_N              SERIAL
-ss     through      46.46      17.32     OUT                   OUT
+tt     to_latch     0.00       64.88     latch0/D              latch0/D
+tt     to_flop      6.27       12.58     split0/D              serial0/A1
+tt     from_flop    -3.90      41.93     SERIAL                PAR0
+tt     through      51.70      15.73     OUT                   OUT_N
+ss     to_latch     0.00       68.67     latch0/D              latch0/D
+ss     to_flop      -0.25      14.46     split0/D              serial0/A1
+ss     from_flop    -13.57     49.63     SERIAL_N              PAR0
+ss     through      42.11      19.16     OUT                   OUT_N
 ====== ============ ========== ========= ===================== ====================
 
-The figures come from ``make block-timing`` in the run of commit e938e53.
+The figures come from ``make block-timing`` in the run of commit 12e9acf.
 
-SERIAL_N misses its setup by 6.38 ps at ss and meets it by 0.92 ps at tt. The
+The demux holds flip-flops on both edges of CK, so it counts as a cell of
+flip-flops, and its D closes a path of half a period from the retimed mux
+through tap0. That path misses its setup by 0.25 ps at ss and meets it by 6.27 ps
+at tt. The retimed mux launches the bit 44.3 ps after the rising edge of CK at
+ss, through the CK port, clock0 and the retimed mux's clock trunks, while the
+demux's falling edge arrives 33.3 ps after its own edge through clock1, whose
+only sink is the demux.
+
+SERIAL and SERIAL_N miss their setup by 13.57 ps at ss and by 3.90 ps at tt. The
 bit that the retimed mux sends at one edge of CK must reach the port by the next
-edge, half a period later, while the clock reaches the cells through the
+edge, half a period later, while the clock reaches the retimed mux through the
 gsk_buf_1 that drives the CK port and through clock0, whose load is the retimed
 mux's CK pin of 0.089 pF with the latch's and the flip-flop's. Every cell's delay
 table ends at 0.04 pF, so OpenSTA extends clock0's table beyond it, and no cell
 of the library drives this clock within its tables. The output's check sees none
-of that latency on its own side. Before clock0, with the clock straight from the
-port, the same check missed by 8.92 ps at tt and 16.96 ps at ss (run of commit
-6774f4d on a provisional Liberty of gsk_rmux2_1). The hold at A0 of the retimed
-mux, 1.82 ps at tt and 4.16 ps at ss, is the margin of a path with no logic
-between the latch, which opens at the rising edge, and the flip-flops of the
-retimed mux, which take A0 at the same edge, as in the design review, DR-27.
+of that latency on its own side. The port's driver also feeds clock1 now, so
+the latency to the retimed mux is longer than in the block without the demux,
+whose check missed by 6.38 ps at ss and met by 0.92 ps at tt (run of commit
+e938e53). The holds between the leaves' latches and the retimed mux's
+flip-flops are the margin of paths with no logic, as in the design review,
+DR-27, and the least of them is 12.58 ps at serial0/A1 at tt. A run of the flow
+without tap0 and without ``block/clock_drivers.tcl``, which was not
+committed, left clock0 at the top of the die beside the CK port. Its wire to the
+retimed mux added 18 ps to that cell's latency, and the hold at serial0/A1 was
+1.66 ps short at tt.
 
 The chain of six buffers reaches the latch while it is open, so the latch
 borrows time and the setup slack of to_latch is zero at both corners. OpenSTA's
@@ -195,35 +232,38 @@ file is missing or unreadable, when a cell with a VCC or VEE pin has no stacks
 file, and when a rail has no strap of its net.
 
 The stacks of gsk_dff_1 are those of its two latches, the slave's 57.6 um along,
-and those of gsk_rmux2_1 are those of its six leaves, each 57.6 um along from
-the last. The script reads them as it reads any cell's.
+and those of gsk_rmux2_1 and gsk_demux2_1 are those of their six and five
+leaves, each 57.6 um along from the last. The script reads them as it reads any
+cell's.
 
 ======== ===== ============================== ======== ========= ========= ===== ========
 Rail     Net   Cells on it                    Total    Worst     Worst     Cuts  Current
                                                        segment   crossing        a cut
 ======== ===== ============================== ======== ========= ========= ===== ========
 25.2 um  VEE   bias0, bias1, serial0          24.31 mA 2.42 mA   2.48 mA   2     1.24 mA
-50.4 um  VCC   bias0, bias1, flop0, mux0,     49.46 mA 4.19 mA   7.62 mA   2     3.81 mA
-               serial0
-75.6 um  VEE   bias2, flop0, latch0, mux0,    21.53 mA 3.22 mA   4.19 mA   2     2.10 mA
-               stage1, stage2, stage3
-100.8 um VCC   bias2, clock0, latch0, stage0, 25.82 mA 4.17 mA   4.93 mA   2     2.47 mA
-               stage1, stage2, stage3,
-               stage4, stage5, xor0
-126.0 um VEE   clock0, stage0, stage4,        10.60 mA 2.45 mA   2.45 mA   2     1.23 mA
-               stage5, xor0
+50.4 um  VCC   bias0, bias1, clock0, flop0,   53.14 mA 3.43 mA   5.91 mA   2     2.95 mA
+               mux0, serial0, tap0
+75.6 um  VEE   bias2, bias3, clock0, flop0,   36.93 mA 4.13 mA   4.90 mA   2     2.45 mA
+               mux0, split0, stage0, stage2,
+               tap0
+100.8 um VCC   bias2, bias3, bias4, clock1,   51.77 mA 4.13 mA   6.85 mA   2     3.43 mA
+               latch0, split0, stage0,
+               stage1, stage2, stage5, xor0
+126.0 um VEE   bias4, clock1, latch0, stage1, 19.94 mA 2.45 mA   3.64 mA   2     1.82 mA
+               stage3, stage4, stage5, xor0
+151.2 um VCC   stage3, stage4                 3.68 mA  2.45 mA   2.45 mA   2     1.23 mA
 ======== ===== ============================== ======== ========= ========= ===== ========
 
-The table comes from ``make block-rails`` in the run of commit e938e53. The worst
-segment, 4.19 mA on the VCC rail at 50.4 um, uses 22 % of the 18.9 mA of a rail.
-The worst crossing, 7.62 mA on the same rail, puts 3.81 mA on each of its two
-TopVia2 cuts against 5 mA. The total of that rail, 49.46 mA, is 2.6 times the
+The table comes from ``make block-rails`` in the run of commit 12e9acf. The
+worst segment, 4.13 mA, uses 22 % of the 18.9 mA of a rail. The worst crossing,
+6.85 mA on the VCC rail at 100.8 um, puts 3.43 mA on each of its two TopVia2 cuts
+against 5 mA. The total of the VCC rail at 50.4 um, 53.14 mA, is 2.8 times the
 18.9 mA of a rail, because the retimed mux's VCC stacks alone add up to
 29.75 mA, but the thirteen straps along it each take a share, and no segment
 carries the total. The stacks' currents overstate the supply current, because
 each is the largest of its own devices. The VCC stacks of gsk_dlat_1 add up to
-4.96 mA and its VEE stacks to 3.25 mA, those of gsk_dff_1 to twice that and those
-of gsk_rmux2_1 to six times that.
+4.96 mA and its VEE stacks to 3.25 mA, those of gsk_dff_1 to twice that, those
+of gsk_demux2_1 to five times that and those of gsk_rmux2_1 to six times that.
 
 VBIAS drop
 ----------
@@ -239,22 +279,25 @@ when they are on no net or on several.
 
 ``make block-vbias`` computes the drop (``block/vbias.tcl``). It reads the
 routed DEF and builds the resistive network of that net from the routed wires
-and vias and from each cell's Metal3 rails, the rectangles of the VBIAS pin of
-its LEF, placed and mirrored with the cell. gsk_dff_1 and gsk_rmux2_1 give one
-rail for each of their leaves, and abutting rails join. A cell meets its rails at its joins. A join is the Via2 cuts on a
+and vias and from each cell's Metal3 rails, from the VBIAS pin of its LEF,
+placed and mirrored with the cell. A rectangle of the pin grows along each
+obstruction of its layer and height that joins it end to end, so the pin at the
+two ends of gsk_rmux2_1 and gsk_demux2_1 gives one rail across the cell.
+gsk_dff_1 gives one rail for each of its leaves, and abutting rails join. A cell meets its rails at its joins. A join is the Via2 cuts on a
 rail less than 1 um apart and, in a tail cell, the Via1 cuts under them, counted
-in the cell's GDS together with the structures that it places. gsk_dff_1 and
-gsk_rmux2_1 have a join in each leaf, 57.6 um apart. The GDS reader takes a placed structure only
+in the cell's GDS together with the structures that it places. gsk_dff_1,
+gsk_rmux2_1 and gsk_demux2_1 have a join in each leaf, 57.6 um apart. The GDS reader takes a placed structure only
 as a translation, and fails on a rotation, a mirror, a magnification, an array
 and a structure that the file does not hold.
 
-The bias cells' joins end in one node at 0 V, so the three bias cells stand as
+The bias cells' joins end in one node at 0 V, so the five bias cells stand as
 equal sources. Each tail cell draws its base current in equal shares at its
 joins, one for each tail, and the network is solved by Gaussian elimination.
 The report gives each join a row. A cell with several joins names them by
 their order along the cell, so flop0.1 is the flip-flop's master and flop0.2
 its slave, and serial0.1 to serial0.6 are the retimed mux's leaves from
-a0_master to a1_master. The script fails when the worst drop exceeds the 3 mV of the VBIAS
+a0_master to a1_master and split0.1 to split0.5 the demux's from y0_slave to
+y1_third. The script fails when the worst drop exceeds the 3 mV of the VBIAS
 budget, when the DEF is missing or unreadable, when a cell with a VBIAS pin is
 on a net that no bias cell drives, when a cell has a different count of joins
 in its GDS than of tails in its netlist, and when a tail has no path to a bias
@@ -270,8 +313,8 @@ a via of n cuts    20 ohm / n       the cuts counted in the via's definition in 
                                     platform's technology LEF or the DEF
 wire               0.103 ohm/sq     the wire's width from the rule of the DEF, or the
                                     layer's default width for a tapered end
-rail               0.103 ohm/sq     Metal3 of 0.42 um, each rectangle of the VBIAS pin
-                                    of the cell's LEF
+rail               0.103 ohm/sq     Metal3 of 0.42 um, the VBIAS pin of the cell's
+                                    LEF with the obstructions that join it
 join               20 ohm / n each  the Via2 and Via1 cuts of each cell's GDS
 ================== ================ ===================================================
 
@@ -288,13 +331,14 @@ where the current gain is lowest and the tail current highest
 (``block/base_current.tcl``). The current gain is the tail's emitter current,
 read in its emitter resistor, over the base current, less one. The tails of a
 cell are its npn13G2 with their base on VBIAS, and the base current of
-gsk_dff_1 or gsk_rmux2_1 is that of all its tails.
+gsk_dff_1, gsk_rmux2_1 or gsk_demux2_1 is that of all its tails.
 
 ============ ============ ============ =====
 Cell         Base current Current gain Tails
 ============ ============ ============ =====
 gsk_buf_1    6.07 uA      190.6        1
 gsk_buf_2    12.23 uA     189.4        1
+gsk_demux2_1 47.25 uA     167.4        5
 gsk_dff_1    18.91 uA     167.4        2
 gsk_dlat_1   9.46 uA      167.4        1
 gsk_mux2_1   9.46 uA      167.4        1
@@ -305,30 +349,40 @@ gsk_xor2_1   9.46 uA      167.4        1
 ========== ============ ============ ==========
 Tail       Cell         Base current Drop
 ========== ============ ============ ==========
-clock0     gsk_buf_2    12.23 uA     1.943 mV
-stage5     gsk_buf_2    12.23 uA     1.848 mV
-stage4     gsk_buf_1    6.07 uA      1.714 mV
-latch0     gsk_dlat_1   9.46 uA      1.645 mV
-flop0.1    gsk_dff_1    9.46 uA      1.524 mV
-flop0.2    gsk_dff_1    9.46 uA      1.323 mV
-xor0       gsk_xor2_1   9.46 uA      1.231 mV
-stage0     gsk_buf_1    6.07 uA      1.190 mV
-serial0.4  gsk_rmux2_1  9.45 uA      1.069 mV
-serial0.3  gsk_rmux2_1  9.45 uA      1.039 mV
-stage1     gsk_buf_2    12.23 uA     1.036 mV
-stage2     gsk_buf_1    6.07 uA      1.001 mV
-serial0.5  gsk_rmux2_1  9.45 uA      0.966 mV
-mux0       gsk_mux2_1   9.46 uA      0.913 mV
-serial0.2  gsk_rmux2_1  9.45 uA      0.875 mV
-stage3     gsk_buf_2    12.23 uA     0.782 mV
-serial0.6  gsk_rmux2_1  9.45 uA      0.729 mV
-serial0.1  gsk_rmux2_1  9.45 uA      0.578 mV
+clock0     gsk_buf_2    12.23 uA     2.755 mV
+tap0       gsk_buf_1    6.07 uA      2.542 mV
+flop0.1    gsk_dff_1    9.46 uA      2.432 mV
+flop0.2    gsk_dff_1    9.46 uA      2.040 mV
+mux0       gsk_mux2_1   9.46 uA      1.516 mV
+clock1     gsk_buf_2    12.23 uA     1.108 mV
+stage1     gsk_buf_2    12.23 uA     0.980 mV
+latch0     gsk_dlat_1   9.46 uA      0.941 mV
+serial0.3  gsk_rmux2_1  9.45 uA      0.941 mV
+serial0.4  gsk_rmux2_1  9.45 uA      0.939 mV
+stage0     gsk_buf_1    6.07 uA      0.861 mV
+split0.3   gsk_demux2_1 9.45 uA      0.848 mV
+split0.4   gsk_demux2_1 9.45 uA      0.812 mV
+serial0.2  gsk_rmux2_1  9.45 uA      0.810 mV
+serial0.5  gsk_rmux2_1  9.45 uA      0.803 mV
+xor0       gsk_xor2_1   9.46 uA      0.785 mV
+stage5     gsk_buf_2    12.23 uA     0.758 mV
+split0.2   gsk_demux2_1 9.45 uA      0.751 mV
+stage2     gsk_buf_1    6.07 uA      0.730 mV
+stage4     gsk_buf_1    6.07 uA      0.643 mV
+split0.5   gsk_demux2_1 9.45 uA      0.642 mV
+stage3     gsk_buf_2    12.23 uA     0.627 mV
+serial0.1  gsk_rmux2_1  9.45 uA      0.546 mV
+serial0.6  gsk_rmux2_1  9.45 uA      0.533 mV
+split0.1   gsk_demux2_1 9.45 uA      0.520 mV
 ========== ============ ============ ==========
 
-Both tables come from ``make block-vbias`` in the run of commit e938e53. The
-largest drop, 1.943 mV to clock0, leaves 1.057 mV of the 3 mV budget. The
-retimed mux, fed at both ends by abutment, sees 0.578 mV at its end leaf and
-1.069 mV in its middle. ``make test`` checks the network of a cell of two joins
+Both tables come from ``make block-vbias`` in the run of commit 12e9acf. The
+largest drop, 2.755 mV to clock0, leaves 0.245 mV of the 3 mV budget. clock0,
+tap0, the flip-flop and the mux stand in the second row, between the rows of the
+retimed mux and the demux, whose bias cells stand at the row's ends, and the
+fifth bias cell stands in the fourth row. The retimed mux, fed at both ends by
+abutment, sees 0.533 mV at its end leaf and 0.941 mV in its middle, and the demux
+0.520 mV and 0.848 mV. ``make test`` checks the network of a cell of two joins
 between two abutting bias cells against a hand calculation of its nodal
 equations. The base current of gsk_rmux2_1 is 0.14 % less than six
 times a latch's, and ``make test`` checks it within 1 %. A larger block needs the drop computed
