@@ -8,28 +8,6 @@ namespace eval demux2_speed {
     variable pins {d dn ck ckn y0 y0n y1 y1n vbias vcc vee}
 }
 
-# the power-up state of the cell's interface through .ic, every latch at its start level;
-# ngspice takes an .ic of a node that the deck lacks without a word, so an inner net that
-# the cell's netlist does not hold fails
-proc demux2_speed::start {cell vdd cells} {
-    if {![dict exists $cells $cell]} {
-        error "bench: the netlist holds no subcircuit $cell"
-    }
-    set nodes [string tolower [concat {*}[dict get $cells $cell lines]]]
-    set levels {}
-    dict for {net bit} [dict get [params::interface $cell] start] {
-        if {$net in {Y0 Y0_N Y1 Y1_N}} {
-            set node [string tolower [string map {_N n} $net]]
-        } elseif {[string tolower $net] in $nodes} {
-            set node xdut.[string tolower $net]
-        } else {
-            error "bench: the start state names $net, which the netlist of $cell does not hold"
-        }
-        lappend levels "v($node)=[expr {$bit ? $vdd : $vdd - 0.3}]"
-    }
-    return ".ic [join $levels]"
-}
-
 # the cell with a gsk_buf_1 input on each output, and the bias cell with dummy tails for the
 # rest of its fan-out, driven by the given source lines from the start state
 proc demux2_speed::deck {cell sources} {
@@ -40,7 +18,7 @@ proc demux2_speed::deck {cell sources} {
         {*}[bench::includes {gsk_bias_1 gsk_buf_1}] "VCC vcc 0 {vdd}" "VEE vee 0 0" {*}$sources \
         "XDUT [join $pins] $cell" \
         "XLOAD0 y0 y0n ly0 ly0n vbias vcc vee gsk_buf_1" "XLOAD1 y1 y1n ly1 ly1n vbias vcc vee gsk_buf_1"]
-    return [concat $lines [fanout::fixture [lrange $lines 1 end]] [list [start $cell $vdd $cells]]]
+    return [concat $lines [fanout::fixture [lrange $lines 1 end]] [list [bench::start_state $cell $vdd $cells {Y0 Y0_N Y1 Y1_N}]]]
 }
 
 # CK's edges 150 ps apart from the start state, with D set 75 ps before each edge. The first

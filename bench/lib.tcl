@@ -313,6 +313,28 @@ proc bench::ngspice {folder name lines} {
 }
 
 # PWL of one input through a list of {time level} with 10 ps ramps
+# The .ic line of a cell's start state from its interface, an output on the deck's node of
+# its name and every other net inside xdut. ngspice takes an .ic of a node that the deck
+# lacks without a word, so an inner net that the cell's netlist does not hold fails.
+proc bench::start_state {cell vdd cells outputs} {
+    if {![dict exists $cells $cell]} {
+        error "bench: the netlist holds no subcircuit $cell"
+    }
+    set nodes [string tolower [concat {*}[dict get $cells $cell lines]]]
+    set levels {}
+    dict for {net bit} [dict get [params::interface $cell] start] {
+        if {$net in $outputs} {
+            set node [string tolower [string map {_N n} $net]]
+        } elseif {[string tolower $net] in $nodes} {
+            set node xdut.[string tolower $net]
+        } else {
+            error "bench: the start state names $net, which the netlist of $cell does not hold"
+        }
+        lappend levels "v($node)=[expr {$bit ? $vdd : $vdd - 0.3}]"
+    }
+    return ".ic [join $levels]"
+}
+
 proc bench::pwl {name node low high steps} {
     set points [list 0 [expr {[lindex $steps 0 1] ? $high : $low}]]
     set previous [lindex $steps 0 1]

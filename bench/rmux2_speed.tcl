@@ -9,15 +9,9 @@ namespace eval rmux2_speed {
     variable toggle_held {A1 1 A0 0}
 }
 
-# the power-up state of the cell's interface through .ic, every latch at its start level
-proc rmux2_speed::start {cell vdd} {
-    set start [dict get [params::interface $cell] start]
-    set levels {}
-    dict for {net bit} $start {
-        set node [expr {$net in {Y Y_N} ? [string map {Y_N yn Y y} $net] : "xdut.$net"}]
-        lappend levels "v($node)=[expr {$bit ? $vdd : $vdd - 0.3}]"
-    }
-    return ".ic [join $levels]"
+proc rmux2_speed::start_state {cell vdd} {
+    set cells [bench::subcircuits [bench::read_file [bench::env NETLIST] netlist]]
+    return [bench::start_state $cell $vdd $cells {Y Y_N}]
 }
 
 # the cell's pins and load in the speed decks
@@ -51,7 +45,7 @@ proc rmux2_speed::delays {cell folder} {
         falling_to_rising {fall 1 rise 400}
         falling_to_falling {fall 3 fall 1200}
     }
-    lappend lines [start $cell $vdd] "BCLOCK clock_difference 0 V=V(ck)-V(ckn)" "BOUT out_difference 0 V=V(y)-V(yn)" \
+    lappend lines [rmux2_speed::start_state $cell $vdd] "BCLOCK clock_difference 0 V=V(ck)-V(ckn)" "BOUT out_difference 0 V=V(y)-V(yn)" \
         ".control" "tran 0.2p 1400p"
     set keys {}
     dict for {arc arc_edges} $arcs {
@@ -103,7 +97,7 @@ proc rmux2_speed::toggle_at {cell folder delay ghz} {
     }
     set sources [list [speed::pulse VCK ck $low $vdd $period $edge] [speed::pulse VCKN ckn $vdd $low $period $edge]]
     set lines [speed::deck $cell $sources]
-    lappend lines [start $cell $vdd]
+    lappend lines [rmux2_speed::start_state $cell $vdd]
     set shift [expr {$edge / 2.0 + $delay}]
     set from [expr {($cycles - $checked) * $period + $shift}]
     set to [expr {$cycles * $period + $shift}]

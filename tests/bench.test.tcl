@@ -473,10 +473,11 @@ test bench_rmux2_toggle_reads_y_in_the_middle_of_its_halves {
     proc speed::sampled {folder name lines step stop from to times} {
         return [list $from $to $stop $times [lsearch -all -inline $lines .ic*]]
     }
-    set saved [array get ::env SIGNOFF_VDD]
+    set saved [array get ::env SIGNOFF_*]
     set ::env(SIGNOFF_VDD) 3.0
+    set ::env(SIGNOFF_NETLIST) [case_path rmux2_start_nets.spice]
     set code [catch {rmux2_speed::toggle_at gsk_rmux2_1 folder 8.0 20.0} result]
-    unset ::env(SIGNOFF_VDD)
+    unset ::env(SIGNOFF_VDD) ::env(SIGNOFF_NETLIST)
     array set ::env $saved
     rename speed::deck {}
     rename speed::sampled {}
@@ -639,7 +640,8 @@ test bench_demux2_state_check_missing_node_fails {
 
 # the inner nets of the interface's start state from a netlist that holds them, or lacks one
 proc demux2_start {lines} {
-    return [demux2_speed::start gsk_demux2_1 3.0 [dict create gsk_demux2_1 [dict create ports {} lines $lines]]]
+    return [bench::start_state gsk_demux2_1 3.0 [dict create gsk_demux2_1 [dict create ports {} lines $lines]] \
+        {Y0 Y0_N Y1 Y1_N}]
 }
 
 test bench_demux2_start_state_names_the_nets {
@@ -652,6 +654,22 @@ test bench_demux2_start_state_names_the_nets {
     expect_error "*start state names y1s_n, which the netlist of gsk_demux2_1 does not hold*" {
         demux2_start {{X1 y0m y0m_n y1f y1f_n} {X2 y1s VEE VEE rppd}}
     }
+}
+
+test bench_rmux2_start_state_names_the_nets {
+    set lines {{X1 a1m a1m_n a1s a1s_n a0m a0m_n} {X2 a0s a0s_n a0l a0l_n VEE rppd}}
+    set cells [dict create gsk_rmux2_1 [dict create ports {} lines $lines]]
+    set start [bench::start_state gsk_rmux2_1 3.0 $cells {Y Y_N}]
+    foreach level {v(y)=2.7 v(yn)=3.0 v(xdut.a0l)=2.7 v(xdut.a0l_n)=3.0} {
+        if {[lsearch -exact $start $level] < 0} {
+            error "the start state '$start' lacks $level"
+        }
+    }
+    set cells [dict create gsk_rmux2_1 [dict create ports {} lines [lreplace $lines 1 1 {X2 a0s a0s_n a0l VEE rppd}]]]
+    expect_error "*start state names a0l_n, which the netlist of gsk_rmux2_1 does not hold*" {
+        bench::start_state gsk_rmux2_1 3.0 $cells {Y Y_N}
+    }
+    expect_error "*the netlist holds no subcircuit gsk_rmux2_1*" {bench::start_state gsk_rmux2_1 3.0 {} {Y Y_N}}
 }
 
 # demux2_speed::passes with the simulation replaced by the swings of Y0 and Y1 and their
