@@ -111,6 +111,13 @@ proc build {out cells override} {
     dict for {cell entry} $sets {
         lassign $entry path set
         if {[llength [leaves $set]]} continue
+
+        # a cell without devices draws no current, and its stacks take the least cuts
+        if {![llength [topology::[dict get $set topology]::devices $set]]} {
+            hot::write [file join $out hot $cell.tsv] [dict create]
+            say $cell "no devices, so no hot-point currents"
+            continue
+        }
         if {[catch {hot::simulate [file join $out hot $cell] $cell $set $bias} table]} {
             puts stderr "build: $cell: $table"
             lappend failed $cell

@@ -27,6 +27,9 @@ proc generate {cell path out hot} {
             lassign [draw::device_size $device] - npn_height
         }
     }
+    if {$npn_height <= 0} {
+        error "the device table holds no npn13G2, whose outline sets the device rows and the middle strip"
+    }
     set rows [template::rows $npn_height]
 
     magic::gds readonly true
