@@ -30,8 +30,8 @@ proc fanout::cell {name} {
     set tail ""
     if {[dict exists $interface tail_ma]} {
         set tail [dict get $interface tail_ma]
-        if {![string is double -strict $tail] || $tail <= 0} {
-            error "fanout: $name's tail current is '$tail', not a positive number of mA"
+        if {![string is double -strict $tail] || $tail < 0} {
+            error "fanout: $name's tail current is '$tail', not a number of mA from 0"
         }
     }
     dict set cells $name [dict create tail_ma $tail ports [dict keys [dict get $interface ports]]]

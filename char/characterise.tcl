@@ -368,6 +368,32 @@ proc char::static_deck {cell corner state} {
     return $lines
 }
 
+# A cell without logic whose VBIAS is an inout, such as gsk_fill_1, passes the rail along a row,
+# and its Liberty gives the rail's capacitance by AC on the bias cell's VBIAS.
+proc char::rail {cell} {
+    set ports [dict get $cell ports]
+    return [expr {![llength [dict get $cell pairs]] && [dict exists $ports VBIAS]
+        && [dict get $ports VBIAS direction] eq "inout"}]
+}
+
+proc char::rail_deck {cell corner} {
+    set lines [common $cell $corner]
+    lappend lines "VBIASPIN vbias_pin vbias 0 AC 1" \
+        [instance $cell XDUT "" {VCC vcc VEE vee VBIAS vbias_pin}]
+    set lines [loaded $lines]
+    lappend lines ".control" "op" "ac lin 1 1e9 1e9" "print imag(i(vbiaspin))" ".endc"
+    return $lines
+}
+
+proc char::rail_capacitance {out corner cell} {
+    set text [pool::check_log [file join [folder $out $corner $cell rail] rail.log]]
+    if {![regexp -line {^\s*imag\(i\(vbiaspin\)\)\s*=\s*(\S+)\s*$} $text -> value]
+            || ![string is double -strict $value]} {
+        error "char: [dict get $cell name] at [dict get $corner name]: ngspice gave no imag(i(vbiaspin))"
+    }
+    return [dict create vbias_capacitance [expr {abs($value) / (2 * 3.14159265358979 * 1e9)}]]
+}
+
 # Slow ramps of one pair give charge over swing at its inputs, while the other pairs hold
 # their true input high and a flip-flop's clock low. A DC sweep of the same pair gives the
 # base current at each input level, which is no charge on a capacitance.
@@ -425,6 +451,11 @@ proc char::run {out cells} {
     set jobs [dict create]
     foreach corner $corners {
         foreach cell $infos {
+            if {[rail $cell]} {
+                set folder [folder $out $corner $cell rail]
+                prepare $folder rail [rail_deck $cell $corner]
+                dict set jobs [list $corner $cell rail] [list $folder rail]
+            }
             if {![llength [dict get $cell pairs]]} continue
             set count [llength [dict get $cell pairs]]
             foreach {switching sides} [arc_plan $cell] {
@@ -486,6 +517,8 @@ proc char::run {out cells} {
                 }
                 dict set cell static [static $out $corner $cell]
                 dict set cell capacitance [capacitance $out $corner $cell]
+            } elseif {[rail $cell]} {
+                dict set cell static [rail_capacitance $out $corner $cell]
             }
             lappend entries $cell
         }

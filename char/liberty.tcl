@@ -121,7 +121,7 @@ proc liberty::cell {lines_name cell slews loads} {
         if {$port in {VCC VEE}} continue
         set direction [dict get $info direction]
         lappend lines "        pin ($port) \{" "            direction : $direction;"
-        if {$port eq "VBIAS" && $direction eq "input"} {
+        if {$port eq "VBIAS" && $direction ne "output"} {
             lappend lines "            capacitance : [format %.6g [expr {[dict get $cell static vbias_capacitance] * 1e12}]];"
         } elseif {$direction eq "input"} {
             lassign [dict get $cell capacitance $port] rising falling

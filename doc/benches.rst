@@ -38,6 +38,7 @@ mux2, xor2   ``bench/cml2.tcl``         swing_mv, vce_max_v, vce_min_v, tail_ma,
 mux2_speed   ``bench/cml2_speed.tcl``   delay_ps, toggle_ghz
 xor2_speed   ``bench/cml2_speed.tcl``   delay_ps, toggle_ghz
 bias         ``bench/bias.tcl``         vce_max_v, vce_min_v, iref_ma, vbias_v, settle_ns
+fill         ``bench/fill.tcl``         leakage_na
 ============ ========================== =================================================
 
 The specification has no rows for gsk_buf_2. The project's configuration runs the
@@ -279,6 +280,25 @@ The bias bench ramps VCC from 0 V in 1 ns and records the current of each of its
 16 dummy tails for 40 ns. The settling time is the last moment at which any
 tail lies more than 2 % from its current at the operating point. A tail still
 outside that band in the last tenth of the run fails the bench.
+
+Fill cell
+---------
+
+gsk_fill_1 has no devices, so its bench stands in for logic and arcs. The fill bench
+runs an operating point of the extracted cell with its VBIAS pin on a gsk_bias_1 at full
+fan-out and its VCC pin on the supply, each pin through a 0 V sense source. Every node of
+a bench's deck has a shunt of 1e10 ohm to ground, which alone would draw 0.315 nA from
+VCC at 3.15 V. Each sense source therefore has a twin of the same voltage that feeds an
+open node, and a pin's current is the difference of the two. The figure leakage_na is
+the larger of the two pins' currents. The project's row fill_leakage holds it to at most
+1 nA at 3.15 V and 125 C at both corners, which any path of 3.15 Gohm or less from VCC to
+VEE exceeds. The bench fails when the netlist holds no gsk_fill_1, when the cell has a
+port other than VCC, VEE and VBIAS, and when ngspice prints no current of a sense source.
+
+``tclsh tests/run.tcl fill`` runs the bench on stand-in netlists with 3.1188 Gohm and
+3.1818 Gohm from VCC to VEE, which give 1.010 nA and 0.990 nA, and on one with 1 Gohm
+from VBIAS to VEE, whose VBIAS pin gives the figure. On the extracted cell the figure
+is 0 nA.
 
 Faults
 ------
