@@ -3,13 +3,19 @@
 # route from it to the farthest tail stays short. The route uses the cells' 0.42 um Metal3
 # rails as wire where they line up, at 2.4 times the resistance of its own 1 um wires, so a
 # bias cell at one end of the block would feed the far end mostly through rails. Detailed
-# placement then makes room around it.
+# placement then makes room around it. The row-end fill at each end of a row takes no row
+# and keeps the bias cell off the row's ends.
 proc bias_centre_fail {message} {
     error "bias_centre: $message"
 }
 
 set block [ord::get_db_block]
 set unit [expr {double([$block getDbUnitsPerMicron])}]
+set row_end [[ord::get_db] findMaster gsk_fill_1]
+if {$row_end eq "NULL"} {
+    bias_centre_fail "no LEF defines gsk_fill_1, the row-end fill"
+}
+set row_end [$row_end getWidth]
 set movable {}
 set tails {}
 foreach inst [$block getInsts] {
@@ -48,7 +54,7 @@ foreach row [$block getRows] {
     set taken 0
     foreach inst [$block getInsts] {
         lassign [$inst getLocation] ix iy
-        if {[$inst isFixed] && $iy == $ry} {
+        if {[$inst isFixed] && $iy == $ry && [[$inst getMaster] getName] ne "gsk_fill_1"} {
             set taken 1
         }
     }
@@ -67,7 +73,7 @@ set site [[$row getSite] getWidth]
 set inst [lindex $movable 0]
 set width [[$inst getMaster] getWidth]
 set sites [expr {round(($centre_x - $width / 2.0 - $rx) / $site)}]
-set sites [expr {max(0, min($sites, [$row getSiteCount] - $width / $site))}]
+set sites [expr {max($row_end / $site, min($sites, [$row getSiteCount] - ($width + $row_end) / $site))}]
 $inst setOrient [$row getOrient]
 $inst setLocation [expr {int($rx + $sites * $site)}] $ry
 $inst setPlacementStatus FIRM

@@ -1,7 +1,8 @@
 # After global placement, the cell that drives the clock of a retimed mux or a demux moves to
 # the row above it, centred over the clock ports in the middle of the cell, so that the clock
 # reaches the cell's trunks with the least wire. Global placement pulls the driver towards
-# the clock port on the die's edge instead. Detailed placement then makes room around it.
+# the clock port on the die's edge instead. Detailed placement then makes room around it. The
+# driver keeps off the row-end fill at each end of the row.
 proc clock_drivers_fail {message} {
     error "clock_drivers: $message"
 }
@@ -9,6 +10,11 @@ proc clock_drivers_fail {message} {
 set block [ord::get_db_block]
 set unit [expr {double([$block getDbUnitsPerMicron])}]
 set framed_masters {gsk_rmux2_1 gsk_demux2_1}
+set row_end [[ord::get_db] findMaster gsk_fill_1]
+if {$row_end eq "NULL"} {
+    clock_drivers_fail "no LEF defines gsk_fill_1, the row-end fill"
+}
+set row_end [$row_end getWidth]
 set rows [lsort -integer -index 0 [lmap row [$block getRows] {list [lindex [$row getOrigin] 1] $row}]]
 
 set framed [lsort -command {apply {{a b} {string compare [$a getName] [$b getName]}}} [lmap inst [$block getInsts] {
@@ -60,7 +66,7 @@ foreach inst $framed {
     set centre [expr {([$box xMin] + [$box xMax]) / 2.0}]
     set width [[$driver getMaster] getWidth]
     set sites [expr {round(($centre - $width / 2.0 - $rx) / $site)}]
-    set sites [expr {max(0, min($sites, [$row getSiteCount] - $width / $site))}]
+    set sites [expr {max($row_end / $site, min($sites, [$row getSiteCount] - ($width + $row_end) / $site))}]
     $driver setOrient [$row getOrient]
     $driver setLocation [expr {int($rx + $sites * $site)}] $ry
     $driver setPlacementStatus PLACED

@@ -2,7 +2,9 @@
 # between two bias cells whose Metal3 rails feed its VBIAS rail by abutment at both ends, so
 # that its tails never hang on one access point of the route. The row above each stays free
 # for the cell's clock driver, which block/clock_drivers.tcl moves there. The placer moves
-# none of these cells; block/bias_centre.tcl places the bias cell left over.
+# none of these cells; block/bias_centre.tcl places the bias cell left over. The run starts
+# one gsk_fill_1 in from the core's left edge, where the platform's tapcell step places the
+# row-end fill after this script.
 proc placement_fail {message} {
     error "placement: $message"
 }
@@ -12,6 +14,11 @@ proc by_name {insts} {
 }
 
 set block [ord::get_db_block]
+set row_end [[ord::get_db] findMaster gsk_fill_1]
+if {$row_end eq "NULL"} {
+    placement_fail "no LEF defines gsk_fill_1, the row-end fill"
+}
+set row_end [$row_end getWidth]
 set framed_masters {gsk_rmux2_1 gsk_demux2_1}
 set framed {}
 foreach master $framed_masters {
@@ -49,15 +56,15 @@ foreach inst $framed {
     lassign [$row getOrigin] x0 y0
     set site [[$row getSite] getWidth]
     set run [list [lindex $biases [expr {2 * $index}]] $inst [lindex $biases [expr {2 * $index + 1}]]]
-    set needed 0
+    set needed [expr {2 * $row_end}]
     foreach member $run {
         incr needed [[$member getMaster] getWidth]
     }
     if {$needed > [$row getSiteCount] * $site} {
-        placement_fail "a bias cell, [$inst getName] and a bias cell need [expr {$needed / $site}] sites,\
-            and row [expr {2 * $index}] from the lowest has [$row getSiteCount]"
+        placement_fail "a bias cell, [$inst getName] and a bias cell with a row-end fill at each end need\
+            [expr {$needed / $site}] sites, and row [expr {2 * $index}] from the lowest has [$row getSiteCount]"
     }
-    set x $x0
+    set x [expr {$x0 + $row_end}]
     foreach member $run {
         $member setOrient [$row getOrient]
         $member setLocation $x $y0

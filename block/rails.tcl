@@ -11,7 +11,7 @@ namespace eval rails {
 }
 
 # the stacks of one cell as {net x current}, x in um and current in mA; the cut counts of each
-# line are checked and not used
+# line are checked and not used. A cell without devices, such as gsk_fill_1, has stacks of 0 mA.
 proc rails::stacks {path cell} {
     variable nets
     if {![file exists $path]} {
@@ -26,7 +26,7 @@ proc rails::stacks {path cell} {
         set words [regexp -all -inline {\S+} $line]
         lassign $words net x current via topvia
         if {[llength $words] != 5 || $net ni $nets || ![string is double -strict $x]
-            || ![string is double -strict $current] || $current <= 0.0
+            || ![string is double -strict $current] || $current < 0.0
             || ![string is integer -strict $via] || $via < 1
             || ![string is integer -strict $topvia] || $topvia < 1} {
             error "rails: line $number of $path reads '$line', expected a net, x, a current and two cut counts"
@@ -205,7 +205,7 @@ proc rails::load {def rails macros folder} {
                 if {[dict get $rail net] ne $net || abs([dict get $rail y] - $ay) > [dict get $rail width] / 2.0
                     || $ax < [dict get $rail x0] - 1e-6 || $ax > [dict get $rail x1] + 1e-6} continue
                 dict lappend rail stacks [list $name $ax $current]
-                if {$name ni [dict get $rail cells]} {
+                if {$current > 0.0 && $name ni [dict get $rail cells]} {
                     dict lappend rail cells $name
                 }
                 lset rails $index $rail
@@ -269,7 +269,8 @@ proc rails::flow {rail} {
     return [dict create total $total segment $segment crossing $crossing]
 }
 
-# rows {net y cells total segment segment_x crossing crossing_x cuts limit}, lowest rail first
+# rows {net y cells total segment segment_x crossing crossing_x cuts limit}, lowest rail first;
+# cells are those that draw on the rail
 proc rails::measure {def vias macros folder} {
     variable rail_density
     set rows {}

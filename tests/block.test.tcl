@@ -136,6 +136,20 @@ test vbias_fed_from_both_ends_by_hand {
     expect_equal pair0.1 [lindex [vbias::verdict [dict get $result rows]] 0] "worst join"
 }
 
+# A rail cell passes the rail between the bias cell and the tail: the bias cell's 4 ohm join,
+# 28 um of 0.42 um rail at 0.103 ohm/sq (6.8667 ohm) and the tail's 20 ohm carry 42.5 uA.
+test vbias_rail_cell_passes_the_rail {
+    set result [vbias_case vbias_rail_between.def vbias_currents_within.txt]
+    expect_equal {tail0} [lmap row [dict get $result rows] {lindex $row 0}] "rows"
+    expect_near 1.311833e-3 [lindex [vbias_row $result tail0] 3] 1e-9 "drop to tail0"
+}
+
+# 18 um of rail (4.4143 ohm) between the joins; the rail cell on no net stands apart
+test vbias_rail_cell_on_no_net_stands_apart {
+    set result [vbias_case vbias_rail_apart.def vbias_currents_within.txt]
+    expect_near 1.207607e-3 [lindex [vbias_row $result tail0] 3] 1e-9 "drop to tail0"
+}
+
 test vbias_joins_unlike_tails_fail {
     expect_error "*pair_cell has 2 joins in the joins table and 1 tails in the base currents*" \
         {vbias_case vbias_pair.def vbias_currents_pair_one_tail.txt}
@@ -370,7 +384,7 @@ test vbias_joins_of_built_cells {
     set macros [lef::macros [glob -directory [file join $root build lef] *.lef]]
     set count 0
     dict for {cell macro} $macros {
-        if {![dict exists $macro pins VBIAS]} continue
+        if {![dict exists $macro pins VBIAS] || [vbias::rail_only $macros $cell]} continue
         set rails [vbias::rails $macros $cell]
         set joins [vbias::cell_joins [file join $root build gds $cell.gds] $cell $rails [vbias_map]]
         foreach join $joins {
@@ -587,9 +601,10 @@ test block_timing_retimed_mux_from_input_fails {
         {block_timing [timing_case retimed_from_input [case_path timing_retimed_from_input.v]] [file join $root build lib]}
 }
 
-# the block's placement scripts in OpenROAD on a case of three rows; returns each instance as
-# {name x y orientation status}, x and y in database units
-proc placement {def scripts} {
+# the block's placement scripts in OpenROAD on a case of rows, with every cell LEF but those
+# named in skip; returns each instance as {name x y orientation status}, x and y in database
+# units, the net of each VBIAS pin under NAME:VBIAS and the fill script's summary under fill:
+proc placement {def scripts {skip {}}} {
     global root
     set folder [file join $root build tests placement]
     file mkdir $folder
@@ -599,6 +614,7 @@ proc placement {def scripts} {
     set handle [open $script w]
     puts $handle "read_lef [file join $folder tech.lef]"
     foreach lef [lsort [glob -directory [file join $root build lef] *.lef]] {
+        if {[file rootname [file tail $lef]] in $skip} continue
         puts $handle "read_lef $lef"
     }
     puts $handle "read_def [case_path $def]"
@@ -607,6 +623,10 @@ proc placement {def scripts} {
     }
     puts $handle {foreach inst [[ord::get_db_block] getInsts] {
         puts "placed [$inst getName] [$inst getLocation] [$inst getOrient] [$inst getPlacementStatus]"
+        set term [$inst findITerm VBIAS]
+        if {$term ne "NULL" && [$term getNet] ne "NULL"} {
+            puts "vbias [$inst getName] [[$term getNet] getName]"
+        }
     }}
     close $handle
     if {[catch {exec openroad -no_init -no_splash -exit $script 2>@1} output]} {
@@ -616,17 +636,21 @@ proc placement {def scripts} {
     foreach line [split $output \n] {
         if {[lindex $line 0] eq "placed"} {
             dict set placed [lindex $line 1] [lrange $line 2 end]
+        } elseif {[lindex $line 0] eq "vbias"} {
+            dict set placed [lindex $line 1]:VBIAS [lindex $line 2]
+        } elseif {[lindex $line 0] eq "fill:"} {
+            dict set placed fill: [string range $line 6 end]
         }
     }
     return $placed
 }
 
-# bias0, the retimed mux and bias1 abut from the lowest row's left edge
+# bias0, the retimed mux and bias1 abut from one row-end fill in from the lowest row's left edge
 test placement_retimed_mux_between_bias_cells {
     set placed [placement placement_rows.def placement.tcl]
-    expect_equal {9600 25200 R0 FIRM} [dict get $placed bias0] "bias0"
-    expect_equal {26400 25200 R0 FIRM} [dict get $placed serial0] "serial0"
-    expect_equal {372000 25200 R0 FIRM} [dict get $placed bias1] "bias1"
+    expect_equal {11520 25200 R0 FIRM} [dict get $placed bias0] "bias0"
+    expect_equal {28320 25200 R0 FIRM} [dict get $placed serial0] "serial0"
+    expect_equal {373920 25200 R0 FIRM} [dict get $placed bias1] "bias1"
     expect_equal PLACED [lindex [dict get $placed bias2] 3] "bias2 left to the placer"
 }
 
@@ -639,12 +663,19 @@ test placement_third_bias_cell_at_the_centre {
     expect_equal {190560 50400 MX FIRM} [dict get $placed bias2] "bias2 in the lower row"
 }
 
+# 798 sites hold the three and a row-end fill at each end
 test placement_tight_row_holds_the_three {
-    expect_equal {372000 25200 R0 FIRM} [dict get [placement placement_tight_rows.def placement.tcl] bias1] "bias1"
+    expect_equal {373920 25200 R0 FIRM} [dict get [placement placement_tight_rows.def placement.tcl] bias1] "bias1"
 }
 
 test placement_short_row_fails {
-    expect_error "*need 790 sites, and row 0 from the lowest has 789*" {placement placement_short_rows.def placement.tcl}
+    expect_error "*need 798 sites, and row 0 from the lowest has 797*" {placement placement_short_rows.def placement.tcl}
+}
+
+test placement_without_the_row_end_fill_fails {
+    foreach script {placement.tcl clock_drivers.tcl bias_centre.tcl} {
+        expect_error "*no LEF defines gsk_fill_1, the row-end fill*" {placement placement_rows.def $script gsk_fill_1}
+    }
 }
 
 test placement_without_retimed_mux_fails {
@@ -655,10 +686,10 @@ test placement_without_retimed_mux_fails {
 # in the order of their names, and the fifth bias cell left to the placer
 test placement_demux_in_the_third_row {
     set placed [placement placement_demux.def placement.tcl]
-    expect_equal {26400 25200 R0 FIRM} [dict get $placed serial0] "serial0"
-    expect_equal {9600 75600 R0 FIRM} [dict get $placed bias2] "bias2"
-    expect_equal {26400 75600 R0 FIRM} [dict get $placed demux0] "demux0"
-    expect_equal {314400 75600 R0 FIRM} [dict get $placed bias3] "bias3"
+    expect_equal {28320 25200 R0 FIRM} [dict get $placed serial0] "serial0"
+    expect_equal {11520 75600 R0 FIRM} [dict get $placed bias2] "bias2"
+    expect_equal {28320 75600 R0 FIRM} [dict get $placed demux0] "demux0"
+    expect_equal {316320 75600 R0 FIRM} [dict get $placed bias3] "bias3"
     expect_equal PLACED [lindex [dict get $placed bias4] 3] "bias4 left to the placer"
 }
 
@@ -673,6 +704,20 @@ test clock_drivers_over_the_clock_of_the_retimed_mux {
     set placed [placement clock_drivers.def clock_drivers.tcl]
     expect_equal {187200 50400 MX PLACED} [dict get $placed clock0] "clock0"
     expect_equal {26400 25200 R0 FIRM} [dict get $placed serial0] "serial0 as the case fixed it"
+}
+
+# The retimed mux's clock centre lies at -163.2 + 173.04 = 9.84 um, left of the core, and the
+# driver stops one row-end fill in from the row's left edge.
+test clock_drivers_keep_off_the_row_end_fill {
+    set placed [placement clock_drivers_row_end.def clock_drivers.tcl]
+    expect_equal {11520 50400 MX PLACED} [dict get $placed clock0] "clock0"
+}
+
+# stage0 overlaps the row-end fill, as global placement leaves it; the rows that hold only
+# row-end fills count as free, and the bias cell stops one fill in from the left edge
+test bias_centre_keeps_off_the_row_end_fill {
+    set placed [placement bias_centre_row_ends.def bias_centre.tcl]
+    expect_equal {11520 75600 R0 FIRM} [dict get $placed bias2] "bias2"
 }
 
 test clock_drivers_fail_without_one_movable_driver {
@@ -697,4 +742,44 @@ test placement_too_few_bias_cells_fail {
 test placement_two_bias_cells_left_fail {
     expect_error "*2 bias cells are left to place, expected one*" \
         {placement placement_four_bias_cells.def {placement.tcl bias_centre.tcl}}
+}
+
+# Row 0 keeps a gap of 3 sites and ends a gap of 19 with 3; row 1 fills a gap of 4 and one of
+# 53 with 13 fills and 1 site over. Fills stand from each gap's left end, as their row is turned.
+test fill_in_every_gap_of_four_sites {
+    set placed [placement fill_gaps.def fill.tcl]
+    expect_equal {18 gsk_fill_1 in 3 gaps; 3 gaps of one to three sites stay open} [dict get $placed fill:] "summary"
+    foreach site {77 81 85 89} {
+        expect_equal [list [expr {9600 + 480 * $site}] 25200 R0 FIRM] [dict get $placed fill_ROW_0_$site] "fill at site $site of row 0"
+    }
+    expect_equal {11520 50400 MX FIRM} [dict get $placed fill_ROW_1_4] "fill in the gap of four sites"
+    expect_equal {53280 50400 MX FIRM} [dict get $placed fill_ROW_1_91] "last fill of row 1"
+    foreach name [dict keys $placed fill_ROW_0_*] {
+        if {[lindex [dict get $placed $name] 0] < 46560} {
+            error "$name stands in the gap of three sites"
+        }
+    }
+}
+
+test fill_overlap_unplaced_or_without_lef_fails {
+    expect_error "*bias1 overlaps bias0 at 27.84 um in row ROW_0*" {placement fill_overlap.def fill.tcl}
+    expect_error "*tail0 is not placed*" {placement fill_unplaced.def fill.tcl}
+    expect_error "*no LEF defines gsk_fill_1*" {placement placement_rows.def fill.tcl gsk_fill_1}
+}
+
+# end_left0, bias0, fill0 and fill1 abut; fill2 stands one site on, and end_right0 alone
+test fill_vbias_joins_the_fills_that_abut_a_rail_on_the_net {
+    set placed [placement fill_vbias.def fill_vbias.tcl]
+    foreach name {end_left0 fill0 fill1} {
+        expect_equal vbias [dict get $placed $name:VBIAS] "net of $name"
+    }
+    foreach name {fill2 end_right0} {
+        if {[dict exists $placed $name:VBIAS]} {
+            error "$name is on net [dict get $placed $name:VBIAS]"
+        }
+    }
+}
+
+test fill_vbias_between_two_nets_fails {
+    expect_error "*rails of bias0 to bias1 abut on nets vbias, vbias_second*" {placement fill_vbias_two_nets.def fill_vbias.tcl}
 }

@@ -165,6 +165,15 @@ test rails_garbled_stacks_fail {
     expect_error "*line 2 of * reads 'VCC 5.000 9.99O0 8 2'*" {rails_case rails_one_row.def rails_garbled}
 }
 
+# a cell without devices adds its stacks of 0 mA and no current
+test rails_stacks_of_no_current {
+    set rows [rails_case rails_one_row.def rails_no_current]
+    expect_near 0.0 [lindex [rails_row $rows VEE 0] 3] 1e-12 "VEE total"
+    expect_equal {} [lindex [rails_row $rows VEE 0] 2] "cells that draw on the VEE rail"
+    expect_near 0.0 [lindex [rails_row $rows VCC 25.2] 3] 1e-12 "VCC total"
+    expect_error "*line 3 of * reads 'VEE 15.000 -0.0100 2 1'*" {rails_case rails_one_row.def rails_negative}
+}
+
 test rails_stacks_without_a_net_fail {
     expect_error "*stacks of rail_cell join no VEE rail*" {rails_case rails_one_row.def rails_one_net}
 }
@@ -223,5 +232,11 @@ test rails_of_routed_block {
     foreach row $rows {
         lappend cells {*}[lindex $row 2]
     }
-    expect_equal [lsort [dict keys [dict get $def components]]] [lsort -unique $cells] "cells on the rails"
+    set drawing {}
+    dict for {name component} [dict get $def components] {
+        if {[dict get $component master] ne "gsk_fill_1"} {
+            lappend drawing $name
+        }
+    }
+    expect_equal [lsort $drawing] [lsort -unique $cells] "cells that draw on the rails, every one but the fills"
 }

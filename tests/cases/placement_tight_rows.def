@@ -4,9 +4,9 @@ BUSBITCHARS "[]" ;
 DESIGN placement_case ;
 UNITS DISTANCE MICRONS 1000 ;
 DIEAREA ( 0 0 ) ( 403200 126000 ) ;
-ROW ROW_0 gsk_cml 9600 25200 N DO 790 BY 1 STEP 480 0 ;
-ROW ROW_1 gsk_cml 9600 50400 FS DO 790 BY 1 STEP 480 0 ;
-ROW ROW_2 gsk_cml 9600 75600 N DO 790 BY 1 STEP 480 0 ;
+ROW ROW_0 gsk_cml 9600 25200 N DO 798 BY 1 STEP 480 0 ;
+ROW ROW_1 gsk_cml 9600 50400 FS DO 798 BY 1 STEP 480 0 ;
+ROW ROW_2 gsk_cml 9600 75600 N DO 798 BY 1 STEP 480 0 ;
 COMPONENTS 6 ;
     - bias1 gsk_bias_1 + PLACED ( 100800 75600 ) N ;
     - bias0 gsk_bias_1 + PLACED ( 200160 50400 ) FS ;

@@ -48,4 +48,19 @@ MACRO pair_cell
     END VBIAS
 END pair_cell
 
+MACRO rail_cell
+    CLASS CORE ;
+    ORIGIN 0 0 ;
+    SIZE 10.000 BY 25.200 ;
+    SYMMETRY X ;
+    PIN VBIAS
+        DIRECTION INOUT ;
+        USE SIGNAL ;
+        PORT
+        LAYER Metal3 ;
+        RECT 0.000 2.730 10.000 3.150 ;
+        END
+    END VBIAS
+END rail_cell
+
 END LIBRARY

@@ -1,0 +1,66 @@
+# After detailed routing, each gsk_fill_1 whose VBIAS rail abuts the rail of a cell on a VBIAS
+# net, directly or through other fills, takes that net, as its rail does in the layout. The
+# fills join only now, so that the router does not route to rails that abutment joins already.
+# A fill between gaps keeps its rail apart.
+proc fill_vbias_fail {message} {
+    error "fill_vbias: $message"
+}
+
+set block [ord::get_db_block]
+
+# runs of abutting instances in each row
+set by_row [dict create]
+foreach inst [$block getInsts] {
+    lassign [$inst getLocation] x y
+    dict lappend by_row $y [list $x [expr {$x + [[$inst getMaster] getWidth]}] $inst]
+}
+set runs {}
+dict for {y entries} $by_row {
+    set run {}
+    set edge ""
+    foreach entry [lsort -integer -index 0 $entries] {
+        lassign $entry x0 x1 inst
+        if {$edge ne "" && $x0 != $edge} {
+            lappend runs $run
+            set run {}
+        }
+        lappend run $inst
+        set edge $x1
+    }
+    lappend runs $run
+}
+
+set joined 0
+set apart 0
+set names {}
+foreach run $runs {
+    set fills {}
+    set nets {}
+    foreach inst $run {
+        set term [$inst findITerm VBIAS]
+        if {$term eq "NULL"} continue
+        if {[[$inst getMaster] getName] eq "gsk_fill_1"} {
+            lappend fills $term
+        } elseif {[$term getNet] ne "NULL"} {
+            lappend nets [[$term getNet] getName]
+        }
+    }
+    set nets [lsort -unique $nets]
+    if {[llength $nets] > 1} {
+        fill_vbias_fail "the VBIAS rails of [[lindex $run 0] getName] to [[lindex $run end] getName] abut on nets [join $nets {, }]"
+    }
+    if {![llength $nets]} {
+        incr apart [llength $fills]
+        continue
+    }
+    set net [$block findNet [lindex $nets 0]]
+    foreach term $fills {
+        if {[$term getNet] ne "NULL"} {
+            fill_vbias_fail "VBIAS of [[$term getInst] getName] is on net [[$term getNet] getName] already"
+        }
+        $term connect $net
+        incr joined
+    }
+    lappend names [lindex $nets 0]
+}
+puts "fill_vbias: $joined gsk_fill_1 on net [join [lsort -unique $names] {, }], $apart apart"
