@@ -36,10 +36,11 @@ the latch, the mux and the XOR, 3 mA in the flip-flop, 9 mA in the retimed mux
 and 7.5 mA in the demux. One gsk_bias_1 serves 16 mA, so three would serve the
 block. It has five, which drive the one VBIAS net in parallel, so that every
 tail has a bias cell near it (VBIAS drop below). The core holds five rows of
-25.2 um on 800 sites, 384 um by 126 um, in a die of 403.2 um by 176.4 um, and the
-cells cover 63 % of it. The lowest row holds the retimed mux of 720 sites
-between two bias cells, 790 sites in all, and the third row the demux of 600
-sites between two more, 670 sites in all.
+25.2 um on 800 sites, 384 um by 126 um, in a die of 403.2 um by 176.4 um. The
+cells of the netlist cover 63 % of it and gsk_fill_1 covers 37 % (Row ends and
+gaps below). The lowest row holds the retimed mux of 720 sites between two bias
+cells and a row-end fill at each end, 798 sites in all, and the third row the
+demux of 600 sites between two more and the row-end fills, 678 sites in all.
 
 ================ ========= ==================================================
 Port             Direction Use
@@ -57,13 +58,16 @@ PAR1, PAR1_N     output    the demux's Y1, the bit that SERIAL held at the
                            falling edge before it
 ================ ========= ==================================================
 
-The routed figures below come from the flow of ``make block`` and then ``make
-block-vbias``, ``make block-rails`` and ``make block-timing`` on the tree of
-commit 12e9acf, with the cells that ``make cells`` built on that tree and the
-Liberty that ``make lib`` built on the tree of commit 2034b00. The later commit
-changes the cells' LEF and labels, not their netlists. The sign-off's routed check
-(``signoff run signoff/goskein.toml --only routed`` on the same tree) passed
-with all nine cells used, LVS matched on 339 devices and no DRC violation.
+The routed figures below come from the recipe of ``make block`` without its
+``lib`` step, with ``NUM_CORES=2``, and then ``make block-vbias``, ``make
+block-rails`` and ``make block-timing`` on the tree of commit 8794b5c, with the
+cells that ``make cells`` built on that tree and the committed Liberty copied
+into ``build/lib``. That Liberty is the one that ``make lib`` built on the tree
+of commit 2034b00 with the entry of gsk_fill_1, which the characteriser wrote
+for that cell alone (Cells, section gsk_fill_1). The flow took 119 s. The
+sign-off's routed check (``signoff run signoff/goskein.toml --only routed`` on
+the same tree) passed with all ten cells used, LVS matched on 339 devices and no
+DRC violation.
 
 The netlist starts with the directive ``default_nettype none``. OpenROAD's
 Verilog reader ignores it and takes an undeclared net for a wire, so
@@ -85,7 +89,10 @@ PDN                              Metal1 and TopMetal1 followpins, 4 um TopMetal2
 VBIAS                            a non-default rule of 1.0 um on Metal2 to Metal5
                                  with vias of eight cuts, on the net of the bias
                                  cells' VBIAS pins
-cells                            every instance kept, no cell inserted or removed
+row ends                         ``block/platform/tapcell.tcl`` places gsk_fill_1 at
+                                 both ends of every row
+cells                            every instance of the netlist kept, and no cell
+                                 inserted or removed but gsk_fill_1
 ================================ ======================================================
 
 The flow's buffer removal and resizing would treat the buffers as Liberty
@@ -112,17 +119,21 @@ Script                      Runs after     What it places
 =========================== ============== ==========================================
 ``block/placement.tcl``     the floorplan  each gsk_rmux2_1 and then each
                                            gsk_demux2_1 in a row of its own, every
-                                           other row from the lowest, from the
-                                           core's left edge, with a bias cell
-                                           abutting each end, so that their rails
-                                           feed its rail from both ends
+                                           other row from the lowest, one row-end
+                                           fill in from the core's left edge, with
+                                           a bias cell abutting each end, so that
+                                           their rails feed its rail from both ends
 ``block/clock_drivers.tcl`` global         the cell that drives the clock of each
                             placement      gsk_rmux2_1 and gsk_demux2_1 in the row
                                            above it, centred over its clock pins
 ``block/bias_centre.tcl``   global         the bias cell left over at the centre of
                             placement      the cells that the placer moves and that
                                            draw on VBIAS, in the nearest row that
-                                           holds no fixed cell
+                                           holds no fixed cell but the row-end fills
+``block/fill.tcl``          clock tree     gsk_fill_1 in every gap of four sites or
+                            synthesis      more
+``block/fill_vbias.tcl``    detailed       no cell; it joins each fill's VBIAS pin
+                            routing        to the net of the rail that it abuts
 =========================== ============== ==========================================
 
 ``block/global_placement.tcl`` runs the two scripts after global placement, the
@@ -131,13 +142,48 @@ The placer moves none of the cells that ``block/placement.tcl`` and
 ``block/bias_centre.tcl`` place, and detailed placement makes room around them
 and legalises the clock drivers.
 
-The scripts stop the flow when the block holds no gsk_rmux2_1 or gsk_demux2_1,
-when it holds fewer than two bias cells for each, when the core has fewer than
-two rows for each, when a row is too short for its cell and two bias cells, and
-when other than one bias cell is left to place. ``block/clock_drivers.tcl`` also
+The scripts stop the flow when no LEF defines gsk_fill_1, when the block holds
+no gsk_rmux2_1 or gsk_demux2_1, when it holds fewer than two bias cells for each,
+when the core has fewer than two rows for each, when a row is too short for its
+cell, two bias cells and two row-end fills, and when other than one bias cell is
+left to place. The clock drivers and the bias cell that the scripts move keep off
+the row-end fills. ``block/clock_drivers.tcl`` also
 stops it when such a cell's clock is on no net, comes from a port, has other than
 one driver, or has a fixed driver, when one driver serves two such cells, and
 when no row lies above the cell.
+
+Row ends and gaps
+-----------------
+
+The platform's tapcell step places a gsk_fill_1 at both ends of every row with
+OpenROAD's ``place_endcaps``, so that the rails and the ptap1 strips of each row
+end in the spacer (Cells, section gsk_fill_1). ``block/placement.tcl`` runs
+before that step and starts its rows one fill in from the core's left edge.
+
+After clock tree synthesis, whose only work in this flow is a detailed placement,
+``block/fill.tcl`` fills every gap of four sites or more with gsk_fill_1 from the
+gap's left end, so that the rails, the VBIAS rail and the strips run on from the
+cell on the left. A gap of one to three sites stays open, and the PDN's followpins
+close the supply rails across it. The script places the fills itself because
+OpenROAD's ``filler_placement`` stops with DPL-0002 at a gap that its fillers
+cannot fill exactly, and no cell is narrower than four sites. The flow's own
+filler step runs after routing, where a fill's stack pads would land on the
+vertical routes that cross the rails in a gap. The script stops the flow when an
+instance is not placed, when two instances overlap and when a fill's VCC or VEE
+pin stays on no net.
+
+A fill's VBIAS rail joins the rails of the cells that it abuts. The router would
+route to each fill's VBIAS pin on the net as it does to a tail's, so the fills
+stay off the net until routing ends. ``block/fill_vbias.tcl`` then joins each
+fill that abuts a cell on the VBIAS net, directly or through other fills, to that
+net. A run of fills that abuts no such cell keeps its VBIAS pins on no net, as its
+rail stands alone in the layout. The script stops the flow when a run of fills
+abuts the rails of two nets, and when a fill's VBIAS pin is on a net already.
+
+In the run of commit 8794b5c the tapcell step placed 10 fills at the row ends and
+``block/fill.tcl`` placed 358 in 10 gaps. It left 10 gaps of two or three sites
+open, 21 sites in all. ``block/fill_vbias.tcl`` joined 238 fills to the VBIAS net
+and left 130 apart.
 
 Timing
 ------
@@ -162,27 +208,30 @@ path lies in no group.
 ====== ============ ========== ========= ===================== ====================
 Corner Path group   Setup (ps) Hold (ps) Worst endpoint, setup Worst endpoint, hold
 ====== ============ ========== ========= ===================== ====================
-tt     to_latch     0.00       64.88     latch0/D              latch0/D
-tt     to_flop      6.27       12.58     split0/D              serial0/A1
-tt     from_flop    -3.90      41.93     SERIAL                PAR0
-tt     through      51.70      15.73     OUT                   OUT_N
-ss     to_latch     0.00       68.67     latch0/D              latch0/D
-ss     to_flop      -0.25      14.46     split0/D              serial0/A1
-ss     from_flop    -13.57     49.63     SERIAL_N              PAR0
-ss     through      42.11      19.16     OUT                   OUT_N
+tt     to_latch     0.00       64.85     latch0/D              latch0/D
+tt     to_flop      11.02      14.93     split0/D              serial0/A1
+tt     from_flop    -0.92      42.19     SERIAL_N              PAR0
+tt     through      52.03      14.89     OUT_N                 OUT
+ss     to_latch     0.00       68.78     latch0/D              latch0/D
+ss     to_flop      4.56       16.92     split0/D              serial0/A1
+ss     from_flop    -10.48     49.86     SERIAL_N              PAR0
+ss     through      42.48      18.24     OUT_N                 OUT
 ====== ============ ========== ========= ===================== ====================
 
-The figures come from ``make block-timing`` in the run of commit 12e9acf.
+The figures come from ``make block-timing`` in the run of commit 8794b5c.
 
 The demux holds flip-flops on both edges of CK, so it counts as a cell of
 flip-flops, and its D closes a path of half a period from the retimed mux
-through tap0. That path misses its setup by 0.25 ps at ss and meets it by 6.27 ps
-at tt. The retimed mux launches the bit 44.3 ps after the rising edge of CK at
-ss, through the CK port, clock0 and the retimed mux's clock trunks, while the
+through tap0. That path meets its setup by 4.56 ps at ss and by 11.02 ps at tt.
+The retimed mux takes the rising edge of CK 41.5 ps after the port at ss, through
+the CK port's driver, clock0 and the retimed mux's clock trunks, while the
 demux's falling edge arrives 33.3 ps after its own edge through clock1, whose
-only sink is the demux.
+only sink is the demux (OpenSTA's ``report_checks`` to split0/D at ss on the
+routed block of commit 8794b5c). In the run of commit 12e9acf, before the
+row-end fills, the retimed mux took its edge at 44.3 ps and the path missed its
+setup by 0.25 ps at ss.
 
-SERIAL and SERIAL_N miss their setup by 13.57 ps at ss and by 3.90 ps at tt. The
+SERIAL and SERIAL_N miss their setup by 10.48 ps at ss and by 0.92 ps at tt. The
 bit that the retimed mux sends at one edge of CK must reach the port by the next
 edge, half a period later, while the clock reaches the retimed mux through the
 gsk_buf_1 that drives the CK port and through clock0, whose load is the retimed
@@ -194,7 +243,7 @@ the latency to the retimed mux is longer than in the block without the demux,
 whose check missed by 6.38 ps at ss and met by 0.92 ps at tt (run of commit
 e938e53). The holds between the leaves' latches and the retimed mux's
 flip-flops are the margin of paths with no logic, as in the design review,
-DR-27, and the least of them is 12.58 ps at serial0/A1 at tt. A run of the flow
+DR-27, and the least of them is 14.93 ps at serial0/A1 at tt. A run of the flow
 without tap0 and without ``block/clock_drivers.tcl``, which was not
 committed, left clock0 at the top of the die beside the CK port. Its wire to the
 retimed mux added 18 ps to that cell's latency, and the hold at serial0/A1 was
@@ -202,9 +251,9 @@ retimed mux added 18 ps to that cell's latency, and the hold at serial0/A1 was
 
 The chain of six buffers reaches the latch while it is open, so the latch
 borrows time and the setup slack of to_latch is zero at both corners. OpenSTA's
-``report_checks`` on the routed block of commit 6774f4d gave a borrow of 14.6 ps
-of the 53.1 ps allowed at tt and of 20.8 ps of the 55.2 ps allowed at ss, and was
-not run again with clock0.
+``report_checks`` to latch0/D on the routed block of commit 8794b5c gave a borrow
+of 20.0 ps of the 49.1 ps allowed at tt and of 25.2 ps of the 50.2 ps allowed at
+ss.
 
 Supply currents
 ---------------
@@ -234,29 +283,30 @@ file, and when a rail has no strap of its net.
 The stacks of gsk_dff_1 are those of its two latches, the slave's 57.6 um along,
 and those of gsk_rmux2_1 and gsk_demux2_1 are those of their six and five
 leaves, each 57.6 um along from the last. The script reads them as it reads any
-cell's.
+cell's. gsk_fill_1 has no devices, so its stacks carry 0 mA, and the report lists
+on each rail only the cells that draw on it.
 
 ======== ===== ============================== ======== ========= ========= ===== ========
-Rail     Net   Cells on it                    Total    Worst     Worst     Cuts  Current
+Rail     Net   Cells that draw on it          Total    Worst     Worst     Cuts  Current
                                                        segment   crossing        a cut
 ======== ===== ============================== ======== ========= ========= ===== ========
 25.2 um  VEE   bias0, bias1, serial0          24.31 mA 2.42 mA   2.48 mA   2     1.24 mA
-50.4 um  VCC   bias0, bias1, clock0, flop0,   53.14 mA 3.43 mA   5.91 mA   2     2.95 mA
+50.4 um  VCC   bias0, bias1, clock0, flop0,   53.14 mA 3.98 mA   5.91 mA   2     2.95 mA
                mux0, serial0, tap0
-75.6 um  VEE   bias2, bias3, clock0, flop0,   36.93 mA 4.13 mA   4.90 mA   2     2.45 mA
-               mux0, split0, stage0, stage2,
-               tap0
-100.8 um VCC   bias2, bias3, bias4, clock1,   51.77 mA 4.13 mA   6.85 mA   2     3.43 mA
-               latch0, split0, stage0,
-               stage1, stage2, stage5, xor0
-126.0 um VEE   bias4, clock1, latch0, stage1, 19.94 mA 2.45 mA   3.64 mA   2     1.82 mA
-               stage3, stage4, stage5, xor0
-151.2 um VCC   stage3, stage4                 3.68 mA  2.45 mA   2.45 mA   2     1.23 mA
+75.6 um  VEE   bias2, bias3, clock0, flop0,   35.70 mA 4.13 mA   4.90 mA   2     2.45 mA
+               mux0, split0, stage0, tap0
+100.8 um VCC   bias2, bias3, bias4, latch0,   49.32 mA 4.17 mA   6.12 mA   2     3.06 mA
+               split0, stage0, stage3,
+               stage4, stage5, xor0
+126.0 um VEE   bias4, clock1, latch0, stage1, 21.17 mA 3.22 mA   4.93 mA   2     2.47 mA
+               stage2, stage3, stage4,
+               stage5, xor0
+151.2 um VCC   clock1, stage1, stage2         6.13 mA  2.45 mA   3.68 mA   2     1.84 mA
 ======== ===== ============================== ======== ========= ========= ===== ========
 
-The table comes from ``make block-rails`` in the run of commit 12e9acf. The
-worst segment, 4.13 mA, uses 22 % of the 18.9 mA of a rail. The worst crossing,
-6.85 mA on the VCC rail at 100.8 um, puts 3.43 mA on each of its two TopVia2 cuts
+The table comes from ``make block-rails`` in the run of commit 8794b5c. The
+worst segment, 4.17 mA, uses 22 % of the 18.9 mA of a rail. The worst crossing,
+6.12 mA on the VCC rail at 100.8 um, puts 3.06 mA on each of its two TopVia2 cuts
 against 5 mA. The total of the VCC rail at 50.4 um, 53.14 mA, is 2.8 times the
 18.9 mA of a rail, because the retimed mux's VCC stacks alone add up to
 29.75 mA, but the thirteen straps along it each take a share, and no segment
@@ -283,8 +333,10 @@ and vias and from each cell's Metal3 rails, from the VBIAS pin of its LEF,
 placed and mirrored with the cell. A rectangle of the pin grows along each
 obstruction of its layer and height that joins it end to end, so the pin at the
 two ends of gsk_rmux2_1 and gsk_demux2_1 gives one rail across the cell.
-gsk_dff_1 gives one rail for each of its leaves, and abutting rails join. A cell meets its rails at its joins. A join is the Via2 cuts on a
-rail less than 1 um apart and, in a tail cell, the Via1 cuts under them, counted
+gsk_dff_1 gives one rail for each of its leaves, and abutting rails join. A
+gsk_fill_1 on the net adds its rail and no join, because its VBIAS pin is an
+inout, and a fill on no net stands apart. A cell meets its rails at its joins. A
+join is the Via2 cuts on a rail less than 1 um apart and, in a tail cell, the Via1 cuts under them, counted
 in the cell's GDS together with the structures that it places. gsk_dff_1,
 gsk_rmux2_1 and gsk_demux2_1 have a join in each leaf, 57.6 um apart. The GDS reader takes a placed structure only
 as a translation, and fails on a rotation, a mirror, a magnification, an array
@@ -349,40 +401,45 @@ gsk_xor2_1   9.46 uA      167.4        1
 ========== ============ ============ ==========
 Tail       Cell         Base current Drop
 ========== ============ ============ ==========
-clock0     gsk_buf_2    12.23 uA     2.755 mV
-tap0       gsk_buf_1    6.07 uA      2.542 mV
-flop0.1    gsk_dff_1    9.46 uA      2.432 mV
-flop0.2    gsk_dff_1    9.46 uA      2.040 mV
-mux0       gsk_mux2_1   9.46 uA      1.516 mV
-clock1     gsk_buf_2    12.23 uA     1.108 mV
-stage1     gsk_buf_2    12.23 uA     0.980 mV
-latch0     gsk_dlat_1   9.46 uA      0.941 mV
-serial0.3  gsk_rmux2_1  9.45 uA      0.941 mV
+clock0     gsk_buf_2    12.23 uA     1.955 mV
+tap0       gsk_buf_1    6.07 uA      1.763 mV
+flop0.1    gsk_dff_1    9.46 uA      1.676 mV
+flop0.2    gsk_dff_1    9.46 uA      1.284 mV
+clock1     gsk_buf_2    12.23 uA     1.196 mV
+stage1     gsk_buf_2    12.23 uA     1.121 mV
+latch0     gsk_dlat_1   9.46 uA      1.072 mV
+xor0       gsk_xor2_1   9.46 uA      0.964 mV
+stage2     gsk_buf_1    6.07 uA      0.944 mV
+serial0.3  gsk_rmux2_1  9.45 uA      0.942 mV
 serial0.4  gsk_rmux2_1  9.45 uA      0.939 mV
-stage0     gsk_buf_1    6.07 uA      0.861 mV
-split0.3   gsk_demux2_1 9.45 uA      0.848 mV
-split0.4   gsk_demux2_1 9.45 uA      0.812 mV
-serial0.2  gsk_rmux2_1  9.45 uA      0.810 mV
+stage5     gsk_buf_2    12.23 uA     0.921 mV
+stage3     gsk_buf_2    12.23 uA     0.864 mV
+split0.3   gsk_demux2_1 9.45 uA      0.862 mV
+split0.4   gsk_demux2_1 9.45 uA      0.830 mV
+serial0.2  gsk_rmux2_1  9.45 uA      0.811 mV
 serial0.5  gsk_rmux2_1  9.45 uA      0.803 mV
-xor0       gsk_xor2_1   9.46 uA      0.785 mV
-stage5     gsk_buf_2    12.23 uA     0.758 mV
-split0.2   gsk_demux2_1 9.45 uA      0.751 mV
-stage2     gsk_buf_1    6.07 uA      0.730 mV
-stage4     gsk_buf_1    6.07 uA      0.643 mV
-split0.5   gsk_demux2_1 9.45 uA      0.642 mV
-stage3     gsk_buf_2    12.23 uA     0.627 mV
-serial0.1  gsk_rmux2_1  9.45 uA      0.546 mV
+mux0       gsk_mux2_1   9.46 uA      0.795 mV
+split0.2   gsk_demux2_1 9.45 uA      0.759 mV
+split0.5   gsk_demux2_1 9.45 uA      0.666 mV
+serial0.1  gsk_rmux2_1  9.45 uA      0.547 mV
 serial0.6  gsk_rmux2_1  9.45 uA      0.533 mV
-split0.1   gsk_demux2_1 9.45 uA      0.520 mV
+split0.1   gsk_demux2_1 9.45 uA      0.523 mV
+stage4     gsk_buf_1    6.07 uA      0.474 mV
+stage0     gsk_buf_1    6.07 uA      0.422 mV
 ========== ============ ============ ==========
 
-Both tables come from ``make block-vbias`` in the run of commit 12e9acf. The
-largest drop, 2.755 mV to clock0, leaves 0.245 mV of the 3 mV budget. clock0,
+Both tables come from ``make block-vbias`` in the run of commit 8794b5c. The
+largest drop, 1.955 mV to clock0, leaves 1.045 mV of the 3 mV budget. clock0,
 tap0, the flip-flop and the mux stand in the second row, between the rows of the
 retimed mux and the demux, whose bias cells stand at the row's ends, and the
 fifth bias cell stands in the fourth row. The retimed mux, fed at both ends by
-abutment, sees 0.533 mV at its end leaf and 0.941 mV in its middle, and the demux
-0.520 mV and 0.848 mV. ``make test`` checks the network of a cell of two joins
+abutment, sees 0.533 mV at its end leaf and 0.942 mV in its middle, and the demux
+0.523 mV and 0.862 mV. In the run of commit 12e9acf, before the row-end fills
+moved the placement, the drop to clock0 was 2.755 mV. The fills' rails carry no
+current here. A run of ``block/vbias.tcl drop`` on a copy of the routed DEF with
+every fill taken off the net, which was not committed, gave the same drop to each
+tail to the microvolt, since every run of fills on the net ends in a gap or at a
+row end. ``make test`` checks the network of a cell of two joins
 between two abutting bias cells against a hand calculation of its nodal
 equations. The base current of gsk_rmux2_1 is 0.14 % less than six
 times a latch's, and ``make test`` checks it within 1 %. A larger block needs the drop computed
