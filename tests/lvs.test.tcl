@@ -138,3 +138,27 @@ test lvs_stand_in_of_built_retimed_mux {
     expect_equal mismatch [lvs::compare $cell $gds [file join $out exchanged.spice] [file join $out exchanged] $mode] \
         "stand-in with A0 and A1 exchanged"
 }
+
+# the spacer matches with its two strips, and not with the middle strip left out
+test lvs_spacer_matches_its_strips {
+    set netlist [file join $root build netlist gsk_fill_1.spice]
+    set gds [file join $root build gds gsk_fill_1.gds]
+    set out [file join $root build tests lvs_fill]
+    expect_equal match [lvs::compare gsk_fill_1 $gds $netlist [file join $out plain]] "built netlist"
+    set handle [open $netlist r]
+    set text [read $handle]
+    close $handle
+    set cut [regsub -line {^RRstrip_middle .*\n} $text ""]
+    if {$cut eq $text} {
+        error "the middle strip's line was not found in the netlist"
+    }
+    file mkdir $out
+    set path [file join $out one_strip.spice]
+    set handle [open $path w]
+    puts -nonewline $handle $cut
+    close $handle
+    expect_equal mismatch [lvs::compare gsk_fill_1 $gds $path [file join $out one_strip]] "netlist of one strip"
+    if {"gsk_fill_1" ni [params::library]} {
+        error "make lvs-klayout's default cells leave out gsk_fill_1"
+    }
+}
