@@ -297,8 +297,9 @@ port other than VCC, VEE and VBIAS, and when ngspice prints no current of a sens
 
 ``tclsh tests/run.tcl fill`` runs the bench on stand-in netlists with 3.1188 Gohm and
 3.1818 Gohm from VCC to VEE, which give 1.010 nA and 0.990 nA, and on one with 1 Gohm
-from VBIAS to VEE, whose VBIAS pin gives the figure. On the extracted cell the figure
-is 0 nA.
+from VBIAS to VEE, whose VBIAS pin gives the figure. ``signoff sim
+signoff/goskein.toml fill`` at tt and at ss on the tree of commit 5f48163 gave 0 nA
+for the extracted cell at both corners.
 
 Faults
 ------

@@ -5,10 +5,10 @@ Every cell is generated from its parameter set in ``params/`` by the topology
 that the set names. The topologies in ``cells/`` are ``bias`` for gsk_bias_1,
 ``buf`` for gsk_buf_1 and gsk_buf_2, ``cml2`` for the latch, the mux and the
 XOR, ``dff`` for the flip-flop, which places two latches, ``rmux2`` for the
-retimed mux, which places five latches and a mux, and ``demux2`` for the demux,
-which places five latches. A cell's inputs and outputs sit
-at level 1, with the high level at VCC and the low level one swing below, and
-VBIAS comes from gsk_bias_1.
+retimed mux, which places five latches and a mux, ``demux2`` for the demux,
+which places five latches, and ``fill`` for the spacer gsk_fill_1, which has no
+devices. A cell's inputs and outputs sit at level 1, with the high level at VCC
+and the low level one swing below, and VBIAS comes from gsk_bias_1.
 
 ================ ========== ============ ================================
 Cell             Sites      Area (um2)   Supply current at 3.0 V, typical
@@ -22,6 +22,7 @@ gsk_mux2_1       120        1451.52      2.15 mA
 gsk_xor2_1       120        1451.52      2.15 mA
 gsk_rmux2_1      720        8709.12      12.91 mA
 gsk_demux2_1     600        7257.60      10.76 mA
+gsk_fill_1       4          48.38        -
 ================ ========== ============ ================================
 
 The sites and areas are the sizes of the committed LEF abstracts. The supply
@@ -30,8 +31,8 @@ and 27 C, divided by 3.0 V. That power is the cell's own, without the bias cell
 of its fixture (Characterisation, section Power and capacitance). In the
 clean-clone CI run on the tree of commit b101b23, the sign-off's rebuilt check
 found the committed Liberty within 1 % of the one built in that run. The
-Liberty gives no figure for the bias cell, and the datasheet gives its reference
-current, IREF, at 2.85 V and 3.15 V.
+Liberty gives no figure for the bias cell or the spacer, and the datasheet gives
+the bias cell's reference current, IREF, at 2.85 V and 3.15 V.
 
 Interface
 ---------
@@ -89,6 +90,73 @@ VCC          supply
 VEE          ground
 VBIAS        output, Metal3
 ============ ================
+
+gsk_fill_1
+----------
+
+The spacer fills the gaps of a row and closes the row at its ends. It holds the
+template's rails, stacks, VBIAS rail and ptap1 strips and no device. It is four
+sites wide, 1.92 um, because a TopMetal1 rail piece narrower than 1.64 um breaks
+TM1.a when the cell is checked alone, and without the piece the rails of its
+neighbours would stand 0.48 um apart against TM1.b (design review, DR-18). The
+parameter set gives the width in sites, and the topology refuses fewer than four
+and a width whose strips the kit's ptap1 symbol would print rounded.
+
+============================ ============== ==============================================
+Item                         Layer          In the spacer
+============================ ============== ==============================================
+VCC and VEE rails            Metal1,        across the full width, as in every row cell
+                             TopMetal1
+rail stacks                  Via1 to        one on each rail, centred at 0.96 um, with two
+                             TopVia1        cuts of each of Via1 to Via4 and one TopVia1
+VBIAS rail                   Metal3         across the full width
+ptap1 strips                 Activ, Metal1  under the VEE rail and between the device rows,
+                                            with a contact in the middle of each site
+strip tie                    Metal1         0.3 um wide in the middle of the cell, from the
+                                            middle strip to the VEE rail
+============================ ============== ==============================================
+
+The generator sizes each stack for the hot current of the devices beside it, and
+the spacer has none, so its stacks take the fewest cuts and its hot-point table
+is empty. The stacks join its Metal1 rails to its TopMetal1 rails as in every
+other cell. Each TopVia1 cut keeps 0.42 um from the side edges (TV1.d), and the
+contacts of the strips stand 0.16 um from each edge, more than the 0.09 um that
+the design review's DR-8 asks for. The Metal2 to Metal5 pads of the stacks cover
+the tracks at 0.72 um and 1.20 um over the rails and leave those at 0.24 um and
+1.68 um free.
+
+The schematic holds the kit's ptap1 symbol for each strip, 1.92 um by 0.50 um,
+with its P pin on VEE and its M pin on sub, as every row cell places them.
+
+======= ========= ===========================================
+Port    Direction Use
+======= ========= ===========================================
+VBIAS   inout     the Metal3 rail only, neither driven nor loaded
+VCC     supply
+VEE     ground
+======= ========= ===========================================
+
+VBIAS is an inout so that a row's VBIAS joins through the spacer, and the
+interface states a tail of 0 mA, so that a bench's fixture counts the spacer
+beside its bias cell. The block's base-current run and VBIAS drop take only a
+VBIAS input as a tail, and the spacer's rail as wire (Routed block, section VBIAS
+drop). The spacer has no logic, and its entry in the sign-off's cell table names
+the fill bench (Benches, section Fill cell). Its Liberty gives its area and the
+capacitance of its VBIAS rail, 0.185 fF at both corners, from an AC run at 1 GHz
+of the extracted cell on a bias cell at full fan-out. ``tclsh
+char/characterise.tcl gsk_fill_1`` wrote that entry, which runs only the spacer's
+two AC decks. The committed Liberty holds it beside the other cells' entries of
+the run of commit 2034b00, and the same command on the tree of commit 5f48163
+wrote the same entry. The block places the spacer at both ends of every row and
+in every gap of four sites or more (Routed block, section Row ends and gaps).
+
+The sign-off's drc, lvs, lef, pex and original checks passed with the spacer in
+the library in ``signoff run signoff/goskein.toml --only
+drc,lvs,lef,pex,original,abutment`` on the tree of commit 5f48163. The original
+check leaves out a cell without devices. The abutment check found no item but the
+one of npn13G2.bR that the pending list holds, and ``make abutment-split`` on the
+same tree passed every array, the spacer's among them (Abutment arrays of the row
+cells below). ``make lvs-klayout`` matches the spacer against its schematic.
 
 gsk_buf_1 and gsk_buf_2
 -----------------------
@@ -494,19 +562,20 @@ missing, of another top cell or cut short fail as well. Each failure names the
 array, the run, the rule and the place, with the junction nearest to it. The
 command prints a line for each array and exits non-zero on any failure.
 
-In the run of ``make abutment-split`` on the tree of commit c7bffc3, no report
-of any array held an item, and the whole run took 2 min 57 s.
+In the run of ``make abutment-split`` on the tree of commit 5f48163, no report
+of any array held an item, and the whole run took 3 min 43 s.
 
 ================ ================
 Array            Emitter windows
 ================ ================
-gsk_bias_1       1016
-gsk_buf_1        1084
-gsk_buf_2        1220
-gsk_demux2_1     2478
-gsk_dff_1        1560
-gsk_dlat_1       1254
-gsk_mux2_1       1254
-gsk_rmux2_1      2784
-gsk_xor2_1       1254
+gsk_bias_1       1024
+gsk_buf_1        1100
+gsk_buf_2        1252
+gsk_demux2_1     2658
+gsk_dff_1        1632
+gsk_dlat_1       1290
+gsk_fill_1       948
+gsk_mux2_1       1290
+gsk_rmux2_1      3000
+gsk_xor2_1       1290
 ================ ================

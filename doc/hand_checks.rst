@@ -257,6 +257,19 @@ second deck's fraction at each rate. The test hand_demux2_split_deck_counts_the_
 a copy patched by ``tests/cases/demux2_split_outputs_swapped.patch``, which takes Y1 for Y0,
 finds 18 of 32.
 
+The spacer's leakage is checked in ``tests/fill.test.tcl``, at the tt corner, 3.15 V
+and 125 C, where the fill bench runs on stand-in netlists of gsk_fill_1 that hold
+one resistor each (Benches, section Fill cell). The expected current is the pin's
+voltage over the resistor. The bench column comes from ``tclsh tests/run.tcl fill``
+on the tree of commit 5f48163.
+
+============================================= ================================ ========= ========= =====
+Figure                                        Hand calculation                 Expected  Bench     Ratio
+============================================= ================================ ========= ========= =====
+fill.leakage_na, 3.1188 Gohm from VCC to VEE  3.15 V / 3.1188 Gohm             1.0100    1.0100    1.000
+fill.leakage_na, 3.1818 Gohm from VCC to VEE  3.15 V / 3.1818 Gohm             0.9900    0.9900    1.000
+============================================= ================================ ========= ========= =====
+
 The speed benches of the latch, the mux and the XOR have no second deck and no hand
 check yet. Their delays include the follower stage, and a single pole does not model
 the latch's toggle rate.

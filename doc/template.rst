@@ -82,10 +82,11 @@ Device rows and substrate ties
 A ptap1 strip tied to VEE runs under the VEE rail along the full width of the
 cell, centred on the edge so that flipped rows share it. A second strip runs
 between the two device rows and joins VEE through Metal1 inside the cell. Both
-strips reach the side edges, and gsk_fill_1 will close them at the ends of a
-row. One contact stands in the middle of every site, 0.16 um from the site's
-edges, so that the strips of any two cells coincide where flipped rows share
-them and contacts across a joint are 0.32 um apart (Cnt.b asks for 0.18 um).
+strips reach the side edges, and gsk_fill_1 closes them at the ends of a row
+(Cells, section gsk_fill_1). One contact stands in the middle of every site,
+0.16 um from the site's edges, so that the strips of any two cells coincide where
+flipped rows share them and contacts across a joint are 0.32 um apart (Cnt.b asks
+for 0.18 um).
 
 The schematic writer places the kit's ptap1 symbol for each strip, as long as
 the cell is wide and 0.50 um high. The kit's KLayout LVS reads a ptap1 only
