@@ -188,11 +188,14 @@ DR-17 serious  VBIAS as a PDN net finds no shapes to join,   VBIAS is a signal n
                from the nearest bias cell to the farthest    passed in the CI run of c142994.
                tail.
 
-DR-18 serious  A one-site gsk_fill_1 carries a TopMetal1     The template makes no cell narrower
-               piece narrower than TM1.a, which fails when   than four sites, and the block's PDN
-               the cell is checked alone. No cell is         draws Metal1 and TopMetal1 followpins.
-               narrower than four sites, and the block's PDN gsk_fill_1 is not built yet.
-               draws followpins that close placement gaps.
+DR-18 serious  A one-site gsk_fill_1 carries a TopMetal1     gsk_fill_1 is four sites wide, and its
+               piece narrower than TM1.a, which fails when   sign-off drc passed on the tree of
+               the cell is checked alone. No cell is         5f48163 (Cells). The block places it
+               narrower than four sites, and the block's PDN at the row ends and in every gap of
+               draws followpins that close placement gaps.   four sites or more, and the PDN's
+                                                             followpins close the gaps of one to
+                                                             three sites. Sign-off routed passed on
+                                                             the block of 8794b5c (Routed block).
 
 DR-19 moderate A TopVia1 cut 0.21 um from a side edge lacks  The template keeps TopVia1 cuts
                the 0.42 um enclosure of TV1.d when the cell  0.42 um from side edges and half their
