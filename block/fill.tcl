@@ -64,7 +64,7 @@ add_global_connection -net VCC -pin_pattern {^VCC$} -power
 add_global_connection -net VEE -pin_pattern {^VEE$} -ground
 global_connect
 foreach inst [$block getInsts] {
-    if {[$inst getMaster] ne $master} continue
+    if {[[$inst getMaster] getName] ne "gsk_fill_1"} continue
     foreach pin {VCC VEE} {
         if {[[$inst findITerm $pin] getNet] eq "NULL"} {
             fill_fail "$pin of [$inst getName] is on no net"
