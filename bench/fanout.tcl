@@ -9,6 +9,9 @@ namespace eval fanout {
     variable dummy_w_um 3.0
     variable dummy_l_um 2.85
     variable resistors {rppd rhigh rsil}
+
+    # the two-level cell whose lower pair is the stated load of a level-2 output pair
+    variable level2_cell gsk_dlat_1
 }
 
 # Re-reading gen/rules.tcl would empty a rule table that the characteriser has loaded.
@@ -18,7 +21,7 @@ foreach {file namespace} {gen/params.tcl params gen/rules.tcl rules} {
     }
 }
 
-# a library cell's tail current and ports, from its interface
+# a library cell's tail current, ports and level-2 outputs, from its interface
 proc fanout::cell {name} {
     variable cells
     if {[dict exists $cells $name]} {
@@ -34,8 +37,54 @@ proc fanout::cell {name} {
             error "fanout: $name's tail current is '$tail', not a positive number of mA"
         }
     }
-    dict set cells $name [dict create tail_ma $tail ports [dict keys [dict get $interface ports]]]
+    set level2 {}
+    dict for {port info} [dict get $interface ports] {
+        if {[dict get $info direction] eq "output" && [dict exists $info level] && [dict get $info level] == 2} {
+            lappend level2 $port
+        }
+    }
+    foreach {true complement} $level2 {
+        if {$complement ne "${true}_N"} {
+            error "fanout: $name's level-2 outputs [join $level2 {, }] are not pairs of a true output and its complement"
+        }
+    }
+    dict set cells $name [dict create tail_ma $tail ports [dict keys [dict get $interface ports]] level2 $level2]
     return [dict get $cells $name]
+}
+
+# The stated load of a level-2 output pair is the lower pair of a two-level cell, with its
+# tail on the deck's bias cell and its collectors held one VBE below VCC by diode-connected
+# npn13G2, as the idle upper pair's emitters hold them. Returns the lines and the tail in mA.
+proc fanout::level2_load {instance true complement} {
+    variable level2_cell
+    set interface [params::interface $level2_cell]
+    set set [dict get $interface set]
+    set re [dict get $set re]
+    set prefix [string tolower $instance]_load
+    set name X${instance}_LOAD
+    set lines [list "* $instance's level-2 outputs load the lower pair of a $level2_cell" \
+        "${name}Q1 ${prefix}_c1 $true ${prefix}_tail vee npn13G2 Nx=[dict get $set lower nx]" \
+        "${name}Q2 ${prefix}_c2 $complement ${prefix}_tail vee npn13G2 Nx=[dict get $set lower nx]" \
+        "${name}D1 vcc vcc ${prefix}_c1 vee npn13G2 Nx=[dict get $set upper nx]" \
+        "${name}D2 vcc vcc ${prefix}_c2 vee npn13G2 Nx=[dict get $set upper nx]" \
+        "${name}QT ${prefix}_tail vbias ${prefix}_e vee npn13G2 Nx=[dict get $set tail nx]" \
+        [format "%sRE %s_e vee vee %s w=%.6ge-6 l=%.6ge-6" $name $prefix [dict get $re type] [dict get $re w] [dict get $re l]]]
+    return [list $lines [dict get $interface tail_ma]]
+}
+
+# the loads of the level-2 outputs of the deck's cells
+proc fanout::level2_loads {deck} {
+    set lines {}
+    set total 0.0
+    foreach entry [dict get $deck cells] {
+        lassign $entry name model pins
+        foreach {true complement} [dict get [cell $model] level2] {
+            lassign [level2_load $name [dict get $pins $true] [dict get $pins $complement]] load tail
+            lappend lines {*}$load
+            set total [expr {$total + $tail}]
+        }
+    }
+    return [list $lines $total]
 }
 
 # the netlist lines of a deck after its title, continuations joined, without comments,
@@ -163,12 +212,13 @@ proc fanout::find {joined node} {
     return $node
 }
 
-# sum of the tails of the deck's library cells, mA
+# sum of the tails of the deck's library cells, mA; a cell without VBIAS has none
 proc fanout::cells_ma {deck} {
     set total 0.0
     foreach entry [dict get $deck cells] {
         lassign $entry name model
         set tail [dict get [cell $model] tail_ma]
+        if {$tail eq "" && "VBIAS" ni [dict get [cell $model] ports]} continue
         if {$tail eq ""} {
             error "fanout: $name is a $model, whose topology has no tail current"
         }
@@ -189,7 +239,8 @@ proc fanout::fixture {lines {sense 0}} {
     if {[llength [dict get $deck bias]]} {
         error "fanout: the deck already holds a bias cell, [lindex [dict get $deck bias] 0 0]"
     }
-    set own [cells_ma $deck]
+    lassign [level2_loads $deck] loads loads_ma
+    set own [expr {[cells_ma $deck] + $loads_ma}]
     set rest [expr {$total_ma - $own}]
     if {$rest < -$tolerance_ma} {
         error "fanout: the deck's cells draw [format %.4g $own] mA, more than the [format %g $total_ma] mA that one bias cell serves"
@@ -200,7 +251,7 @@ proc fanout::fixture {lines {sense 0}} {
     if {$fraction > $tolerance_ma} {
         lappend widths [fraction_width $fraction]
     }
-    set fixture [list "XBIAS vcc vee vbias $params::bias_cell" \
+    set fixture [list {*}$loads "XBIAS vcc vee vbias $params::bias_cell" \
         "* dummy tails with their collectors near VCC - 1.75 V, as the cells' tails sit;" \
         "* the collector never goes below VEE, which would heat the tails at power-up" \
         "BDUMMY dummy_c 0 V=max(V(vcc)-1.75,0)"]
@@ -290,8 +341,15 @@ proc fanout::total {lines} {
     set pins [lindex [dict get $deck bias] 0 2]
     set vbias [find [dict get $deck joined] [dict get $pins VBIAS]]
     set vee [find [dict get $deck joined] [dict get $pins VEE]]
+    set bases [lmap npn [dict get $deck npns] {find [dict get $deck joined] [lindex $npn 1 1]}]
     foreach entry [dict get $deck cells] {
         lassign $entry name model cell_pins
+        foreach port [dict get [cell $model] level2] {
+            if {[find [dict get $deck joined] [dict get $cell_pins $port]] ni $bases} {
+                error "fanout: $name's level-2 output $port drives no npn13G2 base, so it lacks its stated load"
+            }
+        }
+        if {"VBIAS" ni [dict get [cell $model] ports]} continue
         if {![dict exists $cell_pins VBIAS] || [find [dict get $deck joined] [dict get $cell_pins VBIAS]] ne $vbias} {
             error "fanout: $name is not on the bias cell's VBIAS"
         }

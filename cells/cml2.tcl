@@ -24,7 +24,6 @@ namespace eval topology::cml2 {
 
     # layout choices, not rules of the kit
     variable narrowest_riser 0.5
-    variable supply_riser_width 1.0
     variable column_inset 0.1
 }
 
@@ -358,21 +357,8 @@ proc topology::cml2::followers {follower} {
         route::require $name "$inner head Via1" [expr {$cuts * [template::budget via]}] $follower
         draw::cut_array via1 [expr {$column0 + $inset}] $lby0 [expr {$column1 - $inset}] $lby1 $net
 
-        # upper heads bridged
-        set join [dict get {f1 pull_n f2 pull} $f]
-        lassign [draw::terminal $inner B] - ibx0 iby0 ibx1 iby1
-        lassign [draw::terminal $outer B] - obx0 - obx1
-        set bridge_x0 [expr {min($ibx0, $obx0)}]
-        set bridge_x1 [expr {max($ibx1, $obx1)}]
-        set band [template::up [expr {max($iby1 - $iby0, $follower / [template::budget metal2])}]]
-        draw::rect metal1 $bridge_x0 $iby0 $bridge_x1 $iby1 $join
-        draw::rect metal2 $bridge_x0 [expr {$iby1 - $band}] $bridge_x1 $iby1 $join
-        route::require $name "$inner bridge" [expr {$band * [template::budget metal2] + \
-            ($iby1 - $iby0) * [template::budget metal1]}] $follower
-        foreach {segment x0 x1} [list $inner $ibx0 $ibx1 $outer $obx0 $obx1] {
-            set cuts [draw::cut_array via1 [expr {$x0 + $inset}] $iby0 [expr {$x1 - $inset}] $iby1 $join]
-            route::require $name "$segment upper head Via1" [expr {$cuts * [template::budget via]}] $follower
-        }
+        # upper heads bridged, outer head into VEE
+        route::bridge_heads $name $inner $outer [dict get {f1 pull_n f2 pull} $f] $follower
         route::head_to_rail $outer A VEE
     }
 }
@@ -500,20 +486,11 @@ proc topology::cml2::lower_collectors {current} {
 # in the middle of its stack's Metal4 pad.
 proc topology::cml2::supply {extent rows current follower} {
     variable name
-    variable supply_riser_width
     set width [template::width_of [expr {$extent + [template::device_gap] + $route::tie_width \
         + [template::edge_margin]}]]
     set vcc {}
     foreach instance {f1 f2} {
-        set pad [route::collector_pad $instance VCC]
-        lassign $pad px0 py0 px1 py1
-        set middle [expr {($px0 + $px1) / 2.0}]
-        set x0 [template::grid [expr {$middle - $supply_riser_width / 2.0}]]
-        set x1 [template::grid [expr {$middle + $supply_riser_width / 2.0}]]
-        set cuts [route::via_stack $x0 $py0 $x1 $py1 1 4 VCC]
-        route::require $name "$instance collector stack" [expr {$cuts * [template::budget via]}] $follower
-        draw::rect metal4 $x0 $py0 $x1 [expr {$template::height - [stack::pad_middle]}] VCC
-        lappend vcc [list $middle $follower]
+        lappend vcc [list [route::collector_riser $name $instance $follower] $follower]
     }
     foreach load {rl1 rl2} {
         lappend vcc [list [centre $load B] $current]

@@ -6,6 +6,7 @@ namespace eval route {
     variable least_pad_rows 2
     variable most_pad_rows 8
     variable column_width 0.7
+    variable riser_width 1.0
 
     # Wide buses and the VBIAS column keep these margins beyond the plain spacing Mn.b,
     # so that they also clear the wide spacing Mn.e.
@@ -165,7 +166,8 @@ proc route::tail {cell current} {
 
 # Rails, stacks, strips, the middle strip's tie to VEE, the VBIAS rail and the supply
 # labels. A stack is {x current}, or a bare x that shares the current with the other bare ones.
-proc route::frame {width rows tie_x vcc_x vee_x current} {
+# A cell without a tail draws no VBIAS rail.
+proc route::frame {width rows tie_x vcc_x vee_x current {vbias 1}} {
     variable tie_width
     stack::rails $width
     set bottom_strip [expr {$template::strip_activ / 2.0}]
@@ -184,9 +186,11 @@ proc route::frame {width rows tie_x vcc_x vee_x current} {
             stack::place $edge $net $x $share $width
         }
     }
-    lassign [vbias_band] v0 v1
-    draw::pin_rect metal3 0 $v0 $width $v1 VBIAS
-    draw::label VBIAS metal3 0 $v0 $width $v1
+    if {$vbias} {
+        lassign [vbias_band] v0 v1
+        draw::pin_rect metal3 0 $v0 $width $v1 VBIAS
+        draw::label VBIAS metal3 0 $v0 $width $v1
+    }
     set rail [expr {$template::rail_metal1 / 2.0}]
     draw::label VCC metal1 0 [expr {$template::height - $rail}] $width $template::height
     draw::label VEE metal1 0 0 $width $rail
@@ -214,4 +218,45 @@ proc route::via_stack {x0 y0 x1 y1 from to net} {
         }
     }
     return $fewest
+}
+
+# An npn13G2's collector rises on Metal4 from a via stack over its pad to the middle of
+# the VCC stack's Metal4 pad, and returns the riser's middle.
+proc route::collector_riser {cell npn current} {
+    variable riser_width
+    set pad [collector_pad $npn VCC]
+    lassign $pad px0 py0 px1 py1
+    set middle [expr {($px0 + $px1) / 2.0}]
+    set x0 [template::grid [expr {$middle - $riser_width / 2.0}]]
+    set x1 [template::grid [expr {$middle + $riser_width / 2.0}]]
+    set cuts [via_stack $x0 $py0 $x1 $py1 1 4 VCC]
+    require $cell "$npn collector stack" [expr {$cuts * [template::budget via]}] $current
+    draw::rect metal4 $x0 $py0 $x1 [expr {$template::height - [stack::pad_middle]}] VCC
+    return $middle
+}
+
+# the upper heads of two resistor segments in series, bridged on Metal1 and a Metal2 band
+proc route::bridge_heads {cell inner outer net current} {
+    set inset [inset]
+    lassign [draw::terminal $inner B] - ibx0 iby0 ibx1 iby1
+    lassign [draw::terminal $outer B] - obx0 - obx1
+    set bridge_x0 [expr {min($ibx0, $obx0)}]
+    set bridge_x1 [expr {max($ibx1, $obx1)}]
+    set band [template::up [expr {max($iby1 - $iby0, $current / [template::budget metal2])}]]
+    draw::rect metal1 $bridge_x0 $iby0 $bridge_x1 $iby1 $net
+    draw::rect metal2 $bridge_x0 [expr {$iby1 - $band}] $bridge_x1 $iby1 $net
+    require $cell "$inner bridge" [expr {$band * [template::budget metal2] + \
+        ($iby1 - $iby0) * [template::budget metal1]}] $current
+    foreach {segment x0 x1} [list $inner $ibx0 $ibx1 $outer $obx0 $obx1] {
+        set cuts [draw::cut_array via1 [expr {$x0 + $inset}] $iby0 [expr {$x1 - $inset}] $iby1 $net]
+        require $cell "$segment upper head Via1" [expr {$cuts * [template::budget via]}] $current
+    }
+}
+
+# A resistor's head carries its current through the contacts that fit along its contact
+# bar, counted as single contacts at their spacing.
+proc route::head_contacts {cell resistor current} {
+    lassign [draw::device_metal $resistor 6/0] x0 - x1
+    set contacts [draw::fit [expr {$x1 - $x0}] [rules::get Cnt_a] [rules::get Cnt_b]]
+    require $cell "$resistor head contacts" [expr {$contacts * [template::budget cont]}] $current
 }

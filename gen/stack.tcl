@@ -41,6 +41,13 @@ proc stack::pad_middle {} {
     return [expr {($first + $last) / 2.0}]
 }
 
+# distance from the rail's edge to the far side of a stack's Metal2 to Metal4 pads
+proc stack::pad_reach {} {
+    lassign [via_rows] first rows
+    set via_size [rules::get V1_a]
+    return [expr {$first + ($rows - 1) * ($via_size + [rules::get V1_b1]) + $via_size + [rules::get V1_c]}]
+}
+
 # a stack centred on x for current mA, returning {via_cuts topvia_cuts x0 x1}
 proc stack::place {edge net x current width} {
     set via_size [rules::get V1_a]

@@ -15,6 +15,7 @@ namespace eval cells {
     variable levels {
         input 1 {"vdd - 0.3" "vdd"}
         output 1 {"vdd - 0.24" "vdd - 0.06"}
+        output 2 {"vdd - 1.0" "vdd - 0.95"}
     }
 
     # the voltages of a stored 0 and 1 at power-up
@@ -77,7 +78,10 @@ proc cells::entry {cell} {
         }
     }
     lappend lines "verilog = [quote verilog/$cell.v]" "legal = [quote [join $legal { & }]]" \
-        "levels = {[join $levels {, }]}" "bias = {[join $biases {, }]}"
+        "levels = {[join $levels {, }]}"
+    if {[llength $biases]} {
+        lappend lines "bias = {[join $biases {, }]}"
+    }
     if {[dict exists $interface start]} {
         variable stored
         set nets [lmap {net value} [dict get $interface start] {string cat $net " = " [quote [dict get $stored $value]]}]

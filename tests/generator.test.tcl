@@ -1,7 +1,7 @@
 foreach file {rules params template devices draw stack route hot} {
     source [file join $root gen $file.tcl]
 }
-foreach topology {bias buf cml2} {
+foreach topology {bias buf cml2 ef} {
     source [file join $root cells $topology.tcl]
 }
 
@@ -269,6 +269,10 @@ test generator_buf_tail_past_a_stack_refused {
 
 test generator_latch_follower_past_a_stack_refused {
     generator_refuses_past_capacity gsk_dlat_1 {f1 E f2 E rf1_1 P rf2_1 P}
+}
+
+test generator_level_shifter_follower_past_a_stack_refused {
+    generator_refuses_past_capacity gsk_ef_1 {f1 E f2 E rf1_1 P rf2_1 P}
 }
 
 test generator_latch_tail_past_a_stack_refused {

@@ -35,8 +35,21 @@ test signoff_cells_input_without_level_is_open_bias {
 }
 
 test signoff_cells_level_without_range_fails {
-    expect_error "*no range of a level-2 output*" {cells::range output 2}
+    expect_error "*no range of a level-2 input*" {cells::range input 2}
     expect_equal {["vdd - 0.24", "vdd - 0.06"]} [cells::range output 1] "level-1 output"
+    expect_equal {["vdd - 1.0", "vdd - 0.95"]} [cells::range output 2] "level-2 output"
+}
+
+test signoff_cells_level_shifter_carries_its_load_and_no_bias {
+    set lines [cells::entry gsk_ef_1]
+    expect_equal {levels = {A = ["vdd - 0.3", "vdd"], A_N = ["vdd - 0.3", "vdd"], Y = ["vdd - 1.0", "vdd - 0.95"], Y_N = ["vdd - 1.0", "vdd - 0.95"]}} \
+        [lsearch -inline $lines levels*] "levels"
+    expect_equal "" [lsearch -inline $lines bias*] "no VBIAS"
+    set first [lsearch -exact $lines {fixture = """}]
+    set fixture [lrange $lines $first+1 [lsearch -exact -start $first+1 $lines {"""}]-1]
+    expect_equal 2 [llength [lsearch -all -regexp $fixture {^XXDUT_LOADQ[12] \S+ y(_n)? }]] "load pair on Y and Y_N"
+    expect_equal 15 [llength [lsearch -all $fixture XQDUMMY*]] "dummies of 14.5 mA beside the load's 1.5 mA tail"
+    expect_near 16.0 [fanout::check [concat [list "XDUT a a_n y y_n vcc vee gsk_ef_1"] $fixture]] 1e-9 "total"
 }
 
 test signoff_cells_cell_without_logic_takes_its_one_bench {
