@@ -4,6 +4,7 @@ namespace eval speed {
     variable pins {a an y yn vbias vcc vee}
     variable held {}
     variable loads {gsk_bias_1 gsk_buf_1}
+    variable load {XLOAD y yn ly lyn vbias vcc vee gsk_buf_1}
     variable low_ghz 5.0
     variable high_ghz 200.0
     variable steps 8
@@ -12,15 +13,19 @@ namespace eval speed {
 
 # the cell with a gsk_buf_1 input as its load, and the bias cell with dummy tails for the
 # rest of its fan-out; the input waveform comes as source lines, and pins and held name the
-# other inputs of a cell that is no buffer
+# other inputs of a cell that is no buffer. A cell whose outputs sit at level 2 takes no such
+# load, since the fixture gives them their own.
 proc speed::deck {cell sources} {
     variable pins
     variable held
     variable loads
+    variable load
     set lines [list "$cell driven by ideal level-1 ramps, bias cell at full fan-out" {*}[bench::includes $loads] \
         "VCC vcc 0 {vdd}" "VEE vee 0 0" {*}$sources {*}$held \
-        "XDUT [join $pins] $cell" \
-        "XLOAD y yn ly lyn vbias vcc vee gsk_buf_1"]
+        "XDUT [join $pins] $cell"]
+    if {$load ne ""} {
+        lappend lines $load
+    }
     return [concat $lines [fanout::fixture [lrange $lines 1 end]]]
 }
 
@@ -120,8 +125,9 @@ proc speed::passes {cell folder dc ghz} {
     return [expr {[swing_at $cell $folder $ghz] >= $floor}]
 }
 
-# input crossing to output crossing, both edges, at 5 GHz with 10 ps ramps
-proc speed::delays {cell folder} {
+# input crossing to output crossing, both edges, at 5 GHz with 10 ps ramps on a and an; the
+# input crossing is that of the nodes true and complement, which a driver may stand before
+proc speed::delays {cell folder {true a} {complement an}} {
     set period 200.0
     set edge 10.0
     set vdd [bench::env VDD]
@@ -129,9 +135,9 @@ proc speed::delays {cell folder} {
         [pulse VAN an $vdd [expr {$vdd - 0.3}] $period $edge]]
     set lines [deck $cell $sources]
     lappend lines ".control" "tran 0.1p [expr {3 * $period}]p" \
-        "meas tran in_rise when v(a)=v(an) rise=2" \
+        "meas tran in_rise when v($true)=v($complement) rise=2" \
         "meas tran out_rise when v(y)=v(yn) rise=2" \
-        "meas tran in_fall when v(a)=v(an) fall=2" \
+        "meas tran in_fall when v($true)=v($complement) fall=2" \
         "meas tran out_fall when v(y)=v(yn) fall=2" \
         "print in_rise out_rise in_fall out_fall" ".endc"
     set values [bench::values [bench::ngspice $folder delay $lines]]

@@ -344,8 +344,8 @@ proc char::arc_job {switching side slew load} {
 }
 
 # The static power of one leakage state, 1 for high and 0 for low, and VBIAS's capacitance by
-# AC. Each state takes a deck of its own, since two instances of a large cell would draw more
-# than one bias cell serves.
+# AC where the cell has a tail. Each state takes a deck of its own, since two instances of a
+# large cell would draw more than one bias cell serves.
 proc char::static_deck {cell corner state} {
     set vdd [dict get $corner vdd]
     set low [expr {$vdd - $measure::swing}]
@@ -359,12 +359,16 @@ proc char::static_deck {cell corner state} {
         lappend lines "V$true$state [string tolower $true]$state 0 $high" \
             "V$complement$state [string tolower $complement]$state 0 $other"
     }
-    lappend lines "VDUT$state vcc$state vcc 0" "VBIAS$state vbias$state vbias 0 AC 1" \
-        [instance $cell XDUT$state $state $map] \
+    lappend lines "VDUT$state vcc$state vcc 0"
+    set analyses [list "op" "print i(vdut$state)"]
+    if {[dict exists $cell ports VBIAS]} {
+        lappend lines "VBIAS$state vbias$state vbias 0 AC 1"
+        lappend analyses "ac lin 1 1e9 1e9" "print imag(i(vbias$state))"
+    }
+    lappend lines [instance $cell XDUT$state $state $map] \
         {*}[state_lines $cell $corner [power_up $cell] $state]
     set lines [loaded $lines]
-    lappend lines ".control" "op" "print i(vdut$state)" "ac lin 1 1e9 1e9" \
-        "print imag(i(vbias$state))" ".endc"
+    lappend lines ".control" {*}$analyses ".endc"
     return $lines
 }
 
@@ -696,15 +700,23 @@ proc char::static {out corner cell} {
             }
         }
     }
-    foreach name {i(vdut1) i(vdut0) imag(i(vbias1)) imag(i(vbias0))} {
+    set names {i(vdut1) i(vdut0)}
+    if {[dict exists $cell ports VBIAS]} {
+        lappend names imag(i(vbias1)) imag(i(vbias0))
+    }
+    foreach name $names {
         if {![dict exists $values $name]} {
             error "char: [dict get $cell name] at [dict get $corner name]: ngspice gave no $name"
         }
     }
     set vdd [dict get $corner vdd]
-    return [dict create high [expr {-$vdd * [dict get $values i(vdut1)]}] \
-        low [expr {-$vdd * [dict get $values i(vdut0)]}] \
-        vbias_capacitance [expr {max(abs([dict get $values imag(i(vbias1))]), abs([dict get $values imag(i(vbias0))])) / (2 * 3.14159265358979 * 1e9)}]]
+    set static [dict create high [expr {-$vdd * [dict get $values i(vdut1)]}] \
+        low [expr {-$vdd * [dict get $values i(vdut0)]}]]
+    if {[dict exists $cell ports VBIAS]} {
+        dict set static vbias_capacitance [expr {max(abs([dict get $values imag(i(vbias1))]), \
+            abs([dict get $values imag(i(vbias0))])) / (2 * 3.14159265358979 * 1e9)}]
+    }
+    return $static
 }
 
 # charge over swing at each input: the current less its DC value at the same input
