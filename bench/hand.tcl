@@ -245,6 +245,23 @@ proc hand::demux2 {cell vdd} {
     return $figures
 }
 
+# The level shifter behind a gsk_buf_1: each follower's emitter sits one VBE of its own
+# current below its input, which is VCC or VCC less the driver's swing, and its pull-down
+# carries that current to VEE. A follower's VCE is its VBE plus the depth of its input below
+# VCC, and its collector draws the emitter current from VCC.
+proc hand::ef {cell vdd} {
+    set set [parameters $cell]
+    set driver [expr {[dict get [buf gsk_buf_1 $vdd] swing_mv] / 1000.0}]
+    set nx [nx $set follower]
+    set pull [ohm $set rf]
+    set high [below_vbe $vdd $pull $nx]
+    set low [below_vbe [expr {$vdd - $driver}] $pull $nx]
+    set swing [expr {$driver - ([vbe $high $nx] - [vbe $low $nx])}]
+    return [dict create swing_mv [expr {$swing * 1000.0}] tail_ma [expr {$high + $low}] \
+        power_mw [expr {$vdd * ($high + $low)}] \
+        vce_max_v [expr {[vbe $low $nx] + $driver}] vce_min_v [vbe $high $nx]]
+}
+
 # a square wave through one pole of tau = mean delay / ln 2 keeps tanh(1 / (4 f tau)) of its
 # swing, which is 80 % at f = 1 / (4 atanh(0.8) tau)
 proc hand::single_pole_ghz {delays_ps} {

@@ -102,6 +102,13 @@ test hand_planted_dff_one_tail_fails {
     }
 }
 
+test hand_planted_ef_power_of_both_copies_fails {
+    set top [hand::planted [case_path hand_ef_power_both_copies.patch] [hand_folder planted_ef]]
+    expect_error "*power_mw is 5.5*against 2.7*" {
+        hand_bench $top ef.tcl gsk_ef_1 [hand::ef gsk_ef_1 [lindex $hand_dc 0]] planted_ef_run
+    }
+}
+
 test hand_dff_without_latch_fails {
     expect_error "*of gsk_dlat_1 names no latch*" {hand::dff gsk_dlat_1 3.15}
 }
@@ -315,4 +322,31 @@ test hand_demux2_split_deck_counts_the_bits {
         $vdd $temperature $cells]
     expect_equal {18 32} [lmap value [hand::printed $output {split_mismatch_bits split_bits}] {expr {int($value)}}] \
         "mismatches and bits with Y0 and Y1 exchanged"
+}
+
+test hand_ef_figures_match {
+    hand_print [hand_bench $root ef.tcl gsk_ef_1 [hand::ef gsk_ef_1 [lindex $hand_dc 0]] ef]
+}
+
+# The level shifter's delays against the second delay deck, edge by edge, and its toggle rate
+# against the second toggle deck at that rate and 10 % above it. The toggle rate is mostly
+# the driver's, whose output pole is slower than the followers'.
+test hand_ef_speed_matches_second_decks {
+    lassign $hand_speed vdd temperature
+    set cells {gsk_ef_1 gsk_buf_1 gsk_bias_1}
+    set figures [hand::figures [hand::run [file join $root bench ef_speed.tcl] [hand_folder ef_speed] \
+        gsk_ef_1 $vdd $temperature]]
+    set output [hand::second [case_path ef_second_delay.sp] [hand_folder ef_second_delay] $vdd $temperature $cells]
+    set second [lmap value [hand::printed $output {delay_rise delay_fall}] {expr {$value * 1e12}}]
+    set rows [hand::compare_edges [dict get $figures delay_ps] $second $hand::delay_tolerance]
+    set toggle [dict get $figures toggle_ghz]
+    set fractions {}
+    foreach rate [list $toggle [expr {$toggle * $hand::demux_toggle_above}]] name {at above} {
+        set output [hand::second [case_path ef_second_toggle.sp] [hand_folder ef_second_toggle_$name] \
+            $vdd $temperature $cells [list toggle_ghz $rate]]
+        lappend fractions [hand::printed $output swing_fraction]
+    }
+    lappend rows {*}[hand::straddle {*}$fractions $hand::toggle_fraction]
+    hand_print $rows
+    puts [format "      toggle_ghz %.3f, and %.3f above" $toggle [expr {$toggle * $hand::demux_toggle_above}]]
 }
