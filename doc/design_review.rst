@@ -55,12 +55,14 @@ DR-2  serious  The base current of many tails on one bias    Every bench hangs 1
                serves at most 16 mA of tail current, and     fixture.
                every fixture loads it with that maximum.
 
-DR-3  serious  gsk_ef_1 cannot drive the 50 ohm termination, Not built yet. The swing row of
-               and its level-2 output saturates a library    gsk_drv_1 into gsk_term_1, and a bench
-               input. The line driver gsk_drv_1,             of gsk_ef_1 into its stated load.
-               back-terminated with a 12 mA tail, now drives
-               gsk_term_1, and gsk_ef_1 drives only level-2
-               inputs or a block port.
+DR-3  serious  gsk_ef_1 cannot drive the 50 ohm termination, The ef and ef_speed benches drive
+               and its level-2 output saturates a library    gsk_ef_1 into its stated load, the
+               input. The line driver gsk_drv_1,             lower pair of a two-level cell, which
+               back-terminated with a 12 mA tail, now drives every deck of the cell carries, and a
+               gsk_term_1, and gsk_ef_1 drives only level-2  deck whose level-2 output drives no
+               inputs or a block port.                       npn13G2 base fails (Cells, section
+                                                             gsk_ef_1). The swing row of gsk_drv_1
+                                                             into gsk_term_1 is not built yet.
 
 DR-4  serious  Without a reset gsk_prbs7 can power up in the Not built yet. The PRBS7 bench asserts
                all-zero state, which maps to itself, and the SEED for 8 cycles and compares 127

@@ -3,6 +3,9 @@
 package require json
 package require sha256
 source [file join [file dirname [file dirname [file normalize [info script]]]] char toml.tcl]
+if {![namespace exists ::params]} {
+    source [file join [file dirname [file dirname [file normalize [info script]]]] gen params.tcl]
+}
 
 namespace eval datasheet {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -346,6 +349,22 @@ proc datasheet::plot {path cell values supplies} {
     close $handle
 }
 
+# what a cell whose outputs sit at level 2 may drive, after the design review's DR-3
+proc datasheet::level2_note {cell} {
+    set outputs {}
+    dict for {port info} [dict get [params::interface $cell] ports] {
+        if {[dict get $info direction] eq "output" && [dict exists $info level] && [dict get $info level] == 2} {
+            lappend outputs $port
+        }
+    }
+    if {![llength $outputs]} {
+        return {}
+    }
+    return [list "Its outputs [join $outputs { and }] sit at level 2, one VBE below level 1. They may" \
+        "drive only level-2 inputs or a block port, never gsk_term_1 and never a level-1 input." \
+        "The benches load them with the lower pair of a two-level cell." ""]
+}
+
 proc datasheet::write {values_path out run} {
     variable corners
     variable temperatures
@@ -394,7 +413,7 @@ proc datasheet::write {values_path out run} {
             }
         }
         lappend text $cell [string repeat - [string length $cell]] "" \
-            {*}[table [list $header_top $header_bottom] $rows] ""
+            {*}[table [list $header_top $header_bottom] $rows] "" {*}[level2_note $cell]
         if {[dict exists $cells $cell swing_mv]} {
             set supplies [lsort [dict keys [dict get $cells $cell swing_mv]]]
             plot [file join $out datasheet ${cell}_swing.svg] $cell $values $supplies

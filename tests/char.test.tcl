@@ -108,6 +108,29 @@ test char_delay_matches_second_deck {
 }
 
 
+# Both delays from A to Y of gsk_ef_1 in the committed Liberty against a deck written apart
+# from the characteriser. The falling delay, which the pull-down sets, is about twice the
+# rising one, so that swapped edges fall outside the band.
+test char_ef_delays_match_second_deck {
+    global root
+    set text [second_deck gsk_ef_1 char_second_ef_delay.sp char_second_ef]
+    set lib [file join $root lib goskein_tt.lib]
+    set wrong {}
+    foreach {name kind} {second_rise_delay cell_rise second_fall_delay cell_fall} {
+        if {![regexp "$name\\s*=\\s*(\\S+)" $text -> second] || ![string is double -strict $second]} {
+            error "the second deck printed no $name"
+        }
+        set table [liberty_entry $lib gsk_ef_1 Y $kind 0 1]
+        set ratio [expr {$table / ($second * 1e9)}]
+        if {$ratio < 0.9 || $ratio > 1.1} {
+            lappend wrong "$kind [format %.3f [expr {$table * 1000}]] ps against [format %.3f [expr {$second * 1e12}]] ps"
+        }
+    }
+    if {[llength $wrong]} {
+        error "Liberty against the second deck: [join $wrong {, }]"
+    }
+}
+
 test char_functions_evaluate {
     expect_equal 1 [char::evaluate "A^B" {A 1 B 0}] "xor of 1 and 0"
     expect_equal 0 [char::evaluate "!(A^B)" {A 1 B 0}] "xnor of 1 and 0"

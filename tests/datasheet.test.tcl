@@ -32,6 +32,15 @@ test datasheet_writes_every_cell {
     }
 }
 
+test datasheet_says_what_a_level2_output_drives {
+    expect_equal {} [datasheet::level2_note gsk_buf_1] "note of a level-1 cell"
+    set note [join [datasheet::level2_note gsk_ef_1]]
+    if {![string match "Its outputs Y and Y_N sit at level 2*never gsk_term_1*" $note]} {
+        error "the note of gsk_ef_1 is '$note'"
+    }
+    expect_error "*gsk_nope_1 has no parameter set*" {datasheet::level2_note gsk_nope_1}
+}
+
 test datasheet_picks_either_order {
     expect_equal 265.5 [datasheet::pick swing_mv {265.5 270.1}] "least swing, least first"
     expect_equal 265.5 [datasheet::pick swing_mv {270.1 265.5}] "least swing, least last"

@@ -1,4 +1,6 @@
 source signoff/cells.tcl
+source bench/lib.tcl
+source char/measure.tcl
 
 test signoff_cells_table_is_current {
     set path [file join $root build tests goskein_cells.toml]
@@ -66,4 +68,79 @@ test signoff_cells_flip_flop_starts_in_state_0 {
     expect_equal {start = {Q = "vdd - 0.3", Q_N = "vdd", m = "vdd - 0.3", m_n = "vdd"}} \
         [lsearch -inline [cells::entry gsk_dff_1] start*] "gsk_dff_1"
     expect_equal "" [lsearch -inline [cells::entry gsk_dlat_1] start*] "a latch has no start"
+}
+
+# the output levels of a cell in one input state at a corner, temperature and supply, from an
+# operating point of its extracted netlist with ideal level-1 inputs and its fixture
+proc signoff_cells_levels {cell corner name} {
+    global root
+    set vdd [dict get $corner vdd]
+    set lines [list "$cell output levels" {*}[measure::header $corner] \
+        ".include [file join $root build extracted $cell.spice]" \
+        ".include [file join $root build extracted gsk_bias_1.spice]" \
+        "VCC vcc 0 $vdd" "VEE vee 0 0" "VA a 0 $vdd" "VAN an 0 [expr {$vdd - 0.3}]" \
+        "XDUT a an y yn vcc vee $cell"]
+    lappend lines {*}[fanout::fixture [lrange $lines 1 end]] ".control" "op" "print v(y) v(yn)" ".endc"
+    set values [bench::values [bench::ngspice [file join $root build tests levels $name] levels $lines]]
+    return [list [dict get $values v(y)] [dict get $values v(yn)]]
+}
+
+# a 0 at most at the range's first value and a 1 at least at its second, as "vdd - X"
+proc signoff_cells_judge {range vdd zero one} {
+    lassign [lmap bound $range {
+        if {![regexp {^vdd - ([0-9.]+)$} $bound -> below]} {
+            error "the range bound '$bound' is not vdd less a number"
+        }
+        expr {$vdd - $below}
+    }] highest_zero lowest_one
+    if {$zero > $highest_zero} {
+        error [format "a 0 of %.4f V lies above %.4f V" $zero $highest_zero]
+    }
+    if {$one < $lowest_one} {
+        error [format "a 1 of %.4f V lies below %.4f V" $one $lowest_one]
+    }
+}
+
+test signoff_cells_judge_just_past_either_bound_fails {
+    set range {"vdd - 1.0" "vdd - 0.95"}
+    signoff_cells_judge $range 3.0 2.0 2.05
+    expect_error "*a 0 of 2.0001 V lies above 2.0000 V*" {signoff_cells_judge $range 3.0 2.0001 2.05}
+    expect_error "*a 1 of 2.0499 V lies below 2.0500 V*" {signoff_cells_judge $range 3.0 2.0 2.0499}
+    expect_error "*not vdd less a number*" {signoff_cells_judge {"vdd - 1.0" "0.95"} 3.0 2.0 2.05}
+}
+
+# The level-2 range holds on the extracted gsk_ef_1 at both corners, every temperature of
+# the rows and every supply, where the sign-off judges it at two points only. The test
+# prints the highest 0 and the lowest 1 below VCC.
+test signoff_cells_level2_range_holds_on_the_extracted_level_shifter {
+    foreach {kind number range} $cells::levels {
+        if {$kind eq "output" && $number == 2} break
+    }
+    set corners {tt {process tt hbt typ res typ cap typ} ss {process ss hbt wcs res wcs cap wcs}}
+    set misses {}
+    set zero {}
+    set one {}
+    dict for {name models} $corners {
+        foreach temperature {-40 27 125} {
+            foreach vdd {2.85 3.0 3.15} {
+                set corner [dict merge $models [dict create name $name temp $temperature vdd $vdd]]
+                set point "$name, $temperature C, $vdd V"
+                lassign [signoff_cells_levels gsk_ef_1 $corner ${name}_${temperature}_$vdd] y yn
+                if {[catch {signoff_cells_judge $range $vdd $yn $y} message]} {
+                    lappend misses "$point: $message"
+                }
+                if {![llength $zero] || $vdd - $yn < [lindex $zero 0]} {
+                    set zero [list [expr {$vdd - $yn}] $point]
+                }
+                if {![llength $one] || $vdd - $y > [lindex $one 0]} {
+                    set one [list [expr {$vdd - $y}] $point]
+                }
+            }
+        }
+    }
+    puts [format "      highest 0 at VCC - %.3f V (%s), lowest 1 at VCC - %.3f V (%s)" \
+        [lindex $zero 0] [lindex $zero 1] [lindex $one 0] [lindex $one 1]]
+    if {[llength $misses]} {
+        error [join $misses "; "]
+    }
 }
