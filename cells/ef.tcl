@@ -4,8 +4,9 @@ namespace eval topology::ef {
     # layout choices, not rules of the kit
     variable column_inset 0.1
 
-    # each output's emitter column as {x0 x1}, set by the placement
+    # each output's emitter column as {x0 x1}, and each pin's track, set by the placement
     variable columns {}
+    variable tracks {}
 }
 
 # two followers and no tail, so no VBIAS; the outputs sit one VBE below level 1
@@ -64,12 +65,11 @@ proc topology::ef::draw {set rows} {
     lassign [draw::terminal f1 B] - - base_y0
     set cross_y1 [template::grid [expr {$base_y0 - [rules::get M1_e]}]]
     set cross_y0 [template::grid [expr {$cross_y1 - [route::bar]}]]
-    set columns [columns $current $cross_y0]
-    set tracks [tracks $columns]
-    signals $columns $tracks $cross_y0 $cross_y1
+    columns $current $cross_y0
+    signals $cross_y0 $cross_y1
     set vcc {}
     set vee {}
-    foreach {f inner outer net join} {f1 rf1_1 rf1_2 Y pull f2 rf2_1 rf2_2 Y_N pull_n} {
+    foreach {f inner outer join} {f1 rf1_1 rf1_2 pull f2 rf2_1 rf2_2 pull_n} {
         foreach segment [list $inner $outer] {
             route::head_contacts ef $segment $current
         }
@@ -104,13 +104,12 @@ proc topology::ef::place {set rows} {
     lassign [dict get $draw::table $npn layer 8/0] mx0 - mx1
     lassign [draw::device_box $segment] sx0
     lassign [dict get $draw::table $segment terminal A] - hx0 - hx1
-    lassign [draw::device_size $segment] segment_w segment_h
+    lassign [draw::device_size $segment] - segment_h
     set upper [dict get $rows upper_bottom]
     set lower [dict get $rows lower_bottom]
     set head_inset [expr {$hx0 - $sx0}]
     set head_w [expr {$hx1 - $hx0}]
     set metal_left [expr {$mx0 - $nx0}]
-    set metal_right [expr {$nx1 - $mx1}]
 
     # left follower with its outer segment beyond its metal
     draw::place rf1_2 $segment $margin $upper
@@ -118,17 +117,22 @@ proc topology::ef::place {set rows} {
     set f1_x [template::up [expr {max($margin, $head_x1 + $space - $metal_left)}]]
     draw::place f1 $npn $f1_x $lower
 
-    # pin tracks between the emitter columns
+    # pin tracks beside the left emitter column, A A_N Y Y_N from the left
     set riser_half [expr {$route::riser_width / 2.0}]
     set wide [rules::get Mn_e]
     set half [route::pin_half]
-    set c1 [center f1]
-    set column1 [template::up [expr {$c1 + $riser_half + $wide}]]
-    set track_x [route::track [expr {$column1 + $route::column_width + $wide + $half}]]
-    if {$track_x - $half < $column1 + $route::column_width + $wide - 1e-9} {
+    set column1 [template::up [expr {[centre f1] + $riser_half + $wide}]]
+    set column1_x1 [expr {$column1 + $route::column_width}]
+    set track_x [route::track [expr {$column1_x1 + $wide + $half}]]
+    if {$track_x - $half < $column1_x1 + $wide - 1e-9} {
         set track_x [expr {$track_x + $template::site}]
     }
-    set last_track [expr {$track_x + 3 * $template::pin_pitch}]
+    variable tracks [dict create]
+    foreach net {A A_N Y Y_N} {
+        dict set tracks $net $track_x
+        set last_track $track_x
+        set track_x [expr {$track_x + $template::pin_pitch}]
+    }
 
     # right follower, mirrored
     lassign [draw::outline f1] - - f1_x1
@@ -138,14 +142,14 @@ proc topology::ef::place {set rows} {
     set f2_x [template::up [expr {max($column2_x0 + $route::column_width + $riser_half + $wide - $collector, \
         $f1_x1 + $gap)}]]
     draw::place f2 $npn $f2_x $lower
-    set c2 [center f2]
+    set c2 [centre f2]
     lassign [draw::outline f2] - - f2_x1
     set head_x0 [expr {$f2_x + $metal_left + ($mx1 - $mx0) + $space}]
     draw::place rf2_2 $segment [template::up [expr {$head_x0 - $head_inset}]] $upper
 
     # inner segments over the columns, each column on the side of its head away from the riser
     set column2 [template::grid [expr {$c2 - $riser_half - $wide - $route::column_width}]]
-    variable columns [dict create Y [list $column1 [expr {$column1 + $route::column_width}]] \
+    variable columns [dict create Y [list $column1 $column1_x1] \
         Y_N [list $column2 [expr {$column2 + $route::column_width}]]]
     draw::place rf1_1 $segment [template::grid [expr {$column1 - $column_inset - $head_inset}]] $upper
     draw::place rf2_1 $segment [template::grid [expr {$column2 + $route::column_width + $column_inset \
@@ -170,14 +174,13 @@ proc topology::ef::place {set rows} {
     return [template::width_of [expr {max($f2_x1, $rf2_x1) + $margin}]]
 }
 
-proc topology::ef::center {instance} {
+proc topology::ef::centre {instance} {
     lassign [draw::terminal $instance C] - x0 - x1
     return [expr {($x0 + $x1) / 2.0}]
 }
 
 # Each emitter leaves sideways on Metal2 to its column, which rises to the inner segment's
-# lower head clear of the collector's stack and reaches down to bottom. Returns each
-# output's column as {x0 x1}.
+# lower head clear of the collector's stack and reaches down to bottom.
 proc topology::ef::columns {current bottom} {
     variable columns
     set inset [route::inset]
@@ -196,28 +199,12 @@ proc topology::ef::columns {current bottom} {
         set cuts [draw::cut_array via1 [expr {$ax0 + $inset}] $ay0 [expr {$ax1 - $inset}] $ay1 $net]
         route::require ef "$inner head Via1" [expr {$cuts * [template::budget via]}] $current
     }
-    return $columns
-}
-
-# four pin tracks between the columns, A A_N Y Y_N from the left
-proc topology::ef::tracks {columns} {
-    set half [route::pin_half]
-    set wide [rules::get Mn_e]
-    lassign [dict get $columns Y] - y_x1
-    set first [route::track [expr {$y_x1 + $wide + $half}]]
-    if {$first - $half < $y_x1 + $wide - 1e-9} {
-        set first [expr {$first + $template::site}]
-    }
-    set tracks [dict create]
-    foreach net {A A_N Y Y_N} {
-        dict set tracks $net $first
-        set first [expr {$first + $template::pin_pitch}]
-    }
-    return $tracks
 }
 
 # inputs along the base bars on Metal1, outputs across the band from y0 to y1, and pins
-proc topology::ef::signals {columns tracks y0 y1} {
+proc topology::ef::signals {y0 y1} {
+    variable columns
+    variable tracks
     set half [route::pin_half]
     lassign [draw::terminal f1 B] - - by0 b1x1 by1
     lassign [draw::terminal f2 B] - b2x0
