@@ -262,6 +262,32 @@ proc hand::ef {cell vdd} {
         vce_max_v [expr {[vbe $low $nx] + $driver}] vce_min_v [vbe $high $nx]]
 }
 
+# the level shifter's static power with its inputs at the level-1 limits, as the
+# characteriser's leakage states hold them, in mW
+proc hand::ef_leakage {cell vdd} {
+    variable input_swing
+    set set [parameters $cell]
+    set nx [nx $set follower]
+    set pull [ohm $set rf]
+    return [expr {$vdd * ([below_vbe $vdd $pull $nx] + [below_vbe [expr {$vdd - $input_swing}] $pull $nx])}]
+}
+
+# a cell's cell_leakage_power in a Liberty file, in mW
+proc hand::liberty_leakage {path cell} {
+    if {![file readable $path]} {
+        error "hand: the Liberty $path is missing"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set start [string first "cell ($cell)" $text]
+    if {$start < 0 || ![regexp -start $start {cell_leakage_power : ([^;]+);} $text -> value]
+            || ![bench::finite $value]} {
+        error "hand: $path gives no cell_leakage_power of $cell"
+    }
+    return [expr {$value * 1e-6}]
+}
+
 # a square wave through one pole of tau = mean delay / ln 2 keeps tanh(1 / (4 f tau)) of its
 # swing, which is 80 % at f = 1 / (4 atanh(0.8) tau)
 proc hand::single_pole_ghz {delays_ps} {

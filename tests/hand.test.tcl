@@ -328,6 +328,15 @@ test hand_ef_figures_match {
     hand_print [hand_bench $root ef.tcl gsk_ef_1 [hand::ef gsk_ef_1 [lindex $hand_dc 0]] ef]
 }
 
+# the typical Liberty's leakage of the level shifter against its two followers' current
+test hand_ef_leakage_matches_liberty {
+    set lib [file join $root lib goskein_tt.lib]
+    hand_print [hand::compare [dict create leakage_mw [hand::ef_leakage gsk_ef_1 3.0]] \
+        [dict create leakage_mw [hand::liberty_leakage $lib gsk_ef_1]] $hand::tolerance]
+    expect_error "*gives no cell_leakage_power of gsk_nope_1*" {hand::liberty_leakage $lib gsk_nope_1}
+    expect_error "*Liberty * is missing*" {hand::liberty_leakage [file join $root lib none.lib] gsk_ef_1}
+}
+
 # The level shifter's delays against the second delay deck, edge by edge, and its toggle rate
 # against the second toggle deck at that rate and 10 % above it. The toggle rate is mostly
 # the driver's, whose output pole is slower than the followers'.
