@@ -37,6 +37,8 @@ demux2_speed ``bench/demux2_speed.tcl`` delay_ps, toggle_ghz
 mux2, xor2   ``bench/cml2.tcl``         swing_mv, vce_max_v, vce_min_v, tail_ma, power_mw
 mux2_speed   ``bench/cml2_speed.tcl``   delay_ps, toggle_ghz
 xor2_speed   ``bench/cml2_speed.tcl``   delay_ps, toggle_ghz
+ef           ``bench/ef.tcl``           swing_mv, vce_max_v, vce_min_v, tail_ma, power_mw
+ef_speed     ``bench/ef_speed.tcl``     delay_ps, toggle_ghz
 bias         ``bench/bias.tcl``         vce_max_v, vce_min_v, iref_ma, vbias_v, settle_ns
 ============ ========================== =================================================
 
@@ -271,6 +273,40 @@ rising edge that set them and the bits of Y0 that differ from D at that rising e
 a bit within 100 mV of zero counted as a miss. It also prints split_bits, the bits
 compared. The project's rows demux2_split_mismatch and demux2_split_bits hold them to
 0 and 32 at every corner and temperature.
+
+Level shifter
+-------------
+
+The benches of gsk_ef_1 drive it as a block drives it, from a gsk_buf_1, and load its
+outputs with their stated load only, the lower pair of a two-level cell (Cells,
+section gsk_ef_1). Its outputs sit at level 2, so no bench loads them with a
+library cell's input, and none with gsk_term_1, which the design review's DR-3
+forbids. The fixture adds the load, whose 1.5 mA tail and the driver's 1 mA count
+towards the bias cell's 16 mA.
+
+The ef bench runs two copies at their operating point, one with the driver's input
+high and one with it low, each behind its own driver, whose inputs sit at VCC and
+VCC - 0.3 V. The swing of Y and of Y_N is each output's high level less its low
+level, and is therefore the driver's swing less the difference of the followers'
+VBE. The VCE scan is the buffer's. The tail current is the followers' total
+current, which leaves the copy through its VEE lead, and the power is the copy's
+VCC lead current times VCC.
+
+The ef_speed bench drives the gsk_buf_1 from ideal ramps, as the buf_speed bench
+drives its cell. Its delays run from the crossing of the cell's inputs, the
+driver's outputs, to the crossing of Y and Y_N, and a delay that comes out negative
+or over 100 ps fails the bench. Its toggle rate is the highest frequency at the
+driver's input at which Y keeps 80 % of its DC swing and 240 mV, by the buffer's
+search. It is the rate of the driver and the cell together, and the driver's output
+pole, its 300 ohm load on the cell's input, is the slower one.
+
+In ``signoff run signoff/goskein.toml --only spec`` on the tree of commit 4381a1a, the
+followers added 1.16 ps to 1.30 ps of delay at tt and 27 C and at most 1.83 ps at ss
+and 125 C. The rows ef_swing, ef_vce, ef_delay and ef_toggle passed at both corners.
+Two stretch rows missed. The swing fell to 260.1 mV at ss, -40 C and 2.85 V, below
+the stretch floor of 270 mV, because the driver's own swing there, into a buffer's
+input, is 265.6 mV in the same run. The
+toggle rate fell to 39.8 GHz at ss and 125 C, below the stretch floor of 50 GHz.
 
 Settling
 --------

@@ -5,10 +5,11 @@ Every cell is generated from its parameter set in ``params/`` by the topology
 that the set names. The topologies in ``cells/`` are ``bias`` for gsk_bias_1,
 ``buf`` for gsk_buf_1 and gsk_buf_2, ``cml2`` for the latch, the mux and the
 XOR, ``dff`` for the flip-flop, which places two latches, ``rmux2`` for the
-retimed mux, which places five latches and a mux, and ``demux2`` for the demux,
-which places five latches. A cell's inputs and outputs sit
-at level 1, with the high level at VCC and the low level one swing below, and
-VBIAS comes from gsk_bias_1.
+retimed mux, which places five latches and a mux, ``demux2`` for the demux,
+which places five latches, and ``ef`` for the level shifter gsk_ef_1. A cell's
+inputs and outputs sit at level 1, with the high level at VCC and the low level
+one swing below, and VBIAS comes from gsk_bias_1. The outputs of gsk_ef_1 alone
+sit at level 2, one VBE lower, and it has no tail and no VBIAS.
 
 ================ ========== ============ ================================
 Cell             Sites      Area (um2)   Supply current at 3.0 V, typical
@@ -22,6 +23,7 @@ gsk_mux2_1       120        1451.52      2.15 mA
 gsk_xor2_1       120        1451.52      2.15 mA
 gsk_rmux2_1      720        8709.12      12.91 mA
 gsk_demux2_1     600        7257.60      10.76 mA
+gsk_ef_1         30         362.88       0.83 mA
 ================ ========== ============ ================================
 
 The sites and areas are the sizes of the committed LEF abstracts. The supply
@@ -31,7 +33,8 @@ of its fixture (Characterisation, section Power and capacitance). In the
 clean-clone CI run on the tree of commit b101b23, the sign-off's rebuilt check
 found the committed Liberty within 1 % of the one built in that run. The
 Liberty gives no figure for the bias cell, and the datasheet gives its reference
-current, IREF, at 2.85 V and 3.15 V.
+current, IREF, at 2.85 V and 3.15 V. The Liberty of gsk_ef_1 comes from ``make lib``
+on the tree of commit cdfcf63, where every other cell's tables came out as committed.
 
 Interface
 ---------
@@ -49,9 +52,11 @@ its tail currents.
 ``signoff/goskein_cells.toml``, which ``signoff/goskein.toml`` includes. It
 holds the library's cell list and each cell's ports, legal input states, levels,
 bias input and fixture. A level-1 input is given the range VCC - 0.3 V to VCC,
-and a level-1 output VCC - 0.24 V to VCC - 0.06 V. The fixture is the bias cell
+a level-1 output VCC - 0.24 V to VCC - 0.06 V, and a level-2 output
+VCC - 1.0 V to VCC - 0.95 V (section gsk_ef_1). The fixture is the bias cell
 and the dummy tails that bring one instance of the cell to 16 mA, made by the
-same procedure as every bench's. A cell without logic, such as gsk_bias_1, names
+same procedure as every bench's. Each pair of level-2 outputs also takes its
+stated load there, whose tail counts towards the 16 mA. A cell without logic, such as gsk_bias_1, names
 its one bench in the sign-off's configuration instead. ``make views`` rewrites
 the table, and the test signoff_cells_table_is_current fails when the committed
 table differs from what the generator writes.
@@ -424,6 +429,85 @@ VEE       ground
 
 The cell has no reset. The sign-off's logic check starts it with every latch at
 0, the outputs and the inner nets low and their complements high.
+
+gsk_ef_1
+--------
+
+The level shifter moves a level-1 pair down by one VBE to level 2. It drives a
+level-2 input, the lower pair of a two-level cell such as the next release's
+CML-to-CMOS converters, or a block port. It never drives gsk_term_1, whose 50 ohm
+to VCC would cut its followers off and leave no swing, and it never drives a
+level-1 input, whose lower device would saturate (the design review's DR-3).
+
+Each output is an npn13G2 follower with its collector on VCC, its base on the
+input and its emitter on the output, pulled down to VEE by a resistor of two rppd
+segments in series. The cell has no tail, so it takes no VBIAS and adds nothing to
+the load of a bias cell.
+
+============================ ================================= =====================
+Device                       Kit device and size               Nets
+============================ ================================= =====================
+f1, f2                       npn13G2, Nx = 1                   VCC, A / A_N, Y / Y_N
+rf1_1, rf1_2, rf2_1, rf2_2   rppd, 1.5 by 13.85 um             Y / Y_N to VEE
+============================ ================================= =====================
+
+Each pull-down is 4.88 kohm, so that a follower carries 0.44 mA with its input high
+and 0.38 mA with it low at 3.0 V and 27 C, the 0.4 mA of the architecture. The
+pull-downs are rppd, whose temperature coefficient moves that current little, where
+rhigh's would raise it by some 80 % at 125 C (DR-28). At the hot point a follower
+and its pull-down carry 0.538 mA. Each head of a segment holds four contacts and
+three Via1 cuts, 0.60 mA at their budgets, which the generator checks as it draws
+them, with the emitter column, the bridges and the stacks.
+
+A follower's VCE is its VBE plus the depth of its input below VCC, so the one with
+the low input has the largest, VBE plus the driver's swing. In ``signoff run
+signoff/goskein.toml --only spec`` on the tree of commit 4381a1a, the ef bench found
+at most 1.205 V, at ss, -40 C and 3.15 V, within the 1.6 V of the specification and
+the 1.4 V of its stretch row.
+
+The followers stand at both ends of the lower row, and the pull-downs fill the upper
+row. Each inner segment stands over its follower's emitter column, and each outer
+segment beyond the follower's metal, so that its lower head drops straight into the
+VEE rail on Metal1 beside the follower. That drop also ties the middle strip to VEE.
+The upper heads of each pull-down are bridged on Metal1 and Metal2, as in the
+two-level cells, and keep the wide spacing from the VCC rail and from the VCC
+stacks' pads. Each emitter leaves on Metal2 to a column 0.7 um wide, which rises to
+its inner segment's lower head, and each collector rises on Metal4 to a VCC stack
+above it. The four pins stand on Metal2 tracks in the middle of the lower row, A,
+A_N, Y and Y_N from the left. The inputs reach the bases along the base bars on
+Metal1. Y crosses the input pins on Metal1 below the base bars, and Y_N joins its
+pin on Metal2. The cell is 30 sites wide, 14.40 um, and 362.88 um2.
+
+The cell draws no Metal3 and no VBIAS rail, so a row's VBIAS rail stops at its sides
+and a block joins VBIAS past it by routing.
+
+======= ========= ==================================================
+Port    Direction Level
+======= ========= ==================================================
+A, A_N  input     level 1
+Y, Y_N  output    level 2, a 0 at most VCC - 1.0 V, a 1 at least
+                  VCC - 0.95 V
+VCC     supply
+VEE     ground
+======= ========= ==================================================
+
+The sign-off judges the range only at its two corners, tt at 27 C and ss at 125 C.
+The test signoff_cells_level2_range_holds_on_the_extracted_level_shifter holds it on
+the extracted cell, with ideal level-1 inputs and its stated load, at both corners, at
+-40 C, 27 C and 125 C, and at 2.85 V, 3.0 V and 3.15 V. In its run on the tree of
+commit d1bcecf, the highest 0 lay at VCC - 1.043 V, at tt, 125 C and 2.85 V, and the
+lowest 1 at VCC - 0.903 V, at ss, -40 C and 3.15 V. The range sits between them, some
+45 mV from either.
+
+The stated load of a level-2 output pair is the lower pair of a two-level cell. Two
+npn13G2 of gsk_dlat_1's lower emitter count take Y and Y_N on their bases, share a
+tail of gsk_dlat_1's sizes on the deck's bias cell, 1.5 mA, and have their
+collectors held one VBE below VCC by diode-connected npn13G2, as the idle upper
+pairs' emitters hold them. ``fanout::fixture`` adds it to every deck that holds the
+cell, in the benches, the characteriser and the sign-off's cell table alike, and
+counts its tail towards the bias cell's 16 mA. A deck in which a level-2 output
+drives no npn13G2 base fails. A block port takes the cell's Liberty with the port's
+capacitance as the load beyond it.
 
 Clock skew of the cells of leaves
 ---------------------------------

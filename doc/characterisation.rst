@@ -11,14 +11,18 @@ then writes the Verilog models from the typical file.
 
 Every deck holds gsk_bias_1 with dummy tails up to its full fan-out of 16 mA,
 as the benches do, so that a cell is characterised with the bias it sees in a
-block.
+block. The level-2 outputs of gsk_ef_1 also carry their stated load in every
+deck, the lower pair of a two-level cell with its tail on that bias cell (Cells,
+section gsk_ef_1), and the output load of the tables comes on top of it. The
+sign-off's fixture of the cell holds the same load.
 
 Thresholds
 ----------
 
 Liberty states its thresholds as shares of a swing. At an input the swing is
 the level-1 range, VCC - 0.3 V to VCC, and an input ramp is straight over that
-range. At an output the swing runs between the output's two settled levels.
+range. At an output the swing runs between the output's two settled levels, so a
+level-2 output, one VBE lower, takes its thresholds from its own levels.
 Delays run from 50 % of the input to 50 % of the output, and slews from 20 % to
 80 %. The sign-off's arcs check reads the thresholds the same way.
 
@@ -53,6 +57,7 @@ gsk_dff_1    ``IQ`` of a flip-flop clocked     CK on its rising edge
              by CK
 gsk_rmux2_1  ``(CK&IL)|(!CK&IQ1)``             CK on both edges
 gsk_demux2_1 ``IQ0`` on Y0 and ``IQ1`` on Y1   CK on its rising edge
+gsk_ef_1     ``A``                             A unate
 ============ ================================= =================================
 
 The Verilog models take the same functions, with ``buf`` and ``not`` for a
@@ -215,7 +220,15 @@ level, divided by the swing. Each pair is ramped in a deck of its own while the
 other pairs hold their true input high.
 
 VBIAS is an input of every cell with a tail. Its capacitance comes from a 1 GHz
-AC analysis at each input state, and the larger value is given.
+AC analysis at each input state, and the larger value is given. gsk_ef_1 has no
+tail and no VBIAS, and its static power is that of its two followers.
+
+The output of gsk_ef_1 rises through its follower's emitter but falls only as fast
+as its pull-down's current discharges the load, about 0.4 mA. From 2 fF to 40 fF at a
+5 ps slew, its falling delay to Y grows by 12.9 ps at tt and its rising delay by
+1.7 ps. Its A_N input reaches its base
+along a longer Metal1 strap than A, under the output pins, and has the larger
+capacitance.
 
 What the sign-off does not accept
 ---------------------------------

@@ -257,6 +257,49 @@ second deck's fraction at each rate. The test hand_demux2_split_deck_counts_the_
 a copy patched by ``tests/cases/demux2_split_outputs_swapped.patch``, which takes Y1 for Y0,
 finds 18 of 32.
 
+The level shifter gsk_ef_1 runs behind a gsk_buf_1 in its benches, so its hand
+calculation starts from the buffer's swing, the tail current times RL. Each follower
+carries (input level - VBE) / RF, one from VCC and one from VCC less that swing, with RF
+the pull-down's 4.88 kohm. Its output swing is the driver's swing less the difference
+of the two followers' VBE. Its tail current is the sum of both followers' currents,
+and its power that sum times VCC. The follower with the low input has the largest
+VCE, its VBE plus the driver's swing, and the one with the high input the least, its
+VBE. The bench column comes from the tests hand_ef_figures_match and
+hand_ef_speed_matches_second_decks on the tree of commit d1bcecf, and the figures of
+the two copies lie within 0.1 % of each other.
+
+=========================== =============================================== ========= ========= =====
+Figure                      Hand calculation                                Expected  Bench     Ratio
+=========================== =============================================== ========= ========= =====
+ef.swing_mv                 driver's swing less the followers' VBE          316.3     310.2     0.981
+                            difference
+ef.tail_ma                  both followers' currents                        0.8756    0.8861    1.012
+ef.power_mw                 VCC x both followers' currents                  2.758     2.796     1.014
+ef.vce_max_v                the follower with the low input                 1.172     1.153     0.984
+ef.vce_min_v                the follower with the high input                0.8555    0.8431    0.985
+=========================== =============================================== ========= ========= =====
+
+The level shifter's delays are compared with the second deck
+``tests/cases/ef_second_delay.sp``, written apart from ``bench/ef_speed.tcl``. It drives a
+gsk_buf_1 from PWL sources of 10 ps edges, loads the cell with a lower pair written out
+in the deck, and measures with TRIG and TARG on the differential voltages of the cell's
+inputs and outputs. Each delay must lie within 10 % of the second deck's, and both must
+find the same edge slower. The toggle rate is set mostly by the driver's output, so a
+single pole of the cell's own delay does not model it. The second deck
+``tests/cases/ef_second_toggle.sp`` toggles the driver's input for twelve cycles and
+prints Y's swing over the last two as a fraction of the levels it held before. The
+fraction must be at least 0.8 at the bench's rate and below 0.8 at 1.1 times that rate.
+The bench's rate in this run is 57.92 GHz, and the deck runs at it and at 63.71 GHz.
+
+=========================================== ================================ ========= ========= =====
+Figure                                      Second simulation                Expected  Bench     Ratio
+=========================================== ================================ ========= ========= =====
+ef_speed.delay_ps, rise                     second deck                      1.155     1.156     1.001
+ef_speed.delay_ps, fall                     second deck                      1.297     1.296     1.000
+ef_speed.toggle_ghz, fraction at the rate   second deck at the bench's rate  0.8       0.836     1.046
+ef_speed.toggle_ghz, fraction 10 % above    second deck at 1.1 times it      0.8       0.766     0.958
+=========================================== ================================ ========= ========= =====
+
 The speed benches of the latch, the mux and the XOR have no second deck and no hand
 check yet. Their delays include the follower stage, and a single pole does not model
 the latch's toggle rate.
@@ -264,16 +307,18 @@ the latch's toggle rate.
 Planted bugs
 ------------
 
-Three patches in ``tests/cases`` break a bench's figure code on a copy of ``bench/``.
+Four patches in ``tests/cases`` break a bench's figure code on a copy of ``bench/``.
 The hand check must fail on each copy, while it passes on the project's benches.
 
-================================= ====================================================== ==============================
-Patch                             Bug                                                    Test
-================================= ====================================================== ==============================
-``hand_buf_tail_sign.patch``      the buffer bench prints its tail current negative      hand_planted_buf_tail_sign_fails
-``hand_cml2_power_sign.patch``    the two-level gate bench prints its power negative     hand_planted_cml2_power_sign_fails
-``hand_dff_one_tail.patch``       the flip-flop bench adds the current of one tail only  hand_planted_dff_one_tail_fails
-================================= ====================================================== ==============================
+=================================== ====================================================== ==========================================
+Patch                               Bug                                                    Test
+=================================== ====================================================== ==========================================
+``hand_buf_tail_sign.patch``        the buffer bench prints its tail current negative      hand_planted_buf_tail_sign_fails
+``hand_cml2_power_sign.patch``      the two-level gate bench prints its power negative     hand_planted_cml2_power_sign_fails
+``hand_dff_one_tail.patch``         the flip-flop bench adds the current of one tail only  hand_planted_dff_one_tail_fails
+``hand_ef_power_both_copies.patch`` the level shifter's bench adds both copies' supply     hand_planted_ef_power_of_both_copies_fails
+                                    current into the power of each
+=================================== ====================================================== ==========================================
 
 No bug changes a figure that the sign-off holds to a limit, since the tail and power
 rows have none.
@@ -290,9 +335,20 @@ Figure                      Hand calculation or second simulation               
 leakage of gsk_buf_1, mW    VCC x IREF x REREF / RE, IREF at 3.0 V              3.003     2.966     0.988
 cell_rise A to Y, ps,       second deck ``tests/cases/char_second_delay.sp``    3.792     3.789     0.999
 5 ps slew and 10 fF
+leakage of gsk_ef_1, mW     VCC x both followers' currents, inputs at VCC and   2.457     2.491     1.014
+                            VCC - 0.3 V
+cell_rise A to Y of         second deck ``tests/cases/char_second_ef_delay.sp`` 1.629     1.630     1.001
+gsk_ef_1, ps, 5 ps slew
+and 10 fF
+cell_fall A to Y of         the same deck                                       3.798     3.797     1.000
+gsk_ef_1, ps, 5 ps slew
+and 10 fF
 =========================== =================================================== ========= ========= =====
 
 The test char_delay_matches_second_deck runs the second deck and fails when the two
-delays differ by more than 10 %. The test char_setup_matches_second_deck scans the
+delays differ by more than 10 %. The tests hand_ef_leakage_matches_liberty and
+char_ef_delays_match_second_deck hold the level shifter's rows to 10 %, on the tree of
+commit d1bcecf. Its falling delay is more than twice its rising one, so exchanged
+edges fall outside the band. The test char_setup_matches_second_deck scans the
 latch's rising setup time in 0.5 ps steps and fails unless the Liberty's value lies
 between the last failing and the first passing step.
