@@ -479,7 +479,8 @@ Metal1. Y crosses the input pins on Metal1 below the base bars, and Y_N joins it
 pin on Metal2. The cell is 30 sites wide, 14.40 um, and 362.88 um2.
 
 The cell draws no Metal3 and no VBIAS rail, so a row's VBIAS rail stops at its sides
-and a block joins VBIAS past it by routing.
+and a block joins VBIAS past it by routing. The kit's KLayout LVS matches the cell as
+drawn in ``make lvs-klayout`` on the tree of commit 93d850d.
 
 ======= ========= ==================================================
 Port    Direction Level
@@ -594,3 +595,7 @@ gsk_mux2_1       1254
 gsk_rmux2_1      2784
 gsk_xor2_1       1254
 ================ ================
+
+In the run of ``make abutment-split`` on the tree of commit 93d850d, the array of
+gsk_ef_1 held 1036 emitter windows and its reports no item, and every other array,
+grown by its junctions with gsk_ef_1, passed as well.
