@@ -220,10 +220,32 @@ test bench_second_decks_carry_16_ma {
     foreach path [list [file join $root bench second buf_delay.sp] [file join $root bench second rmux2_order.sp] \
         [case_path char_second_delay.sp] [case_path char_second_setup.sp] [case_path rmux2_second_delay.sp] \
         [case_path rmux2_second_toggle.sp] [file join $root bench second demux2_split.sp] \
-        [case_path demux2_second_delay.sp] [case_path demux2_second_toggle.sp]] {
+        [case_path demux2_second_delay.sp] [case_path demux2_second_toggle.sp] \
+        [case_path ef_second_delay.sp] [case_path ef_second_toggle.sp] [case_path char_second_ef_delay.sp]] {
         set lines [lrange [split [string trimright [bench::read_file $path deck] \n] \n] 1 end]
         expect_near 16.0 [fanout::check $lines] 1e-9 [file tail $path]
     }
+}
+
+# A level-2 output takes the lower pair of a two-level cell as its load, whose 1.5 mA tail
+# counts beside the driver's 1 mA; a cell without a tail adds none.
+test bench_fixture_loads_a_level2_output {
+    set cells {"XDRIVE d dn a an vbias vcc vee gsk_buf_1" "XDUT a an y yn vcc vee gsk_ef_1"}
+    set fixture [fanout::fixture $cells]
+    expect_equal {XXDUT_LOADQ1 xdut_load_c1 y xdut_load_tail vee npn13G2 Nx=1} \
+        [lsearch -inline $fixture XXDUT_LOADQ1*] "load on Y"
+    expect_equal {XXDUT_LOADQ2 xdut_load_c2 yn xdut_load_tail vee npn13G2 Nx=1} \
+        [lsearch -inline $fixture XXDUT_LOADQ2*] "load on Y_N"
+    expect_equal 14 [llength [lsearch -all $fixture XQDUMMY*]] "dummies of 13.5 mA"
+    expect_near 16.0 [fanout::check [concat $cells $fixture]] 1e-9 "total"
+}
+
+test bench_fanout_level2_output_without_its_load_fails {
+    set cells {"XDUT a an y yn vcc vee gsk_ef_1"}
+    set fixture [lsearch -all -inline -not -glob [fanout::fixture $cells] XXDUT_LOAD*]
+    lappend fixture "XQEXTRA dummy_c vbias dummy_extra vee npn13G2 Nx=1" \
+        "XREXTRA dummy_extra vee vee rppd w=4.5e-6 l=2.85e-6"
+    expect_error "*XDUT's level-2 output Y drives no npn13G2 base*" {fanout::check [concat $cells $fixture]}
 }
 
 test bench_fanout_resistor_deck_loads_no_bias_cell {
