@@ -275,6 +275,21 @@ test generator_level_shifter_follower_past_a_stack_refused {
     generator_refuses_past_capacity gsk_ef_1 {f1 E f2 E rf1_1 P rf2_1 P}
 }
 
+# the four contacts of a 1.5 um rppd head carry 0.60 mA at 0.15 mA each
+test generator_resistor_head_contacts_just_past_budget_refused {
+    global root
+    rules::load
+    rules::load_kit
+    draw::read_table [file join $root build devices table.tsv]
+    draw::reset
+    draw::place r rppd_w1p500_l13p850 0 0
+    route::head_contacts test r 0.60
+    expect_error "*r head contacts carries 0.60 mA at its budget, below the hot 0.61 mA*" {
+        route::head_contacts test r 0.61
+    }
+    expect_error "*no device placed as q*" {route::head_contacts test q 0.1}
+}
+
 test generator_latch_tail_past_a_stack_refused {
     generator_refuses_past_capacity gsk_dlat_1 {qt C re P rl1 P rl2 P l1 C l2 C}
 }
