@@ -451,10 +451,11 @@ f1, f2                       npn13G2, Nx = 1                   VCC, A / A_N, Y /
 rf1_1, rf1_2, rf2_1, rf2_2   rppd, 1.5 by 13.85 um             Y / Y_N to VEE
 ============================ ================================= =====================
 
-Each pull-down is 4.88 kohm, so that a follower carries 0.44 mA with its input high
-and 0.38 mA with it low at 3.0 V and 27 C, the 0.4 mA of the architecture. The
-pull-downs are rppd, whose temperature coefficient moves that current little, where
-rhigh's would raise it by some 80 % at 125 C (DR-28). At the hot point a follower
+Each pull-down is 4.88 kohm, so that by the hand calculation a follower carries
+0.44 mA with its input high and 0.38 mA with it low at 3.0 V and 27 C, the 0.4 mA of
+the architecture, section Cells. The pull-downs are rppd, whose temperature
+coefficient moves that current little, where rhigh's would raise it by some 80 % at
+the hot point (DR-28). At the hot point a follower
 and its pull-down carry 0.538 mA. Each head of a segment holds four contacts and
 three Via1 cuts, 0.60 mA at their budgets, which the generator checks as it draws
 them, with the emitter column, the bridges and the stacks.
