@@ -1,7 +1,9 @@
 `default_nettype none
-// a chain of buffers in both drives, a latch, a flip-flop, a mux, an XOR, a retimed mux and a
-// demux, their clock through two buffers, with five bias cells for their 38 mA of tails
-module gsk_block (IN, IN_N, CK, CK_N, SEL, SEL_N, OUT, OUT_N, SERIAL, SERIAL_N, PAR0, PAR0_N, PAR1, PAR1_N);
+// a chain of buffers in both drives, a latch, a flip-flop, a mux, an XOR, a retimed mux, a
+// demux and a level shifter, their clock through two buffers, with five bias cells for the
+// 38 mA of tails
+module gsk_block (IN, IN_N, CK, CK_N, SEL, SEL_N, OUT, OUT_N, SERIAL, SERIAL_N, PAR0, PAR0_N, PAR1, PAR1_N,
+    SHIFTED, SHIFTED_N);
     input IN;
     input IN_N;
     input CK;
@@ -16,6 +18,8 @@ module gsk_block (IN, IN_N, CK, CK_N, SEL, SEL_N, OUT, OUT_N, SERIAL, SERIAL_N, 
     output PAR0_N;
     output PAR1;
     output PAR1_N;
+    output SHIFTED;
+    output SHIFTED_N;
 
     wire vbias;
     wire [5:0] p;
@@ -71,5 +75,9 @@ module gsk_block (IN, IN_N, CK, CK_N, SEL, SEL_N, OUT, OUT_N, SERIAL, SERIAL_N, 
     gsk_buf_2 clock1 (.A(CK), .A_N(CK_N), .Y(split_clock), .Y_N(split_clock_n), .VBIAS(vbias));
     gsk_demux2_1 split0 (.D(tapped), .D_N(tapped_n), .CK(split_clock), .CK_N(split_clock_n),
         .Y0(PAR0), .Y0_N(PAR0_N), .Y1(PAR1), .Y1_N(PAR1_N), .VBIAS(vbias));
+
+    // the mux's output at level 2 on a port, the level shifter's one stated load besides a
+    // level-2 input
+    gsk_ef_1 shift0 (.A(chosen), .A_N(chosen_n), .Y(SHIFTED), .Y_N(SHIFTED_N));
 endmodule
 `default_nettype wire

@@ -31,6 +31,12 @@ It reads SERIAL through a gsk_buf_1, tap0, so that the retimed mux drives the
 port and one buffer input instead of the demux's bridges. Its clock comes from a
 second gsk_buf_2, clock1, so that clock0 keeps the load of its three sinks.
 
+A gsk_ef_1, shift0, takes the mux's output to level 2 on SHIFTED and SHIFTED_N.
+A block port with a stated capacitance is one of the two loads that the level
+shifter may drive (Cells, section gsk_ef_1), and the SDC gives every output
+10 fF. The level shifter has no tail, and its followers draw their own current
+from VCC.
+
 The tails draw 38 mA, 1 mA in each gsk_buf_1, 2 mA in each gsk_buf_2, 1.5 mA in
 the latch, the mux and the XOR, 3 mA in the flip-flop, 9 mA in the retimed mux
 and 7.5 mA in the demux. One gsk_bias_1 serves 16 mA, so three would serve the
@@ -56,6 +62,8 @@ PAR0, PAR0_N     output    the demux's Y0, the bit that SERIAL held at the
                            rising edge of CK
 PAR1, PAR1_N     output    the demux's Y1, the bit that SERIAL held at the
                            falling edge before it
+SHIFTED,         output    the mux's output at level 2
+SHIFTED_N
 ================ ========= ==================================================
 
 The routed figures below come from the recipe of ``make block`` without its

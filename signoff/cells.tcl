@@ -11,10 +11,13 @@ namespace eval cells {
     variable config [file join $root signoff goskein.toml]
 
     # the sign-off's range of each level: a level-1 input swings the full 300 mV below VCC,
-    # and a level-1 output must reach within 60 mV of VCC and 240 mV below it
+    # a level-1 output must reach within 60 mV of VCC and 240 mV below it, and a level-2
+    # output, one VBE lower, lies between the extracted level shifter's levels over every
+    # corner, temperature and supply, some 45 mV from each
     variable levels {
         input 1 {"vdd - 0.3" "vdd"}
         output 1 {"vdd - 0.24" "vdd - 0.06"}
+        output 2 {"vdd - 1.0" "vdd - 0.95"}
     }
 
     # the voltages of a stored 0 and 1 at power-up
@@ -77,7 +80,10 @@ proc cells::entry {cell} {
         }
     }
     lappend lines "verilog = [quote verilog/$cell.v]" "legal = [quote [join $legal { & }]]" \
-        "levels = {[join $levels {, }]}" "bias = {[join $biases {, }]}"
+        "levels = {[join $levels {, }]}"
+    if {[llength $biases]} {
+        lappend lines "bias = {[join $biases {, }]}"
+    }
     if {[dict exists $interface start]} {
         variable stored
         set nets [lmap {net value} [dict get $interface start] {string cat $net " = " [quote [dict get $stored $value]]}]
