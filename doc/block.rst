@@ -43,7 +43,7 @@ and 7.5 mA in the demux. One gsk_bias_1 serves 16 mA, so three would serve the
 block. It has five, which drive the one VBIAS net in parallel, so that every
 tail has a bias cell near it (VBIAS drop below). The core holds five rows of
 25.2 um on 800 sites, 384 um by 126 um, in a die of 403.2 um by 176.4 um. The
-cells of the netlist cover 63 % of it and gsk_fill_1 covers 37 % (Row ends and
+cells of the netlist cover 63 % of it and gsk_fill_1 covers 36 % (Row ends and
 gaps below). The lowest row holds the retimed mux of 720 sites between two bias
 cells and a row-end fill at each end, 798 sites in all, and the third row the
 demux of 600 sites between two more and the row-end fills, 678 sites in all.
@@ -66,16 +66,12 @@ SHIFTED,         output    the mux's output at level 2
 SHIFTED_N
 ================ ========= ==================================================
 
-The routed figures below come from the recipe of ``make block`` without its
-``lib`` step, with ``NUM_CORES=2``, and then ``make block-vbias``, ``make
-block-rails`` and ``make block-timing`` on the tree of commit 8794b5c, with the
-cells that ``make cells`` built on that tree and the committed Liberty copied
-into ``build/lib``. That Liberty is the one that ``make lib`` built on the tree
-of commit 2034b00 with the entry of gsk_fill_1, which the characteriser wrote
-for that cell alone (Cells, section gsk_fill_1). The flow took 119 s. The
-sign-off's routed check (``signoff run signoff/goskein.toml --only routed`` on
-the same tree) passed with all ten cells used, LVS matched on 339 devices and no
-DRC violation.
+The routed figures below come from ``make`` on the tree of commit acee46f, which
+built and characterised every cell, ran the flow and then ``make block-vbias``,
+``make block-rails`` and ``make block-timing``. The reports of that run name the
+commit before it, e53b132, because the run came before the commit. The sign-off's
+routed check in ``make signoff`` on the same tree passed with all eleven cells
+used, LVS matched on 345 devices and no DRC violation, in 383 routed instances.
 
 The netlist starts with the directive ``default_nettype none``. OpenROAD's
 Verilog reader ignores it and takes an undeclared net for a wire, so
@@ -188,10 +184,10 @@ net. A run of fills that abuts no such cell keeps its VBIAS pins on no net, as i
 rail stands alone in the layout. The script stops the flow when a run of fills
 abuts the rails of two nets, and when a fill's VBIAS pin is on a net already.
 
-In the run of commit 8794b5c the tapcell step placed 10 fills at the row ends and
-``block/fill.tcl`` placed 358 in 10 gaps. It left 10 gaps of two or three sites
-open, 21 sites in all. ``block/fill_vbias.tcl`` joined 238 fills to the VBIAS net
-and left 130 apart.
+In the run of commit acee46f the tapcell step placed 10 fills at the row ends and
+``block/fill.tcl`` placed 352 in 9 gaps. It left 8 gaps of one to three sites
+open. ``block/fill_vbias.tcl`` joined 210 fills to the VBIAS net and left 152
+apart.
 
 Timing
 ------
@@ -216,30 +212,30 @@ path lies in no group.
 ====== ============ ========== ========= ===================== ====================
 Corner Path group   Setup (ps) Hold (ps) Worst endpoint, setup Worst endpoint, hold
 ====== ============ ========== ========= ===================== ====================
-tt     to_latch     0.00       64.85     latch0/D              latch0/D
-tt     to_flop      11.02      14.93     split0/D              serial0/A1
-tt     from_flop    -0.92      42.19     SERIAL_N              PAR0
-tt     through      52.03      14.89     OUT_N                 OUT
-ss     to_latch     0.00       68.78     latch0/D              latch0/D
-ss     to_flop      4.56       16.92     split0/D              serial0/A1
-ss     from_flop    -10.48     49.86     SERIAL_N              PAR0
-ss     through      42.48      18.24     OUT_N                 OUT
+tt     to_latch     0.00       63.61     latch0/D              latch0/D
+tt     to_flop      10.40      11.54     split0/D              serial0/A1
+tt     from_flop    -1.71      41.82     SERIAL                PAR0
+tt     through      49.95      14.63     OUT                   OUT_N
+ss     to_latch     0.00       67.28     latch0/D              latch0/D
+ss     to_flop      4.01       13.44     split0/D              serial0/A1
+ss     from_flop    -11.04     49.43     SERIAL                PAR0
+ss     through      40.16      17.96     OUT                   OUT_N
 ====== ============ ========== ========= ===================== ====================
 
-The figures come from ``make block-timing`` in the run of commit 8794b5c.
+The figures come from ``make block-timing`` in the run of commit acee46f.
 
 The demux holds flip-flops on both edges of CK, so it counts as a cell of
 flip-flops, and its D closes a path of half a period from the retimed mux
-through tap0. That path meets its setup by 4.56 ps at ss and by 11.02 ps at tt.
-The retimed mux takes the rising edge of CK 41.5 ps after the port at ss, through
+through tap0. That path meets its setup by 4.01 ps at ss and by 10.40 ps at tt.
+The retimed mux takes the rising edge of CK 41.6 ps after the port at ss, through
 the CK port's driver, clock0 and the retimed mux's clock trunks, while the
-demux's falling edge arrives 33.3 ps after its own edge through clock1, whose
+demux's falling edge arrives 33.0 ps after its own edge through clock1, whose
 only sink is the demux (OpenSTA's ``report_checks`` to split0/D at ss on the
-routed block of commit 8794b5c). In the run of commit 12e9acf, before the
+routed block of commit acee46f). In the run of commit 12e9acf, before the
 row-end fills, the retimed mux took its edge at 44.3 ps and the path missed its
 setup by 0.25 ps at ss.
 
-SERIAL and SERIAL_N miss their setup by 10.48 ps at ss and by 0.92 ps at tt. The
+SERIAL and SERIAL_N miss their setup by 11.04 ps at ss and by 1.71 ps at tt. The
 bit that the retimed mux sends at one edge of CK must reach the port by the next
 edge, half a period later, while the clock reaches the retimed mux through the
 gsk_buf_1 that drives the CK port and through clock0, whose load is the retimed
@@ -251,7 +247,7 @@ the latency to the retimed mux is longer than in the block without the demux,
 whose check missed by 6.38 ps at ss and met by 0.92 ps at tt (run of commit
 e938e53). The holds between the leaves' latches and the retimed mux's
 flip-flops are the margin of paths with no logic, as in the design review,
-DR-27, and the least of them is 14.93 ps at serial0/A1 at tt. A run of the flow
+DR-27, and the least of them is 11.54 ps at serial0/A1 at tt. A run of the flow
 without tap0 and without ``block/clock_drivers.tcl``, which was not
 committed, left clock0 at the top of the die beside the CK port. Its wire to the
 retimed mux added 18 ps to that cell's latency, and the hold at serial0/A1 was
@@ -259,8 +255,8 @@ retimed mux added 18 ps to that cell's latency, and the hold at serial0/A1 was
 
 The chain of six buffers reaches the latch while it is open, so the latch
 borrows time and the setup slack of to_latch is zero at both corners. OpenSTA's
-``report_checks`` to latch0/D on the routed block of commit 8794b5c gave a borrow
-of 20.0 ps of the 49.1 ps allowed at tt and of 25.2 ps of the 50.2 ps allowed at
+``report_checks`` to latch0/D on the routed block of commit acee46f gave a borrow
+of 18.4 ps of the 49.1 ps allowed at tt and of 23.5 ps of the 50.4 ps allowed at
 ss.
 
 Supply currents
@@ -299,22 +295,23 @@ Rail     Net   Cells that draw on it          Total    Worst     Worst     Cuts 
                                                        segment   crossing        a cut
 ======== ===== ============================== ======== ========= ========= ===== ========
 25.2 um  VEE   bias0, bias1, serial0          24.31 mA 2.42 mA   2.48 mA   2     1.24 mA
-50.4 um  VCC   bias0, bias1, clock0, flop0,   53.14 mA 3.98 mA   5.91 mA   2     2.95 mA
+50.4 um  VCC   bias0, bias1, clock0, flop0,   53.14 mA 4.17 mA   5.91 mA   2     2.95 mA
                mux0, serial0, tap0
-75.6 um  VEE   bias2, bias3, clock0, flop0,   35.70 mA 4.13 mA   4.90 mA   2     2.45 mA
-               mux0, split0, stage0, tap0
-100.8 um VCC   bias2, bias3, bias4, latch0,   49.32 mA 4.17 mA   6.12 mA   2     3.06 mA
-               split0, stage0, stage3,
-               stage4, stage5, xor0
-126.0 um VEE   bias4, clock1, latch0, stage1, 21.17 mA 3.22 mA   4.93 mA   2     2.47 mA
-               stage2, stage3, stage4,
-               stage5, xor0
-151.2 um VCC   clock1, stage1, stage2         6.13 mA  2.45 mA   3.68 mA   2     1.84 mA
+75.6 um  VEE   bias2, bias3, clock0, flop0,   34.47 mA 4.17 mA   5.70 mA   2     2.85 mA
+               mux0, split0, tap0
+100.8 um VCC   bias2, bias3, bias4, clock1,   50.34 mA 4.17 mA   7.10 mA   2     3.55 mA
+               latch0, shift0, split0,
+               stage0, stage1, stage3,
+               stage4, stage5
+126.0 um VEE   bias4, clock1, latch0, shift0, 23.47 mA 4.17 mA   4.93 mA   2     2.47 mA
+               stage0, stage1, stage2,
+               stage3, stage4, stage5, xor0
+151.2 um VCC   stage2, xor0                   6.18 mA  1.71 mA   3.43 mA   2     1.71 mA
 ======== ===== ============================== ======== ========= ========= ===== ========
 
-The table comes from ``make block-rails`` in the run of commit 8794b5c. The
+The table comes from ``make block-rails`` in the run of commit acee46f. The
 worst segment, 4.17 mA, uses 22 % of the 18.9 mA of a rail. The worst crossing,
-6.12 mA on the VCC rail at 100.8 um, puts 3.06 mA on each of its two TopVia2 cuts
+7.10 mA on the VCC rail at 100.8 um, puts 3.55 mA on each of its two TopVia2 cuts
 against 5 mA. The total of the VCC rail at 50.4 um, 53.14 mA, is 2.8 times the
 18.9 mA of a rail, because the retimed mux's VCC stacks alone add up to
 29.75 mA, but the thirteen straps along it each take a share, and no segment
@@ -409,45 +406,44 @@ gsk_xor2_1   9.46 uA      167.4        1
 ========== ============ ============ ==========
 Tail       Cell         Base current Drop
 ========== ============ ============ ==========
-clock0     gsk_buf_2    12.23 uA     1.955 mV
-tap0       gsk_buf_1    6.07 uA      1.763 mV
-flop0.1    gsk_dff_1    9.46 uA      1.676 mV
-flop0.2    gsk_dff_1    9.46 uA      1.284 mV
-clock1     gsk_buf_2    12.23 uA     1.196 mV
-stage1     gsk_buf_2    12.23 uA     1.121 mV
-latch0     gsk_dlat_1   9.46 uA      1.072 mV
-xor0       gsk_xor2_1   9.46 uA      0.964 mV
-stage2     gsk_buf_1    6.07 uA      0.944 mV
+clock0     gsk_buf_2    12.23 uA     1.942 mV
+tap0       gsk_buf_1    6.07 uA      1.848 mV
+flop0.1    gsk_dff_1    9.46 uA      1.719 mV
+flop0.2    gsk_dff_1    9.46 uA      1.327 mV
+clock1     gsk_buf_2    12.23 uA     1.108 mV
 serial0.3  gsk_rmux2_1  9.45 uA      0.942 mV
+latch0     gsk_dlat_1   9.46 uA      0.941 mV
 serial0.4  gsk_rmux2_1  9.45 uA      0.939 mV
-stage5     gsk_buf_2    12.23 uA     0.921 mV
-stage3     gsk_buf_2    12.23 uA     0.864 mV
-split0.3   gsk_demux2_1 9.45 uA      0.862 mV
-split0.4   gsk_demux2_1 9.45 uA      0.830 mV
-serial0.2  gsk_rmux2_1  9.45 uA      0.811 mV
+stage1     gsk_buf_2    12.23 uA     0.910 mV
+xor0       gsk_xor2_1   9.46 uA      0.900 mV
+stage0     gsk_buf_1    6.07 uA      0.891 mV
+split0.3   gsk_demux2_1 9.45 uA      0.881 mV
+split0.4   gsk_demux2_1 9.45 uA      0.857 mV
+mux0       gsk_mux2_1   9.46 uA      0.854 mV
+serial0.2  gsk_rmux2_1  9.45 uA      0.812 mV
 serial0.5  gsk_rmux2_1  9.45 uA      0.803 mV
-mux0       gsk_mux2_1   9.46 uA      0.795 mV
-split0.2   gsk_demux2_1 9.45 uA      0.759 mV
-split0.5   gsk_demux2_1 9.45 uA      0.666 mV
-serial0.1  gsk_rmux2_1  9.45 uA      0.547 mV
+split0.2   gsk_demux2_1 9.45 uA      0.772 mV
+stage5     gsk_buf_2    12.23 uA     0.757 mV
+stage2     gsk_buf_1    6.07 uA      0.735 mV
+stage3     gsk_buf_2    12.23 uA     0.728 mV
+split0.5   gsk_demux2_1 9.45 uA      0.699 mV
+serial0.1  gsk_rmux2_1  9.45 uA      0.548 mV
 serial0.6  gsk_rmux2_1  9.45 uA      0.533 mV
-split0.1   gsk_demux2_1 9.45 uA      0.523 mV
-stage4     gsk_buf_1    6.07 uA      0.474 mV
-stage0     gsk_buf_1    6.07 uA      0.422 mV
+split0.1   gsk_demux2_1 9.45 uA      0.529 mV
+stage4     gsk_buf_1    6.07 uA      0.443 mV
 ========== ============ ============ ==========
 
-Both tables come from ``make block-vbias`` in the run of commit 8794b5c. The
-largest drop, 1.955 mV to clock0, leaves 1.045 mV of the 3 mV budget. clock0,
+Both tables come from ``make block-vbias`` in the run of commit acee46f. The
+largest drop, 1.942 mV to clock0, leaves 1.058 mV of the 3 mV budget. clock0,
 tap0, the flip-flop and the mux stand in the second row, between the rows of the
 retimed mux and the demux, whose bias cells stand at the row's ends, and the
 fifth bias cell stands in the fourth row. The retimed mux, fed at both ends by
 abutment, sees 0.533 mV at its end leaf and 0.942 mV in its middle, and the demux
-0.523 mV and 0.862 mV. In the run of commit 12e9acf, before the row-end fills
-moved the placement, the drop to clock0 was 2.755 mV. The fills' rails carry no
-current here. A run of ``block/vbias.tcl drop`` on a copy of the routed DEF with
-every fill taken off the net, which was not committed, gave the same drop to each
-tail to the microvolt, since every run of fills on the net ends in a gap or at a
-row end. ``make test`` checks the network of a cell of two joins
+0.529 mV and 0.881 mV. In the run of commit 12e9acf, before the row-end fills
+moved the placement, the drop to clock0 was 2.755 mV. In the run of commit 8794b5c, before the level shifter, a run of ``block/vbias.tcl
+drop`` on a copy of the routed DEF with every fill taken off the net, which was
+not committed, gave the same drop to each tail to the microvolt, since every run
+of fills on the net ends in a gap or at a row end. That run was not repeated. ``make test`` checks the network of a cell of two joins
 between two abutting bias cells against a hand calculation of its nodal
 equations. The base current of gsk_rmux2_1 is 0.14 % less than six
 times a latch's, and ``make test`` checks it within 1 %. A larger block needs the drop computed
