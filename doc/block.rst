@@ -48,23 +48,22 @@ gaps below). The lowest row holds the retimed mux of 720 sites between two bias
 cells and a row-end fill at each end, 798 sites in all, and the third row the
 demux of 600 sites between two more and the row-end fills, 678 sites in all.
 
-================ ========= ==================================================
-Port             Direction Use
-================ ========= ==================================================
-IN, IN_N         input     the chain's input and the XOR's input B
-CK, CK_N         input     the clock of the latch, open while CK is high, of
-                           the flip-flop, which takes D at the rising edge,
-                           and of the retimed mux
-SEL, SEL_N       input     the mux's select, the flip-flop when low
-OUT, OUT_N       output    the XOR's output
-SERIAL, SERIAL_N output    the retimed mux's output, a bit in each half period
-PAR0, PAR0_N     output    the demux's Y0, the bit that SERIAL held at the
-                           rising edge of CK
-PAR1, PAR1_N     output    the demux's Y1, the bit that SERIAL held at the
-                           falling edge before it
-SHIFTED,         output    the mux's output at level 2
-SHIFTED_N
-================ ========= ==================================================
+=================== ========= ==================================================
+Port                Direction Use
+=================== ========= ==================================================
+IN, IN_N            input     the chain's input and the XOR's input B
+CK, CK_N            input     the clock of the latch, open while CK is high, of
+                              the flip-flop, which takes D at the rising edge,
+                              and of the retimed mux
+SEL, SEL_N          input     the mux's select, the flip-flop when low
+OUT, OUT_N          output    the XOR's output
+SERIAL, SERIAL_N    output    the retimed mux's output, a bit in each half period
+PAR0, PAR0_N        output    the demux's Y0, the bit that SERIAL held at the
+                              rising edge of CK
+PAR1, PAR1_N        output    the demux's Y1, the bit that SERIAL held at the
+                              falling edge before it
+SHIFTED, SHIFTED_N  output    the mux's output at level 2
+=================== ========= ==================================================
 
 The routed figures below come from ``make`` on the tree of commit acee46f, which
 built and characterised every cell, ran the flow and then ``make block-vbias``,
