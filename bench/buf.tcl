@@ -27,23 +27,7 @@ proc buf_dc {cell} {
     lappend lines {*}[fanout::fixture [lrange $lines 1 end]] ".control" "op" "print all" ".endc"
     set values [bench::values [bench::ngspice $folder buf $lines]]
 
-    foreach name {y1 y0 yn1 yn0 vcc1#branch vee1#branch vcc0#branch vee0#branch} {
-        if {![dict exists $values $name]} {
-            error "bench: ngspice gave no value for $name"
-        }
-    }
-    bench::figure swing_mv [expr {([dict get $values y1] - [dict get $values y0]) * 1000.0}]
-    bench::figure swing_mv [expr {([dict get $values yn0] - [dict get $values yn1]) * 1000.0}]
-    lassign [bench::vce_max $cells $cell $instances $values] vce device
-    puts "* largest VCE on $device"
-    bench::figure vce_max_v $vce
-    lassign [bench::vce_min $cells $cell $instances $values] vce device
-    puts "* least VCE on $device"
-    bench::figure vce_min_v $vce
-    foreach state {1 0} {
-        bench::figure tail_ma [expr {[dict get $values vee$state#branch] * 1000.0}]
-        bench::figure power_mw [expr {-[dict get $values vcc$state#branch] * $vdd * 1000.0}]
-    }
+    bench::dc_figures $cells $cell $instances $values $vdd
 }
 
 # tclsh bench/buf.tcl CELL

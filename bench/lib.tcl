@@ -313,6 +313,31 @@ proc bench::ngspice {folder name lines} {
 }
 
 # PWL of one input through a list of {time level} with 10 ps ramps
+# The DC figures of a two-state deck whose states 1 and 0 hold the cell's outputs y, yn and
+# its supplies' sources VCC and VEE with the state's suffix: the swing of each output, the
+# largest and least VCE, and the current and power of each state.
+proc bench::dc_figures {cells cell instances values vdd} {
+    foreach name {y1 y0 yn1 yn0 vcc1#branch vee1#branch vcc0#branch vee0#branch} {
+        if {![dict exists $values $name]} {
+            error "bench: ngspice gave no value for $name"
+        }
+    }
+    figure swing_mv [expr {([dict get $values y1] - [dict get $values y0]) * 1000.0}]
+    figure swing_mv [expr {([dict get $values yn0] - [dict get $values yn1]) * 1000.0}]
+    lassign [vce_max $cells $cell $instances $values] vce device
+    puts "* largest VCE on $device"
+    figure vce_max_v $vce
+    lassign [vce_min $cells $cell $instances $values] vce device
+    puts "* least VCE on $device"
+    figure vce_min_v $vce
+
+    # the current leaves through VEE, and VCC feeds the collectors
+    foreach state {1 0} {
+        figure tail_ma [expr {[dict get $values vee$state#branch] * 1000.0}]
+        figure power_mw [expr {-[dict get $values vcc$state#branch] * $vdd * 1000.0}]
+    }
+}
+
 # The .ic line of a cell's start state from its interface, an output on the deck's node of
 # its name and every other net inside xdut. ngspice takes an .ic of a node that the deck
 # lacks without a word, so an inner net that the cell's netlist does not hold fails.

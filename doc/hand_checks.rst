@@ -326,11 +326,13 @@ The hand check must fail on each copy, while it passes on the project's benches.
 =================================== ====================================================== ==========================================
 Patch                               Bug                                                    Test
 =================================== ====================================================== ==========================================
-``hand_buf_tail_sign.patch``        the buffer bench prints its tail current negative      hand_planted_buf_tail_sign_fails
+``hand_buf_tail_sign.patch``        the DC figures of the buffer's and the level           hand_planted_buf_tail_sign_fails
+                                    shifter's benches print the tail current negative
 ``hand_cml2_power_sign.patch``      the two-level gate bench prints its power negative     hand_planted_cml2_power_sign_fails
 ``hand_dff_one_tail.patch``         the flip-flop bench adds the current of one tail only  hand_planted_dff_one_tail_fails
-``hand_ef_power_both_copies.patch`` the level shifter's bench adds both copies' supply     hand_planted_ef_power_of_both_copies_fails
-                                    current into the power of each
+``hand_ef_power_both_copies.patch`` the DC figures of the buffer's and the level           hand_planted_ef_power_of_both_copies_fails
+                                    shifter's benches add both copies' supply current
+                                    into the power of each
 =================================== ====================================================== ==========================================
 
 No bug changes a figure that the sign-off holds to a limit, since the tail and power
