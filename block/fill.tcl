@@ -59,9 +59,8 @@ foreach row [$block getRows] {
     }
 }
 
-# the supply pins of the new fills, by the rules of the platform's PDN
-add_global_connection -net VCC -pin_pattern {^VCC$} -power
-add_global_connection -net VEE -pin_pattern {^VEE$} -ground
+# The database keeps the global connections of block/platform/keep_cells.tcl, so the new
+# fills' supply pins join by those rules.
 global_connect
 foreach inst [$block getInsts] {
     if {[[$inst getMaster] getName] ne "gsk_fill_1"} continue
