@@ -67,9 +67,9 @@ proc fill::largest {currents} {
     return $worst
 }
 
-proc fill::measure {cell folder} {
+proc fill::measure {cell} {
     set cells [bench::subcircuits [bench::read_file [bench::env NETLIST] netlist]]
-    set currents [currents [bench::values [bench::ngspice $folder fill [deck $cell $cells]]]]
+    set currents [currents [bench::values [bench::ngspice [bench::env DIR] fill [deck $cell $cells]]]]
     dict for {pin current} $currents {
         puts [format "* %s pin %.6g nA" $pin [expr {$current * 1e9}]]
     }
@@ -78,13 +78,4 @@ proc fill::measure {cell folder} {
     bench::figure leakage_na [expr {$current * 1e9}]
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh bench/fill.tcl CELL"
-        exit 2
-    }
-    if {[catch {fill::measure [lindex $argv 0] [bench::env DIR]} message]} {
-        puts stderr $message
-        exit 1
-    }
-}
+bench::main [info script] fill::measure
