@@ -31,13 +31,12 @@ gsk_fill_1       4          48.38        -
 The sites and areas are the sizes of the committed LEF abstracts. The supply
 currents are the cell leakage power of the committed typical Liberty, at 3.0 V
 and 27 C, divided by 3.0 V. That power is the cell's own, without the bias cell
-of its fixture (Characterisation, section Power and capacitance). In the
-clean-clone CI run on the tree of commit b101b23, the sign-off's rebuilt check
-found the committed Liberty within 1 % of the one built in that run. The
-Liberty gives no figure for the bias cell or the spacer, and the datasheet gives
-the bias cell's reference current, IREF, at 2.85 V and 3.15 V. The Liberty of
-gsk_ef_1 comes from ``make lib`` on the tree of commit cdfcf63, where every other
-cell's tables came out as committed.
+of its fixture (Characterisation, section Power and capacitance). The committed
+Liberty comes from ``make`` on the tree of commit acee46f, and in the clean-clone
+CI run on the tree of commit 96119d6 the sign-off's rebuilt check found it within
+1 % of the one built in that run. The Liberty gives no figure for the bias cell or
+the spacer, and the datasheet gives the bias cell's reference current, IREF, at
+2.85 V and 3.15 V.
 
 Interface
 ---------
