@@ -747,7 +747,7 @@ test placement_two_bias_cells_left_fail {
 # Row 0 keeps a gap of 3 sites and ends a gap of 19 with 3; row 1 fills a gap of 4 and one of
 # 53 with 13 fills and 1 site over. Fills stand from each gap's left end, as their row is turned.
 test fill_in_every_gap_of_four_sites {
-    set placed [placement fill_gaps.def fill.tcl]
+    set placed [placement fill_gaps.def [list [case_path fill_supplies.tcl] fill.tcl]]
     expect_equal {18 gsk_fill_1 in 3 gaps; 3 gaps of one to three sites stay open} [dict get $placed fill:] "summary"
     foreach site {77 81 85 89} {
         expect_equal [list [expr {9600 + 480 * $site}] 25200 R0 FIRM] [dict get $placed fill_ROW_0_$site] "fill at site $site of row 0"
@@ -759,6 +759,10 @@ test fill_in_every_gap_of_four_sites {
             error "$name stands in the gap of three sites"
         }
     }
+}
+
+test fill_without_global_connections_fails {
+    expect_error "*VCC of end_left0 is on no net*" {placement fill_gaps.def fill.tcl}
 }
 
 test fill_overlap_unplaced_or_without_lef_fails {
