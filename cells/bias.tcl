@@ -65,10 +65,11 @@ proc topology::bias::draw {set rows} {
     bridge $rows $current $band
     reference $current $band
 
-    lassign [draw::terminal rref1 A] - a1x0 - a1x1
+    lassign [draw::terminal rref1 B] - b1x0 - b1x1
     lassign [draw::terminal reref A] - rax0 - rax1
-    route::frame $width $rows [route::tie_after qref] [expr {($a1x0 + $a1x1) / 2.0}] \
-        [expr {($rax0 + $rax1) / 2.0}] $current
+    route::tap VCC $b1x0 $b1x1 {rref1 P}
+    route::frame $width $rows [route::tie_after qref] [list [list [expr {($b1x0 + $b1x1) / 2.0}] $current {rref1 P}]] \
+        [list [list [expr {($rax0 + $rax1) / 2.0}] $current {reref P}]]
     return $width
 }
 
@@ -130,9 +131,9 @@ proc topology::bias::bridge {rows current band} {
         [expr {$a2x1 - $inset}] [expr {$a2y1 - $inset}] rref_1]
     incr cuts [draw::cut_array via1 [expr {$a1x0 + $inset}] [expr {$bottom + $inset}] \
         [expr {$a1x1 - $inset}] [expr {$a2y1 - $inset}] rref_1]
-    set carried [expr {($a2y1 - $bottom) * ([template::budget metal1] + [template::budget metal2])}]
-    route::require bias "RREF bridge" $carried $current
-    route::require bias "RREF bridge Via1" [expr {$cuts * [template::budget via]}] $current
+    set height [format %.3f [expr {$a2y1 - $bottom}]]
+    route::require bias "RREF bridge" [list metal1 $height metal2 $height] $current {rref1 P}
+    route::require bias "RREF bridge Via1" [list via $cuts] $current {rref1 P}
 }
 
 # reference node, Qref and REREF
@@ -145,16 +146,17 @@ proc topology::bias::reference {current band} {
     lassign [draw::terminal rref2 B] - b2x0 b2y0 b2x1 b2y1
     draw::rect metal2 $b2x0 $b2y0 $b2x1 $b2y1 VBIAS
     set cuts [draw::cut_array via1 [expr {$b2x0 + $inset}] $b2y0 [expr {$b2x1 - $inset}] $b2y1 VBIAS]
-    route::require bias "RREF head Via1" [expr {$cuts * [template::budget via]}] $current
+    route::require bias "RREF head Via1" [list via $cuts] $current {rref2 P}
 
     # band down to Qref and VBIAS
     set pad [route::collector_pad qref VBIAS]
     lassign $pad - cy0 cx1 pad_top
     draw::rect metal2 $band_x0 $cy0 $cx1 $pad_top VBIAS
     set cuts [route::via1_on $pad VBIAS]
-    route::require bias "Qref collector Via1" [expr {$cuts * [template::budget via]}] $current
+    route::require bias "Qref collector Via1" [list via $cuts] $current {qref C}
     lassign [route::vbias_band] vbias0
     draw::rect metal2 $band_x0 $vbias0 $band_x1 $b2y1 VBIAS
+    route::require bias "reference band" [list metal2 $band] $current {rref2 P}
 
     # the diode's base bar reaches left under the band
     route::base_to_vbias qref $band_x0 $band_x1

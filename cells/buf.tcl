@@ -62,7 +62,8 @@ proc topology::buf::draw {set rows} {
     lassign [draw::terminal q2 C] - c2x0 - c2x1
     lassign [draw::terminal re A] - rax0 - rax1
     set vcc [expr {($c1x0 + $c1x1 + $c2x0 + $c2x1) / 4.0}]
-    route::frame $width $rows [route::tie_after qt] $vcc [expr {($rax0 + $rax1) / 2.0}] $current
+    route::frame $width $rows [route::tie_after qt] [list [list $vcc $current {rl1 P rl2 P}]] \
+        [list [list [expr {($rax0 + $rax1) / 2.0}] $current {re P}]]
     return $width
 }
 
@@ -120,6 +121,7 @@ proc topology::buf::straps {current} {
         set half [expr {max($strap, $cx1 - $cx0) / 2.0}]
         set centre [expr {($cx0 + $cx1) / 2.0}]
         draw::rect metal1 [expr {$centre - $half}] $cy0 [expr {$centre + $half}] $ay1 $net
+        route::require buf "$npn collector strap" [list metal1 [format %.3f [expr {2 * $half}]]] $current [list $npn C]
         dict set straps $net [list [expr {$centre - $half}] [expr {$centre + $half}]]
         route::head_to_rail $load B VCC
     }
@@ -160,7 +162,10 @@ proc topology::buf::diode {current} {
     lassign $pad px0 py0 px1 py1
     draw::rect metal2 [expr {max($e1x0, $px0)}] $py0 [expr {min($e1x1, $px1)}] $e1y1 pair
     draw::rect metal2 $px0 $py0 $px1 $py1 pair
-    route::require buf "diode collector Via1" [expr {[route::via1_on $pad pair] * [template::budget via]}] $current
+    route::carries "q2 emitter to q1" [list metal2 [format %.3f [expr {$e1y1 - $e1y0}]]] {q2 E}
+    route::carries "pair emitters down to the diode" \
+        [list metal2 [format %.3f [expr {min($e1x1, $px1) - max($e1x0, $px0)}]]] {q1 E q2 E}
+    route::require buf "diode collector Via1" [list via [route::via1_on $pad pair]] $current {q1 E q2 E}
 
     # base tied to the collector, left inside the device
     lassign [draw::terminal qd B] - dbx0 dby0 - dby1
@@ -175,13 +180,14 @@ proc topology::buf::diode {current} {
     set tail_pad [route::collector_pad qt tail]
     lassign $tail_pad tx0 ty0 tx1 ty1
     draw::rect metal2 $tx0 $ty0 $tx1 $ty1 tail
-    route::require buf "tail collector Via1" [expr {[route::via1_on $tail_pad tail] * [template::budget via]}] $current
+    route::require buf "tail collector Via1" [list via [route::via1_on $tail_pad tail]] $current {qt C}
     set strap_bottom [template::up [expr {max($dey0, [route::above_vbias])}]]
     draw::rect metal3 $dex0 $strap_bottom $tx1 $ty1 tail
     set cuts [draw::cut_array via2 [expr {$dex0 + $inset}] [expr {$strap_bottom + $inset}] \
         [expr {$dex1 - $inset}] [expr {$dey1 - $inset}] tail]
-    route::require buf "diode emitter Via2" [expr {$cuts * [template::budget via]}] $current
+    route::require buf "diode emitter Via2" [list via $cuts] $current {qd E}
+    route::carries "diode emitter to tail collector" [list metal3 [format %.3f [expr {$ty1 - $strap_bottom}]]] {qd E}
     set cuts [draw::cut_array via2 [expr {$tx0 + $inset}] [expr {$ty0 + $inset}] \
         [expr {$tx1 - $inset}] [expr {$ty1 - $inset}] tail]
-    route::require buf "tail collector Via2" [expr {$cuts * [template::budget via]}] $current
+    route::require buf "tail collector Via2" [list via $cuts] $current {qt C}
 }

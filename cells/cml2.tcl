@@ -206,6 +206,7 @@ proc topology::cml2::place {set rows} {
 
 # collector straps onto the loads
 proc topology::cml2::loads {kind current} {
+    variable name
     lassign [dict get $kind outputs] out out_n
     set strap [strap_width $current]
     lassign [draw::terminal u1 C] - c1x0 cy0
@@ -219,6 +220,7 @@ proc topology::cml2::loads {kind current} {
         lassign [draw::terminal $load A] - - - - ay1
         set middle [expr {($x0 + $x1) / 2.0}]
         draw::rect metal1 [expr {$middle - $strap / 2.0}] $cy0 [expr {$middle + $strap / 2.0}] $ay1 $net
+        route::require $name "$load collector strap" [list metal1 $strap] $current [list $load P]
         route::head_to_rail $load B VCC
     }
     return $strap_top
@@ -353,8 +355,9 @@ proc topology::cml2::followers {follower} {
         }
         draw::rect metal2 $column0 $ray0 $column1 [expr {max($fey1, $lby1)}] $net
         draw::rect metal2 $rax0 $ray0 $rax1 $ray1 $net
+        route::carries "$f emitter column" [list metal2 [format %.3f [expr {$column1 - $column0}]]] [list $f E]
         set cuts [draw::cut_array via1 [expr {$rax0 + $inset}] $ray0 [expr {$rax1 - $inset}] $ray1 $net]
-        route::require $name "$inner head Via1" [expr {$cuts * [template::budget via]}] $follower
+        route::require $name "$inner head Via1" [list via $cuts] $follower [list $inner P]
         draw::cut_array via1 [expr {$column0 + $inset}] $lby0 [expr {$column1 - $inset}] $lby1 $net
 
         # upper heads bridged, outer head into VEE
@@ -399,25 +402,27 @@ proc topology::cml2::tail {current} {
         lassign [draw::terminal $instance E] - ex0 - ex1
         set cuts [draw::cut_array via2 [expr {$ex0 + $inset}] [expr {$bus_y0 + $inset}] \
             [expr {$ex1 - $inset}] [expr {$l2ey1 - $inset}] tail]
-        route::require $name "$instance emitter Via2" [expr {$cuts * [template::budget via]}] $current
+        route::require $name "$instance emitter Via2" [list via $cuts] $current [list $instance E]
     }
+    route::carries "tail bus" [list metal3 [format %.3f [expr {$l2ey1 - $bus_y0}]]] {qt C}
     set tail_pad [route::collector_pad qt tail $current]
     lassign $tail_pad tx0 ty0 tx1 ty1
     draw::rect metal2 $tx0 $ty0 $tx1 $ty1 tail
     draw::rect metal3 $tx0 $bus_y0 $tx1 $ty1 tail
-    route::require $name "tail collector Via1" [expr {[route::via1_on $tail_pad tail] * [template::budget via]}] $current
+    route::require $name "tail collector Via1" [list via [route::via1_on $tail_pad tail]] $current {qt C}
     set cuts [draw::cut_array via2 [expr {$tx0 + $inset}] [expr {$ty0 + $inset}] [expr {$tx1 - $inset}] [expr {$ty1 - $inset}] tail]
-    route::require $name "tail collector Via2" [expr {$cuts * [template::budget via]}] $current
+    route::require $name "tail collector Via2" [list via $cuts] $current {qt C}
     route::tail $name $current
 }
 
 # A riser runs on Metal4 from a Metal1 pad in the lower row to a Metal5 bus in the upper
 # row. Where it meets the Metal4 of an emitter stack of its own net, it takes that stack's
 # Via4 instead of its own, because two arrays on different grids would break V4.b.
-proc topology::cml2::riser {x0 x1 pad_y0 pad_y1 bus_y0 bus_y1 net current stacks} {
+proc topology::cml2::riser {x0 x1 pad_y0 pad_y1 bus_y0 bus_y1 net current stacks terminals} {
     variable name
     set cuts [route::via_stack $x0 $pad_y0 $x1 $pad_y1 1 4 $net]
-    route::require $name "$net riser" [expr {$cuts * [template::budget via]}] $current
+    route::require $name "$net riser" [list via $cuts] $current $terminals
+    route::carries "$net riser Metal4" [list metal4 [format %.3f [expr {$x1 - $x0}]]] $terminals
     draw::rect metal4 $x0 $pad_y0 $x1 $bus_y1 $net
     draw::rect metal5 $x0 $bus_y0 $x1 $bus_y1 $net
     foreach box $stacks {
@@ -430,7 +435,7 @@ proc topology::cml2::riser {x0 x1 pad_y0 pad_y1 bus_y0 bus_y1 net current stacks
     set inset [route::inset]
     set cuts [draw::cut_array via4 [expr {$x0 + $inset}] [expr {$bus_y0 + $inset}] \
         [expr {$x1 - $inset}] [expr {$bus_y1 - $inset}] $net]
-    route::require $name "$net riser Via4" [expr {$cuts * [template::budget via]}] $current
+    route::require $name "$net riser Via4" [list via $cuts] $current $terminals
 }
 
 # collector buses of the lower pair
@@ -451,7 +456,7 @@ proc topology::cml2::lower_collectors {current} {
         u2 zero $hold_y0 $hold_y1 u3 zero $hold_y0 $hold_y1] {
         lassign [draw::terminal $instance E] - ex0 ey0 ex1 ey1
         set cuts [route::via_stack $ex0 $ey0 $ex1 $ey1 2 4 $net]
-        route::require $name "$instance emitter stack" [expr {$cuts * [template::budget via]}] $current
+        route::require $name "$instance emitter stack" [list via $cuts] $current [list $instance E]
         dict lappend stacks $net [list $ex0 $ey0 $ex1 $ey1]
         draw::rect metal4 $ex0 [expr {min($ey0, $y0)}] $ex1 [expr {max($ey1, $y1)}] $net
         draw::rect metal5 $ex0 $y0 $ex1 $y1 $net
@@ -465,7 +470,8 @@ proc topology::cml2::lower_collectors {current} {
         lassign $pad px0 py0 px1 py1
         set middle [expr {($px0 + $px1) / 2.0}]
         riser [template::grid [expr {$middle - $riser / 2.0}]] [template::grid [expr {$middle + $riser / 2.0}]] \
-            $py0 $py1 $y0 $y1 $net $current [dict get $stacks $net]
+            $py0 $py1 $y0 $y1 $net $current [dict get $stacks $net] [list $instance C]
+        route::carries "$net bus" [list metal5 [format %.3f [expr {$y1 - $y0}]]] [list $instance C]
         dict set risers $net $middle
     }
 
@@ -490,12 +496,13 @@ proc topology::cml2::supply {extent rows current follower} {
         + [template::edge_margin]}]]
     set vcc {}
     foreach instance {f1 f2} {
-        lappend vcc [list [route::collector_riser $name $instance $follower] $follower]
+        lappend vcc [list [route::collector_riser $name $instance $follower] $follower [list $instance C]]
     }
     foreach load {rl1 rl2} {
-        lappend vcc [list [centre $load B] $current]
+        lappend vcc [list [centre $load B] $current [list $load P]]
     }
-    set vee [list [list [centre re A] $current] [list [centre rf1_2 A] $follower] [list [centre rf2_2 A] $follower]]
-    route::frame $width $rows [route::tie_after f2] $vcc $vee [expr {$current + 2 * $follower}]
+    set vee [list [list [centre re A] $current {re P}] [list [centre rf1_2 A] $follower {rf1_2 P}] \
+        [list [centre rf2_2 A] $follower {rf2_2 P}]]
+    route::frame $width $rows [route::tie_after f2] $vcc $vee
     return $width
 }

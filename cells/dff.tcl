@@ -54,6 +54,7 @@ proc topology::dff::draw {set rows} {
     draw::leaf slave $latch $width $abstract [dict merge {CK CK CK_N CK_N Q Q Q_N Q_N} $supplies]
     foreach instance {master slave} x [list 0 $width] {
         stack::take [file join $draw::out hot $latch.stacks] $x
+        route::take [file join $draw::out hot $latch.conductors] $x $instance
     }
 
     # clock bands at the foot of the clock pins, one above the other

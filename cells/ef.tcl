@@ -75,14 +75,14 @@ proc topology::ef::draw {set rows} {
         }
         route::bridge_heads ef $inner $outer $join $current
         route::head_to_rail $outer A VEE
-        lappend vcc [list [route::collector_riser ef $f $current] $current]
+        lappend vcc [list [route::collector_riser ef $f $current] $current [list $f C]]
         lassign [draw::terminal $outer A] - ax0 - ax1
-        lappend vee [list [expr {($ax0 + $ax1) / 2.0}] $current]
+        lappend vee [list [expr {($ax0 + $ax1) / 2.0}] $current [list $outer P]]
     }
 
     # the outer segments' rails tie the middle strip to VEE
     lassign [draw::terminal rf1_2 A] - tie_x
-    route::frame $width $rows $tie_x $vcc $vee [expr {2 * $current}] 0
+    route::frame $width $rows $tie_x $vcc $vee 0
     return $width
 }
 
@@ -188,7 +188,7 @@ proc topology::ef::columns {current bottom} {
         lassign [draw::terminal $f E] - ex0 ey0 ex1 ey1
         lassign [draw::terminal $inner A] - ax0 ay0 ax1 ay1
         lassign [dict get $columns $net] x0 x1
-        route::require ef "$net column" [expr {($x1 - $x0) * [template::budget metal2]}] $current
+        route::require ef "$net column" [list metal2 [format %.3f [expr {$x1 - $x0}]]] $current [list $f E]
         if {$f eq "f1"} {
             draw::rect metal2 $ex0 $ey0 $x1 $ey1 $net
         } else {
@@ -197,7 +197,7 @@ proc topology::ef::columns {current bottom} {
         draw::rect metal2 $x0 [expr {min($ey0, $bottom)}] $x1 $ay1 $net
         draw::rect metal2 $ax0 $ay0 $ax1 $ay1 $net
         set cuts [draw::cut_array via1 [expr {$ax0 + $inset}] $ay0 [expr {$ax1 - $inset}] $ay1 $net]
-        route::require ef "$inner head Via1" [expr {$cuts * [template::budget via]}] $current
+        route::require ef "$inner head Via1" [list via $cuts] $current [list $inner P]
     }
 }
 

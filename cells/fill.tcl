@@ -40,6 +40,6 @@ proc topology::fill::draw {set rows} {
     set width [format %.3f [expr {[dict get $set sites] * $template::site}]]
     set middle [template::grid [expr {$width / 2.0}]]
     set tie [template::grid [expr {($width - $route::tie_width) / 2.0}]]
-    route::frame $width $rows $tie $middle $middle 0.0
+    route::frame $width $rows $tie [list [list $middle 0.0 {}]] [list [list $middle 0.0 {}]]
     return $width
 }

@@ -55,6 +55,14 @@ lower device take the whole tail, because one load and one side of the lower
 pair carry all of it while their side is on. A path of fixed size whose hot
 current exceeds its cuts' budget stops the build with its name.
 
+The generator also writes ``build/hot/CELL.conductors``. It lists each
+conductor that carries a device's current with its cuts or its width on each
+layer and the device terminals whose current it carries, each stack with its
+span and terminals, and each place where a device's current enters a Metal1
+rail. A cell of leaves takes its leaves' tables with the leaf's instance in front
+of each device. The current-density study takes its conductors from this table
+(Current density).
+
 ============ ============================
 Cut          Budget at 125 C
 ============ ============================

@@ -26,7 +26,8 @@ proc outputs {out cell} {
     return [list [file join $out gds $cell.gds] [file join $out lef $cell.lef] \
         [file join $out xschem $cell.sch] [file join $out xschem $cell.sym] \
         [file join $out netlist $cell.spice] [file join $out gds $cell.status] \
-        [file join $out hot $cell.tsv] [file join $out hot $cell.stacks] [file join $out wires $cell.tsv]]
+        [file join $out hot $cell.tsv] [file join $out hot $cell.stacks] [file join $out hot $cell.conductors] \
+        [file join $out wires $cell.tsv]]
 }
 
 proc checked_set {cell path} {

@@ -44,6 +44,7 @@ proc generate {cell path out hot} {
     set draw::out $out
     draw::reset
     set stack::placed {}
+    set route::carried {}
     set width [topology::${topology}::draw $set $rows]
     draw::commit $cell
     magic::select top cell
@@ -74,6 +75,7 @@ proc generate {cell path out hot} {
     schematic::write [file join $out xschem $cell.sch] $cell $devices [dict create {*}$wiring] $ports
     schematic::write_symbol [file join $out xschem $cell.sym] $cell $ports
     stack::write [file join $out hot $cell.stacks]
+    route::write [file join $out hot $cell.conductors]
     lassign [stack::largest_per_cut] via topvia
     puts "generate: $cell [format %.2f $width] x [format %.2f $template::height] um,\
 largest hot current [format %.3f $via] mA a Via1 to Via4 cut and [format %.3f $topvia] mA a TopVia1 cut"

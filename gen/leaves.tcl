@@ -349,6 +349,7 @@ proc leaves::row {set order nets ports port_pins} {
         set ported [dict filter [dict get $nets $instance] script {pin net} {dict exists $ports $net}]
         draw::leaf $instance $cell $x $abstract $ported
         stack::take [file join $draw::out hot $cell.stacks] $x
+        route::take [file join $draw::out hot $cell.conductors] $x $instance
         dict set places $instance [list $abstract $x]
         if {![llength $first] && [dict exists $abstract pins CK]} {
             set first $abstract

@@ -12,11 +12,85 @@ namespace eval route {
     # so that they also clear the wide spacing Mn.e.
     variable bus_margin 0.1
     variable column_margin 0.05
+
+    variable carried {}
 }
 
-proc route::require {cell what capacity current} {
+# The conductors that carry a device's current go into a table for the current-density
+# study, each as what it is, its cuts or um of width on each layer, and the device terminals
+# whose current it carries, as the topology's netlist names them.
+proc route::carries {what metal terminals} {
+    variable carried
+    lappend carried [list conductor $what $metal $terminals]
+}
+
+# metal as {layer cuts-or-width ...}, each layer at its budget
+proc route::capacity {metal} {
+    set capacity 0.0
+    foreach {layer amount} $metal {
+        set capacity [expr {$capacity + $amount * [template::budget $layer]}]
+    }
+    return $capacity
+}
+
+proc route::check {cell what capacity current} {
     if {$capacity < $current - 1e-9} {
         error "$cell: $what carries [format %.2f $capacity] mA at its budget, below the hot [format %.2f $current] mA"
+    }
+}
+
+proc route::require {cell what metal current terminals} {
+    check $cell $what [capacity $metal] $current
+    carries $what $metal $terminals
+}
+
+# where a device's current enters a Metal1 rail
+proc route::tap {net x0 x1 terminals} {
+    variable carried
+    lappend carried [list tap $net [format %.3f $x0] [format %.3f $x1] $terminals]
+}
+
+proc route::write {path} {
+    variable carried
+    set handle [open $path w]
+    puts $handle "# written by gen/generate.tcl: conductors with their layers and the device terminals they carry,\
+stacks as net, x, x0, x1, Via1 to Via4 cuts, TopVia1 cuts and terminals, and Metal1 rail taps as net, x0, x1 and terminals"
+    foreach entry $carried {
+        puts $handle $entry
+    }
+    close $handle
+}
+
+# A leaf's table shifted by x, with its instance in front of each device and conductor.
+proc route::take {path x instance} {
+    variable carried
+    if {![file readable $path]} {
+        error "route: the conductor table $path is missing"
+    }
+    set handle [open $path r]
+    set lines [split [read $handle] \n]
+    close $handle
+    foreach line $lines {
+        if {[string index $line 0] eq "#" || [string trim $line] eq ""} continue
+        if {[catch {llength $line}] || [lindex $line 0] ni {conductor stack tap}} {
+            error "route: $path has the line '$line'"
+        }
+        set terminals [join [lmap {device terminal} [lindex $line end] {list $instance/$device $terminal}]]
+        switch -- [lindex $line 0] {
+            conductor {
+                lassign $line kind what metal
+                lappend carried [list conductor "$instance $what" $metal $terminals]
+            }
+            stack {
+                lassign $line kind net at x0 x1 cuts top
+                lappend carried [list stack $net {*}[lmap value [list $at $x0 $x1] {format %.3f [expr {$value + $x}]}] \
+                    $cuts $top $terminals]
+            }
+            tap {
+                lassign $line kind net x0 x1
+                lappend carried [list tap $net {*}[lmap value [list $x0 $x1] {format %.3f [expr {$value + $x}]}] $terminals]
+            }
+        }
     }
 }
 
@@ -87,6 +161,8 @@ proc route::head_to_rail {instance head rail} {
     } else {
         draw::rect metal1 $x0 $y0 $x1 $template::height VCC
     }
+    carries "$instance head to $rail" [list metal1 [format %.3f [expr {$x1 - $x0}]]] [list $instance P]
+    tap $rail $x0 $x1 [list $instance P]
 }
 
 # Metal2 from an npn13G2's emitter to a resistor's head, tall enough for the current
@@ -98,8 +174,9 @@ proc route::emitter_to_head {cell npn resistor head x0 net current} {
     set bottom [template::grid [expr {min($ey0, $ey1 - $height)}]]
     set top [expr {max($ey1, $ry1)}]
     draw::rect metal2 $x0 $bottom $rx1 $top $net
+    require $cell "$npn emitter to $resistor" [list metal2 $height] $current [list $npn E]
     set cuts [draw::cut_array via1 [expr {$rx0 + $inset}] $ry0 [expr {$rx1 - $inset}] $ry1 $net]
-    require $cell "$resistor head Via1" [expr {$cuts * [template::budget via]}] $current
+    require $cell "$resistor head Via1" [list via $cuts] $current [list $npn E]
 }
 
 # Metal1 pad over a collector, tall enough for its Via1 cuts. The first guess of the Via1
@@ -165,25 +242,21 @@ proc route::tail {cell current} {
 }
 
 # Rails, stacks, strips, the middle strip's tie to VEE, the VBIAS rail and the supply
-# labels. A stack is {x current}, or a bare x that shares the current with the other bare ones.
+# labels. Each stack is {x current terminals}, its terminals those whose current it carries.
 # A cell without a tail draws no VBIAS rail.
-proc route::frame {width rows tie_x vcc_x vee_x current {vbias 1}} {
+proc route::frame {width rows tie_x vcc vee {vbias 1}} {
     variable tie_width
     stack::rails $width
     set bottom_strip [expr {$template::strip_activ / 2.0}]
     stack::strip $width [expr {-$bottom_strip}] $bottom_strip
     stack::strip $width [dict get $rows middle_bottom] [dict get $rows middle_top]
     draw::rect metal1 $tie_x 0 [expr {$tie_x + $tie_width}] [dict get $rows middle_top] VEE
-    foreach {edge net stacks} [list top VCC $vcc_x bottom VEE $vee_x] {
-        set bare [llength [lsearch -all -inline -not -regexp $stacks { }]]
+    foreach {edge net stacks} [list top VCC $vcc bottom VEE $vee] {
         foreach entry $stacks {
-            if {[llength $entry] == 2} {
-                lassign $entry x share
-            } else {
-                set x $entry
-                set share [expr {$current / $bare}]
+            if {[llength $entry] != 3} {
+                error "route: the $net stack '$entry' is not an x, a current and the terminals it carries"
             }
-            stack::place $edge $net $x $share $width
+            stack::place $edge $net {*}$entry $width
         }
     }
     if {$vbias} {
@@ -230,8 +303,9 @@ proc route::collector_riser {cell npn current} {
     set x0 [template::grid [expr {$middle - $riser_width / 2.0}]]
     set x1 [template::grid [expr {$middle + $riser_width / 2.0}]]
     set cuts [via_stack $x0 $py0 $x1 $py1 1 4 VCC]
-    require $cell "$npn collector stack" [expr {$cuts * [template::budget via]}] $current
+    require $cell "$npn collector stack" [list via $cuts] $current [list $npn C]
     draw::rect metal4 $x0 $py0 $x1 [expr {$template::height - [stack::pad_middle]}] VCC
+    carries "$npn collector riser" [list metal4 [format %.3f [expr {$x1 - $x0}]]] [list $npn C]
     return $middle
 }
 
@@ -245,18 +319,18 @@ proc route::bridge_heads {cell inner outer net current} {
     set band [template::up [expr {max($iby1 - $iby0, $current / [template::budget metal2])}]]
     draw::rect metal1 $bridge_x0 $iby0 $bridge_x1 $iby1 $net
     draw::rect metal2 $bridge_x0 [expr {$iby1 - $band}] $bridge_x1 $iby1 $net
-    require $cell "$inner bridge" [expr {$band * [template::budget metal2] + \
-        ($iby1 - $iby0) * [template::budget metal1]}] $current
+    require $cell "$inner bridge" [list metal2 $band metal1 [format %.3f [expr {$iby1 - $iby0}]]] $current [list $inner P]
     foreach {segment x0 x1} [list $inner $ibx0 $ibx1 $outer $obx0 $obx1] {
         set cuts [draw::cut_array via1 [expr {$x0 + $inset}] $iby0 [expr {$x1 - $inset}] $iby1 $net]
-        require $cell "$segment upper head Via1" [expr {$cuts * [template::budget via]}] $current
+        require $cell "$segment upper head Via1" [list via $cuts] $current [list $segment P]
     }
 }
 
 # A resistor's head carries its current through the contacts that fit along its contact
-# bar, counted as single contacts at their spacing.
+# bar, counted as single contacts at their spacing. The check stays out of the conductor
+# table, because the current-density study counts contacts from the devices' own geometry.
 proc route::head_contacts {cell resistor current} {
     lassign [draw::device_metal $resistor 6/0] x0 - x1
     set contacts [draw::fit [expr {$x1 - $x0}] [rules::get Cnt_a] [rules::get Cnt_b]]
-    require $cell "$resistor head contacts" [expr {$contacts * [template::budget cont]}] $current
+    check $cell "$resistor head contacts" [capacity [list cont $contacts]] $current
 }

@@ -49,7 +49,7 @@ proc stack::pad_reach {} {
 }
 
 # a stack centred on x for current mA, returning {via_cuts topvia_cuts x0 x1}
-proc stack::place {edge net x current width} {
+proc stack::place {edge net x current terminals width} {
     set via_size [rules::get V1_a]
     set via_space [rules::get V1_b1]
     set via_end [rules::get V1_c1]
@@ -116,6 +116,7 @@ proc stack::place {edge net x current width} {
     }
     variable placed
     lappend placed [list $net [format %.3f $x] $current [expr {$rows * $columns}] $top_needed]
+    lappend route::carried [list stack $net [format %.3f $x] $x0 $x1 [expr {$rows * $columns}] $top_needed $terminals]
     return [list [expr {$rows * $columns}] $top_needed $x0 $x1]
 }
 

@@ -300,9 +300,9 @@ test generator_loads_take_the_whole_tail {
     generator_hot generator_loads gsk_dlat_1 [file join $root params gsk_dlat_1.tcl]
     set tail [hot::largest {qt C re P rl1 P rl2 P l1 C l2 C}]
     rename stack::place stack::logged_place
-    proc stack::place {edge net x current width} {
+    proc stack::place {edge net x current terminals width} {
         lappend ::generator_placed [list $net $current]
-        return [logged_place $edge $net $x $current $width]
+        return [logged_place $edge $net $x $current $terminals $width]
     }
     set ::generator_placed {}
     set code [catch {generator_plan [file join $root build devices table.tsv] \
@@ -334,4 +334,36 @@ test generator_width_keeps_the_strips_printable {
     expect_equal 57.600 [template::width_of 55.9] "width of a 55.9 um extent"
     expect_equal 0 [template::prints_exactly 113.32] "113.32 in four digits"
     expect_equal 1 [template::prints_exactly 116.2] "116.2 in four digits"
+}
+
+# the buffer's conductor table names the terminals of each stack, tap and sized conductor
+test generator_buffer_conductor_table {
+    global root
+    generator_hot generator_table gsk_buf_1 [file join $root params gsk_buf_1.tcl]
+    set route::carried {}
+    generator_plan [file join $root build devices table.tsv] [file join $root params gsk_buf_1.tcl]
+    set stacks [lmap entry [lsearch -all -inline -index 0 $route::carried stack] {list [lindex $entry 1] [lindex $entry end]}]
+    expect_equal {{VCC {rl1 P rl2 P}} {VEE {re P}}} $stacks "stacks and their terminals"
+    set taps [lmap entry [lsearch -all -inline -index 0 $route::carried tap] {list [lindex $entry 1] [lindex $entry end]}]
+    expect_equal {{VCC {rl1 P}} {VCC {rl2 P}} {VEE {re P}}} $taps "taps and their terminals"
+    set conductor [lsearch -inline -index 1 $route::carried {tail collector Via1}]
+    expect_equal {qt C} [lindex $conductor 3] "terminals of the tail collector's Via1"
+    expect_equal via [lindex $conductor 2 0] "layer of the tail collector's Via1"
+}
+
+test generator_stack_without_terminals_refused {
+    expect_error "*the VCC stack '1.0 0.5' is not an x, a current and the terminals it carries*" {
+        route::frame 10.0 {middle_bottom 8.26 middle_top 8.76} 5.0 {{1.0 0.5}} {} 0
+    }
+}
+
+# a leaf's table placed at 20 um as the instance master
+test generator_leaf_table_taken {
+    set route::carried {}
+    route::take [case_path generator_leaf.conductors] 20.0 master
+    expect_equal {conductor {master tail collector Via1} {via 12} {master/qt C}} [lindex $route::carried 0] "conductor"
+    expect_equal {stack VCC 34.240 33.090 35.390 10 3 {master/rl1 P}} [lindex $route::carried 1] "stack"
+    expect_equal {tap VEE 49.030 53.490 {master/re P}} [lindex $route::carried 2] "tap"
+    expect_error "*route: the conductor table * is missing*" {route::take [case_path no_such.conductors] 0 master}
+    expect_error "*has the line 'wire VCC 1 2'*" {route::take [case_path generator_leaf_garbled.conductors] 0 master}
 }
