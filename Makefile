@@ -1,6 +1,6 @@
 TCLSH ?= tclsh
 
-.PHONY: all cells lib block block-vbias block-rails block-timing views lvs-klayout abutment-split rule-study resistor-study test signoff datasheet corners-ext toggle-divider clock-skew
+.PHONY: all cells lib block block-vbias block-rails block-timing views lvs-klayout abutment-split rule-study resistor-study current-density test signoff datasheet corners-ext toggle-divider clock-skew
 
 all: cells lib block block-vbias block-rails block-timing
 
@@ -64,6 +64,12 @@ corners-ext:
 # every resistor of every cell three ways, on the netlists of make lib
 resistor-study:
 	$(TCLSH) report/resistor_study.tcl doc/resistors.rst "make resistor-study on the tree of commit $(shell git rev-parse --short HEAD)"
+
+# every conductor of every cell at the hot point, on the extracted netlists of make lib, and the
+# routed block's rails, crossings and straps; fails over any budget
+CURRENT_DENSITY_DOC ?= doc/current_density.rst
+current-density:
+	$(TCLSH) report/current_density.tcl $(CURRENT_DENSITY_DOC) "make current-density on the tree of commit $(shell git rev-parse --short HEAD)"
 
 # the clock skew of each cell of leaves and the hold margins between its leaves, on the extracted
 # netlists with the wires' resistance; fails over 3 ps of skew or a negative margin

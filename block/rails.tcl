@@ -40,8 +40,8 @@ proc rails::stacks {path cell} {
 }
 
 # The TopMetal1 rails of the supply nets, each a dict of net, y, x0, x1, width and the
-# crossings of its net's TopMetal2 straps as {x cuts}, the TopVia2 cuts at each crossing
-# counted from the vias that the DEF places there.
+# crossings of its net's TopMetal2 straps as {x cuts strap_width}, the TopVia2 cuts at each
+# crossing counted from the vias that the DEF places there.
 proc rails::supply_rails {def vias} {
     variable nets
     set scale [dict get $def scale]
@@ -132,7 +132,7 @@ proc rails::supply_rails {def vias} {
                     error [format "rails: the strap of %s at x %.3f um crosses its rail at y %.3f um without a TopVia2 cut" \
                         $net $sx $y]
                 }
-                lappend crossings [list $sx $count]
+                lappend crossings [list $sx $count $swidth]
             }
             if {![llength $crossings]} {
                 error [format "rails: the TopMetal1 rail of %s at y %.3f um has no strap of its net" $net $y]
@@ -223,7 +223,8 @@ proc rails::load {def rails macros folder} {
 
 # Each stack's current flows along the rail to the nearest crossing, half to each of two at
 # equal distance. Returns the rail's total, its largest segment current with the x of the
-# crossing beside it, and its largest crossing current with the crossing's x and cuts.
+# crossing beside it, its largest crossing current with the crossing's x and cuts, and the
+# current through each crossing in the order of the crossings.
 proc rails::flow {rail} {
     set crossings [dict get $rail crossings]
     set left [lrepeat [llength $crossings] 0.0]
@@ -266,7 +267,7 @@ proc rails::flow {rail} {
             set crossing [list $c $x $cuts]
         }
     }
-    return [dict create total $total segment $segment crossing $crossing]
+    return [dict create total $total segment $segment crossing $crossing through $through]
 }
 
 # rows {net y cells total segment segment_x crossing crossing_x cuts limit}, lowest rail first;

@@ -82,8 +82,8 @@ REREF        rppd, 6.0 um by 2.85 um                      emitter to VEE
 ============ ============================================ =====================
 
 The resistors are 6 um wide so that the contact bars of their heads can carry
-the hot reference current. No check of those contacts is built yet, and the
-current-density study is to make it. RREF is folded into two segments because
+the hot reference current, which the current-density study checks (Current
+density). RREF is folded into two segments because
 it does not fit the upper row in one piece. The segments join at their lower
 heads through Metal1 and Metal2 side by side, and a Metal2 band
 carries the reference node from the upper head of the second segment down to

@@ -106,12 +106,12 @@ DR-8  moderate Full-width PCell ptap1 strips put the         The generator draws
                contact at least 0.09 um from each cell edge. pair and flip, passed in the CI run
                                                              of c142994.
 
-DR-9  moderate Current density was sized to the 105 C limits Not built yet. The current-density
-               at nominal current, PCell contact bars were   study over every cell.
-               overcounted, and the current of gsk_rmux2_1
-               was stated a third of its value.
-               Electromigration is now sized to half the
-               105 C limits at the hot 3.15 V current, with
+DR-9  moderate Current density was sized to the 105 C limits The current-density study (Current
+               at nominal current, PCell contact bars were   density) counts every conductor of
+               overcounted, and the current of gsk_rmux2_1   every cell at the hot point, each
+               was stated a third of its value.              contact bar as the contacts that fit
+               Electromigration is now sized to half the     along it. Its misses stand in the
+               105 C limits at the hot 3.15 V current, with  pending list.
                each bar counted as the contacts that fit
                along it.
 
@@ -169,12 +169,14 @@ Id    Severity Finding and fix                               Covered now
 DR-15 serious  A 1.68 um Metal1 rail carries only 0.84 mA,   The template draws TopMetal1 rails
                far less than a shared rail must bring to two over the Metal1 rails of every cell,
                rows, and a density check per cell misses the joined by stacks sized for the cell's
-               second row. Each cell now joins its Metal1    hot current. The Routed block,
-               rails to 2.52 um TopMetal1 rails through      section Supply currents, gives the
-               stacks sized for its hot current, and the     block's worst rail segment and TopVia2
+               second row. Each cell now joins its Metal1    hot current. The Routed block, section
+               rails to 2.52 um TopMetal1 rails through      Supply currents, gives the block's
+               stacks sized for its hot current, and the     worst rail segment and TopVia2
                current-density study loads each shared rail  crossing with both rows of a shared
                with both rows.                               rail counted. The current-density
-                                                             study of every cell is not built yet.
+                                                             study loads each shared Metal1 and
+                                                             TopMetal1 rail with both rows (Current
+                                                             density).
 
 DR-16 serious  The kit's technology LEF makes TopMetal1      The block's technology LEF is the
                vertical and TopMetal2 horizontal, so         kit's with TopMetal1 horizontal and
@@ -212,9 +214,9 @@ DR-20 moderate Two bias groups as two nets short wherever    The block has one V
                cells in parallel.                            b4ec5c3 with two (Routed block).
 
 DR-21 moderate A single 22 um emitter resistor in gsk_drv_1  Not built yet. The current-density
-               puts 0.2 mA through each end-bar contact at   study of gsk_drv_1.
-               the hot point, above the 0.15 mA budget. The
-               driver's tail is split into parallel devices,
+               puts 0.2 mA through each end-bar contact at   study takes every cell of the
+               the hot point, above the 0.15 mA budget. The  parameter sets, and so gsk_drv_1
+               driver's tail is split into parallel devices, once it is drawn.
                each with its own emitter resistor.
 ===== ======== ============================================= ======================================
 
@@ -228,8 +230,8 @@ misses the second row's current on a shared rail. Wide upper-metal VCC and VEE
 pins on gsk_drv_1 and gsk_term_1 that join the PDN directly were proposed with
 it. The case held for the plan, and the architecture answers it with the
 TopMetal1 rails and in-cell via stacks of DR-15, the split tail of DR-21, and a
-current-density study that loads each shared rail with both rows. gsk_drv_1,
-gsk_term_1 and the current-density study are not built yet.
+current-density study that loads each shared rail with both rows. gsk_drv_1 and
+gsk_term_1 are not built yet.
 
 First-release review
 --------------------
@@ -278,8 +280,10 @@ DR-24 moderate The stacks were sized at the nominal sheet    The build takes eve
                                                              _refused raise a current just past a
                                                              path's cuts, and generator_loads_take
                                                              _the_whole_tail checks the loads'
-                                                             stacks. The current-density study is
-                                                             not built yet.
+                                                             stacks. The current-density study
+                                                             checks every stack at the currents
+                                                             of the extracted cells (Current
+                                                             density).
 
 DR-25 moderate The latch bench loaded the bias cell with     Every bench and the characteriser take
                about 15 mA. The fixture now counts the       the dummy tails from the cells in each
@@ -305,8 +309,9 @@ DR-28 serious  The 1.5 um rhigh follower pull-down carried   The resistor study 
                two segments, 0.272 mA/um at the hot point.   density at the hot point). The test
                                                              resistors_density_just_past_budget_is
                                                              _miss covers the verdict. The
-                                                             current-density study is not built
-                                                             yet.
+                                                             current-density study checks them
+                                                             again at the currents of the
+                                                             extracted cells (Current density).
 
 DR-29 moderate The CI estimates added to the 60-minute       Not built yet. The PRBS7 runs side by
                limit, and the PRBS7 runs take 3 to 4.5       side with a time-out each, and the CI
