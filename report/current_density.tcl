@@ -581,8 +581,8 @@ proc density::device_rows {cell schematic matched currents contacts} {
                 lassign [dict get $contacts $name $terminal] layer count
                 set current [carried $currents [list $path $terminal]]
                 set cuts [expr {$layer eq "cont" ? "contacts" : "Via1 cuts"}]
-                lappend rows [row $cell [kind_of [list $layer $count]] "$path $label, $count $cuts" $current \
-                    [capacity [list $layer $count]]]
+                set contact_kind [expr {$layer eq "cont" ? "npn13G2 Cont" : "npn13G2 Via1"}]
+                lappend rows [row $cell $contact_kind "$path $label, $count $cuts" $current [capacity [list $layer $count]]]
             }
             continue
         }
@@ -594,8 +594,8 @@ proc density::device_rows {cell schematic matched currents contacts} {
                 error "density: $cell: the device contact table has no head $head of $name"
             }
             lassign [dict get $contacts $name $head] layer count
-            lappend rows [row $cell [kind_of [list $layer $count]] "$path head $head, $count contacts" $current \
-                [capacity [list $layer $count]]]
+            lappend rows [row $cell "resistor head [kind_of [list $layer $count]]" "$path head $head, $count contacts" \
+                $current [capacity [list $layer $count]]]
         }
     }
     return $rows
@@ -1031,6 +1031,14 @@ nearest strap, both rows' stacks on each shared rail." "" \
         lappend table [list $cell [dict get $study states] [llength $own] [expr {[llength $worst] ? [margin $worst] : ""}]]
     }
     lappend text {*}[datasheet::table {{Cell States Conductors "Least margin"} {"" "" "" %}} $table] ""
+    set idle [lmap study $studies {
+        if {[dict get $study states]} continue
+        dict get $study cell
+    }]
+    if {[llength $idle]} {
+        lappend text "[join $idle {, }] [expr {[llength $idle] > 1 ? "have" : "has"}] no devices, and so no run, and\
+[expr {[llength $idle] > 1 ? "their" : "its"}] stacks carry nothing." ""
+    }
     set block [llength [lsearch -all -exact [lmap row $rows {dict get $row cell}] block]]
     if {$block} {
         lappend text "The routed block adds $block conductors of its own, its rails, crossings and straps." ""
