@@ -259,3 +259,29 @@ test density_buffer_from_its_extracted_run {
     lassign [dict get $study rails VCC] run
     expect_near $tail [lindex $run 0] [expr {0.01 * $tail}] "VCC rail run to the middle stack"
 }
+
+proc density_group {cell kind} {
+    return [list $cell $kind 1 [dict create name conductor current 1.0 capacity 0.5]]
+}
+
+test density_listed_misses_pass_and_others_fail {
+    set listed [density::listed [case_path density_pending]]
+    lassign [density::judge [list [density_group gsk_dlat_1 "npn13G2 Cont"] [density_group gsk_buf_1 "Metal1 rail"] \
+        [density_group gsk_buf_2 "Metal1 rail"]] $listed] on_list off_list stale
+    expect_equal {gsk_*/npn13g2_cont gsk_buf_1/metal1_rail} [lmap group $on_list {lindex $group end}] "listed rows"
+    expect_equal {gsk_buf_2 {Metal1 rail}} [lrange [lindex $off_list 0] 0 1] "unlisted miss"
+    expect_equal {} $stale "stale rows"
+}
+
+test density_row_without_its_miss_is_stale {
+    set listed [density::listed [case_path density_pending]]
+    lassign [density::judge [list [density_group gsk_mux2_1 "npn13G2 Cont"]] $listed] on_list off_list stale
+    expect_equal {} $off_list "unlisted misses"
+    expect_equal {gsk_buf_1/metal1_rail} $stale "stale rows"
+}
+
+test density_pending_row_without_reason_or_kind_fails {
+    expect_error "*does not start its reason with 'missed:'*" {density::listed [case_path density_pending_reason]}
+    expect_error "*names no CELL/KIND*" {density::listed [case_path density_pending_unnamed]}
+    expect_error "*pending list * is missing*" {density::listed [case_path no_such_pending]}
+}
