@@ -129,15 +129,16 @@ proc build {out cells override} {
         say $cell "hot-point currents simulated"
     }
 
-    # kit devices, each parameter set once
-    set lines {}
+    # Kit devices, each parameter set once. The template's device rows follow the npn13G2
+    # outline, so the list holds one even where no cell built here places it.
+    set lines [list [devices::line {row npn13G2 {Nx 1}}]]
     dict for {cell entry} $sets {
         set set [lindex $entry 1]
         foreach device [topology::[dict get $set topology]::devices $set] {
             lappend lines [devices::line $device]
         }
     }
-    if {[llength $lines]} {
+    if {[dict size $sets]} {
         set listing [file join $out devices list.tsv]
         set handle [open $listing w]
         puts $handle [join [lsort -unique $lines] \n]

@@ -94,27 +94,43 @@ proc hot::deck {cell set bias} {
         ".lib [file join $models cornerRES.lib] res_$res" \
         ".temp $temp" "VCC vcc 0 $vcc" "VEE vee 0 0"]
     set topology [dict get $set topology]
-    set pairs [dict get [params::topology_info $topology $set] pairs]
     set copies {}
-    foreach bits [states [llength $pairs]] {
-        set copy s[join $bits ""]
+    foreach {copy drive} [drives $topology $set] {
         lappend copies $copy
-        set nets [dict create VBIAS ${copy}_vbias]
-        foreach pair $pairs bit $bits {
-            lassign $pair true complement
-            foreach pin [list $true $complement] level [list $bit [expr {!$bit}]] {
-                set node "${copy}_[string tolower $pin]"
-                dict set nets $pin $node
-                lappend lines "V${copy}_$pin $node 0 [expr {$level ? $vcc : $vcc - $swing}]"
-            }
-        }
+        lappend lines {*}$drive
         if {$topology ne "bias"} {
             lappend lines {*}[copy_lines ${copy}b bias $bias [dict create VBIAS ${copy}_vbias]]
         }
-        lappend lines {*}[copy_lines $copy $topology $set $nets]
+        lappend lines {*}[copy_lines $copy $topology $set [dict create]]
     }
     lappend lines ".control" "op" "print all" ".endc"
     return [list $lines $copies]
+}
+
+# Each copy's name and the lines that drive its inputs, for every state of the input pairs.
+# A topology without pairs whose inputs still carry current, such as the termination, gives
+# its copies and their lines through its own hot_drive. A copy's port P is its node copy_p.
+proc hot::drives {topology set} {
+    variable vcc
+    variable swing
+    set own ::topology::${topology}::hot_drive
+    if {[namespace which $own] ne ""} {
+        return [$own $set $vcc]
+    }
+    set pairs [dict get [params::topology_info $topology $set] pairs]
+    set drives {}
+    foreach bits [states [llength $pairs]] {
+        set copy s[join $bits ""]
+        set lines {}
+        foreach pair $pairs bit $bits {
+            lassign $pair true complement
+            foreach pin [list $true $complement] level [list $bit [expr {!$bit}]] {
+                lappend lines "V${copy}_$pin ${copy}_[string tolower $pin] 0 [expr {$level ? $vcc : $vcc - $swing}]"
+            }
+        }
+        lappend drives $copy $lines
+    }
+    return $drives
 }
 
 # largest magnitude over the copies of each instance's terminal current, in mA

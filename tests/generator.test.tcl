@@ -1,7 +1,7 @@
 foreach file {rules params template devices draw stack route hot} {
     source [file join $root gen $file.tcl]
 }
-foreach topology {bias buf cml2 ef} {
+foreach topology {bias buf cml2 ef term} {
     source [file join $root cells $topology.tcl]
 }
 
@@ -273,6 +273,10 @@ test generator_latch_follower_past_a_stack_refused {
 
 test generator_level_shifter_follower_past_a_stack_refused {
     generator_refuses_past_capacity gsk_ef_1 {f1 E f2 E rf1_1 P rf2_1 P}
+}
+
+test generator_termination_past_its_least_capacity_refused {
+    generator_refuses_past_capacity gsk_term_1 {r1 P r2 P}
 }
 
 # the four contacts of a 1.5 um rppd head carry 0.60 mA at 0.15 mA each

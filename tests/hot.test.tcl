@@ -1,7 +1,7 @@
 foreach file {rules params template hot} {
     source [file join $root gen $file.tcl]
 }
-foreach topology {bias buf} {
+foreach topology {bias buf term} {
     source [file join $root cells $topology.tcl]
 }
 
@@ -33,6 +33,21 @@ test hot_buffer_loads_carry_the_tail_in_turn {
     set tail [dict get $table {qt C}]
     expect_near $tail [dict get $table {rl1 P}] [expr {0.01 * $tail}] "rl1 current against the tail"
     expect_near $tail [dict get $table {rl2 P}] [expr {0.01 * $tail}] "rl2 current against the tail"
+}
+
+# The termination's on side sinks twelve gsk_buf_1 tails, and the driver's back-termination,
+# a copy of the cell's own resistor, takes half of them, so each resistor carries six tails
+# in turn. A factor of 2 or a sink on the wrong input lies far outside the 1 %.
+test hot_termination_carries_half_the_line_tail {
+    global root
+    set bias [hot_bias]
+    set buf [hot::simulate [file join $root build tests hot_term_buf] gsk_buf_1 \
+        [params::read [file join $root params gsk_buf_1.tcl] gsk_buf_1] $bias]
+    set table [hot::simulate [file join $root build tests hot_term] gsk_term_1 \
+        [params::read [file join $root params gsk_term_1.tcl] gsk_term_1] $bias]
+    set half [expr {6.0 * [dict get $buf {qt C}]}]
+    expect_near $half [dict get $table {r1 P}] [expr {0.01 * $half}] "r1 current against six tails"
+    expect_near $half [dict get $table {r2 P}] [expr {0.01 * $half}] "r2 current against six tails"
 }
 
 test hot_ngspice_failure_fails {
