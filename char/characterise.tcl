@@ -398,6 +398,54 @@ proc char::rail_capacitance {out corner cell} {
     return [dict create vbias_capacitance [expr {abs($value) / (2 * 3.14159265358979 * 1e9)}]]
 }
 
+# A cell without logic may still have inputs that load a line, as gsk_term_1's do.
+proc char::loads {cell} {
+    if {[llength [dict get $cell pairs]]} {
+        return {}
+    }
+    return [lmap {port info} [dict get $cell ports] {
+        if {[dict get $info direction] ne "input"} continue
+        set port
+    }]
+}
+
+# Each such input's capacitance comes from an AC run at 1 GHz with every input at its high
+# level. The termination's conductance to VCC gives only a real current there.
+proc char::input_deck {cell corner pin} {
+    set lines [common $cell $corner]
+    set map {VCC vcc VEE vee VBIAS vbias}
+    foreach input [loads $cell] {
+        set node [string tolower $input]
+        lappend map $input $node
+        lappend lines "VIN$input $node 0 dc {vdd}[expr {$input eq $pin ? " ac 1" : ""}]"
+    }
+    lappend lines [instance $cell XDUT "" $map]
+    set lines [loaded $lines]
+    lappend lines ".control" "op" "ac lin 1 1e9 1e9" "print imag(i(vin[string tolower $pin]))" ".endc"
+    return $lines
+}
+
+# each input's capacitance as {rising falling}, which are one figure here
+proc char::input_capacitance {out corner cell} {
+    set result [dict create]
+    foreach pin [loads $cell] {
+        set text [pool::check_log [file join [folder $out $corner $cell input_$pin] input.log]]
+        set name "imag(i(vin[string tolower $pin]))"
+        set value ""
+        foreach line [split $text \n] {
+            if {[regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> printed found] && $printed eq $name} {
+                set value $found
+            }
+        }
+        if {![string is double -strict $value]} {
+            error "char: [dict get $cell name] at [dict get $corner name]: ngspice gave no $name"
+        }
+        set capacitance [expr {abs($value) / (2 * 3.14159265358979 * 1e9)}]
+        dict set result $pin [list $capacitance $capacitance]
+    }
+    return $result
+}
+
 # Slow ramps of one pair give charge over swing at its inputs, while the other pairs hold
 # their true input high and a flip-flop's clock low. A DC sweep of the same pair gives the
 # base current at each input level, which is no charge on a capacitance.
@@ -460,6 +508,11 @@ proc char::run {out cells} {
                 prepare $folder rail [rail_deck $cell $corner]
                 dict set jobs [list $corner $cell rail] [list $folder rail]
             }
+            foreach pin [loads $cell] {
+                set folder [folder $out $corner $cell input_$pin]
+                prepare $folder input [input_deck $cell $corner $pin]
+                dict set jobs [list $corner $cell input_$pin] [list $folder input]
+            }
             if {![llength [dict get $cell pairs]]} continue
             set count [llength [dict get $cell pairs]]
             foreach {switching sides} [arc_plan $cell] {
@@ -521,8 +574,13 @@ proc char::run {out cells} {
                 }
                 dict set cell static [static $out $corner $cell]
                 dict set cell capacitance [capacitance $out $corner $cell]
-            } elseif {[rail $cell]} {
-                dict set cell static [rail_capacitance $out $corner $cell]
+            } else {
+                if {[rail $cell]} {
+                    dict set cell static [rail_capacitance $out $corner $cell]
+                }
+                if {[llength [loads $cell]]} {
+                    dict set cell capacitance [input_capacitance $out $corner $cell]
+                }
             }
             lappend entries $cell
         }
