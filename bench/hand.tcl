@@ -39,6 +39,11 @@ namespace eval hand {
     # therefore hold 80 % at the bench's rate and lose it 10 % above, which puts its own
     # rate between the bench's and 10 % above it.
     variable demux_toggle_above 1.1
+
+    # The termination's resistance at 27 C, where the model's temperature coefficients
+    # vanish, against sheet resistance times squares plus the heads' end resistance. The
+    # model's field dependence moves it by under 0.01 % at the line's current.
+    variable term_tolerance 0.01
 }
 
 if {![namespace exists ::params]} {
@@ -270,6 +275,23 @@ proc hand::ef_leakage {cell vdd} {
     set nx [nx $set follower]
     set pull [ohm $set rf]
     return [expr {$vdd * ([below_vbe $vdd $pull $nx] + [below_vbe [expr {$vdd - $input_swing}] $pull $nx])}]
+}
+
+# The termination: each input's resistance is the typical corner's sheet resistance times the
+# squares of the effective width, plus the end resistance of both heads, read from the kit's
+# model files as the resistor study reads them.
+proc hand::term {cell} {
+    variable root
+    if {![namespace exists ::resistors]} {
+        source [file join $root report resistor_study.tcl]
+    }
+    set set [parameters $cell]
+    if {![dict exists $set r type] || ![dict exists $set r w] || ![dict exists $set r l]} {
+        error "hand: the parameter set of $cell gives no resistor r with type, w and l"
+    }
+    set r [dict get $set r]
+    set model [dict get [resistors::model [resistors::models_folder]] [dict get $r type]]
+    return [dict create r_ohm [resistors::hand $model [dict get $model res_typ] [dict get $r w] [dict get $r l]]]
 }
 
 # a cell's cell_leakage_power in a Liberty file, in mW

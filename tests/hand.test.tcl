@@ -359,3 +359,22 @@ test hand_ef_speed_matches_second_decks {
     hand_print $rows
     puts [format "      toggle_ghz %.3f, and %.3f above" $toggle [expr {$toggle * $hand::demux_toggle_above}]]
 }
+
+test hand_term_figures_match {
+    lassign $hand_dc vdd temperature
+    set output [hand::run [file join $root bench term.tcl] [hand_folder term] gsk_term_1 $vdd $temperature]
+    hand_print [hand::compare [hand::term gsk_term_1] [hand::figures $output] $hand::term_tolerance]
+}
+
+test hand_planted_term_to_vee_fails {
+    lassign $hand_dc vdd temperature
+    set top [hand::planted [case_path hand_term_to_vee.patch] [hand_folder planted_term]]
+    set output [hand::run [file join $top bench term.tcl] [hand_folder planted_term_run] gsk_term_1 $vdd $temperature]
+    expect_error "*r_ohm is 47*against 50.0*" {
+        hand::compare [hand::term gsk_term_1] [hand::figures $output] $hand::term_tolerance
+    }
+}
+
+test hand_term_without_resistor_fails {
+    expect_error "*gives no resistor r with type, w and l*" {hand::term gsk_fill_1}
+}
