@@ -46,7 +46,7 @@ proc topology::term::netlist {set} {
 # source to the line's 12 mA, so that the sink follows the hot point. The on side's
 # termination then carries about half of the tail. The sense tail's collector sits 1.75 V
 # below VCC, as the benches' dummy tails do.
-proc topology::term::hot_drive {set vcc} {
+proc topology::term::hot_drive {set} {
     variable line_tail_ma
     set r [dict get $set r]
     set back [format "%s w=%.3fe-6 l=%.3fe-6" [dict get $r type] [dict get $r w] [dict get $r l]]

@@ -115,7 +115,7 @@ proc hot::drives {topology set} {
     variable swing
     set own ::topology::${topology}::hot_drive
     if {[namespace which $own] ne ""} {
-        return [$own $set $vcc]
+        return [$own $set]
     }
     set pairs [dict get [params::topology_info $topology $set] pairs]
     set drives {}
