@@ -41,6 +41,7 @@ ef           ``bench/ef.tcl``           swing_mv, vce_max_v, vce_min_v, tail_ma,
 ef_speed     ``bench/ef_speed.tcl``     delay_ps, toggle_ghz
 bias         ``bench/bias.tcl``         vce_max_v, vce_min_v, iref_ma, vbias_v, settle_ns
 fill         ``bench/fill.tcl``         leakage_na
+term         ``bench/term.tcl``         r_ohm
 ============ ========================== =================================================
 
 The specification has no rows for gsk_buf_2. The project's configuration runs the
@@ -336,6 +337,35 @@ port other than VCC, VEE and VBIAS, and when ngspice prints no current of a sens
 from VBIAS to VEE, whose VBIAS pin gives the figure. ``signoff sim
 signoff/goskein.toml fill`` at tt and at ss on the tree of commit 5f48163 gave 0 nA
 for the extracted cell at both corners.
+
+Termination
+-----------
+
+gsk_term_1 has no logic, so its bench stands in for logic and arcs. The term bench runs
+an operating point of the extracted cell with its VBIAS pin on a gsk_bias_1 at full
+fan-out. Each input sinks 6 mA from an ideal current source, the on side's half of the
+12 mA tail of gsk_drv_1, and both inputs do so at once, since the two resistors share
+only the supply. Each input's resistance is its drop from VCC divided by that current.
+The figure r_ohm is printed for A and for A_N, so that the specification's row term_r
+takes the worse of the two, and a comment names the input farther from 50 ohm. The bench
+fails when the netlist holds no gsk_term_1, when the cell lacks a port of A, A_N and VCC
+or has one other than those, VEE and VBIAS, and when ngspice prints no voltage of VCC or
+of an input, or an input that sits at or above VCC.
+
+The row term_r holds each input between 42.5 ohm and 57.5 ohm at -40 C, 27 C and 125 C
+at both corners. ``signoff sim signoff/goskein.toml term`` at tt and at ss on the tree of
+commit aca3f77 gave the same value for both inputs.
+
+====== ========== ========== ==========
+Corner -40 C      27 C       125 C
+====== ========== ========== ==========
+tt     49.81 ohm  50.01 ohm  50.59 ohm
+ss     54.38 ohm  54.62 ohm  55.30 ohm
+====== ========== ========== ==========
+
+``tclsh tests/run.tcl term`` runs the bench on stand-in netlists whose resistors lie 1 %
+past the row's limits on either side and 1 % within them, and on netlists that lack the
+cell or a port or have an extra one.
 
 Faults
 ------

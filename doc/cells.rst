@@ -6,8 +6,9 @@ that the set names. The topologies in ``cells/`` are ``bias`` for gsk_bias_1,
 ``buf`` for gsk_buf_1 and gsk_buf_2, ``cml2`` for the latch, the mux and the
 XOR, ``dff`` for the flip-flop, which places two latches, ``rmux2`` for the
 retimed mux, which places five latches and a mux, ``demux2`` for the demux,
-which places five latches, ``ef`` for the level shifter gsk_ef_1, and ``fill``
-for the spacer gsk_fill_1, which has no devices. A cell's inputs and outputs sit
+which places five latches, ``ef`` for the level shifter gsk_ef_1, ``term`` for
+the termination gsk_term_1, and ``fill`` for the spacer gsk_fill_1, which has no
+devices. A cell's inputs and outputs sit
 at level 1, with the high level at VCC and the low level one swing below, and
 VBIAS comes from gsk_bias_1. The outputs of gsk_ef_1 alone sit at level 2, one
 VBE lower, and it has no tail and no VBIAS.
@@ -25,6 +26,7 @@ gsk_xor2_1       120        1451.52      2.15 mA
 gsk_rmux2_1      720        8709.12      12.91 mA
 gsk_demux2_1     600        7257.60      10.76 mA
 gsk_ef_1         30         362.88       0.83 mA
+gsk_term_1       80         967.68       -
 gsk_fill_1       4          48.38        -
 ================ ========== ============ ================================
 
@@ -34,9 +36,10 @@ and 27 C, divided by 3.0 V. That power is the cell's own, without the bias cell
 of its fixture (Characterisation, section Power and capacitance). The committed
 Liberty comes from ``make`` on the tree of commit acee46f, and in the clean-clone
 CI run on the tree of commit 96119d6 the sign-off's rebuilt check found it within
-1 % of the one built in that run. The Liberty gives no figure for the bias cell or
-the spacer, and the datasheet gives the bias cell's reference current, IREF, at
-2.85 V and 3.15 V.
+1 % of the one built in that run. The Liberty gives no figure for the bias cell,
+the termination or the spacer, and the datasheet gives the bias cell's reference
+current, IREF, at 2.85 V and 3.15 V. The termination draws from VCC the current of
+the line that it ends (section gsk_term_1).
 
 Interface
 ---------
@@ -580,6 +583,103 @@ counts its tail towards the bias cell's 16 mA. A deck in which a level-2 output
 drives no npn13G2 base fails. A block port takes the cell's Liberty with the port's
 capacitance as the load beyond it.
 
+gsk_term_1
+----------
+
+The termination ends the 50 ohm line of a gsk_drv_1 at its far end. Each input has a
+resistor of 50 ohm to VCC, one rppd, wide and short. rppd's temperature coefficient of
+170 ppm/K moves it by about 1 % from 27 C to 125 C, where rsil's would move it by some
+30 % (architecture, section Resistors). The cell has no logic and no tail.
+
+============ ================================ =================
+Device       Kit device and size              Nets
+============ ================================ =================
+r1, r2       rppd, 18.0 by 3.195 um           VCC to A / A_N
+============ ================================ =================
+
+Each resistor is 50.01 ohm at the typical corner, 260 ohm/sq times 3.195 um over the
+effective width of 18.012 um, 46.12 ohm, and the end resistance of its two heads,
+2 x 35 ohm um / 18 um, 3.89 ohm. The width follows from the hot current below, and the
+length then sets 50 ohm with the ends counted. At the slow corner, res_wcs, the sheet
+is 286 ohm/sq, and with rppd's temperature coefficient the resistor comes closest to
+the 57.5 ohm of the row term_r at 125 C (Benches, section Termination).
+
+The line's driver sinks its tail from the input whose side is on. That current splits
+between the termination and the driver's own back-termination of 50 ohm, so each
+resistor carries half the driver's tail while its side is on, 6 mA at 3.0 V and 27 C
+for the nominal 12 mA, and nothing while it is off. The hot-point simulation drives the
+cell that way. Each input has a copy of the cell's own resistor to VCC as the
+back-termination, and the on side sinks one gsk_buf_1 tail on the copy's bias cell,
+scaled to 12 mA by a current-controlled source, in one copy for each side. At 3.15 V,
+125 C, hbt_bcs and res_bcs a tail of 1 mA carries 1.22 mA, so the line's tail is
+14.63 mA and the on side's resistor carries 7.32 mA, in the hot-point table and deck
+that ``make cells`` wrote on the tree of commit aca3f77. That is more than the 13.2 mA
+line of the architecture, which took a tail at the hot point as 10 % above nominal.
+Every path of the current is sized for 7.32 mA, and the generator checks each as it
+draws it.
+
+================================ ======================================== ==============
+Path                             Size                                     Carries at its
+                                                                          budget
+================================ ======================================== ==============
+resistor body                    18 um of rppd                            10.80 mA
+contacts of each head            53 along a contact bar of 17.86 um       7.95 mA
+upper head to the VCC rail       Metal1 17.96 um wide                     8.98 mA
+lower head to its plate          44 Via1 cuts in one row                  8.80 mA
+plate from the pin to the head   Metal2 8.625 um high                     8.63 mA
+VCC stack over each resistor     38 cuts of each of Via1 to Via4          7.60 mA
+                                 11 TopVia1 cuts                          7.70 mA
+================================ ======================================== ==============
+
+The resistors stand side by side in the upper row, each upper head joined straight up
+to the VCC rail on Metal1 under its own stack. Each lower head takes a row of Via1 cuts
+under a Metal2 plate, which runs down over the empty lower row to just above the VEE
+stack. The current crosses the plate sideways from the pin, so the plate's height is
+its width for the budget. The pins stand between the resistors, A at the inner end of
+the left plate and A_N one pin pitch to its right, at the inner end of the right plate.
+The middle strip's tie to VEE runs on Metal1 between the pins. The cell is 80 sites
+wide, 38.40 um, and 967.68 um2.
+
+The VEE rail carries no current of the cell, so its stack takes the fewest cuts. The
+cell carries the template's VBIAS rail as an inout pin that neither drives nor loads,
+as gsk_fill_1 does, so that a row's VBIAS runs on through it. Its interface states a
+tail of 0 mA, so that a fixture counts it.
+
+======= ========= ====================================================
+Port    Direction Use
+======= ========= ====================================================
+A, A_N  input     level 1, each 50 ohm to VCC
+VCC     supply    7.32 mA at the hot point, from the on side's resistor
+VEE     ground    no current
+VBIAS   inout     the Metal3 rail only
+======= ========= ====================================================
+
+The block's PDN must bring 7.32 mA into the VCC rail over the cell for each termination,
+and the current leaves the cell through A or A_N into the line. A routed net into an
+input carries that current, which needs 7.32 um of Metal2 or Metal3 at 1 mA/um.
+
+The sign-off's logic check does not apply. The cell's entry in the sign-off's cell
+table names the term bench instead. Its Liberty gives each input's capacitance and
+that of the VBIAS rail, from AC runs at 1 GHz (Characterisation, section Power and
+capacitance). ``tclsh char/characterise.tcl --out build/char_term gsk_term_1`` on the
+tree of commit aca3f77 wrote the entries that the committed Liberty holds.
+
+============ ============ ============
+Pin          tt           ss
+============ ============ ============
+A            16.82 fF     16.87 fF
+A_N          16.48 fF     16.53 fF
+VBIAS        5.86 fF      5.86 fF
+============ ============ ============
+
+The sign-off's drc, lvs, lef, pex and original checks passed with the cell in the library
+in ``signoff run signoff/goskein.toml --only drc,lvs,lef,pex,original,abutment`` on the
+tree of commit aca3f77, and the abutment check found no item but the one of npn13G2.bR
+that the pending list holds. ``make lvs-klayout`` on the same tree matches the cell
+against its schematic, and ``make abutment-split`` passed every array with it (Abutment
+arrays of the row cells below). The routed block does not place the cell yet, and the
+pending list holds that row of the routed check.
+
 Clock skew of the cells of leaves
 ---------------------------------
 
@@ -670,3 +770,8 @@ gsk_xor2_1       1290
 In the run of ``make abutment-split`` on the tree of commit 93d850d, the array of
 gsk_ef_1 held 1036 emitter windows and its reports no item, and every other array,
 grown by its junctions with gsk_ef_1, passed as well.
+
+In the run of ``make abutment-split`` on the tree of commit aca3f77, the array of
+gsk_term_1 held 960 emitter windows and its reports no item, and every other array,
+grown by its junctions with gsk_term_1, passed as well. The largest, gsk_rmux2_1's,
+held 3444.

@@ -223,6 +223,13 @@ VBIAS is an input of every cell with a tail. Its capacitance comes from a 1 GHz
 AC analysis at each input state, and the larger value is given. gsk_ef_1 has no
 tail and no VBIAS, and its static power is that of its two followers.
 
+The inputs of gsk_term_1 load a line but drive no logic. Each input's capacitance
+comes from a 1 GHz AC analysis of its own, with every input held at VCC. The
+resistor to VCC gives only a real current there, so the capacitance is the
+imaginary part of the input's current over 2 pi f. The Liberty gives the same
+figure for the rising and the falling capacitance, and no leakage, since the
+cell's current is that of the line it ends.
+
 The output of gsk_ef_1 rises through its follower's emitter but falls only as fast
 as its pull-down's current discharges the load, about 0.4 mA. From 2 fF to 40 fF at a
 5 ps slew, its falling delay to Y grows by 12.9 ps at tt and its rising delay by

@@ -228,8 +228,10 @@ misses the second row's current on a shared rail. Wide upper-metal VCC and VEE
 pins on gsk_drv_1 and gsk_term_1 that join the PDN directly were proposed with
 it. The case held for the plan, and the architecture answers it with the
 TopMetal1 rails and in-cell via stacks of DR-15, the split tail of DR-21, and a
-current-density study that loads each shared rail with both rows. gsk_drv_1,
-gsk_term_1 and the current-density study are not built yet.
+current-density study that loads each shared rail with both rows. gsk_term_1
+joins its rails through stacks sized for the 7.32 mA that each of its resistors
+carries at the hot point (Cells, section gsk_term_1). gsk_drv_1 and the
+current-density study are not built yet.
 
 First-release review
 --------------------

@@ -313,6 +313,23 @@ ef_speed.toggle_ghz, fraction at the rate   second deck at the bench's rate  0.8
 ef_speed.toggle_ghz, fraction 10 % above    second deck at 1.1 times it      0.8       0.766     0.958
 =========================================== ================================ ========= ========= =====
 
+The termination's resistance is the typical corner's sheet resistance times the
+squares of the effective width, plus the end resistance of both heads. The sheet, the
+widening and the end resistance come from the kit's model files, as the Resistor study
+reads them. At 27 C the model's temperature coefficients vanish and its field dependence
+moves the value by under 0.01 % at the line's current, so the bench must agree within
+1 %. A factor of two fails, and so does a drop taken from VEE instead of VCC, which
+reads some 475 ohm. The bench column comes from the test hand_term_figures_match in
+``tclsh tests/run.tcl hand`` on the tree of commit aca3f77, and both inputs print the
+same value.
+
+=========================== =============================================== ========= ========= =====
+Figure                      Hand calculation                                Expected  Bench     Ratio
+=========================== =============================================== ========= ========= =====
+term.r_ohm                  260 ohm/sq x 3.195 um / 18.012 um + 2 x 35 ohm  50.01     50.01     1.000
+                            um / 18 um
+=========================== =============================================== ========= ========= =====
+
 The speed benches of the latch, the mux and the XOR have no second deck and no hand
 check yet. Their delays include the follower stage, and a single pole does not model
 the latch's toggle rate.
@@ -320,7 +337,7 @@ the latch's toggle rate.
 Planted bugs
 ------------
 
-Four patches in ``tests/cases`` break a bench's figure code on a copy of ``bench/``.
+Five patches in ``tests/cases`` break a bench's figure code on a copy of ``bench/``.
 The hand check must fail on each copy, while it passes on the project's benches.
 
 =================================== ====================================================== ==========================================
@@ -333,10 +350,12 @@ Patch                               Bug                                         
 ``hand_ef_power_both_copies.patch`` the DC figures of the buffer's and the level           hand_planted_ef_power_of_both_copies_fails
                                     shifter's benches add both copies' supply current
                                     into the power of each
+``hand_term_to_vee.patch``          the termination bench takes each input's drop from     hand_planted_term_to_vee_fails
+                                    VEE instead of from VCC
 =================================== ====================================================== ==========================================
 
-No bug changes a figure that the sign-off holds to a limit, since the tail and power
-rows have none.
+The first four bugs change only the tail current and the power, which the sign-off
+holds to no limit. The last one's 475 ohm would also fail the row term_r.
 
 Liberty
 -------

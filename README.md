@@ -2,7 +2,7 @@
 
 goskein is a library of SiGe current-mode logic cells for IHP SG13G2, with the Tcl generator that draws them in Magic 8.3 batch mode from one parameter set per cell. The generator writes an xschem 3.4 schematic, which is the source of truth, the layout and the LEF abstract.
 
-The library now holds the bias cell gsk_bias_1, the buffer in two drives, gsk_buf_1 and gsk_buf_2, the latch gsk_dlat_1, the flip-flop gsk_dff_1, which places two latches, the two-input mux gsk_mux2_1, the XOR gsk_xor2_1, the retimed mux gsk_rmux2_1, the demux gsk_demux2_1, the level shifter gsk_ef_1, whose outputs sit at level 2, and the spacer gsk_fill_1. The rule reader and the rule study come with them. Every cell, specification row and fault that is not built yet stands in `signoff/pending`.
+The library now holds the bias cell gsk_bias_1, the buffer in two drives, gsk_buf_1 and gsk_buf_2, the latch gsk_dlat_1, the flip-flop gsk_dff_1, which places two latches, the two-input mux gsk_mux2_1, the XOR gsk_xor2_1, the retimed mux gsk_rmux2_1, the demux gsk_demux2_1, the level shifter gsk_ef_1, whose outputs sit at level 2, the 50 ohm termination gsk_term_1, and the spacer gsk_fill_1. The rule reader and the rule study come with them. Every cell, specification row and fault that is not built yet stands in `signoff/pending`.
 
 ## Tools
 
