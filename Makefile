@@ -1,6 +1,6 @@
 TCLSH ?= tclsh
 
-.PHONY: all cells lib block block-vbias block-rails block-timing views lvs-klayout abutment-split rule-study resistor-study test signoff datasheet corners-ext toggle-divider clock-skew
+.PHONY: all cells lib block block-vbias block-rails block-timing views lvs-klayout abutment-split rule-study resistor-study test signoff datasheet corners-ext toggle-divider clock-skew largest-vce
 
 all: cells lib block block-vbias block-rails block-timing
 
@@ -91,6 +91,13 @@ signoff:
 	$(TCLSH) report/datasheet.tcl start build/signoff/tree
 	signoff run signoff/goskein.toml
 	$(TCLSH) report/datasheet.tcl finish build/signoff/tree build/signoff/goskein/spec/values.csv build/signoff/goskein/report.json
+
+# the largest VCE of every cell from the spec values of the last make signoff, from the benches
+# at the points of make corners-ext and from a power-up ramp; fails over 1.6 V
+LARGEST_VCE_DOC ?= doc/largest_vce.rst
+largest-vce:
+	$(TCLSH) report/largest_vce.tcl build/signoff/goskein/spec/values.csv build/signoff/tree $(LARGEST_VCE_DOC) \
+		"make largest-vce on the tree of commit $(shell git rev-parse --short HEAD)"
 
 # the divider's fmax against the flip-flop's toggle rate at 125 C, at tt and ss, from the spec
 # values of the last make signoff

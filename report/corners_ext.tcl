@@ -85,6 +85,27 @@ proc corners_ext::benches {} {
     return $benches
 }
 
+# The benches at one corner, every temperature with every supply, in a fresh folder out;
+# returns what signoff sim printed.
+proc corners_ext::sim {benches corner temperatures vdds out} {
+    variable root
+    file delete -force $out
+    set at "$corner, [join $temperatures ,] C, [join $vdds ,] V"
+
+    # signoff sim exits with 1 where a row of the specification is missed, which is expected
+    # beyond its corners; any other end of the run fails
+    if {[catch {exec signoff sim [file join $root signoff goskein_ext.toml] {*}$benches --corner $corner \
+            --at temp=[join $temperatures ,] --at vdd=[join $vdds ,] --out $out 2>@1} text options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS" || [lindex $code 2] != 1
+                || ![regexp -line {^Not a sign-off\.} $text]} {
+            error "corners_ext: signoff sim failed at $at: [lindex [split $text \n] end]"
+        }
+        set text [string map {"child process exited abnormally" ""} $text]
+    }
+    return $text
+}
+
 proc corners_ext::run_all {} {
     variable points
     variable root
@@ -92,18 +113,7 @@ proc corners_ext::run_all {} {
     set runs {}
     foreach {corner temperature vdd} $points {
         set out [file join $root build corners_ext $corner\_$temperature\_$vdd]
-        file delete -force $out
-        # signoff sim exits with 1 where a row of the specification is missed, which is expected
-        # beyond its corners; any other end of the run fails
-        if {[catch {exec signoff sim [file join $root signoff goskein_ext.toml] {*}$benches \
-                --corner $corner --at temp=$temperature --at vdd=$vdd --out $out 2>@1} text options]} {
-            set code [dict get $options -errorcode]
-            if {[lindex $code 0] ne "CHILDSTATUS" || [lindex $code 2] != 1
-                    || ![regexp -line {^Not a sign-off\.} $text]} {
-                error "corners_ext: signoff sim failed at $corner, $temperature C, $vdd V: [lindex [split $text \n] end]"
-            }
-            set text [string map {"child process exited abnormally" ""} $text]
-        }
+        set text [sim $benches $corner $temperature $vdd $out]
         set found [parse $text]
         set names [lsort -unique [lmap run $found {dict get $run bench}]]
         foreach bench $benches {

@@ -27,9 +27,10 @@ The project needs the kit ihp-sg13g2 under `PDK_ROOT`, Magic 8.3, xschem 3.4, KL
 | `make resistor-study` | computes every resistor of every cell from the models, simulates its extracted device and compares both with the parameter set's target, writing `doc/resistors.rst` |
 | `make rule-study` | runs the rule study into `build/rule_study/` |
 | `make signoff` | runs `signoff run signoff/goskein.toml` on what `make` built, and records in `build/signoff/tree` the commit of the tree, whether it held changes, and a checksum of the spec values |
+| `make largest-vce` | tables the largest VCE of every cell from the spec values of the last `make signoff`, from the benches at the points of `make corners-ext` and from a power-up ramp at -40 C and 125 C, writes `doc/largest_vce.rst`, and fails over 1.6 V |
 | `make toggle-divider` | compares the divider's highest input frequency with the flip-flop's toggle rate at 125 C at tt and ss, from the spec values of the last `make signoff`, and fails outside 0.70 to 1.05 |
 
-`.ci/run` installs the Debian packages it uses and runs `make`. It then runs `make test`, `make clock-skew`, `make lvs-klayout` and `make abutment-split` beside `make signoff`, since they only read what `make` built, then `make toggle-divider`, and prints the pending list.
+`.ci/run` installs the Debian packages it uses and runs `make`. It then runs `make test`, `make clock-skew`, `make lvs-klayout` and `make abutment-split` beside `make signoff`, since they only read what `make` built, then `make largest-vce` and `make toggle-divider`, and prints the pending list.
 
 ## Layout of the tree
 
@@ -41,10 +42,10 @@ The project needs the kit ihp-sg13g2 under `PDK_ROOT`, Magic 8.3, xschem 3.4, KL
 | `devices/` | the KLayout script that draws the kit's PCells and tables their outlines |
 | `lef/`, `xschem/`, `lib/` | committed views, compared with the built ones by the sign-off |
 | `char/` | the characteriser and the Verilog writer |
-| `report/` | the rule study, the resistor study, the extended corners report, the datasheet writer, the toggle and divider comparison, the KLayout LVS runner and the split abutment check |
+| `report/` | the rule study, the resistor study, the extended corners report, the largest-VCE table, the datasheet writer, the toggle and divider comparison, the KLayout LVS runner and the split abutment check |
 | `block/` | the routed block's netlist, flow configuration and platform copy, and its checks |
 | `verilog/` | behavioural models with delays from the typical Liberty |
 | `bench/` | the benches that the sign-off's spec group runs, a second delay deck, and the hand calculations of their figures |
 | `tests/faults/` | the planted faults of the specification |
 | `signoff/` | the sign-off configuration, the locked limits, the cell table that `signoff/cells.tcl` writes from the parameter sets, and the pending list |
-| `doc/` | the template, the cells, the benches, the characterisation, the routed block, the datasheet, the extended corners, the resistor study, the hand checks, the rule check and the design review |
+| `doc/` | the template, the cells, the benches, the characterisation, the routed block, the datasheet, the extended corners, the largest VCE, the resistor study, the hand checks, the rule check and the design review |
