@@ -25,7 +25,7 @@ namespace eval largest_vce {
     variable stop_ps 5000.0
     variable step_ps 2.0
     variable ramp_temperatures {-40 125}
-    variable ramp_corner {name tt process tt hbt typ res typ cap typ}
+    variable ramp_corner {process tt hbt typ res typ cap typ}
 
     # the input states of each ramp, and the single-ended swing of a level-1 input
     variable states {true complement}
@@ -188,13 +188,12 @@ proc largest_vce::ramp_deck {cell entry temperature state} {
     variable ramp_vdd
     variable ramp_ps
     variable ramp_corner
-    variable swing_v
     variable load_cell
     set corner [dict merge $ramp_corner [dict create temp $temperature vdd $ramp_vdd]]
     set includes [lsort -unique [list $params::bias_cell $load_cell $cell]]
 
     # the benches' options, without which some of their operating points fail (bench::ngspice)
-    set lines [list "$cell power-up ramp to $ramp_vdd V in $ramp_ps ps at $temperature C, $state inputs high" \
+    set lines [list "$cell power-up ramp to $ramp_vdd V in [format %g $ramp_ps] ps at $temperature C, $state inputs high" \
         {*}[measure::header $corner] ".options reltol=1e-4 rshunt=1e10"]
     foreach name $includes {
         lappend lines ".include [file join [file dirname [dict get $entry path]] $name.spice]"
@@ -255,16 +254,18 @@ proc largest_vce::ports {cell state} {
     dict for {port info} $ports {
         set node [string tolower $port]
         lappend pins $node
-        set kind [list [dict get $info direction] [expr {[dict exists $info level] ? [dict get $info level] : "-"}]]
-        if {$port in {VCC VEE VBIAS} || ($kind eq {input 1} && $port in $inputs)} continue
+        set output [expr {[dict get $info direction] eq "output"}]
+        set level [expr {[dict exists $info level] ? [dict get $info level] : ""}]
+        if {$port in {VCC VEE VBIAS} || $port in $inputs} continue
 
-        # the fixture loads level-2 outputs; a level-1 pair gets the load cell on its true output
-        if {$kind eq {output 2} || ($kind eq {output 1} && [string match *_N $port] && [dict exists $ports [string range $port 0 end-2]])} continue
-        if {$kind eq {output 1} && [dict exists $ports ${port}_N]} {
+        # the fixture loads level-2 outputs, and a level-1 pair takes the load cell on its true output
+        if {$output && $level eq "2"} continue
+        if {$output && $level eq "1" && [dict exists $ports ${port}_N]} {
             lappend loads "XLOAD_$node $node ${node}_n load_$node load_${node}_n vbias vcc vee $load_cell"
             continue
         }
-        error "largest_vce: $cell's port $port ([join $kind {, level }]) has no place in the ramp"
+        if {$output && $level eq "1" && [regexp {^(.+)_N$} $port -> true] && [dict exists $ports $true]} continue
+        error "largest_vce: $cell's port $port is no supply, input pair or output pair, so the ramp can't drive or load it"
     }
     return [list $sources $pins $loads]
 }
@@ -506,6 +507,7 @@ proc largest_vce::write {path table signoff_run signoff run benches} {
     variable ramp_temperatures
     variable load_cell
     variable swing_v
+    variable ramp_corner
     set rows {}
     set dc_figures {}
     set ramp_figures {}
@@ -532,8 +534,9 @@ proc largest_vce::write {path table signoff_run signoff run benches} {
         corner, temperature and supply."]
     lappend lines {*}[wrap "The ramp figures come from $run too. VCC rises from 0 V to $ramp_vdd V in\
         [format %g $ramp_ps] ps and holds to [format %g [expr {$stop_ps / 1000.0}]] ns, in steps of at most\
-        [format %g $step_ps] ps, at [enumerate $ramp_temperatures] C with the tt models, cornerHBT, cornerRES\
-        and cornerCAP typ. Each cell runs on its extracted netlist with the bias cell at full fan-out and\
+        [format %g $step_ps] ps, at [enumerate $ramp_temperatures] C with the [dict get $ramp_corner process] models,\
+        cornerHBT [dict get $ramp_corner hbt], cornerRES [dict get $ramp_corner res] and cornerCAP\
+        [dict get $ramp_corner cap]. Each cell runs on its extracted netlist with the bias cell at full fan-out and\
         each level-1 output pair loaded by a $load_cell. Its inputs follow the supply, with every true\
         input at VCC and its complement $swing_v V lower, and in a second run the reverse. The figure is\
         the largest VCE of any npn13G2 of the cell at any time of either run, and the table names the\
@@ -556,12 +559,21 @@ proc largest_vce::write {path table signoff_run signoff run benches} {
 # the whole table; returns the figures over the budget
 proc largest_vce::main {values record path run} {
     variable root
+    set out [file join $root build largest_vce]
+
+    # the sign-off's figures and the netlists
     set rows [rows]
     lassign [signoff_figures $values $record $rows] signoff_run signoff
     set library [library [file join $root build extracted]]
+
+    # the extended corners
     set benches [benches $rows]
-    set extended [extended_figures [run_extended $benches [file join $root build largest_vce extended]] $rows]
-    set ramps [ramp_figures $library [file join $root build largest_vce ramp]]
+    set extended [extended_figures [run_extended $benches [file join $out extended]] $rows]
+
+    # the ramps
+    set ramps [ramp_figures $library [file join $out ramp]]
+
+    # the table
     set npns [dict map {cell entry} $library {dict get $entry npns}]
     set table [gather $npns $signoff $extended $ramps]
     file mkdir [file dirname $path]

@@ -194,3 +194,27 @@ test largest_vce_ramp_without_a_vector_fails {
         largest_vce::simulate [dict create missing [list $folder ramp $lines {{xq1 no_such_node e1}}]]
     }
 }
+
+# the buffer's extracted netlist from make cells, in its two input states
+test largest_vce_ramp_deck_of_the_buffer {
+    set library [largest_vce::library [file join $::root build extracted]]
+    expect_equal 0 [dict get $library gsk_fill_1 npns] "npn13G2 of gsk_fill_1"
+    lassign [largest_vce::ramp_deck gsk_buf_1 [dict get $library gsk_buf_1] -40 true] lines devices
+    expect_equal 16.0 [fanout::check [lrange $lines 1 end]] "tails on the bias cell, mA"
+    expect_equal {{xdut.XQQq1 y_n xdut.pair} {xdut.XQQq2 y xdut.pair} {xdut.XQQqd xdut.pair xdut.tail} {xdut.XQQqt xdut.tail xdut.emitter}} \
+        $devices "devices as name, collector and emitter"
+    foreach line {"VCC vcc 0 PWL(0 0 100p 3.15)" "BA a 0 V=V(vcc)" "BA_N a_n 0 V=max(V(vcc)-0.3,0)" \
+            "XDUT a a_n y y_n vbias vcc vee gsk_buf_1" "XLOAD_y y y_n load_y load_y_n vbias vcc vee gsk_buf_1" ".temp -40"} {
+        if {$line ni $lines} {
+            error "the deck lacks '$line'"
+        }
+    }
+    lassign [largest_vce::ramp_deck gsk_buf_1 [dict get $library gsk_buf_1] 125 complement] lines
+    foreach line {"BA_N a_n 0 V=V(vcc)" "BA a 0 V=max(V(vcc)-0.3,0)" ".temp 125"} {
+        if {$line ni $lines} {
+            error "the deck of the complement state lacks '$line'"
+        }
+    }
+    lassign [largest_vce::ramp_deck gsk_bias_1 [dict get $library gsk_bias_1] -40 none] lines devices
+    expect_equal {{xbias.XQQqref vbias xbias.emitter}} $devices "the bias cell's reference"
+}
