@@ -85,25 +85,31 @@ proc corners_ext::benches {} {
     return $benches
 }
 
-# The benches at one corner, every temperature with every supply, in a fresh folder out;
-# returns what signoff sim printed.
-proc corners_ext::sim {benches corner temperatures vdds out} {
+# signoff sim of the benches at one corner, every temperature with every supply, into out
+proc corners_ext::command {benches corner temperatures vdds out} {
     variable root
-    file delete -force $out
-    set at "$corner, [join $temperatures ,] C, [join $vdds ,] V"
+    return [list signoff sim [file join $root signoff goskein_ext.toml] {*}$benches --corner $corner \
+        --at temp=[join $temperatures ,] --at vdd=[join $vdds ,] --out $out]
+}
 
-    # signoff sim exits with 1 where a row of the specification is missed, which is expected
-    # beyond its corners; any other end of the run fails
-    if {[catch {exec signoff sim [file join $root signoff goskein_ext.toml] {*}$benches --corner $corner \
-            --at temp=[join $temperatures ,] --at vdd=[join $vdds ,] --out $out 2>@1} text options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS" || [lindex $code 2] != 1
-                || ![regexp -line {^Not a sign-off\.} $text]} {
-            error "corners_ext: signoff sim failed at $at: [lindex [split $text \n] end]"
-        }
-        set text [string map {"child process exited abnormally" ""} $text]
+# What a run printed, from its output and the options of its end. signoff sim exits with 1
+# where a row of the specification is missed, which is expected beyond its corners; any
+# other end of the run fails.
+proc corners_ext::finish {text code options at} {
+    if {!$code} {
+        return $text
     }
-    return $text
+    set status [dict get $options -errorcode]
+    if {[lindex $status 0] ne "CHILDSTATUS" || [lindex $status 2] != 1 || ![regexp -line {^Not a sign-off\.} $text]} {
+        error "corners_ext: signoff sim failed at $at: [lindex [split [string trim $text] \n] end]"
+    }
+    return [string map {"child process exited abnormally" ""} $text]
+}
+
+proc corners_ext::sim {benches corner temperatures vdds out} {
+    file delete -force $out
+    set code [catch {exec {*}[command $benches $corner $temperatures $vdds $out] 2>@1} text options]
+    return [finish $text $code $options "$corner, [join $temperatures ,] C, [join $vdds ,] V"]
 }
 
 proc corners_ext::run_all {} {

@@ -126,16 +126,55 @@ proc largest_vce::groups {points} {
     return $groups
 }
 
-# the benches at corners_ext's points through its own procedure; returns the folders
+# The benches at corners_ext's points, every group at once, since each run spreads its benches
+# over the cores and then waits on its longest; returns the folders.
 proc largest_vce::run_extended {benches out} {
-    set folders {}
+    variable runs
+    set runs [dict create]
     foreach group [groups $corners_ext::points] {
         lassign $group corner temperatures vdds
         set folder [file join $out $corner\_[join $temperatures _]\_[join $vdds _]]
-        corners_ext::sim $benches $corner $temperatures $vdds $folder
-        lappend folders $folder
+        file delete -force $folder
+        set channel [open |[concat [corners_ext::command $benches $corner $temperatures $vdds $folder] [list 2>@1]] r]
+        fconfigure $channel -blocking 0
+        dict set runs $channel [dict create folder $folder at "$corner, [join $temperatures ,] C, [join $vdds ,] V" \
+            text "" ended 0]
+        fileevent $channel readable [list largest_vce::collect $channel]
+    }
+    while {[running]} {
+        vwait largest_vce::runs
+    }
+
+    set folders {}
+    dict for {channel run} $runs {
+        corners_ext::finish [dict get $run text] [dict get $run code] [dict get $run options] [dict get $run at]
+        lappend folders [dict get $run folder]
     }
     return $folders
+}
+
+proc largest_vce::running {} {
+    variable runs
+    dict for {channel run} $runs {
+        if {![dict get $run ended]} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# the output of a run so far, and its end
+proc largest_vce::collect {channel} {
+    variable runs
+    dict with runs $channel {
+        append text [read $channel]
+    }
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    set code [catch {close $channel} message options]
+    dict set runs $channel code $code
+    dict set runs $channel options $options
+    dict set runs $channel ended 1
 }
 
 # the figures of the extended runs; a folder without its values is a missing run
@@ -540,16 +579,21 @@ proc largest_vce::write {path table signoff_run signoff run benches} {
         each level-1 output pair loaded by a $load_cell. Its inputs follow the supply, with every true\
         input at VCC and its complement $swing_v V lower, and in a second run the reverse. The figure is\
         the largest VCE of any npn13G2 of the cell at any time of either run, and the table names the\
-        run and the device."]
+        run and the device. The tails heat with a time constant of some 5 ns, so where a tail's VCE\
+        is the largest, it is still rising at the ramp's end, a few mV below the operating point at\
+        the same temperature."]
     lappend lines {*}[wrap "Every figure is judged against the specification's budget of $budget_v V,\
         and a figure over the stretch row's $stretch_v V is named so."]
     lappend lines {*}[datasheet::table $header $rows] ""
     if {[llength $dc_figures]} {
         set dc [largest $dc_figures]
         set ramp [largest $ramp_figures]
+        set within [largest $signoff]
         lappend lines {*}[wrap "The largest DC VCE of the library is [format %.4f [dict get $dc value]] V,\
-            of [dict get $dc cell] at [place $dc]. The largest ramp VCE is [format %.4f [dict get $ramp value]] V,\
-            of [dict get $ramp cell] on [dict get $ramp device] at [place $ramp]."]
+            of [dict get $dc cell] at [place $dc]. Within the specification's corners it is\
+            [format %.4f [dict get $within value]] V, of [dict get $within cell] at [place $within]. The\
+            largest ramp VCE is [format %.4f [dict get $ramp value]] V, of [dict get $ramp cell] on\
+            [dict get $ramp device] at [place $ramp]."]
     }
     set handle [open $path w]
     puts -nonewline $handle [join $lines \n]

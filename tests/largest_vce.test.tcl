@@ -218,3 +218,23 @@ test largest_vce_ramp_deck_of_the_buffer {
     lassign [largest_vce::ramp_deck gsk_bias_1 [dict get $library gsk_bias_1] -40 none] lines devices
     expect_equal {{xbias.XQQqref vbias xbias.emitter}} $devices "the bias cell's reference"
 }
+
+# a stand-in signoff on the path, which ends the ss runs with 1 as a missed row does
+proc vce_stub_runs {crash} {
+    set saved $::env(PATH)
+    set ::env(PATH) "[case_path largest_vce_stub]:$saved"
+    set ::env(LARGEST_VCE_STUB_CRASH) $crash
+    set code [catch {largest_vce::run_extended {buf} [file join $::root build tests largest_vce_stub]} result]
+    set ::env(PATH) $saved
+    unset ::env(LARGEST_VCE_STUB_CRASH)
+    if {$code} {
+        error $result
+    }
+    return $result
+}
+
+test largest_vce_extended_runs_end_as_signoff_sim_does {
+    set folders [vce_stub_runs none]
+    expect_equal {tt_150_3.15 ss_150_2.85_3.15 ff_-40_27_125_150_3.15} [lmap folder $folders {file tail $folder}] "folders"
+    expect_error "*signoff sim failed at ff, -40,27,125,150 C, 3.15 V: ngspice crashed at ff" {vce_stub_runs ff}
+}
