@@ -1,15 +1,17 @@
 `default_nettype none
 // a chain of buffers in both drives, a latch, a flip-flop, a mux, an XOR, a retimed mux, a
-// demux and a level shifter, their clock through two buffers, with five bias cells for the
-// 38 mA of tails
-module gsk_block (IN, IN_N, CK, CK_N, SEL, SEL_N, OUT, OUT_N, SERIAL, SERIAL_N, PAR0, PAR0_N, PAR1, PAR1_N,
-    SHIFTED, SHIFTED_N);
+// demux, a level shifter and a terminated receiver, their clock through two buffers, with
+// five bias cells for the 39 mA of tails
+module gsk_block (IN, IN_N, CK, CK_N, SEL, SEL_N, RX, RX_N, OUT, OUT_N, SERIAL, SERIAL_N, PAR0, PAR0_N,
+    PAR1, PAR1_N, SHIFTED, SHIFTED_N, RECEIVED, RECEIVED_N);
     input IN;
     input IN_N;
     input CK;
     input CK_N;
     input SEL;
     input SEL_N;
+    input RX;
+    input RX_N;
     output OUT;
     output OUT_N;
     output SERIAL;
@@ -20,6 +22,8 @@ module gsk_block (IN, IN_N, CK, CK_N, SEL, SEL_N, OUT, OUT_N, SERIAL, SERIAL_N, 
     output PAR1_N;
     output SHIFTED;
     output SHIFTED_N;
+    output RECEIVED;
+    output RECEIVED_N;
 
     wire vbias;
     wire [5:0] p;
@@ -79,5 +83,10 @@ module gsk_block (IN, IN_N, CK, CK_N, SEL, SEL_N, OUT, OUT_N, SERIAL, SERIAL_N, 
     // the mux's output at level 2 on a port, the level shifter's one stated load besides a
     // level-2 input
     gsk_ef_1 shift0 (.A(chosen), .A_N(chosen_n), .Y(SHIFTED), .Y_N(SHIFTED_N));
+
+    // A line from outside the block ends in the termination at its receiver. The termination's
+    // VBIAS is a rail that abutment joins, so block/fill_vbias.tcl gives it its net.
+    gsk_term_1 term0 (.A(RX), .A_N(RX_N));
+    gsk_buf_1 receive0 (.A(RX), .A_N(RX_N), .Y(RECEIVED), .Y_N(RECEIVED_N), .VBIAS(vbias));
 endmodule
 `default_nettype wire

@@ -1,6 +1,6 @@
 # 100 ps is one bit at 10 Gb/s, the rate at which the PRBS7 macro clocks its flip-flops
 create_clock -name CK -period 0.1 [get_ports CK]
-set data [get_ports {IN IN_N SEL SEL_N}]
+set data [get_ports {IN IN_N SEL SEL_N RX RX_N}]
 set_input_delay 0 -clock CK $data
 set_output_delay 0 -clock CK [all_outputs]
 

@@ -1,7 +1,7 @@
-# After detailed routing, each gsk_fill_1 whose VBIAS rail abuts the rail of a cell on a VBIAS
-# net, directly or through other fills, takes that net, as its rail does in the layout. The
-# fills join only now, so that the router does not route to rails that abutment joins already.
-# A fill between gaps keeps its rail apart.
+# After detailed routing, each cell whose VBIAS pin is an inout rail, gsk_fill_1 or gsk_term_1,
+# takes the net of a cell's rail that its own abuts, directly or through other such cells, as
+# its rail does in the layout. They join only now, so that the router does not route to rails
+# that abutment joins already. A rail cell between gaps keeps its rail apart.
 proc fill_vbias_fail {message} {
     error "fill_vbias: $message"
 }
@@ -34,13 +34,13 @@ set joined 0
 set apart 0
 set names {}
 foreach run $runs {
-    set fills {}
+    set passing {}
     set nets {}
     foreach inst $run {
         set term [$inst findITerm VBIAS]
         if {$term eq "NULL"} continue
-        if {[[$inst getMaster] getName] eq "gsk_fill_1"} {
-            lappend fills $term
+        if {[[$term getMTerm] getIoType] eq "INOUT"} {
+            lappend passing $term
         } elseif {[$term getNet] ne "NULL"} {
             lappend nets [[$term getNet] getName]
         }
@@ -50,11 +50,11 @@ foreach run $runs {
         fill_vbias_fail "the VBIAS rails of [[lindex $run 0] getName] to [[lindex $run end] getName] abut on nets [join $nets {, }]"
     }
     if {![llength $nets]} {
-        incr apart [llength $fills]
+        incr apart [llength $passing]
         continue
     }
     set net [$block findNet [lindex $nets 0]]
-    foreach term $fills {
+    foreach term $passing {
         if {[$term getNet] ne "NULL"} {
             fill_vbias_fail "VBIAS of [[$term getInst] getName] is on net [[$term getNet] getName] already"
         }
@@ -63,4 +63,4 @@ foreach run $runs {
     }
     lappend names [lindex $nets 0]
 }
-puts "fill_vbias: $joined gsk_fill_1 on net [join [lsort -unique $names] {, }], $apart apart"
+puts "fill_vbias: $joined rail cells on net [join [lsort -unique $names] {, }], $apart apart"

@@ -95,7 +95,7 @@ proc topology::term::draw {set rows} {
     # the middle strip's tie between the pins, where no plate runs on Metal1
     set middle [expr {([dict get $tracks A] + [dict get $tracks A_N]) / 2.0}]
     set tie [template::grid [expr {$middle - $route::tie_width / 2.0}]]
-    route::frame $width $rows $tie $vcc [list [list [template::grid $middle] 0.0 {}]] 0
+    route::frame $width $rows $tie $vcc [list [list [template::grid $middle] 0.0 {}]]
     return $width
 }
 

@@ -784,6 +784,15 @@ test fill_vbias_joins_the_fills_that_abut_a_rail_on_the_net {
     }
 }
 
+# term0 abuts bias0 and takes its net through its inout rail; term1 stands one gap on
+test fill_vbias_joins_a_termination_that_abuts_a_rail {
+    set placed [placement fill_vbias_term.def fill_vbias.tcl]
+    expect_equal vbias [dict get $placed term0:VBIAS] "net of term0"
+    if {[dict exists $placed term1:VBIAS]} {
+        error "term1 is on net [dict get $placed term1:VBIAS]"
+    }
+}
+
 test fill_vbias_between_two_nets_fails {
     expect_error "*rails of bias0 to bias1 abut on nets vbias, vbias_second*" {placement fill_vbias_two_nets.def fill_vbias.tcl}
 }
