@@ -12,6 +12,9 @@ namespace eval fanout {
 
     # the two-level cell whose lower pair is the stated load of a level-2 output pair
     variable level2_cell gsk_dlat_1
+
+    # the delay of the line that is the stated load of a driver's outputs
+    variable line_ps 50.0
 }
 
 # Re-reading gen/rules.tcl would empty a rule table that the characteriser has loaded.
@@ -38,17 +41,31 @@ proc fanout::cell {name} {
         }
     }
     set level2 {}
+    set line {}
     dict for {port info} [dict get $interface ports] {
         if {[dict get $info direction] eq "output" && [dict exists $info level] && [dict get $info level] == 2} {
             lappend level2 $port
         }
-    }
-    foreach {true complement} $level2 {
-        if {$complement ne "${true}_N"} {
-            error "fanout: $name's level-2 outputs [join $level2 {, }] are not pairs of a true output and its complement"
+        if {[dict exists $info load] && [dict get $info load] eq "line"} {
+            lappend line $port
         }
     }
-    dict set cells $name [dict create tail_ma $tail ports [dict keys [dict get $interface ports]] level2 $level2]
+    foreach {kind outputs} [list level-2 $level2 line $line] {
+        foreach {true complement} $outputs {
+            if {$complement ne "${true}_N"} {
+                error "fanout: $name's $kind outputs [join $outputs {, }] are not pairs of a true output and its complement"
+            }
+        }
+    }
+    set ohm ""
+    if {[llength $line]} {
+        if {![dict exists $interface line_ohm] || ![string is double -strict [dict get $interface line_ohm]]} {
+            error "fanout: $name's outputs drive a line, and its interface gives no line_ohm"
+        }
+        set ohm [dict get $interface line_ohm]
+    }
+    dict set cells $name [dict create tail_ma $tail ports [dict keys [dict get $interface ports]] level2 $level2 \
+        line $line line_ohm $ohm]
     return [dict get $cells $name]
 }
 
@@ -85,6 +102,35 @@ proc fanout::level2_loads {deck} {
         }
     }
     return [list $lines $total]
+}
+
+# The stated load of a driver's output pair is a lossless line of the driver's impedance,
+# line_ps long, into a termination of the same value at its far end. The termination returns
+# to the driver's own VCC node, so that a sense source in the driver's VCC lead reads the
+# whole tail.
+proc fanout::line_load {instance true complement vcc ohm} {
+    variable line_ps
+    set prefix [string tolower $instance]_line
+    set delay [format %g $line_ps]
+    set lines [list "* $instance's outputs drive a lossless $ohm ohm line of $delay ps into its termination"]
+    foreach pin [list $true $complement] side {1 2} {
+        lappend lines "T${instance}_LINE$side $pin vee $prefix$side vee Z0=$ohm TD=${delay}p" \
+            "R${instance}_TERM$side $prefix$side $vcc $ohm"
+    }
+    return $lines
+}
+
+proc fanout::line_loads {deck} {
+    set lines {}
+    foreach entry [dict get $deck cells] {
+        lassign $entry name model pins
+        set cell [cell $model]
+        foreach {true complement} [dict get $cell line] {
+            lappend lines {*}[line_load $name [dict get $pins $true] [dict get $pins $complement] [dict get $pins VCC] \
+                [dict get $cell line_ohm]]
+        }
+    }
+    return $lines
 }
 
 # the netlist lines of a deck after its title, continuations joined, without comments,
@@ -148,11 +194,18 @@ proc fanout::instance {words} {
 # nodes that zero-volt sources join, as a node -> representative map
 proc fanout::read_deck {lines} {
     variable resistors
-    set deck [dict create bias {} cells {} npns {} resistors {} joined [dict create]]
+    set deck [dict create bias {} cells {} npns {} resistors {} lines {} joined [dict create]]
     foreach words [statements $lines] {
         set kind [string toupper [string index [lindex $words 0] 0]]
         if {$kind eq "V"} {
             dict set deck joined [join_source [dict get $deck joined] $words]
+            continue
+        }
+        if {$kind eq "T"} {
+            if {[llength $words] < 5} {
+                error "fanout: the line '[join $words]' has fewer than four nodes"
+            }
+            dict lappend deck lines [string tolower [lrange $words 1 4]]
             continue
         }
         if {$kind ne "X"} continue
@@ -240,6 +293,7 @@ proc fanout::fixture {lines {sense 0}} {
         error "fanout: the deck already holds a bias cell, [lindex [dict get $deck bias] 0 0]"
     }
     lassign [level2_loads $deck] loads loads_ma
+    lappend loads {*}[line_loads $deck]
     set own [expr {[cells_ma $deck] + $loads_ma}]
     set rest [expr {$total_ma - $own}]
     if {$rest < -$tolerance_ma} {
@@ -342,11 +396,17 @@ proc fanout::total {lines} {
     set vbias [find [dict get $deck joined] [dict get $pins VBIAS]]
     set vee [find [dict get $deck joined] [dict get $pins VEE]]
     set bases [lmap npn [dict get $deck npns] {find [dict get $deck joined] [lindex $npn 1 1]}]
+    set line_ends [lmap line [dict get $deck lines] {find [dict get $deck joined] [lindex $line 0]}]
     foreach entry [dict get $deck cells] {
         lassign $entry name model cell_pins
         foreach port [dict get [cell $model] level2] {
             if {[find [dict get $deck joined] [dict get $cell_pins $port]] ni $bases} {
                 error "fanout: $name's level-2 output $port drives no npn13G2 base, so it lacks its stated load"
+            }
+        }
+        foreach port [dict get [cell $model] line] {
+            if {[find [dict get $deck joined] [dict get $cell_pins $port]] ni $line_ends} {
+                error "fanout: $name's output $port drives no line, so it lacks its stated load"
             }
         }
         if {"VBIAS" ni [dict get [cell $model] ports]} continue

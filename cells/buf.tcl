@@ -150,7 +150,6 @@ proc topology::buf::signals {rows straps} {
 # diode between the pair and the tail
 proc topology::buf::diode {current} {
     set inset [route::inset]
-    set bar [route::bar]
 
     # pair emitters onto the collector
     lassign [draw::terminal q1 E] - e1x0 e1y0 e1x1 e1y1
@@ -163,12 +162,7 @@ proc topology::buf::diode {current} {
     route::require buf "diode collector Via1" [expr {[route::via1_on $pad pair] * [template::budget via]}] $current
 
     # base tied to the collector, left inside the device
-    lassign [draw::terminal qd B] - dbx0 dby0 - dby1
-    set tie_x1 [template::grid [expr {$dbx0 - [rules::get M1_e]}]]
-    set tie_x0 [template::grid [expr {$tie_x1 - $bar}]]
-    draw::rect metal1 $tie_x0 $dby0 $dbx0 $dby1 pair
-    draw::rect metal1 $tie_x0 $py0 $px0 [expr {$py0 + $bar}] pair
-    draw::rect metal1 $tie_x0 $dby0 $tie_x1 [expr {$py0 + $bar}] pair
+    route::diode_tie qd $pad pair
 
     # emitter onto the tail's collector over Metal3, clear of VBIAS
     lassign [draw::terminal qd E] - dex0 dey0 dex1 dey1

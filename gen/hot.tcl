@@ -80,6 +80,21 @@ proc hot::states {count} {
     return $states
 }
 
+# An output that drives a line sees the line's impedance to VCC at DC, its far end's
+# termination.
+proc hot::terminations {copy info} {
+    set lines {}
+    dict for {port values} [dict get $info ports] {
+        if {[dict exists $values load] && [dict get $values load] eq "line"} {
+            if {![dict exists $info line_ohm]} {
+                error "hot: $port drives a line, and the topology gives no line_ohm"
+            }
+            lappend lines "R${copy}_$port ${copy}_[string tolower $port] vcc [dict get $info line_ohm]"
+        }
+    }
+    return $lines
+}
+
 # Each input state gets its own copy of the cell on a bias cell of its own, so that no copy
 # sees the others' base current.
 proc hot::deck {cell set bias} {
@@ -94,7 +109,8 @@ proc hot::deck {cell set bias} {
         ".lib [file join $models cornerRES.lib] res_$res" \
         ".temp $temp" "VCC vcc 0 $vcc" "VEE vee 0 0"]
     set topology [dict get $set topology]
-    set pairs [dict get [params::topology_info $topology $set] pairs]
+    set info [params::topology_info $topology $set]
+    set pairs [dict get $info pairs]
     set copies {}
     foreach bits [states [llength $pairs]] {
         set copy s[join $bits ""]
@@ -111,7 +127,7 @@ proc hot::deck {cell set bias} {
         if {$topology ne "bias"} {
             lappend lines {*}[copy_lines ${copy}b bias $bias [dict create VBIAS ${copy}_vbias]]
         }
-        lappend lines {*}[copy_lines $copy $topology $set $nets]
+        lappend lines {*}[copy_lines $copy $topology $set $nets] {*}[terminations $copy $info]
     }
     lappend lines ".control" "op" "print all" ".endc"
     return [list $lines $copies]

@@ -152,21 +152,34 @@ proc route::above_vbias {} {
     return [expr {$v1 + [rules::get Mn_b] + $bus_margin}]
 }
 
-# tail qt onto VBIAS, RE and VEE
-proc route::tail {cell current} {
+# a tail npn onto VBIAS, its emitter resistor and VEE
+proc route::tail {cell current {npn qt} {resistor re} {net emitter}} {
     variable column_margin
     variable column_width
-    lassign [draw::terminal qt B] - bx0
-    lassign [draw::terminal qt E] - ex0
+    lassign [draw::terminal $npn B] - bx0
+    lassign [draw::terminal $npn E] - ex0
     set x1 [template::grid [expr {min($bx0, $ex0) - [rules::get Mn_b] - $column_margin}]]
-    base_to_vbias qt [template::grid [expr {$x1 - $column_width}]] $x1
-    emitter_to_head $cell qt re B $ex0 emitter $current
-    head_to_rail re A VEE
+    base_to_vbias $npn [template::grid [expr {$x1 - $column_width}]] $x1
+    emitter_to_head $cell $npn $resistor B $ex0 $net $current
+    head_to_rail $resistor A VEE
+}
+
+# an npn13G2's base tied to its collector pad, left of the device's metal
+proc route::diode_tie {npn pad net} {
+    set bar [bar]
+    lassign $pad px0 py0
+    lassign [draw::terminal $npn B] - bx0 by0 - by1
+    set x1 [template::grid [expr {$bx0 - [rules::get M1_e]}]]
+    set x0 [template::grid [expr {$x1 - $bar}]]
+    draw::rect metal1 $x0 $by0 $bx0 $by1 $net
+    draw::rect metal1 $x0 $py0 $px0 [expr {$py0 + $bar}] $net
+    draw::rect metal1 $x0 $by0 $x1 [expr {$py0 + $bar}] $net
 }
 
 # Rails, stacks, strips, the middle strip's tie to VEE, the VBIAS rail and the supply
-# labels. A stack is {x current}, or a bare x that shares the current with the other bare ones.
-# A cell without a tail draws no VBIAS rail.
+# labels. A stack is {x current}, {x current fill} for one whose cuts fill that width, or a
+# bare x that shares the current with the other bare ones. A cell without a tail draws no
+# VBIAS rail.
 proc route::frame {width rows tie_x vcc_x vee_x current {vbias 1}} {
     variable tie_width
     stack::rails $width
@@ -177,13 +190,14 @@ proc route::frame {width rows tie_x vcc_x vee_x current {vbias 1}} {
     foreach {edge net stacks} [list top VCC $vcc_x bottom VEE $vee_x] {
         set bare [llength [lsearch -all -inline -not -regexp $stacks { }]]
         foreach entry $stacks {
-            if {[llength $entry] == 2} {
-                lassign $entry x share
+            set fill 0
+            if {[llength $entry] > 1} {
+                lassign $entry x share fill
             } else {
                 set x $entry
                 set share [expr {$current / $bare}]
             }
-            stack::place $edge $net $x $share $width
+            stack::place $edge $net $x $share $width $fill
         }
     }
     if {$vbias} {

@@ -48,8 +48,10 @@ proc stack::pad_reach {} {
     return [expr {$first + ($rows - 1) * ($via_size + [rules::get V1_b1]) + $via_size + [rules::get V1_c]}]
 }
 
-# a stack centred on x for current mA, returning {via_cuts topvia_cuts x0 x1}
-proc stack::place {edge net x current width} {
+# A stack centred on x for current mA, returning {via_cuts topvia_cuts x0 x1}. Given a width
+# to fill, it takes as many cuts as fit in that width where it needs fewer, so that a wide
+# resistor head under the stack sends no current along the rail.
+proc stack::place {edge net x current width {fill 0}} {
     set via_size [rules::get V1_a]
     set via_space [rules::get V1_b1]
     set via_end [rules::get V1_c1]
@@ -78,6 +80,12 @@ proc stack::place {edge net x current width} {
     set top_needed [template::cuts_for $current topvia1]
     set top_pitch [expr {$top_size + $top_space}]
     set top_span [expr {$top_needed * $top_pitch - $top_space}]
+    if {$fill > 0} {
+        set columns [expr {max($columns, [draw::fit [expr {$fill - 2 * $via_end}] $via_size $via_space])}]
+        set span [expr {$columns * $pitch - $via_space}]
+        set top_needed [expr {max($top_needed, [draw::fit [expr {$span + 2 * $via_end - 2 * $top_metal5}] $top_size $top_space])}]
+        set top_span [expr {$top_needed * $top_pitch - $top_space}]
+    }
 
     set half [expr {max($span / 2.0 + $via_end, $top_span / 2.0 + $top_metal5)}]
     set x0 [template::grid [expr {$x - $half}]]

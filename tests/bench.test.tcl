@@ -248,6 +248,32 @@ test bench_fanout_level2_output_without_its_load_fails {
     expect_error "*XDUT's level-2 output Y drives no npn13G2 base*" {fanout::check [concat $cells $fixture]}
 }
 
+# A driver's outputs take a lossless line into their termination as their load, and its 12 mA
+# tail counts beside its gsk_buf_2's 2 mA.
+test bench_fixture_terminates_a_driver_line {
+    set cells {"XDRIVE d dn a an vbias vcc vee gsk_buf_2" "XDUT a an y yn vbias vcc vee gsk_drv_1"}
+    set fixture [fanout::fixture $cells]
+    expect_equal {TXDUT_LINE1 y vee xdut_line1 vee Z0=50 TD=50p} [lsearch -inline $fixture TXDUT_LINE1*] "line on Y"
+    expect_equal {RXDUT_TERM1 xdut_line1 vcc 50} [lsearch -inline $fixture RXDUT_TERM1*] "termination of Y"
+    expect_equal {TXDUT_LINE2 yn vee xdut_line2 vee Z0=50 TD=50p} [lsearch -inline $fixture TXDUT_LINE2*] "line on Y_N"
+    expect_equal 2 [llength [lsearch -all $fixture XQDUMMY*]] "dummies of 14 mA"
+    expect_near 16.0 [fanout::check [concat $cells $fixture]] 1e-9 "total"
+}
+
+test bench_fanout_driver_without_its_line_fails {
+    set cells {"XDUT a an y yn vbias vcc vee gsk_drv_1"}
+    set fixture [fanout::fixture $cells]
+    set without [lsearch -all -inline -not -glob $fixture TXDUT_LINE2*]
+    expect_error "*XDUT's output Y_N drives no line*" {fanout::check [concat $cells $without]}
+
+    # the line's far end on the output is no line from it
+    set reversed [lmap line $fixture {
+        expr {[string match TXDUT_LINE1* $line] ? "TXDUT_LINE1 xdut_line1 vee y vee Z0=50 TD=50p" : $line}
+    }]
+    expect_error "*XDUT's output Y drives no line*" {fanout::check [concat $cells $reversed]}
+    expect_error "*has fewer than four nodes*" {fanout::check [concat $cells $fixture [list "TBAD y vee"]]}
+}
+
 test bench_fanout_resistor_deck_loads_no_bias_cell {
     expect_equal "" [fanout::check {"V1 end1 0 0.1" "X1 end1 0 0 rppd w=3e-6 l=2.85e-6"}] "resistor study deck"
 }

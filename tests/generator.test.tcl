@@ -1,7 +1,7 @@
 foreach file {rules params template devices draw stack route hot} {
     source [file join $root gen $file.tcl]
 }
-foreach topology {bias buf cml2 ef} {
+foreach topology {bias buf cml2 ef drv} {
     source [file join $root cells $topology.tcl]
 }
 
@@ -275,6 +275,15 @@ test generator_level_shifter_follower_past_a_stack_refused {
     generator_refuses_past_capacity gsk_ef_1 {f1 E f2 E rf1_1 P rf2_1 P}
 }
 
+test generator_driver_tail_past_its_least_capacity_refused {
+    generator_refuses_past_capacity gsk_drv_1 {qd E rl1 P rl2 P}
+}
+
+# one unit raised alone, which adds to the tail too
+test generator_driver_unit_past_its_least_capacity_refused {
+    generator_refuses_past_capacity gsk_drv_1 {qt1 C re1 P}
+}
+
 # the four contacts of a 1.5 um rppd head carry 0.60 mA at 0.15 mA each
 test generator_resistor_head_contacts_just_past_budget_refused {
     global root
@@ -300,9 +309,9 @@ test generator_loads_take_the_whole_tail {
     generator_hot generator_loads gsk_dlat_1 [file join $root params gsk_dlat_1.tcl]
     set tail [hot::largest {qt C re P rl1 P rl2 P l1 C l2 C}]
     rename stack::place stack::logged_place
-    proc stack::place {edge net x current width} {
+    proc stack::place {edge net x current width {fill 0}} {
         lappend ::generator_placed [list $net $current]
-        return [logged_place $edge $net $x $current $width]
+        return [logged_place $edge $net $x $current $width $fill]
     }
     set ::generator_placed {}
     set code [catch {generator_plan [file join $root build devices table.tsv] \
@@ -317,6 +326,25 @@ test generator_loads_take_the_whole_tail {
     expect_equal 4 [llength $currents] "VCC stacks"
     expect_near $tail [lindex $currents 0] 1e-9 "first load's stack current"
     expect_near $tail [lindex $currents 1] 1e-9 "second load's stack current"
+}
+
+# A stack given a width to fill takes the cuts that fit in it and keeps its current; a
+# width under its own changes nothing.
+test generator_stack_fills_its_width {
+    rules::load
+    rules::load_kit
+    draw::reset
+    set stack::placed {}
+    set pitch [expr {[rules::get V1_a] + [rules::get V1_b1]}]
+    lassign [stack::place bottom VEE 10.0 1.0 30.0] cuts top x0 x1
+    lassign [stack::place bottom VEE 20.0 1.0 30.0 [expr {($x1 - $x0) / 2.0}]] same_cuts same_top same_x0 same_x1
+    expect_equal [list $cuts $top [expr {$x1 - $x0}]] [list $same_cuts $same_top [expr {$same_x1 - $same_x0}]] "narrower width"
+    lassign [stack::place bottom VEE 20.0 1.0 30.0 6.0] wide_cuts wide_top wide_x0 wide_x1
+    set span [expr {$wide_x1 - $wide_x0}]
+    if {$span > 6.0 + 1e-9 || $span < 6.0 - $pitch || $wide_cuts <= $cuts || $wide_top <= $top} {
+        error "a stack that fills 6 um spans $span um with $wide_cuts and $wide_top cuts"
+    }
+    expect_near 1.0 [lindex $stack::placed end 2] 1e-9 "recorded current"
 }
 
 test generator_largest_per_cut_in_either_order {

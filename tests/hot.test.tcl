@@ -1,7 +1,7 @@
 foreach file {rules params template hot} {
     source [file join $root gen $file.tcl]
 }
-foreach topology {bias buf} {
+foreach topology {bias buf drv} {
     source [file join $root cells $topology.tcl]
 }
 
@@ -33,6 +33,25 @@ test hot_buffer_loads_carry_the_tail_in_turn {
     set tail [dict get $table {qt C}]
     expect_near $tail [dict get $table {rl1 P}] [expr {0.01 * $tail}] "rl1 current against the tail"
     expect_near $tail [dict get $table {rl2 P}] [expr {0.01 * $tail}] "rl2 current against the tail"
+}
+
+# The driver's outputs see their termination, so each load carries half of its side's tail,
+# which a load alone would carry whole; a factor of 2 lies far outside the 5 %.
+test hot_driver_loads_share_the_tail_with_the_line {
+    global root
+    set bias [hot_bias]
+    set set [params::read [file join $root params gsk_drv_1.tcl] gsk_drv_1]
+    set lines [lindex [hot::deck gsk_drv_1 $set $bias] 0]
+    expect_equal {Rs0_Y s0_y vcc 50} [lsearch -inline $lines Rs0_Y*] "termination of Y in state 0"
+    set table [hot::simulate [file join $root build tests hot_drv] gsk_drv_1 $set $bias]
+    set tail [dict get $table {qd E}]
+    expect_near [expr {$tail / 2.0}] [dict get $table {rl1 P}] [expr {0.05 * $tail / 2.0}] "rl1 current against half the tail"
+    expect_near [expr {$tail / 2.0}] [dict get $table {rl2 P}] [expr {0.05 * $tail / 2.0}] "rl2 current against half the tail"
+}
+
+test hot_line_without_its_impedance_fails {
+    set info [dict create ports {Y {direction output use signal level 1 load line}}]
+    expect_error "*line_ohm*" {hot::terminations s0 $info}
 }
 
 test hot_ngspice_failure_fails {
