@@ -150,6 +150,23 @@ proc speed::delays {cell folder {true a} {complement an}} {
         [expr {([dict get $values out_fall] - [dict get $values in_fall]) * 1e12}]]
 }
 
+# the delays of a cell behind a driver, from the crossing of its inputs, and its toggle rate
+proc speed::behind_driver {cell} {
+    variable low_ghz
+    variable high_ghz
+    variable steps
+    set folder [bench::env DIR]
+    foreach delay [delays $cell $folder da dan] {
+        if {$delay <= 0 || $delay > 100} {
+            error "bench: the output crosses [format %.2f $delay] ps after the input, so the cell missed an edge"
+        }
+        bench::figure delay_ps $delay
+    }
+    set dc [dc_swing $cell $folder]
+    puts [format "* DC swing %.1f mV" [expr {$dc * 1000.0}]]
+    bench::figure toggle_ghz [bisect [list passes $cell $folder $dc] $low_ghz $high_ghz $steps]
+}
+
 proc speed::run {cell} {
     variable low_ghz
     variable high_ghz

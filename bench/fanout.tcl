@@ -13,8 +13,10 @@ namespace eval fanout {
     # the two-level cell whose lower pair is the stated load of a level-2 output pair
     variable level2_cell gsk_dlat_1
 
-    # the delay of the line that is the stated load of a driver's outputs
-    variable line_ps 50.0
+    # the delay of the line that is the stated load of a driver's outputs, and the sections of
+    # the LC ladder that models it
+    variable line_ps 20.0
+    variable line_sections 20
 }
 
 # Re-reading gen/rules.tcl would empty a rule table that the characteriser has loaded.
@@ -105,17 +107,31 @@ proc fanout::level2_loads {deck} {
 }
 
 # The stated load of a driver's output pair is a lossless line of the driver's impedance,
-# line_ps long, into a termination of the same value at its far end. The termination returns
-# to the driver's own VCC node, so that a sense source in the driver's VCC lead reads the
-# whole tail.
+# line_ps long, into a termination of the same value at its far end. The line is a ladder of
+# pi sections of series L and shunt C, since ngspice's T element stopped the driver's delay
+# deck with a time step too small. The termination returns to the driver's own VCC node, so
+# that a sense source in the driver's VCC lead reads the whole tail.
 proc fanout::line_load {instance true complement vcc ohm} {
     variable line_ps
-    set prefix [string tolower $instance]_line
-    set delay [format %g $line_ps]
-    set lines [list "* $instance's outputs drive a lossless $ohm ohm line of $delay ps into its termination"]
+    variable line_sections
+    set section [expr {$line_ps / $line_sections}]
+    set henry [format %.6gp [expr {$ohm * $section}]]
+    set farad [format %.6gf [expr {$section / $ohm * 1000.0}]]
+    set half [format %.6gf [expr {$section / $ohm * 500.0}]]
+    set lines [list "* $instance's outputs drive a lossless $ohm ohm line of [format %g $line_ps] ps,\
+$line_sections LC sections, into its termination"]
     foreach pin [list $true $complement] side {1 2} {
-        lappend lines "T${instance}_LINE$side $pin vee $prefix$side vee Z0=$ohm TD=${delay}p" \
-            "R${instance}_TERM$side $prefix$side $vcc $ohm"
+        set prefix [string tolower $instance]_line$side
+        set name ${instance}_LINE$side
+        lappend lines "C${name}_0 $pin vee $half"
+        set node $pin
+        for {set index 1} {$index <= $line_sections} {incr index} {
+            set next ${prefix}_$index
+            lappend lines "L${name}_$index $node $next $henry" \
+                "C${name}_$index $next vee [expr {$index < $line_sections ? $farad : $half}]"
+            set node $next
+        }
+        lappend lines "R${instance}_TERM$side $node $vcc $ohm"
     }
     return $lines
 }
@@ -201,11 +217,11 @@ proc fanout::read_deck {lines} {
             dict set deck joined [join_source [dict get $deck joined] $words]
             continue
         }
-        if {$kind eq "T"} {
-            if {[llength $words] < 5} {
-                error "fanout: the line '[join $words]' has fewer than four nodes"
+        if {$kind eq "L"} {
+            if {[llength $words] < 4} {
+                error "fanout: the inductor '[join $words]' has no two nodes and a value"
             }
-            dict lappend deck lines [string tolower [lrange $words 1 4]]
+            dict lappend deck lines [string tolower [lrange $words 1 2]]
             continue
         }
         if {$kind ne "X"} continue
@@ -396,7 +412,7 @@ proc fanout::total {lines} {
     set vbias [find [dict get $deck joined] [dict get $pins VBIAS]]
     set vee [find [dict get $deck joined] [dict get $pins VEE]]
     set bases [lmap npn [dict get $deck npns] {find [dict get $deck joined] [lindex $npn 1 1]}]
-    set line_ends [lmap line [dict get $deck lines] {find [dict get $deck joined] [lindex $line 0]}]
+    set line_ends [lmap line [join [dict get $deck lines]] {find [dict get $deck joined] $line}]
     foreach entry [dict get $deck cells] {
         lassign $entry name model cell_pins
         foreach port [dict get [cell $model] level2] {

@@ -249,13 +249,18 @@ test bench_fanout_level2_output_without_its_load_fails {
 }
 
 # A driver's outputs take a lossless line into their termination as their load, and its 12 mA
-# tail counts beside its gsk_buf_2's 2 mA.
+# tail counts beside its gsk_buf_2's 2 mA. The line's 20 sections of 50 pH and 20 fF are
+# 50 ohm and 1 ps each.
 test bench_fixture_terminates_a_driver_line {
     set cells {"XDRIVE d dn a an vbias vcc vee gsk_buf_2" "XDUT a an y yn vbias vcc vee gsk_drv_1"}
     set fixture [fanout::fixture $cells]
-    expect_equal {TXDUT_LINE1 y vee xdut_line1 vee Z0=50 TD=50p} [lsearch -inline $fixture TXDUT_LINE1*] "line on Y"
-    expect_equal {RXDUT_TERM1 xdut_line1 vcc 50} [lsearch -inline $fixture RXDUT_TERM1*] "termination of Y"
-    expect_equal {TXDUT_LINE2 yn vee xdut_line2 vee Z0=50 TD=50p} [lsearch -inline $fixture TXDUT_LINE2*] "line on Y_N"
+    expect_equal {CXDUT_LINE1_0 y vee 10f} [lsearch -inline $fixture CXDUT_LINE1_0*] "half a section's C on Y"
+    expect_equal {LXDUT_LINE1_1 y xdut_line1_1 50p} [lsearch -inline $fixture {LXDUT_LINE1_1 *}] "first L of Y"
+    expect_equal {CXDUT_LINE1_1 xdut_line1_1 vee 20f} [lsearch -inline $fixture {CXDUT_LINE1_1 *}] "first C of Y"
+    expect_equal {CXDUT_LINE1_20 xdut_line1_20 vee 10f} [lsearch -inline $fixture CXDUT_LINE1_20*] "last C of Y"
+    expect_equal {RXDUT_TERM1 xdut_line1_20 vcc 50} [lsearch -inline $fixture RXDUT_TERM1*] "termination of Y"
+    expect_equal {LXDUT_LINE2_1 yn xdut_line2_1 50p} [lsearch -inline $fixture {LXDUT_LINE2_1 *}] "first L of Y_N"
+    expect_equal 20 [llength [lsearch -all $fixture LXDUT_LINE1_*]] "sections"
     expect_equal 2 [llength [lsearch -all $fixture XQDUMMY*]] "dummies of 14 mA"
     expect_near 16.0 [fanout::check [concat $cells $fixture]] 1e-9 "total"
 }
@@ -263,15 +268,9 @@ test bench_fixture_terminates_a_driver_line {
 test bench_fanout_driver_without_its_line_fails {
     set cells {"XDUT a an y yn vbias vcc vee gsk_drv_1"}
     set fixture [fanout::fixture $cells]
-    set without [lsearch -all -inline -not -glob $fixture TXDUT_LINE2*]
+    set without [lsearch -all -inline -not -glob $fixture {LXDUT_LINE2_1 *}]
     expect_error "*XDUT's output Y_N drives no line*" {fanout::check [concat $cells $without]}
-
-    # the line's far end on the output is no line from it
-    set reversed [lmap line $fixture {
-        expr {[string match TXDUT_LINE1* $line] ? "TXDUT_LINE1 xdut_line1 vee y vee Z0=50 TD=50p" : $line}
-    }]
-    expect_error "*XDUT's output Y drives no line*" {fanout::check [concat $cells $reversed]}
-    expect_error "*has fewer than four nodes*" {fanout::check [concat $cells $fixture [list "TBAD y vee"]]}
+    expect_error "*no two nodes and a value*" {fanout::check [concat $cells $fixture [list "LBAD y"]]}
 }
 
 test bench_fanout_resistor_deck_loads_no_bias_cell {
