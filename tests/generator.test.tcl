@@ -1,7 +1,7 @@
 foreach file {rules params template devices draw stack route hot} {
     source [file join $root gen $file.tcl]
 }
-foreach topology {bias buf cml2 ef drv} {
+foreach topology {bias buf cml2 ef drv term} {
     source [file join $root cells $topology.tcl]
 }
 
@@ -282,6 +282,10 @@ test generator_driver_tail_past_its_least_capacity_refused {
 # one unit raised alone, which adds to the tail too
 test generator_driver_unit_past_its_least_capacity_refused {
     generator_refuses_past_capacity gsk_drv_1 {qt1 C re1 P}
+}
+
+test generator_termination_past_its_least_capacity_refused {
+    generator_refuses_past_capacity gsk_term_1 {r1 P r2 P}
 }
 
 # the four contacts of a 1.5 um rppd head carry 0.60 mA at 0.15 mA each

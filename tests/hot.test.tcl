@@ -1,7 +1,7 @@
 foreach file {rules params template hot} {
     source [file join $root gen $file.tcl]
 }
-foreach topology {bias buf drv} {
+foreach topology {bias buf drv term} {
     source [file join $root cells $topology.tcl]
 }
 
@@ -52,6 +52,21 @@ test hot_driver_loads_share_the_tail_with_the_line {
 test hot_line_without_its_impedance_fails {
     set info [dict create ports {Y {direction output use signal level 1 load line}}]
     expect_error "*line_ohm*" {hot::terminations s0 $info}
+}
+
+# The termination's on side sinks twelve gsk_buf_1 tails, and the driver's back-termination,
+# a copy of the cell's own resistor, takes half of them, so each resistor carries six tails
+# in turn. A factor of 2 or a sink on the wrong input lies far outside the 1 %.
+test hot_termination_carries_half_the_line_tail {
+    global root
+    set bias [hot_bias]
+    set buf [hot::simulate [file join $root build tests hot_term_buf] gsk_buf_1 \
+        [params::read [file join $root params gsk_buf_1.tcl] gsk_buf_1] $bias]
+    set table [hot::simulate [file join $root build tests hot_term] gsk_term_1 \
+        [params::read [file join $root params gsk_term_1.tcl] gsk_term_1] $bias]
+    set half [expr {6.0 * [dict get $buf {qt C}]}]
+    expect_near $half [dict get $table {r1 P}] [expr {0.01 * $half}] "r1 current against six tails"
+    expect_near $half [dict get $table {r2 P}] [expr {0.01 * $half}] "r2 current against six tails"
 }
 
 test hot_ngspice_failure_fails {
