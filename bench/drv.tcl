@@ -6,7 +6,7 @@ namespace eval drv {
 }
 
 # One deck for each input state, since the driver and its gsk_buf_2 take 14 mA of the bias
-# cell's 16. The fixture gives the outputs their line and termination, which returns to the
+# cell's 16. The fixture gives the outputs their line and gsk_term_1, which returns to the
 # copy's own VCC lead, so that the lead carries the whole tail. Each copy's VBIAS pin has a
 # name of its own through a sense source, because the VCE scan of both decks reads one table.
 proc drv_dc {cell} {
@@ -22,7 +22,7 @@ proc drv_dc {cell} {
     set instances {}
     foreach state {1 0} {
         set lines [list "$cell at DC with its input at $state behind a $driver, bias cell at full fan-out" \
-            {*}[bench::includes [list gsk_bias_1 $driver]] "VCC vcc 0 {vdd}" "VEE vee 0 0"]
+            {*}[bench::includes [list gsk_bias_1 $driver $fanout::termination_cell]] "VCC vcc 0 {vdd}" "VEE vee 0 0"]
         if {$state} {
             lappend lines "VD$state d$state 0 {vdd}" "VDN$state dn$state 0 {vdd-0.3}"
         } else {

@@ -13,10 +13,11 @@ namespace eval fanout {
     # the two-level cell whose lower pair is the stated load of a level-2 output pair
     variable level2_cell gsk_dlat_1
 
-    # the delay of the line that is the stated load of a driver's outputs, and the sections of
-    # the LC ladder that models it
+    # the delay of the line that is the stated load of a driver's outputs, the sections of
+    # the LC ladder that models it, and the cell that ends it
     variable line_ps 20.0
     variable line_sections 20
+    variable termination_cell gsk_term_1
 }
 
 # Re-reading gen/rules.tcl would empty a rule table that the characteriser has loaded.
@@ -107,19 +108,21 @@ proc fanout::level2_loads {deck} {
 }
 
 # The stated load of a driver's output pair is a lossless line of the driver's impedance,
-# line_ps long, into a termination of the same value at its far end. The line is a ladder of
-# pi sections of series L and shunt C, since ngspice's T element stopped the driver's delay
-# deck with a time step too small. The termination returns to the driver's own VCC node, so
-# that a sense source in the driver's VCC lead reads the whole tail.
+# line_ps long, into gsk_term_1 at its far end. The line is a ladder of pi sections of series
+# L and shunt C, since ngspice's T element stopped the driver's delay deck with a time step
+# too small. The termination returns to the driver's own VCC node, so that a sense source in
+# the driver's VCC lead reads the whole tail.
 proc fanout::line_load {instance true complement vcc ohm} {
     variable line_ps
     variable line_sections
+    variable termination_cell
     set section [expr {$line_ps / $line_sections}]
     set henry [format %.6gp [expr {$ohm * $section}]]
     set farad [format %.6gf [expr {$section / $ohm * 1000.0}]]
     set half [format %.6gf [expr {$section / $ohm * 500.0}]]
     set lines [list "* $instance's outputs drive a lossless $ohm ohm line of [format %g $line_ps] ps,\
-$line_sections LC sections, into its termination"]
+$line_sections LC sections, into $termination_cell"]
+    set ends {}
     foreach pin [list $true $complement] side {1 2} {
         set prefix [string tolower $instance]_line$side
         set name ${instance}_LINE$side
@@ -131,8 +134,14 @@ $line_sections LC sections, into its termination"]
                 "C${name}_$index $next vee [expr {$index < $line_sections ? $farad : $half}]"
             set node $next
         }
-        lappend lines "R${instance}_TERM$side $node $vcc $ohm"
+        lappend ends $node
     }
+    set nets [dict create A [lindex $ends 0] A_N [lindex $ends 1] VCC $vcc VEE vee VBIAS vbias]
+    set ports [dict get [cell $termination_cell] ports]
+    if {[lsort $ports] ne [lsort [dict keys $nets]]} {
+        error "fanout: $termination_cell has the ports [join $ports {, }], not those of a termination"
+    }
+    lappend lines "X${instance}_TERM [join [lmap port $ports {dict get $nets $port}]] $termination_cell"
     return $lines
 }
 

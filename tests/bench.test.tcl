@@ -248,7 +248,7 @@ test bench_fanout_level2_output_without_its_load_fails {
     expect_error "*XDUT's level-2 output Y drives no npn13G2 base*" {fanout::check [concat $cells $fixture]}
 }
 
-# A driver's outputs take a lossless line into their termination as their load, and its 12 mA
+# A driver's outputs take a lossless line into gsk_term_1 as their load, and its 12 mA
 # tail counts beside its gsk_buf_2's 2 mA. The line's 20 sections of 50 pH and 20 fF are
 # 50 ohm and 1 ps each.
 test bench_fixture_terminates_a_driver_line {
@@ -258,7 +258,7 @@ test bench_fixture_terminates_a_driver_line {
     expect_equal {LXDUT_LINE1_1 y xdut_line1_1 50p} [lsearch -inline $fixture {LXDUT_LINE1_1 *}] "first L of Y"
     expect_equal {CXDUT_LINE1_1 xdut_line1_1 vee 20f} [lsearch -inline $fixture {CXDUT_LINE1_1 *}] "first C of Y"
     expect_equal {CXDUT_LINE1_20 xdut_line1_20 vee 10f} [lsearch -inline $fixture CXDUT_LINE1_20*] "last C of Y"
-    expect_equal {RXDUT_TERM1 xdut_line1_20 vcc 50} [lsearch -inline $fixture RXDUT_TERM1*] "termination of Y"
+    expect_equal {XXDUT_TERM xdut_line1_20 xdut_line2_20 vcc vee vbias gsk_term_1} [lsearch -inline $fixture XXDUT_TERM*] "termination"
     expect_equal {LXDUT_LINE2_1 yn xdut_line2_1 50p} [lsearch -inline $fixture {LXDUT_LINE2_1 *}] "first L of Y_N"
     expect_equal 20 [llength [lsearch -all $fixture LXDUT_LINE1_*]] "sections"
     expect_equal 2 [llength [lsearch -all $fixture XQDUMMY*]] "dummies of 14 mA"
