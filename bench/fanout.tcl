@@ -215,8 +215,9 @@ proc fanout::instance {words} {
     return [list [lindex $words 0] [lrange $positional 0 end-1] [lindex $positional end] $parameters]
 }
 
-# the deck's instances by kind: bias cells, library cells, npn13G2 and resistors, and the
-# nodes that zero-volt sources join, as a node -> representative map
+# the deck's instances by kind: bias cells, library cells, npn13G2, resistors and the ends
+# of lines, inductors or T elements, and the nodes that zero-volt sources join, as a
+# node -> representative map
 proc fanout::read_deck {lines} {
     variable resistors
     set deck [dict create bias {} cells {} npns {} resistors {} lines {} joined [dict create]]
@@ -231,6 +232,13 @@ proc fanout::read_deck {lines} {
                 error "fanout: the inductor '[join $words]' has no two nodes and a value"
             }
             dict lappend deck lines [string tolower [lrange $words 1 2]]
+            continue
+        }
+        if {$kind eq "T"} {
+            if {[llength $words] < 5} {
+                error "fanout: the line '[join $words]' has fewer than four nodes"
+            }
+            dict lappend deck lines [string tolower [list [lindex $words 1] [lindex $words 3]]]
             continue
         }
         if {$kind ne "X"} continue

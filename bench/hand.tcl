@@ -267,6 +267,30 @@ proc hand::ef {cell vdd} {
         vce_max_v [expr {[vbe $low $nx] + $driver}] vce_min_v [vbe $high $nx]]
 }
 
+# The line driver: the tail is the units' mirrors of IREF, and each side's load is its
+# back-termination in parallel with the line's termination, which the on side's current
+# sees at DC. Its VCE positions are the buffer's, at the whole tail. The supply carries the
+# whole tail, half of it through the termination at the line's far end.
+proc hand::drv {cell vdd} {
+    set set [parameters $cell]
+    if {![dict exists $set tails] || ![string is integer -strict [dict get $set tails]]} {
+        error "hand: the parameter set of $cell gives no count of tails"
+    }
+    set tail [expr {[dict get $set tails] * [tail $vdd $set]}]
+    set load [parallel [ohm $set rl] [ohm [parameters gsk_term_1] r]]
+    set swing [expr {$tail * $load / 1000.0}]
+    set pair [vbe $tail [nx $set pair]]
+    set diode [vbe $tail [nx $set diode]]
+    set unit [expr {$tail / [dict get $set tails]}]
+    set conducting [dict create \
+        tail [expr {$vdd - $pair - $diode - $unit * [ohm $set re] / 1000.0}] \
+        diode $diode \
+        "pair on" [expr {$pair - $swing}]]
+    return [dict create tail_ma $tail swing_mv [expr {$swing * 1000.0}] power_mw [expr {$vdd * $tail}] \
+        vce_max_v [lindex [largest [dict merge $conducting [dict create "pair off" $pair]]] 1] \
+        vce_min_v [lindex [least $conducting] 1]]
+}
+
 # the level shifter's static power with its inputs at the level-1 limits, as the
 # characteriser's leakage states hold them, in mW
 proc hand::ef_leakage {cell vdd} {

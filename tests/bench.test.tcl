@@ -221,7 +221,8 @@ test bench_second_decks_carry_16_ma {
         [case_path char_second_delay.sp] [case_path char_second_setup.sp] [case_path rmux2_second_delay.sp] \
         [case_path rmux2_second_toggle.sp] [file join $root bench second demux2_split.sp] \
         [case_path demux2_second_delay.sp] [case_path demux2_second_toggle.sp] \
-        [case_path ef_second_delay.sp] [case_path ef_second_toggle.sp] [case_path char_second_ef_delay.sp]] {
+        [case_path ef_second_delay.sp] [case_path ef_second_toggle.sp] [case_path char_second_ef_delay.sp] \
+        [case_path drv_second_delay.sp] [case_path drv_second_toggle.sp]] {
         set lines [lrange [split [string trimright [bench::read_file $path deck] \n] \n] 1 end]
         expect_near 16.0 [fanout::check $lines] 1e-9 [file tail $path]
     }
@@ -271,6 +272,14 @@ test bench_fanout_driver_without_its_line_fails {
     set without [lsearch -all -inline -not -glob $fixture {LXDUT_LINE2_1 *}]
     expect_error "*XDUT's output Y_N drives no line*" {fanout::check [concat $cells $without]}
     expect_error "*no two nodes and a value*" {fanout::check [concat $cells $fixture [list "LBAD y"]]}
+
+    # a T element on the output is a line too, and one elsewhere is none
+    set line_free [lsearch -all -inline -not -glob $fixture {LXDUT_LINE1_1 *}]
+    expect_near 16.0 [fanout::check [concat $cells $line_free [list "TLINE y 0 far 0 Z0=50 TD=20p"]]] 1e-9 "T element"
+    expect_error "*XDUT's output Y drives no line*" {
+        fanout::check [concat $cells $line_free [list "TLINE near 0 far 0 Z0=50 TD=20p"]]
+    }
+    expect_error "*has fewer than four nodes*" {fanout::check [concat $cells $fixture [list "TBAD y 0 far"]]}
 }
 
 test bench_fanout_resistor_deck_loads_no_bias_cell {

@@ -378,3 +378,44 @@ test hand_planted_term_to_vee_fails {
 test hand_term_without_resistor_fails {
     expect_error "*gives no resistor r with type, w and l*" {hand::term gsk_fill_1}
 }
+
+test hand_drv_figures_match {
+    hand_print [hand_bench $root drv.tcl gsk_drv_1 [hand::drv gsk_drv_1 [lindex $hand_dc 0]] drv]
+}
+
+# The driver's delays against the second delay deck, edge by edge, and its toggle rate
+# against the second toggle deck at that rate and 10 % above it, whose swing margin is the
+# bench's floor. The second decks take ngspice's T element for the line, where the bench
+# takes an LC ladder.
+test hand_drv_speed_matches_second_decks {
+    lassign $hand_speed vdd temperature
+    set cells {gsk_drv_1 gsk_buf_2 gsk_term_1 gsk_bias_1}
+    set figures [hand::figures [hand::run [file join $root bench drv_speed.tcl] [hand_folder drv_speed] \
+        gsk_drv_1 $vdd $temperature]]
+    set output [hand::second [case_path drv_second_delay.sp] [hand_folder drv_second_delay] $vdd $temperature $cells]
+    set second [lmap value [hand::printed $output {delay_rise delay_fall}] {expr {$value * 1e12}}]
+    set rows [hand::compare_edges [dict get $figures delay_ps] $second $hand::delay_tolerance]
+    set toggle [dict get $figures toggle_ghz]
+    set margins {}
+    foreach rate [list $toggle [expr {$toggle * $hand::demux_toggle_above}]] name {at above} {
+        set output [hand::second [case_path drv_second_toggle.sp] [hand_folder drv_second_toggle_$name] \
+            $vdd $temperature $cells [list toggle_ghz $rate]]
+        lappend margins [hand::printed $output swing_margin]
+    }
+    lappend rows {*}[hand::straddle {*}$margins 1.0]
+    hand_print $rows
+    puts [format "      toggle_ghz %.3f, and %.3f above" $toggle [expr {$toggle * $hand::demux_toggle_above}]]
+}
+
+# the termination returned to the deck's VCC, not the driver's, leaves half the tail out of
+# the driver's power
+test hand_planted_drv_termination_off_the_lead_fails {
+    set top [hand::planted [case_path hand_drv_termination_off_the_lead.patch] [hand_folder planted_drv]]
+    expect_error "*power_mw is 20.0*against 40.3*" {
+        hand_bench $top drv.tcl gsk_drv_1 [hand::drv gsk_drv_1 [lindex $hand_dc 0]] planted_drv_run
+    }
+}
+
+test hand_drv_without_tails_fails {
+    expect_error "*of gsk_buf_1 gives no count of tails*" {hand::drv gsk_buf_1 3.15}
+}
