@@ -264,12 +264,16 @@ proc char::instance {cell prefix suffix {map {}}} {
     return "$prefix [join $pins] [dict get $cell name]"
 }
 
+# A driver's decks also hold the termination that ends its line in the fixture.
 proc char::common {cell corner} {
-    return [list "[dict get $cell name] characterisation at [dict get $corner name]" \
+    set lines [list "[dict get $cell name] characterisation at [dict get $corner name]" \
         {*}[measure::header $corner] \
         ".include [measure::netlist [dict get $cell name]]" \
-        ".include [measure::netlist $params::bias_cell]" \
-        "VVCC vcc 0 {vdd}" "VVEE vee 0 0"]
+        ".include [measure::netlist $params::bias_cell]"]
+    if {[llength [dict get [fanout::cell [dict get $cell name]] line]]} {
+        lappend lines ".include [measure::netlist $fanout::termination_cell]"
+    }
+    return [concat $lines [list "VVCC vcc 0 {vdd}" "VVEE vee 0 0"]]
 }
 
 # the deck with the bias cell and the dummy tails that its cells leave to the full fan-out
