@@ -93,7 +93,7 @@ proc topology::drv::draw {set rows} {
         route::tail drv $unit qt$index re$index emitter$index
         route::head_contacts drv re$index $unit
         body $set re re$index $unit
-        lappend vee [list [centre re$index A] $unit [head_width re$index A]]
+        lappend vee [list [centre re$index A] $unit [list re$index P] [head_width re$index A]]
     }
     tail_bus $set $tail $unit
     pair $tail
@@ -101,19 +101,19 @@ proc topology::drv::draw {set rows} {
     foreach {npn load net} {q1 rl1 Y_N q2 rl2 Y} {
         output $npn $load $net $tail
         body $set rl $load $tail
-        lappend vcc [list [centre $load B] $tail [head_width $load B]]
+        lappend vcc [list [centre $load B] $tail [list $load P] [head_width $load B]]
     }
     inputs $rows
 
     set last [lindex [units $set] end]
-    route::frame $width $rows [route::tie_after re[expr {$last / 2}]] $vcc $vee $tail
+    route::frame $width $rows [route::tie_after re[expr {$last / 2}]] $vcc $vee
     return $width
 }
 
 # a resistor's body at the current density budget of its type
 proc topology::drv::body {set role instance current} {
     set values [dict get $set $role]
-    route::require drv "$instance body" [expr {[dict get $values w] * [template::budget [dict get $values type]]}] $current
+    route::check drv "$instance body" [route::capacity [list [dict get $values type] [dict get $values w]]] $current
 }
 
 proc topology::drv::centre {instance terminal} {
@@ -179,7 +179,6 @@ proc topology::drv::place {set rows} {
 # emitter feeds from the middle through a column of Metal2 and a tongue of Metal3.
 proc topology::drv::tail_bus {set tail unit} {
     set inset [route::inset]
-    set via [template::budget via]
     set bus_y0 [template::up [route::above_vbias]]
     lassign [draw::outline qt1] - - - bus_y1
 
@@ -189,10 +188,10 @@ proc topology::drv::tail_bus {set tail unit} {
         set pad [route::collector_pad qt$index tail $unit]
         lassign $pad px0 py0 px1 py1
         draw::rect metal2 $px0 $py0 $px1 $py1 tail
-        route::require drv "qt$index collector Via1" [expr {[route::via1_on $pad tail] * $via}] $unit
+        route::require drv "qt$index collector Via1" [list via [route::via1_on $pad tail]] $unit [list qt$index C]
         set cuts [draw::cut_array via2 [expr {$px0 + $inset}] [expr {$py0 + $inset}] \
             [expr {$px1 - $inset}] [expr {$py1 - $inset}] tail]
-        route::require drv "qt$index collector Via2" [expr {$cuts * $via}] $unit
+        route::require drv "qt$index collector Via2" [list via $cuts] $unit [list qt$index C]
         lappend pads $pad
     }
     set bus_x0 [lindex $pads 0 0]
@@ -209,42 +208,47 @@ proc topology::drv::tail_bus {set tail unit} {
     draw::rect metal3 $ex0 $bus_y0 $ex1 $ey0 tail
     set cuts [draw::cut_array via2 [expr {$ex0 + $inset}] [expr {$bus_y1 + $inset}] \
         [expr {$ex1 - $inset}] [expr {$ey0 - $inset}] tail]
-    route::require drv "diode emitter Via2" [expr {$cuts * $via}] $tail
+    set emitter [format %.3f [expr {$ex1 - $ex0}]]
+    route::require drv "diode emitter column" [list metal2 $emitter] $tail {qd E}
+    route::require drv "diode emitter Via2" [list via $cuts] $tail {qd E}
+    route::require drv "diode emitter tongue" [list metal3 $emitter] $tail {qd E}
 
     # Each side of the bus carries the units beyond the diode's emitter.
-    set left 0.0
-    set right 0.0
-    foreach pad $pads {
+    set sides [dict create left {} right {}]
+    foreach pad $pads index [units $set] {
         lassign $pad px0 - px1
         set middle [expr {($px0 + $px1) / 2.0}]
         if {$middle < $ex0} {
-            set left [expr {$left + $unit}]
+            dict lappend sides left qt$index C
         } elseif {$middle > $ex1} {
-            set right [expr {$right + $unit}]
+            dict lappend sides right qt$index C
         }
     }
-    set capacity [expr {($bus_y1 - $bus_y0) * ([template::budget metal3] + [template::budget metal4])}]
-    route::require drv "tail bus" $capacity [expr {max($left, $right)}]
+    set height [format %.3f [expr {$bus_y1 - $bus_y0}]]
+    dict for {side terminals} $sides {
+        if {![llength $terminals]} continue
+        route::require drv "tail bus $side of the diode" [list metal3 $height metal4 $height] \
+            [expr {[llength $terminals] / 2 * $unit}] $terminals
+    }
 }
 
 # The pair's emitters and the diode's collector rise to Metal4 and meet under one plate of
 # Metal4 and Metal5, which carries the tail from either side of the pair to the diode.
 proc topology::drv::pair {tail} {
     set inset [route::inset]
-    set via [template::budget via]
 
     # diode
     set pad [route::collector_pad qd pair $tail]
     route::diode_tie qd $pad pair
     lassign $pad px0 py0 px1 py1
     set cuts [route::via_stack $px0 $py0 $px1 $py1 1 4 pair]
-    route::require drv "diode collector stack" [expr {$cuts * $via}] $tail
+    route::require drv "diode collector stack" [list via $cuts] $tail {q1 E q2 E}
 
     # pair emitters
     foreach npn {q1 q2} {
         lassign [draw::terminal $npn E] - ex0 ey0 ex1 ey1
         set cuts [route::via_stack $ex0 $ey0 $ex1 $ey1 2 4 pair]
-        route::require drv "$npn emitter stack" [expr {$cuts * $via}] $tail
+        route::require drv "$npn emitter stack" [list via $cuts] $tail [list $npn E]
     }
 
     # plate, clear of the VCC stacks by the spacing of wide metal
@@ -256,8 +260,9 @@ proc topology::drv::pair {tail} {
     }
     set cuts [draw::cut_array via4 [expr {$x0 + $inset}] [expr {$y0 + $inset}] \
         [expr {$x1 - $inset}] [expr {$y1 - $inset}] pair]
-    route::require drv "pair plate Via4" [expr {$cuts * $via}] $tail
-    route::require drv "pair plate" [expr {($y1 - $y0) * ([template::budget metal4] + [template::budget metal5])}] $tail
+    route::require drv "pair plate Via4" [list via $cuts] $tail {q1 E q2 E}
+    set height [format %.3f [expr {$y1 - $y0}]]
+    route::require drv "pair plate" [list metal4 $height metal5 $height] $tail {q1 E q2 E}
 }
 
 # The collector pad and a Metal1 strap as wide as the collector reach the load's lower head.
@@ -265,7 +270,6 @@ proc topology::drv::pair {tail} {
 # output's pin.
 proc topology::drv::output {npn load net tail} {
     set inset [route::inset]
-    set via [template::budget via]
     set pad [route::collector_pad $npn $net $tail]
     lassign $pad px0 py0 px1 py1
     lassign [draw::terminal $npn C] - cx0 cy0 cx1
@@ -281,11 +285,11 @@ proc topology::drv::output {npn load net tail} {
     }
     draw::pin_rect metal2 $x0 $y0 $x1 $ay1 $net
     draw::label $net metal2 $x0 $y0 $x1 $ay1
-    set strap [expr {($cx1 - $cx0) * ([template::budget metal1] + [template::budget metal2])}]
-    route::require drv "$net strap" $strap $tail
-    route::require drv "$npn collector Via1" [expr {[route::via1_on $pad $net] * $via}] $tail
+    set strap [format %.3f [expr {$cx1 - $cx0}]]
+    route::require drv "$net strap" [list metal1 $strap metal2 $strap] $tail [list $npn C]
+    route::require drv "$npn collector Via1" [list via [route::via1_on $pad $net]] $tail [list $npn C]
     set cuts [draw::cut_array via1 [expr {$ax0 + $inset}] $ay0 [expr {$ax1 - $inset}] $ay1 $net]
-    route::require drv "$load head Via1" [expr {$cuts * $via}] $tail
+    route::require drv "$load head Via1" [list via $cuts] $tail [list $load P]
     route::head_contacts drv $load $tail
     route::head_to_rail $load B VCC
 }

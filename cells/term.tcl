@@ -82,19 +82,20 @@ proc topology::term::draw {set rows} {
     set w [dict get $set r w]
     set vcc {}
     foreach {resistor net} {r1 A r2 A_N} {
-        route::require term "$resistor body" [expr {$w * [template::budget rppd]}] $current
+        route::check term "$resistor body" [route::capacity [list rppd $w]] $current
         route::head_contacts term $resistor $current
         route::head_to_rail $resistor B VCC
         lassign [draw::terminal $resistor B] - bx0 - bx1
-        route::require term "$resistor Metal1 to the VCC rail" [expr {($bx1 - $bx0) * [template::budget metal1]}] $current
+        route::require term "$resistor Metal1 to the VCC rail" [list metal1 [format %.3f [expr {$bx1 - $bx0}]]] \
+            $current [list $resistor P]
         plate $resistor $net $current
-        lappend vcc [list [expr {($bx0 + $bx1) / 2.0}] $current]
+        lappend vcc [list [expr {($bx0 + $bx1) / 2.0}] $current [list $resistor P]]
     }
 
     # the middle strip's tie between the pins, where no plate runs on Metal1
     set middle [expr {([dict get $tracks A] + [dict get $tracks A_N]) / 2.0}]
     set tie [template::grid [expr {$middle - $route::tie_width / 2.0}]]
-    route::frame $width $rows $tie $vcc [list [template::grid $middle]] 0.0
+    route::frame $width $rows $tie $vcc [list [list [template::grid $middle] 0.0 {}]]
     return $width
 }
 
@@ -143,10 +144,10 @@ proc topology::term::plate {resistor net current} {
     set half [route::pin_half]
     lassign [draw::terminal $resistor A] - hx0 hy0 hx1 hy1
     set cuts [draw::cut_array via1 [expr {$hx0 + $inset}] $hy0 [expr {$hx1 - $inset}] $hy1 $net]
-    route::require term "$resistor lower head Via1" [expr {$cuts * [template::budget via]}] $current
+    route::require term "$resistor lower head Via1" [list via $cuts] $current [list $resistor M]
 
     set bottom [template::up [expr {[stack::pad_reach] + [rules::get Mn_e]}]]
-    route::require term "$net plate" [expr {($hy1 - $bottom) * [template::budget metal2]}] $current
+    route::require term "$net plate" [list metal2 [format %.3f [expr {$hy1 - $bottom}]]] $current [list $resistor M]
     set track [dict get $tracks $net]
     set pin_x0 [expr {$track - $half}]
     set pin_x1 [expr {$track + $half}]

@@ -51,7 +51,7 @@ proc stack::pad_reach {} {
 # A stack centred on x for current mA, returning {via_cuts topvia_cuts x0 x1}. Given a width
 # to fill, it takes as many cuts as fit in that width where it needs fewer, so that a wide
 # resistor head under the stack sends no current along the rail.
-proc stack::place {edge net x current width {fill 0}} {
+proc stack::place {edge net x current terminals width {fill 0}} {
     set via_size [rules::get V1_a]
     set via_space [rules::get V1_b1]
     set via_end [rules::get V1_c1]
@@ -124,6 +124,7 @@ proc stack::place {edge net x current width {fill 0}} {
     }
     variable placed
     lappend placed [list $net [format %.3f $x] $current [expr {$rows * $columns}] $top_needed]
+    lappend route::carried [list stack $net [format %.3f $x] $x0 $x1 [expr {$rows * $columns}] $top_needed $terminals]
     return [list [expr {$rows * $columns}] $top_needed $x0 $x1]
 }
 

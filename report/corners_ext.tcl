@@ -85,6 +85,33 @@ proc corners_ext::benches {} {
     return $benches
 }
 
+# signoff sim of the benches at one corner, every temperature with every supply, into out
+proc corners_ext::command {benches corner temperatures vdds out} {
+    variable root
+    return [list signoff sim [file join $root signoff goskein_ext.toml] {*}$benches --corner $corner \
+        --at temp=[join $temperatures ,] --at vdd=[join $vdds ,] --out $out]
+}
+
+# What a run printed, from its output and the options of its end. signoff sim exits with 1
+# where a row of the specification is missed, which is expected beyond its corners; any
+# other end of the run fails.
+proc corners_ext::finish {text code options at} {
+    if {!$code} {
+        return $text
+    }
+    set status [dict get $options -errorcode]
+    if {[lindex $status 0] ne "CHILDSTATUS" || [lindex $status 2] != 1 || ![regexp -line {^Not a sign-off\.} $text]} {
+        error "corners_ext: signoff sim failed at $at: [lindex [split [string trim $text] \n] end]"
+    }
+    return [string map {"child process exited abnormally" ""} $text]
+}
+
+proc corners_ext::sim {benches corner temperatures vdds out} {
+    file delete -force $out
+    set code [catch {exec {*}[command $benches $corner $temperatures $vdds $out] 2>@1} text options]
+    return [finish $text $code $options "$corner, [join $temperatures ,] C, [join $vdds ,] V"]
+}
+
 proc corners_ext::run_all {} {
     variable points
     variable root
@@ -92,18 +119,7 @@ proc corners_ext::run_all {} {
     set runs {}
     foreach {corner temperature vdd} $points {
         set out [file join $root build corners_ext $corner\_$temperature\_$vdd]
-        file delete -force $out
-        # signoff sim exits with 1 where a row of the specification is missed, which is expected
-        # beyond its corners; any other end of the run fails
-        if {[catch {exec signoff sim [file join $root signoff goskein_ext.toml] {*}$benches \
-                --corner $corner --at temp=$temperature --at vdd=$vdd --out $out 2>@1} text options]} {
-            set code [dict get $options -errorcode]
-            if {[lindex $code 0] ne "CHILDSTATUS" || [lindex $code 2] != 1
-                    || ![regexp -line {^Not a sign-off\.} $text]} {
-                error "corners_ext: signoff sim failed at $corner, $temperature C, $vdd V: [lindex [split $text \n] end]"
-            }
-            set text [string map {"child process exited abnormally" ""} $text]
-        }
+        set text [sim $benches $corner $temperature $vdd $out]
         set found [parse $text]
         set names [lsort -unique [lmap run $found {dict get $run bench}]]
         foreach bench $benches {
