@@ -251,9 +251,10 @@ proc density::npn_name {path} {
 
 # Each device of the schematic with its extracted device, as path -> {name kind positions
 # values}, positions giving each terminal's place among the extracted device's nodes. An
-# npn13G2 keeps its name. A resistor is found by type, size and nets, where a net that the
-# extraction does not name matches one that the schematic does not name, the same one for
-# every resistor on it.
+# npn13G2 keeps its name where the extraction gives it. A resistor, and an npn13G2 that the
+# extraction leaves unnamed, is found by type, size and nets, where a net that the extraction
+# does not name matches one that the schematic does not name, the same one for every device
+# on it.
 proc density::match {cell schematic extracted} {
     set devices [dict get $extracted devices]
     set extracted_nets {}
@@ -266,15 +267,20 @@ proc density::match {cell schematic extracted} {
     }
     set matched [dict create]
     set used {}
+    set left {}
 
     # npn13G2 by name
     foreach device $schematic {
         lassign $device path kind values nets
-        if {$kind ne "npn13G2"} continue
+        if {$kind ne "npn13G2"} {
+            lappend left $device
+            continue
+        }
         set name [npn_name $path]
         set index [lsearch -exact -index 0 $devices $name]
         if {$index < 0} {
-            error "density: $cell: the extracted netlist has no $name for $path"
+            lappend left $device
+            continue
         }
         lassign [lindex $devices $index] - found nodes found_values
         if {$found ne "npn13G2" || [dict get $found_values Nx] != [dict get $values Nx]} {
@@ -290,47 +296,41 @@ proc density::match {cell schematic extracted} {
         lappend used $name
     }
 
-    # resistors by type, size and nets
+    # The rest by type, size and nets. Devices that share one set of candidates as large as
+    # their number are interchangeable, such as the units of a split tail, whose emitter nets
+    # the extraction does not name; the first of them takes the first candidate.
     set mapped [dict create]
-    set left [lsearch -all -inline -not -index 1 $schematic npn13G2]
     while {[llength $left]} {
         set waiting {}
         foreach device $left {
-            lassign $device path kind values nets
-            set candidates {}
-            foreach found $devices {
-                lassign $found name type nodes sizes
-                if {$type ne $kind || $name in $used || abs([dict get $sizes w] - [dict get $values w]) > 1e-3
-                        || abs([dict get $sizes l] - [dict get $values l]) > 1e-3} continue
-                set order [nets_match [list [dict get $nets P] [dict get $nets M]] [lrange $nodes 0 1] \
-                    $schematic_nets $extracted_nets $mapped]
-                if {[llength $order]} {
-                    lappend candidates [list $name $order]
-                }
-            }
+            set candidates [candidates $device $devices $used $schematic_nets $extracted_nets $mapped]
             if {![llength $candidates]} {
+                lassign $device path kind values nets
+                if {$kind eq "npn13G2"} {
+                    error "density: $cell: the extracted netlist has no [npn_name $path] for $path, and no unnamed\
+npn13G2 with Nx=[dict get $values Nx] on its nets"
+                }
                 error "density: $cell: no extracted resistor matches $path ($kind [format {%.3f x %.3f} [dict get $values w] \
 [dict get $values l]] um between [dict get $nets P] and [dict get $nets M])"
             }
             if {[llength $candidates] > 1} {
-                lappend waiting [list $device [lmap candidate $candidates {lindex $candidate 0}]]
+                lappend waiting [list $device $candidates]
                 continue
             }
-            lassign [lindex $candidates 0] name order
-            foreach want [list [dict get $nets P] [dict get $nets M]] have $order {
-                set want [string tolower $want]
-                if {$want ni $extracted_nets} {
-                    dict set mapped $want [string tolower $have]
-                }
-            }
-            lassign [lindex $devices [lsearch -exact -index 0 $devices $name]] - - nodes sizes
-            set positions [expr {$order eq [lrange $nodes 0 1] ? {P 0 M 1} : {P 1 M 0}}]
-            dict set matched $path [list $name $kind $positions $sizes]
-            lappend used $name
+            take $device [lindex $candidates 0] $devices $extracted_nets matched mapped used
         }
-        if {[llength $waiting] == [llength $left]} {
-            lassign [lindex $waiting 0] device names
-            error "density: $cell: [lindex $device 0] matches [llength $names] extracted resistors: [join $names {, }]"
+        if {[llength $waiting] && [llength $waiting] == [llength $left]} {
+            set names [lmap candidate [lindex $waiting 0 1] {lindex $candidate 0}]
+            set alike [llength [lsearch -all -exact [lmap entry $waiting {
+                lmap candidate [lindex $entry 1] {lindex $candidate 0}
+            }] $names]]
+            if {$alike != [llength $names]} {
+                lassign [lindex $waiting 0 0] path kind
+                set what [expr {$kind eq "npn13G2" ? "npn13G2" : "resistors"}]
+                error "density: $cell: $path matches [llength $names] extracted $what: [join $names {, }]"
+            }
+            take [lindex $waiting 0 0] [lindex $waiting 0 1 0] $devices $extracted_nets matched mapped used
+            set waiting [lrange $waiting 1 end]
         }
         set left [lmap entry $waiting {lindex $entry 0}]
     }
@@ -343,9 +343,63 @@ proc density::match {cell schematic extracted} {
     return $matched
 }
 
+# the extracted devices that a device of the schematic can be, each as {name order}
+proc density::candidates {device devices used schematic_nets extracted_nets mapped} {
+    lassign $device path kind values nets
+    if {$kind eq "npn13G2"} {
+        set terminals {C B E}
+        set orders once
+    } else {
+        set terminals {P M}
+        set orders both
+    }
+    set candidates {}
+    foreach found $devices {
+        lassign $found name type nodes sizes
+        if {$type ne $kind || $name in $used} continue
+        if {$kind eq "npn13G2"} {
+            if {[dict get $sizes Nx] != [dict get $values Nx]} continue
+        } elseif {abs([dict get $sizes w] - [dict get $values w]) > 1e-3 || abs([dict get $sizes l] - [dict get $values l]) > 1e-3} {
+            continue
+        }
+        set order [nets_match [lmap terminal $terminals {dict get $nets $terminal}] \
+            [lrange $nodes 0 [expr {[llength $terminals] - 1}]] $schematic_nets $extracted_nets $mapped $orders]
+        if {[llength $order]} {
+            lappend candidates [list $name $order]
+        }
+    }
+    return $candidates
+}
+
+# a device of the schematic matched to an extracted one, whose unnamed nets it maps
+proc density::take {device candidate devices extracted_nets matched_name mapped_name used_name} {
+    upvar 1 $matched_name matched $mapped_name mapped $used_name used
+    lassign $device path kind values nets
+    lassign $candidate name order
+    set terminals [expr {$kind eq "npn13G2" ? {C B E} : {P M}}]
+    foreach terminal $terminals have $order {
+        set want [string tolower [dict get $nets $terminal]]
+        if {$want ni $extracted_nets} {
+            dict set mapped $want [string tolower $have]
+        }
+    }
+    lassign [lindex $devices [lsearch -exact -index 0 $devices $name]] - - nodes sizes
+    if {$kind eq "npn13G2"} {
+        set positions {C 0 B 1 E 2}
+    } else {
+        set positions [expr {$order eq [lrange $nodes 0 1] ? {P 0 M 1} : {P 1 M 0}}]
+    }
+    dict set matched $path [list $name $kind $positions $sizes]
+    lappend used $name
+}
+
 # the order of the extracted nodes that matches the wanted nets, or nothing
-proc density::nets_match {wanted found schematic_nets extracted_nets mapped} {
-    foreach order [list $found [lreverse $found]] {
+proc density::nets_match {wanted found schematic_nets extracted_nets mapped {orders both}} {
+    set tried [list $found]
+    if {$orders eq "both"} {
+        lappend tried [lreverse $found]
+    }
+    foreach order $tried {
         set ok 1
         foreach want [string tolower $wanted] have $order {
             set have [string tolower $have]
@@ -412,7 +466,9 @@ proc density::node {copy node map} {
 }
 
 # Every state of the input pairs gets a copy of the cell on a bias cell of its own, as the
-# generator's hot-point deck does, here with both cells as extracted.
+# generator's hot-point deck does, here with both cells as extracted. The copies take the
+# hot deck's drives, a topology's own where it has one, and a driver's outputs the line's
+# termination to VCC that they see at DC.
 proc density::deck {cell extracted bias} {
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     set lines [list "$cell as extracted at the hot point, [hot::describe]" \
@@ -420,27 +476,23 @@ proc density::deck {cell extracted bias} {
         ".lib [file join $models cornerRES.lib] res_$hot::res" \
         ".temp $hot::temp" "VCC vcc 0 $hot::vcc" "VEE vee 0 0"]
     set interface [params::interface $cell]
-    set pairs [dict get $interface pairs]
+    set topology [dict get $interface topology]
+    set set [dict get $interface set]
+    set info [params::topology_info $topology $set]
     set copies {}
-    foreach bits [hot::states [llength $pairs]] {
-        set copy s[join $bits ""]
+    foreach {copy drive} [hot::drives $topology $set] {
         lappend copies $copy
         set nodes [dict create VCC vcc VEE vee VBIAS ${copy}_vbias]
         foreach port [dict get $extracted ports] {
             if {![dict exists $nodes $port]} {
-                dict set nodes $port "${copy}_p_$port"
+                dict set nodes $port "${copy}_[string tolower $port]"
             }
         }
-        foreach pair $pairs bit $bits {
-            lassign $pair true complement
-            foreach pin [list $true $complement] level [list $bit [expr {!$bit}]] {
-                lappend lines "V${copy}_$pin [dict get $nodes $pin] 0 [expr {$level ? $hot::vcc : $hot::vcc - $hot::swing}]"
-            }
-        }
+        lappend lines {*}$drive
         if {$cell ne $params::bias_cell} {
             lappend lines {*}[copy_lines ${copy}b $bias [dict create VCC vcc VEE vee VBIAS ${copy}_vbias] 0]
         }
-        lappend lines {*}[copy_lines $copy $extracted $nodes 1]
+        lappend lines {*}[copy_lines $copy $extracted $nodes 1] {*}[hot::terminations $copy $info]
     }
     lappend lines ".control" "op" "print all" ".endc"
     return [list $lines $copies]

@@ -209,6 +209,57 @@ test density_resistor_matching_none_or_two_fails {
     }
 }
 
+# The extraction leaves the driver's six tail units unnamed, with their emitter nets, since
+# they are interchangeable. Each unit takes its own extracted npn13G2 and its RE the resistor
+# on that npn13G2's emitter.
+test density_interchangeable_tail_units_matched {
+    global root
+    set extracted [density::extracted [file join $root build extracted gsk_drv_1.spice] gsk_drv_1]
+    set matched [density::match gsk_drv_1 [density::schematic gsk_drv_1] $extracted]
+    set devices [dict get $extracted devices]
+    set tails {}
+    foreach unit {1 2 3 4 5 6} {
+        set npn [lindex [dict get $matched qt$unit] 0]
+        set resistor [lindex [dict get $matched re$unit] 0]
+        lappend tails $npn
+        set emitter [lindex [lsearch -inline -exact -index 0 $devices $npn] 2 2]
+        set head [lsearch -inline -exact -index 0 $devices $resistor]
+        set position [dict get [lindex [dict get $matched re$unit] 2] P]
+        expect_equal $emitter [lindex $head 2 $position] "emitter net of qt$unit and the head of re$unit"
+    }
+    expect_equal 6 [llength [lsort -unique $tails]] "distinct tail units"
+    expect_equal XQQq1 [lindex [dict get $matched q1] 0] "the pair's q1 by name"
+}
+
+# an unnamed npn13G2 on other nets than the schematic's fails
+test density_unnamed_npn_on_other_nets_fails {
+    set schematic [density::schematic gsk_buf_1]
+    expect_error "*has no XQQqt for qt, and no unnamed npn13G2 with Nx=1 on its nets*" {
+        density::match gsk_buf_1 $schematic [density::extracted [case_path density_buf_unnamed_tail.spice] gsk_buf_1]
+    }
+}
+
+# each copy is driven as at the hot point: the termination through its own drive, and the
+# driver's outputs into the line's termination
+test density_decks_drive_as_the_hot_point {
+    global root
+    set bias [density::extracted [file join $root build extracted gsk_bias_1.spice] gsk_bias_1]
+    set term [density::extracted [file join $root build extracted gsk_term_1.spice] gsk_term_1]
+    lassign [density::deck gsk_term_1 $term $bias] lines copies
+    expect_equal {s0 s1} $copies "termination's copies"
+    if {[lsearch -glob $lines "Fs0_line s0_a vee Vs0_line_sense *"] < 0} {
+        error "the termination's deck lacks the line's tail into A"
+    }
+    set drv [density::extracted [file join $root build extracted gsk_drv_1.spice] gsk_drv_1]
+    lassign [density::deck gsk_drv_1 $drv $bias] lines copies
+    expect_equal {s0 s1} $copies "driver's copies"
+    foreach line {"Rs0_Y s0_y vcc 50" "Rs1_Y_N s1_y_n vcc 50" "Vs0_A s0_a 0 2.85"} {
+        if {$line ni $lines} {
+            error "the driver's deck lacks '$line'"
+        }
+    }
+}
+
 test density_garbled_contacts_fail {
     rules::load
     expect_error "*line 3 of * reads*" {density::read_contacts [case_path density_contacts_garbled.tsv]}

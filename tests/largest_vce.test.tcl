@@ -27,8 +27,9 @@ test largest_vce_reads_the_rows_of_every_bench {
     expect_equal {gsk_buf_1 buf} [dict get $rows buf_vce] "buf_vce"
     expect_equal {gsk_buf_2 buf2} [dict get $rows buf2_vce] "buf2_vce, a row of the project's configuration"
     expect_equal {gsk_bias_1 bias} [dict get $rows bias_vce_bvceo_min] "the bias cell's stretch row"
-    if {"drv" in [largest_vce::benches $rows]} {
-        error "the benches name drv, which the configuration does not run yet"
+    expect_equal {gsk_drv_1 drv} [dict get $rows drv_vce] "drv_vce"
+    if {"drv" ni [largest_vce::benches $rows]} {
+        error "the benches leave out drv, which the configuration runs"
     }
 }
 
@@ -224,7 +225,7 @@ test largest_vce_driver_outputs_left_to_the_fixture {
     lassign [largest_vce::ports gsk_drv_1 true] sources pins loads
     expect_equal {a a_n y y_n vbias vcc vee} $pins "pins"
     expect_equal {} $loads "loads"
-    expect_equal {"BA a 0 V=V(vcc)" "BA_N a_n 0 V=max(V(vcc)-0.3,0)"} $sources "sources"
+    expect_equal [list "BA a 0 V=V(vcc)" "BA_N a_n 0 V=max(V(vcc)-0.3,0)"] $sources "sources"
 }
 
 # a stand-in signoff on the path, which ends the ss runs with 1 as a missed row does
