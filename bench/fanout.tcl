@@ -12,6 +12,12 @@ namespace eval fanout {
 
     # the two-level cell whose lower pair is the stated load of a level-2 output pair
     variable level2_cell gsk_dlat_1
+
+    # the delay of the line that is the stated load of a driver's outputs, the sections of
+    # the LC ladder that models it, and the cell that ends it
+    variable line_ps 20.0
+    variable line_sections 20
+    variable termination_cell gsk_term_1
 }
 
 # Re-reading gen/rules.tcl would empty a rule table that the characteriser has loaded.
@@ -38,17 +44,31 @@ proc fanout::cell {name} {
         }
     }
     set level2 {}
+    set line {}
     dict for {port info} [dict get $interface ports] {
         if {[dict get $info direction] eq "output" && [dict exists $info level] && [dict get $info level] == 2} {
             lappend level2 $port
         }
-    }
-    foreach {true complement} $level2 {
-        if {$complement ne "${true}_N"} {
-            error "fanout: $name's level-2 outputs [join $level2 {, }] are not pairs of a true output and its complement"
+        if {[dict exists $info load] && [dict get $info load] eq "line"} {
+            lappend line $port
         }
     }
-    dict set cells $name [dict create tail_ma $tail ports [dict keys [dict get $interface ports]] level2 $level2]
+    foreach {kind outputs} [list level-2 $level2 line $line] {
+        foreach {true complement} $outputs {
+            if {$complement ne "${true}_N"} {
+                error "fanout: $name's $kind outputs [join $outputs {, }] are not pairs of a true output and its complement"
+            }
+        }
+    }
+    set ohm ""
+    if {[llength $line]} {
+        if {![dict exists $interface line_ohm] || ![string is double -strict [dict get $interface line_ohm]]} {
+            error "fanout: $name's outputs drive a line, and its interface gives no line_ohm"
+        }
+        set ohm [dict get $interface line_ohm]
+    }
+    dict set cells $name [dict create tail_ma $tail ports [dict keys [dict get $interface ports]] level2 $level2 \
+        line $line line_ohm $ohm]
     return [dict get $cells $name]
 }
 
@@ -85,6 +105,57 @@ proc fanout::level2_loads {deck} {
         }
     }
     return [list $lines $total]
+}
+
+# The stated load of a driver's output pair is a lossless line of the driver's impedance,
+# line_ps long, into gsk_term_1 at its far end. The line is a ladder of pi sections of series
+# L and shunt C, since ngspice's T element stopped the driver's delay deck with a time step
+# too small. The termination returns to the driver's own VCC node, so that a sense source in
+# the driver's VCC lead reads the whole tail.
+proc fanout::line_load {instance true complement vcc ohm} {
+    variable line_ps
+    variable line_sections
+    variable termination_cell
+    set section [expr {$line_ps / $line_sections}]
+    set henry [format %.6gp [expr {$ohm * $section}]]
+    set farad [format %.6gf [expr {$section / $ohm * 1000.0}]]
+    set half [format %.6gf [expr {$section / $ohm * 500.0}]]
+    set lines [list "* $instance's outputs drive a lossless $ohm ohm line of [format %g $line_ps] ps,\
+$line_sections LC sections, into $termination_cell"]
+    set ends {}
+    foreach pin [list $true $complement] side {1 2} {
+        set prefix [string tolower $instance]_line$side
+        set name ${instance}_LINE$side
+        lappend lines "C${name}_0 $pin vee $half"
+        set node $pin
+        for {set index 1} {$index <= $line_sections} {incr index} {
+            set next ${prefix}_$index
+            lappend lines "L${name}_$index $node $next $henry" \
+                "C${name}_$index $next vee [expr {$index < $line_sections ? $farad : $half}]"
+            set node $next
+        }
+        lappend ends $node
+    }
+    set nets [dict create A [lindex $ends 0] A_N [lindex $ends 1] VCC $vcc VEE vee VBIAS vbias]
+    set ports [dict get [cell $termination_cell] ports]
+    if {[lsort $ports] ne [lsort [dict keys $nets]]} {
+        error "fanout: $termination_cell has the ports [join $ports {, }], not those of a termination"
+    }
+    lappend lines "X${instance}_TERM [join [lmap port $ports {dict get $nets $port}]] $termination_cell"
+    return $lines
+}
+
+proc fanout::line_loads {deck} {
+    set lines {}
+    foreach entry [dict get $deck cells] {
+        lassign $entry name model pins
+        set cell [cell $model]
+        foreach {true complement} [dict get $cell line] {
+            lappend lines {*}[line_load $name [dict get $pins $true] [dict get $pins $complement] [dict get $pins VCC] \
+                [dict get $cell line_ohm]]
+        }
+    }
+    return $lines
 }
 
 # the netlist lines of a deck after its title, continuations joined, without comments,
@@ -144,15 +215,30 @@ proc fanout::instance {words} {
     return [list [lindex $words 0] [lrange $positional 0 end-1] [lindex $positional end] $parameters]
 }
 
-# the deck's instances by kind: bias cells, library cells, npn13G2 and resistors, and the
-# nodes that zero-volt sources join, as a node -> representative map
+# the deck's instances by kind: bias cells, library cells, npn13G2, resistors and the ends
+# of lines, inductors or T elements, and the nodes that zero-volt sources join, as a
+# node -> representative map
 proc fanout::read_deck {lines} {
     variable resistors
-    set deck [dict create bias {} cells {} npns {} resistors {} joined [dict create]]
+    set deck [dict create bias {} cells {} npns {} resistors {} lines {} joined [dict create]]
     foreach words [statements $lines] {
         set kind [string toupper [string index [lindex $words 0] 0]]
         if {$kind eq "V"} {
             dict set deck joined [join_source [dict get $deck joined] $words]
+            continue
+        }
+        if {$kind eq "L"} {
+            if {[llength $words] < 4} {
+                error "fanout: the inductor '[join $words]' has no two nodes and a value"
+            }
+            dict lappend deck lines [string tolower [lrange $words 1 2]]
+            continue
+        }
+        if {$kind eq "T"} {
+            if {[llength $words] < 5} {
+                error "fanout: the line '[join $words]' has fewer than four nodes"
+            }
+            dict lappend deck lines [string tolower [list [lindex $words 1] [lindex $words 3]]]
             continue
         }
         if {$kind ne "X"} continue
@@ -240,6 +326,7 @@ proc fanout::fixture {lines {sense 0}} {
         error "fanout: the deck already holds a bias cell, [lindex [dict get $deck bias] 0 0]"
     }
     lassign [level2_loads $deck] loads loads_ma
+    lappend loads {*}[line_loads $deck]
     set own [expr {[cells_ma $deck] + $loads_ma}]
     set rest [expr {$total_ma - $own}]
     if {$rest < -$tolerance_ma} {
@@ -342,11 +429,17 @@ proc fanout::total {lines} {
     set vbias [find [dict get $deck joined] [dict get $pins VBIAS]]
     set vee [find [dict get $deck joined] [dict get $pins VEE]]
     set bases [lmap npn [dict get $deck npns] {find [dict get $deck joined] [lindex $npn 1 1]}]
+    set line_ends [lmap line [join [dict get $deck lines]] {find [dict get $deck joined] $line}]
     foreach entry [dict get $deck cells] {
         lassign $entry name model cell_pins
         foreach port [dict get [cell $model] level2] {
             if {[find [dict get $deck joined] [dict get $cell_pins $port]] ni $bases} {
                 error "fanout: $name's level-2 output $port drives no npn13G2 base, so it lacks its stated load"
+            }
+        }
+        foreach port [dict get [cell $model] line] {
+            if {[find [dict get $deck joined] [dict get $cell_pins $port]] ni $line_ends} {
+                error "fanout: $name's output $port drives no line, so it lacks its stated load"
             }
         }
         if {"VBIAS" ni [dict get [cell $model] ports]} continue

@@ -221,7 +221,8 @@ proc largest_vce::library {folder} {
 }
 
 # The deck of one ramp, its title first: the cell at the given temperature and input state,
-# its level-1 outputs loaded by the load cell and the bias cell at full fan-out. Returns
+# its level-1 outputs loaded by the load cell or by a driver's line into the termination,
+# and the bias cell at full fan-out. Returns
 # {lines devices}, every npn13G2 of the cell as {name collector emitter}.
 proc largest_vce::ramp_deck {cell entry temperature state} {
     variable ramp_vdd
@@ -229,7 +230,11 @@ proc largest_vce::ramp_deck {cell entry temperature state} {
     variable ramp_corner
     variable load_cell
     set corner [dict merge $ramp_corner [dict create temp $temperature vdd $ramp_vdd]]
-    set includes [lsort -unique [list $params::bias_cell $load_cell $cell]]
+    set includes [list $params::bias_cell $load_cell $cell]
+    if {[llength [dict get [fanout::cell $cell] line]]} {
+        lappend includes $fanout::termination_cell
+    }
+    set includes [lsort -unique $includes]
 
     # the benches' options, without which some of their operating points fail (bench::ngspice)
     set lines [list "$cell power-up ramp to $ramp_vdd V in [format %g $ramp_ps] ps at $temperature C, $state inputs high" \
@@ -297,8 +302,9 @@ proc largest_vce::ports {cell state} {
         set level [expr {[dict exists $info level] ? [dict get $info level] : ""}]
         if {$port in {VCC VEE VBIAS} || $port in $inputs} continue
 
-        # the fixture loads level-2 outputs, and a level-1 pair takes the load cell on its true output
-        if {$output && $level eq "2"} continue
+        # the fixture loads level-2 outputs and a driver's line, and a level-1 pair takes the load
+        # cell on its true output
+        if {$output && ($level eq "2" || ([dict exists $info load] && [dict get $info load] eq "line"))} continue
         if {$output && $level eq "1" && [dict exists $ports ${port}_N]} {
             lappend loads "XLOAD_$node $node ${node}_n load_$node load_${node}_n vbias vcc vee $load_cell"
             continue

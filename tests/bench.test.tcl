@@ -221,7 +221,8 @@ test bench_second_decks_carry_16_ma {
         [case_path char_second_delay.sp] [case_path char_second_setup.sp] [case_path rmux2_second_delay.sp] \
         [case_path rmux2_second_toggle.sp] [file join $root bench second demux2_split.sp] \
         [case_path demux2_second_delay.sp] [case_path demux2_second_toggle.sp] \
-        [case_path ef_second_delay.sp] [case_path ef_second_toggle.sp] [case_path char_second_ef_delay.sp]] {
+        [case_path ef_second_delay.sp] [case_path ef_second_toggle.sp] [case_path char_second_ef_delay.sp] \
+        [case_path drv_second_delay.sp] [case_path drv_second_toggle.sp]] {
         set lines [lrange [split [string trimright [bench::read_file $path deck] \n] \n] 1 end]
         expect_near 16.0 [fanout::check $lines] 1e-9 [file tail $path]
     }
@@ -246,6 +247,39 @@ test bench_fanout_level2_output_without_its_load_fails {
     lappend fixture "XQEXTRA dummy_c vbias dummy_extra vee npn13G2 Nx=1" \
         "XREXTRA dummy_extra vee vee rppd w=4.5e-6 l=2.85e-6"
     expect_error "*XDUT's level-2 output Y drives no npn13G2 base*" {fanout::check [concat $cells $fixture]}
+}
+
+# A driver's outputs take a lossless line into gsk_term_1 as their load, and its 12 mA
+# tail counts beside its gsk_buf_2's 2 mA. The line's 20 sections of 50 pH and 20 fF are
+# 50 ohm and 1 ps each.
+test bench_fixture_terminates_a_driver_line {
+    set cells {"XDRIVE d dn a an vbias vcc vee gsk_buf_2" "XDUT a an y yn vbias vcc vee gsk_drv_1"}
+    set fixture [fanout::fixture $cells]
+    expect_equal {CXDUT_LINE1_0 y vee 10f} [lsearch -inline $fixture CXDUT_LINE1_0*] "half a section's C on Y"
+    expect_equal {LXDUT_LINE1_1 y xdut_line1_1 50p} [lsearch -inline $fixture {LXDUT_LINE1_1 *}] "first L of Y"
+    expect_equal {CXDUT_LINE1_1 xdut_line1_1 vee 20f} [lsearch -inline $fixture {CXDUT_LINE1_1 *}] "first C of Y"
+    expect_equal {CXDUT_LINE1_20 xdut_line1_20 vee 10f} [lsearch -inline $fixture CXDUT_LINE1_20*] "last C of Y"
+    expect_equal {XXDUT_TERM xdut_line1_20 xdut_line2_20 vcc vee vbias gsk_term_1} [lsearch -inline $fixture XXDUT_TERM*] "termination"
+    expect_equal {LXDUT_LINE2_1 yn xdut_line2_1 50p} [lsearch -inline $fixture {LXDUT_LINE2_1 *}] "first L of Y_N"
+    expect_equal 20 [llength [lsearch -all $fixture LXDUT_LINE1_*]] "sections"
+    expect_equal 2 [llength [lsearch -all $fixture XQDUMMY*]] "dummies of 14 mA"
+    expect_near 16.0 [fanout::check [concat $cells $fixture]] 1e-9 "total"
+}
+
+test bench_fanout_driver_without_its_line_fails {
+    set cells {"XDUT a an y yn vbias vcc vee gsk_drv_1"}
+    set fixture [fanout::fixture $cells]
+    set without [lsearch -all -inline -not -glob $fixture {LXDUT_LINE2_1 *}]
+    expect_error "*XDUT's output Y_N drives no line*" {fanout::check [concat $cells $without]}
+    expect_error "*no two nodes and a value*" {fanout::check [concat $cells $fixture [list "LBAD y"]]}
+
+    # a T element on the output is a line too, and one elsewhere is none
+    set line_free [lsearch -all -inline -not -glob $fixture {LXDUT_LINE1_1 *}]
+    expect_near 16.0 [fanout::check [concat $cells $line_free [list "TLINE y 0 far 0 Z0=50 TD=20p"]]] 1e-9 "T element"
+    expect_error "*XDUT's output Y drives no line*" {
+        fanout::check [concat $cells $line_free [list "TLINE near 0 far 0 Z0=50 TD=20p"]]
+    }
+    expect_error "*has fewer than four nodes*" {fanout::check [concat $cells $fixture [list "TBAD y 0 far"]]}
 }
 
 test bench_fanout_resistor_deck_loads_no_bias_cell {
