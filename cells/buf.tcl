@@ -58,13 +58,18 @@ proc topology::buf::draw {set rows} {
     diode $current
     route::tail buf $current
 
-    lassign [draw::terminal q1 C] - c1x0 - c1x1
-    lassign [draw::terminal q2 C] - c2x0 - c2x1
-    lassign [draw::terminal re A] - rax0 - rax1
-    set vcc [expr {($c1x0 + $c1x1 + $c2x0 + $c2x1) / 4.0}]
-    route::frame $width $rows [route::tie_after qt] [list [list $vcc $current {rl1 P rl2 P}]] \
-        [list [list [expr {($rax0 + $rax1) / 2.0}] $current {re P}]]
+    # Each load takes a stack over its own head, because the Metal1 rail carries only 0.84 mA.
+    set vcc {}
+    foreach load {rl1 rl2} {
+        lappend vcc [list [centre $load B] $current [list $load P]]
+    }
+    route::frame $width $rows [route::tie_after qt] $vcc [list [list [centre re A] $current {re P}]]
     return $width
+}
+
+proc topology::buf::centre {instance terminal} {
+    lassign [draw::terminal $instance $terminal] - x0 - x1
+    return [expr {($x0 + $x1) / 2.0}]
 }
 
 # device rows and loads

@@ -191,7 +191,9 @@ halves both resistors by doubling their width and doubles every emitter count,
 for twice the tail current at the same current density.
 
 The lower row holds QD, QT and RE, and the upper row the pair with each load
-above its own device. The pair's emitters join on Metal2 and drop straight onto
+above its own device. Each load's upper head drops into the VCC rail under a
+stack of its own, as RE's lower head drops into the VEE rail, so that no load
+current runs along the Metal1 rail. The pair's emitters join on Metal2 and drop straight onto
 QD's collector. QD's emitter reaches QT's collector over Metal3, above the VBIAS
 rail, and QT's base reaches the VBIAS rail through a Via1 and Via2 stack left of
 its emitter. The signal pins sit on Metal2 tracks in the middle of the cell,

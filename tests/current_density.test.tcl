@@ -252,12 +252,20 @@ test density_buffer_from_its_extracted_run {
     set study [density_study gsk_buf_1]
     set rows [dict get $study rows]
     set tail [dict get [density_find $rows "qt collector, 5 contacts"] current]
-    foreach name {"rl1, 3.000 um wide" "rl2, 3.000 um wide" "VCC stack at 7.12 um, 8 cuts" "re, 3.000 um wide"} {
+    foreach name {"rl1, 3.000 um wide" "rl2, 3.000 um wide" "re, 3.000 um wide"} {
+        expect_near $tail [dict get [density_find $rows $name] current] [expr {0.01 * $tail}] $name
+    }
+
+    # a stack over each load, each carrying the whole tail and no run along the rail
+    set stacks [lsearch -all -inline -glob [lmap row $rows {
+        expr {[dict get $row kind] eq "Via1 to Via4" ? [dict get $row name] : ""}}] "VCC stack at *"]
+    expect_equal 2 [llength $stacks] "VCC stacks"
+    foreach name $stacks {
         expect_near $tail [dict get [density_find $rows $name] current] [expr {0.01 * $tail}] $name
     }
     expect_equal 2 [dict get $study states] "states"
     lassign [dict get $study rails VCC] run
-    expect_near $tail [lindex $run 0] [expr {0.01 * $tail}] "VCC rail run to the middle stack"
+    expect_equal 0.0 [lindex $run 0] "VCC rail run"
 }
 
 proc density_group {cell kind} {

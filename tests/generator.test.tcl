@@ -343,9 +343,22 @@ test generator_buffer_conductor_table {
     set route::carried {}
     generator_plan [file join $root build devices table.tsv] [file join $root params gsk_buf_1.tcl]
     set stacks [lmap entry [lsearch -all -inline -index 0 $route::carried stack] {list [lindex $entry 1] [lindex $entry end]}]
-    expect_equal {{VCC {rl1 P rl2 P}} {VEE {re P}}} $stacks "stacks and their terminals"
+    expect_equal {{VCC {rl1 P}} {VCC {rl2 P}} {VEE {re P}}} $stacks "stacks and their terminals"
     set taps [lmap entry [lsearch -all -inline -index 0 $route::carried tap] {list [lindex $entry 1] [lindex $entry end]}]
     expect_equal {{VCC {rl1 P}} {VCC {rl2 P}} {VEE {re P}}} $taps "taps and their terminals"
+
+    # each tap under the stack that carries it, so that no current runs along the Metal1 rail
+    foreach tap [lsearch -all -inline -index 0 $route::carried tap] {
+        lassign $tap - net t0 t1 terminals
+        set over 0
+        foreach stack [lsearch -all -inline -index 0 $route::carried stack] {
+            lassign $stack - stack_net - s0 s1
+            if {$stack_net eq $net && [lindex $stack end] eq $terminals && $s0 <= $t1 && $s1 >= $t0} {
+                set over 1
+            }
+        }
+        expect_equal 1 $over "a $net stack of $terminals over its tap from $t0 to $t1 um"
+    }
     set conductor [lsearch -inline -index 1 $route::carried {tail collector Via1}]
     expect_equal {qt C} [lindex $conductor 3] "terminals of the tail collector's Via1"
     expect_equal via [lindex $conductor 2 0] "layer of the tail collector's Via1"
