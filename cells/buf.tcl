@@ -159,15 +159,16 @@ proc topology::buf::diode {current} {
     set inset [route::inset]
     set bar [route::bar]
 
-    # pair emitters onto the collector
+    # The Metal2 from Q2's emitter to Q1 grows above the emitters where their own height cannot carry the tail.
     lassign [draw::terminal q1 E] - e1x0 e1y0 e1x1 e1y1
     lassign [draw::terminal q2 E] - - - e2x1
-    draw::rect metal2 $e1x0 $e1y0 $e2x1 $e1y1 pair
+    set join_y1 [expr {max($e1y1, $e1y0 + [template::up [expr {$current / [template::budget metal2]}]])}]
+    draw::rect metal2 $e1x0 $e1y0 $e2x1 $join_y1 pair
     set pad [route::collector_pad qd pair]
     lassign $pad px0 py0 px1 py1
     draw::rect metal2 [expr {max($e1x0, $px0)}] $py0 [expr {min($e1x1, $px1)}] $e1y1 pair
     draw::rect metal2 $px0 $py0 $px1 $py1 pair
-    route::carries "q2 emitter to q1" [list metal2 [format %.3f [expr {$e1y1 - $e1y0}]]] {q2 E}
+    route::require buf "q2 emitter to q1" [list metal2 [format %.3f [expr {$join_y1 - $e1y0}]]] $current {q2 E}
     route::carries "pair emitters down to the diode" \
         [list metal2 [format %.3f [expr {min($e1x1, $px1) - max($e1x0, $px0)}]]] {q1 E q2 E}
     route::require buf "diode collector Via1" [list via [route::via1_on $pad pair]] $current {q1 E q2 E}
@@ -187,11 +188,13 @@ proc topology::buf::diode {current} {
     draw::rect metal2 $tx0 $ty0 $tx1 $ty1 tail
     route::require buf "tail collector Via1" [list via [route::via1_on $tail_pad tail]] $current {qt C}
     set strap_bottom [template::up [expr {max($dey0, [route::above_vbias])}]]
-    draw::rect metal3 $dex0 $strap_bottom $tx1 $ty1 tail
+    set strap_top [expr {max($ty1, $strap_bottom + [template::up [expr {$current / [template::budget metal3]}]])}]
+    draw::rect metal3 $dex0 $strap_bottom $tx1 $strap_top tail
     set cuts [draw::cut_array via2 [expr {$dex0 + $inset}] [expr {$strap_bottom + $inset}] \
         [expr {$dex1 - $inset}] [expr {$dey1 - $inset}] tail]
     route::require buf "diode emitter Via2" [list via $cuts] $current {qd E}
-    route::carries "diode emitter to tail collector" [list metal3 [format %.3f [expr {$ty1 - $strap_bottom}]]] {qd E}
+    route::require buf "diode emitter to tail collector" [list metal3 [format %.3f [expr {$strap_top - $strap_bottom}]]] \
+        $current {qd E}
     set cuts [draw::cut_array via2 [expr {$tx0 + $inset}] [expr {$ty0 + $inset}] \
         [expr {$tx1 - $inset}] [expr {$ty1 - $inset}] tail]
     route::require buf "tail collector Via2" [list via $cuts] $current {qt C}

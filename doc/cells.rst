@@ -193,12 +193,14 @@ for twice the tail current at the same current density.
 The lower row holds QD, QT and RE, and the upper row the pair with each load
 above its own device. Each load's upper head drops into the VCC rail under a
 stack of its own, as RE's lower head drops into the VEE rail, so that no load
-current runs along the Metal1 rail. The pair's emitters join on Metal2 and drop straight onto
-QD's collector. QD's emitter reaches QT's collector over Metal3, above the VBIAS
-rail, and QT's base reaches the VBIAS rail through a Via1 and Via2 stack left of
-its emitter. The signal pins sit on Metal2 tracks in the middle of the cell,
-the true pin left of its complement. Y and Y_N cross over on Metal1 between the
-pair and the loads.
+current runs along the Metal1 rail. The pair's emitters join on Metal2 and drop
+straight onto QD's collector. QD's emitter reaches QT's collector over Metal3,
+above the VBIAS rail. Both joins are as tall as the hot tail current needs at
+their layers' budgets, so in gsk_buf_2 the Metal2 of the emitters rises above
+them and the Metal3 above QT's collector pad. QT's base reaches the VBIAS rail
+through a Via1 and Via2 stack left of its emitter. The signal pins sit on Metal2
+tracks in the middle of the cell, the true pin left of its complement. Y and Y_N
+cross over on Metal1 between the pair and the loads.
 
 ======= ========= ===================
 Port    Direction Level
