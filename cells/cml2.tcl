@@ -395,8 +395,8 @@ proc topology::cml2::tail {current} {
     variable name
     set inset [route::inset]
     set bus_y0 [template::up [route::above_vbias]]
-    lassign [draw::terminal l2 E] - l2ex0 - - l2ey1
-    lassign [draw::terminal l1 E] - - - l1ex1
+    lassign [draw::terminal l2 E] - l2ex0 l2ey0 l2ex1 l2ey1
+    lassign [draw::terminal l1 E] - l1ex0 - l1ex1
     draw::rect metal3 $l2ex0 $bus_y0 $l1ex1 $l2ey1 tail
     foreach instance {l2 l1} {
         lassign [draw::terminal $instance E] - ex0 - ex1
@@ -404,7 +404,28 @@ proc topology::cml2::tail {current} {
             [expr {$ex1 - $inset}] [expr {$l2ey1 - $inset}] tail]
         route::require $name "$instance emitter Via2" [list via $cuts] $current [list $instance E]
     }
-    route::carries "tail bus" [list metal3 [format %.3f [expr {$l2ey1 - $bus_y0}]]] {qt C}
+
+    # The bus grows taller only between the lower devices' risers, whose Metal3 stands over
+    # their emitters, so Metal2 beside each emitter carries its current past the riser. It
+    # takes no Metal4 or Metal5, because the cells of leaves run their clock trunks there.
+    set clearance [expr {[rules::get Mn_b] + $route::bus_margin}]
+    set raised_x0 [expr {[lindex [riser_span l2 $current] 1] + $clearance}]
+    set raised_x1 [expr {[lindex [riser_span l1 $current] 0] - $clearance}]
+    set raised_y1 [template::up [expr {$bus_y0 + $current / [template::budget metal3]}]]
+    draw::rect metal3 $raised_x0 $bus_y0 $raised_x1 $raised_y1 tail
+    route::require $name "tail bus" [list metal3 [format %.3f [expr {$raised_y1 - $bus_y0}]]] $current {qt C}
+    set length [jumper_length $bus_y0 $l2ey1 $current]
+    foreach {instance x0 x1 cuts_x0} [list l2 $l2ex1 [expr {$raised_x0 + $length}] $raised_x0 \
+        l1 [expr {$raised_x1 - $length}] $l1ex0 [expr {$raised_x1 - $length}]] {
+        draw::rect metal2 $x0 $l2ey0 $x1 $l2ey1 tail
+        set cuts [draw::cut_array via2 [expr {$cuts_x0 + $inset}] [expr {$bus_y0 + $inset}] \
+            [expr {$cuts_x0 + $length - $inset}] [expr {$l2ey1 - $inset}] tail]
+        route::require $name "$instance emitter jumper Via2" [list via $cuts] $current [list $instance E]
+        route::require $name "$instance emitter to the tail bus" [list metal2 [format %.3f [expr {$l2ey1 - $l2ey0}]] \
+            metal3 [format %.3f [expr {$l2ey1 - $bus_y0}]]] $current [list $instance E]
+    }
+
+    # tail collector
     set tail_pad [route::collector_pad qt tail $current]
     lassign $tail_pad tx0 ty0 tx1 ty1
     draw::rect metal2 $tx0 $ty0 $tx1 $ty1 tail
@@ -413,6 +434,28 @@ proc topology::cml2::tail {current} {
     set cuts [draw::cut_array via2 [expr {$tx0 + $inset}] [expr {$ty0 + $inset}] [expr {$tx1 - $inset}] [expr {$ty1 - $inset}] tail]
     route::require $name "tail collector Via2" [list via $cuts] $current {qt C}
     route::tail $name $current
+}
+
+# length of a Via2 array between Metal2 and Metal3 from y0 to y1 that carries the current
+proc topology::cml2::jumper_length {y0 y1 current} {
+    set inset [route::inset]
+    set size [rules::get Vn_a]
+    set space [rules::get Vn_b]
+    set rows [draw::fit [expr {$y1 - $y0 - 2 * $inset}] $size $space]
+    if {$rows < 1} {
+        error "cml2: no Via2 row fits between $y0 and $y1 um"
+    }
+    set columns [expr {int(ceil(double([template::cuts_for $current via]) / $rows))}]
+    set space [draw::via_space via2 $rows $columns [expr {$y1 - $y0}]]
+    return [template::up [expr {$columns * ($size + $space) - $space + 2 * $inset}]]
+}
+
+# x span of the riser over a lower device's collector
+proc topology::cml2::riser_span {instance current} {
+    variable narrowest_riser
+    set riser [template::up [expr {max($current / [template::budget metal2], $narrowest_riser)}]]
+    set middle [centre $instance C]
+    return [list [template::grid [expr {$middle - $riser / 2.0}]] [template::grid [expr {$middle + $riser / 2.0}]]]
 }
 
 # A riser runs on Metal4 from a Metal1 pad in the lower row to a Metal5 bus in the upper
@@ -469,8 +512,7 @@ proc topology::cml2::lower_collectors {current} {
         set pad [route::collector_pad $instance $net $current]
         lassign $pad px0 py0 px1 py1
         set middle [expr {($px0 + $px1) / 2.0}]
-        riser [template::grid [expr {$middle - $riser / 2.0}]] [template::grid [expr {$middle + $riser / 2.0}]] \
-            $py0 $py1 $y0 $y1 $net $current [dict get $stacks $net] [list $instance C]
+        riser {*}[riser_span $instance $current] $py0 $py1 $y0 $y1 $net $current [dict get $stacks $net] [list $instance C]
         route::carries "$net bus" [list metal5 [format %.3f [expr {$y1 - $y0}]]] [list $instance C]
         dict set risers $net $middle
     }

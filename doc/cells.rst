@@ -278,14 +278,19 @@ on Metal1 and Metal2, and the outer segment's lower head joins the VEE rail. The
 segments stand 0.16 um above the other devices of the lower row, so that the
 inner lower head keeps the wide Metal1 space from the VEE rail.
 
-The lower row holds the followers at both ends, their pull-downs, the clock pair,
-the tail and RE. The upper row holds the four upper devices, with each load above
-the two that share its output. The tracking and holding nodes run on Metal5
-buses over the upper row and reach the clock pair through Metal4 risers. The
-followers' collectors rise on Metal4 to a VCC stack above each. Q and Q_N cross
-over on Metal1 to the holding pair's bases, and the four signal pins of D and Q
-stand between the second and third upper devices, the clock pins under the
-tail.
+The lower row holds the followers at both ends, their pull-downs, the clock
+pair, the tail and RE. The upper row holds the four upper devices, with each
+load above the two that share its output. The tracking and holding nodes run on
+Metal5 buses over the upper row and reach the clock pair through Metal4 risers.
+The clock pair's emitters join the tail's collector on a Metal3 bus above the
+VBIAS rail. The bus is as tall as the hot tail current needs only between the
+clock pair's risers, whose Metal3 stands over their emitters, so each emitter's
+Metal2 runs on beside it past its riser and joins the taller bus through a Via2
+array. The bus stays off Metal4 and Metal5, where the clock trunks of the cells
+of leaves run across the lower row. The followers' collectors rise on Metal4 to
+a VCC stack above each. Q and Q_N cross over on Metal1 to the holding pair's
+bases, and the four signal pins of D and Q stand between the second and third
+upper devices, the clock pins under the tail.
 
 ========= ========= =====================
 Port      Direction Level

@@ -319,6 +319,24 @@ test generator_loads_take_the_whole_tail {
     expect_near $tail [lindex $currents 1] 1e-9 "second load's stack current"
 }
 
+# the latch's tail bus and the Metal2 and Metal3 from each lower emitter to it carry the hot tail
+test generator_latch_tail_bus_carries_the_tail {
+    global root
+    generator_hot generator_tail_bus gsk_dlat_1 [file join $root params gsk_dlat_1.tcl]
+    set tail [hot::largest {qt C re P rl1 P rl2 P l1 C l2 C}]
+    set route::carried {}
+    generator_plan [file join $root build devices table.tsv] [file join $root params gsk_dlat_1.tcl] gsk_dlat_1
+    foreach what {{tail bus} {l2 emitter to the tail bus} {l1 emitter to the tail bus} {l2 emitter jumper Via2}
+        {l1 emitter jumper Via2}} {
+        set conductor [lsearch -inline -index 1 $route::carried $what]
+        expect_equal conductor [lindex $conductor 0] "table entry of the $what"
+        set capacity [route::capacity [lindex $conductor 2]]
+        if {$capacity < $tail} {
+            error "the $what carries $capacity mA at its budget, below the hot tail of $tail mA"
+        }
+    }
+}
+
 test generator_largest_per_cut_in_either_order {
     foreach placed [list {{VCC 1.0 0.8 4 2} {VEE 2.0 1.9 10 3}} {{VEE 2.0 1.9 10 3} {VCC 1.0 0.8 4 2}}] {
         set stack::placed $placed
