@@ -194,12 +194,16 @@ halves both resistors by doubling their width and doubles every emitter count,
 for twice the tail current at the same current density.
 
 The lower row holds QD, QT and RE, and the upper row the pair with each load
-above its own device. The pair's emitters join on Metal2 and drop straight onto
-QD's collector. QD's emitter reaches QT's collector over Metal3, above the VBIAS
-rail, and QT's base reaches the VBIAS rail through a Via1 and Via2 stack left of
-its emitter. The signal pins sit on Metal2 tracks in the middle of the cell,
-the true pin left of its complement. Y and Y_N cross over on Metal1 between the
-pair and the loads.
+above its own device. Each load's upper head drops into the VCC rail under a
+stack of its own, as RE's lower head drops into the VEE rail, so that no load
+current runs along the Metal1 rail. The pair's emitters join on Metal2 and drop
+straight onto QD's collector. QD's emitter reaches QT's collector over Metal3,
+above the VBIAS rail. Both joins are as tall as the hot tail current needs at
+their layers' budgets, so in gsk_buf_2 the Metal2 of the emitters rises above
+them and the Metal3 above QT's collector pad. QT's base reaches the VBIAS rail
+through a Via1 and Via2 stack left of its emitter. The signal pins sit on Metal2
+tracks in the middle of the cell, the true pin left of its complement. Y and Y_N
+cross over on Metal1 between the pair and the loads.
 
 ======= ========= ===================
 Port    Direction Level
@@ -277,14 +281,19 @@ on Metal1 and Metal2, and the outer segment's lower head joins the VEE rail. The
 segments stand 0.16 um above the other devices of the lower row, so that the
 inner lower head keeps the wide Metal1 space from the VEE rail.
 
-The lower row holds the followers at both ends, their pull-downs, the clock pair,
-the tail and RE. The upper row holds the four upper devices, with each load above
-the two that share its output. The tracking and holding nodes run on Metal5
-buses over the upper row and reach the clock pair through Metal4 risers. The
-followers' collectors rise on Metal4 to a VCC stack above each. Q and Q_N cross
-over on Metal1 to the holding pair's bases, and the four signal pins of D and Q
-stand between the second and third upper devices, the clock pins under the
-tail.
+The lower row holds the followers at both ends, their pull-downs, the clock
+pair, the tail and RE. The upper row holds the four upper devices, with each
+load above the two that share its output. The tracking and holding nodes run on
+Metal5 buses over the upper row and reach the clock pair through Metal4 risers.
+The clock pair's emitters join the tail's collector on a Metal3 bus above the
+VBIAS rail. The bus is as tall as the hot tail current needs only between the
+clock pair's risers, whose Metal3 stands over their emitters, so each emitter's
+Metal2 runs on beside it past its riser and joins the taller bus through a Via2
+array. The bus stays off Metal4 and Metal5, where the clock trunks of the cells
+of leaves run across the lower row. The followers' collectors rise on Metal4 to
+a VCC stack above each. Q and Q_N cross over on Metal1 to the holding pair's
+bases, and the four signal pins of D and Q stand between the second and third
+upper devices, the clock pins under the tail.
 
 ========= ========= =====================
 Port      Direction Level

@@ -351,6 +351,24 @@ test generator_stack_fills_its_width {
     expect_near 1.0 [lindex $stack::placed end 2] 1e-9 "recorded current"
 }
 
+# the latch's tail bus and the Metal2 and Metal3 from each lower emitter to it carry the hot tail
+test generator_latch_tail_bus_carries_the_tail {
+    global root
+    generator_hot generator_tail_bus gsk_dlat_1 [file join $root params gsk_dlat_1.tcl]
+    set tail [hot::largest {qt C re P rl1 P rl2 P l1 C l2 C}]
+    set route::carried {}
+    generator_plan [file join $root build devices table.tsv] [file join $root params gsk_dlat_1.tcl] gsk_dlat_1
+    foreach what {{tail bus} {l2 emitter to the tail bus} {l1 emitter to the tail bus} {l2 emitter jumper Via2}
+        {l1 emitter jumper Via2}} {
+        set conductor [lsearch -inline -index 1 $route::carried $what]
+        expect_equal conductor [lindex $conductor 0] "table entry of the $what"
+        set capacity [route::capacity [lindex $conductor 2]]
+        if {$capacity < $tail} {
+            error "the $what carries $capacity mA at its budget, below the hot tail of $tail mA"
+        }
+    }
+}
+
 test generator_largest_per_cut_in_either_order {
     foreach placed [list {{VCC 1.0 0.8 4 2} {VEE 2.0 1.9 10 3}} {{VEE 2.0 1.9 10 3} {VCC 1.0 0.8 4 2}}] {
         set stack::placed $placed
@@ -375,9 +393,22 @@ test generator_buffer_conductor_table {
     set route::carried {}
     generator_plan [file join $root build devices table.tsv] [file join $root params gsk_buf_1.tcl]
     set stacks [lmap entry [lsearch -all -inline -index 0 $route::carried stack] {list [lindex $entry 1] [lindex $entry end]}]
-    expect_equal {{VCC {rl1 P rl2 P}} {VEE {re P}}} $stacks "stacks and their terminals"
+    expect_equal {{VCC {rl1 P}} {VCC {rl2 P}} {VEE {re P}}} $stacks "stacks and their terminals"
     set taps [lmap entry [lsearch -all -inline -index 0 $route::carried tap] {list [lindex $entry 1] [lindex $entry end]}]
     expect_equal {{VCC {rl1 P}} {VCC {rl2 P}} {VEE {re P}}} $taps "taps and their terminals"
+
+    # each tap under the stack that carries it, so that no current runs along the Metal1 rail
+    foreach tap [lsearch -all -inline -index 0 $route::carried tap] {
+        lassign $tap - net t0 t1 terminals
+        set over 0
+        foreach stack [lsearch -all -inline -index 0 $route::carried stack] {
+            lassign $stack - stack_net - s0 s1
+            if {$stack_net eq $net && [lindex $stack end] eq $terminals && $s0 <= $t1 && $s1 >= $t0} {
+                set over 1
+            }
+        }
+        expect_equal 1 $over "a $net stack of $terminals over its tap from $t0 to $t1 um"
+    }
     set conductor [lsearch -inline -index 1 $route::carried {tail collector Via1}]
     expect_equal {qt C} [lindex $conductor 3] "terminals of the tail collector's Via1"
     expect_equal via [lindex $conductor 2 0] "layer of the tail collector's Via1"
