@@ -6,9 +6,9 @@ that the set names. The topologies in ``cells/`` are ``bias`` for gsk_bias_1,
 ``buf`` for gsk_buf_1 and gsk_buf_2, ``cml2`` for the latch, the mux and the
 XOR, ``dff`` for the flip-flop, which places two latches, ``rmux2`` for the
 retimed mux, which places five latches and a mux, ``demux2`` for the demux,
-which places five latches, ``ef`` for the level shifter gsk_ef_1, ``term`` for
-the termination gsk_term_1, and ``fill`` for the spacer gsk_fill_1, which has no
-devices. A cell's inputs and outputs sit
+which places five latches, ``ef`` for the level shifter gsk_ef_1, ``drv`` for
+the line driver gsk_drv_1, ``term`` for the termination gsk_term_1, and ``fill``
+for the spacer gsk_fill_1, which has no devices. A cell's inputs and outputs sit
 at level 1, with the high level at VCC and the low level one swing below, and
 VBIAS comes from gsk_bias_1. The outputs of gsk_ef_1 alone sit at level 2, one
 VBE lower, and it has no tail and no VBIAS.
@@ -26,6 +26,7 @@ gsk_xor2_1       120        1451.52      2.15 mA
 gsk_rmux2_1      720        8709.12      12.91 mA
 gsk_demux2_1     600        7257.60      10.76 mA
 gsk_ef_1         30         362.88       0.83 mA
+gsk_drv_1        200        2419.20      11.86 mA
 gsk_term_1       80         967.68       -
 gsk_fill_1       4          48.38        -
 ================ ========== ============ ================================
@@ -36,7 +37,11 @@ and 27 C, divided by 3.0 V. That power is the cell's own, without the bias cell
 of its fixture (Characterisation, section Power and capacitance). The committed
 Liberty comes from ``make`` on the tree of commit acee46f, and in the clean-clone
 CI run on the tree of commit 96119d6 the sign-off's rebuilt check found it within
-1 % of the one built in that run. The Liberty gives no figure for the bias cell,
+1 % of the one built in that run. ``tclsh char/characterise.tcl --out build/char_drv
+gsk_drv_1`` on the tree of commit 257eae5 wrote the same entries of gsk_drv_1 at both
+corners as the committed Liberty holds. The driver's supply current includes the
+half of its tail that the termination at the far end of its line carries (section
+gsk_drv_1). The Liberty gives no figure for the bias cell,
 the termination or the spacer, and the datasheet gives the bias cell's reference
 current, IREF, at 2.85 V and 3.15 V. The termination draws from VCC the current of
 the line that it ends (section gsk_term_1).
@@ -48,7 +53,9 @@ A cell's interface is described once. Its topology's ``info`` procedure gives th
 ports with their direction and level, the input pairs, the Liberty functions, a
 latch's data and enable, and the tail current, from the parameter set. The drive
 is the parameter set's own. A buffer's tail is 1 mA for each step of drive, and a
-two-level cell states its tail as ``tail_ma``. Everything else reads the
+two-level cell states its tail as ``tail_ma``. The line driver states its tail as
+its count of tail units times each unit's current, and the impedance of its line
+as ``line_ohm``. Everything else reads the
 interface through ``params::interface``. The benches, the characteriser and the
 hot-point simulation take their ports and pairs from it, and the fixtures count
 its tail currents.
@@ -61,8 +68,10 @@ a level-1 output VCC - 0.24 V to VCC - 0.06 V, and a level-2 output
 VCC - 1.0 V to VCC - 0.95 V (section gsk_ef_1). The fixture is the bias cell
 and the dummy tails that bring one instance of the cell to 16 mA, made by the
 same procedure as every bench's. Each pair of level-2 outputs also takes its
-stated load there, whose tail counts towards the 16 mA. A cell without logic, such as gsk_bias_1, names
-its one bench in the sign-off's configuration instead. ``make views`` rewrites
+stated load there, whose tail counts towards the 16 mA, and each pair of a
+driver's outputs takes its line and termination (section gsk_drv_1). A cell
+without logic, such as gsk_bias_1, names its one bench in the sign-off's
+configuration instead. ``make views`` rewrites
 the table, and the test signoff_cells_table_is_current fails when the committed
 table differs from what the generator writes.
 
@@ -591,6 +600,182 @@ cell, in the benches, the characteriser and the sign-off's cell table alike, and
 counts its tail towards the bias cell's 16 mA. A deck in which a level-2 output
 drives no npn13G2 base fails. A block port takes the cell's Liberty with the port's
 capacitance as the load beyond it.
+
+gsk_drv_1
+---------
+
+The line driver sends a level-1 pair down a 50 ohm line to gsk_term_1 at the line's
+far end. A library output and gsk_ef_1 cannot drive that load (the design review's
+DR-3), so the driver is a buffer at twelve times the current. Its pair, q1 on A and
+q2 on A_N, has its collectors on 50 ohm loads that back-terminate the line. A
+diode-connected npn13G2, qd, between the pair's emitters and the tail takes up the
+second VBE, as in the buffer, and six tail units carry the tail. Y is q2's collector
+and Y_N is q1's.
+
+============ ================================ =====================================
+Device       Kit device and size              Nets
+============ ================================ =====================================
+q1, q2       npn13G2, Nx = 10                 Y_N, A / Y, A_N, pair
+qd           npn13G2, Nx = 10                 pair to tail
+qt1 to qt6   npn13G2, Nx = 2                  tail, VBIAS, the unit's emitter
+rl1, rl2     rppd, 34.0 by 6.27 um            VCC to Y_N / Y
+re1 to re6   rppd, 6.0 by 2.85 um             the unit's emitter to VEE
+============ ================================ =====================================
+
+Each tail unit repeats the bias cell's reference device and resistor, an npn13G2 of
+Nx = 2 over 135 ohm of rppd 6.0 um wide, so that it mirrors IREF in the ratio 1. A
+unit thus carries the 2 mA of gsk_buf_2's tail, and the six carry 12 mA at 3.0 V.
+The tail is split because one emitter resistor for all of it would be about 22 um
+wide, and the contacts of its end bar would carry 0.2 mA each at the hot point
+against their budget of 0.15 mA (DR-21). Each unit therefore has its own resistor,
+whose heads hold 17 contacts each. The pair and the diode carry the whole tail and
+take the PCell's largest emitter count, 10.
+
+Each load is an rppd of 50 ohm, the impedance of the line, so that it absorbs what
+the line reflects. The on side's current divides between its load and the line,
+which gsk_term_1 ends with 50 ohm to VCC. At DC each output therefore sees
+25 ohm, and the swing is the tail current times 25 ohm, 300 mV at 12 mA. The supply
+carries the whole tail, about 12 mA at 3.0 V, and half of it reaches the driver
+through the termination at the far end of the line.
+
+At the hot point, 3.15 V, 125 C, hbt_bcs and res_bcs, with the outputs driving the
+line into its termination, each unit carries 2.43 mA and the whole tail 14.60 mA, in
+the hot-point table that ``make cells`` wrote on the tree of commit 257eae5. The
+pair's on device and the diode carry 14.57 mA and 14.58 mA there, and the on side's
+load 7.59 mA. The tail is more than the 13.2 mA of the architecture, which took a
+tail at the hot point as 10 % above nominal. The generator sizes each path of a
+unit for 2.43 mA and each path of the whole tail for 14.60 mA. The loads' paths
+are sized for the whole tail as well, as every load's are (DR-24), although beside
+the line's termination a load carries about half of it.
+
+================================== ===================================== ========= ==============
+Path                               Size                                  Hot       Carries at its
+                                                                         current   budget
+================================== ===================================== ========= ==============
+unit's emitter to its resistor     Metal2 2.435 um high                  2.43 mA   2.44 mA
+resistor head at the emitter       14 Via1 cuts                          2.43 mA   2.80 mA
+contacts of each resistor head     17 along a contact bar of 5.86 um     2.43 mA   2.55 mA
+resistor body                      6 um of rppd                          2.43 mA   3.60 mA
+resistor head to the VEE rail      Metal1 5.96 um wide                   2.43 mA   2.98 mA
+VEE stack under each resistor      24 cuts of each of Via1 to Via4       2.43 mA   4.80 mA
+                                   6 TopVia1 cuts                                  4.20 mA
+unit's collector pad               18 cuts of each of Via1 and Via2      2.43 mA   3.60 mA
+tail bus left of the diode         Metal3 and Metal4, 4.35 um high       7.30 mA   8.70 mA
+tail bus right of the diode        Metal3 and Metal4, 4.35 um high       4.87 mA   8.70 mA
+diode's emitter column             Metal2 18.14 um wide                  14.60 mA  18.14 mA
+diode's emitter into its tongue    304 Via2 cuts                         14.60 mA  60.80 mA
+diode's emitter tongue             Metal3 18.14 um wide                  14.60 mA  18.14 mA
+diode's collector stack            Via1 to Via3, 90 cuts at the fewest   14.60 mA  18.00 mA
+emitter stack of q1 and of q2      Via2 and Via3, 114 cuts at the fewest 14.60 mA  22.80 mA
+pair plate                         Metal4 and Metal5, 12.02 um high      14.60 mA  24.04 mA
+                                   3425 Via4 cuts                                  685 mA
+collector of q1 and of q2          90 Via1 cuts                          14.60 mA  18.00 mA
+output strap                       Metal1 and Metal2, 18.50 um wide      14.60 mA  27.75 mA
+load's lower head                  83 Via1 cuts                          14.60 mA  16.60 mA
+contacts of each load head         100 along a contact bar of 33.86 um   14.60 mA  15.00 mA
+load body                          34 um of rppd                         14.60 mA  20.40 mA
+load's upper head to the VCC rail  Metal1 33.96 um wide                  14.60 mA  16.98 mA
+VCC stack over each load           142 cuts of each of Via1 to Via4      14.60 mA  28.40 mA
+                                   40 TopVia1 cuts                                 28.00 mA
+================================== ===================================== ========= ==============
+
+The generator checks each path of the table as it draws it, except the Metal1 from a
+head into its rail, which it enters in the conductor table of the current-density
+study unchecked. Each side of the tail bus carries the units beyond the diode's
+emitter, three on the left and two on the right, while the fourth unit's collector
+pad lies under the emitter.
+
+The lower row holds the six units from the left edge, each tail device followed by
+its resistor. The upper row holds q1, qd and q2 side by side in the middle of the cell,
+and each load stands over its device with its inner edge on the device's, so that the
+output's Metal2 keeps clear of the diode. Each unit's base reaches the VBIAS rail
+through a Via1 and Via2 stack left of its emitter, and its emitter reaches its
+resistor's head on Metal2. Each unit's collector drops through a pad of Via1
+and Via2 cuts onto a bus of Metal3 and Metal4 above the VBIAS rail, which the diode's
+emitter feeds from the middle through a column of Metal2 and a tongue of Metal3. The
+pair's emitters and the diode's collector rise to Metal4 and meet under one plate of
+Metal4 and Metal5. Each collector reaches its load's lower head through a Metal1
+strap as wide as the collector, and a Metal2 plate over both, as wide as the head,
+carries the tail beside the strap and is the output's pin. Each load's upper head
+joins the VCC rail on Metal1 under a VCC stack as wide as the head, and each
+resistor's lower head joins the VEE rail under a stack of its own. The middle strip's
+tie to VEE runs right of re3. The cell is 200 sites wide, 96.00 um, and 2419.20 um2.
+
+======= ========= ==============================================================
+Port    Direction Level and place
+======= ========= ==============================================================
+A, A_N  input     level 1, Metal2 pins under the middle of q1's and q2's base
+                  bars, 47.52 um apart
+Y, Y_N  output    level 1 into a 50 ohm line that gsk_term_1 ends, Metal2 plates
+                  33.96 um wide, Y_N over rl1 on the left and Y over rl2 on the
+                  right
+VBIAS   input     from gsk_bias_1
+VCC     supply    the on side's load, 7.59 mA at the hot point
+VEE     ground    the whole tail, 14.60 mA at the hot point
+======= ========= ==============================================================
+
+The driver's pins do not stand one pair spacing apart as the template's pins do. Each
+input stands under its own device's base, and each output is the plate that carries
+the current of its side. In a block the VEE rail under the driver takes the whole
+tail. Its VCC rail feeds only the on side's load, since the rest of the on side's
+current comes from VCC through the termination at the far end of the line (section
+gsk_term_1).
+
+The stated load of the driver's outputs is a lossless line of the impedance that the
+interface states, 20 ps long, into the extracted gsk_term_1. The line is a ladder of
+20 sections of series L and shunt C, since ngspice's T element stopped the driver's
+delay deck with a time step too small. The termination's VCC pin joins the driver's
+own, so that a 0 V source in the driver's VCC lead reads the whole tail.
+``fanout::fixture`` adds the line to every deck that holds the cell, in the benches,
+the characteriser and the sign-off's cell table alike, and a deck in which an output
+drives no line fails. The driver's 12 mA count towards the bias cell's 16 mA, and the
+termination has no tail, so one gsk_bias_1 serves one driver and 4 mA more.
+
+In ``signoff sim signoff/goskein.toml drv`` and ``signoff sim signoff/goskein.toml
+drv_speed``, each run with ``--corner tt`` and with ``--corner ss`` on the tree of
+commit 257eae5, the driver met every row of the specification. Each figure below is
+the worst or the range over -40 C, 27 C and 125 C, and for the DC figures over
+2.85 V and 3.15 V (Benches, section Line driver).
+
+=================== ============================= ============================= ====================
+Figure              tt                            ss                            Specification
+=================== ============================= ============================= ====================
+swing, least        269.5 mV at -40 C and 2.85 V  266.2 mV at -40 C and 2.85 V  at least 240 mV
+swing, greatest     326.2 mV at 125 C and 3.15 V  317.3 mV at 125 C and 3.15 V  at most 400 mV
+largest VCE         1.218 V at 125 C and 3.15 V   1.200 V at 125 C and 3.15 V   at most 1.6 V
+tail current        10.86 mA to 12.96 mA          9.82 mA to 11.57 mA           no limit
+power               30.89 mW to 40.57 mW          27.90 mW to 36.08 mW          no limit
+delay, slower edge  3.31 ps at 125 C              4.36 ps at 125 C              at most 30 ps
+toggle rate, least  26.99 GHz at 125 C            21.12 GHz at 125 C            at least 20 GHz
+=================== ============================= ============================= ====================
+
+The same runs missed two stretch rows, which the pending list holds. The swing at
+-40 C and 2.85 V lies under the stretch floor of 270 mV at both corners, and the
+toggle rate lies under the stretch floor of 50 GHz at every point. The toggle rate at
+ss and 125 C lies 6 % above the specification's floor.
+
+The committed Liberty's entries of the cell, whose run the head of this document
+names, come from decks that hold the line and its termination (Characterisation).
+Their leakage is the power of the whole tail, since the termination returns to the
+driver's VCC lead there.
+
+============ ============ ============
+Pin          tt           ss
+============ ============ ============
+A            77.11 fF     87.88 fF
+A_N          76.15 fF     87.30 fF
+leakage      35.59 mW     28.47 mW
+============ ============ ============
+
+The kit's npn13G2 PCell gives each emitter one collector bar of 5 contacts. The
+pending list's row of those contacts names the driver's pair and diode, which carry
+14.56 mA at the hot point against the 7.50 mA of their contacts at the budget, and
+each tail unit, 2.43 mA against 1.50 mA, from the current-density study's procedures
+on gsk_drv_1 alone on the tree of commit e90ffa2 (Current density). The kit's KLayout
+LVS of the cell stands in the pending list with a 'tool:' row, since the kit's
+npn13G2 symbol writes Nx as m. The routed block does not place the driver yet, and
+the pending list holds that row of the routed check. This section names no run of the
+sign-off's drc, lvs and abutment checks with the driver in the library.
 
 gsk_term_1
 ----------
