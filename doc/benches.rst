@@ -39,6 +39,8 @@ mux2_speed   ``bench/cml2_speed.tcl``   delay_ps, toggle_ghz
 xor2_speed   ``bench/cml2_speed.tcl``   delay_ps, toggle_ghz
 ef           ``bench/ef.tcl``           swing_mv, vce_max_v, vce_min_v, tail_ma, power_mw
 ef_speed     ``bench/ef_speed.tcl``     delay_ps, toggle_ghz
+drv          ``bench/drv.tcl``          swing_mv, vce_max_v, vce_min_v, tail_ma, power_mw
+drv_speed    ``bench/drv_speed.tcl``    delay_ps, toggle_ghz
 bias         ``bench/bias.tcl``         vce_max_v, vce_min_v, iref_ma, vbias_v, settle_ns
 fill         ``bench/fill.tcl``         leakage_na
 term         ``bench/term.tcl``         r_ohm
@@ -309,6 +311,88 @@ Two stretch rows missed. The swing fell to 260.1 mV at ss, -40 C and 2.85 V, bel
 the stretch floor of 270 mV, because the driver's own swing there, into a buffer's
 input, is 265.6 mV in the same run. The
 toggle rate fell to 39.8 GHz at ss and 125 C, below the stretch floor of 50 GHz.
+
+Line driver
+-----------
+
+The benches of gsk_drv_1 drive it from a gsk_buf_2, a library cell at level 1, and
+load each output pair with its stated load only (Cells, section gsk_drv_1). That
+load is a lossless 50 ohm line of 20 ps into the extracted gsk_term_1. The fixture
+builds each side of the line as a ladder of 20 sections of 1 ps, each a series
+inductance of 50 pH and a shunt capacitance of 20 fF to VEE, with 10 fF at either
+end. ngspice's T element stopped the driver's delay deck with a time step too small,
+so the benches take the ladder. The termination's VCC pin joins the driver's own, and
+a 0 V source in the driver's VCC lead therefore reads the whole tail. The driver's
+12 mA and the gsk_buf_2's 2 mA count towards the bias cell's 16 mA, and two dummy
+tails make up the rest.
+
+The drv bench runs one deck for each input state, since the driver and its gsk_buf_2
+take 14 mA of the 16 mA that one bias cell serves. The gsk_buf_2's inputs sit at VCC
+and VCC - 0.3 V. The swing of Y and of Y_N is each output's high level less its low
+level at the operating point, with the line and its termination in place, so that it
+is the tail current times 25 ohm, a load beside the termination. The tail current is
+the current of the copy's VEE lead, and the power is the current of its VCC lead
+times VCC. Both are printed for each state. The VCE scan is the buffer's, over the
+copies of both decks, each copy's VBIAS pin named apart through a 0 V source so that
+one table holds them.
+
+The drv_speed bench drives the gsk_buf_2 from ideal ramps, as the buf_speed bench
+drives its cell. Its delays run from the crossing of the driver's inputs, the
+gsk_buf_2's outputs, to the crossing of Y and Y_N at the driver's pins, with 10 ps
+ramps at 5 GHz. The rising delay is printed first. Its toggle rate is the highest
+frequency at the gsk_buf_2's input at which Y keeps 80 % of its DC swing and 240 mV,
+by the buffer's search, and is the rate of the gsk_buf_2 and the driver together.
+The DC swing comes from two operating points of the same deck. At every point but
+tt and 125 C, 80 % of it lies under 240 mV, so the floor of 240 mV sets the rate
+there.
+
+The drv bench fails when the netlist holds no gsk_drv_1, when a deck's tails do not
+add to 16 mA on its bias cell, when an output drives no line, and when ngspice prints
+no voltage of an output or no current of a supply lead. The drv_speed bench fails on
+the same faults of its decks, on a delay that comes out negative or over 100 ps, and
+on a toggle search that fails at 5 GHz or still passes at 200 GHz.
+
+The tables come from ``signoff sim signoff/goskein.toml drv`` and ``signoff sim
+signoff/goskein.toml drv_speed``, each run with ``--corner tt`` and with ``--corner
+ss`` on the tree of commit 257eae5. Both outputs and both states printed the same
+swing, tail current and power to the printed digits. The largest VCE is that of a
+tail unit at 3.15 V and at 125 C, and that of the pair's off device at 2.85 V and
+-40 C or 27 C.
+
+====== ====== ====== ========== ========== ========== ===========
+Corner Temp   VCC    Swing      Tail       Power      Largest VCE
+====== ====== ====== ========== ========== ========== ===========
+tt     -40 C  2.85 V 269.5 mV   10.86 mA   30.89 mW   0.934 V
+tt     -40 C  3.15 V 312.6 mV   12.59 mA   39.60 mW   0.988 V
+tt     27 C   2.85 V 275.2 mV   11.05 mA   31.38 mW   0.887 V
+tt     27 C   3.15 V 317.9 mV   12.76 mA   40.06 mW   1.077 V
+tt     125 C  2.85 V 283.7 mV   11.28 mA   31.98 mW   0.977 V
+tt     125 C  3.15 V 326.2 mV   12.96 mA   40.57 mW   1.218 V
+ss     -40 C  2.85 V 266.2 mV   9.82 mA    27.90 mW   0.944 V
+ss     -40 C  3.15 V 308.5 mV   11.38 mA   35.73 mW   0.970 V
+ss     27 C   2.85 V 270.4 mV   9.94 mA    28.18 mW   0.898 V
+ss     27 C   3.15 V 312.0 mV   11.48 mA   35.94 mW   1.060 V
+ss     125 C  2.85 V 276.2 mV   10.08 mA   28.47 mW   0.959 V
+ss     125 C  3.15 V 317.3 mV   11.57 mA   36.08 mW   1.200 V
+====== ====== ====== ========== ========== ========== ===========
+
+====== ====== ============ ============ ========== ===========
+Corner Temp   Rising delay Falling      DC swing   Toggle rate
+                           delay
+====== ====== ============ ============ ========== ===========
+tt     -40 C  3.07 ps      1.68 ps      291.0 mV   43.42 GHz
+tt     27 C   3.14 ps      1.88 ps      296.5 mV   31.62 GHz
+tt     125 C  3.31 ps      2.19 ps      304.9 mV   26.99 GHz
+ss     -40 C  3.89 ps      2.41 ps      266.2 mV   26.22 GHz
+ss     27 C   4.05 ps      2.68 ps      270.4 mV   24.05 GHz
+ss     125 C  4.36 ps      3.13 ps      276.2 mV   21.12 GHz
+====== ====== ============ ============ ========== ===========
+
+The speed figures run at 3.0 V at tt and 2.85 V at ss. The rows drv_swing, drv_vce,
+drv_delay and drv_toggle held at both corners, and so did the stretch rows of the
+largest VCE, 1.4 V, and of the delay, 12 ps. The stretch row of the swing, 270 mV to
+330 mV, missed at -40 C and 2.85 V at both corners, and that of the toggle rate,
+50 GHz, missed at every point.
 
 Settling
 --------
