@@ -43,6 +43,11 @@ buffer tail                 VCC - VBE of the pair - VBE of the diode - I x RE   
 buffer diode                VBE                                                     0.877 V
 buffer pair, on             VBE - swing                                             0.557 V
 buffer pair, off            VBE                                                     0.877 V
+driver tail                 VCC - VBE of the pair - VBE of the diode - I x RE of    1.099 V
+                            one unit
+driver diode                VBE of the whole tail                                   0.881 V
+driver pair, on             VBE - swing                                             0.561 V
+driver pair, off            VBE of the whole tail                                   0.881 V
 two-level tail              VCC - VBE of the follower - VBE of the lower pair       1.131 V
                             - I x RE
 lower pair, on              VBE of the follower + VBE of the lower pair - VBE of    0.854 V
@@ -313,6 +318,59 @@ ef_speed.toggle_ghz, fraction at the rate   second deck at the bench's rate  0.8
 ef_speed.toggle_ghz, fraction 10 % above    second deck at 1.1 times it      0.8       0.766     0.958
 =========================================== ================================ ========= ========= =====
 
+The line driver gsk_drv_1 is the buffer's circuit with six tail units. Each unit
+mirrors IREF through an RE equal to REREF, and the tail current is six times its
+current. The pair and the diode take the VBE of the whole tail over their ten
+emitters. At DC each output's load is its back-termination in parallel with the
+line's termination, 50 ohm each, so the swing is the tail current times 25 ohm. The
+bench returns the termination to the driver's VCC lead, so the power is VCC times the
+tail current. The VCE positions are the buffer's at the whole tail, with the emitter
+drop of one unit below the tail. The bench column comes from the test
+hand_drv_figures_match in ``tclsh tests/run.tcl hand`` on the tree of commit 257eae5,
+and both outputs and both states printed the same values.
+
+=========================== =============================================== ========= ========= =====
+Figure                      Hand calculation                                Expected  Bench     Ratio
+=========================== =============================================== ========= ========= =====
+drv.tail_ma                 six mirrors of IREF                             12.81     12.76     0.996
+drv.swing_mv                tail current x RL in parallel with the          320.2     317.9     0.993
+                            termination
+drv.power_mw                VCC x tail current                              40.34     40.06     0.993
+drv.vce_max_v               a tail unit                                     1.099     1.077     0.980
+drv.vce_min_v               the pair's on device                            0.5612    0.5788    1.031
+=========================== =============================================== ========= ========= =====
+
+The driver's delays are compared with the second deck ``tests/cases/drv_second_delay.sp``,
+written apart from ``bench/drv_speed.tcl``. It drives a gsk_buf_2 from PWL sources of
+10 ps edges, takes ngspice's T element of 50 ohm and 20 ps into gsk_term_1 for the line
+where the bench takes the LC ladder, and measures with TRIG and TARG on the
+differential voltages of the driver's inputs and outputs. Each delay must lie within
+10 % of the second deck's, and both must find the same edge slower. The second deck
+``tests/cases/drv_second_toggle.sp`` holds each level of the gsk_buf_2's input for
+400 ps, toggles it for twelve cycles and prints Y's swing over the last two against
+the bench's floor, 80 % of the held levels' difference and at least 240 mV, as a
+margin. The margin must be at least 1 at the bench's rate and below 1 at 1.1 times
+that rate.
+
+In ``tclsh tests/run.tcl hand`` on the tree of commit 257eae5 the test
+hand_drv_speed_matches_second_decks failed. The bench's rate was 31.62 GHz, and the
+toggle deck at 1.1 times it, 34.79 GHz, stopped with ngspice's 'Timestep too small'
+at 423 ps, on the branch of the source that adds the toggle to the held level. The
+rows below come from the run folders of that test, and the test printed none of them.
+The same comparison through the procedures of ``bench/hand.tcl`` on the tree of commit
+82647f9, the first parent of 257eae5, whose merge brought the electromigration fixes of
+the buffers' VCC stacks, found the same rate, the bench's delays within 0.2 % of
+these, and a margin of 1.015 at the rate and 0.958 above it.
+
+=========================================== ================================ ========= ========= =====
+Figure                                      Second simulation                Expected  Bench     Ratio
+=========================================== ================================ ========= ========= =====
+drv_speed.delay_ps, rise                    second deck                      3.163     3.144     0.994
+drv_speed.delay_ps, fall                    second deck                      1.880     1.876     0.998
+drv_speed.toggle_ghz, margin at the rate    second deck at the bench's rate  1.0       1.009     1.009
+drv_speed.toggle_ghz, margin 10 % above     second deck at 1.1 times it      1.0       none      none
+=========================================== ================================ ========= ========= =====
+
 The termination's resistance is the typical corner's sheet resistance times the
 squares of the effective width, plus the end resistance of both heads. The sheet, the
 widening and the end resistance come from the kit's model files, as the Resistor study
@@ -337,25 +395,32 @@ the latch's toggle rate.
 Planted bugs
 ------------
 
-Five patches in ``tests/cases`` break a bench's figure code on a copy of ``bench/``.
-The hand check must fail on each copy, while it passes on the project's benches.
+Six patches in ``tests/cases`` break a bench's figure code or its fixture on a copy
+of ``bench/``. The hand check must fail on each copy, while it passes on the project's
+benches.
 
-=================================== ====================================================== ==========================================
-Patch                               Bug                                                    Test
-=================================== ====================================================== ==========================================
-``hand_buf_tail_sign.patch``        the DC figures of the buffer's and the level           hand_planted_buf_tail_sign_fails
-                                    shifter's benches print the tail current negative
-``hand_cml2_power_sign.patch``      the two-level gate bench prints its power negative     hand_planted_cml2_power_sign_fails
-``hand_dff_one_tail.patch``         the flip-flop bench adds the current of one tail only  hand_planted_dff_one_tail_fails
-``hand_ef_power_both_copies.patch`` the DC figures of the buffer's and the level           hand_planted_ef_power_of_both_copies_fails
-                                    shifter's benches add both copies' supply current
-                                    into the power of each
-``hand_term_to_vee.patch``          the termination bench takes each input's drop from     hand_planted_term_to_vee_fails
-                                    VEE instead of from VCC
-=================================== ====================================================== ==========================================
+=========================================== ====================================================== ===============================================
+Patch                                       Bug                                                    Test
+=========================================== ====================================================== ===============================================
+``hand_buf_tail_sign.patch``                the DC figures of the buffer's and the level           hand_planted_buf_tail_sign_fails
+                                            shifter's benches print the tail current negative
+``hand_cml2_power_sign.patch``              the two-level gate bench prints its power negative     hand_planted_cml2_power_sign_fails
+``hand_dff_one_tail.patch``                 the flip-flop bench adds the current of one tail only  hand_planted_dff_one_tail_fails
+``hand_ef_power_both_copies.patch``         the DC figures of the buffer's and the level           hand_planted_ef_power_of_both_copies_fails
+                                            shifter's benches add both copies' supply current
+                                            into the power of each
+``hand_drv_termination_off_the_lead.patch`` the fixture returns the driver's line termination      hand_planted_drv_termination_off_the_lead_fails
+                                            to the deck's VCC, not to the driver's VCC lead, so
+                                            that the drv bench prints half the power
+``hand_term_to_vee.patch``                  the termination bench takes each input's drop from     hand_planted_term_to_vee_fails
+                                            VEE instead of from VCC
+=========================================== ====================================================== ===============================================
 
-The first four bugs change only the tail current and the power, which the sign-off
-holds to no limit. The last one's 475 ohm would also fail the row term_r.
+The first five bugs change only the tail current or the power, which the sign-off
+holds to no limit. The last one's 475 ohm would also fail the row term_r. In ``tclsh
+tests/run.tcl hand`` on the tree of commit 257eae5 the test
+hand_planted_drv_termination_off_the_lead_fails passed, the planted bench's power
+falling to half of the 40.3 mW of the hand calculation.
 
 Liberty
 -------
