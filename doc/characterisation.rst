@@ -16,6 +16,13 @@ deck, the lower pair of a two-level cell with its tail on that bias cell (Cells,
 section gsk_ef_1), and the output load of the tables comes on top of it. The
 sign-off's fixture of the cell holds the same load.
 
+The outputs of gsk_drv_1 carry their stated load in every deck in the same way, a
+50 ohm line of 20 LC sections into gsk_term_1 (Cells, section gsk_drv_1), so each of
+the driver's decks includes the extracted termination. The termination returns to
+the driver's VCC lead, whose 0 V source gives the driver's leakage and energy, so the
+leakage holds the half of the tail that the termination carries. The output load of
+the tables comes on top of the line.
+
 Thresholds
 ----------
 
@@ -58,6 +65,7 @@ gsk_dff_1    ``IQ`` of a flip-flop clocked     CK on its rising edge
 gsk_rmux2_1  ``(CK&IL)|(!CK&IQ1)``             CK on both edges
 gsk_demux2_1 ``IQ0`` on Y0 and ``IQ1`` on Y1   CK on its rising edge
 gsk_ef_1     ``A``                             A unate
+gsk_drv_1    ``A``                             A unate
 ============ ================================= =================================
 
 The Verilog models take the same functions, with ``buf`` and ``not`` for a
