@@ -13,9 +13,9 @@ the Design review of the architecture, and the fixes in the tables are those now
 in the architecture.
 
 Each row gives a finding's id and severity, the failing case and its fix in
-brief, and where the project covers it now. The generator draws gsk_bias_1,
-gsk_buf_1, gsk_buf_2, gsk_dlat_1, gsk_mux2_1 and gsk_xor2_1, and the
-characteriser writes Liberty for all six. The sign-off checks named in the
+brief, and where the project covers it now. The generator draws gsk_buf_2 and every
+cell of the architecture's cell table but gsk_prbs7, and the characteriser writes
+Liberty for each of them. The sign-off checks named in the
 tables are those of ``signoff run signoff/goskein.toml``, the sign-off's own
 checks and not the project's. A cover marked not built yet names the bench,
 study or check that will cover the finding, in the words of the design review,
@@ -61,8 +61,13 @@ DR-3  serious  gsk_ef_1 cannot drive the 50 ohm termination, The ef and ef_speed
                back-terminated with a 12 mA tail, now drives every deck of the cell carries, and a
                gsk_term_1, and gsk_ef_1 drives only level-2  deck whose level-2 output drives no
                inputs or a block port.                       npn13G2 base fails (Cells, section
-                                                             gsk_ef_1). The swing row of gsk_drv_1
-                                                             into gsk_term_1 is not built yet.
+                                                             gsk_ef_1). The drv bench drives
+                                                             gsk_drv_1 into a 20 ps line that the
+                                                             extracted gsk_term_1 ends. Its row
+                                                             drv_swing held at tt and ss in signoff
+                                                             sim on the tree of 257eae5, at
+                                                             266.2 mV at the least (Benches,
+                                                             section Line driver).
 
 DR-4  serious  Without a reset gsk_prbs7 can power up in the Not built yet. The PRBS7 bench asserts
                all-zero state, which maps to itself, and the SEED for 8 cycles and compares 127
@@ -111,9 +116,10 @@ DR-9  moderate Current density was sized to the 105 C limits The current-density
                overcounted, and the current of gsk_rmux2_1   every cell at the hot point, each
                was stated a third of its value.              contact bar as the contacts that fit
                Electromigration is now sized to half the     along it. Its misses stand in the
-               105 C limits at the hot 3.15 V current, with  pending list.
-               each bar counted as the contacts that fit
-               along it.
+               105 C limits at the hot 3.15 V current, with  pending list. ``make cells`` on the
+               each bar counted as the contacts that fit     tree of 257eae5 drew gsk_drv_1 with
+               along it.                                     the paths of its hot tail of 14.60 mA
+                                                             checked (Cells, section gsk_drv_1).
 
 DR-10 minor    At 3.15 V and 150 C the tail's VCE reaches    The largest-VCE rows of every drawn
                1.46 V at hbt_bcs, so the 1.4 V stretch row   cell run at tt and ss. ``make
@@ -176,7 +182,11 @@ DR-15 serious  A 1.68 um Metal1 rail carries only 0.84 mA,   The template draws 
                with both rows.                               rail counted. The current-density
                                                              study loads each shared Metal1 and
                                                              TopMetal1 rail with both rows (Current
-                                                             density).
+                                                             density). Over each load of gsk_drv_1
+                                                             a stack of 142 cuts of each of Via1 to
+                                                             Via4 and 40 TopVia1 cuts carries the
+                                                             hot tail of 14.60 mA (Cells, section
+                                                             gsk_drv_1).
 
 DR-16 serious  The kit's technology LEF makes TopMetal1      The block's technology LEF is the
                vertical and TopMetal2 horizontal, so         kit's with TopMetal1 horizontal and
@@ -213,11 +223,15 @@ DR-20 moderate Two bias groups as two nets short wherever    The block has one V
                has one VBIAS net, driven by all its bias     one bias cell and on the block of
                cells in parallel.                            b4ec5c3 with two (Routed block).
 
-DR-21 moderate A single 22 um emitter resistor in gsk_drv_1  Not built yet. The current-density
-               puts 0.2 mA through each end-bar contact at   study takes every cell of the
-               the hot point, above the 0.15 mA budget. The  parameter sets, and so gsk_drv_1
-               driver's tail is split into parallel devices, once it is drawn.
-               each with its own emitter resistor.
+DR-21 moderate A single 22 um emitter resistor in gsk_drv_1  gsk_drv_1 has six tail units, each
+               puts 0.2 mA through each end-bar contact at   with its own 6 um RE, whose heads hold
+               the hot point, above the 0.15 mA budget. The  17 contacts, 2.55 mA at the budget
+               driver's tail is split into parallel devices, against the unit's 2.43 mA at the hot
+               each with its own emitter resistor.           point. ``make cells`` on the tree of
+                                                             257eae5 drew it with that check
+                                                             (Cells, section gsk_drv_1). The
+                                                             current-density study takes it with
+                                                             the other cells.
 ===== ======== ============================================= ======================================
 
 Second review of the plan
@@ -232,7 +246,10 @@ it. The case held for the plan, and the architecture answers it with the
 TopMetal1 rails and in-cell via stacks of DR-15, the split tail of DR-21, and a
 current-density study that loads each shared rail with both rows. gsk_term_1
 joins its rails through stacks sized for the 7.32 mA that each of its resistors
-carries at the hot point (Cells, section gsk_term_1). gsk_drv_1 is not built yet.
+carries at the hot point (Cells, section gsk_term_1). gsk_drv_1 sends 14.60 mA into
+VEE at the hot point. It joins its rails through a stack over each load, sized for the
+whole tail, and one under each of its six emitter resistors, sized for its unit
+(Cells, section gsk_drv_1).
 
 First-release review
 --------------------
