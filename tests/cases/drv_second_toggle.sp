@@ -16,9 +16,11 @@ XRD2 de2 vee vee rppd w=3e-6 l=2.85e-6
 * levels' difference and at least 240 mV.
 .param period={1e-9/toggle_ghz}
 VP p 0 PWL(0 {vdd-0.3} 400p {vdd-0.3} 410p {vdd})
-VT t 0 PULSE(0 -0.3 800p {0.2*period} {0.2*period} {0.3*period} {period})
-BPT pt 0 V=V(p)+V(t)
-BNT nt 0 V=2*{vdd}-0.3-V(pt)
+* Linear sources add the toggle and form the complement, because ngspice stopped the deck
+* above the rate with a time step too small on behavioural sources doing the same.
+VT pt p PULSE(0 -0.3 800p {0.2*period} {0.2*period} {0.3*period} {period})
+VR r 0 {2*vdd-0.3}
+ENT nt r pt 0 -1
 XDRIVE pt nt a an vbias vcc vee gsk_buf_2
 XDUT a an y yn vbias vcc vee gsk_drv_1
 TY y 0 fy 0 Z0=50 TD=20p
