@@ -352,23 +352,20 @@ the bench's floor, 80 % of the held levels' difference and at least 240 mV, as a
 margin. The margin must be at least 1 at the bench's rate and below 1 at 1.1 times
 that rate.
 
-In ``tclsh tests/run.tcl hand`` on the tree of commit 257eae5 the test
-hand_drv_speed_matches_second_decks failed. The bench's rate was 31.62 GHz, and the
-toggle deck at 1.1 times it, 34.79 GHz, stopped with ngspice's 'Timestep too small'
-at 423 ps, on the branch of the source that adds the toggle to the held level. The
-rows below come from the run folders of that test, and the test printed none of them.
-The same comparison through the procedures of ``bench/hand.tcl`` on the tree of commit
-82647f9, the first parent of 257eae5, whose merge brought the electromigration fixes of
-the buffers' VCC stacks, found the same rate, the bench's delays within 0.2 % of
-these, and a margin of 1.015 at the rate and 0.958 above it.
+The second toggle deck adds the toggle to the held level and forms the complement with
+linear sources, because ngspice stopped the deck above the rate with 'Timestep too small'
+on behavioural sources doing the same. The rows below come from the test
+hand_drv_speed_matches_second_decks in ``tclsh tests/run.tcl hand`` on the tree of commit
+bff231d, where it passed. The bench's rate was 31.62 GHz, and the margin fell below 1 at
+1.1 times it, 34.79 GHz.
 
 =========================================== ================================ ========= ========= =====
 Figure                                      Second simulation                Expected  Bench     Ratio
 =========================================== ================================ ========= ========= =====
 drv_speed.delay_ps, rise                    second deck                      3.163     3.144     0.994
 drv_speed.delay_ps, fall                    second deck                      1.880     1.876     0.998
-drv_speed.toggle_ghz, margin at the rate    second deck at the bench's rate  1.0       1.009     1.009
-drv_speed.toggle_ghz, margin 10 % above     second deck at 1.1 times it      1.0       none      none
+drv_speed.toggle_ghz, margin at the rate    second deck at the bench's rate  1.0       1.013     1.013
+drv_speed.toggle_ghz, margin 10 % above     second deck at 1.1 times it      1.0       0.9577    0.958
 =========================================== ================================ ========= ========= =====
 
 The termination's resistance is the typical corner's sheet resistance times the
