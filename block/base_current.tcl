@@ -9,6 +9,7 @@ foreach file {char/measure.tcl bench/lib.tcl bench/fanout.tcl block/layout.tcl} 
 namespace eval base {
     # the lowest current gain with the largest tail current: hbt_wcs, res_bcs, 3.15 V, 125 C
     variable corner {process tt hbt wcs res bcs cap typ vdd 3.15 temp 125}
+    variable sweep_points 15
 }
 
 # the current of a cell into its VBIAS pin from a bias cell at its full fan-out, the current
@@ -18,15 +19,19 @@ proc base::measure {cell folder} {
     variable corner
     global root
     set netlists [dict create]
+    set cells [dict create]
     foreach name [list gsk_bias_1 $cell] {
         dict set netlists $name [file join $root build extracted $name.spice]
-    }
-    set cells [dict create]
-    dict for {name path} $netlists {
-        set cells [dict merge $cells [bench::subcircuits [bench::read_file $path "netlist of $name from signoff extract"]]]
+        set cells [dict merge $cells [bench::subcircuits [bench::read_file [dict get $netlists $name] \
+            "netlist of $name from signoff extract"]]]
     }
     if {![dict exists $cells $cell]} {
         error "base: the netlist of $cell holds no subcircuit $cell"
+    }
+    if {[llength [dict get [fanout::cell $cell] line]]} {
+        set name $fanout::termination_cell
+        dict set netlists $name [file join $root build extracted $name.spice]
+        bench::read_file [dict get $netlists $name] "netlist of $name from signoff extract"
     }
     set macros [lef::macros [list [file join $root build lef $cell.lef]]]
     if {![dict exists $macros $cell]} {
@@ -64,9 +69,28 @@ proc base::measure {cell folder} {
     if {"vbias_pin" ni $nodes} {
         error "base: $cell has no VBIAS port"
     }
+
+    # The operating point at 125 C does not converge from nothing with gsk_drv_1, whose bias
+    # cell's reference stops gmin and source stepping, so a sweep of temperature from 27 C
+    # reaches it and the sweep's last point is read.
+    variable sweep_points
+    set temp [dict get $corner temp]
+    set last [expr {$sweep_points - 1}]
+    set vectors [list vpin#branch {*}[bench::tail_vectors $cells $cell xdut]]
     set instance "XDUT [join $nodes] $cell"
-    lappend lines {*}[fanout::fixture [list $instance]] $instance ".control" "op" "print all" ".endc"
-    set values [bench::values [bench::ngspice $folder base $lines]]
+    lappend lines {*}[fanout::fixture [list $instance]] $instance ".control" \
+        [format "dc temp 27 %g %.10g" $temp [expr {($temp - 27.0) / $last}]] \
+        {*}[lmap vector $vectors {format {print %s[%d]} $vector $last}] ".endc"
+    set output [bench::ngspice $folder base $lines]
+    if {![regexp {No\. of Data Rows : (\d+)} $output -> rows] || $rows != $sweep_points} {
+        error "base: the temperature sweep of $cell gave no $sweep_points points"
+    }
+    set values [dict create]
+    dict for {key value} [bench::values $output] {
+        if {[regexp "^(.*)\\\[$last\\\]\$" $key -> vector]} {
+            dict set values $vector $value
+        }
+    }
     if {![dict exists $values vpin#branch]} {
         error "base: ngspice gave no current into VBIAS of $cell"
     }

@@ -35,16 +35,33 @@ if {![llength $tails]} {
     bias_centre_fail "no cell that the placer moves draws on VBIAS"
 }
 
+# Each cell weighs by the capacitance of its VBIAS pin in the Liberty, which grows with its
+# tails as their base current does, so that gsk_drv_1's six tails pull the bias cell towards
+# them. A cell whose VBIAS is an inout rail, such as gsk_term_1, draws nothing and weighs 0.
 set sum_x 0.0
 set sum_y 0.0
+set sum 0.0
 foreach inst $tails {
-    lassign [$inst getLocation] x y
     set master [$inst getMaster]
-    set sum_x [expr {$sum_x + $x + [$master getWidth] / 2.0}]
-    set sum_y [expr {$sum_y + $y + [$master getHeight] / 2.0}]
+    if {[[$master findMTerm VBIAS] getIoType] eq "INOUT"} continue
+    set pins [get_lib_pins -quiet [$master getName]/VBIAS]
+    if {![llength $pins]} {
+        bias_centre_fail "no Liberty gives the VBIAS pin of [$master getName], the master of [$inst getName]"
+    }
+    set weight [get_property [lindex $pins 0] capacitance]
+    if {![string is double -strict $weight] || $weight <= 0.0} {
+        bias_centre_fail "the VBIAS pin of [$master getName] has a capacitance of '$weight' in the Liberty"
+    }
+    lassign [$inst getLocation] x y
+    set sum_x [expr {$sum_x + $weight * ($x + [$master getWidth] / 2.0)}]
+    set sum_y [expr {$sum_y + $weight * ($y + [$master getHeight] / 2.0)}]
+    set sum [expr {$sum + $weight}]
 }
-set centre_x [expr {$sum_x / [llength $tails]}]
-set centre_y [expr {$sum_y / [llength $tails]}]
+if {$sum == 0.0} {
+    bias_centre_fail "no cell that the placer moves draws on VBIAS"
+}
+set centre_x [expr {$sum_x / $sum}]
+set centre_y [expr {$sum_y / $sum}]
 
 # the row nearest the centre among those with no fixed cell
 set best ""
@@ -77,6 +94,6 @@ set sites [expr {max($row_end / $site, min($sites, [$row getSiteCount] - ($width
 $inst setOrient [$row getOrient]
 $inst setLocation [expr {int($rx + $sites * $site)}] $ry
 $inst setPlacementStatus FIRM
-puts [format "bias_centre: %s at (%.2f, %.2f) um, the centre of %d cells at (%.2f, %.2f) um" [$inst getName] \
+puts [format "bias_centre: %s at (%.2f, %.2f) um, the weighted centre of %d cells at (%.2f, %.2f) um" [$inst getName] \
     [expr {($rx + $sites * $site) / $unit}] [expr {$ry / $unit}] [llength $tails] \
     [expr {$centre_x / $unit}] [expr {$centre_y / $unit}]]

@@ -1,9 +1,9 @@
 `default_nettype none
 // a chain of buffers in both drives, a latch, a flip-flop, a mux, an XOR, a retimed mux, a
-// demux, a level shifter and a terminated receiver, their clock through two buffers, with
-// five bias cells for the 39 mA of tails
+// demux, a level shifter, a line driver and a terminated receiver, their clock through three
+// buffers, with five bias cells for the 55 mA of tails
 module gsk_block (IN, IN_N, CK, CK_N, SEL, SEL_N, RX, RX_N, OUT, OUT_N, SERIAL, SERIAL_N, PAR0, PAR0_N,
-    PAR1, PAR1_N, SHIFTED, SHIFTED_N, RECEIVED, RECEIVED_N);
+    PAR1, PAR1_N, SHIFTED, SHIFTED_N, LINE, LINE_N, RECEIVED, RECEIVED_N);
     input IN;
     input IN_N;
     input CK;
@@ -22,6 +22,8 @@ module gsk_block (IN, IN_N, CK, CK_N, SEL, SEL_N, RX, RX_N, OUT, OUT_N, SERIAL, 
     output PAR1_N;
     output SHIFTED;
     output SHIFTED_N;
+    output LINE;
+    output LINE_N;
     output RECEIVED;
     output RECEIVED_N;
 
@@ -38,8 +40,12 @@ module gsk_block (IN, IN_N, CK, CK_N, SEL, SEL_N, RX, RX_N, OUT, OUT_N, SERIAL, 
     wire clock_n;
     wire split_clock;
     wire split_clock_n;
+    wire store_clock;
+    wire store_clock_n;
     wire tapped;
     wire tapped_n;
+    wire predriven;
+    wire predriven_n;
 
     gsk_bias_1 bias0 (.VBIAS(vbias));
     gsk_bias_1 bias1 (.VBIAS(vbias));
@@ -54,14 +60,16 @@ module gsk_block (IN, IN_N, CK, CK_N, SEL, SEL_N, RX, RX_N, OUT, OUT_N, SERIAL, 
     gsk_buf_1 stage4 (.A(p[3]), .A_N(n[3]), .Y(p[4]),  .Y_N(n[4]),  .VBIAS(vbias));
     gsk_buf_2 stage5 (.A(p[4]), .A_N(n[4]), .Y(p[5]),  .Y_N(n[5]),  .VBIAS(vbias));
 
-    // One buffer drives every clock input, so that the three sinks see the same latency and
-    // the port's driver sees one input instead of the retimed mux's long clock trunks.
+    // The retimed mux's clock trunks take a buffer of their own, so that the port's driver sees
+    // one input instead of them. The latch and the flip-flop share another, so that clock0
+    // reaches the retimed mux early enough for its half-period path to the demux.
     gsk_buf_2 clock0 (.A(CK), .A_N(CK_N), .Y(clock), .Y_N(clock_n), .VBIAS(vbias));
+    gsk_buf_2 clock2 (.A(CK), .A_N(CK_N), .Y(store_clock), .Y_N(store_clock_n), .VBIAS(vbias));
 
-    gsk_dlat_1 latch0 (.D(p[5]), .D_N(n[5]), .CK(clock), .CK_N(clock_n), .Q(held), .Q_N(held_n),
+    gsk_dlat_1 latch0 (.D(p[5]), .D_N(n[5]), .CK(store_clock), .CK_N(store_clock_n), .Q(held), .Q_N(held_n),
         .VBIAS(vbias));
-    gsk_dff_1 flop0 (.D(held), .D_N(held_n), .CK(clock), .CK_N(clock_n), .Q(captured), .Q_N(captured_n),
-        .VBIAS(vbias));
+    gsk_dff_1 flop0 (.D(held), .D_N(held_n), .CK(store_clock), .CK_N(store_clock_n), .Q(captured),
+        .Q_N(captured_n), .VBIAS(vbias));
     gsk_mux2_1 mux0 (.A0(captured), .A0_N(captured_n), .A1(p[2]), .A1_N(n[2]), .S(SEL), .S_N(SEL_N),
         .Y(chosen), .Y_N(chosen_n), .VBIAS(vbias));
     gsk_xor2_1 xor0 (.A(chosen), .A_N(chosen_n), .B(IN), .B_N(IN_N), .Y(OUT), .Y_N(OUT_N),
@@ -83,6 +91,12 @@ module gsk_block (IN, IN_N, CK, CK_N, SEL, SEL_N, RX, RX_N, OUT, OUT_N, SERIAL, 
     // the mux's output at level 2 on a port, the level shifter's one stated load besides a
     // level-2 input
     gsk_ef_1 shift0 (.A(chosen), .A_N(chosen_n), .Y(SHIFTED), .Y_N(SHIFTED_N));
+
+    // The XOR's output goes onto a 50 ohm line through a buffer, since the driver's pair
+    // takes 88 fF. The line leaves from OUT and not from SERIAL, because a buffer on SERIAL
+    // slows the retimed mux's half-period path to the demux past its setup at ss.
+    gsk_buf_2 predrive0 (.A(OUT), .A_N(OUT_N), .Y(predriven), .Y_N(predriven_n), .VBIAS(vbias));
+    gsk_drv_1 line0 (.A(predriven), .A_N(predriven_n), .Y(LINE), .Y_N(LINE_N), .VBIAS(vbias));
 
     // A line from outside the block ends in the termination at its receiver. The termination's
     // VBIAS is a rail that abutment joins, so block/fill_vbias.tcl gives it its net.

@@ -58,7 +58,12 @@ foreach run $runs {
         if {[$term getNet] ne "NULL"} {
             fill_vbias_fail "VBIAS of [[$term getInst] getName] is on net [[$term getNet] getName] already"
         }
+        # the netlist's cells are untouchable, so the mark is lifted for the join and put back
+        set inst [$term getInst]
+        set kept [$inst isDoNotTouch]
+        $inst setDoNotTouch 0
         $term connect $net
+        $inst setDoNotTouch $kept
         incr joined
     }
     lappend names [lindex $nets 0]

@@ -449,6 +449,16 @@ test vbias_base_current_of_six_tails {
     expect_near $latch_gain $mux_gain 1.0 "current gain of gsk_rmux2_1"
 }
 
+# The driver's six tail units are each gsk_buf_2's tail, so they draw six times its base
+# current, with the line and its termination on the outputs.
+test vbias_base_current_of_the_driver {
+    lassign [base::measure gsk_buf_2 [file join $root build tests base_current]] unit unit_gain unit_tails
+    lassign [base::measure gsk_drv_1 [file join $root build tests base_current]] driver driver_gain driver_tails
+    expect_equal 6 $driver_tails "tails of gsk_drv_1"
+    expect_near [expr {6 * $unit}] $driver [expr {0.03 * 6 * $unit}] "base current of gsk_drv_1"
+    expect_near $unit_gain $driver_gain 5.0 "current gain of gsk_drv_1"
+}
+
 test vbias_base_current_without_netlist_fails {
     expect_error "*netlist of no_such_cell from signoff extract * is missing*" \
         {base::measure no_such_cell [file join $root build tests base_current]}
@@ -604,7 +614,7 @@ test block_timing_retimed_mux_from_input_fails {
 # the block's placement scripts in OpenROAD on a case of rows, with every cell LEF but those
 # named in skip; returns each instance as {name x y orientation status}, x and y in database
 # units, the net of each VBIAS pin under NAME:VBIAS and the fill script's summary under fill:
-proc placement {def scripts {skip {}}} {
+proc placement {def scripts {skip {}} {liberty 1}} {
     global root
     set folder [file join $root build tests placement]
     file mkdir $folder
@@ -612,6 +622,9 @@ proc placement {def scripts {skip {}}} {
         [file join $::env(FLOW_HOME) platforms ihp-sg13g2 lef sg13g2_tech.lef] [file join $folder tech.lef]
     set script [file join $folder run.tcl]
     set handle [open $script w]
+    if {$liberty} {
+        puts $handle "read_liberty [file join $root build lib goskein_tt.lib]"
+    }
     puts $handle "read_lef [file join $folder tech.lef]"
     foreach lef [lsort [glob -directory [file join $root build lef] *.lef]] {
         if {[file rootname [file tail $lef]] in $skip} continue
@@ -654,13 +667,31 @@ test placement_retimed_mux_between_bias_cells {
     expect_equal PLACED [lindex [dict get $placed bias2] 3] "bias2 left to the placer"
 }
 
-# the centre of latch0 (88.8 um) and stage0 (309.12 um) in the row they share, the upper or
-# the lower of the two free rows
+# The centre of latch0 (88.8 um) and stage0 (309.12 um) in the row they share, weighted by
+# their VBIAS pins' 13.286 fF and 7.099 fF in the typical Liberty, lies at 165.52 um. The
+# 16.8 um bias cell starts 307.3 sites from the row's origin, at 307 sites, in the upper or
+# the lower of the two free rows.
 test placement_third_bias_cell_at_the_centre {
     set placed [placement placement_rows.def {placement.tcl bias_centre.tcl}]
-    expect_equal {190560 75600 R0 FIRM} [dict get $placed bias2] "bias2 in the upper row"
+    expect_equal {156960 75600 R0 FIRM} [dict get $placed bias2] "bias2 in the upper row"
     set placed [placement placement_tails_low.def {placement.tcl bias_centre.tcl}]
-    expect_equal {190560 50400 MX FIRM} [dict get $placed bias2] "bias2 in the lower row"
+    expect_equal {156960 50400 MX FIRM} [dict get $placed bias2] "bias2 in the lower row"
+}
+
+# The driver's 70.428 fF against the buffer's 7.099 fF puts the centre at 126.42 um with the
+# driver on the left (108 um and 309.12 um) and at 277.04 um with it on the right (69.12 um
+# and 298 um), 225.9 and 539.7 sites in; the unweighted centres would lie at 208.56 um and
+# 183.56 um.
+test bias_centre_weighs_the_driver_in_both_orders {
+    set placed [placement placement_heavy_left.def {placement.tcl bias_centre.tcl}]
+    expect_equal {118080 75600 R0 FIRM} [dict get $placed bias2] "bias2 with the driver on the left"
+    set placed [placement placement_heavy_right.def {placement.tcl bias_centre.tcl}]
+    expect_equal {268800 75600 R0 FIRM} [dict get $placed bias2] "bias2 with the driver on the right"
+}
+
+test bias_centre_without_liberty_fails {
+    expect_error "*no Liberty gives the VBIAS pin of gsk_*" \
+        {placement placement_rows.def {placement.tcl bias_centre.tcl} {} 0}
 }
 
 # 798 sites hold the three and a row-end fill at each end
@@ -784,9 +815,10 @@ test fill_vbias_joins_the_fills_that_abut_a_rail_on_the_net {
     }
 }
 
-# term0 abuts bias0 and takes its net through its inout rail; term1 stands one gap on
+# term0 abuts bias0 and takes its net through its inout rail; term1 stands one gap on. The
+# netlist's cells are untouchable in the flow, as here.
 test fill_vbias_joins_a_termination_that_abuts_a_rail {
-    set placed [placement fill_vbias_term.def fill_vbias.tcl]
+    set placed [placement fill_vbias_term.def {platform/keep_cells.tcl fill_vbias.tcl}]
     expect_equal vbias [dict get $placed term0:VBIAS] "net of term0"
     if {[dict exists $placed term1:VBIAS]} {
         error "term1 is on net [dict get $placed term1:VBIAS]"

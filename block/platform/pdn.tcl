@@ -11,5 +11,8 @@ define_pdn_grid -name {metal1} -voltage_domains {CORE}
 add_pdn_stripe -grid {metal1} -layer {Metal1} -width {1.68} -followpins
 define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal2}
 add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.52} -followpins
-add_pdn_stripe -grid {grid} -layer {TopMetal2} -width {4.0} -spacing {4.0} -pitch {28.8} -offset {4.8}
+
+# Straps of 10 um give each crossing five TopVia2 cuts, because each VCC stack of gsk_drv_1
+# carries 14.6 mA at the hot point and the crossing nearest one takes about 17 mA.
+add_pdn_stripe -grid {grid} -layer {TopMetal2} -width {10.0} -spacing {4.4} -pitch {28.8} -offset {4.8}
 add_pdn_connect -grid {grid} -layers {TopMetal1 TopMetal2}
