@@ -201,7 +201,7 @@ test density_unparsed_extracted_line_fails {
 
 test density_resistor_matching_none_or_two_fails {
     set schematic [density::schematic gsk_buf_1]
-    expect_error "*no extracted resistor matches rl2 (rppd 3.000 x 3.200 um between VCC and Y)*" {
+    expect_error "*no extracted resistor matches rl2 (rppd 3.020 x 3.225 um between VCC and Y)*" {
         density::match gsk_buf_1 $schematic [density::extracted [case_path density_buf_longer_load.spice] gsk_buf_1]
     }
     expect_error "*rl1 matches 2 extracted resistors: X2, X3*" {
@@ -303,7 +303,7 @@ test density_buffer_from_its_extracted_run {
     set study [density_study gsk_buf_1]
     set rows [dict get $study rows]
     set tail [dict get [density_find $rows "qt collector, 5 contacts"] current]
-    foreach name {"rl1, 3.000 um wide" "rl2, 3.000 um wide" "re, 3.000 um wide"} {
+    foreach name {"rl1, 3.020 um wide" "rl2, 3.020 um wide" "re, 3.020 um wide"} {
         expect_near $tail [dict get [density_find $rows $name] current] [expr {0.01 * $tail}] $name
     }
 
