@@ -10,7 +10,7 @@ module gsk_buf_1 (A, A_N, Y, Y_N);
     not (Y_N, A);
 
     specify
-        (A => Y) = (2.194, 2.752);
-        (A => Y_N) = (2.095, 2.909);
+        (A => Y) = (2.206, 2.761);
+        (A => Y_N) = (2.107, 2.918);
     endspecify
 endmodule

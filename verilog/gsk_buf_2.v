@@ -10,7 +10,7 @@ module gsk_buf_2 (A, A_N, Y, Y_N);
     not (Y_N, A);
 
     specify
-        (A => Y) = (1.937, 2.414);
-        (A => Y_N) = (1.820, 2.577);
+        (A => Y) = (1.943, 2.447);
+        (A => Y_N) = (1.828, 2.610);
     endspecify
 endmodule

@@ -33,11 +33,11 @@ module gsk_demux2_1 (D, D_N, CK, CK_N, Y0, Y0_N, Y1, Y1_N);
     assign Y1_N = ~IQ1;
 
     specify
-        (posedge CK => (Y0 +: D)) = (7.040, 8.913);
-        (posedge CK => (Y0_N -: D)) = (7.045, 8.907);
-        (posedge CK => (Y1 +: D)) = (7.110, 8.797);
-        (posedge CK => (Y1_N -: D)) = (7.115, 8.766);
-        $setuphold(posedge CK, D, 3.574, -2.402);
+        (posedge CK => (Y0 +: D)) = (7.027, 8.892);
+        (posedge CK => (Y0_N -: D)) = (7.032, 8.887);
+        (posedge CK => (Y1 +: D)) = (7.099, 8.776);
+        (posedge CK => (Y1_N -: D)) = (7.104, 8.745);
+        $setuphold(posedge CK, D, 3.662, -2.402);
         $setuphold(negedge CK, D, 0.762, 0.674);
     endspecify
 endmodule

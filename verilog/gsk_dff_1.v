@@ -20,8 +20,8 @@ module gsk_dff_1 (D, D_N, CK, CK_N, Q, Q_N);
     assign Q_N = ~state;
 
     specify
-        (posedge CK => (Q +: D)) = (6.936, 9.011);
-        (posedge CK => (Q_N -: D)) = (7.012, 10.048);
-        $setuphold(posedge CK, D, 4.365, -3.633);
+        (posedge CK => (Q +: D)) = (6.917, 8.987);
+        (posedge CK => (Q_N -: D)) = (7.000, 10.024);
+        $setuphold(posedge CK, D, 4.365, -3.721);
     endspecify
 endmodule

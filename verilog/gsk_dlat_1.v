@@ -18,10 +18,10 @@ module gsk_dlat_1 (D, D_N, CK, CK_N, Q, Q_N);
     assign Q_N = ~state;
 
     specify
-        (D => Q) = (4.374, 3.588);
-        (posedge CK => (Q +: D)) = (6.732, 7.827);
-        (D => Q_N) = (4.185, 3.772);
-        (posedge CK => (Q_N -: D)) = (6.742, 7.815);
+        (D => Q) = (4.375, 3.586);
+        (posedge CK => (Q +: D)) = (6.717, 7.806);
+        (D => Q_N) = (4.185, 3.770);
+        (posedge CK => (Q_N -: D)) = (6.728, 7.795);
         $setuphold(negedge CK, D, -1.875, 1.992);
     endspecify
 endmodule

@@ -32,10 +32,10 @@ module gsk_rmux2_1 (A0, A0_N, A1, A1_N, CK, CK_N, Y, Y_N);
     assign Y_N = (CK&~IL)|(~CK&~IQ1);
 
     specify
-        (posedge CK => (Y +: A0)) = (6.900, 7.639);
-        (negedge CK => (Y +: A1)) = (6.176, 7.893);
-        (posedge CK => (Y_N -: A0)) = (6.808, 7.470);
-        (negedge CK => (Y_N -: A1)) = (6.073, 7.814);
+        (posedge CK => (Y +: A0)) = (6.891, 7.626);
+        (negedge CK => (Y +: A1)) = (6.147, 7.888);
+        (posedge CK => (Y_N -: A0)) = (6.799, 7.458);
+        (negedge CK => (Y_N -: A1)) = (6.044, 7.809);
         $setuphold(posedge CK, A0, 3.750, -3.105);
         $setuphold(posedge CK, A1, 3.662, -2.666);
     endspecify

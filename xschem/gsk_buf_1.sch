@@ -24,13 +24,13 @@ C {lab_pin.sym} 500 -30 0 0 {name=l_qt_C sig_type=std_logic lab=tail}
 C {lab_pin.sym} 460 0 0 0 {name=l_qt_B sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 500 30 0 0 {name=l_qt_E sig_type=std_logic lab=emitter}
 C {lab_pin.sym} 500 0 0 0 {name=l_qt_S sig_type=std_logic lab=sub}
-C {sg13g2_pr/rppd.sym} 640 0 0 0 {name=Rrl1 w=3.000e-6 l=3.200e-6 model=rppd body=sub spiceprefix=X b=0 m=1 value=300.1}
+C {sg13g2_pr/rppd.sym} 640 0 0 0 {name=Rrl1 w=3.020e-6 l=3.225e-6 model=rppd body=sub spiceprefix=X b=0 m=1 value=300.3}
 C {lab_pin.sym} 640 -30 0 0 {name=l_rl1_P sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 640 30 0 0 {name=l_rl1_M sig_type=std_logic lab=Y_N}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=Rrl2 w=3.000e-6 l=3.200e-6 model=rppd body=sub spiceprefix=X b=0 m=1 value=300.1}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=Rrl2 w=3.020e-6 l=3.225e-6 model=rppd body=sub spiceprefix=X b=0 m=1 value=300.3}
 C {lab_pin.sym} 800 -30 0 0 {name=l_rl2_P sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 800 30 0 0 {name=l_rl2_M sig_type=std_logic lab=Y}
-C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=Rre w=3.000e-6 l=2.850e-6 model=rppd body=sub spiceprefix=X b=0 m=1 value=269.8}
+C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=Rre w=3.020e-6 l=2.870e-6 model=rppd body=sub spiceprefix=X b=0 m=1 value=269.8}
 C {lab_pin.sym} 960 -30 0 0 {name=l_re_P sig_type=std_logic lab=emitter}
 C {lab_pin.sym} 960 30 0 0 {name=l_re_M sig_type=std_logic lab=VEE}
 C {sg13g2_pr/ptap1.sym} 1120 0 0 0 {name=Rstrip_bottom model=ptap1 spiceprefix=X w=18.240e-6 l=0.500e-6}
