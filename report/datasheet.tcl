@@ -22,6 +22,7 @@ namespace eval datasheet {
         vbias_v     {VBIAS V greatest}
         iref_ma     {IREF mA greatest}
         settle_ns   {Settling ns greatest}
+        r_ohm       {Resistance ohm greatest}
     }
 
     variable record_keys {commit clean signoff verdict values}
@@ -384,7 +385,7 @@ proc datasheet::write {values_path out run} {
         "``signoff extract`` writes, simulated in ngspice 45 at the typical corner and at the slow" \
         "corner, cornerHBT and cornerRES wcs, at -40 C, 27 C and 125 C. Where a bench reports several" \
         "values for one point, the table gives the least swing and toggle rate and the greatest" \
-        "tail current, delay, VBIAS, IREF and settling time. Swing and tail current are given at both" \
+        "tail current, delay, VBIAS, IREF, settling time and resistance. Swing and tail current are given at both" \
         "supplies, and delay and toggle rate at the corner's own supply. ``make datasheet`` writes" \
         "this page again from the values of the last ``make signoff``, and refuses values of another" \
         "commit or of a tree with changes." ""]
