@@ -12,7 +12,7 @@ proc prbs7_logic::models {{macro ""}} {
     variable root
     variable leaves
     if {$macro eq ""} {
-        set macro [file join $root verilog gsk_prbs7.v]
+        set macro [file join $root prbs7 gsk_prbs7.v]
     }
     return [list $macro {*}[lmap leaf $leaves {file join $root verilog $leaf.v}]]
 }

@@ -41,7 +41,7 @@ test prbs7_planted_xnor_feedback_fails {
     file delete -force $folder
     file mkdir $folder
     set macro [file join $folder gsk_prbs7.v]
-    file copy [file join $root verilog gsk_prbs7.v] $macro
+    file copy [file join $root prbs7 gsk_prbs7.v] $macro
     if {[catch {exec patch -s $macro < [case_path prbs7_xor_outputs_exchanged.patch]} message]} {
         error "the planted bug's patch does not apply: $message"
     }
