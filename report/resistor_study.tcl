@@ -187,11 +187,29 @@ proc resistors::match {cell drawn devices} {
             lappend pairs $instance $device
             set progress 1
         }
+        # Resistors that share one set of candidates as large as their number are
+        # interchangeable, such as the emitter resistors of a split tail, whose emitter nets
+        # the extraction does not name; the first of them takes the first candidate.
         if {!$progress} {
             lassign $waiting resistor names
-            error "resistors: $cell: [lindex $resistor 0] matches [llength $names] extracted devices: [join $names {, }]"
+            set alike [llength [lsearch -all -exact [dict values $waiting] $names]]
+            if {$alike != [llength $names]} {
+                error "resistors: $cell: [lindex $resistor 0] matches [llength $names] extracted devices: [join $names {, }]"
+            }
+            set device [lsearch -inline -exact -index 0 $devices [lindex $names 0]]
+            set order [nets_match [lindex $resistor 2] [lindex $device 2] $schematic_nets $extracted_nets $mapped]
+            foreach want [lindex $resistor 2] have $order {
+                if {[lsearch -exact -nocase $extracted_nets $want] < 0} {
+                    dict set mapped $want $have
+                }
+            }
+            lappend used [lindex $device 0]
+            lappend pairs [lindex $resistor 0] $device
         }
         set left [dict keys $waiting]
+        if {!$progress} {
+            set left [lrange $left 1 end]
+        }
     }
     return $pairs
 }

@@ -152,3 +152,19 @@ test resistors_largest_share_in_either_order {
         expect_equal rf1 [dict get $worst resistor] "largest share"
     }
 }
+
+# The emitter resistors of a split tail sit on emitter nets that the extraction leaves
+# unnamed, so each matches every unit's resistor. As many alike as their candidates are
+# taken in order, and a candidate over their number fails.
+test resistors_interchangeable_units_matched_in_order {
+    set drawn {{re1 rppd {emitter1 VEE}} {re2 rppd {emitter2 VEE}}}
+    set devices {{X1 rppd {a_1 VEE} {}} {X2 rppd {a_2 VEE} {}}}
+    set pairs [resistors::match gsk_drv_1 $drawn $devices]
+    expect_equal {re1 X1 re2 X2} [list re1 [lindex [dict get $pairs re1] 0] re2 [lindex [dict get $pairs re2] 0]] "pairs"
+    set pairs [resistors::match gsk_drv_1 $drawn [lreverse $devices]]
+    expect_equal {re1 X2 re2 X1} [list re1 [lindex [dict get $pairs re1] 0] re2 [lindex [dict get $pairs re2] 0]] \
+        "pairs with the devices in the other order"
+    expect_error "*re1 matches 3 extracted devices: X1, X2, X3*" {
+        resistors::match gsk_drv_1 $drawn [concat $devices {{X3 rppd {a_3 VEE} {}}}]
+    }
+}

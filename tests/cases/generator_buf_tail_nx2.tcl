@@ -5,5 +5,5 @@ drive 1
 pair {nx 1}
 diode {nx 1}
 tail {nx 2}
-rl {type rppd w 3.0 l 3.20 ohm 300}
-re {type rppd w 3.0 l 2.85 ohm 270}
+rl {type rppd w 3.02 l 3.225 ohm 300}
+re {type rppd w 3.02 l 2.87 ohm 270}
