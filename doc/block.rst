@@ -19,9 +19,9 @@ turn. A gsk_dlat_1 clocked by CK and CK_N holds the chain's output, and a
 gsk_dff_1 takes the latch's output at the rising edge of CK. A gsk_mux2_1 chooses
 between the flip-flop and the middle of the chain by SEL and SEL_N, and a
 gsk_xor2_1 combines the mux's output with IN into OUT and OUT_N. One gsk_buf_2,
-clock0, drives the clock of the latch, the flip-flop and the retimed mux from CK
-and CK_N, so that the three see the same latency and the port's driver sees one
-input instead of the retimed mux's clock trunks. A gsk_rmux2_1
+clock0, drives the clock trunks of the retimed mux from CK and CK_N, so that the
+port's driver sees one input instead of them, and another, clock2, drives the
+latch and the flip-flop. A gsk_rmux2_1
 takes the latch's output on A0 and the flip-flop's on A1 at each rising edge of
 CK. SERIAL and SERIAL_N then carry two successive bits of the latch in each
 period, the older one while CK is low.
@@ -29,7 +29,7 @@ period, the older one while CK is low.
 A gsk_demux2_1 splits that stream back into two bits a period on PAR0 and PAR1.
 It reads SERIAL through a gsk_buf_1, tap0, so that the retimed mux drives the
 port and one buffer input instead of the demux's bridges. Its clock comes from a
-second gsk_buf_2, clock1, so that clock0 keeps the load of its three sinks.
+third gsk_buf_2, clock1.
 
 A gsk_ef_1, shift0, takes the mux's output to level 2 on SHIFTED and SHIFTED_N.
 A block port with a stated capacitance is one of the two loads that the level
@@ -37,13 +37,23 @@ shifter may drive (Cells, section gsk_ef_1), and the SDC gives every output
 10 fF. The level shifter has no tail, and its followers draw their own current
 from VCC.
 
-The tails draw 38 mA, 1 mA in each gsk_buf_1, 2 mA in each gsk_buf_2, 1.5 mA in
-the latch, the mux and the XOR, 3 mA in the flip-flop, 9 mA in the retimed mux
-and 7.5 mA in the demux. One gsk_bias_1 serves 16 mA, so three would serve the
-block. It has five, which drive the one VBIAS net in parallel, so that every
-tail has a bias cell near it (VBIAS drop below). The core holds five rows of
+A gsk_drv_1, line0, takes the XOR's output onto a 50 ohm line on LINE and
+LINE_N. It reads OUT through a gsk_buf_2, predrive0, because the driver's pair
+loads its input with 88 fF. A buffer on SERIAL would slow the retimed mux's
+half-period path to the demux, which has least margin of the block's internal
+paths (Timing below). A line from outside the block arrives on RX and
+RX_N and ends in a gsk_term_1, term0, beside the gsk_buf_1 that receives it,
+receive0, whose output is RECEIVED and RECEIVED_N. The termination has no VBIAS
+pin of its own and only a VBIAS rail that abutment joins, so
+``block/fill_vbias.tcl`` gives that rail its net as it does a fill's.
+
+The tails draw 55 mA, 1 mA in each gsk_buf_1, 2 mA in each gsk_buf_2, 1.5 mA in
+the latch, the mux and the XOR, 3 mA in the flip-flop, 9 mA in the retimed mux,
+7.5 mA in the demux and 12 mA in the line driver. One gsk_bias_1 serves 16 mA,
+so four would serve the block. It has five, which drive the one VBIAS net in
+parallel, so that every tail has a bias cell near it (VBIAS drop below). The core holds five rows of
 25.2 um on 800 sites, 384 um by 126 um, in a die of 403.2 um by 176.4 um. The
-cells of the netlist cover 63 % of it and gsk_fill_1 covers 36 % (Row ends and
+cells of the netlist cover 74 % of it and gsk_fill_1 covers 25 % (Row ends and
 gaps below). The lowest row holds the retimed mux of 720 sites between two bias
 cells and a row-end fill at each end, 798 sites in all, and the third row the
 demux of 600 sites between two more and the row-end fills, 678 sites in all.
@@ -54,23 +64,27 @@ Port                Direction Use
 IN, IN_N            input     the chain's input and the XOR's input B
 CK, CK_N            input     the clock of the latch, open while CK is high, of
                               the flip-flop, which takes D at the rising edge,
-                              and of the retimed mux
+                              of the retimed mux and of the demux
 SEL, SEL_N          input     the mux's select, the flip-flop when low
-OUT, OUT_N          output    the XOR's output
+OUT, OUT_N          output    the XOR's output, also the line driver's input
 SERIAL, SERIAL_N    output    the retimed mux's output, a bit in each half period
 PAR0, PAR0_N        output    the demux's Y0, the bit that SERIAL held at the
                               rising edge of CK
 PAR1, PAR1_N        output    the demux's Y1, the bit that SERIAL held at the
                               falling edge before it
 SHIFTED, SHIFTED_N  output    the mux's output at level 2
+LINE, LINE_N        output    the line driver's output, OUT onto a 50 ohm line
+RX, RX_N            input     a 50 ohm line, ended in gsk_term_1
+RECEIVED,           output    the received line through a gsk_buf_1
+RECEIVED_N
 =================== ========= ==================================================
 
-The routed figures below come from ``make`` on the tree of commit acee46f, which
-built and characterised every cell, ran the flow and then ``make block-vbias``,
-``make block-rails`` and ``make block-timing``. The reports of that run name the
-commit before it, e53b132, because the run came before the commit. The sign-off's
-routed check in ``make signoff`` on the same tree passed with all eleven cells
-used, LVS matched on 345 devices and no DRC violation, in 383 routed instances.
+The routed figures below come from a run of the flow, ``make block-vbias``,
+``make block-rails`` and ``make block-timing`` on the tree of commit a99964f,
+after ``make`` had built and characterised every cell on it. The reports of that
+run name 851d26d, because the run came before the block's commit. The sign-off's
+routed check in ``make signoff`` on the tree of commit 53de4d3 passed with all thirteen cells
+used, LVS matched on 366 devices and no DRC violation, in 277 routed instances.
 
 The netlist starts with the directive ``default_nettype none``. OpenROAD's
 Verilog reader ignores it and takes an undeclared net for a wire, so
@@ -87,7 +101,7 @@ technology LEF                   ``block/platform/tech_lef.tcl`` writes the kit'
                                  vertical, and adds the VBIAS vias
 tracks                           Metal2 and Metal4 on the 0.48 um sites, half a site
                                  in, and Metal3 and Metal5 on 0.42 um from the rows
-PDN                              Metal1 and TopMetal1 followpins, 4 um TopMetal2
+PDN                              Metal1 and TopMetal1 followpins, 10 um TopMetal2
                                  straps at a pitch of 28.8 um for each supply
 VBIAS                            a non-default rule of 1.0 um on Metal2 to Metal5
                                  with vias of eight cuts, on the net of the bias
@@ -131,12 +145,15 @@ Script                      Runs after     What it places
                                            above it, centred over its clock pins
 ``block/bias_centre.tcl``   global         the bias cell left over at the centre of
                             placement      the cells that the placer moves and that
-                                           draw on VBIAS, in the nearest row that
-                                           holds no fixed cell but the row-end fills
+                                           draw on VBIAS, each weighted by its VBIAS
+                                           pin's capacitance in the Liberty, in the
+                                           nearest row that holds no fixed cell but
+                                           the row-end fills
 ``block/fill.tcl``          clock tree     gsk_fill_1 in every gap of four sites or
                             synthesis      more
-``block/fill_vbias.tcl``    detailed       no cell; it joins each fill's VBIAS pin
-                            routing        to the net of the rail that it abuts
+``block/fill_vbias.tcl``    detailed       no cell; it joins the VBIAS pin of each
+                            routing        fill and termination to the net of the
+                                           rail that it abuts
 =========================== ============== ==========================================
 
 ``block/global_placement.tcl`` runs the two scripts after global placement, the
@@ -148,8 +165,12 @@ and legalises the clock drivers.
 The scripts stop the flow when no LEF defines gsk_fill_1, when the block holds
 no gsk_rmux2_1 or gsk_demux2_1, when it holds fewer than two bias cells for each,
 when the core has fewer than two rows for each, when a row is too short for its
-cell, two bias cells and two row-end fills, and when other than one bias cell is
-left to place. The clock drivers and the bias cell that the scripts move keep off
+cell, two bias cells and two row-end fills, when other than one bias cell is
+left to place, and when no Liberty gives the VBIAS pin of a cell that draws on
+it. A VBIAS pin's capacitance grows with the cell's tails as their base current
+does, 70.4 fF for the line driver's six tails against 12.1 fF for gsk_buf_2's one
+in the typical Liberty, so the weight pulls the bias cell towards the driver.
+gsk_term_1's VBIAS is an inout rail that draws nothing, and it weighs nothing. The clock drivers and the bias cell that the scripts move keep off
 the row-end fills. ``block/clock_drivers.tcl`` also
 stops it when such a cell's clock is on no net, comes from a port, has other than
 one driver, or has a fixed driver, when one driver serves two such cells, and
@@ -183,10 +204,10 @@ net. A run of fills that abuts no such cell keeps its VBIAS pins on no net, as i
 rail stands alone in the layout. The script stops the flow when a run of fills
 abuts the rails of two nets, and when a fill's VBIAS pin is on a net already.
 
-In the run of commit acee46f the tapcell step placed 10 fills at the row ends and
-``block/fill.tcl`` placed 352 in 9 gaps. It left 8 gaps of one to three sites
-open. ``block/fill_vbias.tcl`` joined 210 fills to the VBIAS net and left 152
-apart.
+In the run named above the tapcell step placed 10 fills at the row ends and
+``block/fill.tcl`` placed 241 in 16 gaps. It left 16 gaps of one to three sites
+open. ``block/fill_vbias.tcl`` joined 220 fills and the termination to the VBIAS
+net and left 32 fills apart.
 
 Timing
 ------
@@ -198,7 +219,7 @@ they are also taken at the falling edge. Each input is driven by a gsk_buf_1 and
 each output drives 10 fF. CK_N has no arc in the Liberty and carries no
 constraint. ``make block-timing`` runs OpenSTA (``block/timing.tcl``) on the
 routed netlist, its SDC and its SPEF at the tt and ss Liberty of ``build/lib``,
-with the clock propagated through clock0. It reports four path groups. The group to_latch runs
+with the clock propagated through the clock buffers. It reports four path groups. The group to_latch runs
 from the data inputs to the latch, to_flop from the latch and the flip-flops to
 the flip-flops, from_flop from the flip-flops to the outputs, and through from
 the inputs to the outputs. A cell whose Liberty holds flip-flops and a latch, as
@@ -211,52 +232,45 @@ path lies in no group.
 ====== ============ ========== ========= ===================== ====================
 Corner Path group   Setup (ps) Hold (ps) Worst endpoint, setup Worst endpoint, hold
 ====== ============ ========== ========= ===================== ====================
-tt     to_latch     0.00       63.61     latch0/D              latch0/D
-tt     to_flop      10.40      11.54     split0/D              serial0/A1
-tt     from_flop    -1.71      41.82     SERIAL                PAR0
-tt     through      49.95      14.63     OUT                   OUT_N
-ss     to_latch     0.00       67.28     latch0/D              latch0/D
-ss     to_flop      4.01       13.44     split0/D              serial0/A1
-ss     from_flop    -11.04     49.43     SERIAL                PAR0
-ss     through      40.16      17.96     OUT                   OUT_N
+tt     to_latch     0.00       63.47     latch0/D              latch0/D
+tt     to_flop      7.72       4.11      split0/D              serial0/A0
+tt     from_flop    -7.61      50.30     SERIAL_N              PAR0
+tt     through      30.72      11.59     LINE_N                RECEIVED_N
+ss     to_latch     0.00       67.35     latch0/D              latch0/D
+ss     to_flop      1.88       4.74      split0/D              serial0/A0
+ss     from_flop    -18.48     59.57     SERIAL_N              PAR0
+ss     through      15.53      13.58     LINE_N                RECEIVED_N
 ====== ============ ========== ========= ===================== ====================
 
-The figures come from ``make block-timing`` in the run of commit acee46f.
+The figures come from ``make block-timing`` in the run named above.
 
 The demux holds flip-flops on both edges of CK, so it counts as a cell of
 flip-flops, and its D closes a path of half a period from the retimed mux
-through tap0. That path meets its setup by 4.01 ps at ss and by 10.40 ps at tt.
-The retimed mux takes the rising edge of CK 41.6 ps after the port at ss, through
+through tap0. That path meets its setup by 1.88 ps at ss and by 7.72 ps at tt.
+The retimed mux takes the rising edge of CK 51.3 ps after the port at ss, through
 the CK port's driver, clock0 and the retimed mux's clock trunks, while the
-demux's falling edge arrives 33.0 ps after its own edge through clock1, whose
-only sink is the demux (OpenSTA's ``report_checks`` to split0/D at ss on the
-routed block of commit acee46f). In the run of commit 12e9acf, before the
-row-end fills, the retimed mux took its edge at 44.3 ps and the path missed its
-setup by 0.25 ps at ss.
+demux's falling edge arrives 43.5 ps after its own edge through clock1
+(OpenSTA's ``report_checks`` to split0/D at ss on the routed block of that run).
+In a run of the same tree with clock0 driving the latch and the flip-flop as
+well, which was not committed, the path missed its setup by 8.50 ps at ss and by
+1.95 ps at tt, and the hold at serial0/A0 was 2.32 ps at tt. A run with the
+line driver's buffer on SERIAL instead of OUT, also not committed, missed that
+setup by 0.27 ps at ss.
 
-SERIAL and SERIAL_N miss their setup by 11.04 ps at ss and by 1.71 ps at tt. The
+SERIAL and SERIAL_N miss their setup by 18.48 ps at ss and by 7.61 ps at tt. The
 bit that the retimed mux sends at one edge of CK must reach the port by the next
 edge, half a period later, while the clock reaches the retimed mux through the
-gsk_buf_1 that drives the CK port and through clock0, whose load is the retimed
-mux's CK pin of 0.089 pF with the latch's and the flip-flop's. Every cell's delay
-table ends at 0.04 pF, so OpenSTA extends clock0's table beyond it, and no cell
-of the library drives this clock within its tables. The output's check sees none
-of that latency on its own side. The port's driver also feeds clock1 now, so
-the latency to the retimed mux is longer than in the block without the demux,
-whose check missed by 6.38 ps at ss and met by 0.92 ps at tt (run of commit
-e938e53). The holds between the leaves' latches and the retimed mux's
+gsk_buf_1 that drives the CK port, clock0 and the trunks. The output's check sees
+none of that latency on its own side, and the port's driver now feeds three
+clock buffers. The holds between the leaves' latches and the retimed mux's
 flip-flops are the margin of paths with no logic, as in the design review,
-DR-27, and the least of them is 11.54 ps at serial0/A1 at tt. A run of the flow
-without tap0 and without ``block/clock_drivers.tcl``, which was not
-committed, left clock0 at the top of the die beside the CK port. Its wire to the
-retimed mux added 18 ps to that cell's latency, and the hold at serial0/A1 was
-1.66 ps short at tt.
+DR-27, and the least of them is 4.11 ps at serial0/A0 at tt, where the latch
+takes its edge 12.3 ps before the retimed mux.
 
 The chain of six buffers reaches the latch while it is open, so the latch
 borrows time and the setup slack of to_latch is zero at both corners. OpenSTA's
-``report_checks`` to latch0/D on the routed block of commit acee46f gave a borrow
-of 18.4 ps of the 49.1 ps allowed at tt and of 23.5 ps of the 50.4 ps allowed at
-ss.
+``report_checks`` to latch0/D on the routed block of that run gave a borrow of
+19.0 ps of the 49.5 ps allowed at tt and of 24.2 ps of the 50.8 ps allowed at ss.
 
 Supply currents
 ---------------
@@ -267,7 +281,7 @@ Each cell joins its Metal1 rails to its TopMetal1 rails through its own stacks
 each. That current is the largest that the stack's devices draw in any state of
 the inputs at the hot point, 3.15 V and 125 C at hbt_bcs and res_bcs. The PDN
 joins each TopMetal1 rail through TopVia2 to the TopMetal2 straps of its net,
-4 um wide at a pitch of 28.8 um. Rows flip, so the two rows that abut on a rail
+10 um wide at a pitch of 28.8 um. Rows flip, so the two rows that abut on a rail
 share it.
 
 ``make block-rails`` (``block/rails.tcl``) reads the rails, the straps and the
@@ -293,31 +307,37 @@ on each rail only the cells that draw on it.
 Rail     Net   Cells that draw on it          Total    Worst     Worst     Cuts  Current
                                                        segment   crossing        a cut
 ======== ===== ============================== ======== ========= ========= ===== ========
-25.2 um  VEE   bias0, bias1, serial0          24.31 mA 2.42 mA   2.48 mA   2     1.24 mA
-50.4 um  VCC   bias0, bias1, clock0, flop0,   53.14 mA 4.17 mA   5.91 mA   2     2.95 mA
-               mux0, serial0, tap0
-75.6 um  VEE   bias2, bias3, clock0, flop0,   34.47 mA 4.17 mA   5.70 mA   2     2.85 mA
-               mux0, split0, tap0
-100.8 um VCC   bias2, bias3, bias4, clock1,   50.34 mA 4.17 mA   7.10 mA   2     3.55 mA
-               latch0, shift0, split0,
-               stage0, stage1, stage3,
-               stage4, stage5
-126.0 um VEE   bias4, clock1, latch0, shift0, 23.47 mA 4.17 mA   4.93 mA   2     2.47 mA
-               stage0, stage1, stage2,
-               stage3, stage4, stage5, xor0
-151.2 um VCC   stage2, xor0                   6.18 mA  1.71 mA   3.43 mA   2     1.71 mA
+25.2 um  VEE   bias0, bias1, serial0          24.31 mA 2.42 mA   2.48 mA   5     0.50 mA
+50.4 um  VCC   bias0, bias1, clock0, clock2,  66.57 mA 5.67 mA   9.09 mA   5     1.82 mA
+               flop0, serial0, stage0,
+               stage1, stage2, tap0
+75.6 um  VEE   bias2, bias3, clock0, clock2,  41.83 mA 4.87 mA   5.64 mA   5     1.13 mA
+               flop0, split0, stage0,
+               stage1, stage2, tap0, xor0
+100.8 um VCC   bias2, bias3, bias4, clock1,   76.27 mA 9.80 mA   12.22 mA  5     2.44 mA
+               latch0, mux0, predrive0,
+               split0, stage5, term0, xor0
+126.0 um VEE   bias4, clock1, latch0, line0,  36.85 mA 4.89 mA   7.32 mA   5     1.46 mA
+               mux0, predrive0, receive0,
+               shift0, stage3, stage4, stage5
+151.2 um VCC   line0, receive0, shift0,       40.09 mA 14.60 mA  14.60 mA  5     2.92 mA
+               stage3, stage4
 ======== ===== ============================== ======== ========= ========= ===== ========
 
-The table comes from ``make block-rails`` in the run of commit acee46f. The
-worst segment, 4.17 mA, uses 22 % of the 18.9 mA of a rail. The worst crossing,
-7.10 mA on the VCC rail at 100.8 um, puts 3.55 mA on each of its two TopVia2 cuts
-against 5 mA. The total of the VCC rail at 50.4 um, 53.14 mA, is 2.8 times the
-18.9 mA of a rail, because the retimed mux's VCC stacks alone add up to
-29.75 mA, but the thirteen straps along it each take a share, and no segment
-carries the total. The stacks' currents overstate the supply current, because
-each is the largest of its own devices. The VCC stacks of gsk_dlat_1 add up to
-4.96 mA and its VEE stacks to 3.25 mA, those of gsk_dff_1 to twice that, those
-of gsk_demux2_1 to five times that and those of gsk_rmux2_1 to six times that.
+The table comes from ``make block-rails`` in the run named above. The worst
+segment, 14.60 mA beside a strap on the VCC rail at 151.2 um, is one VCC stack of
+the line driver and uses 77 % of the 18.9 mA of a rail. That crossing puts
+2.92 mA on each of its five TopVia2 cuts against 5 mA. With straps of 4 um, two
+cuts a crossing, the same stack's crossing would carry 7.3 mA a cut, and in a run
+with 4 um straps at a pitch of 14.4 um, which was not committed, a crossing beside
+the driver carried 8.16 mA a cut. The total of the VCC rail at 100.8 um, 76.27 mA,
+is four times the 18.9 mA of a rail, but the thirteen straps along it each take a
+share, and no segment carries the total. The stacks' currents overstate the supply
+current, because each is the largest of its own devices. The VCC stacks of
+gsk_dlat_1 add up to 4.96 mA and its VEE stacks to 3.25 mA, those of gsk_dff_1 to
+twice that, those of gsk_demux2_1 to five times that and those of gsk_rmux2_1 to
+six times that. Each of the line driver's two VCC stacks carries the whole hot
+tail of 14.60 mA, the current of its load when the line is open.
 
 VBIAS drop
 ----------
@@ -384,19 +404,26 @@ The base currents come from ngspice on the netlists of ``signoff extract``, one
 run for each cell type with the cell on a gsk_bias_1 that carries dummy tails up
 to its full 16 mA, as in every bench, at hbt_wcs, res_bcs, 3.15 V and 125 C,
 where the current gain is lowest and the tail current highest
-(``block/base_current.tcl``). The current gain is the tail's emitter current,
-read in its emitter resistor, over the base current, less one. The tails of a
-cell are its npn13G2 with their base on VBIAS, and the base current of
-gsk_dff_1, gsk_rmux2_1 or gsk_demux2_1 is that of all its tails.
+(``block/base_current.tcl``). The line driver's run holds its line's
+termination, gsk_term_1, on each output. Each run sweeps the temperature from
+27 C to 125 C and reads the last point, because ngspice's operating point at
+125 C fails its gmin and source stepping in the bias cell's reference device when
+the line driver is on the bias cell. The current gain is the tail's emitter
+current, read in its emitter resistor, over the base current, less one. The
+tails of a cell are its npn13G2 with their base on VBIAS, and the base current
+of gsk_dff_1, gsk_rmux2_1, gsk_demux2_1 or gsk_drv_1 is that of all its tails.
+``make test`` checks that the driver's six tails draw six times the base current
+of gsk_buf_2 within 3 %.
 
 ============ ============ ============ =====
 Cell         Base current Current gain Tails
 ============ ============ ============ =====
 gsk_buf_1    6.07 uA      190.6        1
 gsk_buf_2    12.23 uA     189.4        1
-gsk_demux2_1 47.25 uA     167.4        5
+gsk_demux2_1 47.24 uA     167.5        5
 gsk_dff_1    18.91 uA     167.4        2
 gsk_dlat_1   9.46 uA      167.4        1
+gsk_drv_1    73.12 uA     189.8        6
 gsk_mux2_1   9.46 uA      167.4        1
 gsk_rmux2_1  56.67 uA     167.5        6
 gsk_xor2_1   9.46 uA      167.4        1
@@ -405,44 +432,55 @@ gsk_xor2_1   9.46 uA      167.4        1
 ========== ============ ============ ==========
 Tail       Cell         Base current Drop
 ========== ============ ============ ==========
-clock0     gsk_buf_2    12.23 uA     1.942 mV
-tap0       gsk_buf_1    6.07 uA      1.848 mV
-flop0.1    gsk_dff_1    9.46 uA      1.719 mV
-flop0.2    gsk_dff_1    9.46 uA      1.327 mV
-clock1     gsk_buf_2    12.23 uA     1.108 mV
-serial0.3  gsk_rmux2_1  9.45 uA      0.942 mV
-latch0     gsk_dlat_1   9.46 uA      0.941 mV
-serial0.4  gsk_rmux2_1  9.45 uA      0.939 mV
-stage1     gsk_buf_2    12.23 uA     0.910 mV
-xor0       gsk_xor2_1   9.46 uA      0.900 mV
-stage0     gsk_buf_1    6.07 uA      0.891 mV
-split0.3   gsk_demux2_1 9.45 uA      0.881 mV
-split0.4   gsk_demux2_1 9.45 uA      0.857 mV
-mux0       gsk_mux2_1   9.46 uA      0.854 mV
-serial0.2  gsk_rmux2_1  9.45 uA      0.812 mV
-serial0.5  gsk_rmux2_1  9.45 uA      0.803 mV
-split0.2   gsk_demux2_1 9.45 uA      0.772 mV
-stage5     gsk_buf_2    12.23 uA     0.757 mV
-stage2     gsk_buf_1    6.07 uA      0.735 mV
-stage3     gsk_buf_2    12.23 uA     0.728 mV
-split0.5   gsk_demux2_1 9.45 uA      0.699 mV
-serial0.1  gsk_rmux2_1  9.45 uA      0.548 mV
-serial0.6  gsk_rmux2_1  9.45 uA      0.533 mV
-split0.1   gsk_demux2_1 9.45 uA      0.529 mV
-stage4     gsk_buf_1    6.07 uA      0.443 mV
+receive0   gsk_buf_1    6.07 uA      2.207 mV
+latch0     gsk_dlat_1   9.46 uA      2.142 mV
+stage5     gsk_buf_2    12.23 uA     2.026 mV
+clock0     gsk_buf_2    12.23 uA     1.804 mV
+clock1     gsk_buf_2    12.23 uA     1.774 mV
+line0.6    gsk_drv_1    12.19 uA     1.758 mV
+tap0       gsk_buf_1    6.07 uA      1.719 mV
+line0.5    gsk_drv_1    12.19 uA     1.711 mV
+line0.3    gsk_drv_1    12.19 uA     1.632 mV
+line0.4    gsk_drv_1    12.19 uA     1.617 mV
+line0.2    gsk_drv_1    12.19 uA     1.601 mV
+predrive0  gsk_buf_2    12.23 uA     1.537 mV
+line0.1    gsk_drv_1    12.19 uA     1.522 mV
+clock2     gsk_buf_2    12.23 uA     1.154 mV
+stage0     gsk_buf_1    6.07 uA      1.133 mV
+mux0       gsk_mux2_1   9.46 uA      1.114 mV
+xor0       gsk_xor2_1   9.46 uA      1.048 mV
+stage3     gsk_buf_2    12.23 uA     0.992 mV
+serial0.3  gsk_rmux2_1  9.45 uA      0.972 mV
+flop0.2    gsk_dff_1    9.45 uA      0.964 mV
+serial0.4  gsk_rmux2_1  9.45 uA      0.961 mV
+split0.3   gsk_demux2_1 9.45 uA      0.936 mV
+split0.4   gsk_demux2_1 9.45 uA      0.902 mV
+stage4     gsk_buf_1    6.07 uA      0.887 mV
+serial0.2  gsk_rmux2_1  9.45 uA      0.849 mV
+split0.2   gsk_demux2_1 9.45 uA      0.836 mV
+serial0.5  gsk_rmux2_1  9.45 uA      0.817 mV
+stage1     gsk_buf_2    12.23 uA     0.813 mV
+split0.5   gsk_demux2_1 9.45 uA      0.735 mV
+stage2     gsk_buf_1    6.07 uA      0.724 mV
+flop0.1    gsk_dff_1    9.45 uA      0.657 mV
+split0.1   gsk_demux2_1 9.45 uA      0.603 mV
+serial0.1  gsk_rmux2_1  9.45 uA      0.592 mV
+serial0.6  gsk_rmux2_1  9.45 uA      0.540 mV
 ========== ============ ============ ==========
 
-Both tables come from ``make block-vbias`` in the run of commit acee46f. The
-largest drop, 1.942 mV to clock0, leaves 1.058 mV of the 3 mV budget. clock0,
-tap0, the flip-flop and the mux stand in the second row, between the rows of the
-retimed mux and the demux, whose bias cells stand at the row's ends, and the
-fifth bias cell stands in the fourth row. The retimed mux, fed at both ends by
-abutment, sees 0.533 mV at its end leaf and 0.942 mV in its middle, and the demux
-0.529 mV and 0.881 mV. In the run of commit 12e9acf, before the row-end fills
-moved the placement, the drop to clock0 was 2.755 mV. In the run of commit 8794b5c, before the level shifter, a run of ``block/vbias.tcl
-drop`` on a copy of the routed DEF with every fill taken off the net, which was
-not committed, gave the same drop to each tail to the microvolt, since every run
-of fills on the net ends in a gap or at a row end. That run was not repeated. ``make test`` checks the network of a cell of two joins
+Both tables come from ``make block-vbias`` in the run named above. The largest
+drop, 2.207 mV to receive0, leaves 0.793 mV of the 3 mV budget. The line driver's
+six tails draw 73.12 uA together, as much as six gsk_buf_2, and the fifth bias cell
+stands in the fourth row, where ``block/bias_centre.tcl`` takes it to the centre
+weighted by the cells' VBIAS capacitance. In a run with the unweighted centre
+and without clock2, which was not committed, the drop to the driver's last tail
+was 3.068 mV, over the budget. The retimed mux, fed at both ends by abutment,
+sees 0.540 mV at its end leaf and 0.972 mV in its middle, and the demux 0.603 mV
+and 0.936 mV. In the run of commit 8794b5c, before the level shifter, a run of
+``block/vbias.tcl drop`` on a copy of the routed DEF with every fill taken off
+the net, which was not committed, gave the same drop to each tail to the
+microvolt, since every run of fills on the net ends in a gap or at a row end.
+That run was not repeated. ``make test`` checks the network of a cell of two joins
 between two abutting bias cells against a hand calculation of its nodal
 equations. The base current of gsk_rmux2_1 is 0.14 % less than six
 times a latch's, and ``make test`` checks it within 1 %. A larger block needs the drop computed

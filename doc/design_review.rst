@@ -69,11 +69,14 @@ DR-3  serious  gsk_ef_1 cannot drive the 50 ohm termination, The ef and ef_speed
                                                              266.2 mV at the least (Benches,
                                                              section Line driver).
 
-DR-4  serious  Without a reset gsk_prbs7 can power up in the Not built yet. The PRBS7 bench asserts
-               all-zero state, which maps to itself, and the SEED for 8 cycles and compares 127
-               bit comparison has no defined start. A SEED   bits, and tests start the macro in
-               input now fills the register with ones, in    0000000 and in the XNOR lock-up state.
-               the macro and in its Verilog model alike.
+DR-4  serious  Without a reset gsk_prbs7 can power up in the The Verilog model ``prbs7/gsk_prbs7.v``
+               all-zero state, which maps to itself, and the is built from the leaves' models, and
+               bit comparison has no defined start. A SEED   the tests prbs7_model_matches_reference
+               input now fills the register with ones, in    _from_power_up and _from_ones seed it
+               the macro and in its Verilog model alike.     from 0000000 and from 1111111 and
+                                                             compare 254 bits with a reference
+                                                             written apart. The macro and its bench
+                                                             are not built yet.
 
 DR-5  moderate Magic's extents of the kit's PCells miss pSD, The generator places devices by the
                EXTBlock and SalBlock by up to 0.2 um, so     outlines that the device script writes
@@ -258,9 +261,9 @@ The landed first release was measured in a clean clone and read, and the second
 release's plan was reviewed in one reading with only the requirements and the
 plan. These findings are DR-22 to DR-29 of the section First-release review of
 the Design review of the architecture. The repairs of DR-22 to DR-25 and DR-28
-are in the cells, the block and the benches that exist. DR-26, DR-27 and DR-29
-belong to the PRBS7 macro, the retimed mux and the demux, which are not built
-yet.
+are in the cells, the block and the benches that exist. DR-27 covers the retimed
+mux and the demux, which are built, and the PRBS7 macro, which is not. DR-26 and
+DR-29 belong to the macro alone.
 
 ===== ======== ============================================= ======================================
 Id    Severity Finding and fix                               Covered now
@@ -315,11 +318,11 @@ DR-26 moderate Three bias nets shorted where cells of two    Not built yet. The 
                at 75 % core use. The macro has one VBIAS
                net and about 65 % core use or less.
 
-DR-27 serious  A shift register's hold fails with 9 ps to    Not built yet. The macro's hold report
-               12 ps of late capture clock. The macro, the   and a case with one lengthened leaf
-               retimed mux and the demux take a balanced     that must fail.
-               clock with 3 ps of skew, and hold is checked
-               with OpenSTA.
+DR-27 serious  A shift register's hold fails with 9 ps to    ``make clock-skew`` gives the skew and
+               12 ps of late capture clock. The macro, the   the hold margins between the leaves of
+               retimed mux and the demux take a balanced     gsk_dff_1, gsk_rmux2_1 and
+               clock with 3 ps of skew, and hold is checked  gsk_demux2_1 (Clock skew). The macro's
+               with OpenSTA.                                 hold report is not built yet.
 
 DR-28 serious  The 1.5 um rhigh follower pull-down carried   The resistor study gives every
                0.51 mA/um at the hot point against the       resistor's density at the hot point
