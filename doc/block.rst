@@ -83,7 +83,7 @@ The routed figures below come from a run of the flow, ``make block-vbias``,
 ``make block-rails`` and ``make block-timing`` on the tree of commit a99964f,
 after ``make`` had built and characterised every cell on it. The reports of that
 run name 851d26d, because the run came before the block's commit. The sign-off's
-routed check in ``make signoff`` on the tree of commit 53de4d3 passed with all thirteen cells
+routed check in ``make signoff`` on the tree of commit a0cca68 passed with all thirteen cells
 used, LVS matched on 366 devices and no DRC violation, in 277 routed instances.
 
 The netlist starts with the directive ``default_nettype none``. OpenROAD's
