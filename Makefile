@@ -1,6 +1,6 @@
 TCLSH ?= tclsh
 
-.PHONY: all cells lib block block-vbias block-rails block-timing views lvs-klayout abutment-split rule-study resistor-study current-density test signoff datasheet corners-ext toggle-divider clock-skew largest-vce
+.PHONY: all cells lib block block-vbias block-rails block-timing prbs7 prbs7-timing views lvs-klayout abutment-split rule-study resistor-study current-density test signoff datasheet corners-ext toggle-divider clock-skew largest-vce
 
 all: cells lib block block-vbias block-rails block-timing
 
@@ -43,6 +43,22 @@ block-rails:
 # worst setup and hold slack of the routed block at the tt and ss Liberty, by path group
 block-timing:
 	sta -no_init -no_splash -exit block/timing.tcl
+
+# the PRBS7 macro through the same flow and platform copy, in a run folder of its own; the
+# platform's technology LEF is given on the command line, since the platform names the block's
+PRBS7_TECH_LEF = $(CURDIR)/build/prbs7/sg13g2_tech.lef
+prbs7:
+	$(TCLSH) block/read_netlist.tcl prbs7/macro.v build/lib/goskein_tt.lib gsk_prbs7
+	rm -rf build/prbs7/objects build/prbs7/results build/prbs7/logs build/prbs7/reports
+	mkdir -p build/prbs7
+	$(TCLSH) block/platform/tech_lef.tcl $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef $(PRBS7_TECH_LEF)
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/prbs7/config.mk WORK_HOME=$(CURDIR)/build/prbs7 GOSKEIN=$(CURDIR) \
+		TECH_LEF=$(PRBS7_TECH_LEF)
+
+# the clock's arrival at each stage of the routed macro, the skew and the setup and hold of each
+# path between stages at the tt and ss Liberty; fails over 3 ps of skew or a negative hold
+prbs7-timing:
+	sta -no_init -no_splash -exit prbs7/timing.tcl
 
 # copy the views just built over the committed ones, after a change to a generator or a parameter set,
 # and write the sign-off's cell table from the parameter sets

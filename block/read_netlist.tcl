@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# tclsh block/read_netlist.tcl NETLIST LIBERTY
+# tclsh block/read_netlist.tcl NETLIST LIBERTY ?TOP?
 # Yosys reads the block's netlist before the flow does, because OpenROAD's reader ignores
 # `default_nettype none` and takes an undeclared net for a wire. Every input of every cell
 # must then be on a net that something drives. The bias cells drive VBIAS in parallel, so
@@ -13,7 +13,10 @@ proc fail {message} {
     exit 1
 }
 
-lassign $argv netlist liberty
+lassign $argv netlist liberty top
+if {$top eq ""} {
+    set top gsk_block
+}
 foreach path [list $netlist $liberty] {
     if {$path eq "" || ![file readable $path]} {
         fail "'$path' is missing"
@@ -21,7 +24,7 @@ foreach path [list $netlist $liberty] {
 }
 set log [file tempfile log_path]
 close $log
-set script "read_liberty -lib $liberty; read_verilog $netlist; hierarchy -check -top gsk_block;\
+set script "read_liberty -lib $liberty; read_verilog $netlist; hierarchy -check -top $top;\
     tee -q -o $log_path check; write_json"
 set code [catch {exec yosys -q -p $script 2>@1} output]
 set handle [open $log_path r]
@@ -66,7 +69,7 @@ if {[catch {json::json2dict [string range $output [string first "\{" $output] en
 
 # inputs left open or tied to an undefined value
 set open {}
-dict for {name cell} [dict get $design modules gsk_block cells] {
+dict for {name cell} [dict get $design modules $top cells] {
     dict for {port direction} [dict get $cell port_directions] {
         if {$direction ne "input"} continue
         set bits [expr {[dict exists $cell connections $port] ? [dict get $cell connections $port] : {}}]
