@@ -23,7 +23,8 @@ proc clock_skew {arrivals limit} {
         }
     }
     set skew [expr {[lindex $latest 1] - [lindex $earliest 1]}]
-    if {$skew > $limit} {
+    # to the femtosecond, so that round-off does not fail a skew at the limit
+    if {round($skew * 1e15) > round($limit * 1e15)} {
         error [format "timing: the clock skews by %.3f ps from %s to %s, over %.3f ps" [expr {$skew * 1e12}] \
             [lindex $earliest 0] [lindex $latest 0] [expr {$limit * 1e12}]]
     }
