@@ -1,10 +1,11 @@
 # The flow cannot build a differential clock tree, so the register and its clock buffers are
-# placed here, after the floorplan, and the placer moves none of them. The first half of the
-# leaves' groups of stages stands in the second row from the lowest, left to right, and the
-# rest in the fourth, right to left, each centred under a group of the second row, so that the
-# register folds back on itself. Each leaf stands centred over its stages in the row outside
-# theirs, and the root in the middle row centred over its leaves, at the same distance from
-# each. The bias cells abut the ends of the register rows.
+# placed here, after the floorplan, and the placer moves none of them. Each root stands in the
+# middle row at the centre of a cluster of up to four stages, two in the lowest row and two in
+# the top row, each a stage wide to either side of the root. Each stage's leaf stands in the
+# row between it and the root, centred over the stage's clock pins, so that every root reaches
+# its leaves, and every leaf its stage, over the same distance. The first cluster fills its
+# lower stages first and the next its upper ones, so that the shift register runs on between
+# them. The clock ports stand on the die's lower edge midway between the roots.
 proc placement_fail {message} {
     error "placement: $message"
 }
@@ -16,7 +17,7 @@ proc masters_of {block name} {
     }]]
 }
 
-# the one cell that drives the net of a pin
+# the one cell that drives the net of a pin, or nothing for a port
 proc driver_of {term} {
     set net [$term getNet]
     if {$net eq "NULL"} {
@@ -46,14 +47,12 @@ proc place_at {inst row x} {
     $inst setPlacementStatus FIRM
 }
 
-# at the site nearest a centre, within the row and off its row-end fills
-proc place_centred {inst row centre row_end} {
+# at the site nearest a centre
+proc place_centred {inst row centre} {
     lassign [$row getOrigin] rx
     set site [[$row getSite] getWidth]
     set width [[$inst getMaster] getWidth]
-    set sites [expr {round(($centre - $width / 2.0 - $rx) / $site)}]
-    set sites [expr {max($row_end / $site, min($sites, [$row getSiteCount] - ($width + $row_end) / $site))}]
-    place_at $inst $row [expr {$rx + $sites * $site}]
+    place_at $inst $row [expr {$rx + round(($centre - $width / 2.0 - $rx) / $site) * $site}]
 }
 
 set block [ord::get_db_block]
@@ -64,8 +63,8 @@ if {$row_end eq "NULL"} {
 }
 set row_end [$row_end getWidth]
 set rows [lsort -integer -index 0 [lmap row [$block getRows] {list [lindex [$row getOrigin] 1] $row}]]
-if {[llength $rows] < 5} {
-    placement_fail "the core has [llength $rows] rows, expected five or more"
+if {[llength $rows] != 5} {
+    placement_fail "the core has [llength $rows] rows, expected five"
 }
 set rows [lmap entry $rows {lindex $entry 1}]
 
@@ -98,115 +97,84 @@ if {[llength $stages] != [llength $flops]} {
     placement_fail "the shift register runs through [llength $stages] of [llength $flops] flip-flops"
 }
 
-# groups of neighbouring stages on one leaf, and the root over the leaves
-set groups {}
+# a leaf for each stage, and the leaves of each root in shift order
 set leaves {}
+set roots {}
+set clusters [dict create]
 foreach stage $stages {
     set leaf [driver_of [$stage findITerm CK]]
     if {$leaf eq ""} {
         placement_fail "the clock of [$stage getName] comes from a port, not a leaf"
     }
-    if {[llength $leaves] && [lindex $leaves end] eq $leaf} {
-        lset groups end [linsert [lindex $groups end] end $stage]
-    } elseif {$leaf in $leaves} {
-        placement_fail "[$leaf getName] clocks stages that are not neighbours"
-    } else {
-        lappend leaves $leaf
-        lappend groups [list $stage]
+    if {$leaf in $leaves} {
+        placement_fail "[$leaf getName] clocks more than one stage"
     }
-}
-set root {}
-foreach leaf $leaves {
-    set driver [driver_of [$leaf findITerm A]]
-    if {$driver eq ""} {
-        placement_fail "the leaf [$leaf getName] takes its clock from a port, not the root"
+    lappend leaves $leaf
+    set root [driver_of [$leaf findITerm A]]
+    if {$root eq ""} {
+        placement_fail "the leaf [$leaf getName] takes its clock from a port, not a root"
     }
-    lappend root $driver
+    if {[driver_of [$root findITerm A]] ne ""} {
+        placement_fail "the root [$root getName] takes its clock from a cell, not the port"
+    }
+    if {$root ni $roots} {
+        lappend roots $root
+    }
+    dict lappend clusters [$root getName] [list $stage $leaf]
 }
-set root [lsort -unique $root]
-if {[llength $root] != 1} {
-    placement_fail "the leaves take their clock from [llength $root] cells, expected one root"
-}
-if {[driver_of [$root findITerm A]] ne ""} {
-    placement_fail "the root [$root getName] takes its clock from a cell, not the port"
+if {[llength $roots] != 2} {
+    placement_fail "the leaves take their clock from [llength $roots] roots, expected two"
 }
 set biases [masters_of $block gsk_bias_1]
 if {[llength $biases] != 3} {
     placement_fail "the macro places [llength $biases] gsk_bias_1, expected three"
 }
 
-# the first half of the groups left to right from a bias cell
-set lower [lindex $rows 1]
-set upper [lindex $rows 3]
-set half [expr {([llength $groups] + 1) / 2}]
-set run 0
-foreach group $groups {
-    foreach stage $group {
-        incr run [[$stage getMaster] getWidth]
-    }
-}
+# the clusters side by side from a bias cell at the left end of the lowest and top rows
+set width [[[lindex $stages 0] getMaster] getWidth]
 set bias_width [[[lindex $biases 0] getMaster] getWidth]
-set x [expr {[lindex [$lower getOrigin] 0] + $row_end}]
-place_at [lindex $biases 0] $lower $x
-incr x $bias_width
-set columns {}
-foreach group [lrange $groups 0 [expr {$half - 1}]] {
-    set start $x
-    foreach stage $group {
-        place_at $stage $lower $x
-        incr x [[$stage getMaster] getWidth]
-    }
-    lappend columns [expr {($start + $x) / 2.0}]
+set left [expr {[lindex [[lindex $rows 0] getOrigin] 0] + $row_end + $bias_width}]
+set right [expr {[lindex [[lindex $rows 0] getOrigin] 0] + [[lindex $rows 0] getSiteCount] * [[[lindex $rows 0] getSite] getWidth] - $row_end}]
+if {$left + 4 * $width + $bias_width > $right} {
+    placement_fail "the rows are too short for two clusters and a bias cell at each end"
 }
-place_at [lindex $biases 1] $lower $x
-set right [expr {[lindex [$lower getOrigin] 0] + [$lower getSiteCount] * [[$lower getSite] getWidth] - $row_end}]
-if {$x + $bias_width > $right} {
-    placement_fail "the second row is too short for its stages and two bias cells"
+place_at [lindex $biases 0] [lindex $rows 0] [expr {$left - $bias_width}]
+place_at [lindex $biases 2] [lindex $rows 4] [expr {$left - $bias_width}]
+set slots {{0 -1} {0 0} {4 -1} {4 0}}
+set lowest_end $left
+set centres {}
+foreach root $roots index {0 1} {
+    set members [dict get $clusters [$root getName]]
+    if {[llength $members] > 4} {
+        placement_fail "[$root getName] drives [llength $members] leaves, expected four at most"
+    }
+    set centre [expr {$left + (2 * $index + 1) * $width}]
+    lappend centres $centre
+    set order [expr {$index ? [concat [lrange $slots 2 3] [lrange $slots 0 1]] : $slots}]
+    foreach member $members slot [lrange $order 0 [expr {[llength $members] - 1}]] {
+        lassign $member stage leaf
+        lassign $slot row side
+        place_at $stage [lindex $rows $row] [expr {$centre + $side * $width}]
+        place_centred $leaf [lindex $rows [expr {$row ? 3 : 1}]] [pin_centre $stage CK]
+        if {!$row} {
+            set lowest_end [expr {max($lowest_end, $centre + ($side + 1) * $width)}]
+        }
+    }
+    place_centred $root [lindex $rows 2] $centre
+}
+place_at [lindex $biases 1] [lindex $rows 0] $lowest_end
+
+# the clock ports on the lower edge, midway between the roots' clock pins, a track to each side
+set middle [expr {([pin_centre [lindex $roots 0] A] + [pin_centre [lindex $roots 1] A]) / 2.0}]
+set pitch [expr {0.48 * $unit}]
+foreach port {CK CK_N} offset {-1 1} {
+    set x [expr {(round($middle / $pitch + $offset) + 0.5) * 0.48}]
+    place_pin -pin_name $port -layer Metal4 -location [list $x 0.5] -pin_size {0.24 1.0}
 }
 
-# the rest right to left, each group centred under a column of the first half
-set index [expr {$half - 1}]
-set last_right ""
-foreach group [lrange $groups $half end] {
-    set width 0
-    foreach stage $group {
-        incr width [[$stage getMaster] getWidth]
-    }
-    set site [[$upper getSite] getWidth]
-    set x [expr {[lindex [$upper getOrigin] 0] + round(([lindex $columns $index] + $width / 2.0 - [lindex [$upper getOrigin] 0]) / $site) * $site}]
-    if {$last_right eq ""} {
-        set last_right $x
-    } elseif {$x > $last_left} {
-        placement_fail "the groups of the fourth row overlap"
-    }
-    foreach stage $group {
-        incr x -[[$stage getMaster] getWidth]
-        place_at $stage $upper $x
-    }
-    set last_left $x
-    incr index -1
-}
-place_at [lindex $biases 2] $upper $last_right
-
-# each leaf over its stages' clock pins, in the row outside theirs, and the root over the leaves
-set index 0
-foreach leaf $leaves group $groups {
-    set sum 0.0
-    foreach stage $group {
-        set sum [expr {$sum + [pin_centre $stage CK]}]
-    }
-    set row [lindex $rows [expr {$index < $half ? 0 : 4}]]
-    place_centred $leaf $row [expr {$sum / [llength $group]}] $row_end
-    incr index
-}
-set sum 0.0
-foreach leaf $leaves {
-    set sum [expr {$sum + [pin_centre $leaf A]}]
-}
-place_centred $root [lindex $rows 2] [expr {$sum / [llength $leaves]}] $row_end
-
-foreach inst [concat $biases $stages $leaves [list $root]] {
+foreach inst [concat $biases $stages $leaves $roots] {
     lassign [$inst getLocation] ix iy
     puts [format "placement: %s at (%.2f, %.2f) um, %s" [$inst getName] [expr {$ix / $unit}] [expr {$iy / $unit}] \
         [$inst getOrient]]
 }
+puts [format "placement: CK and CK_N on the lower edge either side of %.2f um" [expr {$middle / $unit}]]
