@@ -5,7 +5,7 @@
 # row between it and the root, centred over the stage's clock pins, so that every root reaches
 # its leaves, and every leaf its stage, over the same distance. The first cluster fills its
 # lower stages first and the next its upper ones, so that the shift register runs on between
-# them. The clock ports stand on the die's lower edge midway between the roots.
+# them.
 proc placement_fail {message} {
     error "placement: $message"
 }
@@ -164,8 +164,13 @@ foreach root $roots index {0 1} {
 }
 place_at [lindex $biases 1] [lindex $rows 0] $lowest_end
 
-# the clock ports on the lower edge, midway between the roots' clock pins, a track to each side
-set middle [expr {([pin_centre [lindex $roots 0] A] + [pin_centre [lindex $roots 1] A]) / 2.0}]
+# The clock ports stand on the lower edge between the roots' clock pins, a track to each side,
+# nearer the root of more leaves in the ratio of their counts, so that the shorter wire makes
+# up for part of its heavier load.
+set counts [lmap root $roots {llength [dict get $clusters [$root getName]]}]
+set share [expr {double([lindex $counts 1]) / ([lindex $counts 0] + [lindex $counts 1])}]
+set ends [lmap root $roots {pin_centre $root A}]
+set middle [expr {[lindex $ends 0] + $share * ([lindex $ends 1] - [lindex $ends 0])}]
 set pitch [expr {0.48 * $unit}]
 foreach port {CK CK_N} offset {-1 1} {
     set x [expr {(round($middle / $pitch + $offset) + 0.5) * 0.48}]
@@ -177,4 +182,5 @@ foreach inst [concat $biases $stages $leaves $roots] {
     puts [format "placement: %s at (%.2f, %.2f) um, %s" [$inst getName] [expr {$ix / $unit}] [expr {$iy / $unit}] \
         [$inst getOrient]]
 }
-puts [format "placement: CK and CK_N on the lower edge either side of %.2f um" [expr {$middle / $unit}]]
+puts [format "placement: CK and CK_N on the lower edge either side of %.2f um, %.0f %% of the way between the roots" \
+    [expr {$middle / $unit}] [expr {100 * $share}]]
