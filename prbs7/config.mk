@@ -7,8 +7,8 @@ export SYNTH_NETLIST_FILES = $(GOSKEIN)/prbs7/macro.v
 export VERILOG_FILES = $(GOSKEIN)/prbs7/macro.v
 export SDC_FILE = $(GOSKEIN)/prbs7/constraint.sdc
 
-# Five rows of 25.2 um on 1040 sites. The second row holds four stages between two bias cells
-# and a row-end fill at each end, 1038 sites.
+# Five rows of 25.2 um on 1040 sites. The top row holds four stages and a bias cell with a
+# row-end fill at each end, 1003 sites.
 export DIE_AREA = 0 0 518.4 176.4
 export CORE_AREA = 9.6 25.2 508.8 151.2
 export POST_FLOORPLAN_TCL = $(GOSKEIN)/prbs7/placement.tcl

@@ -17,6 +17,8 @@ The project needs the kit ihp-sg13g2 under `PDK_ROOT`, Magic 8.3, xschem 3.4, KL
 | `make block-vbias` | computes the drop on VBIAS from the bias cells to each tail of the routed block, with base currents from ngspice, and fails over 3 mV |
 | `make block-rails` | puts each cell's stack currents from the hot point on the routed block's TopMetal1 rails, and fails over 7.5 mA/um of a rail or 5 mA a TopVia2 cut |
 | `make block-timing` | reports the routed block's worst setup and hold slack at the tt and ss Liberty |
+| `make prbs7` | places and routes the PRBS7 macro of `prbs7/macro.v` with the block's flow set-up, in `build/prbs7` |
+| `make prbs7-timing` | reports the clock's arrival at each stage of the routed PRBS7 macro and the setup and hold of each path between stages at the tt and ss Liberty, and fails over 3 ps of skew or a negative hold |
 | `make test` | runs the project's tests, some of them on what `make` built, and ends with a line 'N passed, N failed' |
 | `make clock-skew` | simulates the clock of each cell of leaves on its extracted netlist with its wires' resistance, reports the skew between leaves and the hold margin of each path between them, and fails over 3 ps of skew or a negative margin |
 | `make lvs-klayout` | runs the kit's KLayout LVS on each built cell against its xschem netlist |
