@@ -2,7 +2,7 @@ TCLSH ?= tclsh
 
 .PHONY: all cells lib block block-vbias block-rails block-timing prbs7 prbs7-timing views lvs-klayout abutment-split rule-study resistor-study current-density test signoff datasheet corners-ext toggle-divider clock-skew largest-vce
 
-all: cells lib block block-vbias block-rails block-timing
+all: cells lib block block-vbias block-rails block-timing prbs7 prbs7-timing
 
 # the benches read the bias cell's netlist from signoff extract
 cells:

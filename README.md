@@ -12,7 +12,7 @@ The project needs the kit ihp-sg13g2 under `PDK_ROOT`, Magic 8.3, xschem 3.4, KL
 
 | command | what it does |
 |---|---|
-| `make` | simulates each cell's hot-point currents, builds every drawn cell into `build/` (kit devices, layout, LEF, schematic, symbol and netlist), characterises it into Liberty at each corner, writes its Verilog, routes the block and checks its VBIAS drop, supply rails and timing |
+| `make` | simulates each cell's hot-point currents, builds every drawn cell into `build/` (kit devices, layout, LEF, schematic, symbol and netlist), characterises it into Liberty at each corner, writes its Verilog, routes the block and checks its VBIAS drop, supply rails and timing, and routes the PRBS7 macro and checks its clock skew and the paths between its stages |
 | `make block` | places and routes the block of `block/` with OpenROAD-flow-scripts |
 | `make block-vbias` | computes the drop on VBIAS from the bias cells to each tail of the routed block, with base currents from ngspice, and fails over 3 mV |
 | `make block-rails` | puts each cell's stack currents from the hot point on the routed block's TopMetal1 rails, and fails over 7.5 mA/um of a rail or 5 mA a TopVia2 cut |
