@@ -94,8 +94,8 @@ ss     2.53      47.14, stage 7 to 1    17.84              stage 5 to stage 6
 ====== ========= ====================== ================== ======================
 
 The figures come from ``make prbs7`` and ``make prbs7-timing`` on the tree of
-commit 6a33d20, with the cells' Liberty, LEF and GDS copied from an earlier
-``make`` that this run did not repeat. The router left no violation. Stages 1
+commit 03a2bd3, on the cells that ``make`` had built for the sign-off of commit
+a0cca68, and a run on the tree of commit 6a33d20 gave the same figures. The router left no violation. Stages 1
 and 3, in the first cluster's left column, take the clock 1.71 ps after stages
 2 and 4 at tt and 1.88 ps at ss, although their leaves stand at the same
 distance from root0 to within 0.5 um. In a run with the clock ports midway
