@@ -2,6 +2,7 @@
 # BLOCK_RESULTS and BLOCK_LIBS name other folders for the routed result and the Liberty files.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root block routed_design.tcl]
 set results [file join $root build block results ihp-sg13g2 gsk_block base]
 if {[info exists ::env(BLOCK_RESULTS)]} {
     set results $::env(BLOCK_RESULTS)
@@ -13,29 +14,7 @@ if {[info exists ::env(BLOCK_LIBS)]} {
 set corners {tt ss}
 set groups {to_latch to_flop from_flop through}
 
-proc need {path what} {
-    if {![file readable $path]} {
-        error "timing: the $what $path is missing"
-    }
-    return $path
-}
-
-# the routed netlist, its SDC and SPEF, with the Liberty of each corner
-define_corners {*}$corners
-foreach corner $corners {
-    read_liberty -corner $corner [need [file join $libs goskein_$corner.lib] "Liberty of corner $corner"]
-}
-read_verilog [need [file join $results 6_final.v] "routed netlist"]
-link_design gsk_block
-read_sdc [need [file join $results 6_final.sdc] "routed SDC"]
-if {![llength [all_clocks]]} {
-    error "timing: the routed SDC defines no clock"
-}
-set_propagated_clock [all_clocks]
-set spef [need [file join $results 6_final.spef] "routed SPEF"]
-foreach corner $corners {
-    read_spef -corner $corner $spef
-}
+read_routed_design $results $libs $corners gsk_block
 
 # data inputs into the latches, latches and flip-flops into the flip-flops, flip-flops to the
 # outputs, and inputs through to the outputs

@@ -2,6 +2,7 @@
 # PRBS7_RESULTS and PRBS7_LIBS name other folders for the routed result and the Liberty files.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root block routed_design.tcl]
 source [file join $root prbs7 clock_check.tcl]
 set results [file join $root build prbs7 results ihp-sg13g2 gsk_prbs7 base]
 if {[info exists ::env(PRBS7_RESULTS)]} {
@@ -19,33 +20,11 @@ set stages {stage1 stage2 stage3 stage4 stage5 stage6 stage7}
 set paths {{stage1 stage2} {stage2 stage3} {stage3 stage4} {stage4 stage5} {stage5 stage6} {stage6 stage7}
     {stage6 stage1} {stage7 stage1}}
 
-proc need {path what} {
-    if {![file readable $path]} {
-        error "timing: the $what $path is missing"
-    }
-    return $path
-}
-
 proc picoseconds {seconds} {
     return [format %.2f [expr {$seconds * 1e12}]]
 }
 
-# the routed netlist, its SDC and SPEF, with the Liberty of each corner
-define_corners {*}$corners
-foreach corner $corners {
-    read_liberty -corner $corner [need [file join $libs goskein_$corner.lib] "Liberty of corner $corner"]
-}
-read_verilog [need [file join $results 6_final.v] "routed netlist"]
-link_design gsk_prbs7
-read_sdc [need [file join $results 6_final.sdc] "routed SDC"]
-if {![llength [all_clocks]]} {
-    error "timing: the routed SDC defines no clock"
-}
-set_propagated_clock [all_clocks]
-set spef [need [file join $results 6_final.spef] "routed SPEF"]
-foreach corner $corners {
-    read_spef -corner $corner $spef
-}
+read_routed_design $results $libs $corners gsk_prbs7
 
 set registers [lsort [lmap cell [all_registers -edge_triggered] {get_full_name $cell}]]
 foreach stage $stages {
