@@ -70,7 +70,10 @@ gsk_drv_1    ``A``                             A unate
 
 The Verilog models take the same functions, with ``buf`` and ``not`` for a
 buffer and an assignment for any other function. Each path delay is the table
-entry at the smallest slew and load.
+entry at the smallest slew and load. Every signal pin of the Liberty is a port
+of the model, VBIAS included, so that a netlist that connects it elaborates.
+gsk_bias_1, gsk_term_1 and gsk_fill_1 have no function, and their models hold
+the ports alone.
 
 The latch
 ---------

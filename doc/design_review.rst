@@ -351,3 +351,18 @@ clean-clone CI run of commit 76f72ea, its setup and hold searches took 64 s of
 the 175 s that the characterisation of all six cells took. How the block's PDN
 joins the Metal3 VBIAS rails was not examined in the first reading, and the
 architecture now routes VBIAS as an ordinary signal net (DR-17).
+
+Found in use
+------------
+
+These faults were found after the reviews, in the library's own netlists and
+documents.
+
+============================================= ======================================
+Finding and fix                               Covered now
+============================================= ======================================
+The tailed cells' models lacked VBIAS, and    The models tests elaborate the block's
+the bias cell, termination and spacer had     and the macro's netlists, routed too.
+none, so no netlist elaborated. Every Liberty
+pin is now a port.
+============================================= ======================================
