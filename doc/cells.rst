@@ -453,7 +453,8 @@ pins of the cell's own in the middle of the row, one pin pitch apart, so that
 the trunks reach both ends with equal resistance. An earlier layout with Metal3
 bands under Metal4 and Metal5 straps side by side, commit 3092f6c, loaded CK with 263 fF of
 wiring, 175 fF of it to CK_N. The trunks load it with 73 fF, 12 fF of it to CK_N,
-in the netlist that ``signoff extract`` wrote on commit 8337d4d.
+in the netlist that ``signoff extract`` wrote on commit 8337d4d. Driven by gsk_buf_2 on
+CK and CK_N, the cell fails a toggle rate of 20 GHz at ss at 27 C and 125 C.
 
 ========= ========= ===================================
 Port      Direction Level

@@ -40,6 +40,9 @@ input transition                 5, 15 and 40 ps
 output load on each output       2, 10 and 40 fF
 ================================ ==========================
 
+The clock pins of gsk_rmux2_1 and gsk_demux2_1 and the inputs of gsk_drv_1 load
+their driver beyond 40 fF, so STA extrapolates the driver's tables on those nets.
+
 Both outputs of a differential pair carry the same load.
 
 Arcs and side states

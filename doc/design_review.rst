@@ -365,4 +365,9 @@ The tailed cells' models lacked VBIAS, and    The models tests elaborate the blo
 the bias cell, termination and spacer had     and the macro's netlists, routed too.
 none, so no netlist elaborated. Every Liberty
 pin is now a port.
+
+The datasheet gave no conditions for delay    The datasheet's opening paragraph,
+and toggle rate, and no document named the    Cells, section gsk_rmux2_1, and
+pins that load their driver beyond 40 fF.     Characterisation, section Thresholds.
+Both are stated now.
 ============================================= ======================================

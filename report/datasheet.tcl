@@ -386,9 +386,10 @@ proc datasheet::write {values_path out run} {
         "corner, cornerHBT and cornerRES wcs, at -40 C, 27 C and 125 C. Where a bench reports several" \
         "values for one point, the table gives the least swing and toggle rate and the greatest" \
         "tail current, delay, VBIAS, IREF, settling time and resistance. Swing and tail current are given at both" \
-        "supplies, and delay and toggle rate at the corner's own supply. ``make datasheet`` writes" \
-        "this page again from the values of the last ``make signoff``, and refuses values of another" \
-        "commit or of a tree with changes." ""]
+        "supplies, and delay and toggle rate at the corner's own supply. Delay and toggle rate are" \
+        "taken with ideal level-1 ramps at the inputs and one gsk_buf_1 input on each output" \
+        "(Benches, section Speed figures). ``make datasheet`` writes this page again from the values" \
+        "of the last ``make signoff``, and refuses values of another commit or of a tree with changes." ""]
     foreach cell [lsort [dict keys $cells]] {
         set columns {}
         set header_top {Corner Temp}
