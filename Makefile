@@ -1,6 +1,6 @@
 TCLSH ?= tclsh
 
-.PHONY: all cells lib block block-vbias block-rails block-timing prbs7 prbs7-timing views lvs-klayout abutment-split rule-study resistor-study current-density test signoff datasheet corners-ext toggle-divider clock-skew largest-vce
+.PHONY: all cells lib block block-vbias block-rails block-timing prbs7 prbs7-timing views lvs-klayout abutment-split wide-space rule-study resistor-study current-density test signoff datasheet corners-ext toggle-divider clock-skew largest-vce
 
 all: cells lib block block-vbias block-rails block-timing prbs7 prbs7-timing
 
@@ -98,9 +98,23 @@ lvs-klayout:
 	$(TCLSH) report/lvs_klayout.tcl
 
 # each row cell beside every row cell, in one array a cell of at most 4000 emitters, through
-# the kit's three DRC runs of the sign-off's abutment check
+# the kit's three DRC runs of the sign-off's abutment check, and in three rows that share both
+# rails through the wide-line spacing rules
 abutment-split:
 	$(TCLSH) report/abutment_split.tcl
+
+# the wide-line spacing rules, which the kit's deck does not check between two wide lines, on
+# every built cell, the routed block and the routed PRBS7 macro
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+PRBS7_ROUTED = build/prbs7/results/ihp-sg13g2/gsk_prbs7/base
+wide-space:
+	status=0; \
+	for gds in build/gds/*.gds; do \
+		$(PYTHON) report/wide_space.py $$gds $$(basename $$gds .gds) || status=1; \
+	done; \
+	$(PYTHON) report/wide_space.py $(ROUTED)/6_final.gds gsk_block || status=1; \
+	$(PYTHON) report/wide_space.py $(PRBS7_ROUTED)/6_final.gds gsk_prbs7 || status=1; \
+	exit $$status
 
 rule-study:
 	$(TCLSH) report/rule_study.tcl

@@ -928,7 +928,12 @@ hierarchy, with the tree of each cell copied from its GDS in ``build/gds``.
 
 Each array goes through the sign-off's three runs of the kit's KLayout decks,
 with the same flags, one thread a run and two runs at a time, each run in its
-own folder under ``build/abutment_split``.
+own folder under ``build/abutment_split``. A second array of each cell adds a
+third row, the first mirrored about its VEE rail, so that every cell faces its
+mirror image across both rails. It goes through the wide-line spacing check
+alone (Rule check, section Spacing beside wide lines), because the kit's deck
+misses two wide lines that face each other, and because three rows of the
+largest arrays hold more than 4000 emitter windows.
 
 ===================================== ==================================
 Check                                 An array fails on
@@ -937,12 +942,14 @@ emitter windows, EmWind               more than 4000
 main deck, deep, FEOL and recommended any item of the report
 main deck, flat, BEOL and recommended any item of the report
 maximal deck, flat                    any item of the report
+wide-line spacing, three rows         any item
 ===================================== ==================================
 
-A missing LEF or GDS, a deck that ends with a non-zero exit, and a report that is
-missing, of another top cell or cut short fail as well. Each failure names the
-array, the run, the rule and the place, with the junction nearest to it. The
-command prints a line for each array and exits non-zero on any failure.
+A missing LEF or GDS, a deck or check that ends with an unexpected exit, and a
+report that is missing, of another top cell or cut short fail as well. Each
+failure names the array, the run, the rule and the place, with the junction
+nearest to it. The command prints a line for each array and exits non-zero on
+any failure.
 
 In the run of ``make abutment-split`` on the tree of commit 5f48163, no report
 of any array held an item, and the whole run took 3 min 43 s.

@@ -217,3 +217,42 @@ border) or its enclosure rules, nor the values in the per-table deck files,
 which read the rule table. It reads the models at the typical corner only and
 does not compare the sheet resistance ranges of the SG13G2 Process
 Specification.
+
+Spacing beside wide lines
+-------------------------
+
+Rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR ask for a larger space beside a line
+wider than a width, where the two lines run side by side for more than a length.
+The kit's deck checks each of them as a separation between the metal and the part
+of the metal that is wide. KLayout's separation check drops every pair of edges
+that lie on both layers, so the deck finds a wide line beside a narrow one but
+never two wide lines that face each other. The kit's main deck, run flat with
+BEOL and recommended rules on gsk_rmux2_1 of commit f9fe57b beside its mirror
+image about its VEE edge, reported no M5.e item, while the Metal5 pads of its
+stacks, 1.46 um to 2.3 um long and 0.715 um high, faced their mirror images
+0.22 um away.
+
+``report/wide_space.py`` checks these rules on a layout with values from the
+kit's rule table. It takes every space and notch of the merged metal below the
+rule's space whose parallel run is longer than the rule's length, and keeps those
+where the facing part of either edge, longer than that length, belongs to a line
+wider than the rule's width. For TM2.bR it leaves out TopMetal2 over IND, as the
+deck does. It prints each item with its space and place, a line for each rule
+with the count and the least space, and a total, and exits 1 on any item.
+
+=========== ========= ========= ======== ========
+Rule        Layer     Width     Run      Space
+=========== ========= ========= ======== ========
+M1.e        Metal1    0.3 um    1.0 um   0.22 um
+M1.f        Metal1    10.0 um   10.0 um  0.6 um
+Mn.e        Metal2-5  0.39 um   1.0 um   0.24 um
+Mn.f        Metal2-5  10.0 um   10.0 um  0.6 um
+TM2.bR      TopMetal2 5.0 um    50.0 um  5.0 um
+=========== ========= ========= ======== ========
+
+A missing or unreadable layout, a missing top cell, a rule table without one of
+the rules' values and a Python without KLayout's module end it with exit 2.
+``make wide-space`` runs it on every built cell, the routed block and the routed
+PRBS7 macro, and ``make abutment-split`` on three rows of each row cell's array
+(Cells, section Abutment arrays of the row cells). ``tests/wide_space.test.tcl``
+holds its tests, a case just inside and just past each limit among them.

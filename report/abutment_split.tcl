@@ -61,14 +61,15 @@ proc abutment::groups {cell neighbours} {
     return $groups
 }
 
-# The instances of the lower row and of the upper row, which mirrors it about the shared
-# rail, as {cell orientation x y left right row group}. x and y place the cell's origin,
-# which lies at the right side of a flipped cell, and left and right bound the cell.
-proc abutment::placements {groups sizes} {
+# The instances of the lower row, of the upper row, which mirrors it about their shared VCC
+# rail, and of the row below, which mirrors it about their shared VEE rail, as {cell
+# orientation x y left right row group}. x and y place the cell's origin, which lies at the
+# right side of a flipped cell, and left and right bound the cell.
+proc abutment::placements {groups sizes {rows {lower upper}}} {
     variable gap
     set height [lindex [dict get $sizes [lindex $groups 0 0 0]] 1]
     set instances {}
-    foreach row {lower upper} {
+    foreach row $rows {
         set x 0.0
         set group 0
         foreach items $groups {
@@ -79,7 +80,7 @@ proc abutment::placements {groups sizes} {
                 }
                 set width [lindex [dict get $sizes $cell] 0]
                 set flipped [expr {$orientation eq "FN"}]
-                if {$row eq "upper"} {
+                if {$row ne "lower"} {
                     set orientation [expr {$flipped ? "S" : "FS"}]
                 }
                 set origin_x [expr {$flipped ? $x + $width : $x}]
@@ -110,7 +111,7 @@ proc abutment::junctions {instances} {
 
 # the junction nearest to a place of the top cell
 proc abutment::place_of {junctions height x y} {
-    set row [expr {$y < $height ? "lower" : "upper"}]
+    set row [expr {$y < 0.0 ? "below" : $y < $height ? "lower" : "upper"}]
     set best {}
     foreach junction $junctions {
         lassign $junction at junction_row left right
@@ -307,6 +308,37 @@ proc abutment::report_items {path top} {
     return $items
 }
 
+proc abutment::wide_command {gds top} {
+    variable root
+    return [list [python] [file join $root report wide_space.py] [file normalize $gds] $top]
+}
+
+# the items of the wide-line check's output, as {rule cell x y} with the space in the rule,
+# given the check's exit code
+proc abutment::wide_items {path top code} {
+    if {![file readable $path]} {
+        error "abutment: the output $path of the wide-line check is missing"
+    }
+    set handle [open $path r]
+    set lines [split [string trimright [read $handle]] \n]
+    close $handle
+    if {![regexp "^wide-space: [string map {. \\.} $top]: (\\d+) items\$" [lindex $lines end] -> total]} {
+        error "abutment: the output $path of the wide-line check has no total for $top"
+    }
+    set items {}
+    foreach line [lrange $lines 0 end-1] {
+        if {[regexp {^  (\S+) ([0-9.]+) um at \((-?[0-9.]+), (-?[0-9.]+)\)$} $line -> rule space x y]} {
+            lappend items [list "$rule $space um" $top $x $y]
+        } elseif {![regexp {^\S+: \d+ of '[^']*', least [0-9.]+ um$} $line]} {
+            error "abutment: the output $path of the wide-line check has the line '$line'"
+        }
+    }
+    if {[llength $items] != $total || ($total > 0) != $code} {
+        error "abutment: the output $path of the wide-line check gives $total items, lists [llength $items] and exits $code"
+    }
+    return $items
+}
+
 # one line for each item, with the junction nearest to it
 proc abutment::item_lines {run items top junctions height} {
     set lines {}
@@ -335,6 +367,7 @@ proc abutment::check {gds_folder lef_folder work library arrays} {
     set counts [dict create]
     set jobs {}
     set checked {}
+    set wide_checked {}
     foreach cell $arrays {
         if {![dict exists $sizes $cell]} {
             error "abutment: $cell is not a row cell of the library"
@@ -360,6 +393,21 @@ proc abutment::check {gds_folder lef_folder work library arrays} {
             lappend jobs [list "$cell $name" $run_folder $command [lsearch {front back extra} $name] $width]
         }
         lappend checked [list $cell $top [junctions $instances] $runs]
+
+        # The kit's deck misses two wide lines that face each other across a shared rail, so
+        # the wide-line spacing runs apart, on three rows that share both rails.
+        set rows_top ${cell}_rows
+        set rows [placements [groups $cell [dict keys $sizes]] $sizes {below lower upper}]
+        if {[catch {build $rows [file join $gds_folder] [file join $folder rows] $rows_top} count]} {
+            dict with results $cell {
+                lappend failures $count
+            }
+            continue
+        }
+        set rows_gds [file join $folder rows $rows_top.gds]
+        set run_folder [file join $folder wide]
+        lappend jobs [list "$cell wide" $run_folder [wide_command $rows_gds $rows_top] 3 $width]
+        lappend wide_checked [list $cell $rows_top [junctions $rows] $run_folder]
     }
 
     foreach cell [over_limit $counts] {
@@ -389,6 +437,22 @@ proc abutment::check {gds_folder lef_folder work library arrays} {
                     lappend items $name [llength $found]
                     lappend failures {*}[item_lines $name $found $top $junctions $height]
                 }
+            }
+        }
+    }
+    foreach entry $wide_checked {
+        lassign $entry cell top junctions run_folder
+        set code [dict get $codes "$cell wide"]
+        dict with results $cell {
+            if {$code ni {0 1}} {
+                lappend failures "the wide-line check ended with exit $code; see [file join $run_folder run.txt]"
+                lappend items wide -
+            } elseif {[catch {wide_items [file join $run_folder run.txt] $top $code} found]} {
+                lappend failures $found
+                lappend items wide -
+            } else {
+                lappend items wide [llength $found]
+                lappend failures {*}[item_lines wide $found $top $junctions $height]
             }
         }
     }

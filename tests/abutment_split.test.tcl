@@ -51,6 +51,15 @@ test abutment_upper_row_mirrors_the_lower_about_the_shared_rail {
     expect_equal {bias N 50.400 0.000 50.400 55.200 lower 1} [lindex $instances 4] "after the gap"
 }
 
+test abutment_row_below_mirrors_the_lower_about_the_vee_rail {
+    set instances [abutment::placements [abutment::groups pair {pair bias}] [abutment_sizes] {below lower upper}]
+    expect_equal 27 [llength $instances] "instances"
+    expect_equal {pair FS 0.000 0.000 0.000 10.080 below 0} [lindex $instances 0] "first of the row below"
+    expect_equal {pair S 30.240 0.000 20.160 30.240 below 0} [lindex $instances 2] "flipped in the row below"
+    expect_equal {pair N 0.000 0.000 0.000 10.080 lower 0} [lindex $instances 9] "first of the lower row"
+    expect_equal {pair FS 0.000 50.400 0.000 10.080 upper 0} [lindex $instances 18] "first of the upper row"
+}
+
 test abutment_junctions_stay_inside_their_groups {
     set instances [abutment::placements [abutment::groups pair {pair bias}] [abutment_sizes]]
     set junctions [abutment::junctions $instances]
@@ -66,6 +75,11 @@ test abutment_place_names_the_nearest_junction_in_either_order {
             [abutment::place_of $order 25.2 11.8 3.0] "place"
         expect_equal "at 10.200, 30.000 um, upper row, 0.80 um from a FS | b FS" \
             [abutment::place_of $order 25.2 10.2 30.0] "place in the upper row"
+    }
+    set below {{10.0 below {a FS} {b FS}} {12.0 below {b FS} {a S}}}
+    foreach order [list $below [lreverse $below]] {
+        expect_equal "at 11.800, -3.000 um, below row, 0.20 um from b FS | a S" \
+            [abutment::place_of $order 25.2 11.8 -3.0] "place in the row below"
     }
 }
 
@@ -149,6 +163,31 @@ test abutment_missing_report_fails {
     expect_error "*the report * is missing*" {abutment::report_items [case_path no_such.lyrdb] pair_array}
 }
 
+test abutment_wide_items_with_their_places {
+    set items [abutment::wide_items [case_path abutment_wide_output.txt] pair_rows 1]
+    expect_equal {{{M5.e 0.220 um} pair_rows 16.160 0.000} {{M5.e 0.230 um} pair_rows 2.500 25.200}} $items "items"
+    set lines [abutment::item_lines wide $items pair_rows {{10.08 lower {pair N} {pair FN}}} 25.2]
+    expect_equal "wide M5.e 0.220 um at 16.160, 0.000 um, lower row, 6.08 um from pair N | pair FN" [lindex $lines 0] "first item"
+}
+
+test abutment_wide_output_garbled_or_short_fails {
+    expect_error "*has the line 'M5.e 0.220 um somewhere'*" {
+        abutment::wide_items [case_path abutment_wide_garbled.txt] pair_rows 1
+    }
+    expect_error "*has no total for other_rows*" {
+        abutment::wide_items [case_path abutment_wide_output.txt] other_rows 1
+    }
+    expect_error "*gives 2 items, lists 2 and exits 0*" {
+        abutment::wide_items [case_path abutment_wide_output.txt] pair_rows 0
+    }
+    expect_error "*gives 3 items, lists 2*" {
+        abutment::wide_items [case_path abutment_wide_short.txt] pair_rows 1
+    }
+    expect_error "*of the wide-line check is missing*" {
+        abutment::wide_items [case_path no_such.txt] pair_rows 0
+    }
+}
+
 test abutment_jobs_give_their_exit_codes {
     set folder [abutment_folder jobs]
     set jobs {}
@@ -165,8 +204,8 @@ test abutment_jobs_give_their_exit_codes {
     expect_equal "done\n" $output "output of the clean run"
 }
 
-# A kit whose main deck crashes and whose maximal deck writes no report: every run of
-# the array fails.
+# A kit whose main deck crashes, whose maximal deck writes no report and which has no rule
+# table: every run of the array fails.
 test abutment_crashed_deck_and_missing_report_fail {
     global root
     set folder [abutment_folder crash]
@@ -183,10 +222,11 @@ test abutment_crashed_deck_and_missing_report_fail {
         error $results
     }
     set failures [dict get $results gsk_bias_1 failures]
-    expect_equal 3 [llength $failures] "failures"
+    expect_equal 4 [llength $failures] "failures"
     expect_error "the front deck ended with exit 1*" {error [lindex $failures 0]}
     expect_error "the back deck ended with exit 1*" {error [lindex $failures 1]}
     expect_error "*the report *extra.lyrdb is missing" {error [lindex $failures 2]}
+    expect_error "the wide-line check ended with exit 2*" {error [lindex $failures 3]}
 }
 
 # The buffer with a TopMetal2 plate near its right side: clean alone, and too close to the
@@ -206,6 +246,25 @@ test abutment_planted_junction_fault_fails {
     foreach failure $failures {
         if {![string match "* TM2.* at $junction, *" $failure]} {
             error "failure '$failure' is not of the planted plates"
+        }
+    }
+}
+
+# The buffer with the Metal5 pads of its VEE stacks grown to 0.11 um from its bottom edge:
+# each faces its mirror image 0.22 um away in the row below, and only the wide-line check
+# finds it.
+test abutment_planted_pads_fail_across_the_vee_rail {
+    global root
+    set folder [abutment_folder pads]
+    abutment_case_script pads [file join $root build gds gsk_buf_1.gds] [file join $folder gsk_buf_1.gds]
+    set results [abutment::check $folder [file join $root build lef] [file join $folder work] gsk_buf_1 gsk_buf_1]
+    set failures [dict get $results gsk_buf_1 failures]
+    if {![llength $failures]} {
+        error "the grown pads gave no failure"
+    }
+    foreach failure $failures {
+        if {![string match "wide M5.e 0.220 um at *, 0.000 um, lower row, *" $failure]} {
+            error "failure '$failure' is not of the grown pads"
         }
     }
 }

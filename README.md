@@ -22,7 +22,8 @@ The project needs the kit ihp-sg13g2 under `PDK_ROOT`, Magic 8.3, xschem 3.4, KL
 | `make test` | runs the project's tests, some of them on what `make` built, and ends with a line 'N passed, N failed' |
 | `make clock-skew` | simulates the clock of each cell of leaves on its extracted netlist with its wires' resistance, reports the skew between leaves and the hold margin of each path between them, and fails over 3 ps of skew or a negative margin |
 | `make lvs-klayout` | runs the kit's KLayout LVS on each built cell against its xschem netlist |
-| `make abutment-split` | builds for each row cell an array that places it beside every row cell, on both sides and flipped, in two rows that share a rail, and fails on any item of the kit's KLayout DRC decks or on an array of more than 4000 npn13G2 emitters |
+| `make abutment-split` | builds for each row cell an array that places it beside every row cell, on both sides and flipped, in two rows that share a rail, and fails on any item of the kit's KLayout DRC decks or on an array of more than 4000 npn13G2 emitters, and checks the same cells in three rows that share both rails with `report/wide_space.py` |
+| `make wide-space` | checks the kit's rules on the space beside wide lines (M1.e, M1.f, Mn.e, Mn.f and TM2.bR), which the kit's deck misses between two wide lines, on every built cell, the routed block and the routed PRBS7 macro, and fails on any item |
 | `make corners-ext` | runs the benches at 150 C, at the best-case corner and at 3.15 V, and writes `doc/corners_ext.rst`; not part of CI |
 | `make datasheet` | writes `doc/datasheet.rst` and its swing plots from the spec values of the last `make signoff`, and refuses a tree with changes or values of another commit |
 | `make views` | builds, then copies the LEF, xschem, Liberty and Verilog views over the committed ones, and writes the sign-off's cell table `signoff/goskein_cells.toml` |
@@ -33,7 +34,7 @@ The project needs the kit ihp-sg13g2 under `PDK_ROOT`, Magic 8.3, xschem 3.4, KL
 | `make largest-vce` | tables the largest VCE of every cell from the spec values of the last `make signoff`, from the benches at the points of `make corners-ext` and from a power-up ramp at -40 C and 125 C, writes `doc/largest_vce.rst`, and fails over 1.6 V |
 | `make toggle-divider` | compares the divider's highest input frequency with the flip-flop's toggle rate at 125 C at tt and ss, from the spec values of the last `make signoff`, and fails outside 0.70 to 1.05 |
 
-`.ci/run` installs the Debian packages it uses and runs `make`. It then runs `make test`, `make clock-skew`, `make lvs-klayout`, `make abutment-split` and `make current-density` beside `make signoff`, since they only read what `make` built, then `make largest-vce` and `make toggle-divider`, and prints the pending list.
+`.ci/run` installs the Debian packages it uses and runs `make`. It then runs `make test`, `make clock-skew`, `make lvs-klayout`, `make abutment-split`, `make wide-space` and `make current-density` beside `make signoff`, since they only read what `make` built, then `make largest-vce` and `make toggle-divider`, and prints the pending list.
 
 ## Layout of the tree
 
@@ -45,7 +46,7 @@ The project needs the kit ihp-sg13g2 under `PDK_ROOT`, Magic 8.3, xschem 3.4, KL
 | `devices/` | the KLayout script that draws the kit's PCells and tables their outlines |
 | `lef/`, `xschem/`, `lib/` | committed views, compared with the built ones by the sign-off |
 | `char/` | the characteriser and the Verilog writer |
-| `report/` | the rule study, the resistor study, the current-density study with its device contact script, the extended corners report, the largest-VCE table, the datasheet writer, the toggle and divider comparison, the KLayout LVS runner and the split abutment check |
+| `report/` | the rule study, the resistor study, the current-density study with its device contact script, the extended corners report, the largest-VCE table, the datasheet writer, the toggle and divider comparison, the KLayout LVS runner, the split abutment check and the check of the space beside wide lines |
 | `block/` | the routed block's netlist, flow configuration and platform copy, and its checks |
 | `verilog/` | behavioural models with delays from the typical Liberty |
 | `bench/` | the benches that the sign-off's spec group runs, a second delay deck, and the hand calculations of their figures |
