@@ -102,7 +102,8 @@ technology LEF                   ``block/platform/tech_lef.tcl`` writes the kit'
 tracks                           Metal2 and Metal4 on the 0.48 um sites, half a site
                                  in, and Metal3 and Metal5 on 0.42 um from the rows
 PDN                              Metal1 and TopMetal1 followpins, 10 um TopMetal2
-                                 straps at a pitch of 28.8 um for each supply
+                                 straps 5 um apart at a pitch of 30 um for each
+                                 supply
 VBIAS                            a non-default rule of 1.0 um on Metal2 to Metal5
                                  with vias of eight cuts, on the net of the bias
                                  cells' VBIAS pins
@@ -281,8 +282,9 @@ Each cell joins its Metal1 rails to its TopMetal1 rails through its own stacks
 each. That current is the largest that the stack's devices draw in any state of
 the inputs at the hot point, 3.15 V and 125 C at hbt_bcs and res_bcs. The PDN
 joins each TopMetal1 rail through TopVia2 to the TopMetal2 straps of its net,
-10 um wide at a pitch of 28.8 um. Rows flip, so the two rows that abut on a rail
-share it.
+10 um wide at a pitch of 30 um. A VCC strap and a VEE strap stand 5 um apart,
+the space that TM2.bR asks beside a TopMetal2 line wider than 5 um over a run of
+more than 50 um. Rows flip, so the two rows that abut on a rail share it.
 
 ``make block-rails`` (``block/rails.tcl``) reads the rails, the straps and the
 TopVia2 vias at each crossing from the special nets of the routed DEF. It places

@@ -370,4 +370,11 @@ The datasheet gave no conditions for delay    The datasheet's opening paragraph,
 and toggle rate, and no document named the    Cells, section gsk_rmux2_1, and
 pins that load their driver beyond 40 fF.     Characterisation, section Thresholds.
 Both are stated now.
+
+The kit's deck misses two wide lines that     make wide-space on every cell, the
+face each other. Stack pads of flipped rows   block and the macro, three-row arrays
+stood 0.22 um apart against M5.e's 0.24 um,   in make abutment-split, and a test of
+and the block's straps 4.4 um against the     every cell's metal at its row edges.
+5 um of TM2.bR. Pads and straps now keep
+those spaces.
 ============================================= ======================================

@@ -78,6 +78,16 @@ alone, where its rails end at its sides. The Metal2 to Metal5 pads face the
 edges with their 0.01 um enclosure side, and the Metal5 pad keeps TV1.c's
 0.1 um around each TopVia1 cut.
 
+Each pad also keeps half of Mn.e, 0.12 um, from the top and bottom edges. A pad
+of a large stack is wider than 0.39 um and longer than 1.0 um, so the pads of
+two flipped rows that face each other across a shared rail must stand 0.24 um
+apart. The Metal2 to Metal4 pads start 0.135 um from the edge. The TopVia1 row
+starts 0.22 um from it, so that the Metal5 pad starts at 0.12 um. A test holds
+every built cell's Metal2 to Metal5 at least 0.12 um from both edges, which keeps
+any two cells of flipped rows apart, whatever their offset. The kit's deck does
+not check Mn.e between two wide lines, and ``make wide-space`` does (Rule check,
+section Spacing beside wide lines).
+
 Via1 to Via4 arrays take the wide spacing of V1.b1 and Vn.b1 (0.29 um) where an
 array has more than three rows and more than three columns, and also where the
 metal around it is at least 1.52 um wide, the width that holds four cuts at

@@ -21,14 +21,15 @@ proc stack::flip {edge y0 y1} {
     return [list [expr {$height - $y1}] [expr {$height - $y0}]]
 }
 
-# The first via row of a stack lies half the via spacing from the rail's edge, so that the
-# stacks of flipped rows keep their spacing.
+# The first via row of a stack lies half the via spacing from the rail's edge, and its pads
+# half of Mn.e, so that the stacks of flipped rows keep both spacings. Mn.e holds between
+# two wide pads, which the kit's deck does not check.
 proc stack::via_rows {} {
     set via_size [rules::get V1_a]
     set via_space [rules::get V1_b1]
     set via_side [rules::get V1_c]
     set rail [expr {$template::rail_metal1 / 2.0}]
-    set first [template::up [expr {$via_space / 2.0}]]
+    set first [template::up [expr {max($via_space / 2.0, [rules::get Mn_e] / 2.0 + $via_side)}]]
     set rows [expr {int(floor(($rail - $via_side - $first + $via_space) / ($via_size + $via_space) + 1e-6))}]
     return [list $first $rows]
 }
@@ -73,7 +74,7 @@ proc stack::place {edge net x current terminals width {fill 0}} {
     set span [expr {$columns * $pitch - $via_space}]
 
     # TopVia1 cuts, one row, inside the TopMetal1 rail by TV1.d
-    set top_first [template::up [expr {max($top_space / 2.0, $first)}]]
+    set top_first [template::up [expr {max($top_space / 2.0, $first, [rules::get Mn_e] / 2.0 + $top_metal5)}]]
     if {$top_first + $top_size > $reach - $top_metal6 + 1e-9} {
         error "stack: TopVia1 does not fit in the $edge rail"
     }

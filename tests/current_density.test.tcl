@@ -268,7 +268,7 @@ test density_garbled_contacts_fail {
 
 test density_pdn_without_pitch_fails {
     expect_error "*gives no pitch of the TopMetal2 straps*" {density::strap_pitch [case_path density_pdn_without_pitch.tcl]}
-    expect_near 28.8 [density::strap_pitch block/platform/pdn.tcl] 1e-9 "the block's pitch"
+    expect_near 30.0 [density::strap_pitch block/platform/pdn.tcl] 1e-9 "the block's pitch"
 }
 
 test density_missing_run_fails {

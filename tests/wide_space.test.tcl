@@ -139,3 +139,42 @@ test wide_space_python_without_klayout_fails {
     expect_error "*has no klayout module*" {error $output}
 }
 
+# The Metal2 to Metal5 layers of a cell whose shapes come closer than half of Mn.e to the
+# top or bottom edge, as {layer distance}. Such a shape may face a wide pad of the next row,
+# of any cell at any offset, closer than Mn.e.
+proc wide_space_edge_failures {gds cell} {
+    global root
+    if {![llength [info commands rules::get]]} {
+        source [file join $root gen rules.tcl]
+    }
+    rules::load
+    set least [expr {[rules::get Mn_e] / 2.0}]
+    set failures {}
+    foreach {layer distance} [exec [wide_space_python] [case_path edge_metal.py] $gds $cell 25.2 2>@1] {
+        if {$distance < $least - 1e-9} {
+            lappend failures [list $layer $distance]
+        }
+    }
+    return $failures
+}
+
+test wide_space_cell_metal_keeps_half_of_mn_e_from_the_row_edges {
+    global root
+    set cells [lmap path [lsort [glob -nocomplain [file join $root build gds *.gds]]] {file rootname [file tail $path]}]
+    if {![llength $cells]} {
+        error "no cell is built in build/gds"
+    }
+    foreach cell $cells {
+        set failures [wide_space_edge_failures [file join $root build gds $cell.gds] $cell]
+        if {[llength $failures]} {
+            error "$cell: $failures"
+        }
+    }
+}
+
+test wide_space_pad_just_past_the_row_edge_fails {
+    global root
+    set gds [file join [wide_space_folder] gsk_buf_1_pads.gds]
+    exec [wide_space_python] [case_path abutment_cases.py] pads [file join $root build gds gsk_buf_1.gds] $gds 2>@1
+    expect_equal {{Metal5 0.110}} [wide_space_edge_failures $gds gsk_buf_1] "failures"
+}

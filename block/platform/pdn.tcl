@@ -13,6 +13,7 @@ define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal2}
 add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.52} -followpins
 
 # Straps of 10 um give each crossing five TopVia2 cuts, because each VCC stack of gsk_drv_1
-# carries 14.6 mA at the hot point and the crossing nearest one takes about 17 mA.
-add_pdn_stripe -grid {grid} -layer {TopMetal2} -width {10.0} -spacing {4.4} -pitch {28.8} -offset {4.8}
+# carries 14.6 mA at the hot point and the crossing nearest one takes about 17 mA. Straps
+# wider than 5 um running more than 50 um stand 5 um apart by TM2.bR.
+add_pdn_stripe -grid {grid} -layer {TopMetal2} -width {10.0} -spacing {5.0} -pitch {30.0} -offset {4.8}
 add_pdn_connect -grid {grid} -layers {TopMetal1 TopMetal2}
