@@ -79,10 +79,11 @@ RECEIVED,           output    the received line through a gsk_buf_1
 RECEIVED_N
 =================== ========= ==================================================
 
-The routed figures below come from a run of the flow, ``make block-vbias``,
-``make block-rails`` and ``make block-timing`` on the tree of commit a99964f,
-after ``make`` had built and characterised every cell on it. The reports of that
-run name 851d26d, because the run came before the block's commit. The sign-off's
+The routed figures below come from a run of ``make`` on the sources of commit
+a1ad234, made before that commit, which built and characterised every cell and
+routed the block, and from ``make block-vbias``, ``make block-rails`` and
+``make block-timing`` on the routed block afterwards, on the tree of commit
+a1ad234. The sign-off's
 routed check in ``make signoff`` on the tree of commit a0cca68 passed with all thirteen cells
 used, LVS matched on 366 devices and no DRC violation, in 277 routed instances.
 
@@ -309,11 +310,11 @@ on each rail only the cells that draw on it.
 Rail     Net   Cells that draw on it          Total    Worst     Worst     Cuts  Current
                                                        segment   crossing        a cut
 ======== ===== ============================== ======== ========= ========= ===== ========
-25.2 um  VEE   bias0, bias1, serial0          24.31 mA 2.42 mA   2.48 mA   5     0.50 mA
-50.4 um  VCC   bias0, bias1, clock0, clock2,  66.57 mA 5.67 mA   9.09 mA   5     1.82 mA
+25.2 um  VEE   bias0, bias1, serial0          24.31 mA 2.42 mA   3.18 mA   5     0.64 mA
+50.4 um  VCC   bias0, bias1, clock0, clock2,  66.57 mA 4.90 mA   9.09 mA   5     1.82 mA
                flop0, serial0, stage0,
                stage1, stage2, tap0
-75.6 um  VEE   bias2, bias3, clock0, clock2,  41.83 mA 4.87 mA   5.64 mA   5     1.13 mA
+75.6 um  VEE   bias2, bias3, clock0, clock2,  41.83 mA 4.87 mA   6.16 mA   5     1.23 mA
                flop0, split0, stage0,
                stage1, stage2, tap0, xor0
 100.8 um VCC   bias2, bias3, bias4, clock1,   76.27 mA 9.80 mA   12.22 mA  5     2.44 mA

@@ -77,28 +77,28 @@ stage or a path is missing, and when the netlist holds another flip-flop.
 ===== =========== ===========
 Stage tt (ps)     ss (ps)
 ===== =========== ===========
-1     49.48       58.38
-2     47.77       56.50
-3     49.41       58.32
-4     47.97       56.74
-5     47.91       56.20
-6     47.62       55.86
-7     48.68       57.07
+1     49.47       58.38
+2     47.77       56.49
+3     49.40       58.31
+4     47.97       56.73
+5     47.90       56.19
+6     47.61       55.85
+7     48.67       57.06
 ===== =========== ===========
 
 ====== ========= ====================== ================== ======================
 Corner Skew (ps) Worst setup (ps)       Worst hold (ps)    Hold path
 ====== ========= ====================== ================== ======================
 tt     1.86      55.47, stage 7 to 1    15.56              stage 4 to stage 5
-ss     2.53      47.14, stage 7 to 1    17.84              stage 5 to stage 6
+ss     2.52      47.14, stage 7 to 1    17.84              stage 5 to stage 6
 ====== ========= ====================== ================== ======================
 
-The figures come from ``make prbs7`` and ``make prbs7-timing`` on the tree of
-commit 03a2bd3, on the cells that ``make`` had built for the sign-off of commit
-a0cca68, and a run on the tree of commit 6a33d20 gave the same figures. The router left no violation. Stages 1
-and 3, in the first cluster's left column, take the clock 1.71 ps after stages
-2 and 4 at tt and 1.88 ps at ss, although their leaves stand at the same
-distance from root0 to within 0.5 um. In a run with the clock ports midway
+The figures come from ``make prbs7`` on the sources of commit a1ad234, made
+before that commit, and from ``make prbs7-timing`` on its routed macro on the tree
+of commit a1ad234. The router left no violation. Stages 1 and 3, in the first
+cluster's left column, take the clock after stages 2 and 4, stage 1 by 1.70 ps
+at tt and 1.89 ps at ss and stage 3 by 1.43 ps and 1.58 ps, although their
+leaves stand at the same distance from root0 to within 0.5 um. In a run with the clock ports midway
 between the roots, on the tree of commit b55d938, root0's output switched
 3.28 ps after root1's at ss, and the skew was 2.72 ps at tt and 3.43 ps at ss.
 
