@@ -256,3 +256,11 @@ the rules' values and a Python without KLayout's module end it with exit 2.
 PRBS7 macro, and ``make abutment-split`` on three rows of each row cell's array
 (Cells, section Abutment arrays of the row cells). ``tests/wide_space.test.tcl``
 holds its tests, a case just inside and just past each limit among them.
+
+In ``make wide-space`` on the tree of commit a1ad234, no cell held an item, nor
+did the routed block or the routed PRBS7 macro, and in ``make abutment-split`` on
+the sources of that commit no array of three rows held one. On the block routed
+from the sources of commit f9fe57b the check found 7 M5.e items at 0.22 um and
+26 TM2.bR items at 4.4 um, the counts and places that a separate run of these
+rules gave for that commit. On the three rows of gsk_rmux2_1 of that commit it
+found 1440 M5.e items.
