@@ -394,13 +394,14 @@ proc abutment::check {gds_folder lef_folder work library arrays} {
         }
         lappend checked [list $cell $top [junctions $instances] $runs]
 
-        # The kit's deck misses two wide lines that face each other across a shared rail, so
-        # the wide-line spacing runs apart, on three rows that share both rails.
+        # The kit's deck misses two wide lines that face each other across a shared rail.
+        # The wide-line check alone runs on three rows that share both rails, since the
+        # largest of them hold more than the 4000 emitters of an array for the decks.
         set rows_top ${cell}_rows
         set rows [placements [groups $cell [dict keys $sizes]] $sizes {below lower upper}]
-        if {[catch {build $rows [file join $gds_folder] [file join $folder rows] $rows_top} count]} {
+        if {[catch {build $rows $gds_folder [file join $folder rows] $rows_top} built]} {
             dict with results $cell {
-                lappend failures $count
+                lappend failures $built
             }
             continue
         }
