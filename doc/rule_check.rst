@@ -224,13 +224,15 @@ Spacing beside wide lines
 Rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR ask for a larger space beside a line
 wider than a width, where the two lines run side by side for more than a length.
 The kit's deck checks each of them as a separation between the metal and the part
-of the metal that is wide. KLayout's separation check drops every pair of edges
-that lie on both layers, so the deck finds a wide line beside a narrow one but
-never two wide lines that face each other. The kit's main deck, run flat with
-BEOL and recommended rules on gsk_rmux2_1 of commit f9fe57b beside its mirror
-image about its VEE edge, reported no M5.e item, while the Metal5 pads of its
-stacks, 1.46 um to 2.3 um long and 0.715 um high, faced their mirror images
-0.22 um away.
+of the metal that is wide. That separation finds a wide line beside a narrow one
+but not two wide lines that face each other, whose edges lie on both layers. In
+a script of the same check in KLayout's Python module 0.30.12, two Metal5 lines
+0.715 um high and 2 um long, 0.22 um apart, gave no item, and one of them beside
+a 0.2 um line at the same space gave one. The kit's main deck, run in KLayout
+0.30.8 flat with BEOL and recommended rules on gsk_rmux2_1 of commit f9fe57b
+beside its mirror image about its VEE edge, reported no M5.e item, while the
+Metal5 pads of its stacks, 1.46 um to 2.3 um long and 0.715 um high, faced their
+mirror images 0.22 um away.
 
 ``report/wide_space.py`` checks these rules on a layout with values from the
 kit's rule table. It takes every space and notch of the merged metal below the
@@ -255,7 +257,8 @@ the rules' values and a Python without KLayout's module end it with exit 2.
 ``make wide-space`` runs it on every built cell, the routed block and the routed
 PRBS7 macro, and ``make abutment-split`` on three rows of each row cell's array
 (Cells, section Abutment arrays of the row cells). ``tests/wide_space.test.tcl``
-holds its tests, a case just inside and just past each limit among them.
+holds its tests, with a case just inside and just past each limit of M5.e and
+TM2.bR, and a case past M1.e and past M3.f.
 
 In ``make wide-space`` on the tree of commit a1ad234, no cell held an item, nor
 did the routed block or the routed PRBS7 macro, and in ``make abutment-split`` on
