@@ -10,10 +10,10 @@ except ImportError as error:
     sys.stderr.write("wide_space: this Python has no klayout module: %s\n" % error)
     sys.exit(2)
 
-# The kit's deck checks these rules as metal.sep(wide_part_of_metal), and KLayout's
-# separation check drops two wide lines that face each other, since each edge also lies on
-# the other layer. This check takes every space and notch of the metal instead, and keeps
-# those where the facing part of either edge belongs to a wide line.
+# The kit's deck checks these rules as metal.sep(wide_part_of_metal), which finds a wide
+# line beside a narrow one but not two wide lines that face each other. This check takes
+# every space and notch of the metal instead, and keeps those where the facing part of
+# either edge belongs to a wide line.
 RULES = [
     # name, layer, datatype, key of space, key of width, key of run
     ("M1.e", 8, 0, "M1_e", "M1_e_w", "M1_e_cr"),
