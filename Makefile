@@ -105,15 +105,15 @@ abutment-split:
 
 # the wide-line spacing rules, which the kit's deck does not check between two wide lines, on
 # every built cell, the routed block and the routed PRBS7 macro
-PYTHON ?= $(or $(PYTHON_EXE),python3)
+PYTHON_EXE ?= python3
 PRBS7_ROUTED = build/prbs7/results/ihp-sg13g2/gsk_prbs7/base
 wide-space:
 	status=0; \
 	for gds in build/gds/*.gds; do \
-		$(PYTHON) report/wide_space.py $$gds $$(basename $$gds .gds) || status=1; \
+		$(PYTHON_EXE) report/wide_space.py $$gds $$(basename $$gds .gds) || status=1; \
 	done; \
-	$(PYTHON) report/wide_space.py $(ROUTED)/6_final.gds gsk_block || status=1; \
-	$(PYTHON) report/wide_space.py $(PRBS7_ROUTED)/6_final.gds gsk_prbs7 || status=1; \
+	$(PYTHON_EXE) report/wide_space.py $(ROUTED)/6_final.gds gsk_block || status=1; \
+	$(PYTHON_EXE) report/wide_space.py $(PRBS7_ROUTED)/6_final.gds gsk_prbs7 || status=1; \
 	exit $$status
 
 rule-study:

@@ -932,8 +932,9 @@ own folder under ``build/abutment_split``. A second array of each cell adds a
 third row, the first mirrored about its VEE rail, so that every cell faces its
 mirror image across both rails. It goes through the wide-line spacing check
 alone (Rule check, section Spacing beside wide lines), because the kit's deck
-misses two wide lines that face each other, and because three rows of the
-largest arrays hold more than 4000 emitter windows.
+misses two wide lines that face each other, and because a third row adds half
+again to an array's emitter windows. In ``make abutment-split`` on the sources
+of commit a1ad234, gsk_rmux2_1's array held 3912 in two rows.
 
 ===================================== ==================================
 Check                                 An array fails on

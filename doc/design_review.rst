@@ -372,9 +372,10 @@ pins that load their driver beyond 40 fF.     Characterisation, section Threshol
 Both are stated now.
 
 The kit's deck misses two wide lines that     make wide-space on every cell, the
-face each other. Stack pads of flipped rows   block and the macro, three-row arrays
-stood 0.22 um apart against M5.e's 0.24 um,   in make abutment-split, and a test of
-and the block's straps 4.4 um against the     every cell's metal at its row edges.
-5 um of TM2.bR. Pads and straps now keep
-those spaces.
+face each other. In the block routed from     block and the macro, three-row arrays
+f9fe57b, stack pads of flipped rows stood     in make abutment-split, and a test of
+0.22 um apart against M5.e's 0.24 um, and     every cell's metal at its row edges.
+the straps 4.4 um against the 5 um of
+TM2.bR. Pads and straps now keep those
+spaces.
 ============================================= ======================================

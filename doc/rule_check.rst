@@ -238,8 +238,8 @@ mirror images 0.22 um away.
 kit's rule table. It takes every space and notch of the merged metal below the
 rule's space whose parallel run is longer than the rule's length, and keeps those
 where the facing part of either edge, longer than that length, belongs to a line
-wider than the rule's width. For TM2.bR it leaves out TopMetal2 over IND, as the
-deck does. It prints each item with its space and place, a line for each rule
+wider than the rule's width. For TM2.bR the wide line leaves out TopMetal2 over
+IND, as in the deck. It prints each item with its space and place, a line for each rule
 with the count and the least space, and a total, and exits 1 on any item.
 
 =========== ========= ========= ======== ========

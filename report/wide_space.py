@@ -116,10 +116,9 @@ def main():
     total = 0
     for rule, layer, datatype, space, width, run in rules:
         region = metal(layout, top, layer, datatype)
-        if rule == "TM2.bR":
-            region = region - inductor
         half = int(round(width / 2.0 / unit))
-        wide = region.sized(-half).sized(half) & region
+        lines = region - inductor if rule == "TM2.bR" else region
+        wide = lines.sized(-half).sized(half)
         found = sorted(items(region, wide, int(round(space / unit)), int(round(run / unit))))
         total += len(found)
         if found:

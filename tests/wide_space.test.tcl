@@ -144,13 +144,19 @@ test wide_space_python_without_klayout_fails {
 # of any cell at any offset, closer than Mn.e.
 proc wide_space_edge_failures {gds cell} {
     global root
-    if {![llength [info commands rules::get]]} {
-        source [file join $root gen rules.tcl]
+    foreach {file command} {rules rules::get template template::grid} {
+        if {![llength [info commands $command]]} {
+            source [file join $root gen $file.tcl]
+        }
     }
     rules::load
     set least [expr {[rules::get Mn_e] / 2.0}]
+    set found [exec [wide_space_python] [case_path edge_metal.py] $gds $cell $template::height 2>@1]
+    if {![dict exists $found Metal5]} {
+        error "$cell: no Metal5 shape found, in '$found'"
+    }
     set failures {}
-    foreach {layer distance} [exec [wide_space_python] [case_path edge_metal.py] $gds $cell 25.2 2>@1] {
+    foreach {layer distance} $found {
         if {$distance < $least - 1e-9} {
             lappend failures [list $layer $distance]
         }
