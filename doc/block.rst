@@ -83,9 +83,10 @@ The routed figures below come from a run of ``make`` on the sources of commit
 a1ad234, made before that commit, which built and characterised every cell and
 routed the block, and from ``make block-vbias``, ``make block-rails`` and
 ``make block-timing`` on the routed block afterwards, on the tree of commit
-a1ad234. The sign-off's
-routed check in ``make signoff`` on the tree of commit a0cca68 passed with all thirteen cells
-used, LVS matched on 366 devices and no DRC violation, in 277 routed instances.
+a1ad234. The sign-off's routed check in ``make signoff`` on the tree of commit
+a1ad234 passed with all thirteen cells used, LVS matched on 385 devices and no
+DRC violation, in 277 routed instances, and ``make wide-space`` on that tree
+found no item in the routed block.
 
 The netlist starts with the directive ``default_nettype none``. OpenROAD's
 Verilog reader ignores it and takes an undeclared net for a wire, so
